@@ -1,0 +1,27 @@
+* kolmad top
+.subckt kolmad ref_in clk_out bb capt div refc
++ b0 b1 b2 b3 b4 b5 b6 f0 f1 f2 f3 f4 f5 n0 n1 n2 n3 n4 inj_en vdd vss
+
+* reference branches
+Xref ref_in refi refs refc vdd vss ref_buffer
+
+* ring with its banks
+Xline refi sel p0 p1 p2 p3 p4 b0 b1 b2 b3 b4 b5 b6 f0 f1 f2 f3 f4 f5 vdd vss line
+
+* counter on p0, with fb for the select release
+Xcount p0 p4 refi refs n0 n1 n2 n3 n4 inj_en sel div capt vdd vss counter
+
+* detector on fb against the ring's own threshold
+Xvth vth vdd vss vth_replica
+Xdet refs p4 vth bb bbn vdd vss saff
+Cwbbn bbn vss {0.15f*wirescale*cspread}
+
+* output from p3
+* The buffer inverts three times, so clk_out rises with the injected p0 edge.
+Xout p3 clk_out vdd vss out_buffer
+
+* dummy taps
+* p1 and p2 get the tap that the counter puts on p0 and p4 and the output buffer on p3.
+Xtap1 p1 tap1 vdd vss tap_inv
+Xtap2 p2 tap2 vdd vss tap_inv
+.ends kolmad

@@ -1,0 +1,235 @@
+#!/usr/bin/env python3
+"""Line bench: carry-type sweep of the free-running transistor ring, with every tap of the top."""
+import argparse
+import csv
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+CELLS = ["ring_inv", "inject_mux", "nor2_varactor", "band_bank", "fine_bank", "tap_inv",
+         "tspc_dff", "counter", "saff", "vth_replica", "ref_buffer", "out_buffer"]
+BAND_BITS, FINE_BITS = 7, 6
+RATIO = 16
+
+# Rough period model for window lengths only: T0, band step and fine step in ps.
+# Windows are made long enough for the slowest corner, and a window that still
+# holds too few edges fails the bench.
+PERIOD_GUESS = {"tt": (155, 5.6, 0.14), "ss": (222, 9.3, 0.26), "ff": (115, 3.7, 0.10)}
+CYCLES_PER_WINDOW = 14.5
+SETTLE, COUNT = 2, 8
+
+
+def guess_ps(corner, band, fine):
+    base, band_step, fine_step = PERIOD_GUESS.get(corner, tuple(1.2 * x for x in PERIOD_GUESS["ss"]))
+    return base + band * band_step + fine * fine_step
+
+
+def ci_settings():
+    """The carry-type sweep: each step type at two positions, plus the corners of the code space."""
+    steps = set()
+    for carry in range(BAND_BITS):
+        for band in measure.carry_positions(BAND_BITS, carry):
+            for fine in (0, 63):
+                steps.add(((band, fine), (band + 1, fine)))
+    for carry in range(FINE_BITS):
+        for fine in measure.carry_positions(FINE_BITS, carry):
+            for band in (0, 127):
+                steps.add(((band, fine), (band, fine + 1)))
+    settings = {code for step in steps for code in step}
+    settings |= {(0, 0), (0, 63), (127, 0), (127, 63)}
+    return sorted(settings)
+
+
+def full_settings():
+    """Every band at both fine ends, and every fine code at bands 0 and 127."""
+    settings = {(band, fine) for band in range(128) for fine in (0, 63)}
+    settings |= {(band, fine) for band in (0, 127) for fine in range(64)}
+    return sorted(settings)
+
+
+def chunks(settings, corner, workers):
+    """Split settings into runs of similar period so each run gets its own time step."""
+    ordered = sorted(settings, key=lambda code: guess_ps(corner, *code))
+    total = sum(CYCLES_PER_WINDOW for _ in ordered)
+    parts = max(1, min(len(ordered), 2 * workers))
+    share = total / parts
+    groups, current, load = [], [], 0.0
+    for code in ordered:
+        current.append(code)
+        load += CYCLES_PER_WINDOW
+        if load >= share and len(groups) < parts - 1:
+            groups.append(current)
+            current, load = [], 0.0
+    if current:
+        groups.append(current)
+    return groups
+
+
+def pwl(levels, starts, vdd, edge=20e-12):
+    points = [(0.0, levels[0] * vdd)]
+    for level, start in zip(levels[1:], starts[1:]):
+        previous = points[-1][1]
+        points += [(start, previous), (start + edge, level * vdd)]
+    return " ".join(f"{t:.6g} {v:.4g}" for t, v in points)
+
+
+def deck(settings, corner, vdd, folder):
+    """One transient through the given settings, the top's ring free-running with injection off."""
+    lengths = [CYCLES_PER_WINDOW * guess_ps(corner, *code) * 1e-12 for code in settings]
+    lead = 6 * guess_ps(corner, *settings[0]) * 1e-12
+    ends = list(lead + np.cumsum(lengths))
+    starts = [0.0] + ends[:-1]
+    windows = [(start + 30e-12, end) for start, end in zip(starts, ends)]
+    windows[0] = (lead, ends[0])
+    tstop = ends[-1]
+    maxstep = min(guess_ps(corner, *code) for code in settings) * 1e-12 / 100
+
+    sources = []
+    for bit in range(BAND_BITS):
+        levels = [band >> bit & 1 for band, _ in settings]
+        sources.append(f"Vb{bit} bs{bit} 0 pwl({pwl(levels, starts, vdd)})\nRb{bit} bs{bit} b{bit} 500")
+    for bit in range(FINE_BITS):
+        levels = [fine >> bit & 1 for _, fine in settings]
+        sources.append(f"Vf{bit} fs{bit} 0 pwl({pwl(levels, starts, vdd)})\nRf{bit} fs{bit} f{bit} 500")
+    ratio = "".join(f"Vn{bit} n{bit} 0 {vdd if RATIO >> bit & 1 else 0}\n" for bit in range(5))
+    bands = " ".join(f"b{bit}" for bit in range(BAND_BITS))
+    fines = " ".join(f"f{bit}" for bit in range(FINE_BITS))
+    ratios = " ".join(f"n{bit}" for bit in range(5))
+
+    text = f"""kolmad line bench
+{spice.header()}{spice.cells(CELLS)}{spice.include("line", "kolmad")}
+Vdd vdd 0 {vdd}
+
+* reference held low, but for one pulse that starts the ring from its balanced operating point
+Vref refsrc 0 pwl(0 0 10p 0 30p {vdd} 80p {vdd} 100p 0)
+Rref refsrc ref_in 500
+Vinj inj_en 0 0
+{ratio}{chr(10).join(sources)}
+
+Xtop ref_in clk_out bb capt div refc {bands} {fines} {ratios} inj_en vdd 0 kolmad
+Cout clk_out 0 {{20f*cspread}}
+
+* logic inputs
+Xlbb bb lbb vdd 0 tap_inv
+Xlcapt capt lcapt vdd 0 tap_inv
+Xldiv div ldiv vdd 0 tap_inv
+Xlrefc refc lrefc vdd 0 tap_inv
+
+* The balanced operating point of the ring with its dynamic counter nodes
+* converges only with a shunt on every node. 1 Gohm leaks a 1 fF node in 1 us.
+.options method=trap rshunt=1e9
+.control
+tran 1p {tstop:.6g} 0 {maxstep:.4g}
+wrdata p0.txt v(xtop.p0)
+wrdata div.txt v(div)
+wrdata end.txt v(xtop.p0)
+rusage all
+.endc
+.end
+"""
+    return text, windows, tstop
+
+
+def run_chunk(index, settings, corner, vdd, base):
+    folder = base / f"run{index:02d}"
+    text, windows, tstop = deck(settings, corner, vdd, folder)
+    log = spice.run(text, folder, tstop=tstop)
+    t, p0 = spice.read_vectors(folder / "p0.txt")
+    td, div = spice.read_vectors(folder / "div.txt")
+    periods = measure.window_periods(t, p0, vdd / 2, windows, settle=SETTLE, count=COUNT)
+    rises = measure.crossings(t, p0, vdd / 2, "rise")
+    divs = measure.crossings(td, div, vdd / 2, "rise")
+    cpu, points = spice.cpu_seconds(log)
+    return dict(zip(settings, periods)), measure.divider_errors(rises, divs, RATIO), cpu, points
+
+
+def sweep(settings, workers, name="line"):
+    corner = spice.corner_name()
+    vdd = spice.vdd()
+    base = spice.work_folder(name)
+    groups = chunks(settings, corner, workers)
+    table, div_errors, cpu, points = {}, 0, 0.0, 0
+    with ThreadPoolExecutor(workers) as pool:
+        for part, errors, seconds, count in pool.map(
+                lambda item: run_chunk(item[0], item[1], corner, vdd, base), enumerate(groups)):
+            table.update(part)
+            div_errors += errors
+            cpu += seconds
+            points += count
+    return table, div_errors, cpu, points
+
+
+def figures(table):
+    bands = {0: {k: v for k, v in table.items() if k[0] == 0},
+             127: {k: v for k, v in table.items() if k[0] == 127}}
+    band_steps = [table[b + 1, f] - table[b, f] for (b, f) in table if (b + 1, f) in table]
+    step0, step127 = (measure.fine_step_ps(bands[band]) for band in (0, 127))
+    span0, span127 = ((table[band, 63] - table[band, 0]) / 63 * 1e12 for band in (0, 127))
+    return {
+        "fmax_ghz": measure.fmax_ghz(table),
+        "fmin_ghz": measure.fmin_ghz(table),
+        "overlap_pct": measure.overlap_pct(table),
+        "fine_step_ps": measure.fine_step_ps(table),
+        "fine_reversals": measure.fine_reversals(table),
+        "smallest_fine_step_ps": measure.smallest_fine_step_ps(table),
+        "fine_step_band0_ps": step0,
+        "fine_step_band127_ps": step127,
+        "mean_fine_step_band0_ps": span0,
+        "mean_fine_step_band127_ps": span127,
+        "fine_spread": span127 / span0,
+        "band_step_max_ps": max(band_steps) * 1e12,
+        "band_step_min_ps": min(band_steps) * 1e12,
+        "band_position_diff_ps": measure.position_difference(table, "band"),
+        "fine_position_diff_ps": measure.position_difference(table, "fine"),
+    }
+
+
+def write_table(table, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# written by benches/line.py --full at corner {spice.corner_name()}\n")
+        writer = csv.writer(handle)
+        writer.writerow(["band", "fine", "period_ps"])
+        for (band, fine), period in sorted(table.items()):
+            writer.writerow([band, fine, f"{period * 1e12:.4f}"])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--full", action="store_true", help="sweep every code and write the period table")
+    parser.add_argument("--workers", type=int, default=int(os.environ.get("LINE_WORKERS", "4")))
+    args = parser.parse_args()
+
+    started = time.time()
+    settings = full_settings() if args.full else ci_settings()
+    try:
+        table, div_errors, cpu, points = sweep(settings, args.workers)
+        result = figures(table)
+    except (spice.SimulationError, ValueError) as error:
+        print(f"line bench failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"# corner {spice.corner_name()}, {len(settings)} settings on transistors, ratio {RATIO}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    print(f"div_errors = {div_errors}")
+    print(f"cpu_s = {cpu:.1f}")
+    print(f"time_points = {points}")
+    print(f"wall_s = {time.time() - started:.1f}")
+    if args.full:
+        path = spice.ROOT / "build" / f"line_{spice.corner_name()}.csv"
+        write_table(table, path)
+        print(f"# period table in {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

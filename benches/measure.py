@@ -1,0 +1,490 @@
+"""Figures of the line and loop benches, computed from written vectors."""
+import math
+import operator
+
+import numpy as np
+
+FINE_BITS = 6
+BAND_BITS = 7
+FINE_MAX = (1 << FINE_BITS) - 1
+BAND_MAX = (1 << BAND_BITS) - 1
+LOCK_WINDOW = (31, 40)
+LOCK_INTERVALS = 40
+
+
+# Input checks
+
+def _vector(name, values, minimum=1):
+    if values is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} is not numeric") from error
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional, not of shape {array.shape}")
+    if array.size < minimum:
+        raise ValueError(f"{name} has {array.size} values, at least {minimum} needed")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds non-finite values")
+    return array
+
+
+def _times(name, values, minimum=2, strict=True):
+    array = _vector(name, values, minimum)
+    steps = np.diff(array)
+    if np.any(steps <= 0) if strict else np.any(steps < 0):
+        raise ValueError(f"{name} must {'increase' if strict else 'never decrease'}")
+    return array
+
+
+def _number(name, value, positive=False):
+    try:
+        number = float(value)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} is not a number") from error
+    if not math.isfinite(number) or (positive and number <= 0):
+        raise ValueError(f"{name} must be a finite{' positive' if positive else ''} number, not {value}")
+    return number
+
+
+def _integer(name, value, low, high=None):
+    try:
+        number = operator.index(value)
+    except TypeError as error:
+        raise ValueError(f"{name} must be an integer, not {value!r}") from error
+    if number < low:
+        raise ValueError(f"{name} = {number} is below {low}")
+    if high is not None and number > high:
+        raise ValueError(f"{name} = {number} is above {high}")
+    return number
+
+
+def _window(window, intervals):
+    try:
+        first, last = window
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"window must be a pair of interval numbers, not {window!r}") from error
+    first = _integer("window start", first, 1)
+    last = _integer("window end", last, first)
+    if last > intervals:
+        raise ValueError(f"window ends at interval {last} but only {intervals} intervals were given")
+    return first, last
+
+
+# Crossings and periods
+
+def crossings(t, v, level, edge):
+    """Times where v crosses level on a 'rise' or 'fall' edge, interpolated between samples.
+
+    A sample that sits exactly on the level counts as high, so rises and falls
+    always alternate.
+    """
+    t = _times("t", t, strict=False)
+    v = _vector("v", v, 2)
+    if t.size != v.size:
+        raise ValueError(f"t has {t.size} samples and v has {v.size}")
+    level = _number("level", level)
+
+    high = v >= level
+    if edge == "rise":
+        index = np.flatnonzero(~high[:-1] & high[1:])
+    elif edge == "fall":
+        index = np.flatnonzero(high[:-1] & ~high[1:])
+    else:
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def periods(times):
+    """Successive differences of edge times."""
+    return np.diff(_times("edge times", times))
+
+
+def window_periods(t, v, level, windows, settle=2, count=8):
+    """Mean period in each (t_start, t_end) window of a stepped transient, in seconds.
+
+    In each window the rising crossings after t_start are taken, the first
+    `settle` periods are dropped and the next `count` periods are averaged.
+    """
+    settle = _integer("settle", settle, 0)
+    count = _integer("count", count, 1)
+    try:
+        bounds = np.asarray(windows, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError("windows must be (t_start, t_end) pairs") from error
+    if bounds.ndim != 2 or bounds.shape[0] == 0 or bounds.shape[1] != 2:
+        raise ValueError("windows must be a non-empty list of (t_start, t_end) pairs")
+    if not np.all(np.isfinite(bounds)) or np.any(bounds[:, 1] <= bounds[:, 0]):
+        raise ValueError("every window must have finite bounds with t_end after t_start")
+
+    rises = crossings(t, v, level, "rise")
+    needed = settle + count + 1
+    means = []
+    for number, (start, end) in enumerate(bounds, 1):
+        inside = rises[(rises > start) & (rises <= end)]
+        if inside.size < needed:
+            raise ValueError(f"window {number} ({start:.6g} s to {end:.6g} s) holds "
+                             f"{inside.size} rising crossings, {needed} needed")
+        means.append(np.mean(np.diff(inside)[settle:settle + count]))
+    return np.array(means)
+
+
+# Line table
+
+def _table(table):
+    if not isinstance(table, dict) or not table:
+        raise ValueError("the period table is missing or empty")
+    checked = {}
+    for key, period in table.items():
+        try:
+            band, fine = key
+        except (TypeError, ValueError) as error:
+            raise ValueError(f"table key {key!r} is not a (band, fine) pair") from error
+        band = _integer("band", band, 0, BAND_MAX)
+        fine = _integer("fine code", fine, 0, FINE_MAX)
+        checked[band, fine] = _number(f"period at band {band} fine {fine}", period, positive=True)
+    return checked
+
+
+def _period(table, band, fine):
+    if (band, fine) not in table:
+        raise ValueError(f"the table has no period at band {band} fine {fine}")
+    return table[band, fine]
+
+
+def fine_steps(table):
+    """Period step from each fine code to the next, in seconds, keyed by (band, lower code)."""
+    table = _table(table)
+    steps = {(band, fine): table[band, fine + 1] - period
+             for (band, fine), period in sorted(table.items())
+             if (band, fine + 1) in table}
+    if not steps:
+        raise ValueError("the table holds no two adjacent fine codes")
+    return steps
+
+
+def fine_step_ps(table):
+    """Largest fine step, by magnitude, in ps."""
+    return max(abs(step) for step in fine_steps(table).values()) * 1e12
+
+
+def smallest_fine_step_ps(table):
+    """Smallest fine step, with its sign, in ps."""
+    return min(fine_steps(table).values()) * 1e12
+
+
+def fine_reversals(table):
+    """Adjacent fine codes whose step is not positive.
+
+    Code 0 is the fastest, so the period must rise with the fine code.
+    """
+    return sum(1 for step in fine_steps(table).values() if step <= 0)
+
+
+def band_overlaps(table):
+    """Overlap of each band with the next, in percent of the smaller fine span, keyed by the lower band."""
+    table = _table(table)
+    ends = {band for band, fine in table if (band, 0) in table and (band, FINE_MAX) in table}
+    overlaps = {}
+    for band in sorted(ends):
+        if band + 1 not in ends:
+            continue
+        spans = [table[b, FINE_MAX] - table[b, 0] for b in (band, band + 1)]
+        if min(spans) <= 0:
+            raise ValueError(f"band {band} or {band + 1} has no positive fine span")
+        overlap = table[band, FINE_MAX] - table[band + 1, 0]
+        overlaps[band] = overlap / min(spans) * 100
+    if not overlaps:
+        raise ValueError("the table holds no adjacent bands with both fine ends")
+    return overlaps
+
+
+def overlap_pct(table):
+    """Least overlap of adjacent bands, in percent of the smaller fine span."""
+    return min(band_overlaps(table).values())
+
+
+def fmax_ghz(table):
+    return 1e-9 / _period(_table(table), 0, 0)
+
+
+def fmin_ghz(table):
+    return 1e-9 / _period(_table(table), BAND_MAX, FINE_MAX)
+
+
+# Carry types
+
+def carry_type(code):
+    """Type of the binary step from code to code + 1: the number of trailing ones of code."""
+    code = _integer("code", code, 0)
+    return ((code ^ (code + 1)).bit_length()) - 1
+
+
+def carry_positions(bits, carry):
+    """Codes c whose step to c + 1 is of the given carry type, lowest and highest.
+
+    The top type (bits - 1) has one position only, so a one-element tuple is
+    returned for it.
+    """
+    bits = _integer("bits", bits, 1)
+    carry = _integer("carry type", carry, 0, bits - 1)
+    low = (1 << carry) - 1
+    high = (1 << bits) - 1 - (1 << carry)
+    return (low,) if high == low else (low, high)
+
+
+def position_difference(table, bank="fine"):
+    """Largest difference, in ps, between the steps at the two positions of a carry type.
+
+    bank 'fine' compares fine steps within each band of the table, and 'band'
+    compares band steps at each fine code.
+    """
+    table = _table(table)
+    if bank == "fine":
+        bits, others = FINE_BITS, {band for band, _ in table}
+
+        def key(other, code):
+            return other, code
+    elif bank == "band":
+        bits, others = BAND_BITS, {fine for _, fine in table}
+
+        def key(other, code):
+            return code, other
+    else:
+        raise ValueError(f"bank must be 'fine' or 'band', not {bank!r}")
+
+    differences = []
+    for other in sorted(others):
+        for carry in range(bits):
+            positions = carry_positions(bits, carry)
+            steps = [table[key(other, code + 1)] - table[key(other, code)]
+                     for code in positions
+                     if key(other, code) in table and key(other, code + 1) in table]
+            if len(positions) == 2 and len(steps) == 2:
+                differences.append(abs(steps[1] - steps[0]))
+    if not differences:
+        raise ValueError(f"the table holds no {bank} carry type at both of its positions")
+    return max(differences) * 1e12
+
+
+# Divider
+
+def divider_errors(rises, divided, n):
+    """Pairs of successive divider rising edges that do not hold exactly n ring rising edges.
+
+    Ring edges are counted in (divided edge k, divided edge k + 1].
+    """
+    rises = _times("ring rising edges", rises)
+    divided = _times("divider rising edges", divided)
+    n = _integer("ratio", n, 1)
+    if divided[0] < rises[0] or divided[-1] > rises[-1]:
+        raise ValueError("divider edges fall outside the ring's edges")
+    counts = np.diff(np.searchsorted(rises, divided, side="right"))
+    return int(np.count_nonzero(counts != n))
+
+
+# Loop intervals
+
+def injected_edges(rises, references, max_delay):
+    """The first output rising edge after each reference edge.
+
+    Every one must follow its reference edge within max_delay, so that a
+    natural ring edge is never taken for the injected one.
+    """
+    rises = _times("output rising edges", rises)
+    references = _times("reference edges", references)
+    max_delay = _number("max_delay", max_delay, positive=True)
+    if max_delay >= np.min(np.diff(references)):
+        raise ValueError("max_delay must be shorter than a reference interval")
+
+    index = np.searchsorted(rises, references, side="right")
+    if index[-1] >= rises.size:
+        raise ValueError("no output edge follows the last reference edge")
+    late = np.flatnonzero(rises[index] - references > max_delay)
+    if late.size:
+        raise ValueError(f"reference edge {late[0] + 1} has no output edge within "
+                         f"{max_delay * 1e12:.1f} ps")
+    return rises[index]
+
+
+def _intervals(rises, references, max_delay):
+    injected = injected_edges(rises, references, max_delay)
+    rises = np.asarray(rises, dtype=float)
+    return rises, np.searchsorted(rises, injected)
+
+
+def interval_periods(rises, references, max_delay):
+    """Output periods that end inside each reference interval, the injected one last.
+
+    Interval j runs from reference edge j to reference edge j + 1, and its
+    periods end after the injected edge of reference edge j and up to and
+    including the injected edge of reference edge j + 1.
+    """
+    rises, index = _intervals(rises, references, max_delay)
+    return [np.diff(rises[start:stop + 1]) for start, stop in zip(index[:-1], index[1:])]
+
+
+def deviations(rises, references, max_delay):
+    """Injected period less the median of the other periods, for each interval, in seconds.
+
+    A fast ring waits for the reference, so its injected period is long and
+    its deviation positive.
+    """
+    result = []
+    for number, interval in enumerate(interval_periods(rises, references, max_delay), 1):
+        if interval.size < 2:
+            raise ValueError(f"interval {number} holds {interval.size} output period, "
+                             "too few for a deviation")
+        result.append(interval[-1] - np.median(interval[:-1]))
+    return np.array(result)
+
+
+def first_deviation(rises, references, max_delay):
+    """Deviation of the first interval, in ps."""
+    return deviations(rises, references, max_delay)[0] * 1e12
+
+
+def count_errors(rises, references, n, max_delay):
+    """Intervals whose output period count is not n."""
+    n = _integer("n", n, 1)
+    _, index = _intervals(rises, references, max_delay)
+    return int(np.count_nonzero(np.diff(index) != n))
+
+
+def _codes(codes, intervals):
+    codes = _vector("codes", codes)
+    if codes.size != intervals:
+        raise ValueError(f"{codes.size} codes for {intervals} intervals")
+    if np.any(codes != np.round(codes)) or np.any(codes < 0) or np.any(codes > FINE_MAX):
+        raise ValueError(f"codes must be integers from 0 to {FINE_MAX}")
+    return codes.astype(int)
+
+
+def _decisions(decisions, edges):
+    decisions = _vector("decisions", decisions)
+    if decisions.size != edges:
+        raise ValueError(f"{decisions.size} decisions for {edges} reference edges")
+    values = set(np.unique(decisions))
+    if not (values <= {0.0, 1.0} or values <= {-1.0, 1.0}):
+        raise ValueError("decisions must be all 0 or 1, or all -1 or 1")
+    return np.where(decisions > 0, 1, -1)
+
+
+# Loop figures
+
+def lock_cycles(rises, references, decisions, max_delay, window=LOCK_WINDOW, tolerance_ps=5.0):
+    """First interval from which every later one is in lock, or nan.
+
+    An interval is in lock when its deviation lies within tolerance_ps of the
+    mean deviation over the window and the detector's decision changes at
+    least once in the window. Intervals are numbered from 1. decisions holds
+    one value per reference edge, and the decision that judges interval j is
+    the one at reference edge j + 1, where its injected edge arrives.
+    """
+    deviation = deviations(rises, references, max_delay)
+    if deviation.size < LOCK_INTERVALS:
+        raise ValueError(f"{deviation.size} intervals given, lock needs {LOCK_INTERVALS}")
+    first, last = _window(window, deviation.size)
+    tolerance = _number("tolerance_ps", tolerance_ps, positive=True) * 1e-12
+    signs = _decisions(decisions, deviation.size + 1)
+
+    # signs[j] is reference edge j + 1, which judges interval j
+    judged = signs[first:last + 1]
+    if np.all(judged == judged[0]):
+        return math.nan
+
+    in_lock = np.abs(deviation - deviation[first - 1:last].mean()) <= tolerance
+    if not in_lock[-1]:
+        return math.nan
+    out = np.flatnonzero(~in_lock)
+    return float(out[-1] + 2) if out.size else 1.0
+
+
+def dj_pp_ps(rises, references, codes, max_delay, window=LOCK_WINDOW):
+    """Spread of every output period in the window's intervals, in ps.
+
+    nan when the fine code does not change in the window, because a loop that
+    has not reached its dither would hide its jitter.
+    """
+    rises, index = _intervals(rises, references, max_delay)
+    first, last = _window(window, index.size - 1)
+    codes = _codes(codes, index.size - 1)
+    if np.all(codes[first - 1:last] == codes[first - 1]):
+        return math.nan
+    spread = np.diff(rises[index[first - 1]:index[last] + 1])
+    return (spread.max() - spread.min()) * 1e12
+
+
+def duty_pct(rises, falls, references, max_delay, window=LOCK_WINDOW):
+    """Mean high time over period of the output in the window's intervals, in percent.
+
+    Every period must hold exactly one falling edge.
+    """
+    rises, index = _intervals(rises, references, max_delay)
+    falls = _times("output falling edges", falls, minimum=1)
+    first, last = _window(window, index.size - 1)
+
+    starts = rises[index[first - 1]:index[last]]
+    ends = rises[index[first - 1] + 1:index[last] + 1]
+    low = np.searchsorted(falls, starts, side="right")
+    high = np.searchsorted(falls, ends, side="left")
+    if np.any(high - low != 1):
+        raise ValueError("an output period in the window does not hold exactly one falling edge")
+    return float(np.mean((falls[low] - starts) / (ends - starts)) * 100)
+
+
+def power_mw(t, current, voltage, references, current_sign, window=LOCK_WINDOW):
+    """Mean power drawn from the supply over the window's reference intervals, in mW.
+
+    current_sign is the sign of the current vector while the supply delivers
+    current (-1 for the i() of an ngspice voltage source). The mean is taken
+    over time, because the simulator's time steps are uneven.
+    """
+    t = _times("t", t, strict=False)
+    current = _vector("current", current, 2)
+    voltage = _vector("voltage", voltage, 2)
+    if not t.size == current.size == voltage.size:
+        raise ValueError("t, current and voltage differ in length")
+    if current_sign not in (1, -1):
+        raise ValueError("current_sign must be 1 or -1")
+    references = _times("reference edges", references)
+    first, last = _window(window, references.size - 1)
+    start, stop = references[first - 1], references[last]
+    if t[0] > start or t[-1] < stop:
+        raise ValueError("the supply vectors do not cover the window")
+
+    power = current_sign * current * voltage
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, power)], power[inside], [np.interp(stop, t, power)]))
+    mean = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (stop - start)
+
+    # A supply that takes in power on average means the sign convention is wrong
+    if mean < 0:
+        raise ValueError("the supply takes in power over the window, so current_sign is wrong")
+    return mean * 1e3
+
+
+def sign_errors(rises, references, codes, max_delay, tolerance_ps=5.0):
+    """Code updates that move away from lock while the deviation exceeds tolerance_ps.
+
+    The deviation of interval j is judged by the detector at reference edge
+    j + 1, and the logic applies that decision one reference cycle later, so it
+    is paired with the change from the code of interval j + 1 to the code of
+    interval j + 2 (codes holds one fine code per interval, numbered from 1).
+    With a deviation above tolerance_ps (ring fast) that change must not be
+    down, and with one below -tolerance_ps (ring slow) it must not be up.
+    """
+    deviation = deviations(rises, references, max_delay)
+    codes = _codes(codes, deviation.size)
+    if deviation.size < 3:
+        raise ValueError("sign errors need at least 3 intervals")
+    tolerance = _number("tolerance_ps", tolerance_ps, positive=True) * 1e-12
+
+    change = np.diff(codes)[1:]
+    judged = deviation[:-2]
+    wrong = ((judged > tolerance) & (change < 0)) | ((judged < -tolerance) & (change > 0))
+    return int(np.count_nonzero(wrong))

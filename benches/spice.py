@@ -1,0 +1,140 @@
+"""Run ngspice decks for the kolmad benches and read back what they wrote."""
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "kolmad.limits.toml"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_settings(name):
+    """The locked corner table entry for one corner name."""
+    corners = tomllib.loads(LIMITS.read_text())["corner"]
+    for corner in corners:
+        if corner["name"] == name:
+            return corner
+    raise SimulationError(f"no corner named {name} in {LIMITS.name}")
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER") or os.environ.get("CORNER", "tt")
+
+
+def header():
+    """The corner's model include, temperature and parameters.
+
+    Inside signoff this is $SIGNOFF_HEADER. Outside it (make targets) the same
+    lines are written from the locked corner table.
+    """
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given:
+        return Path(given).read_text()
+    corner = corner_settings(corner_name())
+    process = corner["process"].upper()
+    lines = [f"* {corner['name']}",
+             f".include {PDK_ROOT}/asap7/models/ngspice/7nm_{process}.pm",
+             f".temp {corner['temp']}",
+             f".param vdd={corner['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def vdd():
+    match = re.search(r"(?m)^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header())
+    if not match:
+        raise SimulationError("the header sets no vdd")
+    return float(match.group(1))
+
+
+def temperature():
+    match = re.search(r"(?m)^\.temp\s+([0-9.eE+-]+)", header())
+    return float(match.group(1)) if match else 25.0
+
+
+def cells(names):
+    """Subcircuit text for the named blocks: signoff's netlist where it gives one."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        text = Path(given).read_text()
+        found = set(re.findall(r"(?im)^\.subckt\s+(\S+)", text))
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise SimulationError(f"$SIGNOFF_NETLIST lacks {', '.join(missing)}")
+        return text
+    return "".join((ROOT / "analog" / f"{name}.sp").read_text() for name in names)
+
+
+def include(*names):
+    """.include lines for levels above the leaf cells (line, top)."""
+    return "".join(f".include {ROOT / 'analog' / name}.sp\n" for name in names)
+
+
+def work_folder(name):
+    base = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / corner_name())
+    folder = base / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def run(deck, folder, tstop=None, timeout=None):
+    """Run one deck in its own folder with one thread; fail on any error.
+
+    ngspice can stop early and still exit 0, so a transient must show that it
+    reached tstop in the vector file named 'end.txt' (written by wrdata).
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+        f"osdi {OSDI}\n")
+    (folder / "deck.sp").write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                              text=True, timeout=timeout, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"ngspice timed out in {folder}") from error
+    log = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(log)
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited {done.returncode} in {folder}")
+    bad = [line for line in log.splitlines()
+           if re.search(r"(?i)\berror\b|timestep too small|aborted", line)
+           and "errors in" not in line.lower()]
+    if bad:
+        raise SimulationError(f"ngspice reported '{bad[0].strip()}' in {folder}")
+    if tstop is not None:
+        end = folder / "end.txt"
+        if not end.exists():
+            raise SimulationError(f"no end.txt in {folder}: the transient did not finish")
+        reached = read_vectors(end)[0][-1]
+        if reached < tstop * (1 - 1e-6):
+            raise SimulationError(f"the transient stopped at {reached:.4g} s of {tstop:.4g} s in {folder}")
+    return log
+
+
+def read_vectors(path):
+    """Columns of a wrdata file as (time, values...) with the repeated time columns dropped."""
+    path = Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        raise SimulationError(f"{path} is missing or empty")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] < 2 or not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path} is garbled")
+    return [data[:, 0]] + [data[:, column] for column in range(1, data.shape[1], 2)]
+
+
+def cpu_seconds(log):
+    match = re.search(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
+    points = re.search(r"Accepted timepoints = ([0-9]+)", log)
+    return (float(match.group(1)) if match else float("nan"),
+            int(points.group(1)) if points else 0)

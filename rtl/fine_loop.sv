@@ -1,0 +1,95 @@
+`timescale 1ps/1ps
+
+// Two-gear integrator of the fine code, clocked by refc. Every decision of the
+// detector moves a 6.8 fixed-point accumulator by 5/8 of a code in the fast gear
+// or 1/64 in the slow gear (bb high means the ring is slow, so the code goes
+// down), and the bank gets the integer part. The decision of reference edge k is
+// read at edge k+1 and shows on the code at that same edge. In the automatic gear
+// the fourth sign change of the detector moves to the slow gear and parks the
+// accumulator half a slow step from a code boundary, so the code dithers at once.
+module fine_loop
+  import kolmad_pkg::*;
+#(
+    parameter logic [5:0] RESET_CODE = 6'd0
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       bb,
+    input  logic       load,
+    input  logic [5:0] load_code,
+    input  logic       freeze,
+    input  logic [1:0] gear_force,
+    output logic [5:0] code,
+    output logic       slow,
+    output logic       flip
+);
+
+  localparam logic [13:0] FAST_STEP = 14'd160;
+  localparam logic [13:0] SLOW_STEP = 14'd4;
+  localparam logic [13:0] TOP = 14'h3fff;
+
+  logic [13:0] accumulator;
+  logic        slow_auto;
+  logic [1:0]  changes;
+  logic        last_bb;
+  logic        have_last;
+
+  logic [13:0] step;
+  logic [13:0] moved;
+  logic        sign_change;
+  logic        shift;
+
+  assign slow = gear_force == GEAR_SLOW || (gear_force != GEAR_FAST && slow_auto);
+  assign step = slow ? SLOW_STEP : FAST_STEP;
+  assign sign_change = have_last && bb != last_bb;
+  assign shift = gear_force != GEAR_FAST && gear_force != GEAR_SLOW && !slow_auto
+                 && sign_change && changes == 2'd3;
+
+  // Saturating step
+  always_comb begin
+    if (bb)
+      moved = accumulator < step ? 14'd0 : accumulator - step;
+    else
+      moved = TOP - accumulator < step ? TOP : accumulator + step;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      accumulator <= {RESET_CODE, 8'd0};
+      slow_auto <= 1'b0;
+      changes <= 2'd0;
+      last_bb <= 1'b0;
+      have_last <= 1'b0;
+      flip <= 1'b0;
+    end else if (load) begin
+      accumulator <= {load_code, 8'd0};
+      slow_auto <= 1'b0;
+      changes <= 2'd0;
+      have_last <= 1'b0;
+      flip <= 1'b0;
+    end else if (freeze) begin
+      flip <= 1'b0;
+    end else begin
+      last_bb <= bb;
+      have_last <= 1'b1;
+      flip <= sign_change;
+
+      // Gear change. The next decision read was made before this step, so it
+      // usually repeats this one. We park half a slow step from the boundary on
+      // the side this decision moved to (above it after a down decision, below
+      // the next one after an up decision), so that a repeat moves the code.
+      if (shift) begin
+        slow_auto <= 1'b1;
+        accumulator <= {moved[13:8], bb ? 8'd2 : 8'd254};
+      end else begin
+        accumulator <= moved;
+      end
+
+      if (sign_change && !slow_auto && changes != 2'd3)
+        changes <= changes + 2'd1;
+    end
+  end
+
+  assign code = accumulator[13:8];
+
+endmodule
