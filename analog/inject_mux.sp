@@ -20,5 +20,10 @@ Nrsn out sel nb vss nmos_lvt l=20n nfin=56
 Nrp pb refi vdd vdd pmos_lvt l=20n nfin=56
 Nrsp out selb pb vdd pmos_lvt l=20n nfin=56
 
+* stack nodes carry their diffusion and wire too
+Cwna na vss {0.15f*wirescale*cspread}
+Cwpa pa vss {0.15f*wirescale*cspread}
+Cwnb nb vss {0.15f*wirescale*cspread}
+Cwpb pb vss {0.15f*wirescale*cspread}
 Cw out vss {0.15f*wirescale*cspread}
 .ends inject_mux

@@ -14,7 +14,6 @@ Xcount p0 p4 refi refs n0 n1 n2 n3 n4 inj_en sel div capt vdd vss counter
 * detector on fb against the ring's own threshold
 Xvth vth vdd vss vth_replica
 Xdet refs p4 vth bb bbn vdd vss saff
-Cwbbn bbn vss {0.15f*wirescale*cspread}
 
 * output from p3
 * The buffer inverts three times, so clk_out rises with the injected p0 edge.

@@ -24,6 +24,9 @@ RATIO = 16
 # holds too few edges fails the bench.
 PERIOD_GUESS = {"tt": (155, 5.6, 0.14), "ss": (222, 9.3, 0.26), "ff": (115, 3.7, 0.10)}
 CYCLES_PER_WINDOW = 14.5
+LEAD_CYCLES = 40
+# A 5 ps cap stops the transient just after the start from rails.
+MAXSTEP = 2.5e-12
 SETTLE, COUNT = 2, 8
 
 
@@ -81,16 +84,22 @@ def pwl(levels, starts, vdd, edge=20e-12):
     return " ".join(f"{t:.6g} {v:.4g}" for t, v in points)
 
 
+def ring_start(vdd):
+    levels = [0, vdd, 0, vdd, 0]
+    return ".ic " + " ".join(f"v(xtop.p{node})={level}" for node, level in enumerate(levels))
+
+
 def deck(settings, corner, vdd, folder):
     """One transient through the given settings, the top's ring free-running with injection off."""
     lengths = [CYCLES_PER_WINDOW * guess_ps(corner, *code) * 1e-12 for code in settings]
-    lead = 6 * guess_ps(corner, *settings[0]) * 1e-12
+    # The bottom plates of the band switches settle over about 30 cycles after
+    # the start from rails, so the first window waits longer.
+    lead = LEAD_CYCLES * guess_ps(corner, *settings[0]) * 1e-12
     ends = list(lead + np.cumsum(lengths))
     starts = [0.0] + ends[:-1]
     windows = [(start + 30e-12, end) for start, end in zip(starts, ends)]
     windows[0] = (lead, ends[0])
     tstop = ends[-1]
-    maxstep = min(guess_ps(corner, *code) for code in settings) * 1e-12 / 100
 
     sources = []
     for bit in range(BAND_BITS):
@@ -108,8 +117,8 @@ def deck(settings, corner, vdd, folder):
 {spice.header()}{spice.cells(CELLS)}{spice.include("line", "kolmad")}
 Vdd vdd 0 {vdd}
 
-* reference held low, but for one pulse that starts the ring from its balanced operating point
-Vref refsrc 0 pwl(0 0 10p 0 30p {vdd} 80p {vdd} 100p 0)
+* reference held low
+Vref refsrc 0 0
 Rref refsrc ref_in 500
 Vinj inj_en 0 0
 {ratio}{chr(10).join(sources)}
@@ -123,11 +132,13 @@ Xlcapt capt lcapt vdd 0 tap_inv
 Xldiv div ldiv vdd 0 tap_inv
 Xlrefc refc lrefc vdd 0 tap_inv
 
-* The balanced operating point of the ring with its dynamic counter nodes
-* converges only with a shunt on every node. 1 Gohm leaks a 1 fF node in 1 us.
+* Started from rails on the ring nodes, since the balanced operating point
+* leaves every latch in the deck undecided. The shunt helps the counter's
+* dynamic nodes to an operating point; 1 Gohm leaks a 1 fF node in 1 us.
+{ring_start(vdd)}
 .options method=trap rshunt=1e9
 .control
-tran 1p {tstop:.6g} 0 {maxstep:.4g}
+tran 1p {tstop:.6g} 0 {MAXSTEP:.4g}
 wrdata p0.txt v(xtop.p0)
 wrdata div.txt v(div)
 wrdata end.txt v(xtop.p0)
@@ -138,7 +149,7 @@ rusage all
     return text, windows, tstop
 
 
-def run_chunk(index, settings, corner, vdd, base):
+def run_chunk(index, settings, corner, vdd, base, check_div):
     folder = base / f"run{index:02d}"
     text, windows, tstop = deck(settings, corner, vdd, folder)
     log = spice.run(text, folder, tstop=tstop)
@@ -148,10 +159,11 @@ def run_chunk(index, settings, corner, vdd, base):
     rises = measure.crossings(t, p0, vdd / 2, "rise")
     divs = measure.crossings(td, div, vdd / 2, "rise")
     cpu, points = spice.cpu_seconds(log)
-    return dict(zip(settings, periods)), measure.divider_errors(rises, divs, RATIO), cpu, points
+    errors = measure.divider_errors(rises, divs, RATIO) if check_div else 0
+    return dict(zip(settings, periods)), errors, cpu, points
 
 
-def sweep(settings, workers, name="line"):
+def sweep(settings, workers, name="line", check_div=False):
     corner = spice.corner_name()
     vdd = spice.vdd()
     base = spice.work_folder(name)
@@ -159,7 +171,7 @@ def sweep(settings, workers, name="line"):
     table, div_errors, cpu, points = {}, 0, 0.0, 0
     with ThreadPoolExecutor(workers) as pool:
         for part, errors, seconds, count in pool.map(
-                lambda item: run_chunk(item[0], item[1], corner, vdd, base), enumerate(groups)):
+                lambda item: run_chunk(item[0], item[1], corner, vdd, base, check_div), enumerate(groups)):
             table.update(part)
             div_errors += errors
             cpu += seconds
@@ -211,7 +223,7 @@ def main():
     started = time.time()
     settings = full_settings() if args.full else ci_settings()
     try:
-        table, div_errors, cpu, points = sweep(settings, args.workers)
+        table, div_errors, cpu, points = sweep(settings, args.workers, check_div=True)
         result = figures(table)
     except (spice.SimulationError, ValueError) as error:
         print(f"line bench failed: {error}", file=sys.stderr)

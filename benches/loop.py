@@ -61,7 +61,7 @@ def preset(ratio, sign, workers):
 def deck(band, fine, ratio, vdd, folder, tstop, maxstep):
     logic = cosim.loop_logic(folder, vdd, band, fine, ratio, release=RELEASE,
                              outputs=BANDS + FINES + RATIOS + ["inj_en", "gear", "lock"])
-    points = [(0, 0), (10e-12, 0), (30e-12, vdd), (80e-12, vdd), (100e-12, 0)]
+    points = [(0, 0)]
     edge = FIRST_EDGE - 10e-12
     while edge < tstop:
         points += [(edge, 0), (edge + 20e-12, vdd), (edge + REFERENCE / 2, vdd),
@@ -73,7 +73,6 @@ def deck(band, fine, ratio, vdd, folder, tstop, maxstep):
 Vdd vdd 0 {vdd}
 
 * reference, 250 MHz behind 500 ohm
-* The pulse at 10 ps starts the ring from its balanced operating point.
 Vref refsrc 0 pwl({source})
 Rref refsrc ref_in 500
 
@@ -87,7 +86,8 @@ Xlcapt capt lcapt vdd 0 tap_inv
 Xldiv div ldiv vdd 0 tap_inv
 Xlrefc refc lrefc vdd 0 tap_inv
 
-* See the line bench for the shunt.
+* See the line bench for the start and the shunt.
+{line.ring_start(vdd)}
 .options method=trap rshunt=1e9
 .control
 tran 1p {tstop:.6g} 0 {maxstep:.4g}
@@ -109,7 +109,6 @@ def analyse(folder, ratio, vdd):
     level = vdd / 2
 
     references = measure.crossings(t, ref, level, "rise")
-    references = references[references > FIRST_EDGE / 2]
     rises = measure.crossings(t, clk, level, "rise")
     falls = measure.crossings(t, clk, level, "fall")
 
@@ -155,7 +154,14 @@ def main():
     parser.add_argument("--ratio", type=int, default=int(os.environ.get("N", "16")))
     parser.add_argument("--workers", type=int, default=int(os.environ.get("LINE_WORKERS", "4")))
     parser.add_argument("--cycles", type=int, default=INTERVALS, help=argparse.SUPPRESS)
+    parser.add_argument("--corners", default="", help="comma-separated corners to run at; at any other the bench fails")
     args = parser.parse_args()
+    corner = spice.corner_name()
+    if args.corners and corner not in args.corners.split(","):
+        # A loop run takes about half an hour a corner, so CI runs it at the
+        # named corners only and the rows of the others stay open.
+        print(f"loop bench: not run at corner {corner}, only at {args.corners}", file=sys.stderr)
+        return 1
     started = time.time()
     sign = 1 if args.preset == "fast" else -1
     vdd = spice.vdd()
@@ -164,7 +170,7 @@ def main():
         band, fine, period, near, table_cpu = preset(args.ratio, sign, args.workers)
         folder = spice.work_folder("loop")
         tstop = FIRST_EDGE + (RELEASE + args.cycles) * REFERENCE + 0.4e-9
-        maxstep = REFERENCE / args.ratio / 200
+        maxstep = line.MAXSTEP
         log = spice.run(deck(band, fine, args.ratio, vdd, folder, tstop, maxstep), folder, tstop=tstop)
         result, trace = analyse(folder, args.ratio, vdd)
     except (spice.SimulationError, cosim.CosimError, ValueError) as error:

@@ -1,0 +1,260 @@
+* kolmad programmable counter
+* Sizes follow tables/inverter_delay_*.csv and the ion column of tables/nmos_lvt_tt.csv
+* and tables/pmos_lvt_tt.csv (43 uA and 39 uA a fin, about 0.06 fF of gate a fin).
+* Plain logic gates are minimum (1 fin, or 2 fins in a series stack of two or three).
+
+.subckt counter_inv a y vdd vss
+Nn y a vss vss nmos_lvt l=20n nfin=1
+Np y a vdd vdd pmos_lvt l=20n nfin=1
+Cw y vss {0.15f*wirescale*cspread}
+.ends counter_inv
+
+.subckt counter_nand2 a b y vdd vss
+Nna y a m vss nmos_lvt l=20n nfin=2
+Nnb m b vss vss nmos_lvt l=20n nfin=2
+Npa y a vdd vdd pmos_lvt l=20n nfin=1
+Npb y b vdd vdd pmos_lvt l=20n nfin=1
+Cw y vss {0.15f*wirescale*cspread}
+Cwm m vss {0.15f*wirescale*cspread}
+.ends counter_nand2
+
+.subckt counter_nand3 a b c y vdd vss
+Nna y a m1 vss nmos_lvt l=20n nfin=2
+Nnb m1 b m2 vss nmos_lvt l=20n nfin=2
+Nnc m2 c vss vss nmos_lvt l=20n nfin=2
+Npa y a vdd vdd pmos_lvt l=20n nfin=1
+Npb y b vdd vdd pmos_lvt l=20n nfin=1
+Npc y c vdd vdd pmos_lvt l=20n nfin=1
+Cw y vss {0.15f*wirescale*cspread}
+Cwm1 m1 vss {0.15f*wirescale*cspread}
+Cwm2 m2 vss {0.15f*wirescale*cspread}
+.ends counter_nand3
+
+.subckt counter_nor2 a b y vdd vss
+Nna y a vss vss nmos_lvt l=20n nfin=1
+Nnb y b vss vss nmos_lvt l=20n nfin=1
+Npa m a vdd vdd pmos_lvt l=20n nfin=2
+Npb y b m vdd pmos_lvt l=20n nfin=2
+Cw y vss {0.15f*wirescale*cspread}
+Cwm m vss {0.15f*wirescale*cspread}
+.ends counter_nor2
+
+.subckt counter_nor3 a b c y vdd vss
+Nna y a vss vss nmos_lvt l=20n nfin=1
+Nnb y b vss vss nmos_lvt l=20n nfin=1
+Nnc y c vss vss nmos_lvt l=20n nfin=1
+Npa m1 a vdd vdd pmos_lvt l=20n nfin=2
+Npb m2 b m1 vdd pmos_lvt l=20n nfin=2
+Npc y c m2 vdd pmos_lvt l=20n nfin=2
+Cw y vss {0.15f*wirescale*cspread}
+Cwm1 m1 vss {0.15f*wirescale*cspread}
+Cwm2 m2 vss {0.15f*wirescale*cspread}
+.ends counter_nor3
+
+* y = not(a b + c d)
+.subckt counter_aoi22 a b c d y vdd vss
+Nna y a m1 vss nmos_lvt l=20n nfin=2
+Nnb m1 b vss vss nmos_lvt l=20n nfin=2
+Nnc y c m2 vss nmos_lvt l=20n nfin=2
+Nnd m2 d vss vss nmos_lvt l=20n nfin=2
+Npa m3 a vdd vdd pmos_lvt l=20n nfin=2
+Npb m3 b vdd vdd pmos_lvt l=20n nfin=2
+Npc y c m3 vdd pmos_lvt l=20n nfin=2
+Npd y d m3 vdd pmos_lvt l=20n nfin=2
+Cw y vss {0.15f*wirescale*cspread}
+Cwm1 m1 vss {0.15f*wirescale*cspread}
+Cwm2 m2 vss {0.15f*wirescale*cspread}
+Cwm3 m3 vss {0.15f*wirescale*cspread}
+.ends counter_aoi22
+
+* Static master-slave flop for the 250 MHz reference domain. We keep it static
+* because inj_en must reach the ring domain without the output dip of a TSPC stage.
+.subckt counter_sdff d clk q vdd vss
+Xclockb clk clkb vdd vss counter_inv
+Xclockd clkb clkd vdd vss counter_inv
+
+* master, open while clk is low
+Nmtn d clkb m vss nmos_lvt l=20n nfin=1
+Nmtp d clkd m vdd pmos_lvt l=20n nfin=1
+Xmaster m mb vdd vss counter_inv
+Nmkp1 mk1 mb vdd vdd pmos_lvt l=20n nfin=1
+Nmkp2 m clkb mk1 vdd pmos_lvt l=20n nfin=1
+Nmkn2 m clkd mk2 vss nmos_lvt l=20n nfin=1
+Nmkn1 mk2 mb vss vss nmos_lvt l=20n nfin=1
+Cwm m vss {0.15f*wirescale*cspread}
+
+* slave, open while clk is high
+Nstn mb clkd s vss nmos_lvt l=20n nfin=1
+Nstp mb clkb s vdd pmos_lvt l=20n nfin=1
+Xslave s q vdd vss counter_inv
+Nskp1 sk1 q vdd vdd pmos_lvt l=20n nfin=1
+Nskp2 s clkd sk1 vdd pmos_lvt l=20n nfin=1
+Nskn2 s clkb sk2 vss nmos_lvt l=20n nfin=1
+Nskn1 sk2 q vss vss nmos_lvt l=20n nfin=1
+Cws s vss {0.15f*wirescale*cspread}
+Cwmk1 mk1 vss {0.15f*wirescale*cspread}
+Cwmk2 mk2 vss {0.15f*wirescale*cspread}
+Cwsk1 sk1 vss {0.15f*wirescale*cspread}
+Cwsk2 sk2 vss {0.15f*wirescale*cspread}
+.ends counter_sdff
+
+.subckt counter clk fb refi refs n0 n1 n2 n3 n4 inj_en sel div capt vdd vss
+
+* ring taps
+Xtapclk clk clkb vdd vss tap_inv
+Xtapfb fb fbb vdd vss tap_inv
+
+* clock tree
+* Fanout of about two a stage from the 2 fin tap (which also clocks the sel flop):
+* 4, 8 and 16 fins. ck carries seven flops (7 clock fins each, about 3 fF with
+* wire), 4 ps from 16 fins at tt.
+Nckd1 ckd clkb vss vss nmos_lvt l=20n nfin=4
+Nckd2 ckd clkb vdd vdd pmos_lvt l=20n nfin=4
+Cwckd ckd vss {0.15f*wirescale*cspread}
+Nckn1 ckn ckd vss vss nmos_lvt l=20n nfin=8
+Nckn2 ckn ckd vdd vdd pmos_lvt l=20n nfin=8
+Cwckn ckn vss {0.15f*wirescale*cspread}
+Nck1 ck ckn vss vss nmos_lvt l=20n nfin=16
+Nck2 ck ckn vdd vdd pmos_lvt l=20n nfin=16
+Cwck ck vss {0.15f*wirescale*cspread}
+
+* reference inputs
+Xrefi refi refib vdd vss counter_inv
+Xrefs refs refsb vdd vss counter_inv
+* 2 fins: two static flops (4 clock fins) and wire, 8 ps at tt
+Nrck1 rck refsb vss vss nmos_lvt l=20n nfin=2
+Nrck2 rck refsb vdd vdd pmos_lvt l=20n nfin=2
+Cwrck rck vss {0.15f*wirescale*cspread}
+
+* ratio inputs
+Xn0 n0 n0b vdd vss counter_inv
+Xn1 n1 n1b vdd vss counter_inv
+Xn2 n2 n2b vdd vss counter_inv
+Xn3 n3 n3b vdd vss counter_inv
+Xn4 n4 n4b vdd vss counter_inv
+
+* wrap value, n mod 16 (N = 16 loads 0)
+Xload0 n0b load0 vdd vss counter_inv
+Xload1 n1b load1 vdd vss counter_inv
+Xload2 n2b load2 vdd vss counter_inv
+Xload3 n3b load3 vdd vss counter_inv
+
+* restart value R
+* The restart loads R on the p0 edge after the synchroniser's first 1, and sel first
+* rises R - 0.5 ring periods after that edge, which is 0.1 ns plus R + 0.5 to R + 1.5
+* periods after edge k. Each R keeps that at least 140 ps inside its window (2.2 ns after edge k,
+* one ring period before edge k+1) for ring periods of 0.95 to 1.0 of 4 ns / N:
+* 5 for N of 8 and 9, 6 for 10 and 11, 8 for 12 and 13, 10 for 14 to 16.
+Xrst3 n2b n4b rst3 vdd vss counter_nand2
+Xrst2 rst3 rst2 vdd vss counter_inv
+Xrst1 n1b n4b rst1 vdd vss counter_nand2
+Xrst0 rst1 rst3 rst0 vdd vss counter_nor2
+
+* injection enable, sampled at refs then brought into the ring domain
+* inj_en changes a few tens of ps after the reference edge, close to the flop's own
+* clock delay, so two more inverters hold it back for hold margin.
+Xinj inj_en injb vdd vss counter_inv
+Xinjdelay1 injb injc vdd vss counter_inv
+Xinjdelay2 injc injd vdd vss counter_inv
+Xenable injd rck enb vdd vss counter_sdff
+Xsync1 enb ck s1b s1 vdd vss tspc_dff
+Xsync2 s1b ck s2b s2 vdd vss tspc_dff
+Xrestart s1b s2 rs vdd vss counter_nor2
+
+* state, counting down to 1
+Xq0 dq0 ck q0 q0b vdd vss tspc_dff
+Xq1 dq1 ck q1 q1b vdd vss tspc_dff
+Xq2 dq2 ck q2 q2b vdd vss tspc_dff
+Xq3 dq3 ck q3 q3b vdd vss tspc_dff
+
+* terminal count
+* The flop holds the complement, so t sits on its qb node, which never dips while
+* it stays low. div and sel both come from t.
+Xw q3 q2 w vdd vss counter_nor2
+Xz q1b q0 rs z vdd vss counter_nor3
+Xtnext w z tnb vdd vss counter_nand2
+Xt tnb ck tb t vdd vss tspc_dff
+Xwrap tb rs wrap vdd vss counter_nor2
+Xcount t rs count vdd vss counter_nor2
+
+* decrement
+Xdec1 q1 q0b q1b q0 dec1 vdd vss counter_aoi22
+Xor1 q1b q0b or1 vdd vss counter_nand2
+Xnor1 q1 q0 nor1 vdd vss counter_nor2
+Xdec2 q2 nor1 q2b or1 dec2 vdd vss counter_aoi22
+Xor2 q2b q1b q0b or2 vdd vss counter_nand3
+Xnor2 q2 q1 q0 nor2 vdd vss counter_nor3
+Xdec3 q3 nor2 q3b or2 dec3 vdd vss counter_aoi22
+
+* next state: restart value, wrap value or decrement
+Xwrap0 wrap load0 wrap0 vdd vss counter_nand2
+Xrst0n rs rst0 restart0 vdd vss counter_nand2
+Xcount0 count q0b count0 vdd vss counter_nand2
+Xnext0 wrap0 restart0 count0 dq0 vdd vss counter_nand3
+Xwrap1 wrap load1 wrap1 vdd vss counter_nand2
+Xrst1n rs rst1 restart1 vdd vss counter_nand2
+Xcount1 count dec1 count1 vdd vss counter_nand2
+Xnext1 wrap1 restart1 count1 dq1 vdd vss counter_nand3
+Xwrap2 wrap load2 wrap2 vdd vss counter_nand2
+Xrst2n rs rst2 restart2 vdd vss counter_nand2
+Xcount2 count dec2 count2 vdd vss counter_nand2
+Xnext2 wrap2 restart2 count2 dq2 vdd vss counter_nand3
+Xwrap3 wrap load3 wrap3 vdd vss counter_nand2
+Xrst3n rs rst3 restart3 vdd vss counter_nand2
+Xcount3 count dec3 count3 vdd vss counter_nand2
+Xnext3 wrap3 restart3 count3 dq3 vdd vss counter_nand3
+
+* sel arm, at p0 falling in the last state (complement stored, as for t)
+* The flop is clocked straight from the tap, two stages ahead of ckn, because sel has
+* only 0.4 T from p0 falling to fb falling.
+Xarmd t s2 armd vdd vss counter_nand2
+Xarm armd clkb armb arm vdd vss tspc_dff
+
+* sel release once fb and refi are both low, done = arm (fbb refib + done)
+Nd1 doneb arm dm1 vss nmos_lvt l=20n nfin=2
+Nd2 dm1 fbb dm2 vss nmos_lvt l=20n nfin=2
+Nd3 dm2 refib vss vss nmos_lvt l=20n nfin=2
+Nd4 dm1 done vss vss nmos_lvt l=20n nfin=2
+Nd5 doneb arm vdd vdd pmos_lvt l=20n nfin=1
+Nd6 dm3 fbb vdd vdd pmos_lvt l=20n nfin=2
+Nd7 dm3 refib vdd vdd pmos_lvt l=20n nfin=2
+Nd8 doneb done dm3 vdd pmos_lvt l=20n nfin=2
+Cwdm1 dm1 vss {0.15f*wirescale*cspread}
+Cwdm2 dm2 vss {0.15f*wirescale*cspread}
+Cwdm3 dm3 vss {0.15f*wirescale*cspread}
+Cwdoneb doneb vss {0.15f*wirescale*cspread}
+Xdone doneb done vdd vss counter_inv
+
+* sel driver, sel = arm and not done, and never while inj_en is low
+* The inj_en term keeps a power-up arm state from stalling the ring when no
+* reference edge comes to release it.
+* The mux select gates and its selb inverter are about 130 fins, 6 to 8 fF with
+* wire and overlap. 10 fins turn that in about 12 ps at tt, and the NAND ahead of
+* them (4 fin stack, 3 fin pull-ups) sees a fanout of about four. arm is taken from
+* the flop's 2 fin stage, not its 1 fin buffer, to save a gate delay.
+Nselx1 selx arm sm vss nmos_lvt l=20n nfin=4
+Nselx2 sm doneb sm2 vss nmos_lvt l=20n nfin=4
+Nselx5 sm2 injc vss vss nmos_lvt l=20n nfin=4
+Nselx3 selx arm vdd vdd pmos_lvt l=20n nfin=3
+Nselx4 selx doneb vdd vdd pmos_lvt l=20n nfin=3
+Nselx6 selx injc vdd vdd pmos_lvt l=20n nfin=3
+Cwsm sm vss {0.15f*wirescale*cspread}
+Cwsm2 sm2 vss {0.15f*wirescale*cspread}
+Cwselx selx vss {0.15f*wirescale*cspread}
+Nsel1 sel selx vss vss nmos_lvt l=20n nfin=10
+Nsel2 sel selx vdd vdd pmos_lvt l=20n nfin=10
+Cwsel sel vss {0.15f*wirescale*cspread}
+
+* div to the logic
+* 2 fins: a flop clock in the logic and its wire, about 8 ps into 1 fF at tt
+Ndiv1 div tb vss vss nmos_lvt l=20n nfin=2
+Ndiv2 div tb vdd vdd pmos_lvt l=20n nfin=2
+Cwdiv div vss {0.15f*wirescale*cspread}
+
+* capture flag
+* sel goes through two gates first, which lets the flop hold while sel falls just
+* after refs rises.
+Xselbuf1 sel selc1 vdd vss counter_inv
+Xselbuf2 selc1 selc2 vdd vss counter_inv
+Xcapture selc2 rck capt vdd vss counter_sdff
+.ends counter

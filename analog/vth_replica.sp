@@ -1,0 +1,13 @@
+* kolmad detector threshold reference
+.subckt vth_replica out vdd vss
+* ring_inv's 1:1 ratio at 1 fin a side sits at the ring's switching threshold (0.34 V at tt)
+* on 5 uA, and the pair's 130 uS there (tables at 0.35 V) sets the output resistance
+Nn out out vss vss nmos_lvt l=20n nfin=1
+Np out out vdd vdd pmos_lvt l=20n nfin=1
+
+* decoupling
+* With 20 fF the detector's kickback moves out by about 1 mV, and it has settled to
+* 0.02 mV well before the next decision (7.7 kohm, 0.15 ns)
+Cdecouple out vss {20f*cspread}
+Cw out vss {0.15f*wirescale*cspread}
+.ends vth_replica

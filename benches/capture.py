@@ -1,0 +1,179 @@
+#!/usr/bin/env python3
+"""Capture bench: injection enabled at eight ring phases, ring preset fast and slow, and the early capture limit."""
+import argparse
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import line  # noqa: E402
+import loop  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+REFERENCE = loop.REFERENCE
+FIRST_EDGE = loop.FIRST_EDGE
+PHASES = 8
+EDGES = 6
+EARLY = (40e-12, 60e-12, 80e-12, 100e-12, 120e-12)
+# inj_en from the logic: a refc flop and the bridge, about 20 ps after the reference edge
+INJ_DELAY = 45e-12
+
+
+def codes_for(errors, ratio, workers):
+    """Fine codes at the band of the 4 GHz code whose free ring runs each error per reference cycle."""
+    band, _, _, _, _ = loop.preset(ratio, 1, workers)
+    table, _, _, _ = line.sweep([(band, fine) for fine in range(0, 64, 3)] + [(band, 63)], workers,
+                                "capture_table")
+    fines = np.array(sorted(fine for _, fine in table))
+    periods = np.array([table[band, fine] for fine in fines])
+    chosen = {}
+    for error in errors:
+        wanted = (REFERENCE - error) / ratio
+        index = int(np.argmin(np.abs(periods - wanted)))
+        chosen[error] = (band, int(fines[index]), float(periods[index]))
+    return chosen
+
+
+def deck(band, fine, ratio, vdd, shift, tstop, maxstep):
+    points = [(0, 0)]
+    edge = FIRST_EDGE + shift - 10e-12
+    while edge < tstop:
+        points += [(edge, 0), (edge + 20e-12, vdd), (edge + REFERENCE / 2, vdd),
+                   (edge + REFERENCE / 2 + 20e-12, 0)]
+        edge += REFERENCE
+    source = " ".join(f"{t:.6g} {v:.4g}" for t, v in points)
+    codes = "".join(f"V{name} {name} 0 {vdd if band >> bit & 1 else 0}\n" for bit, name in enumerate(loop.BANDS))
+    codes += "".join(f"V{name} {name} 0 {vdd if fine >> bit & 1 else 0}\n" for bit, name in enumerate(loop.FINES))
+    codes += "".join(f"V{name} {name} 0 {vdd if ratio >> bit & 1 else 0}\n" for bit, name in enumerate(loop.RATIOS))
+    enable = FIRST_EDGE + shift + INJ_DELAY
+    return f"""kolmad capture bench
+{spice.header()}{spice.cells(line.CELLS)}{spice.include("line", "kolmad")}
+Vdd vdd 0 {vdd}
+Vref refsrc 0 pwl({source})
+Rref refsrc ref_in 500
+{codes}Vinj injsrc 0 pwl(0 0 {enable:.6g} 0 {enable + 10e-12:.6g} {vdd})
+Rinj injsrc inj_en 500
+
+Xtop ref_in clk_out bb capt div refc {' '.join(loop.BANDS)} {' '.join(loop.FINES)} {' '.join(loop.RATIOS)} inj_en vdd 0 kolmad
+Cout clk_out 0 {{20f*cspread}}
+Xlbb bb lbb vdd 0 tap_inv
+Xlcapt capt lcapt vdd 0 tap_inv
+Xldiv div ldiv vdd 0 tap_inv
+Xlrefc refc lrefc vdd 0 tap_inv
+
+{line.ring_start(vdd)}
+.options method=trap rshunt=1e9
+.control
+tran 1p {tstop:.6g} 0 {maxstep:.4g}
+wrdata edges.txt v(xtop.p0) v(ref_in) v(clk_out) v(capt) v(div)
+wrdata end.txt v(xtop.p0)
+.endc
+.end
+"""
+
+
+def pulses(t, v, level):
+    """Widths of every high and low pulse of v, in seconds."""
+    rises = measure.crossings(t, v, level, "rise")
+    falls = measure.crossings(t, v, level, "fall")
+    edges = np.sort(np.concatenate([rises, falls]))
+    return np.diff(edges)
+
+
+def one(name, band, fine, ratio, vdd, shift):
+    folder = spice.work_folder("capture") / name
+    tstop = FIRST_EDGE + shift + EDGES * REFERENCE + 0.3e-9
+    text = deck(band, fine, ratio, vdd, shift, tstop, line.MAXSTEP)
+    spice.run(text, folder, tstop=tstop)
+    t, p0, ref, clk, capt, div = spice.read_vectors(folder / "edges.txt")
+    level = vdd / 2
+    references = measure.crossings(t, ref, level, "rise")
+    flags = np.interp(references[1:] - 50e-12, t, capt) > level
+    if not flags.any():
+        return dict(name=name, captured=0)
+    start = int(np.argmax(flags))
+    edges = references[start:]
+    rises = measure.crossings(t, clk, level, "rise")
+    max_delay = 0.75 * REFERENCE / ratio
+    after = t > edges[0] - REFERENCE / ratio
+    widths = pulses(t[after], p0[after], level)
+    deviation = measure.deviations(rises, edges, max_delay) * 1e12
+    divided = measure.crossings(t, div, level, "rise")
+    p0_rises = measure.crossings(t, p0, level, "rise")
+    divided = divided[(divided > edges[0]) & (divided < p0_rises[-1])]
+    return dict(name=name, captured=1, first_capture_edge=start + 1,
+                count_errors=measure.count_errors(rises, edges, ratio, max_delay),
+                missed=int(np.count_nonzero(~flags[start:])),
+                narrowest_p0_ps=float(widths.min() * 1e12),
+                deviation_ps=[float(x) for x in deviation],
+                div_errors=measure.divider_errors(p0_rises, divided, ratio) if divided.size > 1 else 0)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--ratio", type=int, default=int(os.environ.get("N", "16")))
+    parser.add_argument("--workers", type=int, default=int(os.environ.get("LINE_WORKERS", "4")))
+    args = parser.parse_args()
+    started = time.time()
+    vdd = spice.vdd()
+    ring = REFERENCE / args.ratio
+    try:
+        errors = [20e-12, -20e-12] + [-early for early in EARLY]
+        chosen = codes_for(errors, args.ratio, args.workers)
+        runs = []
+        for phase in range(PHASES):
+            # the ring starts from the same rails each time, so moving the
+            # reference moves the phase at which injection is enabled
+            shift = phase * ring / PHASES
+            runs.append((f"fast_phase{phase}", *chosen[20e-12][:2], shift))
+            runs.append((f"slow_phase{phase}", *chosen[-20e-12][:2], shift))
+        for early in EARLY:
+            runs.append((f"early{early * 1e12:.0f}", *chosen[-early][:2], 0.0))
+        with ThreadPoolExecutor(args.workers) as pool:
+            results = list(pool.map(lambda run: one(run[0], run[1], run[2], args.ratio, vdd, run[3]), runs))
+    except (spice.SimulationError, ValueError) as error:
+        print(f"capture bench failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"# corner {spice.corner_name()}, top on transistors with inj_en from a source "
+          f"{INJ_DELAY * 1e12:.0f} ps after the reference, N = {args.ratio}")
+    for error, (band, fine, period) in chosen.items():
+        print(f"# preset {error * 1e12:+.0f} ps a cycle: band {band} fine {fine}, "
+              f"free period {period * 1e12:.3f} ps ({(REFERENCE - args.ratio * period) * 1e12:+.1f} ps)")
+    clean = []
+    for result in results:
+        if not result["captured"]:
+            print(f"# {result['name']}: never captured")
+            continue
+        ok = result["count_errors"] == 0 and result["missed"] == 0 and result["div_errors"] == 0
+        print(f"# {result['name']}: first capture at edge {result['first_capture_edge']}, "
+              f"count errors {result['count_errors']}, missed {result['missed']}, div errors {result['div_errors']}, "
+              f"narrowest p0 {result['narrowest_p0_ps']:.1f} ps, deviations "
+              + " ".join(f"{x:.1f}" for x in result["deviation_ps"]))
+        clean.append((result, ok))
+    phased = [result for result, _ in clean if "phase" in result["name"]]
+    phases_ok = sum(1 for result, ok in clean if ok and "phase" in result["name"])
+    limit = 0.0
+    for early in EARLY:
+        match = [ok for result, ok in clean if result["name"] == f"early{early * 1e12:.0f}"]
+        if match and match[0]:
+            limit = early
+        else:
+            break
+    print(f"phases_captured = {phases_ok}")
+    print(f"phase_runs = {2 * PHASES}")
+    print(f"narrowest_p0_ps = {min(result['narrowest_p0_ps'] for result in phased):.2f}" if phased else "narrowest_p0_ps = nan")
+    print(f"early_capture_limit_ps = {limit * 1e12:.0f}")
+    print(f"div_errors = {sum(result['div_errors'] for result, _ in clean)}")
+    print(f"count_errors = {sum(result['count_errors'] for result, _ in clean)}")
+    print(f"wall_s = {time.time() - started:.1f}")
+    return 0 if phases_ok == 2 * PHASES else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

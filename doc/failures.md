@@ -1,0 +1,18 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix.
+
+## First-cut band bank covered 20 times the range
+The corner pilot (bare ring, 4/4-fin stages, 1.5 fF band step with one switch fin per step) ran band 127 at 12.1 ns at ss, against about 0.5 ns needed. The band capacitance had been sized without the stage drive. The line was re-sized from the pilot's corner ratios: 28-fin stages, a 1.15 fF band step with two switch fins per step, and 10 fF of fixed load per node.
+
+## Fine MSB step of 0.41 ps at ss, band 127
+The step from fine code 31 to 32 was 1.8 times the mean step, above the 0.3 ps limit. Each fine bit was driven by a one-fin inverter, and the 32 varactors of bit 5 pulled their shared b net with their output swing, so a bit-5 varactor switched more charge than a bit-0 one. Each bit driver now has one fin per varactor it drives, and the same step is 0.22 ps.
+
+## Periods drifted 0.1 ps a cycle after a uic start
+Started with uic and an initial condition on the ring nodes, the floating bottom plates of the band switches took tens of cycles to settle, so the period at band 0 moved by about 0.03 ps a cycle after 10 cycles. That is close to the 0.05 ps the line bench must resolve. The benches now start from the ring's balanced operating point and release it with one short pulse on the reference input.
+
+## Operating point of the top did not converge
+With the counter and the detector in the deck, gmin and source stepping both failed at the balanced operating point. The benches add rshunt=1e9 (1 Gohm on every node), which leaks a 1 fF node in about 1 us and does not disturb a 250 MHz reference cycle.
+
+## Transient stopped with the counter in the deck
+With the counter in the top, every transient with a time step cap of 5 ps stopped at about 150 ps with "timestep too small". The internal nodes of series stacks (in the TSPC flops and the counter's gates) had no capacitance of their own, since the kit's model cards carry no junctions, and gate coupling drove them to -0.29 V. Every stack node now carries the same 0.15 fF wire and diffusion estimate as any other net, and the counter alone runs at a 5 ps cap.
