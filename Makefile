@@ -7,7 +7,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export CORNER N PRESET
 
-.PHONY: all setup tables line loop capture test check model logic pnr noise wireload datasheet clean
+.PHONY: all setup tables line loop capture counter detector test check model logic pnr noise wireload datasheet clean
 
 all: loop
 
@@ -30,6 +30,12 @@ loop: $(PYTHON)
 
 capture: $(PYTHON)
 	$(PYTHON) benches/capture.py
+
+counter: $(PYTHON)
+	$(PYTHON) benches/counter.py
+
+detector: $(PYTHON)
+	$(PYTHON) benches/detector.py
 
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests

@@ -1,8 +1,8 @@
 * kolmad band bank
 .subckt band_bank node b0 b1 b2 b3 b4 b5 b6 vdd vss
-* 1.15 fF a step: band 127 reaches 1.8 GHz at ff while a band step stays
-* near 65% of the fine span at ss
-.param clsb=1.15f
+* 1.04 fF a step puts band 127 at 1.89 GHz at ff. The step is then 14.3 ps
+* at ss near band 64, 94% of the fine span there (doc/failures.md).
+.param clsb=1.04f
 
 * bit 0
 * Code inverters, then a bottom-plate switch of 2 fins a step (about 4 kohm at

@@ -28,7 +28,7 @@ def codes_for(errors, ratio, workers):
     """Fine codes at the band of the 4 GHz code whose free ring runs each error per reference cycle."""
     band, _, _, _, _ = loop.preset(ratio, 1, workers)
     table, _, _, _ = line.sweep([(band, fine) for fine in range(0, 64, 3)] + [(band, 63)], workers,
-                                "capture_table")
+                                "capture_table", parts=workers)
     fines = np.array(sorted(fine for _, fine in table))
     periods = np.array([table[band, fine] for fine in fines])
     chosen = {}
@@ -59,17 +59,8 @@ Rref refsrc ref_in 500
 {codes}Vinj injsrc 0 pwl(0 0 {enable:.6g} 0 {enable + 10e-12:.6g} {vdd})
 Rinj injsrc inj_en 500
 
-Xtop ref_in clk_out bb capt div refc {' '.join(loop.BANDS)} {' '.join(loop.FINES)} {' '.join(loop.RATIOS)} inj_en vdd 0 kolmad
-Cout clk_out 0 {{20f*cspread}}
-Xlbb bb lbb vdd 0 tap_inv
-Xlcapt capt lcapt vdd 0 tap_inv
-Xldiv div ldiv vdd 0 tap_inv
-Xlrefc refc lrefc vdd 0 tap_inv
-
-{line.ring_start(vdd)}
-.options method=trap rshunt=1e9
-.control
-tran 1p {tstop:.6g} 0 {maxstep:.4g}
+{line.top(vdd)}.control
+tran 1p {tstop:.9g} 0 {maxstep:.4g}
 wrdata edges.txt v(xtop.p0) v(ref_in) v(clk_out) v(capt) v(div)
 wrdata end.txt v(xtop.p0)
 .endc
@@ -77,23 +68,14 @@ wrdata end.txt v(xtop.p0)
 """
 
 
-def pulses(t, v, level):
-    """Widths of every high and low pulse of v, in seconds."""
-    rises = measure.crossings(t, v, level, "rise")
-    falls = measure.crossings(t, v, level, "fall")
-    edges = np.sort(np.concatenate([rises, falls]))
-    return np.diff(edges)
-
-
 def one(name, band, fine, ratio, vdd, shift):
     folder = spice.work_folder("capture") / name
     tstop = FIRST_EDGE + shift + EDGES * REFERENCE + 0.3e-9
-    text = deck(band, fine, ratio, vdd, shift, tstop, line.MAXSTEP)
-    spice.run(text, folder, tstop=tstop)
+    line.run_with_retries(lambda step: deck(band, fine, ratio, vdd, shift, tstop, step), folder, tstop)
     t, p0, ref, clk, capt, div = spice.read_vectors(folder / "edges.txt")
     level = vdd / 2
     references = measure.crossings(t, ref, level, "rise")
-    flags = np.interp(references[1:] - 50e-12, t, capt) > level
+    flags = measure.levels_at(t, capt, references[1:] - 50e-12, level)
     if not flags.any():
         return dict(name=name, captured=0)
     start = int(np.argmax(flags))
@@ -101,7 +83,7 @@ def one(name, band, fine, ratio, vdd, shift):
     rises = measure.crossings(t, clk, level, "rise")
     max_delay = 0.75 * REFERENCE / ratio
     after = t > edges[0] - REFERENCE / ratio
-    widths = pulses(t[after], p0[after], level)
+    widths = measure.pulse_widths(t[after], p0[after], level)
     deviation = measure.deviations(rises, edges, max_delay) * 1e12
     divided = measure.crossings(t, div, level, "rise")
     p0_rises = measure.crossings(t, p0, level, "rise")

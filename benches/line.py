@@ -25,8 +25,12 @@ RATIO = 16
 PERIOD_GUESS = {"tt": (155, 5.6, 0.14), "ss": (222, 9.3, 0.26), "ff": (115, 3.7, 0.10)}
 CYCLES_PER_WINDOW = 14.5
 LEAD_CYCLES = 40
-# A 5 ps cap stops the transient just after the start from rails.
+# A 5 ps cap stops the transient just after the start from rails, and 2.5 ps
+# (100 steps a cycle at 4 GHz) is used in every bench. ngspice still stops now
+# and then with "timestep too small" at random times, so a run is repeated
+# with the smaller caps that follow, and each repeat is printed.
 MAXSTEP = 2.5e-12
+RETRY_STEPS = (1.6e-12, 1.0e-12)
 SETTLE, COUNT = 2, 8
 
 
@@ -58,11 +62,11 @@ def full_settings():
     return sorted(settings)
 
 
-def chunks(settings, corner, workers):
+def chunks(settings, corner, parts):
     """Split settings into runs of similar period so each run gets its own time step."""
     ordered = sorted(settings, key=lambda code: guess_ps(corner, *code))
     total = sum(CYCLES_PER_WINDOW for _ in ordered)
-    parts = max(1, min(len(ordered), 2 * workers))
+    parts = max(1, min(len(ordered), parts))
     share = total / parts
     groups, current, load = [], [], 0.0
     for code in ordered:
@@ -84,12 +88,46 @@ def pwl(levels, starts, vdd, edge=20e-12):
     return " ".join(f"{t:.6g} {v:.4g}" for t, v in points)
 
 
+def top(vdd):
+    """The top with its output load and the loads of its logic outputs, started from rails."""
+    bands = " ".join(f"b{bit}" for bit in range(BAND_BITS))
+    fines = " ".join(f"f{bit}" for bit in range(FINE_BITS))
+    ratios = " ".join(f"n{bit}" for bit in range(5))
+    return f"""Xtop ref_in clk_out bb capt div refc {bands} {fines} {ratios} inj_en vdd 0 kolmad
+Cout clk_out 0 {{20f*cspread}}
+
+* logic inputs
+Xlbb bb lbb vdd 0 tap_inv
+Xlcapt capt lcapt vdd 0 tap_inv
+Xldiv div ldiv vdd 0 tap_inv
+Xlrefc refc lrefc vdd 0 tap_inv
+
+* Started from rails on the ring nodes, since the balanced operating point
+* leaves every latch in the deck undecided. The shunt helps the counter's
+* dynamic nodes to an operating point; 1 Gohm leaks a 1 fF node in 1 us.
+{ring_start(vdd)}
+.options method=trap rshunt=1e9
+"""
+
+
 def ring_start(vdd):
     levels = [0, vdd, 0, vdd, 0]
     return ".ic " + " ".join(f"v(xtop.p{node})={level}" for node, level in enumerate(levels))
 
 
-def deck(settings, corner, vdd, folder):
+def run_with_retries(make_deck, folder, tstop):
+    """Run the deck that make_deck(maxstep) gives, at smaller caps after a stop."""
+    for maxstep in (MAXSTEP,) + RETRY_STEPS:
+        try:
+            return spice.run(make_deck(maxstep), folder, tstop=tstop), maxstep
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or maxstep == RETRY_STEPS[-1]:
+                raise
+            print(f"# {folder.name}: timestep too small at a {maxstep * 1e12:.1f} ps cap, run again",
+                  file=sys.stderr)
+
+
+def deck(settings, corner, vdd, folder, maxstep=MAXSTEP):
     """One transient through the given settings, the top's ring free-running with injection off."""
     lengths = [CYCLES_PER_WINDOW * guess_ps(corner, *code) * 1e-12 for code in settings]
     # The bottom plates of the band switches settle over about 30 cycles after
@@ -109,10 +147,6 @@ def deck(settings, corner, vdd, folder):
         levels = [fine >> bit & 1 for _, fine in settings]
         sources.append(f"Vf{bit} fs{bit} 0 pwl({pwl(levels, starts, vdd)})\nRf{bit} fs{bit} f{bit} 500")
     ratio = "".join(f"Vn{bit} n{bit} 0 {vdd if RATIO >> bit & 1 else 0}\n" for bit in range(5))
-    bands = " ".join(f"b{bit}" for bit in range(BAND_BITS))
-    fines = " ".join(f"f{bit}" for bit in range(FINE_BITS))
-    ratios = " ".join(f"n{bit}" for bit in range(5))
-
     text = f"""kolmad line bench
 {spice.header()}{spice.cells(CELLS)}{spice.include("line", "kolmad")}
 Vdd vdd 0 {vdd}
@@ -123,22 +157,8 @@ Rref refsrc ref_in 500
 Vinj inj_en 0 0
 {ratio}{chr(10).join(sources)}
 
-Xtop ref_in clk_out bb capt div refc {bands} {fines} {ratios} inj_en vdd 0 kolmad
-Cout clk_out 0 {{20f*cspread}}
-
-* logic inputs
-Xlbb bb lbb vdd 0 tap_inv
-Xlcapt capt lcapt vdd 0 tap_inv
-Xldiv div ldiv vdd 0 tap_inv
-Xlrefc refc lrefc vdd 0 tap_inv
-
-* Started from rails on the ring nodes, since the balanced operating point
-* leaves every latch in the deck undecided. The shunt helps the counter's
-* dynamic nodes to an operating point; 1 Gohm leaks a 1 fF node in 1 us.
-{ring_start(vdd)}
-.options method=trap rshunt=1e9
-.control
-tran 1p {tstop:.6g} 0 {MAXSTEP:.4g}
+{top(vdd)}.control
+tran 1p {tstop:.9g} 0 {maxstep:.4g}
 wrdata p0.txt v(xtop.p0)
 wrdata div.txt v(div)
 wrdata end.txt v(xtop.p0)
@@ -151,23 +171,25 @@ rusage all
 
 def run_chunk(index, settings, corner, vdd, base, check_div):
     folder = base / f"run{index:02d}"
-    text, windows, tstop = deck(settings, corner, vdd, folder)
-    log = spice.run(text, folder, tstop=tstop)
+    _, windows, tstop = deck(settings, corner, vdd, folder)
+    log, _ = run_with_retries(lambda step: deck(settings, corner, vdd, folder, step)[0], folder, tstop)
     t, p0 = spice.read_vectors(folder / "p0.txt")
     td, div = spice.read_vectors(folder / "div.txt")
     periods = measure.window_periods(t, p0, vdd / 2, windows, settle=SETTLE, count=COUNT)
     rises = measure.crossings(t, p0, vdd / 2, "rise")
     divs = measure.crossings(td, div, vdd / 2, "rise")
+    divs = divs[(divs > rises[0]) & (divs < rises[-1])]
     cpu, points = spice.cpu_seconds(log)
     errors = measure.divider_errors(rises, divs, RATIO) if check_div else 0
     return dict(zip(settings, periods)), errors, cpu, points
 
 
-def sweep(settings, workers, name="line", check_div=False):
+def sweep(settings, workers, name="line", check_div=False, parts=None):
     corner = spice.corner_name()
     vdd = spice.vdd()
     base = spice.work_folder(name)
-    groups = chunks(settings, corner, workers)
+    # every run starts with LEAD_CYCLES of settling, so one run a worker
+    groups = chunks(settings, corner, parts or workers)
     table, div_errors, cpu, points = {}, 0, 0.0, 0
     with ThreadPoolExecutor(workers) as pool:
         for part, errors, seconds, count in pool.map(

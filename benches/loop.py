@@ -37,7 +37,7 @@ def preset(ratio, sign, workers):
     guess = int(round((target * 1e12 - base - 32 * fine_step) / band_step))
     bands = [band for band in (guess - 1, guess, guess + 1) if 0 <= band <= 127]
     table, _, cpu, _ = line.sweep([(band, fine) for band in bands for fine in (0, 63)],
-                                  workers, "loop_bands")
+                                  workers, "loop_bands", parts=3)
 
     # keep the lock code and the preset inside the span, nearest mid-span
     usable = []
@@ -53,7 +53,7 @@ def preset(ratio, sign, workers):
     low, high = table[band, 0], table[band, 63]
     centre = int(round((wanted - low) / (high - low) * 63))
     fines = [fine for fine in range(centre - 2, centre + 3) if 0 <= fine <= 63]
-    near, _, seconds, _ = line.sweep([(band, fine) for fine in fines], workers, "loop_fine")
+    near, _, seconds, _ = line.sweep([(band, fine) for fine in fines], workers, "loop_fine", parts=3)
     fine = min(fines, key=lambda code: abs(near[band, code] - wanted))
     return band, fine, near[band, fine], near, cpu + seconds
 
@@ -77,20 +77,8 @@ Vref refsrc 0 pwl({source})
 Rref refsrc ref_in 500
 
 {logic}
-Xtop ref_in clk_out bb capt div refc {' '.join(BANDS)} {' '.join(FINES)} {' '.join(RATIOS)} inj_en vdd 0 kolmad
-Cout clk_out 0 {{20f*cspread}}
-
-* logic inputs
-Xlbb bb lbb vdd 0 tap_inv
-Xlcapt capt lcapt vdd 0 tap_inv
-Xldiv div ldiv vdd 0 tap_inv
-Xlrefc refc lrefc vdd 0 tap_inv
-
-* See the line bench for the start and the shunt.
-{line.ring_start(vdd)}
-.options method=trap rshunt=1e9
-.control
-tran 1p {tstop:.6g} 0 {maxstep:.4g}
+{line.top(vdd)}.control
+tran 1p {tstop:.9g} 0 {maxstep:.4g}
 wrdata edges.txt v(clk_out) v(ref_in) v(xtop.p0)
 wrdata logic.txt v(bb) v(capt) {' '.join(f'v({name})' for name in FINES)} v(inj_en) v(gear)
 wrdata supply.txt i(vdd) v(vdd)
@@ -114,8 +102,8 @@ def analyse(folder, ratio, vdd):
 
     # capture flag and decision of edge k, read just before edge k + 1
     before = references[1:] - 50e-12
-    flags = np.interp(before, tl, capt) > level
-    decisions_all = (np.interp(before, tl, bb) > level).astype(int)
+    flags = measure.levels_at(tl, capt, before, level)
+    decisions_all = measure.levels_at(tl, bb, before, level).astype(int)
     if not flags.any():
         raise ValueError("the capture flag never rose, so no reference edge held the ring")
     start = int(np.argmax(flags))
@@ -169,9 +157,9 @@ def main():
     try:
         band, fine, period, near, table_cpu = preset(args.ratio, sign, args.workers)
         folder = spice.work_folder("loop")
-        tstop = FIRST_EDGE + (RELEASE + args.cycles) * REFERENCE + 0.4e-9
-        maxstep = line.MAXSTEP
-        log = spice.run(deck(band, fine, args.ratio, vdd, folder, tstop, maxstep), folder, tstop=tstop)
+        tstop = FIRST_EDGE + (RELEASE + args.cycles + 1) * REFERENCE + 0.4e-9
+        log, maxstep = line.run_with_retries(
+            lambda step: deck(band, fine, args.ratio, vdd, folder, tstop, step), folder, tstop)
         result, trace = analyse(folder, args.ratio, vdd)
     except (spice.SimulationError, cosim.CosimError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
@@ -188,6 +176,7 @@ def main():
     print("# decision " + "".join(str(value) for value in trace["decision"]))
     for name, value in result.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"time_step_cap_ps = {maxstep * 1e12:.2f}")
     print(f"preset_band = {band}")
     print(f"preset_fine = {fine}")
     print(f"loop_cpu_s = {cpu:.1f}")

@@ -270,6 +270,30 @@ def position_difference(table, bank="fine"):
     return max(differences) * 1e12
 
 
+# Pulses and sampled levels
+
+def pulse_widths(t, v, level):
+    """Widths of every complete high and low pulse of v about level, in seconds."""
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    edges = np.sort(np.concatenate([rises, falls]))
+    if edges.size < 2:
+        raise ValueError("fewer than two edges, so no pulse is complete")
+    return np.diff(edges)
+
+
+def levels_at(t, v, instants, level):
+    """Whether v lies above level at each instant (interpolated between samples)."""
+    t = _times("t", t, strict=True)
+    v = _vector("v", v, 2)
+    instants = _vector("instants", instants)
+    if t.size != v.size:
+        raise ValueError("t and v differ in length")
+    if instants.min() < t[0] or instants.max() > t[-1]:
+        raise ValueError("an instant lies outside the vectors")
+    return np.interp(instants, t, v) > level
+
+
 # Divider
 
 def divider_errors(rises, divided, n):

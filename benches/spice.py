@@ -105,8 +105,10 @@ def run(deck, folder, tstop=None, timeout=None):
         raise SimulationError(f"ngspice timed out in {folder}") from error
     log = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(log)
+    stopped = re.search(r"(?i)timestep too small", log)
     if done.returncode != 0:
-        raise SimulationError(f"ngspice exited {done.returncode} in {folder}")
+        reason = " (timestep too small)" if stopped else ""
+        raise SimulationError(f"ngspice exited {done.returncode} in {folder}{reason}")
     bad = [line for line in log.splitlines()
            if re.search(r"(?i)\berror\b|timestep too small|aborted", line)
            and "errors in" not in line.lower()]
@@ -117,7 +119,7 @@ def run(deck, folder, tstop=None, timeout=None):
         if not end.exists():
             raise SimulationError(f"no end.txt in {folder}: the transient did not finish")
         reached = read_vectors(end)[0][-1]
-        if reached < tstop * (1 - 1e-6):
+        if reached < tstop * (1 - 1e-6) - 0.5e-12:
             raise SimulationError(f"the transient stopped at {reached:.4g} s of {tstop:.4g} s in {folder}")
     return log
 

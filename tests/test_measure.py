@@ -552,3 +552,28 @@ def test_divider_errors_reject_bad_edges(divided):
     rises = np.arange(100) * 250 * PS
     with pytest.raises(ValueError):
         measure.divider_errors(rises, np.asarray(divided, dtype=float), 16)
+
+
+# Pulses and sampled levels
+
+def test_pulse_widths_of_known_clock():
+    t = np.arange(0, 2e-9, 1e-12)
+    v = clock(t, [0.2e-9, 0.45e-9, 0.7e-9], 100e-12)
+    widths = measure.pulse_widths(t, v, VDD / 2) * 1e12
+    assert widths == pytest.approx([100, 150, 100, 150, 100], abs=0.01)
+
+
+def test_pulse_widths_need_two_edges():
+    t = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(ValueError):
+        measure.pulse_widths(t, clock(t, [0.2e-9], 2e-9), VDD / 2)
+
+
+def test_levels_at_reads_both_states():
+    t = np.arange(0, 2e-9, 1e-12)
+    v = clock(t, [0.5e-9], 0.5e-9)
+    assert list(measure.levels_at(t, v, [0.2e-9, 0.7e-9, 1.5e-9], VDD / 2)) == [False, True, False]
+    with pytest.raises(ValueError):
+        measure.levels_at(t, v, [3e-9], VDD / 2)
+    with pytest.raises(ValueError):
+        measure.levels_at(t, v[:-5], [1e-9], VDD / 2)

@@ -16,3 +16,6 @@ With the counter and the detector in the deck, gmin and source stepping both fai
 
 ## Transient stopped with the counter in the deck
 With the counter in the top, every transient with a time step cap of 5 ps stopped at about 150 ps with "timestep too small". The internal nodes of series stacks (in the TSPC flops and the counter's gates) had no capacitance of their own, since the kit's model cards carry no junctions, and gate coupling drove them to -0.29 V. Every stack node now carries the same 0.15 fF wire and diffusion estimate as any other net, and the counter alone runs at a 5 ps cap.
+
+## Band overlap below 15% on the slow bands at ss
+The band step grows from band 0 to band 127, because at fast bands the switch resistance hides part of each capacitor, while the fine span grows less. With a 1.15 fF band step the least overlap at tt was 15.8%, at the step from band 63 to 64 (line bench, tt). With 1.04 fF, the smallest step that keeps band 127 below 1.9 GHz at ff (1.888 GHz), the step from band 63 to 64 at ss is 14.3 ps against a fine span of 15.25 ps, an overlap of 6.3% (line sweep at ss of bands 63 and 64). Since the ratio of band step to fine span is a ratio of capacitances, the stage width does not help. Meeting 15% at ss with the range at ff needs about 1.25 times the fine bank's switched capacitance for the same fine step, which is a change of the fine bank (for example a larger varactor with a stronger stage). The row stays open at ss, and this note counts as the first two attempts.
