@@ -22,3 +22,28 @@ The pilot and the sizing runs that followed it changed three of the plan's budge
 - **Fine step.** The step in ps depends on the stage drive alone (a varactor's charge times dT/dC), not on the node load, so it is set by the stage width. The largest step is at ss on band 127, where the edges are slowest, and the smallest at ff on band 0. With 28-fin stages the sizing runs gave a mean step of about 0.24 ps at ss band 127 and 0.09 ps at ff band 0, a ratio near 2.8 against the plan's 2.5 (0.25 over 0.10). The plan's window (0.10 ps at ff, 0.25 ps at ss) therefore can't both hold. We keep the 0.3 ps limit at every band and corner with some margin and accept a smallest step of about 0.09 ps at ff, which makes the 20 ps preset about 14 codes there.
 - **Spread across bands (DR-9).** The mean step at band 127 is about 1.4 times that at band 0 at ss, above the plan's 1.3. Band 127 at ss runs near 0.8 GHz, far below the range the loop uses, but the line bench holds the step limit there too.
 - **Band step.** Band 127 must reach 1.9 GHz at ff, where the drive is strongest, while the band step must stay below 75% of the fine span at ss. A 1.15 fF band step with 28-fin stages gives about 65% at ss.
+
+## Line
+
+The line bench (`benches/line.py`, bench `line` of `signoff/kolmad.toml`) runs the top itself with injection off, so the ring carries every tap the loop has. The codes are stepped by PWL sources through 500 ohm, and each setting's period is the mean of 8 cycles after 2 settling cycles. It sweeps each carry type of the band code at two positions (fine 0 and 63), each carry type of the fine code at two positions (bands 0 and 127), and the four corners of the code space.
+
+Before the band step was cut to 1.04 fF, a line run at tt with 1.15 fF (`benches/line.py` at tt, 63 of its settings, transistors) gave 154.95 ps at band 0 fine 0, a fine step of 0.123 to 0.140 ps at band 0 with no reversal, band steps from 4.6 ps (band 0) to 9.3 ps (band 63), and a least overlap of 15.8% between bands 63 and 64. Runs of single settings at the new band step gave, at ff, 113.55 ps at band 0 and 529.6 ps at band 127 fine 63 (1.888 GHz), and at ss an overlap of 6.3% between bands 63 and 64 (see `doc/failures.md`). The sign-off run's figures at every corner are in the results table below.
+
+## Loop
+
+The loop bench (`benches/loop.py`, `make loop`) runs the whole top on transistors with the RTL of `rtl/` in d_cosim (Icarus). It first measures a short line table at its corner to find the band and fine code whose free ring is 20 ps a reference cycle fast at N = 16. The logic starts from those presets, raises inj_en at the first reference edge, and releases the fine code at the third, where the counter's restart has put sel ahead of the reference. Intervals are counted from that first capture.
+
+A run at tt with the 1.15 fF band step (`python3 benches/loop.py` at tt, transistors, preset band 17 fine 8, free period 248.763 ps) gave:
+
+| Figure | Value |
+|---|---|
+| first injected deviation | 19.06 ps |
+| lock_cycles | 16 |
+| dj_pp_ps | 8.15 |
+| duty_pct | 49.88 |
+| power_mw | 0.655 |
+| count_errors | 0 |
+| sign_errors | 4 |
+| CPU | 1239 s for 69,993 time points (17.7 ms a point), and 901 s for its line table |
+
+The deviation falls by about 1.5 ps a cycle in the fast gear, crosses zero at interval 14 and settles between -5 and -8 ps, where the code dithers between 18 and 19. The detector still reads "fast" until the deviation reaches about -5 ps, so the injected edge sits about 6 ps early in lock. That static skew comes from the mux, whose natural path is driven by the slow fb edge and whose reference path by a fast refi edge, and it is what the four sign errors count (code moves up while the deviation is below -5 ps). Matching the refi edge to the fb edge is the fix, and it has not been made yet.
