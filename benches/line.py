@@ -23,6 +23,8 @@ RATIO = 16
 # Windows are made long enough for the slowest corner, and a window that still
 # holds too few edges fails the bench.
 PERIOD_GUESS = {"tt": (155, 5.6, 0.14), "ss": (222, 9.3, 0.26), "ff": (115, 3.7, 0.10)}
+# The bands near 4 GHz, where the loop bench looks first, step by less.
+BAND_STEP_NEAR_4GHZ = {"tt": 5.1, "ss": 7.0, "ff": 3.3}
 CYCLES_PER_WINDOW = 14.5
 LEAD_CYCLES = 40
 # A 5 ps cap stops the transient just after the start from rails, and 2.5 ps

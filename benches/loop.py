@@ -28,26 +28,43 @@ def preset(ratio, sign, workers):
     """Band and fine code whose free ring runs the preset error per reference cycle.
 
     A short line table at this corner: three bands around the guess at both
-    fine ends, then five fine codes around the interpolated preset period.
+    fine ends (again around a better guess if none fits), then five fine codes
+    around the interpolated preset period.
     """
     corner = spice.corner_name()
     target = REFERENCE / ratio
     wanted = (REFERENCE - sign * PRESET_ERROR) / ratio
     base, band_step, fine_step = line.PERIOD_GUESS.get(corner, line.PERIOD_GUESS["ss"])
+    band_step = line.BAND_STEP_NEAR_4GHZ.get(corner, band_step)
     guess = int(round((target * 1e12 - base - 32 * fine_step) / band_step))
-    bands = [band for band in (guess - 1, guess, guess + 1) if 0 <= band <= 127]
-    table, _, cpu, _ = line.sweep([(band, fine) for band in bands for fine in (0, 63)],
-                                  workers, "loop_bands", parts=3)
+    table, cpu, usable, tried = {}, 0.0, [], []
 
-    # keep the lock code and the preset inside the span, nearest mid-span
-    usable = []
-    for band in bands:
-        low, high = table[band, 0], table[band, 63]
-        if low < min(wanted, target) and high > max(wanted, target):
-            lock_code = (target - low) / (high - low) * 63
-            usable.append((abs(lock_code - 32), band))
+    # three bands around the guess; if none holds the target, guess again from
+    # the measured band step and try once more on each side
+    for attempt in range(3):
+        bands = [band for band in (guess - 1, guess, guess + 1) if 0 <= band <= 127 and band not in tried]
+        if not bands:
+            break
+        tried += bands
+        part, _, seconds, _ = line.sweep([(band, fine) for band in bands for fine in (0, 63)],
+                                         workers, f"loop_bands{attempt}", parts=3)
+        table.update(part)
+        cpu += seconds
+
+        # keep the lock code and the preset inside the span, nearest mid-span
+        for band in bands:
+            low, high = table[band, 0], table[band, 63]
+            if low < min(wanted, target) and high > max(wanted, target):
+                lock_code = (target - low) / (high - low) * 63
+                usable.append((abs(lock_code - 32), band))
+        if usable:
+            break
+        low_band, high_band = min(tried), max(tried)
+        step = (table[high_band, 0] - table[low_band, 0]) / max(1, high_band - low_band)
+        middle = (table[low_band, 0] + table[low_band, 63]) / 2
+        guess = low_band + int(round((target - middle) / step))
     if not usable:
-        raise spice.SimulationError(f"no band of {bands} holds {target * 1e12:.1f} ps "
+        raise spice.SimulationError(f"no band of {sorted(tried)} holds {target * 1e12:.1f} ps "
                                     f"and {wanted * 1e12:.1f} ps in its fine span")
     band = min(usable)[1]
     low, high = table[band, 0], table[band, 63]
