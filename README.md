@@ -16,11 +16,21 @@ kolmad is a multiplying DLL for the PHY of a wide stacked-memory interface. It m
 
 ## Results
 
-| Figure | Value | Corner | Run | Source |
-|---|---|---|---|---|
-| Lock at N = 16 from the 20 ps preset | see `doc/datasheet.md` | tt | `make loop` | transistors |
-| Deterministic jitter in lock | see `doc/datasheet.md` | tt | `make loop` | transistors |
-| Highest and lowest frequency, fine step, band overlap | see `doc/datasheet.md` | tt, ss, ff | line bench | transistors |
+| Figure | tt | ss | ff | Run | Source |
+|---|---|---|---|---|---|
+| Lock at N = 16 from the 20 ps preset (cycles, limit 30) | 16 | not run | not run | loop bench in the sign-off run | transistors |
+| First injected deviation (ps, 20 ± 2) | 20.21 | not run | not run | loop bench | transistors |
+| Deterministic jitter in lock (ps pp, limit 10) | 7.74 | not run | not run | loop bench | transistors |
+| Duty cycle in lock (%) | 49.8 | not run | not run | loop bench | transistors |
+| Power at 4 GHz (mW, limit 6) | 0.74 | not run | not run | loop bench | transistors |
+| Count errors, sign errors (limits 0) | 0, 1 | not run | not run | loop bench | transistors |
+| Highest frequency, band 0 fine 0 (GHz, at least 4) | 6.46 | 4.55 | 8.81 | line bench | transistors |
+| Lowest frequency, band 127 fine 63 (GHz, at most 2) | 1.21 | 0.77 | 1.89 | line bench | transistors |
+| Largest fine step (ps, at most 0.3) | 0.184 | 0.251 | 0.133 | line bench | transistors |
+| Fine reversals | 0 | 0 | 0 | line bench | transistors |
+| Least band overlap (%, at least 15) | 20.3 | 8.5 (open) | 30.7 | line bench | transistors |
+
+Every figure is from the schematic, pre-layout, in the sign-off run of `.ci/run` on a clean clone. The loop bench runs at tt alone for now.
 
 `doc/datasheet.md` gives every figure with its run, and `signoff/pending` lists every row that is not met or not built yet.
 

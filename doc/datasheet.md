@@ -13,7 +13,9 @@ Before anything was sized we ran a bare five-stage ring (first-cut 4/4-fin stage
 | ff | 0 | 365.29 | 431.67 | 1.054 |
 | ff | 127 | 4849 | 4916 | 1.074 |
 
-The ss/ff period ratio is 1.70 at band 0 and 2.50 at band 127. The fine step grows by 1.03 (ss) and 1.02 (ff) from band 0 to band 127 in the pilot, but that ring was far too slow for the Miller effect of DR-9 to show. The pilot took 8.0 ms of CPU a time point (36.1 s for 4514 points at ss, band 0) for 1505 transistors.
+The ss/ff period ratio is 1.70 at band 0 and 2.50 at band 127.
+
+A loop-sized deck (the top of about 1,940 transistors with the logic in d_cosim, the loop bench's deck at ss with a 2.5 ps cap on the time step) took 51.1 s of CPU for its first 2 ns, 823 time points with its operating point. That run shared the machine with a sign-off run using every core, so its 62 ms a point is an upper bound. The loop run at tt below took 17.7 ms a point, which puts the 40-cycle loop at about 20 minutes of CPU a corner, inside the 30 minutes that the two-run form would replace. The fine step grows by 1.03 (ss) and 1.02 (ff) from band 0 to band 127 in the pilot, but that ring was far too slow for the Miller effect of DR-9 to show. The pilot took 8.0 ms of CPU a time point (36.1 s for 4514 points at ss, band 0) for 1505 transistors.
 
 ## Budgets re-derived from the runs
 
@@ -47,3 +49,40 @@ A run at tt with the 1.15 fF band step (`python3 benches/loop.py` at tt, transis
 | CPU | 1239 s for 69,993 time points (17.7 ms a point), and 901 s for its line table |
 
 The deviation falls by about 1.5 ps a cycle in the fast gear, crosses zero at interval 14 and settles between -5 and -8 ps, where the code dithers between 18 and 19. The detector still reads "fast" until the deviation reaches about -5 ps, so the injected edge sits about 6 ps early in lock. That static skew comes from the mux, whose natural path is driven by the slow fb edge and whose reference path by a fast refi edge, and it is what the four sign errors count (code moves up while the deviation is below -5 ps). Matching the refi edge to the fb edge is the fix, and it has not been made yet.
+
+## Sign-off run
+
+The figures below come from `signoff run signoff/kolmad.toml` inside `.ci/run` on a clean clone (42 minutes of wall time on 8 cores, 262 minutes of CPU, every bench's runs sharing the machine), all on schematic transistors. The verdict was SIGNOFF OPEN, with every failed row on the pending list.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| fmax_ghz (band 0, fine 0) | 6.456 | 4.553 | 8.807 |
+| fmin_ghz (band 127, fine 63) | 1.210 | 0.774 | 1.888 |
+| overlap_pct (least) | 20.30 | 8.53 | 30.66 |
+| fine_step_ps (largest) | 0.184 | 0.251 | 0.133 |
+| smallest fine step (ps) | 0.122 | 0.170 | 0.083 |
+| fine_reversals | 0 | 0 | 0 |
+| mean fine step, band 0 / band 127 (ps) | 0.128 / 0.182 | 0.179 / 0.251 | 0.091 / 0.132 |
+| spread of the mean step across bands (DR-9) | 1.43 | 1.40 | 1.45 |
+| band step, least / largest (ps) | 4.15 / 8.75 | 6.56 / 13.97 | 2.57 / 5.45 |
+| largest difference between the two positions of a carry type, band / fine (ps) | 0.49 / 0.015 | 0.86 / 0.021 | 0.30 / 0.009 |
+| div errors over the sweep | 0 | 0 | 0 |
+| line bench CPU (s) / time points | 8667 / 295,292 | 10750 / 469,871 | 7198 / 202,751 |
+
+The loop ran at tt only (the bench fails at ss and ff by design for now, and those rows are open). Its preset was band 18, fine 32, with a free period of 248.698 ps (20.84 ps a reference cycle fast).
+
+| Loop figure at tt | Value |
+|---|---|
+| first injected deviation | 20.21 ps |
+| lock_cycles | 16 |
+| dj_pp_ps | 7.74 |
+| duty_pct | 49.83 |
+| power_mw | 0.742 |
+| count_errors | 0 |
+| sign_errors | 1 |
+| captures missed | 0 |
+| CPU | 1314 s for 71,594 time points, and 2571 s for its line table |
+
+The loop settles as in the earlier run: the code climbs from 32 to 43 in the fast gear, the deviation crosses zero at interval 15, and the code then dithers between 42 and 43 with the deviation between -4 and -8 ps. The sign error is the same static skew of about 6 ps.
+
+The capture bench (`make capture`) is built but was not run to its end, so the narrowest p0 pulse and the early capture limit are not measured yet.
