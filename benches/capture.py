@@ -71,7 +71,8 @@ wrdata end.txt v(xtop.p0)
 def one(name, band, fine, ratio, vdd, shift):
     folder = spice.work_folder("capture") / name
     tstop = FIRST_EDGE + shift + EDGES * REFERENCE + 0.3e-9
-    line.run_with_retries(lambda step: deck(band, fine, ratio, vdd, shift, tstop, step), folder, tstop)
+    spice.run_with_retries(lambda step: deck(band, fine, ratio, vdd, shift, tstop, step), folder, tstop,
+                           line.STEPS)
     t, p0, ref, clk, capt, div = spice.read_vectors(folder / "edges.txt")
     level = vdd / 2
     references = measure.crossings(t, ref, level, "rise")
@@ -114,8 +115,14 @@ def main():
             shift = phase * ring / PHASES
             runs.append((f"fast_phase{phase}", *chosen[20e-12][:2], shift))
             runs.append((f"slow_phase{phase}", *chosen[-20e-12][:2], shift))
+        # the slow presets stay in the 4 GHz band, so steps past its slowest
+        # code would repeat that code's run and are left out
         for early in EARLY:
-            runs.append((f"early{early * 1e12:.0f}", *chosen[-early][:2], 0.0))
+            band, fine, period = chosen[-early]
+            if abs(REFERENCE - args.ratio * period + early) > 5e-12:
+                print(f"# early {early * 1e12:.0f} ps: not reachable in band {band}, not run")
+                continue
+            runs.append((f"early{early * 1e12:.0f}", band, fine, 0.0))
         with ThreadPoolExecutor(args.workers) as pool:
             results = list(pool.map(lambda run: one(run[0], run[1], run[2], args.ratio, vdd, run[3]), runs))
     except (spice.SimulationError, ValueError) as error:

@@ -28,11 +28,10 @@ BAND_STEP_NEAR_4GHZ = {"tt": 5.1, "ss": 7.0, "ff": 3.3}
 CYCLES_PER_WINDOW = 14.5
 LEAD_CYCLES = 40
 # A 5 ps cap stops the transient just after the start from rails, and 2.5 ps
-# (100 steps a cycle at 4 GHz) is used in every bench. ngspice still stops now
-# and then with "timestep too small" at random times, so a run is repeated
-# with the smaller caps that follow, and each repeat is printed.
+# (100 steps a cycle at 4 GHz) is used in every bench, with smaller caps for a
+# run that ngspice still stops.
 MAXSTEP = 2.5e-12
-RETRY_STEPS = (1.6e-12, 1.0e-12)
+STEPS = (MAXSTEP, 1.6e-12, 1.0e-12)
 SETTLE, COUNT = 2, 8
 
 
@@ -117,20 +116,8 @@ def ring_start(vdd):
     return ".ic " + " ".join(f"v(xtop.p{node})={level}" for node, level in enumerate(levels))
 
 
-def run_with_retries(make_deck, folder, tstop):
-    """Run the deck that make_deck(maxstep) gives, at smaller caps after a stop."""
-    for maxstep in (MAXSTEP,) + RETRY_STEPS:
-        try:
-            return spice.run(make_deck(maxstep), folder, tstop=tstop), maxstep
-        except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or maxstep == RETRY_STEPS[-1]:
-                raise
-            print(f"# {folder.name}: timestep too small at a {maxstep * 1e12:.1f} ps cap, run again",
-                  file=sys.stderr)
-
-
-def deck(settings, corner, vdd, folder, maxstep=MAXSTEP):
-    """One transient through the given settings, the top's ring free-running with injection off."""
+def timeline(settings, corner):
+    """Measurement windows of the settings and the transient's end."""
     lengths = [CYCLES_PER_WINDOW * guess_ps(corner, *code) * 1e-12 for code in settings]
     # The bottom plates of the band switches settle over about 30 cycles after
     # the start from rails, so the first window waits longer.
@@ -139,7 +126,12 @@ def deck(settings, corner, vdd, folder, maxstep=MAXSTEP):
     starts = [0.0] + ends[:-1]
     windows = [(start + 30e-12, end) for start, end in zip(starts, ends)]
     windows[0] = (lead, ends[0])
-    tstop = ends[-1]
+    return starts, windows, ends[-1]
+
+
+def deck(settings, corner, vdd, maxstep=MAXSTEP):
+    """One transient through the given settings, the top's ring free-running with injection off."""
+    starts, _, tstop = timeline(settings, corner)
 
     sources = []
     for bit in range(BAND_BITS):
@@ -168,13 +160,13 @@ rusage all
 .endc
 .end
 """
-    return text, windows, tstop
+    return text
 
 
 def run_chunk(index, settings, corner, vdd, base, check_div):
     folder = base / f"run{index:02d}"
-    _, windows, tstop = deck(settings, corner, vdd, folder)
-    log, _ = run_with_retries(lambda step: deck(settings, corner, vdd, folder, step)[0], folder, tstop)
+    _, windows, tstop = timeline(settings, corner)
+    log, _ = spice.run_with_retries(lambda step: deck(settings, corner, vdd, step), folder, tstop, STEPS)
     t, p0 = spice.read_vectors(folder / "p0.txt")
     td, div = spice.read_vectors(folder / "div.txt")
     periods = measure.window_periods(t, p0, vdd / 2, windows, settle=SETTLE, count=COUNT)

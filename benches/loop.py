@@ -158,7 +158,6 @@ def main():
     parser.add_argument("--preset", choices=("fast", "slow"), default=os.environ.get("PRESET", "fast"))
     parser.add_argument("--ratio", type=int, default=int(os.environ.get("N", "16")))
     parser.add_argument("--workers", type=int, default=int(os.environ.get("LINE_WORKERS", "4")))
-    parser.add_argument("--cycles", type=int, default=INTERVALS, help=argparse.SUPPRESS)
     parser.add_argument("--corners", default="", help="comma-separated corners to run at; at any other the bench fails")
     args = parser.parse_args()
     corner = spice.corner_name()
@@ -174,9 +173,9 @@ def main():
     try:
         band, fine, period, near, table_cpu = preset(args.ratio, sign, args.workers)
         folder = spice.work_folder("loop")
-        tstop = FIRST_EDGE + (RELEASE + args.cycles + 1) * REFERENCE + 0.4e-9
-        log, maxstep = line.run_with_retries(
-            lambda step: deck(band, fine, args.ratio, vdd, folder, tstop, step), folder, tstop)
+        tstop = FIRST_EDGE + (RELEASE + INTERVALS + 1) * REFERENCE + 0.4e-9
+        log, maxstep = spice.run_with_retries(
+            lambda step: deck(band, fine, args.ratio, vdd, folder, tstop, step), folder, tstop, line.STEPS)
         result, trace = analyse(folder, args.ratio, vdd)
     except (spice.SimulationError, cosim.CosimError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)

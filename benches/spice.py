@@ -2,6 +2,7 @@
 import os
 import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -15,6 +16,10 @@ OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 
 class SimulationError(RuntimeError):
     pass
+
+
+class TimestepStop(SimulationError):
+    """ngspice gave up with "timestep too small"."""
 
 
 def corner_settings(name):
@@ -105,12 +110,12 @@ def run(deck, folder, tstop=None, timeout=None):
         raise SimulationError(f"ngspice timed out in {folder}") from error
     log = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(log)
-    stopped = re.search(r"(?i)timestep too small", log)
+    if re.search(r"(?i)timestep too small", log):
+        raise TimestepStop(f"ngspice stopped with 'timestep too small' in {folder}")
     if done.returncode != 0:
-        reason = " (timestep too small)" if stopped else ""
-        raise SimulationError(f"ngspice exited {done.returncode} in {folder}{reason}")
+        raise SimulationError(f"ngspice exited {done.returncode} in {folder}")
     bad = [line for line in log.splitlines()
-           if re.search(r"(?i)\berror\b|timestep too small|aborted", line)
+           if re.search(r"(?i)\berror\b|aborted", line)
            and "errors in" not in line.lower()]
     if bad:
         raise SimulationError(f"ngspice reported '{bad[0].strip()}' in {folder}")
@@ -119,9 +124,25 @@ def run(deck, folder, tstop=None, timeout=None):
         if not end.exists():
             raise SimulationError(f"no end.txt in {folder}: the transient did not finish")
         reached = read_vectors(end)[0][-1]
-        if reached < tstop * (1 - 1e-6) - 0.5e-12:
+        if reached < tstop * (1 - 1e-6):
             raise SimulationError(f"the transient stopped at {reached:.4g} s of {tstop:.4g} s in {folder}")
     return log
+
+
+def run_with_retries(make_deck, folder, tstop, steps):
+    """Run make_deck(step) for each time-step cap in turn until one is not stopped.
+
+    ngspice on these models now and then stops with "timestep too small" at a
+    random time, and a smaller cap gets past it. Each repeat is printed.
+    """
+    for number, step in enumerate(steps):
+        try:
+            return run(make_deck(step), folder, tstop=tstop), step
+        except TimestepStop:
+            if number == len(steps) - 1:
+                raise
+            print(f"# {Path(folder).name}: timestep too small at a {step * 1e12:.1f} ps cap, run again",
+                  file=sys.stderr)
 
 
 def read_vectors(path):
