@@ -25,14 +25,24 @@ RATIO = 16
 PERIOD_GUESS = {"tt": (155, 5.6, 0.14), "ss": (222, 9.3, 0.26), "ff": (115, 3.7, 0.10)}
 # The bands near 4 GHz, where the loop bench looks first, step by less.
 BAND_STEP_NEAR_4GHZ = {"tt": 5.1, "ss": 7.0, "ff": 3.3}
-CYCLES_PER_WINDOW = 14.5
+# Each window drops its settling periods and averages the next ones. After a
+# change of the band code the bottom plates of the band switches settle with a
+# time constant of about 1.6 cycles (band 63 to 64 at tt leaves about 0.07 ps in
+# periods 5 to 8); after a change of the fine code alone the periods agree
+# within 0.01 ps from the second one. Window lengths are in guessed cycles;
+# guesses run long, and a window that still holds too few edges fails the bench.
+BAND_WINDOW = dict(settle=4, count=4, cycles=10.5)
+FINE_WINDOW = dict(settle=1, count=3, cycles=6)
 LEAD_CYCLES = 40
+# Runs a sweep is split into, whatever the number of workers, so that the
+# figures do not depend on the machine.
+PARTS = 2
+FULL_PARTS = 8
 # A 5 ps cap stops the transient just after the start from rails, and 2.5 ps
 # (100 steps a cycle at 4 GHz) is used in every bench, with smaller caps for a
 # run that ngspice still stops.
 MAXSTEP = 2.5e-12
 STEPS = (MAXSTEP, 1.6e-12, 1.0e-12)
-SETTLE, COUNT = 2, 8
 
 
 def guess_ps(corner, band, fine):
@@ -64,21 +74,21 @@ def full_settings():
 
 
 def chunks(settings, corner, parts):
-    """Split settings into runs of similar period so each run gets its own time step."""
+    """Split settings into runs of similar period and about equal simulated time."""
     ordered = sorted(settings, key=lambda code: guess_ps(corner, *code))
-    total = sum(CYCLES_PER_WINDOW for _ in ordered)
     parts = max(1, min(len(ordered), parts))
-    share = total / parts
+    share = sum(guess_ps(corner, *code) for code in ordered) / parts
     groups, current, load = [], [], 0.0
     for code in ordered:
         current.append(code)
-        load += CYCLES_PER_WINDOW
+        load += guess_ps(corner, *code)
         if load >= share and len(groups) < parts - 1:
             groups.append(current)
             current, load = [], 0.0
     if current:
         groups.append(current)
-    return groups
+    # within a run, code order, so that fine steps follow each other in fine windows
+    return [sorted(group) for group in groups]
 
 
 def pwl(levels, starts, vdd, edge=20e-12):
@@ -106,8 +116,9 @@ Xlrefc refc lrefc vdd 0 tap_inv
 * Started from rails on the ring nodes, since the balanced operating point
 * leaves every latch in the deck undecided. The shunt helps the counter's
 * dynamic nodes to an operating point; 1 Gohm leaks a 1 fF node in 1 us.
+* KLU gave the same periods as the default solver in 7% less CPU.
 {ring_start(vdd)}
-.options method=trap rshunt=1e9
+.options method=trap rshunt=1e9 klu
 """
 
 
@@ -116,9 +127,17 @@ def ring_start(vdd):
     return ".ic " + " ".join(f"v(xtop.p{node})={level}" for node, level in enumerate(levels))
 
 
+def window_kinds(settings):
+    """The window of each setting: a band window after a change of the band code
+    (and for the first setting of a run), a fine window otherwise."""
+    return [BAND_WINDOW if number == 0 or code[0] != settings[number - 1][0] else FINE_WINDOW
+            for number, code in enumerate(settings)]
+
+
 def timeline(settings, corner):
-    """Measurement windows of the settings and the transient's end."""
-    lengths = [CYCLES_PER_WINDOW * guess_ps(corner, *code) * 1e-12 for code in settings]
+    """Measurement windows of the settings, their kinds, and the transient's end."""
+    kinds = window_kinds(settings)
+    lengths = [kind["cycles"] * guess_ps(corner, *code) * 1e-12 for kind, code in zip(kinds, settings)]
     # The bottom plates of the band switches settle over about 30 cycles after
     # the start from rails, so the first window waits longer.
     lead = LEAD_CYCLES * guess_ps(corner, *settings[0]) * 1e-12
@@ -126,12 +145,12 @@ def timeline(settings, corner):
     starts = [0.0] + ends[:-1]
     windows = [(start + 30e-12, end) for start, end in zip(starts, ends)]
     windows[0] = (lead, ends[0])
-    return starts, windows, ends[-1]
+    return starts, windows, kinds, ends[-1]
 
 
 def deck(settings, corner, vdd, maxstep=MAXSTEP):
     """One transient through the given settings, the top's ring free-running with injection off."""
-    starts, _, tstop = timeline(settings, corner)
+    starts, _, _, tstop = timeline(settings, corner)
 
     sources = []
     for bit in range(BAND_BITS):
@@ -165,11 +184,12 @@ rusage all
 
 def run_chunk(index, settings, corner, vdd, base, check_div):
     folder = base / f"run{index:02d}"
-    _, windows, tstop = timeline(settings, corner)
+    _, windows, kinds, tstop = timeline(settings, corner)
     log, _ = spice.run_with_retries(lambda step: deck(settings, corner, vdd, step), folder, tstop, STEPS)
     t, p0 = spice.read_vectors(folder / "p0.txt")
     td, div = spice.read_vectors(folder / "div.txt")
-    periods = measure.window_periods(t, p0, vdd / 2, windows, settle=SETTLE, count=COUNT)
+    periods = [measure.window_periods(t, p0, vdd / 2, [window], settle=kind["settle"], count=kind["count"])[0]
+               for window, kind in zip(windows, kinds)]
     rises = measure.crossings(t, p0, vdd / 2, "rise")
     divs = measure.crossings(td, div, vdd / 2, "rise")
     divs = divs[(divs > rises[0]) & (divs < rises[-1])]
@@ -182,8 +202,8 @@ def sweep(settings, workers, name="line", check_div=False, parts=None):
     corner = spice.corner_name()
     vdd = spice.vdd()
     base = spice.work_folder(name)
-    # every run starts with LEAD_CYCLES of settling, so one run a worker
-    groups = chunks(settings, corner, parts or workers)
+    # every run starts with LEAD_CYCLES of settling, so a sweep has few runs
+    groups = chunks(settings, corner, parts or PARTS)
     table, div_errors, cpu, points = {}, 0, 0.0, 0
     with ThreadPoolExecutor(workers) as pool:
         for part, errors, seconds, count in pool.map(
@@ -233,13 +253,15 @@ def write_table(table, path):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--full", action="store_true", help="sweep every code and write the period table")
-    parser.add_argument("--workers", type=int, default=int(os.environ.get("LINE_WORKERS", "4")))
+    parser.add_argument("--workers", type=int, default=int(os.environ.get("LINE_WORKERS", "2")))
     args = parser.parse_args()
 
     started = time.time()
     settings = full_settings() if args.full else ci_settings()
     try:
-        table, div_errors, cpu, points = sweep(settings, args.workers, check_div=True)
+        # the whole sweep outside CI has about 380 settings, so more runs
+        table, div_errors, cpu, points = sweep(settings, args.workers, check_div=True,
+                                               parts=FULL_PARTS if args.full else PARTS)
         result = figures(table)
     except (spice.SimulationError, ValueError) as error:
         print(f"line bench failed: {error}", file=sys.stderr)

@@ -47,7 +47,7 @@ def preset(ratio, sign, workers):
             break
         tried += bands
         part, _, seconds, _ = line.sweep([(band, fine) for band in bands for fine in (0, 63)],
-                                         workers, f"loop_bands{attempt}", parts=3)
+                                         workers, f"loop_bands{attempt}", parts=1)
         table.update(part)
         cpu += seconds
 
@@ -70,7 +70,7 @@ def preset(ratio, sign, workers):
     low, high = table[band, 0], table[band, 63]
     centre = int(round((wanted - low) / (high - low) * 63))
     fines = [fine for fine in range(centre - 2, centre + 3) if 0 <= fine <= 63]
-    near, _, seconds, _ = line.sweep([(band, fine) for fine in fines], workers, "loop_fine", parts=3)
+    near, _, seconds, _ = line.sweep([(band, fine) for fine in fines], workers, "loop_fine", parts=1)
     fine = min(fines, key=lambda code: abs(near[band, code] - wanted))
     return band, fine, near[band, fine], near, cpu + seconds
 

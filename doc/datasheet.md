@@ -15,7 +15,7 @@ Before anything was sized we ran a bare five-stage ring (first-cut 4/4-fin stage
 
 The ss/ff period ratio is 1.70 at band 0 and 2.50 at band 127.
 
-A loop-sized deck (the top of about 1,940 transistors with the logic in d_cosim, the loop bench's deck at ss with a 2.5 ps cap on the time step) took 51.1 s of CPU for its first 2 ns, 823 time points with its operating point. That run shared the machine with a sign-off run using every core, so its 62 ms a point is an upper bound. The loop run at tt below took 17.7 ms a point, which puts the 40-cycle loop at about 20 minutes of CPU a corner, inside the 30 minutes that the two-run form would replace. The fine step grows by 1.03 (ss) and 1.02 (ff) from band 0 to band 127 in the pilot, but that ring was far too slow for the Miller effect of DR-9 to show. The pilot took 8.0 ms of CPU a time point (36.1 s for 4514 points at ss, band 0) for 1505 transistors.
+A loop-sized deck (the top of about 1,940 transistors with the logic in d_cosim, the loop bench's deck at ss with a 2.5 ps cap on the time step) took 51.1 s of CPU for its first 2 ns, 823 time points with its operating point. That run shared the machine with a sign-off run using every core, so its 62 ms a point is an upper bound. The loop run at tt below took 17.7 ms a point, which puts the 40-cycle loop at about 20 minutes of CPU a corner, inside the 30 minutes that the two-run form would replace. The fine step grows by 1.03 (ss) and 1.02 (ff) from band 0 to band 127 in the pilot, but that ring was far too slow for the Miller effect of DR-9 to show. The pilot took 8.0 ms of CPU a time point (36.1 s for 4514 points at ss, band 0) for 1505 transistors. Since then each fine bit is one instance of the unit varactor cell with m= on its devices, which leaves the top with 797 device instances for the same 1,940 transistors; on 15 ns of the line bench at tt that cut the CPU from 308 s to 91 s for the same 6,028 time points, and moved the periods by 0.012 ps.
 
 ## Budgets re-derived from the runs
 
@@ -27,7 +27,7 @@ The pilot and the sizing runs that followed it changed three of the plan's budge
 
 ## Line
 
-The line bench (`benches/line.py`, bench `line` of `signoff/kolmad.toml`) runs the top itself with injection off, so the ring carries every tap the loop has. The codes are stepped by PWL sources through 500 ohm, and each setting's period is the mean of 8 cycles after 2 settling cycles. It sweeps each carry type of the band code at two positions (fine 0 and 63), each carry type of the fine code at two positions (bands 0 and 127), and the four corners of the code space.
+The line bench (`benches/line.py`, bench `line` of `signoff/kolmad.toml`) runs the top itself with injection off, so the ring carries every tap the loop has. The codes are stepped by PWL sources through 500 ohm. A setting reached by a change of the band code is measured as the mean of 4 periods after 4 settling periods, and one reached by a change of the fine code alone as the mean of 3 periods after 1 (see `doc/failures.md` for the settling behind these counts). The sweep is two transients of similar periods, each started from rails with 40 cycles of lead. It sweeps each carry type of the band code at two positions (fine 0 and 63), each carry type of the fine code at two positions (bands 0 and 127), and the four corners of the code space.
 
 Before the band step was cut to 1.04 fF, a line run at tt with 1.15 fF (`benches/line.py` at tt, 63 of its settings, transistors) gave 154.95 ps at band 0 fine 0, a fine step of 0.123 to 0.140 ps at band 0 with no reversal, band steps from 4.6 ps (band 0) to 9.3 ps (band 63), and a least overlap of 15.8% between bands 63 and 64. Runs of single settings at the new band step gave, at ff, 113.55 ps at band 0 and 529.6 ps at band 127 fine 63 (1.888 GHz), and at ss an overlap of 6.3% between bands 63 and 64 (see `doc/failures.md`). The sign-off run's figures at every corner are in the results table below.
 
