@@ -91,11 +91,16 @@ def work_folder(name):
     return folder
 
 
-def run(deck, folder, tstop=None, timeout=None):
+CPU_LINE = "CPU of ngspice (user + system, seconds) = "
+
+
+def run(deck, folder, tstop=None):
     """Run one deck in its own folder with one thread; fail on any error.
 
     ngspice can stop early and still exit 0, so a transient must show that it
-    reached tstop in the vector file named 'end.txt' (written by wrdata).
+    reached tstop in the vector file named 'end.txt' (written by wrdata). The
+    log ends with the CPU time the kernel counted for this ngspice process; its
+    own "Total analysis time" is elapsed time, which grows when runs share a core.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -103,17 +108,18 @@ def run(deck, folder, tstop=None, timeout=None):
         "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
         f"osdi {OSDI}\n")
     (folder / "deck.sp").write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                              text=True, timeout=timeout, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"ngspice timed out in {folder}") from error
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
+    with open(folder / "ngspice.log", "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    with open(folder / "ngspice.log", "a") as output:
+        output.write(f"{CPU_LINE}{usage.ru_utime + usage.ru_stime:.3f}\n")
+    log = (folder / "ngspice.log").read_text(errors="replace")
     if re.search(r"(?i)timestep too small", log):
         raise TimestepStop(f"ngspice stopped with 'timestep too small' in {folder}")
-    if done.returncode != 0:
-        raise SimulationError(f"ngspice exited {done.returncode} in {folder}")
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited {process.returncode} in {folder}")
     bad = [line for line in log.splitlines()
            if re.search(r"(?i)\berror\b|aborted", line)
            and "errors in" not in line.lower()]
@@ -157,7 +163,9 @@ def read_vectors(path):
 
 
 def cpu_seconds(log):
-    match = re.search(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
+    """CPU seconds and accepted time points of one run, from the log that run() wrote."""
+    match = re.search(r"(?m)^" + re.escape(CPU_LINE) + r"([0-9]+(?:\.[0-9]*)?)\s*$", log)
+    if not match:
+        raise SimulationError("the log has no CPU line from the runner")
     points = re.search(r"Accepted timepoints = ([0-9]+)", log)
-    return (float(match.group(1)) if match else float("nan"),
-            int(points.group(1)) if points else 0)
+    return float(match.group(1)), int(points.group(1)) if points else 0

@@ -40,7 +40,7 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
    * - DR-6
      - A 1,600-transistor line at 4 to 12 ms a time point makes full sweeps 20 to 60 minutes a corner and the loop 13 to 38 minutes.
      - high
-     - Carry-type sweeps, 8-cycle periods after 2 settling cycles, parallel single-thread workers, ``minutes`` from the pilot, and the loop at the typical corner in CI.
+     - Carry-type sweeps in two transients a corner, 4 periods after 4 settling periods where the band code changed and 3 after 1 where only the fine code did, each fine bit as one unit-cell instance with m= on its devices, single-thread workers, ``minutes`` for a two-core machine, and the loop at the typical corner in CI.
      - CPU times in ``doc/datasheet.md``. ``tests/test_measure.py`` resolves a 0.05 ps period step.
    * - DR-7
      - The line bench's ring lacks the detector tap of the top, so the loop's 20 ps preset is really 10 to 30 ps.

@@ -1,4 +1,4 @@
-"""Retries of the ngspice runner."""
+"""The ngspice runner: retries, and the CPU time it reports."""
 import sys
 from pathlib import Path
 
@@ -40,3 +40,44 @@ def test_last_stop_is_raised(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run", fake_run([spice.TimestepStop("a"), spice.TimestepStop("b")], calls))
     with pytest.raises(spice.TimestepStop, match="b"):
         spice.run_with_retries(lambda step: f"cap {step}", tmp_path, 1e-9, (2e-12, 1e-12))
+
+
+LOG = ("Total analysis time (seconds) = 30.0\n"
+       "Accepted timepoints = 1234\n"
+       f"{spice.CPU_LINE}12.5\n")
+
+
+def test_cpu_is_the_runner_line_not_ngspice_elapsed_time():
+    assert spice.cpu_seconds(LOG) == (12.5, 1234)
+
+
+@pytest.mark.parametrize("log", [
+    "Total analysis time (seconds) = 30.0\nAccepted timepoints = 1234\n",
+    f"Accepted timepoints = 1234\n{spice.CPU_LINE}twelve\n",
+    "",
+])
+def test_missing_or_garbled_cpu_line_fails(log):
+    with pytest.raises(spice.SimulationError, match="CPU line"):
+        spice.cpu_seconds(log)
+
+
+def test_run_appends_its_cpu_time(tmp_path):
+    import time
+    deck = """cpu line check
+V1 a 0 pwl(0 0 1n 1)
+R1 a b 1k
+C1 b 0 1p
+.control
+tran 1p 5n
+wrdata end.txt v(b)
+rusage all
+.endc
+.end
+"""
+    started = time.time()
+    log = spice.run(deck, tmp_path, tstop=5e-9)
+    wall = time.time() - started
+    assert log.rstrip().splitlines()[-1].startswith(spice.CPU_LINE)
+    cpu, points = spice.cpu_seconds(log)
+    assert 0 <= cpu <= wall + 0.05
+    assert points > 0

@@ -85,6 +85,24 @@ The loop ran at tt only (the bench fails at ss and ff by design for now, and tho
 
 The loop settles as in the earlier run: the code climbs from 32 to 43 in the fast gear, the deviation crosses zero at interval 15, and the code then dithers between 42 and 43 with the deviation between -4 and -8 ps. The sign error is the same static skew of about 6 ps.
 
+### The other sign, outside CI
+
+`make loop PRESET=slow CORNER=tt` (`benches/loop.py --ratio 16 --preset slow`, at commit f40cb98, transistors) preset the ring slow: band 18, fine 48, a free period of 251.172 ps (18.75 ps a reference cycle slow).
+
+| Figure | Value |
+|---|---|
+| first injected deviation | -19.61 ps |
+| lock_cycles | 8 |
+| dj_pp_ps | 7.64 |
+| duty_pct | 49.83 |
+| power_mw | 0.741 |
+| count_errors | 0 |
+| sign_errors | 0 |
+| captures missed | 0 |
+| CPU | 1151 s for 71,594 time points, and 271 s for its line table |
+
+The code falls from 48 to 41 in the fast gear and then dithers between 41 and 43, with the deviation between -2 and -8 ps, the same static skew of about 6 ps as with the fast preset.
+
 ## Capture
 
 `make capture CORNER=tt` (`benches/capture.py`, transistors, inj_en from a source 45 ps after the reference edge) enabled injection at 8 reference phases with the ring preset 18.2 ps a cycle fast and 18.7 ps slow (band 18, fine 33 and 48). All 16 runs captured on the first enabled reference edge, with no count, div or capture-flag error, and the narrowest p0 pulse was 108.4 ps. For the early capture limit the ring was preset slower at band 18. It captured cleanly 41.4 ps early (fine 57), and at 56.4 ps early (fine 63, the slowest code of that band) the counts stayed right but the capture flag was low at three of four edges. The limit therefore lies between 41 and 56 ps at tt, against a quarter period of 62 ps. The bench's printed early_capture_limit_ps = 40 is the last step of its list that passed. Steps past 56 ps would need the next band, which the bench does not try yet. The run took 77 min of CPU on 7 workers.
