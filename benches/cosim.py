@@ -58,7 +58,8 @@ def loop_logic(folder, vdd, band, fine, ndiv, release=3, refc="refc", bb="bb", c
                div="div", outputs=OUTPUTS, name="logic"):
     """Build loop_host and return the ngspice lines that put it between the given nodes.
 
-    outputs names the 21 analog nodes in bit order: band0..band6, fine0..fine5,
+    folder must be the folder ngspice runs in, since the model names the program
+    by its file name there. outputs names the 21 analog nodes in bit order: band0..band6, fine0..fine5,
     ndiv0..ndiv4, inj_en, gear (high in the slow gear) and lock. The outputs swing
     from 0 to vdd and each carries a wire load.
     """
@@ -74,7 +75,7 @@ def loop_logic(folder, vdd, band, fine, ndiv, release=3, refc="refc", bb="bb", c
     if not IVLNG.exists():
         raise CosimError(f"{IVLNG} is missing, so ngspice cannot run Icarus")
 
-    vvp = compile_host(folder, band, fine, ndiv, release).resolve()
+    vvp = compile_host(folder, band, fine, ndiv, release)
     digital_in = [f"{name}_in_{port}" for port in INPUTS]
     digital_out = [f"{name}_out_{port}" for port in OUTPUTS]
     half = vdd / 2
@@ -89,7 +90,9 @@ def loop_logic(folder, vdd, band, fine, ndiv, release=3, refc="refc", bb="bb", c
         f".model {name}_adc adc_bridge in_low={half:.6g} in_high={half:.6g} "
         "rise_delay=1p fall_delay=1p",
         f"a{name} [{cosim_in}] [{cosim_out}] {name}_cosim",
-        f'.model {name}_cosim d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1p',
+        # ngspice lower-cases netlist lines, sim_args too, so the program is named
+        # relative to the run folder, where ngspice runs
+        f'.model {name}_cosim d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay=1p',
         f"a{name}_dac [{' '.join(digital_out)}] [{' '.join(outputs)}] {name}_dac",
         f".model {name}_dac dac_bridge out_low=0 out_high={vdd:.6g} out_undef={half:.6g} "
         "t_rise=10p t_fall=10p",

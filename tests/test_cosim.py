@@ -113,7 +113,7 @@ def test_loop_logic_lines(tmp_path):
     assert dac.endswith(f"[{' '.join(names)}] ctl_dac")
 
     assert 'simulation="ivlng"' in model
-    assert str((tmp_path / "loop_host.vvp").resolve()) in model
+    assert 'sim_args=["loop_host.vvp"]' in model
     assert "delay=1p" in model
     assert "rise_delay=1p fall_delay=1p" in text
     assert "t_rise=10p t_fall=10p" in text
@@ -135,7 +135,8 @@ def test_loop_logic_refuses(tmp_path, change):
 
 @pytest.fixture(scope="module")
 def loop_run(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("cosim_loop")
+    # upper case in the path, which ngspice lower-cases in netlist lines
+    folder = tmp_path_factory.mktemp("Cosim_Loop")
     vdd = spice.vdd()
     (folder / "header.sp").write_text(spice.header())
     (folder / "logic.sp").write_text(cosim.loop_logic(folder, vdd, BAND, FINE, NDIV, release=RELEASE))

@@ -25,3 +25,6 @@ On a clean clone on two cores, the loop bench at tt had not finished after its 1
 
 ## Larger time-step caps stop ngspice
 Because the line bench's slow settings took up to 520 points a cycle at the 2.5 ps cap, caps of a 50th and a 100th of each run's shortest guessed period were tried at tt (1.6 to 17 ps). Runs at 3.1 and 3.3 ps finished. Those at 5.2 ps and more stopped with "timestep too small" within the first 80 ps after the start from rails, or at 4.5 ns, with nodes of the reference buffer named. The same happened after the bench's source resistors were removed, and with itl4=100, gmin=1e-15, rshunt=1e8, trtol of 1 and 3, xmu=0.45 or gear integration. Against the runs at a 100th, the 2.5 ps and 3.1 ps caps lengthened the periods by 0.11 to 0.34 ps and changed the steps between codes by about 0.02 ps at most. The benches keep the 2.5 ps cap, and a run that stops is repeated at 1.6 ps and then 1.0 ps.
+
+## Logic lost on a path with upper case
+A sign-off run in a folder whose path held upper-case letters ended with "the capture flag never rose": d_cosim had started no logic ("mismatched XSPICE/co-simulator input counts: 4/0") because ngspice lower-cases netlist lines, the path in sim_args too, and Icarus could not open the program. The model now names loop_host.vvp relative to the run folder, where ngspice runs, and the cosim test runs in a folder with upper case in its name.
