@@ -19,18 +19,18 @@ kolmad is a multiplying DLL for the PHY of a wide stacked-memory interface. It m
 | Figure | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|
 | Lock at N = 16 from the 20 ps preset (cycles, limit 30) | 16 | not run | not run | loop bench in the sign-off run | transistors |
-| First injected deviation (ps, 20 ± 2) | 20.21 | not run | not run | loop bench | transistors |
-| Deterministic jitter in lock (ps pp, limit 10) | 7.74 | not run | not run | loop bench | transistors |
+| First injected deviation (ps, 20 ± 2) | 20.39 | not run | not run | loop bench | transistors |
+| Deterministic jitter in lock (ps pp, limit 10) | 7.64 | not run | not run | loop bench | transistors |
 | Duty cycle in lock (%) | 49.8 | not run | not run | loop bench | transistors |
 | Power at 4 GHz (mW, limit 6) | 0.74 | not run | not run | loop bench | transistors |
 | Count errors, sign errors (limits 0) | 0, 1 | not run | not run | loop bench | transistors |
 | Highest frequency, band 0 fine 0 (GHz, at least 4) | 6.46 | 4.55 | 8.81 | line bench | transistors |
 | Lowest frequency, band 127 fine 63 (GHz, at most 2) | 1.21 | 0.77 | 1.89 | line bench | transistors |
-| Largest fine step (ps, at most 0.3) | 0.184 | 0.251 | 0.133 | line bench | transistors |
+| Largest fine step (ps, at most 0.3) | 0.186 | 0.254 | 0.135 | line bench | transistors |
 | Fine reversals | 0 | 0 | 0 | line bench | transistors |
-| Least band overlap (%, at least 15) | 20.3 | 8.5 (open) | 30.7 | line bench | transistors |
+| Least band overlap (%, at least 15) | 19.9 | 8.2 (open) | 30.7 | line bench | transistors |
 
-Every figure is from the schematic, pre-layout, in the sign-off run of `.ci/run` on a clean clone. The loop bench runs at tt alone for now.
+Every figure is from the schematic, pre-layout, in the sign-off run of `.ci/run` on a clean clone of commit 83e563f. The loop bench runs at tt alone for now; with the ring preset slow (`make loop PRESET=slow`, commit f40cb98) it locked in 8 cycles from -19.6 ps. Confined to two cores, `.ci/run` took 80 minutes for commit f40cb98.
 
 `doc/datasheet.md` gives every figure with its run, and `signoff/pending` lists every row that is not met or not built yet.
 

@@ -1,6 +1,6 @@
 # kolmad datasheet
 
-kolmad is a multiplying DLL for the PHY of a wide stacked-memory interface. It takes a 250 MHz reference and gives N × 250 MHz for N from 8 to 16 (2.0 to 4.0 GHz), in ASAP7 low-threshold FinFETs at 0.7 V ±5% from −40 to 125 °C. Every figure below names the run that made it and says whether it comes from transistors (schematic, pre-layout) or from the model. Nothing here is extracted from a layout.
+kolmad is a multiplying DLL for the PHY of a wide stacked-memory interface. It takes a 250 MHz reference and gives N × 250 MHz for N from 8 to 16 (2.0 to 4.0 GHz), in ASAP7 low-threshold FinFETs at 0.7 V ±5% from −40 to 125 °C. Every figure below names the run that made it and says whether it comes from transistors (schematic, pre-layout) or from the model. Nothing here is extracted from a layout. CPU figures of runs before commit 3c4db5b are ngspice's own "Total analysis time", which is elapsed time and exceeds the CPU time when runs share cores; from that commit on, the benches print the CPU time the kernel counted for each ngspice process.
 
 ## Corner pilot
 
@@ -52,38 +52,40 @@ The deviation falls by about 1.5 ps a cycle in the fast gear, crosses zero at in
 
 ## Sign-off run
 
-The figures below come from `signoff run signoff/kolmad.toml` inside `.ci/run` on a clean clone (42 minutes of wall time on 8 cores, 262 minutes of CPU, every bench's runs sharing the machine), all on schematic transistors. The verdict was SIGNOFF OPEN, with every failed row on the pending list.
+The figures below come from `signoff run signoff/kolmad.toml` inside `.ci/run` on a clean clone of commit 83e563f, in a folder with upper case in its path, with an empty HOME and the shared folder beside it (27 minutes of wall time on 8 cores, 131 minutes of CPU for the whole run as `time` counted it), all on schematic transistors. The verdict was SIGNOFF OPEN, with every failed row on the pending list. The same figures came from a run of commit f40cb98 confined to two cores, which took 80 minutes of wall time and 140 minutes of CPU; its loop bench ran to its end time but found no capture, because of the path fault in `doc/failures.md`.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| fmax_ghz (band 0, fine 0) | 6.456 | 4.553 | 8.807 |
+| fmax_ghz (band 0, fine 0) | 6.457 | 4.553 | 8.807 |
 | fmin_ghz (band 127, fine 63) | 1.210 | 0.774 | 1.888 |
-| overlap_pct (least) | 20.30 | 8.53 | 30.66 |
-| fine_step_ps (largest) | 0.184 | 0.251 | 0.133 |
-| smallest fine step (ps) | 0.122 | 0.170 | 0.083 |
+| overlap_pct (least) | 19.92 | 8.24 | 30.74 |
+| fine_step_ps (largest) | 0.186 | 0.254 | 0.135 |
+| smallest fine step (ps) | 0.122 | 0.172 | 0.076 |
 | fine_reversals | 0 | 0 | 0 |
-| mean fine step, band 0 / band 127 (ps) | 0.128 / 0.182 | 0.179 / 0.251 | 0.091 / 0.132 |
-| spread of the mean step across bands (DR-9) | 1.43 | 1.40 | 1.45 |
-| band step, least / largest (ps) | 4.15 / 8.75 | 6.56 / 13.97 | 2.57 / 5.45 |
-| largest difference between the two positions of a carry type, band / fine (ps) | 0.49 / 0.015 | 0.86 / 0.021 | 0.30 / 0.009 |
+| mean fine step, band 0 / band 127 (ps) | 0.128 / 0.183 | 0.179 / 0.251 | 0.091 / 0.132 |
+| spread of the mean step across bands (DR-9) | 1.43 | 1.41 | 1.45 |
+| band step, least / largest (ps) | 4.15 / 8.88 | 6.56 / 14.24 | 2.58 / 5.50 |
+| largest difference between the two positions of a carry type, band / fine (ps) | 0.49 / 0.011 | 0.86 / 0.013 | 0.29 / 0.027 |
 | div errors over the sweep | 0 | 0 | 0 |
-| line bench CPU (s) / time points | 8667 / 295,292 | 10750 / 469,871 | 7198 / 202,751 |
+| line bench CPU (s) / time points | 1978 / 145,717 | 2971 / 231,919 | 1534 / 98,981 |
 
-The loop ran at tt only (the bench fails at ss and ff by design for now, and those rows are open). Its preset was band 18, fine 32, with a free period of 248.698 ps (20.84 ps a reference cycle fast).
+At ff the smallest fine step (0.076 ps) and the fine position difference (0.027 ps) are larger departures than in the earlier sign-off run of commit a8bc2c6 (0.083 and 0.009 ps), which averaged 8 periods where the fine windows now average 3, with 45 time points a cycle at band 0. In that run, with the fine bits as repeated cells, the overlaps were within 0.4 points and the largest fine steps within 0.003 ps of these, and the largest band step at ss was 13.97 ps against 14.24 ps now, since the band windows now wait 4 settling periods where that run waited 2.
+
+The loop ran at tt only (the bench fails at ss and ff by design for now, and those rows are open). Its preset was band 18, fine 32, with a free period of 248.696 ps (20.87 ps a reference cycle fast).
 
 | Loop figure at tt | Value |
 |---|---|
-| first injected deviation | 20.21 ps |
+| first injected deviation | 20.39 ps |
 | lock_cycles | 16 |
-| dj_pp_ps | 7.74 |
+| dj_pp_ps | 7.64 |
 | duty_pct | 49.83 |
 | power_mw | 0.742 |
 | count_errors | 0 |
 | sign_errors | 1 |
 | captures missed | 0 |
-| CPU | 1314 s for 71,594 time points, and 2571 s for its line table |
+| CPU | 1094 s for 71,600 time points, and 284 s for its line table |
 
-The loop settles as in the earlier run: the code climbs from 32 to 43 in the fast gear, the deviation crosses zero at interval 15, and the code then dithers between 42 and 43 with the deviation between -4 and -8 ps. The sign error is the same static skew of about 6 ps.
+The code climbs from 32 to 43 in the fast gear, the deviation crosses zero at interval 16, and the code then dithers between 42 and 43 with the deviation between -4 and -8 ps. The sign error is the static skew of about 6 ps.
 
 ### The other sign, outside CI
 
@@ -105,4 +107,4 @@ The code falls from 48 to 41 in the fast gear and then dithers between 41 and 43
 
 ## Capture
 
-`make capture CORNER=tt` (`benches/capture.py`, transistors, inj_en from a source 45 ps after the reference edge) enabled injection at 8 reference phases with the ring preset 18.2 ps a cycle fast and 18.7 ps slow (band 18, fine 33 and 48). All 16 runs captured on the first enabled reference edge, with no count, div or capture-flag error, and the narrowest p0 pulse was 108.4 ps. For the early capture limit the ring was preset slower at band 18. It captured cleanly 41.4 ps early (fine 57), and at 56.4 ps early (fine 63, the slowest code of that band) the counts stayed right but the capture flag was low at three of four edges. The limit therefore lies between 41 and 56 ps at tt, against a quarter period of 62 ps. The bench's printed early_capture_limit_ps = 40 is the last step of its list that passed. Steps past 56 ps would need the next band, which the bench does not try yet. The run took 77 min of CPU on 7 workers.
+`make capture CORNER=tt` (`benches/capture.py`, run for commit 1074874 with the fine bits as repeated cells, transistors, inj_en from a source 45 ps after the reference edge) enabled injection at 8 reference phases with the ring preset 18.2 ps a cycle fast and 18.7 ps slow (band 18, fine 33 and 48). All 16 runs captured on the first enabled reference edge, with no count, div or capture-flag error, and the narrowest p0 pulse was 108.4 ps. For the early capture limit the ring was preset slower at band 18. It captured cleanly 41.4 ps early (fine 57), and at 56.4 ps early (fine 63, the slowest code of that band) the counts stayed right but the capture flag was low at three of four edges. The limit therefore lies between 41 and 56 ps at tt, against a quarter period of 62 ps. The bench's printed early_capture_limit_ps = 40 is the last step of its list that passed. Steps past 56 ps would need the next band, which the bench does not try yet. The run took 77 min of CPU on 7 workers.
