@@ -26,7 +26,7 @@ INJ_DELAY = 45e-12
 
 def codes_for(errors, ratio, workers):
     """Fine codes at the band of the 4 GHz code whose free ring runs each error per reference cycle."""
-    band, _, _, _, _ = loop.preset(ratio, 1, workers)
+    band, _, _, _, _ = loop.preset(ratio, 1)
     table, _, _, _ = line.sweep([(band, fine) for fine in range(0, 64, 3)] + [(band, 63)], workers,
                                 "capture_table", parts=line.PARTS)
     fines = np.array(sorted(fine for _, fine in table))

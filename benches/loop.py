@@ -24,7 +24,7 @@ FINES = [f"f{bit}" for bit in range(6)]
 RATIOS = [f"n{bit}" for bit in range(5)]
 
 
-def preset(ratio, sign, workers):
+def preset(ratio, sign):
     """Band and fine code whose free ring runs the preset error per reference cycle.
 
     A short line table at this corner: three bands around the guess at both
@@ -47,7 +47,7 @@ def preset(ratio, sign, workers):
             break
         tried += bands
         part, _, seconds, _ = line.sweep([(band, fine) for band in bands for fine in (0, 63)],
-                                         workers, f"loop_bands{attempt}", parts=1)
+                                         1, f"loop_bands{attempt}", parts=1)
         table.update(part)
         cpu += seconds
 
@@ -70,7 +70,7 @@ def preset(ratio, sign, workers):
     low, high = table[band, 0], table[band, 63]
     centre = int(round((wanted - low) / (high - low) * 63))
     fines = [fine for fine in range(centre - 2, centre + 3) if 0 <= fine <= 63]
-    near, _, seconds, _ = line.sweep([(band, fine) for fine in fines], workers, "loop_fine", parts=1)
+    near, _, seconds, _ = line.sweep([(band, fine) for fine in fines], 1, "loop_fine", parts=1)
     fine = min(fines, key=lambda code: abs(near[band, code] - wanted))
     return band, fine, near[band, fine], near, cpu + seconds
 
@@ -157,7 +157,6 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--preset", choices=("fast", "slow"), default=os.environ.get("PRESET", "fast"))
     parser.add_argument("--ratio", type=int, default=int(os.environ.get("N", "16")))
-    parser.add_argument("--workers", type=int, default=int(os.environ.get("LINE_WORKERS", "4")))
     parser.add_argument("--corners", default="", help="comma-separated corners to run at; at any other the bench fails")
     args = parser.parse_args()
     corner = spice.corner_name()
@@ -171,7 +170,7 @@ def main():
     vdd = spice.vdd()
 
     try:
-        band, fine, period, near, table_cpu = preset(args.ratio, sign, args.workers)
+        band, fine, period, near, table_cpu = preset(args.ratio, sign)
         folder = spice.work_folder("loop")
         tstop = FIRST_EDGE + (RELEASE + INTERVALS + 1) * REFERENCE + 0.4e-9
         log, maxstep = spice.run_with_retries(
