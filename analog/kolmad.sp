@@ -20,7 +20,11 @@ Xdet refs p4 vth bb bbn vdd vss saff
 Xout p3 clk_out vdd vss out_buffer
 
 * dummy taps
-* p1 and p2 get the tap that the counter puts on p0 and p4 and the output buffer on p3.
+* p1 and p2 get the tap that the counter puts on p0 and p4 and the output buffer on p3,
+* with the gate load the counter's clock tap drives (15 fins at 0.045 fF), so that the
+* tap's Miller charge on p1 and p2 is that of the taps on the other nodes.
 Xtap1 p1 tap1 vdd vss tap_inv
+Ctap1 tap1 vss {0.675f*cspread}
 Xtap2 p2 tap2 vdd vss tap_inv
+Ctap2 tap2 vss {0.675f*cspread}
 .ends kolmad

@@ -16,8 +16,9 @@ import spice  # noqa: E402
 
 CELLS = ["ring_inv", "inject_mux", "nor2_varactor", "band_bank", "fine_bank", "tap_inv",
          "tspc_dff", "counter", "saff", "vth_replica", "ref_buffer", "out_buffer"]
+RING_CELLS = ["ring_inv", "inject_mux", "nor2_varactor", "band_bank", "fine_bank", "tap_inv",
+              "ref_buffer", "out_buffer"]
 BAND_BITS, FINE_BITS = 7, 6
-RATIO = 16
 
 # Rough period model for window lengths only: T0, band step and fine step in ps.
 # Windows are made long enough for the slowest corner, and a window that still
@@ -34,13 +35,25 @@ BAND_STEP_NEAR_4GHZ = {"tt": 5.1, "ss": 7.0, "ff": 3.3}
 BAND_WINDOW = dict(settle=4, count=4, cycles=10.5)
 FINE_WINDOW = dict(settle=1, count=3, cycles=6)
 LEAD_CYCLES = 40
-# Runs a sweep is split into, whatever the number of workers, so that the
-# figures do not depend on the machine.
-PARTS = 2
-FULL_PARTS = 8
-# A 5 ps cap stops the transient just after the start from rails, and 2.5 ps
-# (100 steps a cycle at 4 GHz) is used in every bench, with smaller caps for a
-# run that ngspice still stops.
+# Runs group settings of similar period, whatever the number of workers, so
+# that the figures do not depend on the machine. Each takes its own cap.
+GROUP_SPREAD = 1.6
+# Points a cycle at the shortest period of a run, up to a cap of 12 ps. Long
+# steps can stop ngspice where a tap or code driver switches a node of a few
+# tenths of a fF in about a picosecond, so a run that stops is repeated at 0.6
+# and then 0.35 of its cap; the whole top, whose counter and logic are full of
+# such nodes, keeps 2.5 ps (doc/failures.md). Periods come from crossings on
+# the cubic through the samples, good to a few fs at 50 points a cycle.
+POINTS_PER_CYCLE = 50
+CAP_LIMIT = 12e-12
+# The code drivers of the banks switch nodes of 0.15 fF in about a picosecond,
+# and a step of several ps across that edge can end in a non-physical Newton
+# solution (doc/failures.md). Where the cap is over SETTLE_CAP, breakpoints every
+# 2 ps hold the step short from each code change until the drivers have settled.
+SETTLE_STEP = 2e-12
+SETTLE_SPAN = (-4e-12, 120e-12)
+SETTLE_CAP = 3.2e-12
+RETRY_FACTORS = (1.0, 0.6, 0.35)
 MAXSTEP = 2.5e-12
 STEPS = (MAXSTEP, 1.6e-12, 1.0e-12)
 
@@ -73,18 +86,19 @@ def full_settings():
     return sorted(settings)
 
 
-def chunks(settings, corner, parts):
-    """Split settings into runs of similar period and about equal simulated time."""
+def chunks(settings, corner, spread=GROUP_SPREAD):
+    """Split settings into runs whose periods lie within a factor spread of each other.
+
+    Each run's cap follows its shortest period, so a narrow spread keeps every
+    setting near POINTS_PER_CYCLE points a cycle, at the price of one lead a run.
+    """
     ordered = sorted(settings, key=lambda code: guess_ps(corner, *code))
-    parts = max(1, min(len(ordered), parts))
-    share = sum(guess_ps(corner, *code) for code in ordered) / parts
-    groups, current, load = [], [], 0.0
+    groups, current = [], []
     for code in ordered:
-        current.append(code)
-        load += guess_ps(corner, *code)
-        if load >= share and len(groups) < parts - 1:
+        if current and guess_ps(corner, *code) > spread * guess_ps(corner, *current[0]):
             groups.append(current)
-            current, load = [], 0.0
+            current = []
+        current.append(code)
     if current:
         groups.append(current)
     # within a run, code order, so that fine steps follow each other in fine windows
@@ -122,6 +136,58 @@ Xlrefc refc lrefc vdd 0 tap_inv
 """
 
 
+# Gate capacitance behind each tap of the top, from the fins it drives at the
+# mean Cgg of tables/nmos_lvt_tt.csv and pmos_lvt_tt.csv over a swing (0.045 fF a fin).
+GATE_PER_FIN = 0.045e-15
+CLOCK_TAP_FINS = 15
+FB_TAP_FINS = 4
+DETECTOR_INPUT_FINS = 2
+LOGIC_INPUT_FINS = 4
+
+
+def ring(vdd):
+    """The line with every load the top puts on its nodes, started from rails.
+
+    The ring sees the counter through its two taps and its sel driver, and the
+    detector through its input pair. The logic behind them switches nodes of
+    0.15 fF in about a picosecond, which sets the time step of any transient that
+    holds it (doc/failures.md), so here each tap drives the gate capacitance of
+    the stage behind it, and the counter's division has a bench of its own
+    (benches/divider.py).
+    """
+    bands = " ".join(f"b{bit}" for bit in range(BAND_BITS))
+    fines = " ".join(f"f{bit}" for bit in range(FINE_BITS))
+    return f"""Xref ref_in refi refs refc vdd 0 ref_buffer
+Xline refi sel p0 p1 p2 p3 p4 {bands} {fines} vdd 0 line
+
+* counter: taps on p0 and fb with the gates behind them, sel held low by its driver
+Xtapclk p0 clkb vdd 0 tap_inv
+Cclkb clkb 0 {{{CLOCK_TAP_FINS * GATE_PER_FIN:.4g}*cspread}}
+Xtapfb p4 fbb vdd 0 tap_inv
+Cfbb fbb 0 {{{FB_TAP_FINS * GATE_PER_FIN:.4g}*cspread}}
+Nsel1 sel vdd 0 0 nmos_lvt l=20n nfin=10
+Nsel2 sel vdd vdd vdd pmos_lvt l=20n nfin=10
+Cwsel sel 0 {{0.15f*wirescale*cspread}}
+
+* detector input pair on fb
+Cdet p4 0 {{{DETECTOR_INPUT_FINS * GATE_PER_FIN:.4g}*cspread}}
+
+* output buffer on p3, dummy taps on p1 and p2, the logic clock's load on refc
+Xout p3 clk_out vdd 0 out_buffer
+Cout clk_out 0 {{20f*cspread}}
+Xtap1 p1 tap1 vdd 0 tap_inv
+Ctap1 tap1 0 {{{CLOCK_TAP_FINS * GATE_PER_FIN:.4g}*cspread}}
+Xtap2 p2 tap2 vdd 0 tap_inv
+Ctap2 tap2 0 {{{CLOCK_TAP_FINS * GATE_PER_FIN:.4g}*cspread}}
+Crefc refc 0 {{{LOGIC_INPUT_FINS * GATE_PER_FIN:.4g}*cspread}}
+
+* Started from rails on the ring nodes. The shunt gives the floating bottom
+* plates of the band bank an operating point; 1 Gohm leaks a 1 fF node in 1 us.
+.ic v(p0)=0 v(p1)={vdd} v(p2)=0 v(p3)={vdd} v(p4)=0
+.options method=trap rshunt=1e9 klu
+"""
+
+
 def ring_start(vdd):
     levels = [0, vdd, 0, vdd, 0]
     return ".ic " + " ".join(f"v(xtop.p{node})={level}" for node, level in enumerate(levels))
@@ -148,8 +214,38 @@ def timeline(settings, corner):
     return starts, windows, kinds, ends[-1]
 
 
-def deck(settings, corner, vdd, maxstep=MAXSTEP):
-    """One transient through the given settings, the top's ring free-running with injection off."""
+def settle_breakpoints(starts, tstop):
+    """PWL corners every SETTLE_STEP over SETTLE_SPAN around each start, at 0 V."""
+    times = set()
+    for start in starts:
+        first = max(0.0, start + SETTLE_SPAN[0])
+        count = int(round((SETTLE_SPAN[1] - SETTLE_SPAN[0]) / SETTLE_STEP))
+        times.update(round(first + index * SETTLE_STEP, 15) for index in range(count + 1))
+    times = sorted(time for time in times if time < tstop)
+    if not times or times[0] > 0:
+        times.insert(0, 0.0)
+    return " ".join(f"{time:.6g} 0" for time in times)
+
+
+def settle_source(starts, tstop, maxstep):
+    """A source whose corners hold the step short after each code change, where the
+    cap is longer than the code drivers' edges allow."""
+    if maxstep <= SETTLE_CAP:
+        return ""
+    return f"""* short steps around each code change: breakpoints only, no circuit
+Vsteps steps 0 pwl({settle_breakpoints(starts, tstop)})
+Rsteps steps 0 1meg
+"""
+
+
+def cap(settings, corner):
+    """Time-step cap of a run: POINTS_PER_CYCLE points in its shortest guessed period."""
+    shortest = min(guess_ps(corner, *code) for code in settings) * 1e-12
+    return min(shortest / POINTS_PER_CYCLE, CAP_LIMIT)
+
+
+def deck(settings, corner, vdd, maxstep):
+    """One transient through the given settings, the ring free-running with injection off."""
     starts, _, _, tstop = timeline(settings, corner)
 
     sources = []
@@ -159,8 +255,40 @@ def deck(settings, corner, vdd, maxstep=MAXSTEP):
     for bit in range(FINE_BITS):
         levels = [fine >> bit & 1 for _, fine in settings]
         sources.append(f"Vf{bit} fs{bit} 0 pwl({pwl(levels, starts, vdd)})\nRf{bit} fs{bit} f{bit} 500")
-    ratio = "".join(f"Vn{bit} n{bit} 0 {vdd if RATIO >> bit & 1 else 0}\n" for bit in range(5))
     text = f"""kolmad line bench
+{spice.header()}{spice.cells(RING_CELLS)}{spice.include("line")}
+Vdd vdd 0 {vdd}
+
+* reference held low
+Vref refsrc 0 0
+Rref refsrc ref_in 500
+{chr(10).join(sources)}
+
+{settle_source(starts, tstop, maxstep)}
+{ring(vdd)}.control
+tran 1p {tstop:.9g} 0 {maxstep:.4g}
+wrdata p0.txt v(p0) i(vdd)
+wrdata end.txt v(p0)
+rusage all
+.endc
+.end
+"""
+    return text
+
+
+def top_deck(settings, corner, vdd, maxstep):
+    """The same settings on the whole top with injection off, for benches whose
+    periods must be the loop's to a small fraction of a fine step."""
+    starts, _, _, tstop = timeline(settings, corner)
+    sources = []
+    for bit in range(BAND_BITS):
+        levels = [band >> bit & 1 for band, _ in settings]
+        sources.append(f"Vb{bit} bs{bit} 0 pwl({pwl(levels, starts, vdd)})\nRb{bit} bs{bit} b{bit} 500")
+    for bit in range(FINE_BITS):
+        levels = [fine >> bit & 1 for _, fine in settings]
+        sources.append(f"Vf{bit} fs{bit} 0 pwl({pwl(levels, starts, vdd)})\nRf{bit} fs{bit} f{bit} 500")
+    ratio = "".join(f"Vn{bit} n{bit} 0 {vdd if 16 >> bit & 1 else 0}\n" for bit in range(5))
+    return f"""kolmad line on the whole top
 {spice.header()}{spice.cells(CELLS)}{spice.include("line", "kolmad")}
 Vdd vdd 0 {vdd}
 
@@ -172,47 +300,50 @@ Vinj inj_en 0 0
 
 {top(vdd)}.control
 tran 1p {tstop:.9g} 0 {maxstep:.4g}
-wrdata p0.txt v(xtop.p0)
-wrdata div.txt v(div)
+wrdata p0.txt v(xtop.p0) i(vdd)
 wrdata end.txt v(xtop.p0)
 rusage all
 .endc
 .end
 """
-    return text
 
 
-def run_chunk(index, settings, corner, vdd, base, check_div):
+def run_chunk(index, settings, corner, vdd, base, whole_top=False):
     folder = base / f"run{index:02d}"
     _, windows, kinds, tstop = timeline(settings, corner)
-    log, _ = spice.run_with_retries(lambda step: deck(settings, corner, vdd, step), folder, tstop, STEPS)
-    t, p0 = spice.read_vectors(folder / "p0.txt")
-    td, div = spice.read_vectors(folder / "div.txt")
+    if whole_top:
+        log, step = spice.run_with_retries(lambda step: top_deck(settings, corner, vdd, step), folder, tstop,
+                                           STEPS)
+    else:
+        steps = tuple(cap(settings, corner) * factor for factor in RETRY_FACTORS)
+        log, step = spice.run_with_retries(lambda step: deck(settings, corner, vdd, step), folder, tstop, steps)
+    t, p0, current = spice.read_vectors(folder / "p0.txt")
+    spice.check_supply(current, folder)
     periods = [measure.window_periods(t, p0, vdd / 2, [window], settle=kind["settle"], count=kind["count"])[0]
                for window, kind in zip(windows, kinds)]
-    rises = measure.crossings(t, p0, vdd / 2, "rise")
-    divs = measure.crossings(td, div, vdd / 2, "rise")
-    divs = divs[(divs > rises[0]) & (divs < rises[-1])]
     cpu, points = spice.cpu_seconds(log)
-    errors = measure.divider_errors(rises, divs, RATIO) if check_div else 0
-    return dict(zip(settings, periods)), errors, cpu, points
+    return dict(zip(settings, periods)), cpu, points, step
 
 
-def sweep(settings, workers, name="line", check_div=False, parts=None):
+def sweep(settings, workers, name="line", whole_top=False):
+    """Periods of the settings, in runs of similar period, with the CPU, points and caps.
+
+    whole_top runs the settings as one run on the whole top at the 2.5 ps cap.
+    """
     corner = spice.corner_name()
     vdd = spice.vdd()
     base = spice.work_folder(name)
     # every run starts with LEAD_CYCLES of settling, so a sweep has few runs
-    groups = chunks(settings, corner, parts or PARTS)
-    table, div_errors, cpu, points = {}, 0, 0.0, 0
+    groups = [sorted(settings)] if whole_top else chunks(settings, corner)
+    table, cpu, points, caps = {}, 0.0, 0, []
     with ThreadPoolExecutor(workers) as pool:
-        for part, errors, seconds, count in pool.map(
-                lambda item: run_chunk(item[0], item[1], corner, vdd, base, check_div), enumerate(groups)):
+        for part, seconds, count, step in pool.map(
+                lambda item: run_chunk(item[0], item[1], corner, vdd, base, whole_top), enumerate(groups)):
             table.update(part)
-            div_errors += errors
             cpu += seconds
             points += count
-    return table, div_errors, cpu, points
+            caps.append(step)
+    return table, cpu, points, caps
 
 
 def figures(table):
@@ -259,18 +390,17 @@ def main():
     started = time.time()
     settings = full_settings() if args.full else ci_settings()
     try:
-        # the whole sweep outside CI has about 380 settings, so more runs
-        table, div_errors, cpu, points = sweep(settings, args.workers, check_div=True,
-                                               parts=FULL_PARTS if args.full else PARTS)
+        table, cpu, points, caps = sweep(settings, args.workers)
         result = figures(table)
     except (spice.SimulationError, ValueError) as error:
         print(f"line bench failed: {error}", file=sys.stderr)
         return 1
 
-    print(f"# corner {spice.corner_name()}, {len(settings)} settings on transistors, ratio {RATIO}")
+    print(f"# corner {spice.corner_name()}, {len(settings)} settings of the ring on transistors "
+          f"with every tap of the top, in {len(caps)} runs")
+    print("# time-step caps (ps): " + " ".join(f"{step * 1e12:.2f}" for step in caps))
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
-    print(f"div_errors = {div_errors}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"time_points = {points}")
     print(f"wall_s = {time.time() - started:.1f}")

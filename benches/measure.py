@@ -74,11 +74,17 @@ def _window(window, intervals):
 
 # Crossings and periods
 
-def crossings(t, v, level, edge):
+def crossings(t, v, level, edge, cubic=False):
     """Times where v crosses level on a 'rise' or 'fall' edge, interpolated between samples.
 
-    A sample that sits exactly on the level counts as high, so rises and falls
-    always alternate.
+    With cubic, each crossing is placed on the cubic through the two samples
+    either side of it, which keeps the periods of a smooth waveform good to a
+    few femtoseconds at 50 points a cycle, where a straight line is off by tens.
+    It is meant for simulated ring nodes; a waveform with corners, such as a
+    source's ramp, keeps the straight line. Where the cubic is not monotonic
+    between the two samples, or there are not four, the line is used. A sample
+    that sits exactly on the level counts as high, so rises and falls always
+    alternate.
     """
     t = _times("t", t, strict=False)
     v = _vector("v", v, 2)
@@ -95,7 +101,34 @@ def crossings(t, v, level, edge):
         raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
 
     fraction = (level - v[index]) / (v[index + 1] - v[index])
-    return t[index] + fraction * (t[index + 1] - t[index])
+    linear = t[index] + fraction * (t[index + 1] - t[index])
+    if not cubic:
+        return linear
+    return np.array([_cubic_root(t, v, i, level, guess) for i, guess in zip(index, linear)])
+
+
+def _cubic_root(t, v, i, level, guess):
+    if i < 1 or i + 2 >= t.size:
+        return guess
+    times = t[i - 1:i + 3]
+    if np.any(np.diff(times) <= 0):
+        return guess
+    origin, scale = times[1], times[2] - times[1]
+    x = (times - origin) / scale
+    coefficients = np.polyfit(x, v[i - 1:i + 3] - level, 3)
+    slope = np.polyder(coefficients)
+    # monotonic between the two samples, or the line stands
+    probe = np.linspace(0.0, 1.0, 9)
+    slopes = np.polyval(slope, probe)
+    if np.any(slopes == 0) or np.any(np.sign(slopes) != np.sign(slopes[0])):
+        return guess
+    point = (guess - origin) / scale
+    for _ in range(20):
+        step = np.polyval(coefficients, point) / np.polyval(slope, point)
+        point = min(max(point - step, 0.0), 1.0)
+        if abs(step) < 1e-12:
+            break
+    return origin + point * scale
 
 
 def periods(times):
@@ -106,8 +139,9 @@ def periods(times):
 def window_periods(t, v, level, windows, settle=2, count=8):
     """Mean period in each (t_start, t_end) window of a stepped transient, in seconds.
 
-    In each window the rising crossings after t_start are taken, the first
-    `settle` periods are dropped and the next `count` periods are averaged.
+    In each window the rising crossings after t_start are taken, on the cubic
+    through the samples around each, the first `settle` periods are dropped and
+    the next `count` periods are averaged.
     """
     settle = _integer("settle", settle, 0)
     count = _integer("count", count, 1)
@@ -120,7 +154,7 @@ def window_periods(t, v, level, windows, settle=2, count=8):
     if not np.all(np.isfinite(bounds)) or np.any(bounds[:, 1] <= bounds[:, 0]):
         raise ValueError("every window must have finite bounds with t_end after t_start")
 
-    rises = crossings(t, v, level, "rise")
+    rises = crossings(t, v, level, "rise", cubic=True)
     needed = settle + count + 1
     means = []
     for number, (start, end) in enumerate(bounds, 1):
@@ -332,6 +366,27 @@ def injected_edges(rises, references, max_delay):
         raise ValueError(f"reference edge {late[0] + 1} has no output edge within "
                          f"{max_delay * 1e12:.1f} ps")
     return rises[index]
+
+
+def injected_p0_edges(p0_rises, references, period):
+    """The p0 rising edge that each reference edge injects.
+
+    With sel high the mux holds p0 low until refi falls, so the injected edge is
+    the first p0 rise after the reference edge, whatever the path delay. It must
+    come within one ring period. The output edges are then found from these
+    within a period again, so a path from the reference to clk_out longer than a
+    period is still measured.
+    """
+    p0_rises = _times("p0 rising edges", p0_rises, minimum=1)
+    references = _times("reference edges", references)
+    period = _number("period", period, positive=True)
+    index = np.searchsorted(p0_rises, references, side="right")
+    if index[-1] >= p0_rises.size:
+        raise ValueError("no p0 edge follows the last reference edge")
+    late = np.flatnonzero(p0_rises[index] - references > period)
+    if late.size:
+        raise ValueError(f"reference edge {late[0] + 1} has no p0 edge within {period * 1e12:.1f} ps")
+    return p0_rises[index]
 
 
 def _intervals(rises, references, max_delay):

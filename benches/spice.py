@@ -22,13 +22,23 @@ class TimestepStop(SimulationError):
     """ngspice gave up with "timestep too small"."""
 
 
+# Crossings of the specification's ranges, run outside CI: slow and cold, fast
+# and hot at low supply, and passives against the transistors.
+CROSSINGS = [
+    {"name": "ss_cold", "process": "ss", "vdd": 0.665, "temp": -40, "params": {"cspread": 1.1, "wirescale": 1.0}},
+    {"name": "ff_hot_low", "process": "ff", "vdd": 0.665, "temp": 125, "params": {"cspread": 0.9, "wirescale": 1.0}},
+    {"name": "ss_cap_low", "process": "ss", "vdd": 0.665, "temp": 125, "params": {"cspread": 0.9, "wirescale": 1.0}},
+    {"name": "ff_cap_high", "process": "ff", "vdd": 0.735, "temp": -40, "params": {"cspread": 1.1, "wirescale": 1.0}},
+]
+
+
 def corner_settings(name):
-    """The locked corner table entry for one corner name."""
-    corners = tomllib.loads(LIMITS.read_text())["corner"]
+    """The locked corner table entry for one corner name, or one of the crossings."""
+    corners = tomllib.loads(LIMITS.read_text())["corner"] + CROSSINGS
     for corner in corners:
         if corner["name"] == name:
             return corner
-    raise SimulationError(f"no corner named {name} in {LIMITS.name}")
+    raise SimulationError(f"no corner named {name} in {LIMITS.name} or among the crossings")
 
 
 def corner_name():
@@ -92,6 +102,7 @@ def work_folder(name):
 
 
 CPU_LINE = "CPU of ngspice (user + system, seconds) = "
+STOPPED_LINE = "CPU of stopped runs before this one (seconds) = "
 
 
 def run(deck, folder, tstop=None):
@@ -138,17 +149,39 @@ def run(deck, folder, tstop=None):
 def run_with_retries(make_deck, folder, tstop, steps):
     """Run make_deck(step) for each time-step cap in turn until one is not stopped.
 
-    ngspice on these models now and then stops with "timestep too small" at a
-    random time, and a smaller cap gets past it. Each repeat is printed.
+    ngspice on these models now and then stops with "timestep too small", and a
+    smaller cap gets past it. Each repeat is printed, and the CPU of the stopped
+    runs is added to the log that is returned.
     """
+    spent = 0.0
     for number, step in enumerate(steps):
         try:
-            return run(make_deck(step), folder, tstop=tstop), step
+            log = run(make_deck(step), folder, tstop=tstop)
+            return log.rstrip("\n") + f"\n{STOPPED_LINE}{spent:.3f}\n", step
         except TimestepStop:
             if number == len(steps) - 1:
                 raise
-            print(f"# {Path(folder).name}: timestep too small at a {step * 1e12:.1f} ps cap, run again",
+            stopped = (Path(folder) / "ngspice.log").read_text(errors="replace")
+            (Path(folder) / f"ngspice_stopped{number}.log").write_text(stopped)
+            spent += cpu_seconds(stopped)[0]
+            print(f"# {Path(folder).name}: timestep too small at a {step * 1e12:.2f} ps cap, run again",
                   file=sys.stderr)
+
+
+# No block here draws a tenth of an ampere. Larger currents are the mark of a
+# non-physical Newton solution (doc/failures.md), which ngspice can accept.
+SUPPLY_LIMIT = 0.1
+
+
+def check_supply(current, folder):
+    """Fail a run whose supply current leaves the physical range."""
+    current = np.asarray(current, dtype=float)
+    if current.size == 0 or not np.all(np.isfinite(current)):
+        raise SimulationError(f"the supply current in {folder} is missing or garbled")
+    worst = float(np.max(np.abs(current)))
+    if worst > SUPPLY_LIMIT:
+        raise SimulationError(f"the supply current in {folder} reaches {worst:.3g} A, "
+                              "a non-physical solution")
 
 
 def read_vectors(path):
@@ -163,9 +196,12 @@ def read_vectors(path):
 
 
 def cpu_seconds(log):
-    """CPU seconds and accepted time points of one run, from the log that run() wrote."""
+    """CPU seconds and accepted time points of one run, from the log that run() wrote,
+    with the CPU of stopped runs that run_with_retries() repeated."""
     match = re.search(r"(?m)^" + re.escape(CPU_LINE) + r"([0-9]+(?:\.[0-9]*)?)\s*$", log)
     if not match:
         raise SimulationError("the log has no CPU line from the runner")
+    stopped = re.search(r"(?m)^" + re.escape(STOPPED_LINE) + r"([0-9]+(?:\.[0-9]*)?)\s*$", log)
     points = re.search(r"Accepted timepoints = ([0-9]+)", log)
-    return float(match.group(1)), int(points.group(1)) if points else 0
+    cpu = float(match.group(1)) + (float(stopped.group(1)) if stopped else 0.0)
+    return cpu, int(points.group(1)) if points else 0

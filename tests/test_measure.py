@@ -577,3 +577,46 @@ def test_levels_at_reads_both_states():
         measure.levels_at(t, v, [3e-9], VDD / 2)
     with pytest.raises(ValueError):
         measure.levels_at(t, v[:-5], [1e-9], VDD / 2)
+
+
+# Injected edges through p0
+
+def test_injected_p0_edges_path_longer_than_a_period():
+    period = 250e-12
+    references = 1e-9 + 4e-9 * np.arange(4)
+    # p0 rises 90 ps after each reference and every 250 ps between, and clk_out
+    # follows p0 by 210 ps, so the reference to clk_out path is 300 ps, over a period
+    p0 = np.sort(np.concatenate([references[:-1, None] + 90e-12 + period * np.arange(16)[None, :]]).ravel())
+    p0 = np.append(p0, references[-1] + 90e-12)
+    out = p0 + 210e-12
+    with pytest.raises(ValueError, match="no output edge"):
+        measure.injected_edges(out, references, 0.75 * period)
+    edges = measure.injected_p0_edges(p0, references, period)
+    assert edges == pytest.approx(references + 90e-12)
+    assert measure.injected_edges(out, edges, period) == pytest.approx(references + 300e-12)
+
+
+def test_injected_p0_edges_refuse_a_missing_edge():
+    references = np.array([1e-9, 5e-9])
+    with pytest.raises(ValueError, match="within"):
+        measure.injected_p0_edges([1.05e-9, 5.4e-9], references, 250e-12)
+    with pytest.raises(ValueError, match="follows"):
+        measure.injected_p0_edges([1.05e-9], references, 250e-12)
+
+
+def test_cubic_crossings_of_a_coarsely_sampled_sine():
+    period = 800e-12
+    t = np.arange(0, 8e-9, period / 50) + 0.37e-12
+    v = VDD / 2 + VDD / 2 * np.sin(2 * np.pi * t / period)
+    exact = np.arange(1, 10) * period
+    exact = exact[(exact > t[1]) & (exact < t[-3])]
+    cubic = measure.crossings(t, v, VDD / 2, "rise", cubic=True)
+    linear = measure.crossings(t, v, VDD / 2, "rise")
+    cubic = cubic[(cubic > t[1]) & (cubic < t[-3])]
+    assert cubic == pytest.approx(exact, abs=0.005 * PS)
+    # the straight line is off by much more at this sampling, on a fall too
+    assert np.max(np.abs(linear[1:len(exact) + 1] - exact)) > 0.02 * PS
+    falls = measure.crossings(t, v, VDD / 2, "fall", cubic=True)
+    expected = (np.arange(10) + 0.5) * period
+    expected = expected[(expected > t[1]) & (expected < t[-3])]
+    assert falls[(falls > t[1]) & (falls < t[-3])] == pytest.approx(expected, abs=0.005 * PS)

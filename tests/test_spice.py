@@ -14,6 +14,7 @@ def fake_run(outcomes, calls):
         calls.append(deck)
         outcome = outcomes[len(calls) - 1]
         if isinstance(outcome, Exception):
+            (folder / "ngspice.log").write_text(f"{spice.CPU_LINE}{len(calls) * 10.5}\n")
             raise outcome
         return outcome
     return run
@@ -23,8 +24,12 @@ def test_retries_only_a_timestep_stop(monkeypatch, tmp_path):
     calls = []
     monkeypatch.setattr(spice, "run", fake_run([spice.TimestepStop("stop"), "log"], calls))
     log, step = spice.run_with_retries(lambda step: f"cap {step}", tmp_path, 1e-9, (2e-12, 1e-12))
-    assert (log, step) == ("log", 1e-12)
+    assert step == 1e-12
+    assert log.startswith("log")
     assert calls == ["cap 2e-12", "cap 1e-12"]
+    # the stopped run's CPU is carried into the log that is returned
+    assert (tmp_path / "ngspice_stopped0.log").exists()
+    assert spice.cpu_seconds(log + f"{spice.CPU_LINE}2.0\n")[0] == pytest.approx(12.5)
 
 
 def test_other_failures_are_not_retried(monkeypatch, tmp_path):
