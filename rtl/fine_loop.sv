@@ -6,7 +6,9 @@
 // down), and the bank gets the integer part. The decision of reference edge k is
 // read at edge k+1 and shows on the code at that same edge. In the automatic gear
 // the fourth sign change of the detector moves to the slow gear and parks the
-// accumulator half a slow step from a code boundary, so the code dithers at once.
+// accumulator half a slow step from the code boundary nearest the middle of the
+// fast gear's last swing, so the code dithers at once, even when the decision
+// at the change was a noisy one.
 module fine_loop
   import kolmad_pkg::*;
 #(
@@ -33,6 +35,10 @@ module fine_loop
   logic [1:0]  changes;
   logic        last_bb;
   logic        have_last;
+  logic [13:0] turn;
+  logic [14:0] swing;
+  logic [6:0]  boundary;
+  logic [13:0] park;
 
   logic [13:0] step;
   logic [13:0] moved;
@@ -44,6 +50,20 @@ module fine_loop
   assign sign_change = have_last && bb != last_bb;
   assign shift = gear_force != GEAR_FAST && gear_force != GEAR_SLOW && !slow_auto
                  && sign_change && changes == 2'd3;
+
+  // The accumulator at a sign change is a turning point of the fast gear's swing;
+  // the lock point lies between the last two, so the slow gear starts at the code
+  // boundary nearest their middle, on the side of this decision.
+  assign swing = {1'b0, accumulator} + {1'b0, turn};
+  assign boundary = 7'((swing + 15'd256) >> 9);
+  always_comb begin
+    if (boundary == 7'd0)
+      park = {6'd0, 8'd2};
+    else if (boundary == 7'd64)
+      park = {6'd63, 8'd254};
+    else
+      park = bb ? {boundary[5:0], 8'd2} : {6'(boundary - 7'd1), 8'd254};
+  end
 
   // Saturating step
   always_comb begin
@@ -61,12 +81,14 @@ module fine_loop
       last_bb <= 1'b0;
       have_last <= 1'b0;
       flip <= 1'b0;
+      turn <= {RESET_CODE, 8'd0};
     end else if (load) begin
       accumulator <= {load_code, 8'd0};
       slow_auto <= 1'b0;
       changes <= 2'd0;
       have_last <= 1'b0;
       flip <= 1'b0;
+      turn <= {load_code, 8'd0};
     end else if (freeze) begin
       flip <= 1'b0;
     end else begin
@@ -74,13 +96,16 @@ module fine_loop
       have_last <= 1'b1;
       flip <= sign_change;
 
+      if (sign_change)
+        turn <= accumulator;
+
       // Gear change. The next decision read was made before this step, so it
       // usually repeats this one. We park half a slow step from the boundary on
-      // the side this decision moved to (above it after a down decision, below
-      // the next one after an up decision), so that a repeat moves the code.
+      // the side this decision moves to (above it after a down decision, below
+      // it after an up decision), so that a repeat moves the code.
       if (shift) begin
         slow_auto <= 1'b1;
-        accumulator <= {moved[13:8], bb ? 8'd2 : 8'd254};
+        accumulator <= park;
       end else begin
         accumulator <= moved;
       end

@@ -1,14 +1,11 @@
 `timescale 1ps/1ps
 
-// Logic of the first closed loop, clocked by refc. Once enabled, the sequencer
-// raises inj_en and the fine loop acquires in the fast gear from its start code
-// (0, or FINE_OVR while that override is set), then tracks in the slow gear. The
-// band comes from BAND_OVR, and NDIV writes are checked whole and reach the
-// counter only while inj_en is low.
-// Not built yet: band_search, band_step and lock_detect. The sequencer here is a
-// minimal one with no band search or width learning, and the lock flag is a
-// simple one (64 slow-gear cycles with 16 sign changes and every capture flag
-// set) with no loss-of-lock rules.
+// Control logic of the MDLL, clocked by refc. The sequencer brings the loop from
+// enable to lock: a band search with injection off, then the fine loop in the
+// fast gear from code 0, then the slow gear and the lock flag. Band steps keep the
+// fine code inside its range under drift, and a new ratio relocks from a band
+// predicted from the last lock. The div domain holds only the band search's Gray
+// counter.
 module kolmad_ctrl
   import kolmad_pkg::*;
 #(
@@ -38,34 +35,57 @@ module kolmad_ctrl
   localparam logic [6:0] RESET_BAND = RESET_BAND_OVR[OVR_ENABLE] ? RESET_BAND_OVR[6:0] : 7'd0;
   localparam logic [5:0] RESET_FINE = RESET_FINE_OVR[OVR_ENABLE] ? RESET_FINE_OVR[5:0] : 6'd0;
 
+  // registers
   logic       enable;
   logic       restart;
   logic       inj_off;
   logic [1:0] gear_force;
   logic       freeze;
-  logic [4:0] checked_ndiv;
+  logic [4:0] ratio;
   logic       band_ovr_en;
   logic [6:0] band_ovr;
   logic       fine_ovr_en;
   logic [5:0] fine_ovr;
   logic       ratio_error;
+  logic       ratio_write;
 
+  // sequencer
   logic [2:0] state;
-  logic [2:0] next_state;
-  logic       next_inj_en;
+  logic       start_search;
+  logic       start_relock;
+  logic       fine_restart;
+  logic [1:0] cause;
+  logic [4:0] locked_ratio;
+  logic       locked_before;
+
+  // band search
+  logic [6:0]  search_band;
+  logic [4:0]  search_ratio;
+  logic        search_busy;
+  logic        search_done;
+  logic        search_fail;
+  logic [15:0] band_period;
+  logic        calibrated;
+  logic [3:0]  search_moves;
+
+  // band step
+  logic       step;
+  logic       step_slower;
+  logic [5:0] step_code;
+  logic       step_fail;
+  logic [5:0] width;
+
+  // fine loop and lock
   logic       inj_settled;
   logic       running;
-  logic       ndiv_pending;
-  logic [1:0] cause;
-  logic       fail_flag;
+  logic       lock_held;
   logic       flip;
-  logic       lock_flag;
-  logic [5:0] lock_cycles;
-  logic [4:0] lock_flips;
-  logic [4:0] flips_now;
-  logic       qualified;
+  logic       lost;
   logic       fine_load;
   logic [5:0] fine_start;
+  logic       hold;
+  logic [6:0] locked_band;
+  logic [5:0] locked_fine;
 
   regs #(
       .RESET_CTRL(RESET_CTRL),
@@ -75,60 +95,76 @@ module kolmad_ctrl
   ) registers (
       .clk, .rst_n, .addr, .wdata, .we, .rdata,
       .enable, .restart, .inj_off, .gear_force, .freeze,
-      .ndiv(checked_ndiv),
+      .ndiv(ratio),
       .band_ovr_en, .band_ovr, .fine_ovr_en, .fine_ovr,
-      .ratio_error,
-      .state, .lock, .fail, .cause, .gear, .inj_en, .band, .fine
+      .ratio_error, .ratio_write,
+      .state, .lock, .fail, .cause, .gear, .inj_en, .band, .fine,
+      .band_period, .calibrated, .width
   );
 
-  // Sequencer
-  assign ndiv_pending = ndiv != checked_ndiv;
+  assign hold = freeze || fine_ovr_en;
 
-  always_comb begin
-    next_state = state;
-    case (state)
-      STATE_IDLE: if (enable && !restart && !ndiv_pending) next_state = STATE_RUN;
-      default:    if (!enable || restart || ndiv_pending) next_state = STATE_IDLE;
-    endcase
-  end
+  sequencer #(
+      .RESET_RATIO(RESET_NDIV[4:0])
+  ) control (
+      .clk, .rst_n,
+      .enable, .restart, .inj_off, .band_ovr_en, .hold,
+      .ratio, .ratio_write, .ratio_error,
+      .search_ratio,
+      .search_done, .search_fail,
+      .step_fail,
+      .lock, .lost,
+      .state, .inj_en, .ndiv,
+      .start_search, .start_relock, .fine_restart,
+      .fail, .cause,
+      .locked_ratio, .locked_before
+  );
 
-  assign next_inj_en = next_state == STATE_RUN && !inj_off;
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      state <= STATE_IDLE;
-      inj_en <= 1'b0;
-      inj_settled <= 1'b0;
-      ndiv <= RESET_NDIV[4:0];
-    end else begin
-      state <= next_state;
-      inj_en <= next_inj_en;
-      inj_settled <= inj_en;
-      // The counter must never see a new ratio with injection on.
-      if (!inj_en && !next_inj_en)
-        ndiv <= checked_ndiv;
-    end
-  end
+  band_search search (
+      .clk, .rst_n, .div,
+      .start_search, .start_relock,
+      .ratio,
+      .locked_ratio, .locked_band, .locked_fine,
+      .width,
+      .band(search_band),
+      .count_ratio(search_ratio),
+      .busy(search_busy),
+      .done(search_done),
+      .fail(search_fail),
+      .band_period, .calibrated,
+      .moves(search_moves)
+  );
 
   // The reference edge at which inj_en rises is not yet injected, so its
   // decision is skipped and the loop reads decisions from the next edge on.
-  assign running = inj_en && inj_settled;
-
-  // Failure flag, held until restart
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      fail_flag <= 1'b0;
-      cause <= CAUSE_NONE;
-    end else if (restart) begin
-      fail_flag <= 1'b0;
-      cause <= CAUSE_NONE;
-    end else if (ratio_error && !fail_flag) begin
-      fail_flag <= 1'b1;
-      cause <= CAUSE_RATIO;
-    end
+    if (!rst_n)
+      inj_settled <= 1'b0;
+    else
+      inj_settled <= inj_en;
   end
 
-  assign fail = fail_flag;
+  assign running = inj_en && inj_settled;
+
+  logic stepping;
+
+  assign stepping = running && !band_ovr_en && !hold
+                    && (state == STATE_ACQUIRE || state == STATE_TRACK);
+
+  band_step stepper (
+      .clk, .rst_n,
+      .active(stepping),
+      .locked(lock),
+      .code(fine),
+      .bb,
+      .slow(gear),
+      .band,
+      .step,
+      .slower(step_slower),
+      .restart_code(step_code),
+      .fail(step_fail),
+      .width
+  );
 
   // Band
   always_ff @(posedge clk or negedge rst_n) begin
@@ -136,11 +172,27 @@ module kolmad_ctrl
       band <= RESET_BAND;
     else if (band_ovr_en)
       band <= band_ovr;
+    else if (search_busy || search_done)
+      band <= search_band;
+    else if (step)
+      band <= step_slower ? band + 1'b1 : band - 1'b1;
   end
 
-  // Fine loop
-  assign fine_load = fine_ovr_en || state == STATE_IDLE;
-  assign fine_start = fine_ovr_en ? fine_ovr : 6'd0;
+  // Fine loop: a load restarts the fast gear from the given code
+  always_comb begin
+    fine_load = 1'b1;
+    fine_start = 6'd0;
+    if (fine_ovr_en)
+      fine_start = fine_ovr;
+    else if (state == STATE_IDLE || state == STATE_SEARCH || state == STATE_RELOCK || fine_restart)
+      fine_start = 6'd0;
+    else if (step)
+      fine_start = step_code;
+    else if (lost)
+      fine_start = fine;
+    else
+      fine_load = 1'b0;
+  end
 
   fine_loop #(
       .RESET_CODE(RESET_FINE)
@@ -155,34 +207,31 @@ module kolmad_ctrl
       .flip
   );
 
-  // Lock flag
-  assign qualified = running && gear && capt && !freeze && !fine_ovr_en;
-  assign flips_now = lock_flips == 5'd31 ? lock_flips : lock_flips + {4'd0, flip};
+  lock_detect detect (
+      .clk, .rst_n,
+      .running,
+      .slow(gear),
+      .capt,
+      .flip,
+      .hold,
+      .clear(fine_load),
+      .code(fine),
+      .lock(lock_held),
+      .lost
+  );
 
+  // never shown while freeze or FINE_OVR is set, from the edge that sets them
+  assign lock = lock_held && !hold;
+
+  // last lock, for the relock prediction
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      lock_cycles <= 6'd0;
-      lock_flips <= 5'd0;
-      lock_flag <= 1'b0;
-    end else if (!qualified) begin
-      lock_cycles <= 6'd0;
-      lock_flips <= 5'd0;
-      lock_flag <= 1'b0;
-    end else begin
-      lock_cycles <= lock_cycles + 6'd1;
-      if (lock_cycles == 6'd63) begin
-        lock_flag <= flips_now >= 5'd16;
-        lock_flips <= 5'd0;
-      end else begin
-        lock_flips <= flips_now;
-      end
+      locked_band <= 7'd0;
+      locked_fine <= 6'd0;
+    end else if (lock) begin
+      locked_band <= band;
+      locked_fine <= fine;
     end
   end
-
-  assign lock = lock_flag && !freeze && !fine_ovr_en;
-
-  // The divided clock feeds the band search, which is not built yet.
-  logic unused_div;
-  assign unused_div = div;
 
 endmodule

@@ -3,7 +3,7 @@
 // Register block on refc. Writes take effect at the refc edge that samples we,
 // and rdata is registered, so it shows the addressed register one edge after the
 // address. A write to NDIV is checked whole: a value outside 8 to 16 is dropped
-// and reported on ratio_error for one cycle.
+// and reported on ratio_error for one cycle, and a valid one on ratio_write.
 module regs
   import kolmad_pkg::*;
 #(
@@ -30,6 +30,7 @@ module regs
     output logic        fine_ovr_en,
     output logic [5:0]  fine_ovr,
     output logic        ratio_error,
+    output logic        ratio_write,
 
     input  logic [2:0]  state,
     input  logic        lock,
@@ -38,7 +39,10 @@ module regs
     input  logic        gear,
     input  logic        inj_en,
     input  logic [6:0]  band,
-    input  logic [5:0]  fine
+    input  logic [5:0]  fine,
+    input  logic [15:0] band_period,
+    input  logic        calibrated,
+    input  logic [5:0]  width
 );
 
   logic ndiv_valid;
@@ -59,9 +63,11 @@ module regs
       fine_ovr_en <= RESET_FINE_OVR[OVR_ENABLE];
       fine_ovr <= RESET_FINE_OVR[5:0];
       ratio_error <= 1'b0;
+      ratio_write <= 1'b0;
     end else begin
       restart <= 1'b0;
       ratio_error <= 1'b0;
+      ratio_write <= 1'b0;
       if (we) begin
         case (addr)
           ADDR_CTRL: begin
@@ -72,9 +78,10 @@ module regs
             freeze <= wdata[CTRL_FREEZE];
           end
           ADDR_NDIV: begin
-            if (ndiv_valid)
+            if (ndiv_valid) begin
               ndiv <= wdata[4:0];
-            else
+              ratio_write <= 1'b1;
+            end else
               ratio_error <= 1'b1;
           end
           ADDR_BAND_OVR: begin
@@ -103,6 +110,8 @@ module regs
         ADDR_FINE_OVR: rdata <= {fine_ovr_en, 9'd0, fine_ovr};
         ADDR_STATUS:   rdata <= {7'd0, inj_en, gear, cause, fail, lock, state};
         ADDR_CODES:    rdata <= {2'd0, fine, 1'b0, band};
+        ADDR_CAL:      rdata <= band_period;
+        ADDR_WIDTH:    rdata <= {calibrated, 9'd0, width};
         default:       rdata <= 16'h0000;
       endcase
     end

@@ -89,6 +89,9 @@ module tb_gear;
     release_edge = 0;
     bb = 1'b0;
     wait (rst_n === 1'b1);
+    // The band override skips the start-up wait and the band search, so the
+    // cases below start the fine loop at once.
+    write_register(ADDR_BAND_OVR, 16'h8000 | 16'd40);
     write_register(ADDR_CTRL, 16'h0001);
 
     // From below: 30.0 goes to 30.625 and 31.25

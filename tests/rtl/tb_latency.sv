@@ -85,6 +85,9 @@ module tb_latency;
     pattern = 0;
     bb = 1'b1;
     wait (rst_n === 1'b1);
+    // The band override skips the start-up wait and the band search, so the
+    // cases below start the fine loop at once.
+    write_register(ADDR_BAND_OVR, 16'h8000 | 16'd40);
 
     // Fast gear from code 20
     write_register(ADDR_FINE_OVR, 16'h8000 | 16'd20);
@@ -123,7 +126,7 @@ module tb_latency;
 
     // rdata holds the code from before the edge that sampled the address.
     read_register(ADDR_CODES, value);
-    if (value[13:8] !== code_after[edge_count - 1] || value[6:0] !== 7'd0)
+    if (value[13:8] !== code_after[edge_count - 1] || value[6:0] !== 7'd40)
       fail_check("CODES does not read back the fine code");
 
     finish_test("tb_latency");

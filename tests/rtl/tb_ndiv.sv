@@ -83,6 +83,9 @@ module tb_ndiv;
     ratio_changes = 0;
     bb = 1'bx;
     wait (rst_n === 1'b1);
+    // The band override skips the start-up wait and the band search, so the
+    // cases below start the fine loop at once.
+    write_register(ADDR_BAND_OVR, 16'h8000 | 16'd40);
     wait_edges(1);
     if (ndiv !== 5'd16 || inj_en !== 1'b0)
       fail_check("reset values of ndiv and inj_en");

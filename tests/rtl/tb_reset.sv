@@ -85,6 +85,7 @@ module tb_reset;
     wait_edges(3);
     capt = 1'b1;
     div = 1'b0;
+    write_register(ADDR_BAND_OVR, 16'h8000 | 16'd40);
     write_register(ADDR_CTRL, 16'h0001);
     wait_edges(40);
     // Known answer: from 0 at 5/8 of a code a cycle with a fast ring, the loop
