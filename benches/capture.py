@@ -28,7 +28,7 @@ def codes_for(errors, ratio, workers):
     """Fine codes at the band of the 4 GHz code whose free ring runs each error per reference cycle."""
     band, _, _, _, _ = loop.preset(ratio, 1)
     table, _, _, _ = line.sweep([(band, fine) for fine in range(0, 64, 3)] + [(band, 63)], workers,
-                                "capture_table", parts=line.PARTS)
+                                "capture_table", )
     fines = np.array(sorted(fine for _, fine in table))
     periods = np.array([table[band, fine] for fine in fines])
     chosen = {}
@@ -39,7 +39,7 @@ def codes_for(errors, ratio, workers):
     return chosen
 
 
-def deck(band, fine, ratio, vdd, shift, tstop, maxstep):
+def deck(band, fine, ratio, vdd, shift, tstop, maxstep, enable=None):
     points = [(0, 0)]
     edge = FIRST_EDGE + shift - 10e-12
     while edge < tstop:
@@ -50,7 +50,8 @@ def deck(band, fine, ratio, vdd, shift, tstop, maxstep):
     codes = "".join(f"V{name} {name} 0 {vdd if band >> bit & 1 else 0}\n" for bit, name in enumerate(loop.BANDS))
     codes += "".join(f"V{name} {name} 0 {vdd if fine >> bit & 1 else 0}\n" for bit, name in enumerate(loop.FINES))
     codes += "".join(f"V{name} {name} 0 {vdd if ratio >> bit & 1 else 0}\n" for bit, name in enumerate(loop.RATIOS))
-    enable = FIRST_EDGE + shift + INJ_DELAY
+    if enable is None:
+        enable = FIRST_EDGE + shift + INJ_DELAY
     return f"""kolmad capture bench
 {spice.header()}{spice.cells(line.CELLS)}{spice.include("line", "kolmad")}
 Vdd vdd 0 {vdd}
@@ -66,6 +67,53 @@ wrdata end.txt v(xtop.p0)
 .endc
 .end
 """
+
+
+def early_clean(name, band, fine, ratio, vdd):
+    """Whether the second injected reference edge, early by the ring's own period
+    error, is captured: the flag high and the count right. The first injected
+    edge always holds the ring, because the counter restarts short. inj_en rises
+    half a reference period before the first edge, so that edge restarts the
+    counter and the next one is the first injected."""
+    folder = spice.work_folder(name)
+    tstop = FIRST_EDGE + 2 * REFERENCE + 0.4e-9
+    enable = FIRST_EDGE - REFERENCE / 8
+    log, _ = spice.run_with_retries(lambda step: deck(band, fine, ratio, vdd, 0.0, tstop, step, enable), folder,
+                                    tstop, line.STEPS)
+    t, p0, ref, clk, capt, div = spice.read_vectors(folder / "edges.txt")
+    level = vdd / 2
+    references = measure.crossings(t, ref, level, "rise")
+    if references.size < 3:
+        raise ValueError(f"{references.size} reference edges in {folder}, 3 needed")
+    # the flop samples sel at each edge, so the flag just after edge k tells edge k
+    flags = measure.levels_at(t, capt, references[1:3] + 0.3e-9, level)
+    if not flags[0]:
+        raise ValueError(f"the second reference edge did not hold the ring in {folder}")
+    p0_rises = measure.crossings(t, p0, level, "rise")
+    count = int(np.diff(np.searchsorted(p0_rises, references[1:3] + 0.15e-9))[0])
+    clean = bool(flags[1]) and count == ratio
+    return clean, spice.cpu_seconds(log)[0]
+
+
+def early_limit(name, dco, band, ratio, vdd, low=20e-12, high=80e-12, runs=3):
+    """Bisection of the early capture limit in runs of the capture deck.
+
+    The ring is preset slow by the trial amount a reference cycle at the band's
+    fine code nearest to it (from the fitted line model dco). Returns the largest
+    clean amount, the smallest one that failed, and the CPU.
+    """
+    cpu = 0.0
+    for run in range(runs):
+        trial = 0.5 * (low + high)
+        fine = min(range(64), key=lambda code: abs(ratio * dco.period(band, code) - REFERENCE - trial))
+        amount = ratio * dco.period(band, fine) - REFERENCE
+        clean, seconds = early_clean(f"{name}/run{run}", band, fine, ratio, vdd)
+        cpu += seconds
+        if clean:
+            low = max(low, amount)
+        else:
+            high = min(high, amount)
+    return low, high, cpu
 
 
 def one(name, band, fine, ratio, vdd, shift):

@@ -1,0 +1,272 @@
+#!/usr/bin/env python3
+"""Skew bench: where the injected edge sits against the natural one when the detector balances.
+
+The deck (benches/skew.sp) drives ring stages 3 and 4 with the ring's timing at a
+band, so fb falls at a chosen offset after each reference edge, and the mux
+injects refi while sel is high. In lock the loop holds fb where the detector
+flips, so the static skew of the injected edge is
+
+    skew = (p0 injected - refs) - (flip + natural delay fb to p0)
+
+positive when the injected edge comes late, which makes the injected cycle long.
+"""
+import argparse
+import math
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import line  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+DECK = Path(__file__).resolve().parent / "skew.sp"
+CELLS = ["ring_inv", "inject_mux", "nor2_varactor", "band_bank", "fine_bank", "tap_inv", "tspc_dff",
+         "counter", "saff", "vth_replica", "ref_buffer", "out_buffer"]
+# A reference period of 1 ns, not 4 ns, holds four ring cycles at 4 GHz, which is
+# all one injection needs; the latch and the buffer settle in well under 0.5 ns.
+REFERENCE = 1e-9
+FIRST_EDGE = 1e-9
+SOURCE_EDGE = 20e-12
+MAXSTEP = 2.5e-12
+STEPS = (MAXSTEP, 1.6e-12)
+TARGETS_GHZ = (4.0, 2.0)
+# offsets of fb's fall after refs, coarse then fine around the coarse flip; the
+# fine sweep spans the coarse bracket (3 ps) with a fine step to spare each side
+COARSE = np.arange(-6, 7) * 3e-12
+FINE = np.arange(-6, 7) * 0.3e-12
+WARMUP = 1
+DRIVE_LEAD = 0.08
+TRIES = 3
+
+
+def band_for(period, corner):
+    """Band whose mid-span period, by the line's period guess, is nearest the target."""
+    return min(range(128), key=lambda band: abs(line.guess_ps(corner, band, 32) * 1e-12 - period))
+
+
+def bank_loads():
+    """loads.inc with the banks and the fixed load on p3, fb and p0."""
+    lines = []
+    for node in ("p3", "p4", "p0"):
+        lines += [f"Xband{node} {node} b0 b1 b2 b3 b4 b5 b6 vdd 0 band_bank",
+                  f"Xfine{node} {node} f0 f1 f2 f3 f4 f5 vdd 0 fine_bank",
+                  f"Cfix{node} {node} 0 {{10f*cspread}}"]
+    return "\n".join(lines) + "\n"
+
+
+def write_inputs(folder, band, fine, period, offsets, centre, vdd, maxstep, loads=None):
+    """corner.inc, cells.inc, loads.inc and stimulus.inc for one run; returns the stop time.
+
+    loads replaces the banks with other loads.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "corner.inc").write_text(spice.header())
+    (folder / "cells.inc").write_text(spice.cells(CELLS))
+    (folder / "loads.inc").write_text(loads if loads is not None else bank_loads())
+    cycles = len(offsets)
+    stop = FIRST_EDGE + cycles * REFERENCE + 0.3e-9
+    per_reference = int(round(REFERENCE / period))
+
+    lines = [f"Vref refsrc 0 pulse(0 {vdd} {FIRST_EDGE - SOURCE_EDGE / 2:.6e} {SOURCE_EDGE:.3e} "
+             f"{SOURCE_EDGE:.3e} {REFERENCE / 2 - SOURCE_EDGE:.6e} {REFERENCE:.6e})"]
+    lines += [f"Vb{bit} b{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(7)]
+    lines += [f"Vf{bit} f{bit} 0 {vdd if fine >> bit & 1 else 0}" for bit in range(6)]
+
+    # drive p2: fb falls two stage delays after it, less the reference's own delay
+    # to refs; the coarse sweep moves by what fb really did where this misses
+    edges = []
+    for k, offset in enumerate(offsets):
+        fall = FIRST_EDGE + k * REFERENCE + centre + offset - DRIVE_LEAD * period
+        for m in range(-per_reference + 1, 1):
+            edges.append((fall + m * period - period / 2, 1))
+            edges.append((fall + m * period, 0))
+    points = [(0.0, vdd)]
+    level = 1
+    for when, new in sorted(edges):
+        if new == level or when - SOURCE_EDGE / 2 <= points[-1][0]:
+            continue
+        points += [(when - SOURCE_EDGE / 2, vdd * level), (when + SOURCE_EDGE / 2, vdd * new)]
+        level = new
+    lines.append("Vdrive drivesrc 0 pwl(" + " ".join(f"{t:.7e} {v:.4g}" for t, v in points) + ")")
+
+    # sel rises a quarter period before each reference edge and falls after fb and refi
+    sel = [(0.0, vdd)]
+    for k in range(cycles):
+        edge = FIRST_EDGE + k * REFERENCE
+        rise, fall = edge - period / 4, edge + 0.35 * period + max(centre, 0.0)
+        sel += [(rise - 5e-12, vdd), (rise + 5e-12, 0.0), (fall - 5e-12, 0.0), (fall + 5e-12, vdd)]
+    lines.append("Vsel selsrc 0 pwl(" + " ".join(f"{t:.7e} {v:.4g}" for t, v in sel) + ")")
+    lines.append(f".tran 1p {stop:.7e} 0 {maxstep:.4g}")
+    (folder / "stimulus.inc").write_text("\n".join(lines) + "\n")
+    return stop
+
+
+def cycles_of(t, refs, refi, fb, p0, bb, vdd, period, count):
+    """Per driven reference edge: refs rise, refi fall, fb fall, injected p0 rise and decision."""
+    half = vdd / 2
+    refs_rise = measure.crossings(t, refs, half, "rise")
+    if refs_rise.size < count:
+        raise ValueError(f"{refs_rise.size} reference edges in the run, {count} expected")
+    refi_fall = measure.crossings(t, refi, half, "fall")
+    fb_fall = measure.crossings(t, fb, half, "fall")
+    p0_rise = measure.crossings(t, p0, half, "rise")
+    rows = []
+    for number, edge in enumerate(refs_rise[:count]):
+        following = refs_rise[number + 1] if number + 1 < refs_rise.size else t[-1]
+        refi_edge = refi_fall[(refi_fall > edge - period / 2) & (refi_fall < edge + period / 2)]
+        fb_edge = fb_fall[(fb_fall > edge - period / 2) & (fb_fall < edge + period / 2)]
+        if refi_edge.size != 1 or fb_edge.size != 1:
+            raise ValueError(f"reference edge {number + 1} has no single refi and fb fall near it")
+        # with sel high the mux holds p0 low until refi falls, so the first p0 rise after it is injected
+        injected = p0_rise[(p0_rise > refi_edge[0]) & (p0_rise < refi_edge[0] + period / 2)]
+        if injected.size == 0:
+            raise ValueError(f"reference edge {number + 1} has no injected p0 edge")
+        # the decision is read just before the next reference edge
+        decision = float(np.interp(following - 0.1e-9, t, bb)) > half
+        rows.append({"refs": edge, "refi": refi_edge[0], "fb": fb_edge[0], "injected": injected[0],
+                     "decision": int(decision)})
+    return rows, fb_fall, p0_rise
+
+
+def natural_delay(fb_fall, p0_rise, references, period):
+    """Median delay from fb falling to p0 rising, outside sel's window at each reference edge."""
+    delays = []
+    for fall in fb_fall:
+        if np.min(np.abs(references - fall)) < 0.4 * period:
+            continue
+        after = p0_rise[(p0_rise > fall) & (p0_rise < fall + period / 2)]
+        if after.size == 1:
+            delays.append(after[0] - fall)
+    if len(delays) < 3:
+        raise ValueError("too few natural p0 edges away from the injections")
+    return float(np.median(delays))
+
+
+def flip_offset(offsets, decisions):
+    """Offset at which the decision turns from early (0) to late (1).
+
+    A ring whose fb falls late reads slow (1). Where the decisions change more
+    than once near the flip (the latch's own noise and hysteresis), the flip is
+    the middle of the span from the earliest 1 to the latest 0. The sweep must
+    start early and end late.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    decisions = np.asarray(decisions, dtype=int)
+    if offsets.size != decisions.size or offsets.size < 2:
+        raise ValueError("one decision is needed for each of two offsets or more")
+    if not set(np.unique(decisions)) <= {0, 1}:
+        raise ValueError("decisions must be 0 or 1")
+    order = np.argsort(offsets)
+    offsets, decisions = offsets[order], decisions[order]
+    if decisions[0] != 0 or decisions[-1] != 1:
+        raise ValueError("the sweep does not run from an early decision to a late one")
+    changes = np.flatnonzero(np.diff(decisions) != 0)
+    if changes.size == 1:
+        return 0.5 * (offsets[changes[0]] + offsets[changes[0] + 1])
+    earliest_late = offsets[np.flatnonzero(decisions == 1)[0]]
+    latest_early = offsets[np.flatnonzero(decisions == 0)[-1]]
+    return 0.5 * (earliest_late + latest_early)
+
+
+def sweep(folder, band, fine, period, offsets, centre, vdd, loads=None, extra=""):
+    offsets = [offsets[0]] * WARMUP + list(offsets)
+    stop = None
+
+    def make(step):
+        nonlocal stop
+        stop = write_inputs(folder, band, fine, period, offsets, centre, vdd, step, loads)
+        # extra control lines (alter, for instance) go ahead of the analysis
+        return DECK.read_text().replace("\nrun\n", "\n" + extra + "run\n")
+
+    # the deck is the same for every run; stimulus.inc carries the cap
+    log, _ = spice.run_with_retries(make, folder, stop_time(offsets), STEPS)
+    t, refs, refi, fb, p0, bb, sel = spice.read_vectors(folder / "skew.txt")
+    rows, fb_fall, p0_rise = cycles_of(t, refs, refi, fb, p0, bb, vdd, period, len(offsets))
+    references = np.array([row["refs"] for row in rows])
+    delay = natural_delay(fb_fall, p0_rise, references, period)
+    return rows[WARMUP:], delay, spice.cpu_seconds(log)[0]
+
+
+def stop_time(offsets):
+    return FIRST_EDGE + len(offsets) * REFERENCE + 0.3e-9
+
+
+def measure_skew(name, band, fine, period, vdd, centre=12e-12, loads=None, extra=""):
+    """Static skew of the injected edge at one band, with its parts, in seconds.
+
+    A coarse sweep brackets the detector's flip (moved by what fb really did when
+    it misses), and a fine sweep around it resolves the flip to 0.3 ps.
+    """
+    base = spice.work_folder(name)
+    cpu = 0.0
+    for attempt in range(TRIES):
+        coarse, delay, seconds = sweep(base / f"coarse{attempt}", band, fine, period, COARSE, centre, vdd,
+                                       loads, extra)
+        cpu += seconds
+        decisions = [row["decision"] for row in coarse]
+        seen = [row["fb"] - row["refs"] for row in coarse]
+        # the drive's own delay to fb, as seen in this run
+        shift = float(np.mean([when - offset - centre for when, offset in zip(seen, COARSE)]))
+        if all(decisions) or not any(decisions):
+            # move the sweep past the side it saw, by what fb really did
+            width = COARSE[-1] - COARSE[0]
+            wanted = max(seen) + width / 2 if not any(decisions) else min(seen) - width / 2
+            centre = wanted - shift
+            continue
+        break
+    else:
+        raise ValueError(f"the detector's flip lies outside {TRIES} coarse sweeps")
+    seen = [row["fb"] - row["refs"] for row in coarse]
+    flip = flip_offset(seen, [row["decision"] for row in coarse])
+    fine_rows, delay, cpu_fine = sweep(base / "fine", band, fine, period, FINE, flip - shift, vdd, loads, extra)
+    cpu_coarse = cpu
+    seen = [row["fb"] - row["refs"] for row in fine_rows]
+    flip = flip_offset(seen, [row["decision"] for row in fine_rows])
+    injected = float(np.median([row["injected"] - row["refs"] for row in fine_rows]))
+    refi = float(np.median([row["refi"] - row["refs"] for row in fine_rows]))
+    return {"skew": injected - (flip + delay), "flip": flip, "natural_delay": delay,
+            "injected_after_refs": injected, "refi_after_refs": refi,
+            "cpu": cpu_coarse + cpu_fine, "shift": shift}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--workers", type=int, default=2)
+    args = parser.parse_args()
+    started = time.time()
+    corner = spice.corner_name()
+    vdd = spice.vdd()
+    jobs = []
+    for target in TARGETS_GHZ:
+        period = 1e-9 / target
+        jobs.append((target, band_for(period, corner), period))
+    try:
+        with ThreadPoolExecutor(args.workers) as pool:
+            results = list(pool.map(
+                lambda job: measure_skew(f"skew/{job[0]:.0f}ghz", job[1], 32, job[2], vdd), jobs))
+    except (spice.SimulationError, ValueError) as error:
+        print(f"skew bench failed: {error}", file=sys.stderr)
+        return 1
+    print(f"# corner {corner}: reference buffer, mux and detector on transistors, fb from ring stages "
+          "at the band, 1 ns reference period")
+    cpu = 0.0
+    for (target, band, period), result in zip(jobs, results):
+        tag = f"{target:.0f}ghz"
+        print(f"# {target:.1f} GHz at band {band}, fine 32")
+        print(f"skew_{tag}_ps = {result['skew'] * 1e12:.3f}")
+        for key in ("flip", "natural_delay", "injected_after_refs", "refi_after_refs"):
+            print(f"{key}_{tag}_ps = {result[key] * 1e12:.3f}")
+        cpu += result["cpu"]
+    print(f"worst_skew_ps = {max(abs(result['skew']) for result in results) * 1e12:.3f}")
+    print(f"cpu_s = {cpu:.1f}")
+    print(f"wall_s = {time.time() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,62 @@
+kolmad skew bench: the injected edge against the natural one, at the detector's balance
+* benches/skew.py writes corner.inc (models, temperature, corner parameters),
+* cells.inc (the leaf blocks) and stimulus.inc (codes, drive, sel, analysis)
+* into the run folder, and measures what this deck writes.
+.include corner.inc
+.include cells.inc
+
+Vdd vdd 0 {vdd}
+
+* reference behind 500 ohm with 20 ps edges, the reference buffer and the loads
+* of its three branches (counter inputs on refi and refs, a logic input on refc)
+Rref refsrc ref_in 500
+Xref ref_in refi refs refc vdd 0 ref_buffer
+Xcrefi refi crefi vdd 0 counter_inv
+Xcrefs refs crefs vdd 0 counter_inv
+Crefc refc 0 {0.18f*cspread}
+
+* ring stages 3 and 4 behind a drive with the ring's timing, the mux and stage 1
+Rdrive drivesrc p2 500
+Xs3 p2 p3 vdd 0 ring_inv
+Xs4 p3 p4 vdd 0 ring_inv
+Xmux p4 refi sel p0 vdd 0 inject_mux
+Xs1 p0 p1 vdd 0 ring_inv
+Xs2 p1 p2load vdd 0 ring_inv
+Cp2load p2load 0 {10f*cspread}
+
+* node loads: the banks at the band code and the line's fixed load on p3, fb and
+* p0 (loads.inc), and the fixed load alone on p1, which only loads stage 1
+.include loads.inc
+Cfix1 p1 0 {10f*cspread}
+
+* taps: the counter's on p0 and fb with the gates behind them, the output
+* buffer on p3 and the dummy on p1
+Xtapclk p0 clkb vdd 0 tap_inv
+Cclkb clkb 0 {0.675f*cspread}
+Xtapfb p4 fbb vdd 0 tap_inv
+Cfbb fbb 0 {0.18f*cspread}
+Xout p3 clk_out vdd 0 out_buffer
+Cout clk_out 0 {20f*cspread}
+Xtap1 p1 tap1 vdd 0 tap_inv
+Ctap1 tap1 0 {0.675f*cspread}
+
+* detector on fb against the ring's threshold, and its output's logic input
+Xvth vth vdd 0 vth_replica
+Xdet refs p4 vth bb bbn vdd 0 saff
+Cbb bb 0 {0.18f*cspread}
+
+* sel from the counter's 10 fin driver
+Rsel selsrc selx 500
+Nsel1 sel selx 0 0 nmos_lvt l=20n nfin=10
+Nsel2 sel selx vdd vdd pmos_lvt l=20n nfin=10
+Cwsel sel 0 {0.15f*wirescale*cspread}
+
+.options method=trap rshunt=1e9 klu
+.include stimulus.inc
+.control
+run
+wrdata skew.txt v(refs) v(refi) v(p4) v(p0) v(bb) v(sel)
+wrdata end.txt v(p0)
+rusage all
+.endc
+.end
