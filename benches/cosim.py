@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = [ROOT / "rtl" / name for name in ("kolmad_pkg.sv", "fine_loop.sv", "regs.sv", "kolmad_ctrl.sv")]
+RTL = [ROOT / "rtl" / name for name in ("kolmad_pkg.sv", "divider.sv", "div_counter.sv", "band_search.sv", "band_step.sv", "lock_detect.sv", "sequencer.sv", "fine_loop.sv", "regs.sv", "kolmad_ctrl.sv")]
 HOST = ROOT / "benches" / "cosim" / "loop_host.sv"
 IVLNG = Path("/usr/local/lib/ngspice/ivlng.so")
 
@@ -24,7 +24,7 @@ def sources():
     return RTL + [HOST]
 
 
-def compile_host(folder, band, fine, ndiv, release=3):
+def compile_host(folder, band, fine, ndiv, release=3, gear=0):
     """Compile loop_host with its presets into folder/loop_host.vvp and return that path."""
     if not 0 <= band <= 127 or not 0 <= fine <= 63:
         raise CosimError(f"preset codes out of range: band {band}, fine {fine}")
@@ -32,13 +32,15 @@ def compile_host(folder, band, fine, ndiv, release=3):
         raise CosimError(f"ratio {ndiv} is outside 8 to 16")
     if not 1 <= release <= 200:
         raise CosimError(f"release edge {release} is outside 1 to 200")
+    if gear not in (0, 1, 2):
+        raise CosimError(f"gear {gear} is not 0 (automatic), 1 (fast) or 2 (slow)")
     if shutil.which("iverilog") is None:
         raise CosimError("iverilog is not on PATH")
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     target = folder / "loop_host.vvp"
-    presets = {"BAND": band, "FINE": fine, "NDIV": ndiv, "RELEASE": release}
+    presets = {"BAND": band, "FINE": fine, "NDIV": ndiv, "RELEASE": release, "GEAR": gear}
     command = ["iverilog", "-g2012", "-Wall", "-s", "loop_host", "-o", str(target)]
     for key, value in presets.items():
         command += ["-P", f"loop_host.{key}={value}"]
@@ -55,7 +57,7 @@ def compile_host(folder, band, fine, ndiv, release=3):
 
 
 def loop_logic(folder, vdd, band, fine, ndiv, release=3, refc="refc", bb="bb", capt="capt",
-               div="div", outputs=OUTPUTS, name="logic"):
+               div="div", outputs=OUTPUTS, name="logic", gear=0):
     """Build loop_host and return the ngspice lines that put it between the given nodes.
 
     folder must be the folder ngspice runs in, since the model names the program
@@ -75,7 +77,7 @@ def loop_logic(folder, vdd, band, fine, ndiv, release=3, refc="refc", bb="bb", c
     if not IVLNG.exists():
         raise CosimError(f"{IVLNG} is missing, so ngspice cannot run Icarus")
 
-    vvp = compile_host(folder, band, fine, ndiv, release)
+    vvp = compile_host(folder, band, fine, ndiv, release, gear)
     digital_in = [f"{name}_in_{port}" for port in INPUTS]
     digital_out = [f"{name}_out_{port}" for port in OUTPUTS]
     half = vdd / 2
@@ -85,7 +87,7 @@ def loop_logic(folder, vdd, band, fine, ndiv, release=3, refc="refc", bb="bb", c
     cosim_out = " ".join(reversed(digital_out))
 
     lines = [
-        f"* loop logic in d_cosim: BAND {band} FINE {fine} NDIV {ndiv} RELEASE {release}",
+        f"* loop logic in d_cosim: BAND {band} FINE {fine} NDIV {ndiv} RELEASE {release} GEAR {gear}",
         f"a{name}_adc [{' '.join(inputs)}] [{' '.join(digital_in)}] {name}_adc",
         f".model {name}_adc adc_bridge in_low={half:.6g} in_high={half:.6g} "
         "rise_delay=1p fall_delay=1p",
@@ -131,3 +133,46 @@ def bus_codes(time, bits, instants, level):
     for weight, bit in enumerate(bits):
         codes += (np.interp(instants, time, bit) > level).astype(int) << weight
     return codes
+
+
+BEHIND = re.compile(r"XSPICE time is behind vtime:\s*\n\s*XSPICE\s+(\S+)\s*\n\s*Cosim\s+(\S+)")
+
+
+def behind_gaps(log):
+    """(ngspice time, co-simulator time) of every "XSPICE time is behind vtime" report.
+
+    d_cosim cannot roll back, so after ngspice rejects a time point the logic runs
+    ahead of the circuit by the gap. A report whose times cannot be read fails.
+    """
+    reports = log.count("XSPICE time is behind vtime")
+    found = []
+    for match in BEHIND.finditer(log):
+        try:
+            analog, digital = float(match.group(1)), float(match.group(2))
+        except ValueError as error:
+            raise CosimError(f"garbled time in a d_cosim report: {match.group(0)!r}") from error
+        if not (np.isfinite(analog) and np.isfinite(digital)) or digital < analog:
+            raise CosimError(f"garbled times in a d_cosim report: {match.group(0)!r}")
+        found.append((analog, digital))
+    if len(found) != reports:
+        raise CosimError(f"{reports} d_cosim reports in the log, {len(found)} of them readable")
+    return found
+
+
+def decision_margin(clock_rises, transitions):
+    """Least time between a rising edge of the logic's clock and an input transition.
+
+    An input that the logic sees late by less than this cannot change the edge at
+    which it is sampled.
+    """
+    clock_rises = np.asarray(clock_rises, dtype=float)
+    transitions = np.asarray(transitions, dtype=float)
+    if clock_rises.size == 0:
+        raise CosimError("the logic's clock has no rising edge")
+    if transitions.size == 0:
+        return float("inf")
+    index = np.clip(np.searchsorted(clock_rises, transitions), 1, clock_rises.size - 1)
+    nearest = np.minimum(np.abs(transitions - clock_rises[index - 1]), np.abs(transitions - clock_rises[index]))
+    if clock_rises.size == 1:
+        nearest = np.abs(transitions - clock_rises[0])
+    return float(np.min(nearest))

@@ -1,6 +1,15 @@
 #!/usr/bin/env python3
-"""Loop bench: the whole transistor MDLL with its fine loop in d_cosim, from preset codes."""
+"""Loop bench: the whole transistor MDLL with its logic in d_cosim, from preset codes.
+
+Two transistor runs. The settling run starts 20 ps a reference cycle away from
+lock and gives lock, count and correction sign; the jitter run starts in lock
+from the codes the first one settled on, in the slow gear, at 200 points a ring
+cycle, and gives the deterministic jitter, duty cycle and power. The model,
+fitted from this bench's own line table and skew run, settles from the same
+preset, and its settling is compared with the transistors'.
+"""
 import argparse
+import json
 import os
 import sys
 import time
@@ -9,16 +18,25 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import cosim  # noqa: E402
 import line  # noqa: E402
 import measure  # noqa: E402
+import skew  # noqa: E402
 import spice  # noqa: E402
+from model import agreement  # noqa: E402
 
 REFERENCE = 4e-9
 FIRST_EDGE = 1e-9
 PRESET_ERROR = 20e-12
 INTERVALS = 40
 RELEASE = 3
+# The top with its counter and logic keeps the 2.5 ps cap: larger caps stop
+# ngspice where a light logic node switches (doc/failures.md).
+SETTLE_CAP = 2.5e-12
+JITTER_POINTS_PER_CYCLE = 200
+JITTER_INTERVALS = 10
+GEAR_SLOW = 2
 BANDS = [f"b{bit}" for bit in range(7)]
 FINES = [f"f{bit}" for bit in range(6)]
 RATIOS = [f"n{bit}" for bit in range(5)]
@@ -27,9 +45,10 @@ RATIOS = [f"n{bit}" for bit in range(5)]
 def preset(ratio, sign):
     """Band and fine code whose free ring runs the preset error per reference cycle.
 
-    A short line table at this corner: three bands around the guess at both
-    fine ends (again around a better guess if none fits), then five fine codes
-    around the interpolated preset period.
+    A short line table at this corner: three bands around the guess at both fine
+    ends on the ring with its taps (again around a better guess if none fits),
+    then five fine codes around the interpolated preset period on the whole top,
+    whose periods are the loop's.
     """
     corner = spice.corner_name()
     target = REFERENCE / ratio
@@ -39,15 +58,13 @@ def preset(ratio, sign):
     guess = int(round((target * 1e12 - base - 32 * fine_step) / band_step))
     table, cpu, usable, tried = {}, 0.0, [], []
 
-    # three bands around the guess; if none holds the target, guess again from
-    # the measured band step and try once more on each side
     for attempt in range(3):
         bands = [band for band in (guess - 1, guess, guess + 1) if 0 <= band <= 127 and band not in tried]
         if not bands:
             break
         tried += bands
-        part, _, seconds, _ = line.sweep([(band, fine) for band in bands for fine in (0, 63)],
-                                         1, f"loop_bands{attempt}", parts=1)
+        part, seconds, _, _ = line.sweep([(band, fine) for band in bands for fine in (0, 63)],
+                                         1, f"loop_bands{attempt}")
         table.update(part)
         cpu += seconds
 
@@ -70,13 +87,14 @@ def preset(ratio, sign):
     low, high = table[band, 0], table[band, 63]
     centre = int(round((wanted - low) / (high - low) * 63))
     fines = [fine for fine in range(centre - 2, centre + 3) if 0 <= fine <= 63]
-    near, _, seconds, _ = line.sweep([(band, fine) for fine in fines], 1, "loop_fine", parts=1)
+    near, seconds, _, _ = line.sweep([(band, fine) for fine in fines], 1, "loop_fine", whole_top=True)
+    table.update(near)
     fine = min(fines, key=lambda code: abs(near[band, code] - wanted))
-    return band, fine, near[band, fine], near, cpu + seconds
+    return band, fine, near[band, fine], table, cpu + seconds
 
 
-def deck(band, fine, ratio, vdd, folder, tstop, maxstep):
-    logic = cosim.loop_logic(folder, vdd, band, fine, ratio, release=RELEASE,
+def deck(band, fine, ratio, vdd, folder, tstop, maxstep, gear=0):
+    logic = cosim.loop_logic(folder, vdd, band, fine, ratio, release=RELEASE, gear=gear,
                              outputs=BANDS + FINES + RATIOS + ["inj_en", "gear", "lock"])
     points = [(0, 0)]
     edge = FIRST_EDGE - 10e-12
@@ -97,7 +115,7 @@ Rref refsrc ref_in 500
 {line.top(vdd)}.control
 tran 1p {tstop:.9g} 0 {maxstep:.4g}
 wrdata edges.txt v(clk_out) v(ref_in) v(xtop.p0)
-wrdata logic.txt v(bb) v(capt) {' '.join(f'v({name})' for name in FINES)} v(inj_en) v(gear)
+wrdata logic.txt v(refc) v(bb) v(capt) {' '.join(f'v({name})' for name in FINES)} v(inj_en) v(gear)
 wrdata supply.txt i(vdd) v(vdd)
 wrdata end.txt v(clk_out)
 rusage all
@@ -106,16 +124,30 @@ rusage all
 """
 
 
-def analyse(folder, ratio, vdd):
-    t, clk, ref, p0 = spice.read_vectors(folder / "edges.txt")
-    tl, bb, capt, *rest = spice.read_vectors(folder / "logic.txt")
-    fine_bits = rest[:6]
-    ts, current, supply = spice.read_vectors(folder / "supply.txt")
+def cosim_report(log, folder, vdd):
+    """Count and largest gap of d_cosim's reports, and the least margin of a decision input."""
+    gaps = cosim.behind_gaps(log)
+    t, refc, bb, capt, *_ = spice.read_vectors(folder / "logic.txt")
     level = vdd / 2
+    clock = measure.crossings(t, refc, level, "rise")
+    inputs = np.sort(np.concatenate([measure.crossings(t, signal, level, edge)
+                                     for signal in (bb, capt) for edge in ("rise", "fall")]))
+    margin = cosim.decision_margin(clock, inputs)
+    largest = max((digital - analog for analog, digital in gaps), default=0.0)
+    return len(gaps), largest, margin
 
+
+def intervals(folder, ratio, vdd, count):
+    """Edges of the run and the first count intervals from the first captured reference edge."""
+    t, clk, ref, p0 = spice.read_vectors(folder / "edges.txt")
+    tl, refc, bb, capt, *rest = spice.read_vectors(folder / "logic.txt")
+    fine_bits = rest[:6]
+    level = vdd / 2
+    period = REFERENCE / ratio
     references = measure.crossings(t, ref, level, "rise")
     rises = measure.crossings(t, clk, level, "rise")
     falls = measure.crossings(t, clk, level, "fall")
+    p0_rises = measure.crossings(t, p0, level, "rise")
 
     # capture flag and decision of edge k, read just before edge k + 1
     before = references[1:] - 50e-12
@@ -124,87 +156,164 @@ def analyse(folder, ratio, vdd):
     if not flags.any():
         raise ValueError("the capture flag never rose, so no reference edge held the ring")
     start = int(np.argmax(flags))
-    edges = references[start:start + INTERVALS + 1]
-    if edges.size < INTERVALS + 1:
+    edges = references[start:start + count + 1]
+    if edges.size < count + 1:
         raise ValueError(f"only {edges.size - 1} intervals after the first capture at edge {start + 1}")
-    decisions = decisions_all[start:start + INTERVALS + 1]
-    if decisions.size < INTERVALS + 1:
+    decisions = decisions_all[start:start + count + 1]
+    if decisions.size < count + 1:
         raise ValueError("the run ends before the last decision is read")
-    middle = edges[:-1] + REFERENCE / 2
-    codes = cosim.bus_codes(tl, fine_bits, middle, level)
-    max_delay = 0.75 * REFERENCE / ratio
+    # the injected edge follows the path it takes: reference to p0, then p0 to clk_out
+    injected = measure.injected_p0_edges(p0_rises, edges, period)
+    codes = cosim.bus_codes(tl, fine_bits, edges[:-1] + REFERENCE / 2, level)
+    missed = int(np.count_nonzero(~flags[start:start + count + 1]))
+    return dict(rises=rises, falls=falls, injected=injected, edges=edges, decisions=decisions,
+                codes=codes, start=start, missed=missed, period=period)
 
+
+def analyse_settling(folder, ratio, vdd):
+    run = intervals(folder, ratio, vdd, INTERVALS)
+    rises, injected, period = run["rises"], run["injected"], run["period"]
     result = {
-        "first_deviation_ps": measure.first_deviation(rises, edges, max_delay),
-        "lock_cycles": measure.lock_cycles(rises, edges, decisions, max_delay),
-        "dj_pp_ps": measure.dj_pp_ps(rises, edges, codes, max_delay),
-        "duty_pct": measure.duty_pct(rises, falls, edges, max_delay),
-        "power_mw": measure.power_mw(ts, current, supply, edges, -1),
-        "count_errors": measure.count_errors(rises, edges, ratio, max_delay),
-        "sign_errors": measure.sign_errors(rises, edges, codes, max_delay),
-        "captures_missed": int(np.count_nonzero(~flags[start:start + INTERVALS + 1])),
-        "first_capture_edge": start + 1,
+        "first_deviation_ps": measure.first_deviation(rises, injected, period),
+        "lock_cycles": measure.lock_cycles(rises, injected, run["decisions"], period),
+        "count_errors": measure.count_errors(rises, injected, ratio, period),
+        "sign_errors": measure.sign_errors(rises, injected, run["codes"], period),
+        "captures_missed": run["missed"],
+        "first_capture_edge": run["start"] + 1,
     }
     trace = {
-        "deviation_ps": measure.deviations(rises, edges, max_delay) * 1e12,
-        "code": codes,
-        "decision": decisions,
+        "deviation_ps": measure.deviations(rises, injected, period) * 1e12,
+        "code": run["codes"],
+        "decision": run["decisions"],
     }
     return result, trace
+
+
+def analyse_jitter(folder, ratio, vdd):
+    """Jitter figures over the last JITTER_INTERVALS intervals of the jitter run."""
+    run = intervals(folder, ratio, vdd, JITTER_INTERVALS + 1)
+    rises, falls, injected, period = run["rises"], run["falls"], run["injected"], run["period"]
+    window = (2, JITTER_INTERVALS + 1)
+    ts, current, supply = spice.read_vectors(folder / "supply.txt")
+    return {
+        "dj_pp_ps": measure.dj_pp_ps(rises, injected, run["codes"], period, window=window),
+        "duty_pct": measure.duty_pct(rises, falls, injected, period, window=window),
+        "power_mw": measure.power_mw(ts, current, supply, run["edges"], -1, window=window),
+        "jitter_captures_missed": run["missed"],
+    }, run["codes"]
+
+
+def transistor_run(name, band, fine, ratio, vdd, intervals_needed, cap, gear=0):
+    folder = spice.work_folder(name)
+    tstop = FIRST_EDGE + (RELEASE + intervals_needed + 1) * REFERENCE + 0.4e-9
+    log, step = spice.run_with_retries(
+        lambda step: deck(band, fine, ratio, vdd, folder, tstop, step, gear), folder, tstop,
+        (cap, cap * 0.64, cap * 0.4))
+    _, current, _ = spice.read_vectors(folder / "supply.txt")
+    spice.check_supply(current, folder)
+    return folder, log, step
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--preset", choices=("fast", "slow"), default=os.environ.get("PRESET", "fast"))
     parser.add_argument("--ratio", type=int, default=int(os.environ.get("N", "16")))
+    parser.add_argument("--settle-cap", type=float, default=SETTLE_CAP,
+                        help="time-step cap of the settling run, for a record against the default")
+    parser.add_argument("--no-jitter", action="store_true", help="leave out the jitter run")
+    parser.add_argument("--trace", help="write the transistor and model settling to this JSON file")
     parser.add_argument("--corners", default="", help="comma-separated corners to run at; at any other the bench fails")
     args = parser.parse_args()
-    corner = spice.corner_name()
-    if args.corners and corner not in args.corners.split(","):
-        # A loop run takes about half an hour a corner, so CI runs it at the
-        # named corners only and the rows of the others stay open.
-        print(f"loop bench: not run at corner {corner}, only at {args.corners}", file=sys.stderr)
+    if args.corners and spice.corner_name() not in args.corners.split(","):
+        # The two transistor runs take about 45 CPU-minutes a corner, so CI runs
+        # them at the named corners only and the rows of the others stay open.
+        print(f"loop bench: not run at corner {spice.corner_name()}, only at {args.corners}", file=sys.stderr)
         return 1
     started = time.time()
     sign = 1 if args.preset == "fast" else -1
     vdd = spice.vdd()
+    corner = spice.corner_name()
+    period = REFERENCE / args.ratio
 
     try:
-        band, fine, period, near, table_cpu = preset(args.ratio, sign)
-        folder = spice.work_folder("loop")
-        tstop = FIRST_EDGE + (RELEASE + INTERVALS + 1) * REFERENCE + 0.4e-9
-        log, maxstep = spice.run_with_retries(
-            lambda step: deck(band, fine, args.ratio, vdd, folder, tstop, step), folder, tstop, line.STEPS)
-        result, trace = analyse(folder, args.ratio, vdd)
-    except (spice.SimulationError, cosim.CosimError, ValueError) as error:
+        band, fine, free_period, table, table_cpu = preset(args.ratio, sign)
+        skewed = skew.measure_skew("loop_skew", band, fine, period, vdd)
+
+        folder, log, settle_cap = transistor_run("loop", band, fine, args.ratio, vdd, INTERVALS, args.settle_cap)
+        result, trace = analyse_settling(folder, args.ratio, vdd)
+        reports, largest_gap, margin = cosim_report(log, folder, vdd)
+        settle_cpu, settle_points = spice.cpu_seconds(log)
+
+        jitter = {}
+        jitter_cpu = jitter_points = 0
+        jitter_cap = period / JITTER_POINTS_PER_CYCLE
+        if not args.no_jitter:
+            # in lock from the settled codes: the upper code of the dither, in the slow gear
+            settled = int(max(trace["code"][-JITTER_INTERVALS:]))
+            folder_j, log_j, jitter_cap = transistor_run("loop_jitter", band, settled, args.ratio, vdd,
+                                                         JITTER_INTERVALS + 1, jitter_cap, gear=GEAR_SLOW)
+            jitter, jitter_codes = analyse_jitter(folder_j, args.ratio, vdd)
+            jitter_reports, jitter_gap, jitter_margin = cosim_report(log_j, folder_j, vdd)
+            reports += jitter_reports
+            largest_gap = max(largest_gap, jitter_gap)
+            margin = min(margin, jitter_margin)
+            jitter_cpu, jitter_points = spice.cpu_seconds(log_j)
+
+        fitted = agreement.settle(table, band, fine, args.ratio, skewed["skew"], trace["deviation_ps"],
+                                  spice.work_folder("loop_model"))
+    except (spice.SimulationError, cosim.CosimError, ValueError, agreement.ModelError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
-    cpu, points = spice.cpu_seconds(log)
 
-    print(f"# corner {spice.corner_name()}, whole loop on transistors with the RTL in d_cosim, "
+    print(f"# corner {corner}, whole loop on transistors with the RTL in d_cosim, "
           f"N = {args.ratio}, ring preset {args.preset}")
-    print(f"# preset band {band} fine {fine}: free period {period * 1e12:.3f} ps, "
-          f"{(REFERENCE - args.ratio * period) * 1e12:+.2f} ps a reference cycle")
-    print("# nearby codes " + " ".join(f"{code[1]}:{value * 1e12:.3f}" for code, value in sorted(near.items())))
+    print(f"# preset band {band} fine {fine}: free period {free_period * 1e12:.3f} ps, "
+          f"{(REFERENCE - args.ratio * free_period) * 1e12:+.2f} ps a reference cycle")
     print("# deviation_ps " + " ".join(f"{value:.2f}" for value in trace["deviation_ps"]))
     print("# code " + " ".join(str(value) for value in trace["code"]))
     print("# decision " + "".join(str(value) for value in trace["decision"]))
+    print("# model deviation_ps " + " ".join(f"{value:.2f}" for value in fitted["deviation_ps"]))
     for name, value in result.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"time_step_cap_ps = {maxstep * 1e12:.2f}")
+    for name, value in jitter.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"settle_diff_pct = {fitted['settle_diff_pct']:.4g}")
+    print(f"model_lock_cycles = {fitted['model_lock_cycles']:.6g}")
+    print(f"skew_ps = {skewed['skew'] * 1e12:.3f}")
+    print(f"cosim_reports = {reports}")
+    print(f"cosim_largest_gap_ps = {largest_gap * 1e12:.3f}")
+    print(f"decision_margin_ps = {margin * 1e12:.3f}")
+    print(f"settle_cap_ps = {settle_cap * 1e12:.3f}")
+    print(f"jitter_cap_ps = {jitter_cap * 1e12:.3f}")
     print(f"preset_band = {band}")
     print(f"preset_fine = {fine}")
-    print(f"loop_cpu_s = {cpu:.1f}")
-    print(f"loop_time_points = {points}")
+    print(f"settle_cpu_s = {settle_cpu:.1f}")
+    print(f"settle_time_points = {settle_points}")
+    print(f"jitter_cpu_s = {jitter_cpu:.1f}")
+    print(f"jitter_time_points = {jitter_points}")
     print(f"table_cpu_s = {table_cpu:.1f}")
+    print(f"skew_cpu_s = {skewed['cpu']:.1f}")
     print(f"wall_s = {time.time() - started:.1f}")
+    if args.trace:
+        Path(args.trace).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.trace).write_text(json.dumps({
+            "corner": corner, "ratio": args.ratio, "band": band, "fine": fine,
+            "transistor_deviation_ps": [float(x) for x in trace["deviation_ps"]],
+            "transistor_code": [int(x) for x in trace["code"]],
+            "model_deviation_ps": [float(x) for x in fitted["deviation_ps"]],
+            "skew_ps": skewed["skew"] * 1e12}, indent=1))
 
+    failed = False
     expected = sign * PRESET_ERROR * 1e12
     if not abs(result["first_deviation_ps"] - expected) <= 2.0:
         print(f"loop bench failed: the first injected cycle shows {result['first_deviation_ps']:.2f} ps, "
               f"not {expected:.0f} +- 2 ps", file=sys.stderr)
-        return 1
-    return 0
+        failed = True
+    if largest_gap >= margin:
+        print(f"loop bench failed: d_cosim ran {largest_gap * 1e12:.3f} ps ahead of the circuit, as much as "
+              f"the {margin * 1e12:.3f} ps between a refc edge and a change of bb or capt", file=sys.stderr)
+        failed = True
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -208,3 +208,32 @@ def test_code_steps_up_then_dithers(loop_run):
     assert set(tail) == {22, 23}
     assert sum(1 for a, b in zip(tail, tail[1:]) if a != b) >= 2
     assert not any(cosim.bus_codes(time, [named["lock"]], edges + 100e-12, vdd / 2))
+
+
+# d_cosim's reports of a rejected time point
+
+def test_behind_gaps_read_every_report():
+    log = ("x\nInstance: alogic   Message: XSPICE time is behind vtime:\nXSPICE 1.013847e-09\nCosim  1.0145e-09\n"
+           "y\nInstance: alogic   Message: XSPICE time is behind vtime:\nXSPICE 2.0e-09\nCosim  2.0002e-09\n")
+    gaps = cosim.behind_gaps(log)
+    assert [digital - analog for analog, digital in gaps] == pytest.approx([0.653e-12, 0.2e-12])
+    assert cosim.behind_gaps("no reports\n") == []
+
+
+@pytest.mark.parametrize("log", [
+    "XSPICE time is behind vtime:\nXSPICE 1e-9\n",
+    "XSPICE time is behind vtime:\nXSPICE abc\nCosim 1e-9\n",
+    "XSPICE time is behind vtime:\nXSPICE 2e-9\nCosim 1e-9\n",
+])
+def test_behind_gaps_refuse_a_garbled_report(log):
+    with pytest.raises(cosim.CosimError):
+        cosim.behind_gaps(log)
+
+
+def test_decision_margin_is_the_nearest_input_change_either_side():
+    clock = np.array([1e-9, 5e-9, 9e-9])
+    assert cosim.decision_margin(clock, [1.04e-9, 4.97e-9, 7e-9]) == pytest.approx(30e-12)
+    assert cosim.decision_margin(clock, [4.97e-9, 1.04e-9]) == pytest.approx(30e-12)
+    assert cosim.decision_margin(clock, []) == float("inf")
+    with pytest.raises(cosim.CosimError):
+        cosim.decision_margin([], [1e-9])

@@ -7,7 +7,8 @@ module loop_host
     parameter int BAND = 0,
     parameter int FINE = 0,
     parameter int NDIV = 16,
-    parameter int RELEASE = 3
+    parameter int RELEASE = 3,
+    parameter int GEAR = 0
 ) (
     input  logic [3:0]  in_bits,
     output logic [20:0] out_bits
@@ -52,7 +53,7 @@ module loop_host
   assign host_data = 16'(FINE);
 
   kolmad_ctrl #(
-      .RESET_CTRL(16'h0001 << CTRL_ENABLE),
+      .RESET_CTRL((16'h0001 << CTRL_ENABLE) | (16'(GEAR) << CTRL_GEAR_LSB)),
       .RESET_NDIV(16'(NDIV)),
       .RESET_BAND_OVR(16'h8000 | 16'(BAND)),
       .RESET_FINE_OVR(16'h8000 | 16'(FINE))
