@@ -3,11 +3,13 @@
 CORNER ?= tt
 N ?= 16
 PRESET ?= fast
+SEED ?= 1
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export CORNER N PRESET
 
-.PHONY: all setup tables line loop capture counter detector test check model logic pnr noise wireload datasheet clean
+.PHONY: all setup tables line loop capture counter detector skew divider mismatch offset model logic \
+	test check pnr noise wireload datasheet clean
 
 all: loop
 
@@ -37,6 +39,32 @@ counter: $(PYTHON)
 detector: $(PYTHON)
 	$(PYTHON) benches/detector.py
 
+skew: $(PYTHON)
+	$(PYTHON) benches/skew.py
+
+divider: $(PYTHON)
+	$(PYTHON) benches/divider.py
+
+mismatch: $(PYTHON)
+	$(PYTHON) benches/mismatch.py
+
+# every fine step of one seed, against the carry-type argument
+mismatch-full: $(PYTHON)
+	$(PYTHON) benches/mismatch.py --full $(SEED)
+
+offset: $(PYTHON)
+	$(PYTHON) benches/offset.py
+
+# fit the model at CORNER from its block runs, write tests/cases/model_CORNER.toml,
+# run the loop bench and plot the model's settling on the transistors'
+model: $(PYTHON)
+	$(PYTHON) benches/model_bench.py --write
+	$(PYTHON) benches/loop.py --ratio 16 --trace build/$(CORNER)/loop_trace.json
+	$(PYTHON) tools/plot_settling.py build/$(CORNER)/loop_trace.json doc/plots/settling_$(CORNER).png
+
+logic: $(PYTHON)
+	$(PYTHON) benches/logic.py
+
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
@@ -44,7 +72,7 @@ test: $(PYTHON)
 check: test
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff run signoff/kolmad.toml
 
-model logic pnr noise wireload datasheet:
+pnr noise wireload datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"
 	@exit 1
 

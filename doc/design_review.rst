@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation (DR-1 to DR-13), and a second reading of the plan found DR-14 to DR-18. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where that test or run is not built yet, the row says so, and the item stands in ``signoff/pending``.
+The plan was reviewed before design work by reading and hand calculation (DR-1 to DR-13), a second reading of the plan found DR-14 to DR-18, the first loop was reviewed as netlists and runs (DR-19 to DR-25), and the plan for the remaining work was read once more (DR-26 to DR-30). Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where that test or run is not built yet, the row says so, and the item stands in ``signoff/pending``. DR-21, DR-22, DR-24, DR-28 and DR-29 wait for the wire loads and the device parasitics, which come together so that the line is re-sized once.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
      - The first injection after inj_en lands at an arbitrary ring phase, or the band search leaves the ring slow. sel opens after refi has fallen, or an early reference cuts p0 to a runt, and the ring stalls for a cycle with the detector reading the wrong sign.
      - high
      - Acquisition only from a fast ring. The counter restarts from a reference edge, synchronised to p0, and its first count is short by the synchroniser's cycle plus one, so sel is open before the next reference edge. A capture flag (sel sampled at refs) is kept for the lock rule.
-     - ``make capture`` (``benches/capture.py``): eight reference phases with the ring preset fast and slow, and the early capture limit. At tt all 16 runs captured on the first enabled edge, the narrowest p0 pulse was 108 ps and the early limit lies between 41 and 56 ps. ss and ff not run yet. Rows count and correction_sign in the loop bench at tt. The model's cold start from 100 phases is not built yet.
+     - ``make capture``: at tt all 16 phase and preset runs captured on the first enabled edge (narrowest p0 pulse 108 ps). The model bench measures the early capture limit at each corner by bisection of the capture deck, and the logic bench fails any lock flag raised while the injected error lies outside the lock band. The model's cold start from 100 seeded phases is not run; the logic bench runs 8 phases at each ratio and corner.
    * - DR-2
      - Cold start at N = 10: the first band-search window counts two cycles of the old band and the search ends nine bands slow. Band 0 is never counted, so FAIL "range" can't be decided.
      - high
-     - Windows open three cycles after a band write, a final W = 128 count and walk to the slowest band whose count exceeds W, FAIL "range" only when the walk passes 0 or 127.
-     - Not built yet: the band search and the logic bench.
+     - Windows open three cycles after a band write (four more after a ratio change), a final 128-cycle count and a walk to the slowest band whose count exceeds the window, FAIL "range" only when the walk passes 0 or 127.
+     - ``rtl/band_search.sv``. Logic bench: cold start at every N from 8 to 16 over 8 phases on the models of tt, ss and ff, and a ring whose band 0 is too slow for N = 16, which must end in FAIL "range".
    * - DR-3
      - With 3 ps of static skew the code dithers and the deviation alternates between -3 and -6.5 ps, so no cycle is "within 5 ps" and lock_cycles is nan.
      - high
@@ -31,27 +31,27 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
      - With a 2.2:1 ss/ff spread, band 127 at ff reaches only 2.36 GHz, and sizing the band step for ff pushes the fine step and the dither up.
      - high
      - Budgets from the measured corner ratios (``doc/datasheet.md``), band step about 65% of the fine span at ss, range margins 4.2 and 1.9 GHz.
-     - Corner pilot in ``doc/datasheet.md``. Rows range_high, range_low, band_overlap, fine_step and dj at every corner.
+     - Corner pilot in ``doc/datasheet.md``. Rows range_high, range_low, band_overlap, fine_step at every corner in the line bench; dj at tt in the loop bench.
    * - DR-5
      - 10 mV of threshold mismatch gives about 4 ps of static skew at the worst of 20 seeds, which the nominal loop never sees.
      - high
      - An offset bench with 20 fixed seeds, whose worst skew the model adds to the dither.
-     - Not built yet: the offset bench (row dj_mismatch).
+     - ``benches/offset.py``, row dj_mismatch. The test that the offset's sign flips when refs and refi are swapped is not written.
    * - DR-6
      - A 1,600-transistor line at 4 to 12 ms a time point makes full sweeps 20 to 60 minutes a corner and the loop 13 to 38 minutes.
      - high
-     - Carry-type sweeps in two transients a corner, 4 periods after 4 settling periods where the band code changed and 3 after 1 where only the fine code did, each fine bit as one unit-cell instance with m= on its devices, single-thread workers, ``minutes`` for a two-core machine, and the loop at the typical corner in CI.
-     - CPU times in ``doc/datasheet.md``. ``tests/test_measure.py`` resolves a 0.05 ps period step.
+     - Carry-type sweeps, the ring with the loads of its taps in the line bench, runs grouped by period with their own caps, parallel single-thread workers.
+     - CPU table in ``doc/datasheet.md``. ``tests/test_measure.py`` resolves a 0.05 ps period step.
    * - DR-7
      - The line bench's ring lacks the detector tap of the top, so the loop's 20 ps preset is really 10 to 30 ps.
      - high
-     - The line, loop and capture benches all instantiate the top itself, so every tap is present. The loop bench fails unless its first injected cycle shows 20 ± 2 ps.
-     - Loop bench exit status. The run with and without the tap is not made, because no bench has a ring without it. Row model_agreement is not built yet.
+     - Every bench's ring carries every tap the top has. The line bench keeps the taps as cells with the gate load behind each; the loop's preset codes come from the whole top. The loop bench fails unless its first injected cycle shows 20 ± 2 ps.
+     - Loop bench exit status. The line bench at tt against the whole top at the 2.5 ps cap, in ``doc/datasheet.md``. Row model_agreement.
    * - DR-8
-     - At ss under drift the band capacitors follow cspread and the varactors do not, so a fixed band-step width misplaces the fine code by 4 to 8 codes.
+     - At ss the band capacitors follow cspread and the varactors do not, so a fixed band-step width misplaces the fine code by 4 to 8 codes.
      - high
-     - The width is learned and refreshed after every band step, and the fast gear runs after a step with lock held low.
-     - Not built yet: band stepping and the logic bench's drift case.
+     - The width is learned at the first band step in lock and refreshed after every step, and the fast gear runs after a step with lock held low. In lock a step needs the detector to push the code against a rail for 16 cycles running, so a loop locked at a rail stays in its band.
+     - ``rtl/band_step.sv``. Logic bench: a drift ramp each way from lock at tt, ss and ff, through a band step, with no lock flag outside the lock band and lock again within 600 cycles.
    * - DR-9
      - The varactor's Miller charge grows with slower edges, so the fine step is largest at band 127 while the overlap is smallest at band 0.
      - medium
@@ -61,44 +61,104 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
      - The fast gear hands over half a code from a boundary, and the slow gear then needs 32 decisions to move the code.
      - medium
      - At the change of gear the fraction is set on the far side of the boundary from the last decision, so the code moves on the next decision.
-     - ``tests/rtl/tb_gear.sv``: the code toggles within four cycles of the gear change. The loop run at ss from both preset signs is not run yet.
+     - ``tests/rtl/tb_gear.sv``. The loop run at ss from both preset signs is not run.
    * - DR-11
      - A write of NDIV = 17, 7 or 40 while locked relocks at a wrong ratio with no flag.
      - medium
-     - Every write is checked whole. A bad ratio sets FAIL "ratio" and leaves ndiv unchanged.
-     - ``tests/rtl/tb_ndiv.sv``: writes of 7, 17, 0 and 40 while locked.
+     - Every write is checked whole. A bad ratio sets the fail flag with cause "ratio" and leaves ndiv and the running loop as they were.
+     - ``tests/rtl/tb_ndiv.sv`` and the logic bench: writes of 7, 17, 0 and 40 in lock at tt, ss and ff. The fault ``tests/faults/ndiv_low_bits.patch``.
    * - DR-12
      - Relock from 16 to 8 at ff takes about 600 cycles when a W = 64 decision is a band off.
      - medium
      - A saturated fine code before the first lock steps the band and restarts at code 0, and relock ends with the W = 128 count.
-     - Not built yet: the model and its relock row.
+     - Logic bench and model bench: relock 16→8 at tt, ss and ff over 8 phases, row relock.
    * - DR-13
      - One extra cycle of decision latency makes lock at ss fail in about 40% of target positions.
      - medium
      - The code is updated exactly one reference cycle after its decision.
      - ``tests/rtl/tb_latency.sv``, and the d_cosim deck in ``tests/test_cosim.py``.
    * - DR-14
-     - Band-width learning at start-up steps the band by one from a lock code between 17 and 46 at ss, where neither neighbour band can lock (it needs code 77 or -17), so start-up hangs or stores a wrong width.
+     - Band-width learning at start-up steps the band by one from a lock code between 17 and 46 at ss, where neither neighbour band can lock, so start-up hangs or stores a wrong width.
      - high
-     - No learning at start-up. At the first drift step the fine code restarts at 0 in the new band, on the fast side, and the width is learned from that step.
-     - Not built yet: the sequencer and band stepping. Listed in ``signoff/pending``.
+     - No learning at start-up. At the first band step in lock the fine code restarts at 0 in the new band, on the fast side, and the width is learned from the code on which the fast gear hands over.
+     - ``rtl/sequencer.sv`` and ``rtl/band_step.sv``. Logic bench: cold start at every N on the tt, ss and ff models, and the drift case that takes the first step.
    * - DR-15
-     - The band search ends 4 ps fast, the supply then slows the ring by 12 ps a reference cycle, and the ring is slow at code 0. Before the first lock band stepping acts only at code 63, so the loop neither locks nor fails, in relock as well.
+     - The band search ends 4 ps fast, the supply then slows the ring by 12 ps a reference cycle, and the ring is slow at code 0. Band stepping before the first lock acts only at code 63, so the loop neither locks nor fails.
      - high
-     - Whenever injection runs without lock, relock included, step the band at either end (faster at 0, slower at 63), restart at code 0, and set FAIL after a time limit.
-     - Not built yet: band stepping and the logic bench. Listed in ``signoff/pending``.
+     - Whenever injection runs without lock, a fine code held at a rail by the detector for 8 cycles steps the band at that end and restarts at code 0; 2,048 cycles of injection without lock end in FAIL "timeout".
+     - Logic bench: the ring 3% slow at code 0 and 3% fast at code 63 after the search, at start-up and in relock, each ending in lock with the band moved to the right side; a capture flag stuck low ending in FAIL "timeout".
    * - DR-16
-     - A free-running counter has no fixed phase to the reference when inj_en rises, so counting one cycle fewer does not put sel ahead of the reference, and the first reference can be missed.
+     - A free-running counter has no fixed phase to the reference when inj_en rises, so counting one cycle fewer does not put sel ahead of the reference.
      - high
-     - The counter samples inj_en at refs, brings it into the p0 domain and restarts there with a count short by the synchroniser's cycle plus one, so sel opens at least one ring period before the next reference edge at every phase. sel is also held low while inj_en is low.
-     - ``make capture`` sweeps eight reference phases with inj_en 45 ps after the reference edge, as the logic gives it. At tt every phase captured on the first enabled reference edge with no count error. The counter's own bench (``make counter``) checks the restart window at N = 8 and 16 over 8 phases at tt, ss and ff. The loop bench at tt captures on its first enabled reference edge.
+     - The counter samples inj_en at refs, brings it into the p0 domain and restarts there with a count short by the synchroniser's cycle plus one, so sel opens at least one ring period before the next reference edge at every phase. sel is held low while inj_en is low.
+     - ``make capture`` over eight phases at tt; ``make counter`` at tt, ss and ff. Each loop and capture run captures on the first enabled edge.
    * - DR-17
-     - A change of N from 16 to 8 at tt needs a walk of three W = 128 counts, so relock takes about 594 cycles against 500.
+     - A change of N from 16 to 8 at tt needs a walk of three 128-cycle counts, so relock takes about 594 cycles.
      - medium
-     - One W = 128 count at the predicted band, the band computed from its error and the period per band (rounded to the fast side), then one confirming count.
-     - Not built yet: the band search and the model's relock row. Listed in ``signoff/pending``.
+     - The band is predicted from the locked band and code, rounded to the fast side, and checked by one 128-cycle count.
+     - ``rtl/band_search.sv``. Model bench: relock for 16→8, 8→16, 12→13 and 9→16 over 8 phases at each corner, with the band moves of each printed; row relock.
    * - DR-18
      - A valid NDIV write while lock is low (during a band step, search or relock) would be ignored, and lock would then rise at the old ratio.
      - medium
      - Outside FAIL a valid NDIV write in any state clears lock, drops inj_en and restarts acquisition at the new ratio.
-     - The logic of the first loop applies a valid write in every state it has (``tests/rtl/tb_ndiv.sv``). Writes during search, relock and band stepping are not tested yet, because those states are not built.
+     - Logic bench: a write of 9 during search, fine acquisition, relock and band stepping, each ending in lock at N = 9.
+   * - DR-19
+     - In lock the injected edge sits early: refi reaches the mux with a fast edge and fb with the ring's slower one, so the two branches differ in delay, more so toward 2 GHz.
+     - high
+     - Match the two mux branches (a matched stage ahead of each), so that the static skew is within 1.5 ps at the 4.0 and 2.0 GHz bands at every corner.
+     - ``benches/skew.py`` (``make skew``) measures it: at tt -4.8 ps at 4 GHz and -12.5 ps at 2 GHz. The fix is not built; listed in ``signoff/pending``.
+   * - DR-20
+     - CI on two cores took 80 of its 120 minutes with the loop at tt alone; slow settings ran at up to 520 points a cycle.
+     - high
+     - The cause of the stops at long steps was found (``doc/failures.md``): light nodes and a charge tolerance far above their charge let Newton reach the gate-current exponential. The line bench runs the ring with its tap loads at 50 points a cycle up to 12 ps, repeating a stopped run at 0.4 of its cap; the top keeps 2.5 ps.
+     - CPU table and two-core wall time in ``doc/datasheet.md``. The line bench at the new caps against the whole top at 2.5 ps, at tt.
+   * - DR-21
+     - The schematic carries no device parasitics, so the fine step and every node would grow on layout.
+     - high
+     - Calibrate each cell against the kit's extracted cells and re-size the line.
+     - Waits for the wire loads.
+   * - DR-22
+     - Band overlap at ss is 8.2% against 15%, because the switch resistance hides part of each band capacitor at fast bands.
+     - medium
+     - Third attempt at that cause in the re-size for the wire loads.
+     - Waits for the wire loads. Line bench at ss.
+   * - DR-23
+     - A merged device with m = 32 takes one threshold draw for 32 units, overstating the varactor MSB's mismatch by about 5.7.
+     - medium
+     - The mismatch bench scales the sigma of a merged device by one over the square root of m.
+     - ``benches/mismatch.py``, rows fine_step_mismatch and fine_monotonic_mismatch; ``tests/test_model.py`` checks the scaled sigma.
+   * - DR-24
+     - The detector's skew is -1.97 ps at ss, -40 °C and 0.665 V, and the three corners never visit slow and cold or fast and hot at low supply.
+     - medium
+     - The skew bench and each block's shortest bench at the crossings.
+     - Waits for the wire loads; the crossings are defined in ``benches/spice.py`` and not run yet.
+   * - DR-25
+     - At ss the injected edge reaches clk_out about 190 ps after ref_in, past the bench's window of 0.75 of a ring period, so no ss figure is computed.
+     - high
+     - The injected edge is found from the path it takes: the first p0 rise after the reference edge (sel holds p0 low until refi falls), then the first clk_out rise after that, each within a period.
+     - ``measure.injected_p0_edges`` with a test whose path from the reference to clk_out is 300 ps at a 250 ps period. The loop bench at ss is not in CI yet.
+   * - DR-26
+     - Three corners of the 40-cycle loop at 100 to 250 points a cycle are about 130 CPU-minutes, two thirds of the two-core budget.
+     - high
+     - Two transistor runs: the settling from the preset, and ten cycles started in lock from the settled codes at 200 points a cycle for the jitter figures.
+     - ``benches/loop.py``. The settling run keeps 100 points a cycle (2.5 ps), because the top's logic stops ngspice at longer steps; its CPU is in ``doc/datasheet.md``.
+   * - DR-27
+     - A period per band known to about ±5% and steps that grow across bands put the relock prediction up to five bands off; a walk of one band a count takes 16→8 to about 620 cycles.
+     - high
+     - The period per band comes from 256-cycle counts at bands 32 and 96 at ratio 8 (about 0.5%); the prediction starts from the locked band and code; a disagreeing count jumps by its own estimate. The model's band bank is a least-squares fit of bit weights to the carry-type points with the residual kept.
+     - Model bench relock over 8 phases with band moves printed; ``tests/test_model.py`` for the bank fit.
+   * - DR-28
+     - Long-net wires put into the top alone never reach the benches built from cells.
+     - high
+     - A long net's wire belongs to the block that drives it.
+     - Waits for the wire loads.
+   * - DR-29
+     - A table of every row at 1× and 2× wires cannot be filled without the model, offset and mismatch benches.
+     - medium
+     - The wire-load run includes them; the noise bench adds its own figures.
+     - Waits for the wire loads.
+   * - DR-30
+     - The model needs the early capture limit, and a quarter-period guess passes cold-start cases that the transistors would miss.
+     - medium
+     - The model bench measures the limit itself with a three-run bisection of the capture deck.
+     - ``benches/capture.py`` (``early_limit``), printed by the model bench at each corner.

@@ -26,5 +26,25 @@ On a clean clone on two cores, the loop bench at tt had not finished after its 1
 ## Larger time-step caps stop ngspice
 Because the line bench's slow settings took up to 520 points a cycle at the 2.5 ps cap, caps of a 50th and a 100th of each run's shortest guessed period were tried at tt (1.6 to 17 ps). Runs at 3.1 and 3.3 ps finished. Those at 5.2 ps and more stopped with "timestep too small" within the first 80 ps after the start from rails, or at 4.5 ns, with nodes of the reference buffer named. The same happened after the bench's source resistors were removed, and with itl4=100, gmin=1e-15, rshunt=1e8, trtol of 1 and 3, xmu=0.45 or gear integration. Against the runs at a 100th, the 2.5 ps and 3.1 ps caps lengthened the periods by 0.11 to 0.34 ps and changed the steps between codes by about 0.02 ps at most. The benches keep the 2.5 ps cap, and a run that stops is repeated at 1.6 ps and then 1.0 ps.
 
+## Why long steps stop ngspice
+The node that ngspice names in the stop is not the cause: it is the first node of the deck (ref_in in the top, b0 or p0 in smaller decks), and it was named even with ref_in tied to its source through 1 mohm. Smaller decks narrowed it down. A bare ring of ring_inv stages with 50 fF on each node ran at a 20 ps cap. The counter alone, driven by a 600 ps clock, stopped at a 12 ps cap with trap, gear and backward Euler alike, and so did its clock tree alone: a 2 fin tap into 4, 8 and 16 fin inverters, each output carrying only its 0.15 fF. A single 4 fin inverter into 0.15 fF, driven by a 100 ps ramp, stopped at 3.35 ns at a 12 ps cap. Its vectors show the cause. At 1.31 ns the input was half way up and the output, which should fall, instead followed the input 50 mV above it, with 1.3e7 A drawn from the supply: Newton had converged on a non-physical solution. With igcmod set to 0 in a copy of the TT card, that deck ran clean, so the blow-up is the cards' gate tunnelling current, an exponential that Newton reaches when a step of several ps jumps a node of a few tenths of a fF across a whole edge in one iteration. Once there, no step, however short, gets out. Two things let such steps happen. The schematic carries no device parasitics (the cards have no junctions and the wires are 0.15 fF), so a tap or logic node switches in about a picosecond. And the default charge tolerance, chgtol = 1e-14 C, is about a hundred times the charge of any node here (0.15 fF at 0.7 V is 1e-16 C), so the truncation-error control never shortens the step at such an edge and ngspice takes the cap through it. Setting chgtol to 1e-16 C let the step follow the edges and the runs finish, but at no saving: the points it added cost as much as the 2.5 ps cap (a 5 ns stretch of the top took 74,000 points at a 3.1 ps cap against 75,500 at 2.5 ps). Newton's own tolerance (reltol 3e-4) made a lone inverter safe at 12 ps but not the top.
+
+The fix at the cause is the device parasitics of each cell, calibrated against the kit's extracted cells, which come with the wire loads: a 0.5 fF load still stopped the clock tree and 1 fF ran it at 12 ps. Until then the benches keep every step short wherever such nodes switch. The line bench simulates the ring with what the top puts on it: each tap of the counter drives the gate capacitance of the stage behind it (from the fins it drives at 0.045 fF a fin), and the detector's input pair is its gate capacitance. The dummy taps on p1 and p2 now drive the same gate load as the counter's clock tap, in the top as well, because a tap's Miller charge on its node depends on its load and a bare dummy on 0.15 fF was itself the last node that stopped the ring at a 16 ps cap. Each run's cap is 50 points in its shortest period up to 5 ps, since 9.3 ps still stopped at ff where the counter's fb tap drives 0.18 fF; the counter's division is checked in its own deck at the corner's fastest ring. The top with its counter and logic keeps 2.5 ps.
+
+## The logic runs ahead of the circuit
+In the loop bench d_cosim reported "XSPICE time is behind vtime" right after reference edges: after ngspice rejects a time point at which the co-simulator had already run, the logic stays ahead by up to one step (0.65 ps at tt with a 5 ps cap, 2.3 ps with a 50 ps delay in the input bridges). A longer bridge delay did not remove the reports, because the rejected steps come from the same fast nodes that stop long steps. The logic samples bb and capt at refc edges, and those change 30 ps or more after refc, so a gap smaller than that cannot move a decision. The loop bench prints the count and the largest gap of the reports and the least time between a refc edge and a change of bb or capt, and fails when the gap reaches it.
+
 ## Logic lost on a path with upper case
 A sign-off run in a folder whose path held upper-case letters ended with "the capture flag never rose": d_cosim had started no logic ("mismatched XSPICE/co-simulator input counts: 4/0") because ngspice lower-cases netlist lines, the path in sim_args too, and Icarus could not open the program. The model now names loop_host.vvp relative to the run folder, where ngspice runs, and the cosim test runs in a folder with upper case in its name.
+
+## Skew bench missed the flip at ss
+The model bench at ss stopped with "the sweep does not run from an early decision to a late one": the coarse sweep put the detector's flip between fb offsets of 14.8 and 17.8 ps, and the fine sweep around the middle, nine offsets 0.3 ps apart (2.4 ps), started at 15.2 ps, already late. A fine sweep narrower than the coarse step can miss the flip whenever it lies near one end of the bracket. The fine sweep now has 13 offsets (3.6 ps), which spans the 3 ps bracket with a fine step to spare at each end.
+
+## Lock flag late after a noisy gear change
+Against the model fitted at tt, ss and ff, the logic bench found 4 of 72 relocks whose lock flag came more than 96 cycles after the loop had settled (403 cycles after the write of 16 to 8 at tt, phase 2, settled at 260). The fine loop parked the slow gear's accumulator just past the boundary on the side of the decision that made the fourth sign change, assuming the next decision repeats it. When that decision was a noisy one, the code sat a whole code from the lock point (−6.6 ps against a lock point of −5.4 ps at N = 8, where a code is 1.4 ps), the detector read the same sign in nine cycles of ten, and the 64-cycle window saw fewer than 16 sign changes until the slow gear had walked one code, 84 cycles later. The accumulator at each sign change is a turning point of the fast gear's swing, and the lock point lies between the last two, so the slow gear now parks at the code boundary nearest their middle. The same case now flags 79 cycles after settling.
+
+## Band step while locked at a rail
+At ff, the relock from 16 to 8 in phase 6 locked at band 120 with the lock point at fine code 0: the decisions still changed sign there, but the code sat at 0, and the rule in lock (a code at a rail for 16 cycles steps the band) stepped to band 119 with no width learnt yet, restarting at code 0, 31 ps a cycle away. A band search that ends on the slowest band still fast can put the lock point anywhere from code 0 up, so a loop locked at a rail is normal. A step in lock now needs the detector to push the code against the rail for 16 cycles running, as it does when drift has really run the code out of range; the drift cases still step both ways at every corner.
+
+## Rail cases that did not reach a rail at ss
+The logic bench's cases "ring slow at code 0" and "fast at code 63" scaled the period by 3% once injection started. At ss the search left band 3 with code 0 3.6% fast, so a 3% stretch left code 0 still fast, the loop locked without a band step, and the case failed on "the band moved by 0". The case now scales the period so that the band's end code runs 3% slow (or fast) of the target, which is what it is named for.
