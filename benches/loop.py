@@ -3,8 +3,8 @@
 
 Two transistor runs. The settling run starts 20 ps a reference cycle away from
 lock and gives lock, count and correction sign; the jitter run starts in lock
-from the codes the first one settled on, in the slow gear, at 200 points a ring
-cycle, and gives the deterministic jitter, duty cycle and power. The model,
+from the middle of the codes the first one settled on, in the automatic gear, at
+200 points a ring cycle, and gives the deterministic jitter, duty cycle and power. The model,
 fitted from this bench's own line table and skew run, settles from the same
 preset, and its settling is compared with the transistors'.
 """
@@ -36,7 +36,6 @@ RELEASE = 3
 SETTLE_CAP = 2.5e-12
 JITTER_POINTS_PER_CYCLE = 200
 JITTER_INTERVALS = 10
-GEAR_SLOW = 2
 BANDS = [f"b{bit}" for bit in range(7)]
 FINES = [f"f{bit}" for bit in range(6)]
 RATIOS = [f"n{bit}" for bit in range(5)]
@@ -86,11 +85,26 @@ def preset(ratio, sign):
     band = min(usable)[1]
     low, high = table[band, 0], table[band, 63]
     centre = int(round((wanted - low) / (high - low) * 63))
-    fines = [fine for fine in range(centre - 2, centre + 3) if 0 <= fine <= 63]
-    near, seconds, _, _ = line.sweep([(band, fine) for fine in fines], 1, "loop_fine", whole_top=True)
-    table.update(near)
-    fine = min(fines, key=lambda code: abs(near[band, code] - wanted))
-    return band, fine, near[band, fine], table, cpu + seconds
+    # the ring deck's periods differ from the whole top's by up to a few fine codes,
+    # so a second sweep follows the whole top's own slope when the first misses
+    measured = []
+    for attempt in range(2):
+        fines = [fine for fine in range(centre - 2, centre + 3) if 0 <= fine <= 63 and fine not in measured]
+        near, seconds, _, _ = line.sweep([(band, fine) for fine in fines], 1, f"loop_fine{attempt}",
+                                         whole_top=True)
+        table.update(near)
+        cpu += seconds
+        measured += fines
+        codes = sorted(measured)
+        slope = (table[band, codes[-1]] - table[band, codes[0]]) / max(1, codes[-1] - codes[0])
+        if slope <= 0:
+            raise spice.SimulationError(f"band {band}: the whole top's period does not rise with the fine code")
+        estimate = codes[0] + (wanted - table[band, codes[0]]) / slope
+        if codes[0] - 0.5 <= estimate <= codes[-1] + 0.5:
+            break
+        centre = int(round(min(max(estimate, 0), 63)))
+    fine = min(measured, key=lambda code: abs(table[band, code] - wanted))
+    return band, fine, table[band, fine], table, cpu
 
 
 def deck(band, fine, ratio, vdd, folder, tstop, maxstep, gear=0):
@@ -248,10 +262,12 @@ def main():
         jitter_cpu = jitter_points = 0
         jitter_cap = period / JITTER_POINTS_PER_CYCLE
         if not args.no_jitter:
-            # in lock from the settled codes: the upper code of the dither, in the slow gear
-            settled = int(max(trace["code"][-JITTER_INTERVALS:]))
+            # in lock from the middle of the settled codes, in the automatic gear: the
+            # finer step moves the lock point by up to a code, which the fast gear finds
+            # within a few cycles before it hands over to the slow gear's dither
+            settled = int(round(float(np.mean(trace["code"][-JITTER_INTERVALS:]))))
             folder_j, log_j, jitter_cap = transistor_run("loop_jitter", band, settled, args.ratio, vdd,
-                                                         JITTER_INTERVALS + 1, jitter_cap, gear=GEAR_SLOW)
+                                                         JITTER_INTERVALS + 1, jitter_cap)
             jitter, jitter_codes = analyse_jitter(folder_j, args.ratio, vdd)
             jitter_reports, jitter_gap, jitter_margin = cosim_report(log_j, folder_j, vdd)
             reports += jitter_reports
