@@ -103,9 +103,15 @@ def early_limit(name, dco, band, ratio, vdd, low=20e-12, high=80e-12, runs=3):
     clean amount, the smallest one that failed, and the CPU.
     """
     cpu = 0.0
+    tried = set()
     for run in range(runs):
         trial = 0.5 * (low + high)
         fine = min(range(64), key=lambda code: abs(ratio * dco.period(band, code) - REFERENCE - trial))
+        if fine in tried:
+            # the trial lies past the band's end code, which has run: its answer
+            # is known and would leave the bracket as it is
+            break
+        tried.add(fine)
         amount = ratio * dco.period(band, fine) - REFERENCE
         clean, seconds = early_clean(f"{name}/run{run}", band, fine, ratio, vdd)
         cpu += seconds

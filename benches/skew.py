@@ -196,6 +196,46 @@ def stop_time(offsets):
     return FIRST_EDGE + len(offsets) * REFERENCE + 0.3e-9
 
 
+def fine_flip(coarse, fine):
+    """The flip from the fine sweep, or from both sweeps where the fine one does
+    not run from early to late.
+
+    Within a few tenths of a ps of the flip the decision is not the same each
+    time (at ss the loop's band read early at 14.8, late at 15.2 and early again
+    at 15.4 ps), so the fine sweep can end early. Its bracketing coarse decisions
+    still hold the flip, and the middle of the span from the earliest late to the
+    latest early decision of the two sweeps together is the flip.
+    """
+    seen = [row["fb"] - row["refs"] for row in fine]
+    decisions = [row["decision"] for row in fine]
+    try:
+        return flip_offset(seen, decisions)
+    except ValueError:
+        seen += [row["fb"] - row["refs"] for row in coarse]
+        decisions += [row["decision"] for row in coarse]
+        return flip_offset(seen, decisions)
+
+
+def next_centre(seen, decisions, offsets):
+    """Centre, in fb's offset after refs, of the coarse sweep that follows one whose
+    decisions were all early (0) or all late (1).
+
+    The next sweep moves past the side this one saw, by what fb really did, and
+    keeps a quarter of its width over this one: the decision at an offset depends
+    a little on the one before, so a flip at the very end of a sweep can read
+    early there and late at the start of a sweep that only abuts it (at ss the
+    loop's band flipped at 15.2 ps, the end of one sweep and the start of the next).
+    """
+    if len(seen) != len(decisions) or len(seen) < 2:
+        raise ValueError("one decision is needed for each of two offsets or more")
+    width = float(offsets[-1] - offsets[0])
+    if not any(decisions):
+        return max(seen) + width / 4
+    if all(decisions):
+        return min(seen) - width / 4
+    raise ValueError("the sweep already holds the flip")
+
+
 def measure_skew(name, band, fine, period, vdd, centre=12e-12, loads=None, extra=""):
     """Static skew of the injected edge at one band, with its parts, in seconds.
 
@@ -213,10 +253,7 @@ def measure_skew(name, band, fine, period, vdd, centre=12e-12, loads=None, extra
         # the drive's own delay to fb, as seen in this run
         shift = float(np.mean([when - offset - centre for when, offset in zip(seen, COARSE)]))
         if all(decisions) or not any(decisions):
-            # move the sweep past the side it saw, by what fb really did
-            width = COARSE[-1] - COARSE[0]
-            wanted = max(seen) + width / 2 if not any(decisions) else min(seen) - width / 2
-            centre = wanted - shift
+            centre = next_centre(seen, decisions, COARSE) - shift
             continue
         break
     else:
@@ -225,8 +262,7 @@ def measure_skew(name, band, fine, period, vdd, centre=12e-12, loads=None, extra
     flip = flip_offset(seen, [row["decision"] for row in coarse])
     fine_rows, delay, cpu_fine = sweep(base / "fine", band, fine, period, FINE, flip - shift, vdd, loads, extra)
     cpu_coarse = cpu
-    seen = [row["fb"] - row["refs"] for row in fine_rows]
-    flip = flip_offset(seen, [row["decision"] for row in fine_rows])
+    flip = fine_flip(coarse, fine_rows)
     injected = float(np.median([row["injected"] - row["refs"] for row in fine_rows]))
     refi = float(np.median([row["refi"] - row["refs"] for row in fine_rows]))
     return {"skew": injected - (flip + delay), "flip": flip, "natural_delay": delay,

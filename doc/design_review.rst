@@ -60,8 +60,8 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
    * - DR-10
      - The fast gear hands over half a code from a boundary, and the slow gear then needs 32 decisions to move the code.
      - medium
-     - At the change of gear the fraction is set on the far side of the boundary from the last decision, so the code moves on the next decision.
-     - ``tests/rtl/tb_gear.sv``. The loop run at ss from both preset signs is not run.
+     - At the change of gear the accumulator is parked half a slow step from the code boundary nearest the middle of the fast gear's last swing, on the side of the last decision, so the code moves on the next decision that repeats it, and a noisy last decision does not leave it a code from the lock point.
+     - ``tests/rtl/tb_gear.sv``; logic bench relocks over 8 phases at tt, ss and ff with the lock flag within 96 cycles of settling (``doc/failures.md``). The loop run at ss from both preset signs is not run.
    * - DR-11
      - A write of NDIV = 17, 7 or 40 while locked relocks at a wrong ratio with no flag.
      - medium
@@ -106,7 +106,7 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
      - In lock the injected edge sits early: refi reaches the mux with a fast edge and fb with the ring's slower one, so the two branches differ in delay, more so toward 2 GHz.
      - high
      - Match the two mux branches (a matched stage ahead of each), so that the static skew is within 1.5 ps at the 4.0 and 2.0 GHz bands at every corner.
-     - ``benches/skew.py`` (``make skew``) measures it: at tt -4.8 ps at 4 GHz and -12.5 ps at 2 GHz. The fix is not built; listed in ``signoff/pending``.
+     - ``benches/skew.py`` (``make skew``) measures it at the 4 and 2 GHz bands: -4.85 and -12.5 ps at tt, -4.43 and -12.30 ps at ss, -4.20 and -10.78 ps at ff, -4.04 and -11.88 ps at ss -40 °C (``doc/datasheet.md``). The fix is not built: the buffer on the ring's side adds to the period, so it goes in with the re-size for the parasitics and wire loads; listed in ``signoff/pending``.
    * - DR-20
      - CI on two cores took 80 of its 120 minutes with the loop at tt alone; slow settings ran at up to 520 points a cycle.
      - high
@@ -140,13 +140,13 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
    * - DR-26
      - Three corners of the 40-cycle loop at 100 to 250 points a cycle are about 130 CPU-minutes, two thirds of the two-core budget.
      - high
-     - Two transistor runs: the settling from the preset, and ten cycles started in lock from the settled codes at 200 points a cycle for the jitter figures.
-     - ``benches/loop.py``. The settling run keeps 100 points a cycle (2.5 ps), because the top's logic stops ngspice at longer steps; its CPU is in ``doc/datasheet.md``.
+     - Two transistor runs: the settling from the preset, and ten cycles started from the middle of the settled codes in the automatic gear at 200 points a cycle for the jitter figures (at the finer step the lock point moves by up to a code, which the fast gear finds before the slow gear's dither).
+     - ``benches/loop.py``. The settling run keeps 100 points a cycle (2.5 ps), because the top's logic stops ngspice at longer steps; its CPU is in ``doc/datasheet.md``, with one settling run at 1.25 ps against it.
    * - DR-27
      - A period per band known to about ±5% and steps that grow across bands put the relock prediction up to five bands off; a walk of one band a count takes 16→8 to about 620 cycles.
      - high
-     - The period per band comes from 256-cycle counts at bands 32 and 96 at ratio 8 (about 0.5%); the prediction starts from the locked band and code; a disagreeing count jumps by its own estimate. The model's band bank is a least-squares fit of bit weights to the carry-type points with the residual kept.
-     - Model bench relock over 8 phases with band moves printed; ``tests/test_model.py`` for the bank fit.
+     - The period per band comes from 256-cycle counts at bands 32 and 96 at ratio 8 (about 0.5%); the prediction starts from the locked band and code; a disagreeing count jumps by its own estimate. The model's band bank is a least-squares fit of bit weights to the carry-type points with the residual kept. Where one count spans more than a band (near 2 GHz at ff), the search keeps the fastest band counted slow and the slowest counted fast, and every jump lands strictly between them, so it cannot swing across the target.
+     - Model bench relock over 8 phases with band moves printed (16→8 at ff with the parameters of the sign-off run of 5e34256: 832 cycles swinging 119, 120, 118, 120 before the bracket, 449 cycles after, ``doc/failures.md``); ``tests/test_model.py`` for the bank fit.
    * - DR-28
      - Long-net wires put into the top alone never reach the benches built from cells.
      - high

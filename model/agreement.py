@@ -26,13 +26,32 @@ def settling_interval(deviation_ps, window=(31, 40), tolerance_ps=5.0):
     return float(outside[-1] + 2) if outside.size else 1.0
 
 
+def band_periods(table, band):
+    """The model's ring at one band from the loop bench's table.
+
+    Codes 0 and 63 come from sweeps of the ring deck and the codes near the preset
+    from the whole top, whose periods are shorter by up to a couple of ps. The ends
+    are moved by their mean offset from the whole top at the codes near the preset,
+    so the ring deck gives the span's shape and the whole top its level.
+    """
+    periods = {code: value for (line_band, code), value in table.items() if line_band == band}
+    if 0 not in periods or 63 not in periods:
+        raise ValueError(f"band {band}: fine codes 0 and 63 must be in the table")
+    low, high = periods[0], periods[63]
+    near = {code: value for code, value in periods.items() if code not in (0, 63)}
+    if near:
+        offset = float(np.mean([value - (low + (high - low) * code / 63) for code, value in near.items()]))
+        low, high = low + offset, high + offset
+    return {0: low, 63: high, **near}
+
+
 def settle(table, band, fine, ratio, skew, transistor_ps, folder, intervals=40):
     """Run the logic against the model from the preset and compare settling intervals.
 
     table holds the bench's own periods {(band, fine): s}; the preset band's codes
-    0 and 63 and those near the preset give the model's ring.
+    0 and 63 and those near the preset give the model's ring (band_periods).
     """
-    periods = {code: value for (line_band, code), value in table.items() if line_band == band}
+    periods = band_periods(table, band)
     given = {"band": int(band), "fine": int(fine), "ratio": int(ratio), "intervals": int(intervals),
              "periods": {str(code): value for code, value in periods.items()},
              "skew_s": float(skew), "capture_limit_s": CAPTURE_LIMIT}

@@ -6,7 +6,8 @@
 // cycles, and ends with 128-cycle counts that walk to the slowest band whose
 // ring is still fast. A relock predicts the band for the new ratio from the
 // locked band and code, whose period is exactly Tref/N, checks it with a
-// 128-cycle count and jumps by that count's own estimate when it disagrees.
+// 128-cycle count and jumps by that count's own estimate when it disagrees,
+// stopping on the fast band once a fast and a slow count bracket the target.
 // Periods are in units of Tref/2^16, and the period per band in sixteenths of
 // that unit.
 module band_search
@@ -110,6 +111,22 @@ module band_search
   logic [2:0]         wait_cycles;
   step_t              after_wait;
 
+  // Relock bracket: the slowest band counted fast and the fastest counted slow.
+  // A count is good to about one edge, which near 2 GHz is more than a band, so
+  // the estimates can swing across the target; once the two bands are adjacent
+  // the search stops on the fast one.
+  logic               fast_seen;
+  logic [6:0]         fast_max;
+  logic               slow_seen;
+  logic [6:0]         slow_min;
+  logic               next_fast_seen;
+  logic [6:0]         next_fast_max;
+  logic               next_slow_seen;
+  logic [6:0]         next_slow_min;
+  logic               closed;
+  logic [6:0]         bracket_band;
+  logic [6:0]         bounded;
+
   assign error_negative = error_units < 0;
   assign error_magnitude = error_negative ? 16'(-error_units) : 16'(error_units);
 
@@ -129,6 +146,18 @@ module band_search
                 : jumped[6:0];
 
   assign busy = step != IDLE && step != FINISH && step != FAILED;
+
+  assign next_fast_seen = fast_seen || !error_negative;
+  assign next_fast_max = !error_negative && (!fast_seen || band > fast_max) ? band : fast_max;
+  assign next_slow_seen = slow_seen || error_negative;
+  assign next_slow_min = error_negative && (!slow_seen || band < slow_min) ? band : slow_min;
+  assign closed = next_fast_seen && next_slow_seen && {1'b0, next_slow_min} <= {1'b0, next_fast_max} + 8'd1;
+  // adjacent: the fast one; counts that contradict each other: the band just faster than the slow one
+  assign bracket_band = next_slow_min == next_fast_max + 7'd1 ? next_fast_max : next_slow_min - 7'd1;
+  // a jump stays strictly inside the bracket
+  assign bounded = fast_seen && landed <= fast_max ? fast_max + 7'd1
+                 : slow_seen && landed >= slow_min ? slow_min - 7'd1
+                 : landed;
 
   task automatic begin_count(input logic [6:0] where, input logic [3:0] size);
     band <= where;
@@ -175,6 +204,10 @@ module band_search
       after_wait <= IDLE;
       done <= 1'b0;
       fail <= 1'b0;
+      fast_seen <= 1'b0;
+      fast_max <= 7'd0;
+      slow_seen <= 1'b0;
+      slow_min <= 7'd127;
     end else begin
       count_start <= 1'b0;
       divide_start <= 1'b0;
@@ -207,6 +240,8 @@ module band_search
         target <= ref_over(ratio);
         counts_left <= 3'(RELOCK_COUNTS);
         moves <= '0;
+        fast_seen <= 1'b0;
+        slow_seen <= 1'b0;
         begin_divide(24'(band_period) * 24'(locked_fine), 16'(width == 0 ? WIDTH_GUESS : width));
       end else begin
         case (step)
@@ -318,17 +353,32 @@ module band_search
             step <= DECIDE;
           end
 
-          // fast by less than a band is done; otherwise jump by the count's estimate
+          // fast by less than a band is done; so is a closed bracket; otherwise
+          // jump by the count's estimate, inside the bracket
           DECIDE: begin
+            fast_seen <= next_fast_seen;
+            fast_max <= next_fast_max;
+            slow_seen <= next_slow_seen;
+            slow_min <= next_slow_min;
             if (!error_negative && {error_magnitude, 4'd0} < {4'd0, band_period})
               finish(1'b0);
             else if (!error_negative && band == 7'd127)
               finish(1'b1);
             else if (error_negative && band == 7'd0)
               finish(1'b1);
-            else if (counts_left == 0)
+            else if (closed) begin
+              if (bracket_band != band)
+                moves <= moves + 1'b1;
+              band <= bracket_band;
               finish(1'b0);
-            else begin
+            end else if (counts_left == 0) begin
+              // out of counts: the slowest band counted fast, if any
+              if (next_fast_seen && next_fast_max != band) begin
+                moves <= moves + 1'b1;
+                band <= next_fast_max;
+              end
+              finish(1'b0);
+            end else begin
               begin_divide({4'd0, error_magnitude, 4'd0}, band_period);
               step <= JUMP;
             end
@@ -336,7 +386,7 @@ module band_search
 
           JUMP: if (quotient_ready) begin
             moves <= moves + 1'b1;
-            begin_count(landed, FINAL_WINDOW);
+            begin_count(bounded, FINAL_WINDOW);
             counts_left <= counts_left - 1'b1;
             step <= CHECK_COUNT;
           end

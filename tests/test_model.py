@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from model import params  # noqa: E402
-from model.agreement import settling_interval  # noqa: E402
+from model.agreement import band_periods, settling_interval  # noqa: E402
 from model.dco import Dco, fit_bank, from_short_table  # noqa: E402
 from model.figures_test import corner_frequency, response  # noqa: E402
 from model.local import LocalDco  # noqa: E402
@@ -145,6 +145,19 @@ def test_settling_interval_known_answer():
     assert math.isnan(settling_interval(deviation[:-1] + [20.0]))
     with pytest.raises(ValueError):
         settling_interval(deviation[:30])
+
+
+def test_band_periods_move_the_ring_deck_ends_to_the_whole_top():
+    # ring deck: 100 ps at code 0, 163 ps at 63 (1 ps a code); whole top 1.3 ps shorter near code 10
+    table = {(5, 0): 100e-12, (5, 63): 163e-12, (5, 9): 107.7e-12, (5, 10): 108.7e-12, (5, 11): 109.7e-12,
+             (4, 0): 90e-12, (4, 63): 150e-12}
+    periods = band_periods(table, 5)
+    assert periods[0] == pytest.approx(98.7e-12)
+    assert periods[63] == pytest.approx(161.7e-12)
+    assert periods[10] == pytest.approx(108.7e-12)
+    assert np.all(np.diff([periods[code] for code in sorted(periods)]) > 0)
+    with pytest.raises(ValueError):
+        band_periods({(5, 0): 100e-12, (5, 10): 110e-12}, 5)
 
 
 def test_response_and_corner_frequency():

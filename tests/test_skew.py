@@ -58,3 +58,50 @@ def test_skew_sign_of_a_late_injection():
     # flip 12 ps, natural delay 24 ps: the injected edge is 4 ps early
     injected, flip, natural = 32e-12, 12e-12, 24e-12
     assert injected - (flip + natural) == pytest.approx(-4e-12)
+
+
+def test_next_sweep_moves_past_the_side_it_saw_and_overlaps_it():
+    offsets = np.arange(-6, 7) * 3e-12
+    seen = list(offsets + 2e-12)
+    # all early: the flip lies later, and the next sweep keeps the last quarter
+    later = skew.next_centre(seen, [0] * len(seen), offsets)
+    assert later == pytest.approx(20e-12 + 9e-12)
+    assert later - 18e-12 < max(seen) < later + 18e-12
+    # all late: the flip lies earlier, by the same rule on the other side
+    earlier = skew.next_centre(seen, [1] * len(seen), offsets)
+    assert earlier == pytest.approx(-16e-12 - 9e-12)
+    assert earlier - 18e-12 < min(seen) < earlier + 18e-12
+
+
+def test_next_sweep_refuses_a_sweep_with_the_flip_or_garbled_input():
+    offsets = np.arange(-6, 7) * 3e-12
+    with pytest.raises(ValueError):
+        skew.next_centre(list(offsets), [0] * 6 + [1] * 7, offsets)
+    with pytest.raises(ValueError):
+        skew.next_centre(list(offsets), [0] * 5, offsets)
+
+
+def rows(pairs):
+    return [{"fb": offset, "refs": 0.0, "decision": decision} for offset, decision in pairs]
+
+
+def test_fine_flip_from_a_clean_fine_sweep_ignores_the_coarse_one():
+    coarse = rows([(-3e-12, 0), (0.0, 0), (3e-12, 1), (6e-12, 1)])
+    fine = rows([(1.2e-12, 0), (1.5e-12, 0), (1.8e-12, 1), (2.1e-12, 1)])
+    assert skew.fine_flip(coarse, fine) == pytest.approx(1.65e-12)
+
+
+def test_fine_flip_that_ends_early_falls_back_on_both_sweeps():
+    # the ss case: early to 14.8, late at 15.2, early again at 15.4; coarse late at 15.1 and on
+    coarse = rows([(12.1e-12, 0), (15.1e-12, 1), (18.1e-12, 1)])
+    fine = rows([(14.5e-12, 0), (14.8e-12, 0), (15.2e-12, 1), (15.4e-12, 0)])
+    assert skew.fine_flip(coarse, fine) == pytest.approx(0.5 * (15.1e-12 + 15.4e-12))
+    # in the other order of the sweep's rows the answer is the same
+    assert skew.fine_flip(coarse[::-1], fine[::-1]) == pytest.approx(0.5 * (15.1e-12 + 15.4e-12))
+
+
+def test_fine_flip_fails_when_neither_sweep_runs_from_early_to_late():
+    coarse = rows([(12.1e-12, 0), (15.1e-12, 0)])
+    fine = rows([(14.5e-12, 0), (14.8e-12, 0)])
+    with pytest.raises(ValueError):
+        skew.fine_flip(coarse, fine)

@@ -1,6 +1,6 @@
 # kolmad
 
-kolmad is a multiplying DLL for the PHY of a wide stacked-memory interface. It multiplies a 250 MHz reference by N (8 to 16) to give 2.0 to 4.0 GHz, in ASAP7 low-threshold FinFETs at 0.7 V ±5% from −40 to 125 °C. A five-inversion ring runs at N times the reference, and once every reference cycle the reference edge takes the place of one ring edge, so the phase error the ring has built up is thrown away. A bang-bang detector sees the sign of what is left, a period error, and a digital fine-code loop trims the ring until the injected cycle matches the others. It is pre-layout IP: every figure here comes from schematic transistors or, later, from the model, never from a layout.
+kolmad is a multiplying DLL for the PHY of a wide stacked-memory interface. It multiplies a 250 MHz reference by N (8 to 16) to give 2.0 to 4.0 GHz, in ASAP7 low-threshold FinFETs at 0.7 V ±5% from −40 to 125 °C. A five-inversion ring runs at N times the reference, and once every reference cycle the reference edge takes the place of one ring edge, so the phase error the ring has built up is thrown away. A bang-bang detector sees the sign of what is left, a period error, and a digital fine-code loop trims the ring until the injected cycle matches the others. From reset the logic brings the loop to lock by itself: a band calibration and search with injection off, then the fine loop in a fast gear and a slow one, band steps when temperature runs the fine code to a rail, and a relock from a predicted band when N changes (`doc/registers.md`). It is pre-layout IP: every figure here comes from schematic transistors or, later, from the model, never from a layout.
 
 ```
  ref_in -R- ref_buffer --refi--------------------------+
@@ -16,23 +16,34 @@ kolmad is a multiplying DLL for the PHY of a wide stacked-memory interface. It m
 
 ## Results
 
-| Figure | tt | ss | ff | Run | Source |
+| Row (limit) | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|
-| Lock at N = 16 from the 20 ps preset (cycles, limit 30) | 16 | not run | not run | loop bench in the sign-off run | transistors |
-| First injected deviation (ps, 20 ± 2) | 20.39 | not run | not run | loop bench | transistors |
-| Deterministic jitter in lock (ps pp, limit 10) | 7.64 | not run | not run | loop bench | transistors |
-| Duty cycle in lock (%) | 49.8 | not run | not run | loop bench | transistors |
-| Power at 4 GHz (mW, limit 6) | 0.74 | not run | not run | loop bench | transistors |
-| Count errors, sign errors (limits 0) | 0, 1 | not run | not run | loop bench | transistors |
-| Highest frequency, band 0 fine 0 (GHz, at least 4) | 6.46 | 4.55 | 8.81 | line bench | transistors |
-| Lowest frequency, band 127 fine 63 (GHz, at most 2) | 1.21 | 0.77 | 1.89 | line bench | transistors |
-| Largest fine step (ps, at most 0.3) | 0.186 | 0.254 | 0.135 | line bench | transistors |
-| Fine reversals | 0 | 0 | 0 | line bench | transistors |
-| Least band overlap (%, at least 15) | 19.9 | 8.2 (open) | 30.7 | line bench | transistors |
+| Highest frequency, band 0 fine 0 (GHz, at least 4) | 6.450 | 4.544 | 8.814 | line | transistors |
+| Lowest frequency, band 127 fine 63 (GHz, at most 2) | 1.208 | 0.774 | 1.887 | line | transistors |
+| Least band overlap (%, at least 15) | 20.5 | 8.3 (unmet) | 31.0 | line | transistors |
+| Largest fine step (ps, at most 0.3) | 0.193 | 0.254 | 0.135 | line | transistors |
+| Fine reversals (0) | 0 | 0 | 0 | line | transistors |
+| Largest fine step, 20 mismatch seeds (ps, at most 0.3) | 0.150 (outside CI) | | | mismatch | transistors |
+| Fine reversals, 20 mismatch seeds (0) | 0 (outside CI) | | | mismatch | transistors |
+| Cycles to lock at N = 16 (at most 30) | 14 | not in CI | not in CI | loop | transistors |
+| Intervals with a wrong edge count (0) | 0 | not in CI | not in CI | loop | transistors |
+| Code moves away from lock above 5 ps (0) | 2 (unmet) | not in CI | not in CI | loop | transistors |
+| Deterministic jitter in lock, pp (ps, at most 10) | 9.25 | not in CI | not in CI | loop | transistors |
+| Duty cycle (%, 45 to 55, stretch) | 49.8 | not in CI | not in CI | loop | transistors |
+| Power at 4 GHz (mW, at most 6) | 0.746 | | | loop | transistors |
+| Settling, model against transistors (%, at most 20) | 0 | not in CI | not in CI | loop | model and transistors |
+| DJ with the worst of 20 offset seeds (ps, at most 10) | 7.85 | | | offset | model from transistor skews |
+| Cold start (µs, at most 10) | 6.76 | 5.26 | 7.39 | model | model |
+| Relock after a change of N (µs, at most 2) | 1.04 | 1.75 | 1.80 (3.36 in the run) | model | model |
+| Fast-gear bandwidth (MHz, at most 25) | 21.4 | 21.7 | 21.8 | model | model |
+| Slow-gear bandwidth (MHz, at most 1) | 0.478 | 0.492 | 0.474 | model | model |
+| Logic bench failures, unknown outputs after reset (0, 0) | 0, 0 | | | logic | RTL in Icarus |
+| Divided intervals with a wrong count at the fastest ring (0) | 0 | 0 | 0 | divider | transistors |
+| Random jitter, route, setup and hold | not built | | | | |
 
-Every figure is from the schematic, pre-layout, in the sign-off run of `.ci/run` on a clean clone of commit 83e563f. The loop bench runs at tt alone for now; with the ring preset slow (`make loop PRESET=slow`, commit f40cb98) it locked in 8 cycles from -19.6 ps. Confined to two cores, `.ci/run` took 80 minutes for commit f40cb98.
+Every figure is pre-layout, from the sign-off run of `.ci/run` on a clean clone of commit 5e34256, confined to two cores (`taskset -c 0,1`), which took 92.7 minutes of wall time, except where marked. In that run the relock at ff was 3.36 µs; the band search now brackets the target (`doc/failures.md`), and the same fitted parameters give 1.80 µs. "Transistors" means the schematic in ngspice; "model" means the loop model of `model/`, fitted at that corner from the model bench's own transistor runs, with the RTL in Icarus. The loop bench runs at tt alone in CI (its two transistor runs take about an hour of CPU a corner); its ss and ff columns come from runs outside CI on this commit's benches (`doc/datasheet.md`), and those rows stay open in `signoff/pending`. The mismatch bench runs outside CI for its CPU.
 
-`doc/datasheet.md` gives every figure with its run, and `signoff/pending` lists every row that is not met or not built yet.
+`doc/datasheet.md` gives every figure with its run and each bench's CPU, and `signoff/pending` lists every row that is not met or not built yet.
 
 ## Set-up and use
 
@@ -45,22 +56,23 @@ make loop
 
 `.ci/run` installs what the project uses (Debian packages and a Python venv under `build/`), then runs the test command `make check`, which runs the unit tests and then the sign-off, and prints `signoff/pending`.
 
-Other targets: `make line CORNER=ss` sweeps every band at both fine ends and every fine code at bands 0 and 127 and writes `build/line_ss.csv`; `make capture CORNER=tt` runs the capture bench; `make tables` regenerates the device tables in `tables/`.
+Other targets: `make model CORNER=tt` fits the model from its block runs at the corner, writes `tests/cases/model_tt.toml`, runs the loop bench and plots the model's settling over the transistors' in `doc/plots/settling_tt.png`; `make logic` runs the logic bench against the committed parameter sets; `make line CORNER=ss` sweeps every band at both fine ends and every fine code at bands 0 and 127 and writes `build/line_ss.csv`; `make skew`, `make divider`, `make offset`, `make mismatch` and `make mismatch-full SEED=19` run those benches; `make capture CORNER=tt` runs the capture bench; `make tables` regenerates the device tables in `tables/`.
 
 ## Tools the project needs
 
 - `signoff`, the sign-off command, run as `signoff run signoff/kolmad.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45 with the ASAP7 BSIM-CMG OSDI model under `$PDK_ROOT/asap7`, and Icarus Verilog 13 with ngspice's `ivlng` library for the d_cosim logic.
-- Python 3.11 with numpy and pytest (installed into the venv by `make`).
+- Python 3.11 with numpy, scipy, matplotlib, pytest and cocotb (installed into the venv by `make`).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `analog/` | one subcircuit a block, and the line and top that the benches include |
-| `rtl/` | the logic, in SystemVerilog |
+| `rtl/` | the logic, in SystemVerilog, one module a file |
+| `model/` | the loop model, its fit and the cocotb benches that run the logic against it |
 | `benches/` | bench scripts, their measurements and the d_cosim host |
 | `tables/`, `tools/` | gm/ID and delay tables and their generator |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design failures, register map |
-| `tests/` | unit tests, with their inputs in `tests/cases/` |
+| `tests/` | unit tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |

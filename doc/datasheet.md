@@ -25,86 +25,98 @@ The pilot and the sizing runs that followed it changed three of the plan's budge
 - **Spread across bands (DR-9).** The mean step at band 127 is about 1.4 times that at band 0 at ss, above the plan's 1.3. Band 127 at ss runs near 0.8 GHz, far below the range the loop uses, but the line bench holds the step limit there too.
 - **Band step.** Band 127 must reach 1.9 GHz at ff, where the drive is strongest, while the band step must stay below 75% of the fine span at ss. A 1.15 fF band step with 28-fin stages gives about 65% at ss.
 
+## Benches and their CPU
+
+Every bench is a plain ngspice deck under `benches/` with a script that writes the small files the deck includes and measures what the deck wrote; signoff runs each as a command bench at its corners. The time-step cap of each run follows its own period: 50 points in the shortest period of the run for period figures (at most 12 ps, see `doc/failures.md`), 200 for jitter, and 2.5 ps for runs of the whole top with its counter and logic, whose light logic nodes stop ngspice at longer steps.
+
+| Bench | What it runs | Corners | CPU a corner (s) |
+|---|---|---|---|
+| line | the ring with every tap of the top, 84 settings in 4 runs, caps 3.1 to 12 ps | tt, ss, ff | 690.5, 886.1, 745.2 |
+| loop | preset table (391.8 s) and skew run (97.3 s) of the whole top, settling run at 2.5 ps (1,972.5 s, 71,612 points), jitter run at 1.25 ps (1,251.2 s, 49,364 points) | tt | 3,712.8 (wall 4,074 s) |
+| model | line table (237.4, 371.3, 343.5 s), skew run (124.4, 211.9, 214.4 s) and capture bracket (263.1, 368.9, 316.3 s), then the RTL against the fitted model | tt, ss, ff | 624.9, 952.1, 874.2 |
+| offset | skew of the injection path over 20 seeds, two workers | tt | 487.3 |
+| divider | counter clocked at the corner's fastest ring, N = 16 | tt, ss, ff | 125.5, 147.6, 96.9 |
+| logic | `kolmad_ctrl` in Icarus against the three parameter sets, 456 cases | none | 287.9 (wall) |
+| mismatch (outside CI) | fine steps of band 0 over 20 seeds | tt | 1,893 |
+
+CPU is the kernel's user and system time of the ngspice processes (and, for the logic bench, of Icarus), from the sign-off run named below. In the sign-off run of `.ci/run` on a clean clone of commit 5e34256, confined to two cores (`taskset -c 0,1`) with an empty HOME, the sign-off's spec step took 5,017 s, its faults 516 s, and the whole `.ci/run` 5,562 s (92.7 minutes), against 100. That run's model bench at ff missed relock, and its planted detector fault stopped the offset bench (`doc/failures.md`). The sum of the CPU above is about 9,630 s, so two cores are busy for most of the run, and the loop bench's 62 CPU-minutes at tt are the longest single bench. The line bench takes 11.5 to 14.8 CPU-minutes a corner, above its budget of 8: the ring with every tap of the top costs about 11 ms a time point. The loop bench at ss and ff would add about two CPU-hours, which two cores cannot hold within 100 minutes, so it runs outside CI (below).
+
 ## Line
 
-The line bench (`benches/line.py`, bench `line` of `signoff/kolmad.toml`) runs the top itself with injection off, so the ring carries every tap the loop has. The codes are stepped by PWL sources through 500 ohm. A setting reached by a change of the band code is measured as the mean of 4 periods after 4 settling periods, and one reached by a change of the fine code alone as the mean of 3 periods after 1 (see `doc/failures.md` for the settling behind these counts). The sweep is two transients of similar periods, each started from rails with 40 cycles of lead. It sweeps each carry type of the band code at two positions (fine 0 and 63), each carry type of the fine code at two positions (bands 0 and 127), and the four corners of the code space.
+The line bench (`benches/line.py`, bench `line`) simulates the ring with what the top puts on it: the five stages with their banks, the reference buffer into the mux, the output buffer on p3 into 20 fF, the dummy taps on p1 and p2 and the counter's taps on p0 and fb, each tap driving the gate capacitance of the stage behind it (0.045 fF a fin), and the detector's input pair as its gate capacitance. It sweeps each carry type of the band code at fine 0 and 63, each carry type of the fine code at bands 0 and 127, and the four corners of the code space. Settings are grouped into runs whose guessed periods lie within 1.6 of each other, and each run's cap is a 50th of its shortest guessed period. A setting reached by a band change is the mean of 4 periods after 4 settling periods, one reached by a fine change alone the mean of 3 after 1, with cubic interpolation of the crossings.
 
-Before the band step was cut to 1.04 fF, a line run at tt with 1.15 fF (`benches/line.py` at tt, 63 of its settings, transistors) gave 154.95 ps at band 0 fine 0, a fine step of 0.123 to 0.140 ps at band 0 with no reversal, band steps from 4.6 ps (band 0) to 9.3 ps (band 63), and a least overlap of 15.8% between bands 63 and 64. Runs of single settings at the new band step gave, at ff, 113.55 ps at band 0 and 529.6 ps at band 127 fine 63 (1.888 GHz), and at ss an overlap of 6.3% between bands 63 and 64 (see `doc/failures.md`). The sign-off run's figures at every corner are in the results table below.
+The caps against the 2.5 ps whole top, recorded at tt (`benches/line.py` at tt, 84 settings, caps 3.1, 5.07, 10.16 and 12 ps, 970 s of CPU; against `line.sweep(..., whole_top=True)` of the same settings at 2.5 ps, 3,558 s, both transistors): the fine steps agree to 0.0082 ps at most (0.0032 ps rms), 4% of the 0.19 ps fine step, and the periods of the ring deck are 0.1 to 1.4 ps longer (0.7 ps on average) than the whole top's, which is the lumped tap loads rather than the cap. The loop bench therefore finds its preset codes on the whole top.
+
+## Skew of the injected edge
+
+The skew bench (`benches/skew.sp` with `benches/skew.py`, `make skew`) runs the reference buffer, the mux and the detector with their loads at a 1 ns reference, drives fb at swept offsets, and finds the offset at which the detector's decision flips (a coarse sweep of 3 ps steps, then 13 offsets 0.3 ps apart across its bracket). The static skew is the injected p0 edge less the flip plus the natural fb to p0 delay. Against 1.5 ps (transistors; tt from the bench of commit 1ec1500, the others from `benches/skew.py` at each corner outside CI on this commit's bench):
+
+| Corner | 4.0 GHz band | Skew (ps) | 2.0 GHz band | Skew (ps) | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 16 | −4.85 | 61 | −12.5 | 250 |
+| ss | 2 | −4.43 | 29 | −12.30 | 309 |
+| ff | 36 | −4.20 | 103 | −10.78 | 383 |
+| ss, −40 °C, 0.665 V | 0 | −4.04 | 20 | −11.88 | 367 |
+
+refi reaches the mux with a faster edge than fb, more so at slow bands, where the band capacitors slow the ring's edge (DR-19). The matched stage ahead of each mux branch is not built: a buffer on the ring's side adds its delay twice to every ring cycle, by hand estimate (two light inverters of about 6 ps each at ss, not simulated) about a tenth of the period at ss near 4 GHz, where the range margin is 13%, so it goes in with the re-size of the line for the device parasitics and wire loads. The loop bench and the model bench run the same measurement at their own band.
+
+## Offset and mismatch
+
+The offset bench (`benches/offset.py`, bench `offset`) gives every transistor of the injection path its own threshold offset (10 mV sigma, seeds 1 to 20) and measures each seed's static skew at the 4 GHz band. The model adds the worst seed's skew to the loop's dither for dj_mismatch. At tt, in the sign-off run of 5e34256 (transistors for the skew, the model for the jitter, 487 s of CPU): nominal skew −4.40 ps, worst −6.72 ps (seed 10), sigma 1.16 ps over the 20 seeds, and dj_mismatch 7.85 ps against 10 (the model's dither between codes 39 and 40). The planted fault `tests/faults/saff_tail.patch` (the detector's tail halved) gives a nominal −6.18 ps, a worst −8.31 ps (seed 10) and 10.28 ps (a run outside CI at tt on this commit's bench, 444 s).
+
+The mismatch bench (`benches/mismatch.py`, `make mismatch`) gives every transistor of the ring and its taps its own offset (10 mV sigma, sigma over the square root of m for a merged device with m units, seeds 1 to 20) and sweeps the fine steps of band 0, one step of each carry type (the bench's comments argue why that covers all 63 steps). It takes 32 minutes of CPU, which the two-core CI cannot hold beside the loop bench, so it runs outside CI: at tt (a run while building commit 1ec1500, transistors, 1,893 s of CPU) the largest step was 0.150 ps (seed 19), the smallest 0.104 ps (seed 18), with no reversal, against 0.3 ps. The argument was tested once with all 63 steps of seed 19 (`make mismatch-full SEED=19`, the bench of commit 5e34256 at tt, transistors, 247 s): the largest step was 0.1375 ps (7 to 8) and the smallest 0.1140 ps (9 to 10), with no reversal, where the carry-type sweep of the same seed gave 0.1495 ps (31 to 32) and 0.1170 ps (3 to 4). Steps of one carry type in the full sweep spread by up to 0.010 ps (bit 3: 0.1292 to 0.1375 ps), and the same step measured in the two sweeps differs by up to 0.017 ps (31 to 32), which is the windows' settling after a change of six bits as much as any departure from superposition. The argument therefore holds to about 0.02 ps, a tenth of a step, far inside the margins to 0.3 ps and to a reversal.
+
+## Divider
+
+The divider bench (`benches/divider.py`, bench `divider`) clocks the counter through ring-stage drivers at the corner's fastest ring (band 0, fine 0, from a short ring sweep) at N = 16, whose wrap uses every bit, and counts the intervals whose edge count is not 16 (row `division`). A wrong bit in the counter's wrap logic (fault `tests/faults/wrap_bit.patch`) gave 11 such intervals at tt.
+
+## Model and logic
+
+The model (`model/`) steps the loop edge by edge: the ring period from T(band, fine) fitted to the model bench's own line table (20 settings: every band carry type at fine 0 and a few fine codes near mid-span), injection that resets the phase each reference cycle unless the ring is more than the early capture limit slow, the detector with the static skew from the skew run and 1.0 ps rms of noise (the plan's budget, not a simulated figure), the counter, and drift as a period ramp. The logic runs in Icarus under cocotb against it. The model bench (`benches/model_bench.py`, bench `model`) fits the model at its corner and gives cold start (9 ratios by 8 phases, worst), relock (16 to 8, 8 to 16, 12 to 13 and 9 to 16, by 8 phases, worst, with each relock's band moves printed) and the bandwidth of each gear (a sinusoidal period disturbance of two fine codes, the frequency at 3 dB of loss). `make model` writes the fitted parameters to `tests/cases/model_CORNER.toml`.
+
+From the sign-off run of 5e34256 (model, fitted at each corner from that bench's own transistor runs; relock at ff from the logic of this commit against the parameters that run fitted, see below):
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Cold start, worst of 9 ratios by 8 phases (µs) | 6.76 | 5.26 | 7.388 | at most 10 |
+| Relock, worst of 4 changes by 8 phases (µs) | 1.04 | 1.752 | 1.796 | at most 2 |
+| Fast-gear bandwidth (MHz) | 21.35 | 21.69 | 21.83 | at most 25 |
+| Slow-gear bandwidth (MHz) | 0.478 | 0.492 | 0.474 | at most 1 |
+| Static skew at the 4 GHz band (ps, transistors) | −5.34 | −4.53 | −4.86 | |
+| Early capture limit, largest clean / smallest lost (ps) | 43.6 / 50.7 | 34.2 / 40.1 | 48.9 / 80.0 | |
+| Mean fine step near 4 GHz (ps, transistors) | 0.148 | 0.183 | 0.120 | |
+
+In that run the relock at ff was 3.356 µs (16 to 8, phase 0: bands 119, 120, 118, 120, 832 cycles), over its limit. The band search now brackets the target between the bands it has counted (`doc/failures.md`), and the same parameters give 1.796 µs (449 cycles) at ff; tt and ss keep 1.04 and 1.752 µs, and cold start and both bandwidths are unchanged at all three corners. At ff all three capture runs were clean and all three ran at fine code 63 of band 42: the trials of 65 and 72 ps lie beyond the slowest code of the 4 GHz band, which is 48.9 ps a cycle slow, so the limit there is at least 48.9 ps and the 80 ps is the bisection's starting bound, not a measured loss. The model takes the clean 48.9 ps, the safe side. The bisection now stops when a trial lands on a code it has already run, which saves the two repeated runs at ff (about 210 s of CPU).
+
+The logic bench (`benches/logic.py`, bench `logic`, `make logic`) runs `kolmad_ctrl` against the parameter sets of tt, ss and ff in `tests/cases`: cold start at every N over 8 phases, the four relocks over 8 phases, a drift ramp each way through a band step, the ring slow at code 0 and fast at code 63 after the search at start-up and in relock, NDIV writes of 7, 17, 0 and 40 and valid writes in search, acquisition, relock and band stepping, a ring whose band 0 is too slow for N = 16, and a reset test that fails on any unknown output. In the sign-off run of 5e34256: 456 cases, no failure and no unknown output after reset, 287.9 s of wall time. With the bracketing band search of this commit, a run outside CI gave the same: 456 cases, no failure, no unknown output (270.6 s).
 
 ## Loop
 
-The loop bench (`benches/loop.py`, `make loop`) runs the whole top on transistors with the RTL of `rtl/` in d_cosim (Icarus). It first measures a short line table at its corner to find the band and fine code whose free ring is 20 ps a reference cycle fast at N = 16. The logic starts from those presets, raises inj_en at the first reference edge, and releases the fine code at the third, where the counter's restart has put sel ahead of the reference. Intervals are counted from that first capture.
+The loop bench (`benches/loop.py`, bench `loop`, `make loop`) runs the whole top on transistors with every module of `rtl/` in d_cosim (Icarus), from preset codes (BAND_OVR and FINE_OVR), which skip the start-up and the search. The preset band comes from ring sweeps of three bands at both fine ends, and the preset code from five codes of the whole top around the interpolated period (five more if the whole top's own slope puts the code outside them). Two transistor runs follow: 40 reference cycles of settling from the 20 ps preset at the 2.5 ps cap, for lock, count and correction sign, and 10 cycles started from the middle of the settled codes in the automatic gear at 1.25 ps (200 points a ring cycle), for the deterministic jitter, duty cycle and power. The model, fitted from the bench's own table and skew run, settles from the same preset, and settle_diff_pct compares its settling with the transistors'. d_cosim reports "XSPICE time is behind vtime" after some reference edges, when ngspice rejects a time point the logic had already run; the bench prints their count and the largest gap, and fails if a gap reaches the least time between a refc edge and a change of bb or capt.
 
-A run at tt with the 1.15 fF band step (`python3 benches/loop.py` at tt, transistors, preset band 17 fine 8, free period 248.763 ps) gave:
+At tt in the sign-off run of 5e34256 (transistors; the model where named), from band 18 fine 33, whose free ring is 19.07 ps a reference cycle fast:
 
-| Figure | Value |
-|---|---|
-| first injected deviation | 19.06 ps |
-| lock_cycles | 16 |
-| dj_pp_ps | 8.15 |
-| duty_pct | 49.88 |
-| power_mw | 0.655 |
-| count_errors | 0 |
-| sign_errors | 4 |
-| CPU | 1239 s for 69,993 time points (17.7 ms a point), and 901 s for its line table |
+| Figure | tt | Limit |
+|---|---|---|
+| First injected deviation (ps) | 18.49 | 20 ± 2 (preset) |
+| Reference cycles to lock | 14 | at most 30 |
+| Intervals whose edge count is not 16 | 0 | 0 |
+| Code moves away from lock while the error exceeds 5 ps | 2 | 0 (unmet) |
+| Deterministic jitter in lock, pp (ps) | 9.25 | at most 10 (stretch 6) |
+| Duty cycle (%) | 49.83 | 45 to 55 (stretch) |
+| Power at 4 GHz (mW) | 0.746 | at most 6 |
+| Settling difference, model against transistors (%) | 0 (model locks in 14 cycles too) | at most 20 |
+| Static skew at the loop's band (ps, skew run) | −5.37 | within 1.5 (unmet, DR-19) |
+| d_cosim "time is behind" reports, largest gap (ps) | 7, 0.708 | a gap under the 48.55 ps decision margin |
 
-The deviation falls by about 1.5 ps a cycle in the fast gear, crosses zero at interval 14 and settles between -5 and -8 ps, where the code dithers between 18 and 19. The detector still reads "fast" until the deviation reaches about -5 ps, so the injected edge sits about 6 ps early in lock. That static skew comes from the mux, whose natural path is driven by the slow fb edge and whose reference path by a fast refi edge, and it is what the four sign errors count (code moves up while the deviation is below -5 ps). Matching the refi edge to the fb edge is the fix, and it has not been made yet.
+The two sign errors come from the static skew: the detector's zero lies about 5 ps on the early side, so in the first cycles after lock the fast gear's moves around that point count as moves away from zero deviation. The settling is plotted in `doc/plots/settling_tt.png` (model over transistors, from the same run).
 
-## Sign-off run
+The settling at 200 points a cycle (`benches/loop.py --settle-cap 1.25e-12 --no-jitter` at tt, run outside CI on this commit's logic, transistors, 3,322 s of CPU, 142,563 points) locked in 16 cycles with no count error and no sign error, from a first deviation of 20.54 ps; the model locked in 14 (settle_diff 12.5%) and d_cosim gave no report. Against the coarse run's 14 cycles and 2 sign errors, the lock is two cycles later and the sign errors are the skew's, within a cycle of lock, where the finer step moves the lock point by up to a code.
 
-The figures below come from `signoff run signoff/kolmad.toml` inside `.ci/run` on a clean clone of commit 83e563f, in a folder with upper case in its path, with an empty HOME and the shared folder beside it (27 minutes of wall time on 8 cores, 131 minutes of CPU for the whole run as `time` counted it), all on schematic transistors. The verdict was SIGNOFF OPEN, with every failed row on the pending list. The same figures came from a run of commit f40cb98 confined to two cores, which took 80 minutes of wall time and 140 minutes of CPU; its loop bench ran to its end time but found no capture, because of the path fault in `doc/failures.md`.
+The loop bench at ss and ff is not part of CI. Outside CI on this commit's benches, the settling run at ff stopped with "timestep too small" at the 2.5 ps cap (at 45 ns, a singular matrix at a node of the mux) and at 1.6 ps (at 4.99 ns, at the logic's output bridge), and runs at 1.0 ps, about 2.5 times the points; the run at ss first stopped in its skew run (`doc/failures.md`).
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| fmax_ghz (band 0, fine 0) | 6.457 | 4.553 | 8.807 |
-| fmin_ghz (band 127, fine 63) | 1.210 | 0.774 | 1.888 |
-| overlap_pct (least) | 19.92 | 8.24 | 30.74 |
-| fine_step_ps (largest) | 0.186 | 0.254 | 0.135 |
-| smallest fine step (ps) | 0.122 | 0.172 | 0.076 |
-| fine_reversals | 0 | 0 | 0 |
-| mean fine step, band 0 / band 127 (ps) | 0.128 / 0.183 | 0.179 / 0.251 | 0.091 / 0.132 |
-| spread of the mean step across bands (DR-9) | 1.43 | 1.41 | 1.45 |
-| band step, least / largest (ps) | 4.15 / 8.88 | 6.56 / 14.24 | 2.58 / 5.50 |
-| largest difference between the two positions of a carry type, band / fine (ps) | 0.49 / 0.011 | 0.86 / 0.013 | 0.29 / 0.027 |
-| div errors over the sweep | 0 | 0 | 0 |
-| line bench CPU (s) / time points | 1978 / 145,717 | 2971 / 231,919 | 1534 / 98,981 |
-
-At ff the smallest fine step (0.076 ps) and the fine position difference (0.027 ps) are larger departures than in the earlier sign-off run of commit a8bc2c6 (0.083 and 0.009 ps), which averaged 8 periods where the fine windows now average 3, with 45 time points a cycle at band 0. In that run, with the fine bits as repeated cells, the overlaps were within 0.4 points and the largest fine steps within 0.003 ps of these, and the largest band step at ss was 13.97 ps against 14.24 ps now, since the band windows now wait 4 settling periods where that run waited 2.
-
-The loop ran at tt only (the bench fails at ss and ff by design for now, and those rows are open). Its preset was band 18, fine 32, with a free period of 248.696 ps (20.87 ps a reference cycle fast).
-
-| Loop figure at tt | Value |
-|---|---|
-| first injected deviation | 20.39 ps |
-| lock_cycles | 16 |
-| dj_pp_ps | 7.64 |
-| duty_pct | 49.83 |
-| power_mw | 0.742 |
-| count_errors | 0 |
-| sign_errors | 1 |
-| captures missed | 0 |
-| CPU | 1094 s for 71,600 time points, and 284 s for its line table |
-
-The code climbs from 32 to 43 in the fast gear, the deviation crosses zero at interval 16, and the code then dithers between 42 and 43 with the deviation between -4 and -8 ps. The sign error is the static skew of about 6 ps.
-
-### The other sign, outside CI
-
-`make loop PRESET=slow CORNER=tt` (`benches/loop.py --ratio 16 --preset slow`, at commit f40cb98, transistors) preset the ring slow: band 18, fine 48, a free period of 251.172 ps (18.75 ps a reference cycle slow).
-
-| Figure | Value |
-|---|---|
-| first injected deviation | -19.61 ps |
-| lock_cycles | 8 |
-| dj_pp_ps | 7.64 |
-| duty_pct | 49.83 |
-| power_mw | 0.741 |
-| count_errors | 0 |
-| sign_errors | 0 |
-| captures missed | 0 |
-| CPU | 1151 s for 71,594 time points, and 271 s for its line table |
-
-The code falls from 48 to 41 in the fast gear and then dithers between 41 and 43, with the deviation between -2 and -8 ps, the same static skew of about 6 ps as with the fast preset.
+At N = 8 (2.0 GHz), `benches/loop.py --ratio 8` at tt outside CI (transistors, preset band 66 fine 11, +20.26 ps a reference cycle; settling 1,507 s, jitter 653 s, table 677 s of CPU): first deviation 20.08 ps, no lock within the 40 cycles, no count error, 5 sign errors, 16.7 ps pp of deterministic jitter, 49.75% duty and 0.628 mW. The model, with the skew run's −13.2 ps at that band, settled as the transistors did (settle_diff 0%) and flagged lock after 30 cycles; 25 d_cosim reports, the largest gap 0.787 ps. The detector's zero sits at the static skew of that band, so the fast gear slews 33 ps instead of 20 and the lock rule's window is not met; this is DR-19 at its worst band, and it stays open (`signoff/pending`, loop-n8).
 
 ## Capture
 
-`make capture CORNER=tt` (`benches/capture.py`, run for commit 1074874 with the fine bits as repeated cells, transistors, inj_en from a source 45 ps after the reference edge) enabled injection at 8 reference phases with the ring preset 18.2 ps a cycle fast and 18.7 ps slow (band 18, fine 33 and 48). All 16 runs captured on the first enabled reference edge, with no count, div or capture-flag error, and the narrowest p0 pulse was 108.4 ps. For the early capture limit the ring was preset slower at band 18. It captured cleanly 41.4 ps early (fine 57), and at 56.4 ps early (fine 63, the slowest code of that band) the counts stayed right but the capture flag was low at three of four edges. The limit therefore lies between 41 and 56 ps at tt, against a quarter period of 62 ps. The bench's printed early_capture_limit_ps = 40 is the last step of its list that passed. Steps past 56 ps would need the next band, which the bench does not try yet. The run took 77 min of CPU on 7 workers.
+`make capture CORNER=tt` (`benches/capture.py`, run for commit 1074874 with the fine bits as repeated cells, transistors, inj_en from a source 45 ps after the reference edge) enabled injection at 8 reference phases with the ring preset 18.2 ps a cycle fast and 18.7 ps slow (band 18, fine 33 and 48). All 16 runs captured on the first enabled reference edge, with no count, div or capture-flag error, and the narrowest p0 pulse was 108.4 ps. The model bench now brackets the early capture limit at each corner with three runs of the capture deck, each a ring preset slow by the trial amount; the model takes the largest clean amount as its limit. In the sign-off run of 5e34256 (transistors) the bracket was 43.6 to 50.7 ps at tt and 34.2 to 40.1 ps at ss, and at ff at least 48.9 ps (above). The loop's 20 ps preset is fast, on the side where capture is not limited; a ring slower than the limit is not captured on that edge, and the model, which carries the limit, reaches lock in every cold start and relock above.

@@ -48,3 +48,12 @@ At ff, the relock from 16 to 8 in phase 6 locked at band 120 with the lock point
 
 ## Rail cases that did not reach a rail at ss
 The logic bench's cases "ring slow at code 0" and "fast at code 63" scaled the period by 3% once injection started. At ss the search left band 3 with code 0 3.6% fast, so a 3% stretch left code 0 still fast, the loop locked without a band step, and the case failed on "the band moved by 0". The case now scales the period so that the band's end code runs 3% slow (or fast) of the target, which is what it is named for.
+
+## Relock past its limit at ff
+In the sign-off run of commit 5e34256 the model bench at ff gave a relock of 3.356 µs against 2 µs, for the change from 16 to 8. Near 2 GHz at ff one count of the 128-cycle window is about 1.2 band steps, so the count at one band could not tell it from its neighbours: the search went from band 119 to 120, 118 and 120 again, each jump taken from its own count's estimate, and took 832 cycles. The search now keeps the fastest band it has counted slow of the target and the slowest it has counted fast; a jump always lands strictly between them, and when they are adjacent the search ends on the fast one. The same case, with the parameters fitted in that run, now takes 449 cycles (1.796 µs), and the logic bench passes its 456 cases.
+
+## Planted detector fault stopped the offset bench
+The planted fault on the detector's tail (one fin instead of four) stopped ngspice at the operating point of seed 3 in the offset bench ("timestep too small" at the initial time point, with gmin and source stepping failed), so the fault gave no figure and the sign-off counted it as not caught. The operating point converged with a looser voltage tolerance, so it is the solver and not the circuit. The fault now halves the tail to two fins, which the bench runs through: nominal skew −6.18 ps, worst −8.31 ps (seed 10), dj_mismatch 10.28 ps against 10 at tt.
+
+## Skew run swung between two abutting sweeps at ss
+The loop bench at ss (band 3, fine 44, outside CI) stopped with "the detector's flip lies outside 3 coarse sweeps". The first coarse sweep (fb −20.6 to 15.2 ps after refs) read early throughout, the second, moved to start where the first ended, read late throughout from 15.1 ps, and the third went back to the first. The flip sat at about 15 ps, the border of the two, where the decision depends a little on the one before. A sweep moved past the side it saw now keeps a quarter of its width over the old one, so a flip at the border falls inside it.
