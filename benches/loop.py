@@ -41,6 +41,57 @@ FINES = [f"f{bit}" for bit in range(6)]
 RATIOS = [f"n{bit}" for bit in range(5)]
 
 
+# codes kept between the fine code's ends and both the preset and the lock point,
+# for the fast gear's swing of about two codes
+PRESET_MARGIN = 3
+
+
+def band_move(lock_code, preset_code, margin=PRESET_MARGIN):
+    """Band to move to so that the lock and preset codes lie inside the fine span.
+
+    A lock point beyond code 63 - margin needs a slower band (+1), one below code
+    margin a faster band (-1); 0 when both codes lie inside. A higher band is a
+    slower ring, where the same period lies at a lower fine code.
+    """
+    codes = (float(lock_code), float(preset_code))
+    if not all(np.isfinite(codes)):
+        raise ValueError(f"codes must be finite: {codes}")
+    if max(codes) > 63 - margin and min(codes) < margin:
+        raise ValueError(f"codes {codes} span more than a band's fine range")
+    if max(codes) > 63 - margin:
+        return 1
+    if min(codes) < margin:
+        return -1
+    return 0
+
+
+def preset_code(band, centre, wanted, target, attempt):
+    """Fine code of the whole top nearest the preset period, from sweeps of five codes
+    around centre, and the whole top's own estimate of the lock code."""
+    table, cpu, measured = {}, 0.0, []
+    # the ring deck's periods differ from the whole top's by up to a few fine codes,
+    # so a second sweep follows the whole top's own slope when the first misses
+    for sweep in range(2):
+        fines = [fine for fine in range(centre - 2, centre + 3) if 0 <= fine <= 63 and fine not in measured]
+        near, seconds, _, _ = line.sweep([(band, fine) for fine in fines], 1,
+                                         f"loop_fine{attempt}{sweep}" if attempt else f"loop_fine{sweep}",
+                                         whole_top=True)
+        table.update(near)
+        cpu += seconds
+        measured += fines
+        codes = sorted(measured)
+        slope = (table[band, codes[-1]] - table[band, codes[0]]) / max(1, codes[-1] - codes[0])
+        if slope <= 0:
+            raise spice.SimulationError(f"band {band}: the whole top's period does not rise with the fine code")
+        estimate = codes[0] + (wanted - table[band, codes[0]]) / slope
+        if codes[0] - 0.5 <= estimate <= codes[-1] + 0.5:
+            break
+        centre = int(round(min(max(estimate, 0), 63)))
+    fine = min(measured, key=lambda code: abs(table[band, code] - wanted))
+    lock_code = fine + (target - table[band, fine]) / slope
+    return fine, lock_code, table, cpu
+
+
 def preset(ratio, sign):
     """Band and fine code whose free ring runs the preset error per reference cycle.
 
@@ -85,25 +136,32 @@ def preset(ratio, sign):
     band = min(usable)[1]
     low, high = table[band, 0], table[band, 63]
     centre = int(round((wanted - low) / (high - low) * 63))
-    # the ring deck's periods differ from the whole top's by up to a few fine codes,
-    # so a second sweep follows the whole top's own slope when the first misses
-    measured = []
-    for attempt in range(2):
-        fines = [fine for fine in range(centre - 2, centre + 3) if 0 <= fine <= 63 and fine not in measured]
-        near, seconds, _, _ = line.sweep([(band, fine) for fine in fines], 1, f"loop_fine{attempt}",
-                                         whole_top=True)
-        table.update(near)
+    measured = {}
+    for move in range(2):
+        fine, lock_code, part, seconds = preset_code(band, centre, wanted, target, move)
+        table.update(part)
         cpu += seconds
-        measured += fines
-        codes = sorted(measured)
-        slope = (table[band, codes[-1]] - table[band, codes[0]]) / max(1, codes[-1] - codes[0])
-        if slope <= 0:
-            raise spice.SimulationError(f"band {band}: the whole top's period does not rise with the fine code")
-        estimate = codes[0] + (wanted - table[band, codes[0]]) / slope
-        if codes[0] - 0.5 <= estimate <= codes[-1] + 0.5:
+        measured[band] = fine
+        shift = band_move(lock_code, fine)
+        if shift == 0:
             break
-        centre = int(round(min(max(estimate, 0), 63)))
-    fine = min(measured, key=lambda code: abs(table[band, code] - wanted))
+        # the ring deck guessed the codes of this band wrong by the same amount as
+        # it will those of the next, so the next search starts where the whole top
+        # put the preset, less a band's worth of codes
+        nearby = band + shift
+        if nearby < 0 or nearby > 127 or nearby in measured:
+            break
+        codes = 63 * band_step * 1e-12 / (table[band, 63] - table[band, 0])
+        centre = int(round(min(max(fine - shift * codes, 0), 63)))
+        band = nearby
+        if (band, 0) not in table:
+            # the model's fit needs the ring deck's ends of the band the loop runs at
+            part, seconds, _, _ = line.sweep([(band, 0), (band, 63)], 1, f"loop_bands{band}")
+            table.update(part)
+            cpu += seconds
+    if band_move(lock_code, fine) != 0:
+        raise spice.SimulationError(f"band {band}: the lock code {lock_code:.1f} and the preset code {fine} "
+                                    f"do not both lie {PRESET_MARGIN} codes inside the fine span")
     return band, fine, table[band, fine], table, cpu
 
 

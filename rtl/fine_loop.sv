@@ -5,10 +5,11 @@
 // or 1/64 in the slow gear (bb high means the ring is slow, so the code goes
 // down), and the bank gets the integer part. The decision of reference edge k is
 // read at edge k+1 and shows on the code at that same edge. In the automatic gear
-// the fourth sign change of the detector moves to the slow gear and parks the
-// accumulator half a slow step from the code boundary nearest the middle of the
-// fast gear's last swing, so the code dithers at once, even when the decision
-// at the change was a noisy one.
+// the fourth sign change of the detector moves to the slow gear, once the last
+// three turning points of the fast gear's swing span a whole code (or the code
+// sits at a rail), and parks the accumulator half a slow step from the code
+// boundary nearest the middle of that swing, so the code dithers at once, even
+// when some of the decisions were noisy ones.
 module fine_loop
   import kolmad_pkg::*;
 #(
@@ -35,7 +36,13 @@ module fine_loop
   logic [1:0]  changes;
   logic        last_bb;
   logic        have_last;
-  logic [13:0] turn;
+  logic [1:0]  turns;
+  logic [13:0] turn_last;
+  logic [13:0] turn_before;
+  logic [13:0] high_turn;
+  logic [13:0] low_turn;
+  logic [13:0] top;
+  logic [13:0] bottom;
   logic [14:0] swing;
   logic [6:0]  boundary;
   logic [13:0] park;
@@ -43,18 +50,33 @@ module fine_loop
   logic [13:0] step;
   logic [13:0] moved;
   logic        sign_change;
+  logic        spans_a_code;
   logic        shift;
 
   assign slow = gear_force == GEAR_SLOW || (gear_force != GEAR_FAST && slow_auto);
   assign step = slow ? SLOW_STEP : FAST_STEP;
   assign sign_change = have_last && bb != last_bb;
   assign shift = gear_force != GEAR_FAST && gear_force != GEAR_SLOW && !slow_auto
-                 && sign_change && changes == 2'd3;
+                 && sign_change && changes == 2'd3 && spans_a_code;
 
-  // The accumulator at a sign change is a turning point of the fast gear's swing;
-  // the lock point lies between the last two, so the slow gear starts at the code
-  // boundary nearest their middle, on the side of this decision.
-  assign swing = {1'b0, accumulator} + {1'b0, turn};
+  // The accumulator at a sign change is a turning point of the fast gear's swing,
+  // and the lock point lies between the highest and the lowest of the last three
+  // (this one and the two before). A noisy decision a code from the lock point
+  // adds a turn inside that span (at ff, two such at N = 13 put the last two turns
+  // both a code low), so the slow gear starts at the code boundary nearest the
+  // middle of the span, on the side of this decision. Three and not all: the first
+  // sign change after a load can be the last decision of the old code.
+  assign high_turn = turn_last > turn_before ? turn_last : turn_before;
+  assign low_turn = turn_last < turn_before ? turn_last : turn_before;
+  assign top = turns == 2'd2 && high_turn > accumulator ? high_turn : accumulator;
+  assign bottom = turns == 2'd2 && low_turn < accumulator ? low_turn : accumulator;
+  assign swing = {1'b0, top} + {1'b0, bottom};
+  // Sign changes that all fall within one code are noise a code or more from the
+  // lock point (at ff, N = 13, four of them at code 10 with the lock point near
+  // code 11), and the fast gear goes on until its swing brackets the lock point.
+  // At a rail the swing cannot span a code, and the lock point is at the rail.
+  assign spans_a_code = top - bottom >= 14'd256 || accumulator[13:8] == 6'd0
+                        || accumulator[13:8] == 6'd63;
   assign boundary = 7'((swing + 15'd256) >> 9);
   always_comb begin
     if (boundary == 7'd0)
@@ -81,14 +103,16 @@ module fine_loop
       last_bb <= 1'b0;
       have_last <= 1'b0;
       flip <= 1'b0;
-      turn <= {RESET_CODE, 8'd0};
+      turns <= 2'd0;
+      turn_last <= '0;
+      turn_before <= '0;
     end else if (load) begin
       accumulator <= {load_code, 8'd0};
       slow_auto <= 1'b0;
       changes <= 2'd0;
       have_last <= 1'b0;
       flip <= 1'b0;
-      turn <= {load_code, 8'd0};
+      turns <= 2'd0;
     end else if (freeze) begin
       flip <= 1'b0;
     end else begin
@@ -96,8 +120,12 @@ module fine_loop
       have_last <= 1'b1;
       flip <= sign_change;
 
-      if (sign_change)
-        turn <= accumulator;
+      if (sign_change && !slow_auto) begin
+        turn_before <= turn_last;
+        turn_last <= accumulator;
+        if (turns != 2'd2)
+          turns <= turns + 2'd1;
+      end
 
       // Gear change. The next decision read was made before this step, so it
       // usually repeats this one. We park half a slow step from the boundary on

@@ -31,15 +31,15 @@ Every bench is a plain ngspice deck under `benches/` with a script that writes t
 
 | Bench | What it runs | Corners | CPU a corner (s) |
 |---|---|---|---|
-| line | the ring with every tap of the top, 84 settings in 4 runs, caps 3.1 to 12 ps | tt, ss, ff | 690.5, 886.1, 745.2 |
-| loop | preset table (391.8 s) and skew run (97.3 s) of the whole top, settling run at 2.5 ps (1,972.5 s, 71,612 points), jitter run at 1.25 ps (1,251.2 s, 49,364 points) | tt | 3,712.8 (wall 4,074 s) |
-| model | line table (237.4, 371.3, 343.5 s), skew run (124.4, 211.9, 214.4 s) and capture bracket (263.1, 368.9, 316.3 s), then the RTL against the fitted model | tt, ss, ff | 624.9, 952.1, 874.2 |
-| offset | skew of the injection path over 20 seeds, two workers | tt | 487.3 |
-| divider | counter clocked at the corner's fastest ring, N = 16 | tt, ss, ff | 125.5, 147.6, 96.9 |
-| logic | `kolmad_ctrl` in Icarus against the three parameter sets, 456 cases | none | 287.9 (wall) |
+| line | the ring with every tap of the top, 84 settings in 4 runs, caps 3.1 to 12 ps | tt, ss, ff | 814.2, 1,022.7, 721.7 |
+| loop | preset table (394.7 s) and skew run (99.8 s) of the whole top, settling run at 2.5 ps (1,769.1 s, 71,612 points), jitter run at 1.25 ps (936.1 s, 49,364 points) | tt | 3,199.7 (wall 3,631 s) |
+| model | line table (238.7, 388.8, 260.5 s), skew run (103.9, 193.1, 150.0 s) and capture bisection (307.5, 262.9, 80.6 s), then the RTL against the fitted model | tt, ss, ff | 650.0, 844.8, 491.1 |
+| offset | skew of the injection path over 20 seeds, two workers | tt | 464.0 |
+| divider | counter clocked at the corner's fastest ring, N = 16 | tt, ss, ff | 103.8, 131.6, 89.6 |
+| logic | `kolmad_ctrl` in Icarus against the three parameter sets, 456 cases | none | 241.8 (wall) |
 | mismatch (outside CI) | fine steps of band 0 over 20 seeds | tt | 1,893 |
 
-CPU is the kernel's user and system time of the ngspice processes (and, for the logic bench, of Icarus), from the sign-off run named below. In the sign-off run of `.ci/run` on a clean clone of commit 5e34256, confined to two cores (`taskset -c 0,1`) with an empty HOME, the sign-off's spec step took 5,017 s, its faults 516 s, and the whole `.ci/run` 5,562 s (92.7 minutes), against 100. That run's model bench at ff missed relock, and its planted detector fault stopped the offset bench (`doc/failures.md`). The sum of the CPU above is about 9,630 s, so two cores are busy for most of the run, and the loop bench's 62 CPU-minutes at tt are the longest single bench. The line bench takes 11.5 to 14.8 CPU-minutes a corner, above its budget of 8: the ring with every tap of the top costs about 11 ms a time point. The loop bench at ss and ff would add about two CPU-hours, which two cores cannot hold within 100 minutes, so it runs outside CI (below).
+CPU is the kernel's user and system time of the ngspice processes (and, for the logic bench, of Icarus), from the sign-off run named below. In the sign-off run of `.ci/run` on a clean clone of commit 5cfea05, confined to two cores (`taskset -c 0,1`) with an empty HOME, the sign-off's spec step took 4,598 s, its three planted faults 586 s, and the whole `.ci/run` 5,231 s (87.2 minutes), against 100; it ended in SIGNOFF OPEN. The run of commit 5e34256 before it took 5,562 s (92.7 minutes) and failed on relock at ff and on the planted detector fault (`doc/failures.md`). The sum of the CPU above is about 9,200 s, so two cores are busy for most of the run, and the loop bench's 53 CPU-minutes at tt are the longest single bench. Other jobs ran on the machine's other cores during that run, and the same benches' CPU moved by up to 15% between the two runs. The line bench takes 12 to 17 CPU-minutes a corner, above its budget of 8: the ring with every tap of the top costs about 11 ms a time point. The loop bench at ss and ff would add about two CPU-hours (ff runs at a 1.0 ps cap, below), which two cores cannot hold within 100 minutes, so it runs outside CI (below).
 
 ## Line
 
@@ -49,7 +49,7 @@ The caps against the 2.5 ps whole top, recorded at tt (`benches/line.py` at tt, 
 
 ## Skew of the injected edge
 
-The skew bench (`benches/skew.sp` with `benches/skew.py`, `make skew`) runs the reference buffer, the mux and the detector with their loads at a 1 ns reference, drives fb at swept offsets, and finds the offset at which the detector's decision flips (a coarse sweep of 3 ps steps, then 13 offsets 0.3 ps apart across its bracket). The static skew is the injected p0 edge less the flip plus the natural fb to p0 delay. Against 1.5 ps (transistors; tt from the bench of commit 1ec1500, the others from `benches/skew.py` at each corner outside CI on this commit's bench):
+The skew bench (`benches/skew.sp` with `benches/skew.py`, `make skew`) runs the reference buffer, the mux and the detector with their loads at a 1 ns reference, drives fb at swept offsets, and finds the offset at which the detector's decision flips (a coarse sweep of 3 ps steps, then 13 offsets 0.3 ps apart across its bracket). The static skew is the injected p0 edge less the flip plus the natural fb to p0 delay. Against 1.5 ps (transistors; tt from the bench of commit 1ec1500, the others from `benches/skew.py` at each corner outside CI on the bench of commit 5cfea05):
 
 | Corner | 4.0 GHz band | Skew (ps) | 2.0 GHz band | Skew (ps) | CPU (s) |
 |---|---|---|---|---|---|
@@ -62,7 +62,7 @@ refi reaches the mux with a faster edge than fb, more so at slow bands, where th
 
 ## Offset and mismatch
 
-The offset bench (`benches/offset.py`, bench `offset`) gives every transistor of the injection path its own threshold offset (10 mV sigma, seeds 1 to 20) and measures each seed's static skew at the 4 GHz band. The model adds the worst seed's skew to the loop's dither for dj_mismatch. At tt, in the sign-off run of 5e34256 (transistors for the skew, the model for the jitter, 487 s of CPU): nominal skew −4.40 ps, worst −6.72 ps (seed 10), sigma 1.16 ps over the 20 seeds, and dj_mismatch 7.85 ps against 10 (the model's dither between codes 39 and 40). The planted fault `tests/faults/saff_tail.patch` (the detector's tail halved) gives a nominal −6.18 ps, a worst −8.31 ps (seed 10) and 10.28 ps (a run outside CI at tt on this commit's bench, 444 s).
+The offset bench (`benches/offset.py`, bench `offset`) gives every transistor of the injection path its own threshold offset (10 mV sigma, seeds 1 to 20) and measures each seed's static skew at the 4 GHz band. The model adds the worst seed's skew to the loop's dither for dj_mismatch. At tt, in the sign-off run of 5cfea05 (transistors for the skew, the model for the jitter, 464 s of CPU): nominal skew −4.40 ps, worst −6.72 ps (seed 10), sigma 1.16 ps over the 20 seeds, and dj_mismatch 7.85 ps against 10 (the model's dither between codes 39 and 40). The planted fault `tests/faults/saff_tail.patch` (the detector's tail halved) gives a nominal −6.18 ps, a worst −8.31 ps (seed 10) and 10.28 ps (a run outside CI at tt on the bench of commit 5cfea05, 444 s).
 
 The mismatch bench (`benches/mismatch.py`, `make mismatch`) gives every transistor of the ring and its taps its own offset (10 mV sigma, sigma over the square root of m for a merged device with m units, seeds 1 to 20) and sweeps the fine steps of band 0, one step of each carry type (the bench's comments argue why that covers all 63 steps). It takes 32 minutes of CPU, which the two-core CI cannot hold beside the loop bench, so it runs outside CI: at tt (a run while building commit 1ec1500, transistors, 1,893 s of CPU) the largest step was 0.150 ps (seed 19), the smallest 0.104 ps (seed 18), with no reversal, against 0.3 ps. The argument was tested once with all 63 steps of seed 19 (`make mismatch-full SEED=19`, the bench of commit 5e34256 at tt, transistors, 247 s): the largest step was 0.1375 ps (7 to 8) and the smallest 0.1140 ps (9 to 10), with no reversal, where the carry-type sweep of the same seed gave 0.1495 ps (31 to 32) and 0.1170 ps (3 to 4). Steps of one carry type in the full sweep spread by up to 0.010 ps (bit 3: 0.1292 to 0.1375 ps), and the same step measured in the two sweeps differs by up to 0.017 ps (31 to 32), which is the windows' settling after a change of six bits as much as any departure from superposition. The argument therefore holds to about 0.02 ps, a tenth of a step, far inside the margins to 0.3 ps and to a reversal.
 
@@ -74,7 +74,7 @@ The divider bench (`benches/divider.py`, bench `divider`) clocks the counter thr
 
 The model (`model/`) steps the loop edge by edge: the ring period from T(band, fine) fitted to the model bench's own line table (20 settings: every band carry type at fine 0 and a few fine codes near mid-span), injection that resets the phase each reference cycle unless the ring is more than the early capture limit slow, the detector with the static skew from the skew run and 1.0 ps rms of noise (the plan's budget, not a simulated figure), the counter, and drift as a period ramp. The logic runs in Icarus under cocotb against it. The model bench (`benches/model_bench.py`, bench `model`) fits the model at its corner and gives cold start (9 ratios by 8 phases, worst), relock (16 to 8, 8 to 16, 12 to 13 and 9 to 16, by 8 phases, worst, with each relock's band moves printed) and the bandwidth of each gear (a sinusoidal period disturbance of two fine codes, the frequency at 3 dB of loss). `make model` writes the fitted parameters to `tests/cases/model_CORNER.toml`.
 
-From the sign-off run of 5e34256 (model, fitted at each corner from that bench's own transistor runs; relock at ff from the logic of this commit against the parameters that run fitted, see below):
+From the sign-off run of 5cfea05 (model, fitted at each corner from that bench's own transistor runs):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -86,15 +86,15 @@ From the sign-off run of 5e34256 (model, fitted at each corner from that bench's
 | Early capture limit, largest clean / smallest lost (ps) | 43.6 / 50.7 | 34.2 / 40.1 | 48.9 / 80.0 | |
 | Mean fine step near 4 GHz (ps, transistors) | 0.148 | 0.183 | 0.120 | |
 
-In that run the relock at ff was 3.356 µs (16 to 8, phase 0: bands 119, 120, 118, 120, 832 cycles), over its limit. The band search now brackets the target between the bands it has counted (`doc/failures.md`), and the same parameters give 1.796 µs (449 cycles) at ff; tt and ss keep 1.04 and 1.752 µs, and cold start and both bandwidths are unchanged at all three corners. At ff all three capture runs were clean and all three ran at fine code 63 of band 42: the trials of 65 and 72 ps lie beyond the slowest code of the 4 GHz band, which is 48.9 ps a cycle slow, so the limit there is at least 48.9 ps and the 80 ps is the bisection's starting bound, not a measured loss. The model takes the clean 48.9 ps, the safe side. The bisection now stops when a trial lands on a code it has already run, which saves the two repeated runs at ff (about 210 s of CPU).
+In the run of 5e34256 before it, the relock at ff was 3.356 µs (16 to 8, phase 0: bands 119, 120, 118, 120, 832 cycles), over its limit. The band search now brackets the target between the bands it has counted (`doc/failures.md`), and the same case takes 449 cycles. The fast gear's hand-over of the latest commit (`doc/failures.md`) leaves these figures unchanged: against the same parameter sets, outside CI, cold start, relock and both bandwidths came out the same at all three corners. At ff all three capture runs were clean and all three ran at fine code 63 of band 42: the trials of 65 and 72 ps lie beyond the slowest code of the 4 GHz band, which is 48.9 ps a cycle slow, so the limit there is at least 48.9 ps and the 80 ps is the bisection's starting bound, not a measured loss. The model takes the clean 48.9 ps, the safe side. The bisection now stops when a trial lands on a code it has already run, which saves the two repeated runs at ff: its capture CPU fell from 316.3 s in the run of 5e34256 to 80.6 s.
 
-The logic bench (`benches/logic.py`, bench `logic`, `make logic`) runs `kolmad_ctrl` against the parameter sets of tt, ss and ff in `tests/cases`: cold start at every N over 8 phases, the four relocks over 8 phases, a drift ramp each way through a band step, the ring slow at code 0 and fast at code 63 after the search at start-up and in relock, NDIV writes of 7, 17, 0 and 40 and valid writes in search, acquisition, relock and band stepping, a ring whose band 0 is too slow for N = 16, and a reset test that fails on any unknown output. In the sign-off run of 5e34256: 456 cases, no failure and no unknown output after reset, 287.9 s of wall time. With the bracketing band search of this commit, a run outside CI gave the same: 456 cases, no failure, no unknown output (270.6 s).
+The logic bench (`benches/logic.py`, bench `logic`, `make logic`) runs `kolmad_ctrl` against the parameter sets of tt, ss and ff in `tests/cases`: cold start at every N over 8 phases, the four relocks over 8 phases, a drift ramp each way through a band step, the ring slow at code 0 and fast at code 63 after the search at start-up and in relock, NDIV writes of 7, 17, 0 and 40 and valid writes in search, acquisition, relock and band stepping, a ring whose band 0 is too slow for N = 16, and a reset test that fails on any unknown output. In the sign-off run of 5cfea05: 456 cases, no failure and no unknown output after reset, 241.8 s of wall time. The parameter sets in `tests/cases` are now those that `make model` wrote on commit 5cfea05; with them and the earlier logic, 2 relocks at ff flagged lock late (`doc/failures.md`). With the bracketing band search and the fast gear's hand-over of this commit, runs outside CI gave 456 cases, no failure and no unknown output, both on those sets (281 s) and on the sets they replaced (407 s, on a busier machine).
 
 ## Loop
 
 The loop bench (`benches/loop.py`, bench `loop`, `make loop`) runs the whole top on transistors with every module of `rtl/` in d_cosim (Icarus), from preset codes (BAND_OVR and FINE_OVR), which skip the start-up and the search. The preset band comes from ring sweeps of three bands at both fine ends, and the preset code from five codes of the whole top around the interpolated period (five more if the whole top's own slope puts the code outside them). Two transistor runs follow: 40 reference cycles of settling from the 20 ps preset at the 2.5 ps cap, for lock, count and correction sign, and 10 cycles started from the middle of the settled codes in the automatic gear at 1.25 ps (200 points a ring cycle), for the deterministic jitter, duty cycle and power. The model, fitted from the bench's own table and skew run, settles from the same preset, and settle_diff_pct compares its settling with the transistors'. d_cosim reports "XSPICE time is behind vtime" after some reference edges, when ngspice rejects a time point the logic had already run; the bench prints their count and the largest gap, and fails if a gap reaches the least time between a refc edge and a change of bb or capt.
 
-At tt in the sign-off run of 5e34256 (transistors; the model where named), from band 18 fine 33, whose free ring is 19.07 ps a reference cycle fast:
+At tt in the sign-off run of 5cfea05 (transistors; the model where named), from band 18 fine 33, whose free ring is 19.07 ps a reference cycle fast:
 
 | Figure | tt | Limit |
 |---|---|---|
@@ -105,18 +105,37 @@ At tt in the sign-off run of 5e34256 (transistors; the model where named), from 
 | Deterministic jitter in lock, pp (ps) | 9.25 | at most 10 (stretch 6) |
 | Duty cycle (%) | 49.83 | 45 to 55 (stretch) |
 | Power at 4 GHz (mW) | 0.746 | at most 6 |
-| Settling difference, model against transistors (%) | 0 (model locks in 14 cycles too) | at most 20 |
+| Settling difference, model against transistors (%) | 7.1 (model 15 cycles) | at most 20 |
 | Static skew at the loop's band (ps, skew run) | −5.37 | within 1.5 (unmet, DR-19) |
 | d_cosim "time is behind" reports, largest gap (ps) | 7, 0.708 | a gap under the 48.55 ps decision margin |
 
 The two sign errors come from the static skew: the detector's zero lies about 5 ps on the early side, so in the first cycles after lock the fast gear's moves around that point count as moves away from zero deviation. The settling is plotted in `doc/plots/settling_tt.png` (model over transistors, from the same run).
 
-The settling at 200 points a cycle (`benches/loop.py --settle-cap 1.25e-12 --no-jitter` at tt, run outside CI on this commit's logic, transistors, 3,322 s of CPU, 142,563 points) locked in 16 cycles with no count error and no sign error, from a first deviation of 20.54 ps; the model locked in 14 (settle_diff 12.5%) and d_cosim gave no report. Against the coarse run's 14 cycles and 2 sign errors, the lock is two cycles later and the sign errors are the skew's, within a cycle of lock, where the finer step moves the lock point by up to a code.
+The settling at 200 points a cycle (`benches/loop.py --settle-cap 1.25e-12 --no-jitter` at tt, run outside CI on the logic of commit 5cfea05, transistors, 3,322 s of CPU, 142,563 points) locked in 16 cycles with no count error and no sign error, from a first deviation of 20.54 ps; the model locked in 14 (settle_diff 12.5%) and d_cosim gave no report. Against the coarse run's 14 cycles and 2 sign errors, the lock is two cycles later and the sign errors are the skew's, within a cycle of lock, where the finer step moves the lock point by up to a code.
 
-The loop bench at ss and ff is not part of CI. Outside CI on this commit's benches, the settling run at ff stopped with "timestep too small" at the 2.5 ps cap (at 45 ns, a singular matrix at a node of the mux) and at 1.6 ps (at 4.99 ns, at the logic's output bridge), and runs at 1.0 ps, about 2.5 times the points; the run at ss first stopped in its skew run (`doc/failures.md`).
+The loop bench at ss and ff is not part of CI. Outside CI, `benches/loop.py` at each corner on commit 5cfea05 (transistors; the model where named; the ff column is that run's, whose preset put the lock point past the band's last code):
 
-At N = 8 (2.0 GHz), `benches/loop.py --ratio 8` at tt outside CI (transistors, preset band 66 fine 11, +20.26 ps a reference cycle; settling 1,507 s, jitter 653 s, table 677 s of CPU): first deviation 20.08 ps, no lock within the 40 cycles, no count error, 5 sign errors, 16.7 ps pp of deterministic jitter, 49.75% duty and 0.628 mW. The model, with the skew run's −13.2 ps at that band, settled as the transistors did (settle_diff 0%) and flagged lock after 30 cycles; 25 d_cosim reports, the largest gap 0.787 ps. The detector's zero sits at the static skew of that band, so the fast gear slews 33 ps instead of 20 and the lock rule's window is not met; this is DR-19 at its worst band, and it stays open (`signoff/pending`, loop-n8).
+| Figure | ss | ff | Limit |
+|---|---|---|---|
+| Preset band, fine; free ring a reference cycle fast (ps) | 3, 44; +20.38 | 41, 57; +19.93 | |
+| First injected deviation (ps) | 20.01 | 21.80 | 20 ± 2 |
+| Reference cycles to lock | 24 | none in 40 (railed at 63) | at most 30 |
+| Intervals whose edge count is not 16 | 0 | 0 | 0 |
+| Code moves away from lock above 5 ps | 0 | 0 | 0 |
+| Deterministic jitter in lock, pp (ps) | 5.95 | not computed (code at the rail) | at most 10 (stretch 6) |
+| Duty cycle (%) | 49.80 | 49.47 | 45 to 55 (stretch) |
+| Power (mW) | 0.589 | 1.148 | at most 6 at tt |
+| Settling difference, model against transistors (%) | 41.7 (model 14 cycles; unmet) | 12.5 (model 9 cycles, at the rail too) | at most 20 |
+| Static skew at the loop's band (ps, skew run) | −5.33 | −5.08 | within 1.5 (unmet, DR-19) |
+| d_cosim reports, largest gap (ps) | 7, 0.180 | 0 | under the decision margin (71.2 ps at ss) |
+| Settling run: cap (ps), points, CPU (s) | 2.5, 71,603, 1,589.5 | 1.0 (stopped at 2.5 and 1.6), 177,978, 4,541.0 | |
+| Jitter run: cap (ps), points, CPU (s) | 1.25, 49,336, 1,128.3 | 1.25, 49,321, 950.4 | |
+| Preset table and skew run CPU (s) | 479.7, 193.7 | 480.4, 93.3 | |
+
+At ss the transistor and model settling follow each other to within about 1 ps a cycle (the traces are in the run's log), but a code is 3 ps a cycle there, the fast gear's dither spans three codes, and one swing of the transistors to −10.9 ps, 1 ps beyond the model's, lies outside the 5 ps window around the mean of the last ten intervals, so the transistors count as locked from cycle 24 and the model from 14. Row model_agreement misses at ss on that rule. At ff the ring deck swept bands 39 to 41 around the guess, and only band 41 held both the preset and the lock point, near its end (the lock point about code 61 by the ring deck); the whole top then put the 20 ps preset at code 57, six codes above the ring deck's estimate. The lock point was then about 10 codes past code 63: the loop ran to code 63 within 11 cycles and stayed there, 10.3 ps a cycle fast, with the band held by BAND_OVR. The loop bench now estimates the lock code from the whole top's own slope and moves to the next band when the lock code or the preset lies within 3 codes of an end (`benches/loop.py`, `tests/test_loop.py`); the ff run has not been repeated for this datasheet. The settling run at ff stopped with "timestep too small" at the 2.5 ps cap (at 45 ns, a singular matrix at a node of the mux) and at 1.6 ps (at 4.99 ns, at the logic's output bridge), and ran at 1.0 ps with 2.5 times the points.
+
+At N = 8 (2.0 GHz), `benches/loop.py --ratio 8` at tt outside CI (on the benches and logic of commit 5e34256, its model settling recomputed with the ring-deck band ends of 5cfea05; transistors, preset band 66 fine 11, +20.26 ps a reference cycle; settling 1,507 s, jitter 653 s, table 677 s of CPU): first deviation 20.08 ps, no lock within the 40 cycles, no count error, 5 sign errors, 16.7 ps pp of deterministic jitter, 49.75% duty and 0.628 mW. The model, with the skew run's −13.2 ps at that band, settled as the transistors did (settle_diff 0%) and flagged lock after 30 cycles; 25 d_cosim reports, the largest gap 0.787 ps. The detector's zero sits at the static skew of that band, so the fast gear slews 33 ps instead of 20 and the lock rule's window is not met; this is DR-19 at its worst band, and it stays open (`signoff/pending`, loop-n8).
 
 ## Capture
 
-`make capture CORNER=tt` (`benches/capture.py`, run for commit 1074874 with the fine bits as repeated cells, transistors, inj_en from a source 45 ps after the reference edge) enabled injection at 8 reference phases with the ring preset 18.2 ps a cycle fast and 18.7 ps slow (band 18, fine 33 and 48). All 16 runs captured on the first enabled reference edge, with no count, div or capture-flag error, and the narrowest p0 pulse was 108.4 ps. The model bench now brackets the early capture limit at each corner with three runs of the capture deck, each a ring preset slow by the trial amount; the model takes the largest clean amount as its limit. In the sign-off run of 5e34256 (transistors) the bracket was 43.6 to 50.7 ps at tt and 34.2 to 40.1 ps at ss, and at ff at least 48.9 ps (above). The loop's 20 ps preset is fast, on the side where capture is not limited; a ring slower than the limit is not captured on that edge, and the model, which carries the limit, reaches lock in every cold start and relock above.
+`make capture CORNER=tt` (`benches/capture.py`, run for commit 1074874 with the fine bits as repeated cells, transistors, inj_en from a source 45 ps after the reference edge) enabled injection at 8 reference phases with the ring preset 18.2 ps a cycle fast and 18.7 ps slow (band 18, fine 33 and 48). All 16 runs captured on the first enabled reference edge, with no count, div or capture-flag error, and the narrowest p0 pulse was 108.4 ps. The model bench now brackets the early capture limit at each corner with three runs of the capture deck, each a ring preset slow by the trial amount; the model takes the largest clean amount as its limit. In the sign-off run of 5cfea05 (transistors) the bracket was 43.6 to 50.7 ps at tt and 34.2 to 40.1 ps at ss, and at ff at least 48.9 ps (above). The loop's 20 ps preset is fast, on the side where capture is not limited; a ring slower than the limit is not captured on that edge, and the model, which carries the limit, reaches lock in every cold start and relock above.

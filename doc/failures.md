@@ -57,3 +57,9 @@ The planted fault on the detector's tail (one fin instead of four) stopped ngspi
 
 ## Skew run swung between two abutting sweeps at ss
 The loop bench at ss (band 3, fine 44, outside CI) stopped with "the detector's flip lies outside 3 coarse sweeps". The first coarse sweep (fb −20.6 to 15.2 ps after refs) read early throughout, the second, moved to start where the first ended, read late throughout from 15.1 ps, and the third went back to the first. The flip sat at about 15 ps, the border of the two, where the decision depends a little on the one before. A sweep moved past the side it saw now keeps a quarter of its width over the old one, so a flip at the border falls inside it.
+
+## Lock flag late after noise a code from the lock point
+With the parameter sets that `make model` wrote on commit 5cfea05, which differ from the committed ones by less than 0.1% in the ring's periods, the logic bench found 2 of 456 cases failing: at ff, the relock from 12 to 13 in phases 2 and 5 flagged lock 140 and 136 cycles after the loop settled, against 96. At N = 13 a code is 1.63 ps a cycle and the lock point lay 0.2 ps from code 11 and 1.4 ps from code 10. At code 10, noise of 1 ps rms turned the detector's sign four times (phase 5) or twice after one real swing (phase 2), so the last turning points all lay within code 10, the slow gear parked at the boundary below it, walked the code up at 1/64 a decision for 77 cycles, and the 64-cycle lock window saw too few sign changes until it got there. The first fix parked at the middle of all the turns since the load, which broke the drift cases: the first sign change after a band step is the old band's last decision, at code 0. The fast gear now hands over only when its last three turning points span a whole code (or the code is at a rail), and parks at the middle of those three. The two cases now flag 81 and 80 cycles after settling.
+
+## Loop at ff railed from its preset
+Outside CI on commit 5cfea05, the loop bench at ff did not lock. The ring deck had swept bands 39 to 41 around the guess, only band 41 held both the preset and the lock point, near its end, and the whole top put the 20 ps preset at code 57; the lock point lay about 10 codes past code 63. The loop ran to code 63 in 11 cycles and stayed there, 10.3 ps a cycle fast, since BAND_OVR holds the band. The bench now estimates the lock code from the whole top's own slope and moves one band, with a new search of the whole top, when the lock or the preset code lies within 3 codes of an end.
