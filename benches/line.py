@@ -30,10 +30,20 @@ BAND_STEP_NEAR_4GHZ = {"tt": 5.1, "ss": 7.0, "ff": 3.3}
 # change of the band code the bottom plates of the band switches settle with a
 # time constant of about 1.6 cycles (band 63 to 64 at tt leaves about 0.07 ps in
 # periods 5 to 8); after a change of the fine code alone the periods agree
-# within 0.01 ps from the second one. Window lengths are in guessed cycles;
-# guesses run long, and a window that still holds too few edges fails the bench.
-BAND_WINDOW = dict(settle=4, count=4, cycles=10.5)
-FINE_WINDOW = dict(settle=1, count=3, cycles=6)
+# within 0.01 ps from the second one. Window lengths are in guessed cycles. A
+# window needs settle + count + 1 rising edges after its start and the 30 ps
+# that skip the code edge: at most 9 periods and 30 ps for a band window, 5 and
+# 30 ps for a fine window. The guesses are 0.05 ps short at band 0 at tt and run
+# long elsewhere (1 to 1.5% at band 0 at ss and ff, 6 to 11% at band 127), so
+# 9.6 and 5.4 guessed cycles hold them with 60 and 30 ps to spare at the
+# fastest setting, and a window that still holds too few edges fails the bench.
+BAND_WINDOW = dict(settle=4, count=4, cycles=9.6)
+FINE_WINDOW = dict(settle=1, count=3, cycles=5.4)
+# After the start from rails the floating bottom plates of the band bank drift
+# for tens of cycles, and the drift falls off slowly: at band 0, where every
+# plate floats, the period is 0.045 ps short after 24 cycles and 0.020 ps short
+# after 40 at tt (0.061 and 0.024 ps at ss, 0.024 and 0.011 ps at ff; a single
+# setting run for 100 cycles at each corner, doc/failures.md).
 LEAD_CYCLES = 40
 # Runs group settings of similar period, whatever the number of workers, so
 # that the figures do not depend on the machine. Each takes its own cap.
@@ -50,8 +60,10 @@ CAP_LIMIT = 12e-12
 # and a step of several ps across that edge can end in a non-physical Newton
 # solution (doc/failures.md). Where the cap is over SETTLE_CAP, breakpoints every
 # 2 ps hold the step short from each code change until the drivers have settled.
+# 64 ps covers the code source's 20 ps ramp and the two inverters of each bank
+# behind it, and the bench ran through every code change with it at tt, ss and ff.
 SETTLE_STEP = 2e-12
-SETTLE_SPAN = (-4e-12, 120e-12)
+SETTLE_SPAN = (-4e-12, 64e-12)
 SETTLE_CAP = 3.2e-12
 RETRY_FACTORS = (1.0, 0.6, 0.35)
 MAXSTEP = 2.5e-12

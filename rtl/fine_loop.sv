@@ -36,7 +36,6 @@ module fine_loop
   logic [1:0]  changes;
   logic        last_bb;
   logic        have_last;
-  logic [1:0]  turns;
   logic [13:0] turn_last;
   logic [13:0] turn_before;
   logic [13:0] high_turn;
@@ -68,8 +67,9 @@ module fine_loop
   // sign change after a load can be the last decision of the old code.
   assign high_turn = turn_last > turn_before ? turn_last : turn_before;
   assign low_turn = turn_last < turn_before ? turn_last : turn_before;
-  assign top = turns == 2'd2 && high_turn > accumulator ? high_turn : accumulator;
-  assign bottom = turns == 2'd2 && low_turn < accumulator ? low_turn : accumulator;
+  // Read at the fourth sign change alone, when the last two turns are both set.
+  assign top = high_turn > accumulator ? high_turn : accumulator;
+  assign bottom = low_turn < accumulator ? low_turn : accumulator;
   assign swing = {1'b0, top} + {1'b0, bottom};
   // Sign changes that all fall within one code are noise a code or more from the
   // lock point (at ff, N = 13, four of them at code 10 with the lock point near
@@ -103,7 +103,6 @@ module fine_loop
       last_bb <= 1'b0;
       have_last <= 1'b0;
       flip <= 1'b0;
-      turns <= 2'd0;
       turn_last <= '0;
       turn_before <= '0;
     end else if (load) begin
@@ -112,7 +111,6 @@ module fine_loop
       changes <= 2'd0;
       have_last <= 1'b0;
       flip <= 1'b0;
-      turns <= 2'd0;
     end else if (freeze) begin
       flip <= 1'b0;
     end else begin
@@ -123,8 +121,6 @@ module fine_loop
       if (sign_change && !slow_auto) begin
         turn_before <= turn_last;
         turn_last <= accumulator;
-        if (turns != 2'd2)
-          turns <= turns + 2'd1;
       end
 
       // Gear change. The next decision read was made before this step, so it
