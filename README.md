@@ -20,28 +20,28 @@ kolmad is a multiplying DLL for the PHY of a wide stacked-memory interface. It m
 |---|---|---|---|---|---|
 | Highest frequency, band 0 fine 0 (GHz, at least 4) | 6.450 | 4.544 | 8.814 | line | transistors |
 | Lowest frequency, band 127 fine 63 (GHz, at most 2) | 1.208 | 0.774 | 1.887 | line | transistors |
-| Least band overlap (%, at least 15) | 20.5 | 8.3 (unmet) | 31.0 | line | transistors |
-| Largest fine step (ps, at most 0.3) | 0.193 | 0.254 | 0.135 | line | transistors |
+| Least band overlap (%, at least 15) | 20.2 | 7.7 (unmet) | 31.1 | line | transistors |
+| Largest fine step (ps, at most 0.3) | 0.192 | 0.256 | 0.135 | line | transistors |
 | Fine reversals (0) | 0 | 0 | 0 | line | transistors |
-| Largest fine step, 20 mismatch seeds (ps, at most 0.3) | 0.150 (outside CI) | | | mismatch | transistors |
+| Largest fine step, 20 mismatch seeds (ps, at most 0.3) | 0.143 (outside CI) | | | mismatch | transistors |
 | Fine reversals, 20 mismatch seeds (0) | 0 (outside CI) | | | mismatch | transistors |
-| Cycles to lock at N = 16 (at most 30) | 14 | 24 (outside CI) | none, railed (outside CI) | loop | transistors |
+| Cycles to lock at N = 16 (at most 30) | 14 | 24 (outside CI) | 21 (outside CI; first injected cycle 22.02 ps against 20 ± 2) | loop | transistors |
 | Intervals with a wrong edge count (0) | 0 | 0 (outside CI) | 0 (outside CI) | loop | transistors |
-| Code moves away from lock above 5 ps (0) | 2 (unmet) | 0 (outside CI) | 0 (outside CI) | loop | transistors |
-| Deterministic jitter in lock, pp (ps, at most 10) | 9.25 | 5.95 (outside CI) | not computed (outside CI) | loop | transistors |
-| Duty cycle (%, 45 to 55, stretch) | 49.8 | 49.8 (outside CI) | 49.5 (outside CI) | loop | transistors |
+| Code moves away from lock above 5 ps (0) | 2 (unmet) | 0 (outside CI) | 2 (unmet, outside CI) | loop | transistors |
+| Deterministic jitter in lock, pp (ps, at most 10) | 9.25 | 5.95 (outside CI) | 7.10 (outside CI) | loop | transistors |
+| Duty cycle (%, 45 to 55, stretch) | 49.8 | 49.8 (outside CI) | 49.7 (outside CI) | loop | transistors |
 | Power at 4 GHz (mW, at most 6) | 0.746 | | | loop | transistors |
-| Settling, model against transistors (%, at most 20) | 7.1 | 41.7 (unmet, outside CI) | 12.5 (outside CI) | loop | model and transistors |
-| DJ with the worst of 20 offset seeds (ps, at most 10) | 7.85 | | | offset | model from transistor skews |
+| Settling, model against transistors (%, at most 20) | 7.1 | 41.7 (unmet, outside CI) | 14.3 (outside CI) | loop | model and transistors |
+| DJ with the worst of 20 offset seeds (ps, at most 10) | 7.93 | | | offset | model from transistor skews |
 | Cold start (µs, at most 10) | 6.76 | 5.26 | 7.39 | model | model |
 | Relock after a change of N (µs, at most 2) | 1.04 | 1.75 | 1.80 | model | model |
-| Fast-gear bandwidth (MHz, at most 25) | 21.4 | 21.7 | 21.8 | model | model |
-| Slow-gear bandwidth (MHz, at most 1) | 0.478 | 0.492 | 0.474 | model | model |
+| Fast-gear bandwidth (MHz, at most 25) | 21.2 | 21.7 | 21.8 | model | model |
+| Slow-gear bandwidth (MHz, at most 1) | 0.478 | 0.488 | 0.472 | model | model |
 | Logic bench failures, unknown outputs after reset (0, 0) | 0, 0 | | | logic | RTL in Icarus |
 | Divided intervals with a wrong count at the fastest ring (0) | 0 | 0 | 0 | divider | transistors |
 | Random jitter, route, setup and hold | not built | | | | |
 
-Every figure is pre-layout, from the sign-off run of `.ci/run` on a clean clone of commit 5cfea05, confined to two cores (`taskset -c 0,1`), which took 87.2 minutes of wall time and ended in SIGNOFF OPEN, except where marked. "Transistors" means the schematic in ngspice; "model" means the loop model of `model/`, fitted at that corner from the model bench's own transistor runs, with the RTL in Icarus. The loop bench runs at tt alone in CI (its two transistor runs take about an hour of CPU a corner); its ss and ff columns come from runs outside CI on the benches of commit 5cfea05 (`doc/datasheet.md`), and those rows stay open in `signoff/pending`. The mismatch bench runs outside CI for its CPU.
+Every figure is pre-layout, from the sign-off run of `.ci/run` on a clean clone of commit cf014a6 (outside CI, on seven cores of this machine; it ended in SIGNOFF OPEN), except where marked; the two-core wall time of CI is in `doc/datasheet.md`. "Transistors" means the schematic in ngspice; "model" means the loop model of `model/`, fitted at that corner from the model bench's own transistor runs, with the RTL in Icarus. The loop bench runs at tt alone in CI (its two transistor runs take about an hour of CPU a corner); its ss and ff columns come from runs outside CI on the benches of commit f2e44c5 (`doc/datasheet.md`), and those rows stay open in `signoff/pending`. The mismatch bench runs outside CI for its CPU.
 
 `doc/datasheet.md` gives every figure with its run and each bench's CPU, and `signoff/pending` lists every row that is not met or not built yet.
 

@@ -62,9 +62,9 @@ refi reaches the mux with a faster edge than fb, more so at slow bands, where th
 
 ## Offset and mismatch
 
-The offset bench (`benches/offset.py`, bench `offset`) gives every transistor of the injection path its own threshold offset (10 mV sigma, seeds 1 to 20) and measures each seed's static skew at the 4 GHz band. The model adds the worst seed's skew to the loop's dither for dj_mismatch. At tt, in the sign-off run of 5cfea05 (transistors for the skew, the model for the jitter, 464 s of CPU): nominal skew −4.40 ps, worst −6.72 ps (seed 10), sigma 1.16 ps over the 20 seeds, and dj_mismatch 7.85 ps against 10 (the model's dither between codes 39 and 40). The planted fault `tests/faults/saff_tail.patch` (the detector's tail halved) gives a nominal −6.18 ps, a worst −8.31 ps (seed 10) and 10.28 ps (a run outside CI at tt on the bench of commit 5cfea05, 444 s).
+The offset bench (`benches/offset.py`, bench `offset`) gives every transistor of the injection path its own threshold offset (10 mV sigma, seeds 1 to 20) and measures each seed's static skew at the 4 GHz band. The model adds the worst seed's skew to the loop's dither for dj_mismatch. At tt, in the sign-off run of cf014a6 (transistors for the skew, the model for the jitter): nominal skew −4.40 ps, worst −6.72 ps (seed 10), sigma 1.16 ps over the 20 seeds, and dj_mismatch 7.93 ps against 10 (the model's dither between codes 39 and 40; 7.85 ps in the run of 5cfea05, whose line windows were longer). The planted fault `tests/faults/saff_tail.patch` (the detector's tail halved) gives a nominal −6.18 ps, a worst −8.31 ps (seed 10) and 10.28 ps (a run outside CI at tt on the bench of commit 5cfea05, 444 s).
 
-The mismatch bench (`benches/mismatch.py`, `make mismatch`) gives every transistor of the ring and its taps its own offset (10 mV sigma, sigma over the square root of m for a merged device with m units, seeds 1 to 20) and sweeps the fine steps of band 0, one step of each carry type (the bench's comments argue why that covers all 63 steps). It takes 32 minutes of CPU, which the two-core CI cannot hold beside the loop bench, so it runs outside CI: at tt (a run while building commit 1ec1500, transistors, 1,893 s of CPU) the largest step was 0.150 ps (seed 19), the smallest 0.104 ps (seed 18), with no reversal, against 0.3 ps. The argument was tested once with all 63 steps of seed 19 (`make mismatch-full SEED=19`, the bench of commit 5e34256 at tt, transistors, 247 s): the largest step was 0.1375 ps (7 to 8) and the smallest 0.1140 ps (9 to 10), with no reversal, where the carry-type sweep of the same seed gave 0.1495 ps (31 to 32) and 0.1170 ps (3 to 4). Steps of one carry type in the full sweep spread by up to 0.010 ps (bit 3: 0.1292 to 0.1375 ps), and the same step measured in the two sweeps differs by up to 0.017 ps (31 to 32), which is the windows' settling after a change of six bits as much as any departure from superposition. The argument therefore holds to about 0.02 ps, a tenth of a step, far inside the margins to 0.3 ps and to a reversal.
+The mismatch bench (`benches/mismatch.py`, `make mismatch`) gives every transistor of the ring and its taps its own offset (10 mV sigma, sigma over the square root of m for a merged device with m units, seeds 1 to 20) and sweeps the fine steps of band 0, one step of each carry type (the bench's comments argue why that covers all 63 steps). It takes 19 minutes of CPU, which the two-core CI cannot hold beside the line and loop benches, so it runs outside CI: at tt (the benches of commit cf014a6, transistors, 1,123 s of CPU with two workers) the largest step was 0.143 ps (seed 17), the smallest 0.111 ps (seed 7), with no reversal, against 0.3 ps; a run while building commit 1ec1500, with the longer windows of then (1,893 s), gave 0.150 ps (seed 19) and 0.104 ps (seed 18), with no reversal, against 0.3 ps. The argument was tested once with all 63 steps of seed 19 (`make mismatch-full SEED=19`, the bench of commit 5e34256 at tt, transistors, 247 s): the largest step was 0.1375 ps (7 to 8) and the smallest 0.1140 ps (9 to 10), with no reversal, where the carry-type sweep of the same seed gave 0.1495 ps (31 to 32) and 0.1170 ps (3 to 4). Steps of one carry type in the full sweep spread by up to 0.010 ps (bit 3: 0.1292 to 0.1375 ps), and the same step measured in the two sweeps differs by up to 0.017 ps (31 to 32), which is the windows' settling after a change of six bits as much as any departure from superposition. The argument therefore holds to about 0.02 ps, a tenth of a step, far inside the margins to 0.3 ps and to a reversal.
 
 ## Divider
 
@@ -74,27 +74,27 @@ The divider bench (`benches/divider.py`, bench `divider`) clocks the counter thr
 
 The model (`model/`) steps the loop edge by edge: the ring period from T(band, fine) fitted to the model bench's own line table (20 settings: every band carry type at fine 0 and a few fine codes near mid-span), injection that resets the phase each reference cycle unless the ring is more than the early capture limit slow, the detector with the static skew from the skew run and 1.0 ps rms of noise (the plan's budget, not a simulated figure), the counter, and drift as a period ramp. The logic runs in Icarus under cocotb against it. The model bench (`benches/model_bench.py`, bench `model`) fits the model at its corner and gives cold start (9 ratios by 8 phases, worst), relock (16 to 8, 8 to 16, 12 to 13 and 9 to 16, by 8 phases, worst, with each relock's band moves printed) and the bandwidth of each gear (a sinusoidal period disturbance of two fine codes, the frequency at 3 dB of loss). `make model` writes the fitted parameters to `tests/cases/model_CORNER.toml`.
 
-From the sign-off run of 5cfea05 (model, fitted at each corner from that bench's own transistor runs):
+From the sign-off run of cf014a6 outside CI (model, fitted at each corner from that bench's own transistor runs):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Cold start, worst of 9 ratios by 8 phases (µs) | 6.76 | 5.26 | 7.388 | at most 10 |
 | Relock, worst of 4 changes by 8 phases (µs) | 1.04 | 1.752 | 1.796 | at most 2 |
-| Fast-gear bandwidth (MHz) | 21.35 | 21.69 | 21.83 | at most 25 |
-| Slow-gear bandwidth (MHz) | 0.478 | 0.492 | 0.474 | at most 1 |
+| Fast-gear bandwidth (MHz) | 21.23 | 21.68 | 21.83 | at most 25 |
+| Slow-gear bandwidth (MHz) | 0.478 | 0.488 | 0.472 | at most 1 |
 | Static skew at the 4 GHz band (ps, transistors) | −5.34 | −4.53 | −4.86 | |
-| Early capture limit, largest clean / smallest lost (ps) | 43.6 / 50.7 | 34.2 / 40.1 | 48.9 / 80.0 | |
+| Early capture limit, largest clean / smallest lost (ps) | 43.5 / 50.6 | 34.2 / 40.0 | 48.9 / 80.0 | |
 | Mean fine step near 4 GHz (ps, transistors) | 0.148 | 0.183 | 0.120 | |
 
 In the run of 5e34256 before it, the relock at ff was 3.356 µs (16 to 8, phase 0: bands 119, 120, 118, 120, 832 cycles), over its limit. The band search now brackets the target between the bands it has counted (`doc/failures.md`), and the same case takes 449 cycles. The fast gear's hand-over of the latest commit (`doc/failures.md`) leaves these figures unchanged: against the same parameter sets, outside CI, cold start, relock and both bandwidths came out the same at all three corners. At ff all three capture runs were clean and all three ran at fine code 63 of band 42: the trials of 65 and 72 ps lie beyond the slowest code of the 4 GHz band, which is 48.9 ps a cycle slow, so the limit there is at least 48.9 ps and the 80 ps is the bisection's starting bound, not a measured loss. The model takes the clean 48.9 ps, the safe side. The bisection now stops when a trial lands on a code it has already run, which saves the two repeated runs at ff: its capture CPU fell from 316.3 s in the run of 5e34256 to 80.6 s.
 
-The logic bench (`benches/logic.py`, bench `logic`, `make logic`) runs `kolmad_ctrl` against the parameter sets of tt, ss and ff in `tests/cases`: cold start at every N over 8 phases, the four relocks over 8 phases, a drift ramp each way through a band step, the ring slow at code 0 and fast at code 63 after the search at start-up and in relock, NDIV writes of 7, 17, 0 and 40 and valid writes in search, acquisition, relock and band stepping, a ring whose band 0 is too slow for N = 16, and a reset test that fails on any unknown output. In the sign-off run of 5cfea05: 456 cases, no failure and no unknown output after reset, 241.8 s of wall time. The parameter sets in `tests/cases` are now those that `make model` wrote on commit 5cfea05; with them and the earlier logic, 2 relocks at ff flagged lock late (`doc/failures.md`). With the bracketing band search and the fast gear's hand-over of this commit, runs outside CI gave 456 cases, no failure and no unknown output, both on those sets (281 s) and on the sets they replaced (407 s, on a busier machine).
+The logic bench (`benches/logic.py`, bench `logic`, `make logic`) runs `kolmad_ctrl` against the parameter sets of tt, ss and ff in `tests/cases`: cold start at every N over 8 phases, the four relocks over 8 phases, a drift ramp each way through a band step, the ring slow at code 0 and fast at code 63 after the search at start-up and in relock, NDIV writes of 7, 17, 0 and 40 and valid writes in search, acquisition, relock and band stepping, a ring whose band 0 is too slow for N = 16, and a reset test that fails on any unknown output. In the sign-off run of cf014a6 outside CI: 456 cases, no failure and no unknown output after reset, 241.8 s of wall time. The parameter sets in `tests/cases` are now those that `make model` wrote on commit 5cfea05; with them and the earlier logic, 2 relocks at ff flagged lock late (`doc/failures.md`). With the bracketing band search and the fast gear's hand-over of this commit, runs outside CI gave 456 cases, no failure and no unknown output, both on those sets (281 s) and on the sets they replaced (407 s, on a busier machine).
 
 ## Loop
 
 The loop bench (`benches/loop.py`, bench `loop`, `make loop`) runs the whole top on transistors with every module of `rtl/` in d_cosim (Icarus), from preset codes (BAND_OVR and FINE_OVR), which skip the start-up and the search. The preset band comes from ring sweeps of three bands at both fine ends, and the preset code from five codes of the whole top around the interpolated period (five more if the whole top's own slope puts the code outside them). Two transistor runs follow: 40 reference cycles of settling from the 20 ps preset at the 2.5 ps cap, for lock, count and correction sign, and 10 cycles started from the middle of the settled codes in the automatic gear at 1.25 ps (200 points a ring cycle), for the deterministic jitter, duty cycle and power. The model, fitted from the bench's own table and skew run, settles from the same preset, and settle_diff_pct compares its settling with the transistors'. d_cosim reports "XSPICE time is behind vtime" after some reference edges, when ngspice rejects a time point the logic had already run; the bench prints their count and the largest gap, and fails if a gap reaches the least time between a refc edge and a change of bb or capt.
 
-At tt in the sign-off run of 5cfea05 (transistors; the model where named), from band 18 fine 33, whose free ring is 19.07 ps a reference cycle fast:
+At tt in the sign-off run of cf014a6 outside CI (transistors; the model where named; the same figures as in the sign-off runs of 5cfea05 and f2e44c5), from band 18 fine 33, whose free ring is 19.07 ps a reference cycle fast:
 
 | Figure | tt | Limit |
 |---|---|---|
@@ -113,26 +113,29 @@ The two sign errors come from the static skew: the detector's zero lies about 5 
 
 The settling at 200 points a cycle (`benches/loop.py --settle-cap 1.25e-12 --no-jitter` at tt, run outside CI on the logic of commit 5cfea05, transistors, 3,322 s of CPU, 142,563 points) locked in 16 cycles with no count error and no sign error, from a first deviation of 20.54 ps; the model locked in 14 (settle_diff 12.5%) and d_cosim gave no report. Against the coarse run's 14 cycles and 2 sign errors, the lock is two cycles later and the sign errors are the skew's, within a cycle of lock, where the finer step moves the lock point by up to a code.
 
-The loop bench at ss and ff is not part of CI. Outside CI, `benches/loop.py` at each corner on commit 5cfea05 (transistors; the model where named; the ff column is that run's, whose preset put the lock point past the band's last code):
+The loop bench at ss and ff is not part of CI. Outside CI, `benches/loop.py` at each corner on the benches and logic of commit f2e44c5 (transistors; the model where named). The ss run repeats, figure for figure, the one on commit 5cfea05 before it. The ff run is the second at ff: the first, on 5cfea05, railed (below).
 
 | Figure | ss | ff | Limit |
 |---|---|---|---|
-| Preset band, fine; free ring a reference cycle fast (ps) | 3, 44; +20.38 | 41, 57; +19.93 | |
-| First injected deviation (ps) | 20.01 | 21.80 | 20 ± 2 |
-| Reference cycles to lock | 24 | none in 40 (railed at 63) | at most 30 |
+| Preset band, fine; free ring a reference cycle fast (ps) | 3, 44; +20.38 | 42, 30; +20.13 | |
+| First injected deviation (ps) | 20.01 | 22.02 (the bench exits 1) | 20 ± 2 |
+| Reference cycles to lock | 24 | 21 | at most 30 |
 | Intervals whose edge count is not 16 | 0 | 0 | 0 |
-| Code moves away from lock above 5 ps | 0 | 0 | 0 |
-| Deterministic jitter in lock, pp (ps) | 5.95 | not computed (code at the rail) | at most 10 (stretch 6) |
-| Duty cycle (%) | 49.80 | 49.47 | 45 to 55 (stretch) |
-| Power (mW) | 0.589 | 1.148 | at most 6 at tt |
-| Settling difference, model against transistors (%) | 41.7 (model 14 cycles; unmet) | 12.5 (model 9 cycles, at the rail too) | at most 20 |
-| Static skew at the loop's band (ps, skew run) | −5.33 | −5.08 | within 1.5 (unmet, DR-19) |
-| d_cosim reports, largest gap (ps) | 7, 0.180 | 0 | under the decision margin (71.2 ps at ss) |
-| Settling run: cap (ps), points, CPU (s) | 2.5, 71,603, 1,589.5 | 1.0 (stopped at 2.5 and 1.6), 177,978, 4,541.0 | |
-| Jitter run: cap (ps), points, CPU (s) | 1.25, 49,336, 1,128.3 | 1.25, 49,321, 950.4 | |
-| Preset table and skew run CPU (s) | 479.7, 193.7 | 480.4, 93.3 | |
+| Code moves away from lock above 5 ps | 0 | 2 | 0 |
+| Deterministic jitter in lock, pp (ps) | 5.95 | 7.10 | at most 10 (stretch 6) |
+| Duty cycle (%) | 49.80 | 49.69 | 45 to 55 (stretch) |
+| Power (mW) | 0.589 | 1.075 | at most 6 at tt |
+| Settling difference, model against transistors (%) | 41.7 (model 14 cycles; unmet) | 14.3 (model 18 cycles) | at most 20 |
+| Static skew at the loop's band (ps, skew run) | −5.33 | −4.78 | within 1.5 (unmet, DR-19) |
+| d_cosim reports, largest gap (ps) | 7, 0.180 | 0 | under the decision margin (71.2 ps at ss, 36.3 ps at ff) |
+| Settling run: cap (ps), points, CPU (s) | 2.5, 71,603, 1,731.0 | 1.0 (stopped at 2.5 and 1.6), 178,053, 5,336.5 | |
+| Jitter run: cap (ps), points, CPU (s) | 1.25, 49,336, 1,030.6 | 1.25, 49,336, 1,174.8 | |
+| Preset table and skew run CPU (s) | 402.6, 150.7 | 646.7, 93.7 | |
+| Wall time on one core (s) | 3,320 | 7,263 | |
 
-At ss the transistor and model settling follow each other to within about 1 ps a cycle (the traces are in the run's log), but a code is 3 ps a cycle there, the fast gear's dither spans three codes, and one swing of the transistors to −10.9 ps, 1 ps beyond the model's, lies outside the 5 ps window around the mean of the last ten intervals, so the transistors count as locked from cycle 24 and the model from 14. Row model_agreement misses at ss on that rule. At ff the ring deck swept bands 39 to 41 around the guess, and only band 41 held both the preset and the lock point, near its end (the lock point about code 61 by the ring deck); the whole top then put the 20 ps preset at code 57, six codes above the ring deck's estimate. The lock point was then about 10 codes past code 63: the loop ran to code 63 within 11 cycles and stayed there, 10.3 ps a cycle fast, with the band held by BAND_OVR. The loop bench now estimates the lock code from the whole top's own slope and moves to the next band when the lock code or the preset lies within 3 codes of an end (`benches/loop.py`, `tests/test_loop.py`); the ff run has not been repeated for this datasheet. The settling run at ff stopped with "timestep too small" at the 2.5 ps cap (at 45 ns, a singular matrix at a node of the mux) and at 1.6 ps (at 4.99 ns, at the logic's output bridge), and ran at 1.0 ps with 2.5 times the points.
+At ss the transistor and model settling follow each other to within about 1 ps a cycle (the traces are in the run's log), but a code is 3 ps a cycle there, the fast gear's dither spans three codes, and one swing of the transistors to −10.9 ps, 1 ps beyond the model's, lies outside the 5 ps window around the mean of the last ten intervals, so the transistors count as locked from cycle 24 and the model from 14. Row model_agreement misses at ss on that rule. The fast gear's new hand-over of f2e44c5 left the ss run unchanged: the transistor loop moved to the slow gear at about cycle 27 in both runs (by its codes, which stop reaching 54) and dithered between codes 52 and 53 from then on.
+
+At ff the first run, on 5cfea05, did not lock: the ring deck swept bands 39 to 41 around the guess, only band 41 held both the preset and the lock point, near its end, and the whole top put the 20 ps preset at code 57, with the lock point about 10 codes past code 63; the loop ran to code 63 within 11 cycles and stayed there. The loop bench now estimates the lock code from the whole top's own slope and moves one band when the lock or the preset code lies within 3 codes of an end (`tests/test_loop.py`). In the second run it moved to band 42, where the preset is code 30, and the loop locked in 21 cycles, but the first injected cycle showed 22.02 ps, 0.02 ps outside the bench's 20 ± 2 ps, so the bench exits 1. The preset code comes from the whole top's free run with the reference held low, and the first injected cycle of the loop differs from it by a corner-dependent amount: +1.89 ps at ff (and +1.87 ps in the first run at band 41), −0.58 ps at tt and −0.37 ps at ss. At ff a code is 2.2 ps a reference cycle, so the nearest code can leave the cycle up to 1.1 ps from 20 ps before that offset. The cause of the offset is not found yet; the model, fitted from the same free-run table, carries it too (in the first run it railed 8.41 ps fast where the transistors were 10.27 ps fast). The two sign errors at ff are the static skew's, as at tt. The settling run at ff stopped with "timestep too small" at the 2.5 ps cap and at 1.6 ps, and ran at 1.0 ps with 2.5 times the points.
 
 At N = 8 (2.0 GHz), `benches/loop.py --ratio 8` at tt outside CI (on the benches and logic of commit 5e34256, its model settling recomputed with the ring-deck band ends of 5cfea05; transistors, preset band 66 fine 11, +20.26 ps a reference cycle; settling 1,507 s, jitter 653 s, table 677 s of CPU): first deviation 20.08 ps, no lock within the 40 cycles, no count error, 5 sign errors, 16.7 ps pp of deterministic jitter, 49.75% duty and 0.628 mW. The model, with the skew run's −13.2 ps at that band, settled as the transistors did (settle_diff 0%) and flagged lock after 30 cycles; 25 d_cosim reports, the largest gap 0.787 ps. The detector's zero sits at the static skew of that band, so the fast gear slews 33 ps instead of 20 and the lock rule's window is not met; this is DR-19 at its worst band, and it stays open (`signoff/pending`, loop-n8).
 
