@@ -41,7 +41,7 @@ kolmad is a multiplying DLL for the PHY of a wide stacked-memory interface. It m
 | Divided intervals with a wrong count at the fastest ring (0) | 0 | 0 | 0 | divider | transistors |
 | Random jitter, route, setup and hold | not built | | | | |
 
-Every figure is pre-layout, from the sign-off run of `.ci/run` on a clean clone of commit cf014a6 (outside CI, on seven cores of this machine; it ended in SIGNOFF OPEN), except where marked; the two-core wall time of CI is in `doc/datasheet.md`. "Transistors" means the schematic in ngspice; "model" means the loop model of `model/`, fitted at that corner from the model bench's own transistor runs, with the RTL in Icarus. The loop bench runs at tt alone in CI (its two transistor runs take about an hour of CPU a corner); its ss and ff columns come from runs outside CI on the benches of commit f2e44c5 (`doc/datasheet.md`), and those rows stay open in `signoff/pending`. The mismatch bench runs outside CI for its CPU.
+Every figure is pre-layout, from the sign-off run of `.ci/run` on a clean clone of commit cf014a6 (outside CI, on seven cores of this machine; it ended in SIGNOFF OPEN), except where marked; `.ci/run` on a clean clone of the next commit, ba1c593, which changed only the docs and the pending list's reasons, confined to two cores (`taskset -c 0,1`), gave the same figures in 87.1 minutes of wall time (`doc/datasheet.md`). "Transistors" means the schematic in ngspice; "model" means the loop model of `model/`, fitted at that corner from the model bench's own transistor runs, with the RTL in Icarus. The loop bench runs at tt alone in CI (its two transistor runs take about an hour of CPU a corner); its ss and ff columns come from runs outside CI on the benches of commit f2e44c5 (`doc/datasheet.md`), and those rows stay open in `signoff/pending`. The mismatch bench runs outside CI for its CPU.
 
 `doc/datasheet.md` gives every figure with its run and each bench's CPU, and `signoff/pending` lists every row that is not met or not built yet.
 

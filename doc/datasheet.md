@@ -31,15 +31,17 @@ Every bench is a plain ngspice deck under `benches/` with a script that writes t
 
 | Bench | What it runs | Corners | CPU a corner (s) |
 |---|---|---|---|
-| line | the ring with every tap of the top, 84 settings in 4 runs, caps 3.1 to 12 ps | tt, ss, ff | 814.2, 1,022.7, 721.7 |
-| loop | preset table (394.7 s) and skew run (99.8 s) of the whole top, settling run at 2.5 ps (1,769.1 s, 71,612 points), jitter run at 1.25 ps (936.1 s, 49,364 points) | tt | 3,199.7 (wall 3,631 s) |
-| model | line table (238.7, 388.8, 260.5 s), skew run (103.9, 193.1, 150.0 s) and capture bisection (307.5, 262.9, 80.6 s), then the RTL against the fitted model | tt, ss, ff | 650.0, 844.8, 491.1 |
-| offset | skew of the injection path over 20 seeds, two workers | tt | 464.0 |
-| divider | counter clocked at the corner's fastest ring, N = 16 | tt, ss, ff | 103.8, 131.6, 89.6 |
-| logic | `kolmad_ctrl` in Icarus against the three parameter sets, 456 cases | none | 241.8 (wall) |
-| mismatch (outside CI) | fine steps of band 0 over 20 seeds | tt | 1,893 |
+| line | the ring with every tap of the top, 84 settings in 3 or 4 runs, caps 2.3 to 12 ps (52,172, 69,761 and 57,787 points) | tt, ss, ff | 731.2, 882.0, 694.2 |
+| loop | preset table (404.5 s) and skew run (103.6 s) of the whole top, settling run at 2.5 ps (1,754.7 s, 71,612 points), jitter run at 1.25 ps (1,031.2 s, 49,364 points) | tt | 3,294.0 (wall 3,617 s) |
+| model | line table (218.8, 372.9, 211.5 s), skew run (108.6, 184.5, 155.4 s) and capture bisection (259.5, 297.6, 76.5 s), then the RTL against the fitted model | tt, ss, ff | 587.0, 855.0, 443.3 |
+| offset | skew of the injection path over 20 seeds, two workers | tt | 466.6 |
+| divider | counter clocked at the corner's fastest ring, N = 16 | tt, ss, ff | 110.0, 128.5, 114.0 |
+| logic | `kolmad_ctrl` in Icarus against the three parameter sets, 456 cases | none | 256.4 (wall) |
+| mismatch (outside CI) | fine steps of band 0 over 20 seeds, on the benches of cf014a6 | tt | 1,123 |
 
-CPU is the kernel's user and system time of the ngspice processes (and, for the logic bench, of Icarus), from the sign-off run named below. In the sign-off run of `.ci/run` on a clean clone of commit 5cfea05, confined to two cores (`taskset -c 0,1`) with an empty HOME, the sign-off's spec step took 4,598 s, its three planted faults 586 s, and the whole `.ci/run` 5,231 s (87.2 minutes), against 100; it ended in SIGNOFF OPEN. The run of commit 5e34256 before it took 5,562 s (92.7 minutes) and failed on relock at ff and on the planted detector fault (`doc/failures.md`). The sum of the CPU above is about 9,200 s, so two cores are busy for most of the run, and the loop bench's 53 CPU-minutes at tt are the longest single bench. Other jobs ran on the machine's other cores during that run, and the same benches' CPU moved by up to 15% between the two runs. The line bench takes 12 to 17 CPU-minutes a corner, above its budget of 8: the ring with every tap of the top costs about 11 ms a time point. The loop bench at ss and ff would add about two CPU-hours (ff runs at a 1.0 ps cap, below), which two cores cannot hold within 100 minutes, so it runs outside CI (below).
+CPU is the kernel's user and system time of the ngspice processes (and, for the logic bench, of Icarus). The figures above are from the sign-off run of `.ci/run` on a clean clone of commit ba1c593, confined to two cores (`taskset -c 0,1`) with an empty HOME and nothing else running on the machine. That run's sign-off spec step took 4,581 s, its three planted faults 611 s, and the whole `.ci/run` 5,224 s (87.1 minutes), against 100; it ended in SIGNOFF OPEN with every figure the same as in the run of cf014a6 that the tables of this datasheet quote. The code is the same in both runs; ba1c593 changes only the docs and the reasons in the pending list. Earlier two-core runs took 5,231 s (5cfea05) and 6,007 s (f2e44c5, with a loop bench at ff on another core), and the same benches' CPU moved by 15 to 35% between runs as other work on the machine came and went.
+
+The CPU in the table sums to about 8,600 s, and the faults rerun the logic bench, the divider at three corners and the offset bench on top of it, so both cores are busy for most of the run. The loop bench's 55 CPU-minutes at tt are the longest single bench. The line bench takes 12 to 15 CPU-minutes a corner, above its budget of 8. Its ring with every tap of the top cost 12 to 14 ms a time point in this run (10 to 11 ms in quieter ones), and the cuts tried for it are in `doc/failures.md`. The loop bench at ss and ff would add about three CPU-hours (ff runs at a 1.0 ps cap, below), which two cores cannot hold within 100 minutes, so it runs outside CI (below).
 
 ## Line
 
