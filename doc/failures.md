@@ -65,7 +65,7 @@ With the parameter sets that `make model` wrote on commit 5cfea05, which differ 
 Outside CI on commit 5cfea05, the loop bench at ff did not lock. The ring deck had swept bands 39 to 41 around the guess, only band 41 held both the preset and the lock point, near its end, and the whole top put the 20 ps preset at code 57; the lock point lay about 10 codes past code 63. The loop ran to code 63 in 11 cycles and stayed there, 10.3 ps a cycle fast, since BAND_OVR holds the band. The bench now estimates the lock code from the whole top's own slope and moves one band, with a new search of the whole top, when the lock or the preset code lies within 3 codes of an end.
 
 ## Line bench over its CPU budget
-The line bench took 664, 862 and 878 s of CPU at tt, ss and ff in the two-core sign-off run of f2e44c5, against 8 minutes a corner. Three cuts were tried outside CI on the benches of f2e44c5, each at the three corners. First, caps of 50 points a cycle at the slow bands too, without the 12 ps limit (13 ps at tt, 15 and 24 ps at ss, 8.5 ps at ff), with guesses of the period fitted to the measured ends of the range: the time points fell by 10 to 22%, but against the 12 ps limit the fine steps at band 127 moved by up to 0.009 ps at tt, 0.023 ps at ss and 0.063 ps at ff (47% of the 0.13 ps step there, where steps of the same run read 0.09 and 0.19 ps), and periods by up to 2.5 ps. Fifty points a cycle is too coarse for fine steps of 2e-4 of the period, so the 12 ps limit stays, and at ff the slow run keeps its repeat at 0.6 of the cap. Second, a lead of 24 cycles instead of 40: single settings of band 0 fine 0 run for 100 cycles at each corner show that the floating bottom plates of the band bank pull the period short by 0.045 ps after 24 cycles and 0.020 ps after 40 at tt (0.061 and 0.024 ps at ss, 0.024 and 0.011 ps at ff), falling off slower than an exponential, so the first setting of each run would move by up to 15% of a fine step; the lead stays at 40 cycles. Third, windows cut to what they must hold (band windows 9.6 guessed cycles instead of 10.5, fine windows 5.4 instead of 6) and the short steps after each code change held for 64 ps instead of 120: together with the shorter lead these cut the time points by 19 to 22% (tt 61,675 to 48,636, ss 84,336 to 65,334, ff 67,838 to 54,870), with periods within 0.06 ps and fine steps within 0.012 ps at tt and ss and 0.021 ps at ff of the runs before, the same spread as two runs of the same deck. The window and step cuts are kept. They leave the bench above its budget: at 10 to 11 ms of CPU a time point for the 428 devices of the ring deck, 8 minutes holds about 45,000 points a corner.
+The line bench took 664, 862 and 878 s of CPU at tt, ss and ff in the two-core sign-off run of f2e44c5, against 8 minutes a corner. Three cuts were tried outside CI on the benches of f2e44c5, each at the three corners. First, caps of 50 points a cycle at the slow bands too, without the 12 ps limit (13 ps at tt, 15 and 24 ps at ss, 8.5 ps at ff), with guesses of the period fitted to the measured ends of the range: the time points fell by 10 to 22%, but against the 12 ps limit the fine steps at band 127 moved by up to 0.009 ps at tt, 0.023 ps at ss and 0.063 ps at ff (47% of the 0.13 ps step there, where steps of the same run read 0.09 and 0.19 ps), and periods by up to 2.5 ps. Fifty points a cycle is too coarse for fine steps of 2e-4 of the period, so the 12 ps limit stays, and at ff the slow run keeps its repeat at 0.6 of the cap. Second, a lead of 24 cycles instead of 40: single settings of band 0 fine 0 run for 100 cycles at each corner show that the floating bottom plates of the band bank pull the period short by 0.045 ps after 24 cycles and 0.020 ps after 40 at tt (0.061 and 0.024 ps at ss, 0.024 and 0.011 ps at ff), falling off slower than an exponential, so the first setting of each run would move by up to 15% of a fine step; the lead stays at 40 cycles. Third, windows cut to what they must hold (band windows 9.6 guessed cycles instead of 10.5, fine windows 5.4 instead of 6) and the short steps after each code change held for 64 ps instead of 120: together with the shorter lead these cut the time points by 19 to 22% (tt 61,675 to 48,636, ss 84,336 to 65,334, ff 67,838 to 54,870), with periods within 0.06 ps and fine steps within 0.012 ps at tt and ss and 0.021 ps at ff of the runs before; the shift of the first setting of each run was the shorter lead's, and the rest is not separated from what a moved time-step pattern alone gives. The window and step cuts are kept. They leave the bench above its budget: at 10 to 11 ms of CPU a time point for the 428 devices of the ring deck, 8 minutes holds about 45,000 points a corner.
 
 ## Shared code drivers held back by two late lock flags
 The code inverters of the band and fine banks are 200 of the ring deck's 428 devices, the same set repeated at each of the five nodes. Commit 641064d put one driver a bit at the head of the line for all five banks of each kind (`band_driver`, `fine_driver`), with five times the fins, which leaves 268 devices. Outside CI, with seven runs sharing the machine, the line bench then took 406, 518 and 456 s of CPU at tt, ss and ff (52,179, 69,760 and 57,792 points, about 7.5 ms a point), within its 8 minutes at tt and ff, and the model bench 485, 554 and 408 s against 773, 940 and 597 s in the sign-off run of f2e44c5. The shared lines moved the periods by up to 0.2 ps (band 0 at tt, 155.03 to 155.24 ps in the model bench's table), the least overlap from 20.5 to 19.9% at tt, 8.3 to 7.5% at ss and 31.0 to 30.5% at ff, and the largest fine step by less than 0.002 ps; in the model bench, cold start moved by up to 1.04 µs (ss, 5.26 to 6.30 µs, against 10), relock by less than 0.01 µs, and the fast and slow bandwidths by up to 0.45 and 0.04 MHz. But on the three parameter sets that `make model` then wrote, the logic bench failed 2 of 456 cases: the lock flag came 140 cycles after the loop settled, against 96, at ss in the relock from 8 to 16 (phase 4) and at ff from 16 to 8 (phase 7). In both, noise on the decisions at the code nearest the lock point widened the fast gear's last swing on one side (at ss a swing of codes 1 to 3 centred on 2.5 with the lock point at 1.69; at ff codes 33 and 34 with the lock point at 32.0), the slow gear parked a code off, and at 1/64 of a code a decision it took about 100 cycles to walk back before the 64-cycle lock window could start. The loop bench at tt on the shared drivers (outside CI, transistors) locked in 16 cycles from code 32 of band 18 (+20.68 ps a reference cycle), with no count error, 1 sign error, 7.49 ps pp of jitter, 0.747 mW and settle_diff 6.3%; its settling run took 1,650 s of CPU for 71,598 points and its jitter run 844 s, with eight runs sharing the machine. The margin was thin before: a park in the right place flags lock about 80 cycles after settling. Parking half a fast step lower (the middle of the last three turns less 5/16 of a code) put both cases right, 76 and 77 cycles after settling, but failed 5 other relocks on the committed parameter sets and 3 on the new ones, where the swing's middle had been right: one offset cannot tell on which side of the lock point the noisy code lies. The change was reverted (da72ddd), and the committed parameter sets stay those of 5cfea05, on which the logic bench passes; the drivers come back once the fast gear's hand-over places the slow gear within a fraction of a code under decision noise.
