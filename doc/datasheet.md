@@ -90,7 +90,7 @@ From the sign-off run of cf014a6 outside CI (model, fitted at each corner from t
 
 In the run of 5e34256 before it, the relock at ff was 3.356 µs (16 to 8, phase 0: bands 119, 120, 118, 120, 832 cycles), over its limit. The band search now brackets the target between the bands it has counted (`doc/failures.md`), and the same case takes 449 cycles. The fast gear's hand-over of the latest commit (`doc/failures.md`) leaves these figures unchanged: against the same parameter sets, outside CI, cold start, relock and both bandwidths came out the same at all three corners. At ff all three capture runs were clean and all three ran at fine code 63 of band 42: the trials of 65 and 72 ps lie beyond the slowest code of the 4 GHz band, which is 48.9 ps a cycle slow, so the limit there is at least 48.9 ps and the 80 ps is the bisection's starting bound, not a measured loss. The model takes the clean 48.9 ps, the safe side. The bisection now stops when a trial lands on a code it has already run, which saves the two repeated runs at ff: its capture CPU fell from 316.3 s in the run of 5e34256 to 80.6 s.
 
-The logic bench (`benches/logic.py`, bench `logic`, `make logic`) runs `kolmad_ctrl` against the parameter sets of tt, ss and ff in `tests/cases`: cold start at every N over 8 phases, the four relocks over 8 phases, a drift ramp each way through a band step, the ring slow at code 0 and fast at code 63 after the search at start-up and in relock, NDIV writes of 7, 17, 0 and 40 and valid writes in search, acquisition, relock and band stepping, a ring whose band 0 is too slow for N = 16, and a reset test that fails on any unknown output. In the sign-off run of cf014a6 outside CI: 456 cases, no failure and no unknown output after reset, 241.8 s of wall time. The parameter sets in `tests/cases` are now those that `make model` wrote on commit 5cfea05; with them and the earlier logic, 2 relocks at ff flagged lock late (`doc/failures.md`). With the bracketing band search and the fast gear's hand-over of this commit, runs outside CI gave 456 cases, no failure and no unknown output, both on those sets (281 s) and on the sets they replaced (407 s, on a busier machine).
+The logic bench (`benches/logic.py`, bench `logic`, `make logic`) runs `kolmad_ctrl` against the parameter sets of tt, ss and ff in `tests/cases`: cold start at every N over 8 phases, the four relocks over 8 phases, a drift ramp each way through a band step, the ring slow at code 0 and fast at code 63 after the search at start-up and in relock, NDIV writes of 7, 17, 0 and 40 and valid writes in search, acquisition, relock and band stepping, a ring whose band 0 is too slow for N = 16, and a reset test that fails on any unknown output. In the sign-off run of cf014a6 outside CI: 456 cases, no failure and no unknown output after reset, 303.0 s of wall time (256.4 s in the two-core CI run of ba1c593). The parameter sets in `tests/cases` are now those that `make model` wrote on commit 5cfea05; with them and the earlier logic, 2 relocks at ff flagged lock late (`doc/failures.md`). With the bracketing band search and the fast gear's hand-over of f2e44c5, runs outside CI gave 456 cases, no failure and no unknown output, both on those sets (281 s) and on the sets they replaced (407 s, on a busier machine).
 
 ## Loop
 
@@ -133,7 +133,7 @@ The loop bench at ss and ff is not part of CI. Outside CI, `benches/loop.py` at 
 | Settling run: cap (ps), points, CPU (s) | 2.5, 71,603, 1,731.0 | 1.0 (stopped at 2.5 and 1.6), 178,053, 5,336.5 | |
 | Jitter run: cap (ps), points, CPU (s) | 1.25, 49,336, 1,030.6 | 1.25, 49,336, 1,174.8 | |
 | Preset table and skew run CPU (s) | 402.6, 150.7 | 646.7, 93.7 | |
-| Wall time on one core (s) | 3,320 | 7,263 | |
+| Wall time (s) | 3,320 | 7,263 | |
 
 At ss the transistor and model settling follow each other to within about 1 ps a cycle (the traces are in the run's log), but a code is 3 ps a cycle there, the fast gear's dither spans three codes, and one swing of the transistors to −10.9 ps, 1 ps beyond the model's, lies outside the 5 ps window around the mean of the last ten intervals, so the transistors count as locked from cycle 24 and the model from 14. Row model_agreement misses at ss on that rule. The fast gear's new hand-over of f2e44c5 left the ss run unchanged: the transistor loop moved to the slow gear at about cycle 27 in both runs (by its codes, which stop reaching 54) and dithered between codes 52 and 53 from then on.
 
