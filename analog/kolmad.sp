@@ -3,7 +3,7 @@
 + b0 b1 b2 b3 b4 b5 b6 f0 f1 f2 f3 f4 f5 n0 n1 n2 n3 n4 inj_en vdd vss
 
 * reference branches
-Xref ref_in refi refs refc vdd vss ref_buffer
+Xref ref_in refi refs refc b0 b1 b2 b3 b4 b5 b6 vdd vss ref_buffer
 
 * ring with its banks
 Xline refi sel p0 p1 p2 p3 p4 b0 b1 b2 b3 b4 b5 b6 f0 f1 f2 f3 f4 f5 vdd vss line

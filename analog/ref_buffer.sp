@@ -1,5 +1,5 @@
 * kolmad reference buffer
-.subckt ref_buffer in refi refs refc vdd vss
+.subckt ref_buffer in refi refs refc b0 b1 b2 b3 b4 b5 b6 vdd vss
 
 * input stage
 * 2 fins a side keep the load on the 500 ohm source near 0.2 fF (0.1 ps)
@@ -67,9 +67,8 @@ Nrdp rdummy rrn vdd vdd pmos_lvt l=20n nfin=2
 
 * mux drive
 * r1 at 4 fins a side squares up the replica's slow edge. 8 fins on refi give a 15 ps fall
-* into the mux's 112 fins of gate and the counter's input, near the ring's own 25 ps edge, so
-* the mux passes refi and fb with nearly the same delay. Every extra fF on refi makes the
-* skew about 1.2 ps more positive.
+* into the mux's 112 fins of gate and the counter's input at band 0; the band replica below
+* slows it with the band as the ring's edge slows.
 Nr1n r1 rsn vss vss nmos_lvt l=20n nfin=4
 Nr1p r1 rsn vdd vdd pmos_lvt l=20n nfin=4
 Nr2n refi r1 vss vss nmos_lvt l=20n nfin=8
@@ -93,4 +92,36 @@ Cwrrn rrn vss {0.15f*wirescale*cspread}
 Cwrdummy rdummy vss {0.15f*wirescale*cspread}
 Cwr1 r1 vss {0.15f*wirescale*cspread}
 Cwrefi refi vss {0.15f*wirescale*cspread}
+
+* band replica on refi
+* The mux passes fb's slow edge later than refi's fast one, and fb slows as the band rises,
+* so without this the injected edge sat 4.9 ps early at the 4 GHz band and 12.5 ps early at
+* the 2 GHz band at tt (DR-19). Each band bit switches 0.12 fF a band unit onto refi, an
+* 8.7th of the band bank's 1.04 fF, which the skew bench at tt puts at +0.3 and -0.6 ps
+* (0.08 fF left -2.2 and -5.7 ps, 0.18 fF gave +0.5 and +3.5 ps; doc/failures.md has the
+* corners). The switches have 8 fins a 1.04 fF, four times the bank's, so that their
+* resistance hides none of the capacitor at ss. The gates take the band code lines, as the
+* banks' drivers do.
+.param crep=0.12f
+Crep0 refi xr0 {1*crep*cspread}
+Nrep0 xr0 b0 vss vss nmos_lvt l=20n nfin=1
+Cwxr0 xr0 vss {0.15f*wirescale*cspread}
+Crep1 refi xr1 {2*crep*cspread}
+Nrep1 xr1 b1 vss vss nmos_lvt l=20n nfin=2
+Cwxr1 xr1 vss {0.15f*wirescale*cspread}
+Crep2 refi xr2 {4*crep*cspread}
+Nrep2 xr2 b2 vss vss nmos_lvt l=20n nfin=4
+Cwxr2 xr2 vss {0.15f*wirescale*cspread}
+Crep3 refi xr3 {8*crep*cspread}
+Nrep3 xr3 b3 vss vss nmos_lvt l=20n nfin=7
+Cwxr3 xr3 vss {0.15f*wirescale*cspread}
+Crep4 refi xr4 {16*crep*cspread}
+Nrep4 xr4 b4 vss vss nmos_lvt l=20n nfin=15
+Cwxr4 xr4 vss {0.15f*wirescale*cspread}
+Crep5 refi xr5 {32*crep*cspread}
+Nrep5 xr5 b5 vss vss nmos_lvt l=20n nfin=30
+Cwxr5 xr5 vss {0.15f*wirescale*cspread}
+Crep6 refi xr6 {64*crep*cspread}
+Nrep6 xr6 b6 vss vss nmos_lvt l=20n nfin=59
+Cwxr6 xr6 vss {0.15f*wirescale*cspread}
 .ends ref_buffer

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import skew  # noqa: E402
 import spice  # noqa: E402
 from measure import crossings  # noqa: E402
 
@@ -306,6 +307,12 @@ rusage everything
     return deck, tstop
 
 
+def band_sources():
+    """Sources for the band code whose mid-span period is 4 GHz by the line's guess."""
+    band = skew.band_for(RING_PERIOD, spice.corner_name())
+    return "\n".join(f"Vb{bit} b{bit} 0 {{vdd*{band >> bit & 1}}}" for bit in range(7))
+
+
 def detector_deck(offsets, supply, load):
     cycles = len(offsets)
     tstop = FIRST_EDGE + cycles * REFERENCE_PERIOD + 200e-12
@@ -323,7 +330,9 @@ Vload vload 0 {{vdd}}
 * reference source behind its 500 ohm
 Vsrc src 0 PULSE(0 {{vdd}} {FIRST_EDGE - SOURCE_EDGE / 2:.6e} {SOURCE_EDGE:.3e} {SOURCE_EDGE:.3e} {REFERENCE_PERIOD / 2 - SOURCE_EDGE:.6e} {REFERENCE_PERIOD:.6e})
 Rsrc src in {SOURCE_RESISTANCE}
-Xref in refi refs refc vddref 0 ref_buffer
+Xref in refi refs refc b0 b1 b2 b3 b4 b5 b6 vddref 0 ref_buffer
+* the band code of 4 GHz at this corner, for the band replica on refi
+{band_sources()}
 
 * branch loads: the counter's 1-fin input inverters on refi and refs, the bridge's tap on refc
 {counter_input("refi")}

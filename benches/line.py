@@ -23,7 +23,10 @@ BAND_BITS, FINE_BITS = 7, 6
 # Rough period model for window lengths only: T0, band step and fine step in ps.
 # Windows are made long enough for the slowest corner, and a window that still
 # holds too few edges fails the bench.
-PERIOD_GUESS = {"tt": (155, 5.6, 0.14), "ss": (222, 9.3, 0.26), "ff": (115, 3.7, 0.10)}
+PERIOD_GUESS = {"tt": (155, 5.6, 0.14), "ss": (222, 9.3, 0.26), "ff": (115, 3.7, 0.10),
+                # the slow and cold crossing, from rings at bands 0, 40 and 80 at fine 32
+                # run outside CI (193.6, 485.5 and 785.0 ps), for the skew bench's bands
+                "ss_cold": (188, 7.4, 0.20)}
 # The bands near 4 GHz, where the loop bench looks first, step by less.
 BAND_STEP_NEAR_4GHZ = {"tt": 5.1, "ss": 7.0, "ff": 3.3}
 # Each window drops its settling periods and averages the next ones. After a
@@ -169,7 +172,7 @@ def ring(vdd):
     """
     bands = " ".join(f"b{bit}" for bit in range(BAND_BITS))
     fines = " ".join(f"f{bit}" for bit in range(FINE_BITS))
-    return f"""Xref ref_in refi refs refc vdd 0 ref_buffer
+    return f"""Xref ref_in refi refs refc {bands} vdd 0 ref_buffer
 Xline refi sel p0 p1 p2 p3 p4 {bands} {fines} vdd 0 line
 
 * counter: taps on p0 and fb with the gates behind them, sel held low by its driver

@@ -10,7 +10,7 @@ Vdd vdd 0 {vdd}
 * reference behind 500 ohm with 20 ps edges, the reference buffer and the loads
 * of its three branches (counter inputs on refi and refs, a logic input on refc)
 Rref refsrc ref_in 500
-Xref ref_in refi refs refc vdd 0 ref_buffer
+Xref ref_in refi refs refc b0 b1 b2 b3 b4 b5 b6 vdd 0 ref_buffer
 Xcrefi refi crefi vdd 0 counter_inv
 Xcrefs refs crefs vdd 0 counter_inv
 Crefc refc 0 {0.18f*cspread}
