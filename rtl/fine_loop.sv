@@ -6,7 +6,7 @@
 // down), and the bank gets the integer part. The decision of reference edge k is
 // read at edge k+1 and shows on the code at that same edge. In the automatic gear
 // the fourth sign change of the detector moves to the slow gear, once the last
-// three turning points of the fast gear's swing span a whole code (or the code
+// three turning points of the fast gear's swing span a code and a half (or the code
 // sits at a rail), and parks the accumulator half a slow step from the code
 // boundary nearest the middle of that swing, so the code dithers at once, even
 // when some of the decisions were noisy ones.
@@ -71,11 +71,13 @@ module fine_loop
   assign top = high_turn > accumulator ? high_turn : accumulator;
   assign bottom = low_turn < accumulator ? low_turn : accumulator;
   assign swing = {1'b0, top} + {1'b0, bottom};
-  // Sign changes that all fall within one code are noise a code or more from the
-  // lock point (at ff, N = 13, four of them at code 10 with the lock point near
-  // code 11), and the fast gear goes on until its swing brackets the lock point.
-  // At a rail the swing cannot span a code, and the lock point is at the rail.
-  assign spans_a_code = top - bottom >= 14'd256 || accumulator[13:8] == 6'd0
+  // Sign changes that all fall within a code and a half are noise a code or more
+  // from the lock point (at ff, N = 13, four of them at code 10 with the lock
+  // point near code 11; at ff, N = 8, four at codes 24 and 25 with the lock point
+  // near 26.3), and the fast gear goes on until its swing brackets the lock point.
+  // Its own swing spans about two codes. At a rail the swing cannot span a code,
+  // and the lock point is at the rail.
+  assign spans_a_code = top - bottom >= 14'd384 || accumulator[13:8] == 6'd0
                         || accumulator[13:8] == 6'd63;
   assign boundary = 7'((swing + 15'd256) >> 9);
   always_comb begin

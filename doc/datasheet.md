@@ -51,16 +51,16 @@ The caps against the 2.5 ps whole top, recorded at tt (`benches/line.py` at tt, 
 
 ## Skew of the injected edge
 
-The skew bench (`benches/skew.sp` with `benches/skew.py`, `make skew`) runs the reference buffer, the mux and the detector with their loads at a 1 ns reference, drives fb at swept offsets, and finds the offset at which the detector's decision flips (a coarse sweep of 3 ps steps, then 13 offsets 0.3 ps apart across its bracket). The static skew is the injected p0 edge less the flip plus the natural fb to p0 delay. Against 1.5 ps (transistors; tt from the bench of commit 1ec1500, the others from `benches/skew.py` at each corner outside CI on the bench of commit 5cfea05):
+The skew bench (`benches/skew.sp` with `benches/skew.py`, `make skew`) runs the reference buffer, the mux and the detector with their loads at a 1 ns reference, drives fb at swept offsets, and finds the offset at which the detector's decision flips (a coarse sweep of 3 ps steps, then 13 offsets 0.3 ps apart across its bracket). The static skew is the injected p0 edge less the flip plus the natural fb to p0 delay. The band of each frequency comes from the line bench's period guess at the corner. Against 1.5 ps (transistors, `benches/skew.py` at each corner outside CI on the circuits of commit 3c6df47, with the band replica on refi; before it, on the circuits of 5cfea05, which b5c0a48 kept unchanged):
 
-| Corner | 4.0 GHz band | Skew (ps) | 2.0 GHz band | Skew (ps) | CPU (s) |
-|---|---|---|---|---|---|
-| tt | 16 | −4.85 | 61 | −12.5 | 250 |
-| ss | 2 | −4.43 | 29 | −12.30 | 309 |
-| ff | 36 | −4.20 | 103 | −10.78 | 383 |
-| ss, −40 °C, 0.665 V | 0 | −4.04 | 20 | −11.88 | 367 |
+| Corner | 4.0 GHz band | Skew (ps) | Before (ps) | 2.0 GHz band | Skew (ps) | Before (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 16 | +0.26 | −4.85 | 61 | −0.60 | −12.5 | 227 |
+| ss | 2 | −0.33 | −4.43 | 29 | −2.36 | −12.30 | 280 |
+| ff | 36 | +1.24 | −4.20 | 103 | +1.23 | −10.78 | 291 |
+| ss, −40 °C, 0.665 V | 8 | −1.99 | −7.32 | 41 | −5.92 | −18.65 | 188 |
 
-refi reaches the mux with a faster edge than fb, more so at slow bands, where the band capacitors slow the ring's edge (DR-19). The matched stage ahead of each mux branch is not built: a buffer on the ring's side adds its delay twice to every ring cycle, by hand estimate (two light inverters of about 6 ps each at ss, not simulated) about a tenth of the period at ss near 4 GHz, where the range margin is 13%, so it goes in with the re-size of the line for the device parasitics and wire loads. The loop bench and the model bench run the same measurement at their own band.
+refi reaches the mux with a faster edge than fb, and fb slows as the band rises, so before the replica the injected edge came early, more so at slow bands (DR-19). The band replica in `analog/ref_buffer.sp` switches 0.12 fF a band unit onto refi with the band code, so refi's edge slows with fb's. It holds the 4 GHz bands within 1.5 ps at tt, ss and ff and the 2 GHz bands at tt and ff; the 2 GHz band at ss and both bands at ss −40 °C miss, because the mux's sensitivity to its input's edge grows at slow and cold corners while the replica's correction scales with its driver's resistance times the number of bands (`doc/failures.md`, "Static skew of the injected edge across bands and corners"). The skew before the replica at ss −40 °C is from the bench of 3c6df47 run on the circuits of b5c0a48; the figures listed earlier for that crossing (−4.04 and −11.88 ps) came from bands 0 and 20, which a guess 1.2 times that of ss had picked. The loop bench and the model bench run the same measurement at their own band.
 
 ## Offset and mismatch
 

@@ -69,3 +69,14 @@ The line bench took 664, 862 and 878 s of CPU at tt, ss and ff in the two-core s
 
 ## Shared code drivers held back by two late lock flags
 The code inverters of the band and fine banks are 200 of the ring deck's 428 devices, the same set repeated at each of the five nodes. Commit 641064d put one driver a bit at the head of the line for all five banks of each kind (`band_driver`, `fine_driver`), with five times the fins, which leaves 268 devices. Outside CI, with seven runs sharing the machine, the line bench then took 406, 518 and 456 s of CPU at tt, ss and ff (52,179, 69,760 and 57,792 points, about 7.5 ms a point), within its 8 minutes at tt and ff, and the model bench 485, 554 and 408 s against 773, 940 and 597 s in the sign-off run of f2e44c5. The shared lines moved the periods by up to 0.2 ps (band 0 at tt, 155.03 to 155.24 ps in the model bench's table), the least overlap from 20.5 to 19.9% at tt, 8.3 to 7.5% at ss and 31.0 to 30.5% at ff, and the largest fine step by less than 0.002 ps; in the model bench, cold start moved by up to 1.04 µs (ss, 5.26 to 6.30 µs, against 10), relock by less than 0.01 µs, and the fast and slow bandwidths by up to 0.45 and 0.04 MHz. But on the three parameter sets that `make model` then wrote, the logic bench failed 2 of 456 cases: the lock flag came 140 cycles after the loop settled, against 96, at ss in the relock from 8 to 16 (phase 4) and at ff from 16 to 8 (phase 7). In both, noise on the decisions at the code nearest the lock point widened the fast gear's last swing on one side (at ss a swing of codes 1 to 3 centred on 2.5 with the lock point at 1.69; at ff codes 33 and 34 with the lock point at 32.0), the slow gear parked a code off, and at 1/64 of a code a decision it took about 100 cycles to walk back before the 64-cycle lock window could start. The loop bench at tt on the shared drivers (outside CI, transistors) locked in 16 cycles from code 32 of band 18 (+20.68 ps a reference cycle), with no count error, 1 sign error, 7.49 ps pp of jitter, 0.747 mW and settle_diff 6.3%; its settling run took 1,650 s of CPU for 71,598 points and its jitter run 844 s, with eight runs sharing the machine. The margin was thin before: a park in the right place flags lock about 80 cycles after settling. Parking half a fast step lower (the middle of the last three turns less 5/16 of a code) put both cases right, 76 and 77 cycles after settling, but failed 5 other relocks on the committed parameter sets and 3 on the new ones, where the swing's middle had been right: one offset cannot tell on which side of the lock point the noisy code lies. The change was reverted (da72ddd), and the committed parameter sets stay those of 5cfea05, on which the logic bench passes; the drivers come back once the fast gear's hand-over places the slow gear within a fraction of a code under decision noise.
+
+## Static skew of the injected edge across bands and corners
+The mux passes fb's slow edge later than refi's fast one, and fb slows as the band rises, so the injected edge sat early by an amount that grew toward 2 GHz (skew bench: −4.85 and −12.5 ps at the 4 and 2 GHz bands at tt, against 1.5 ps; DR-19). Two fixes were tried with the skew bench, outside CI.
+
+First, a matched buffer ahead of each mux branch (a 4 fin inverter into a 16 fin one on fb and on refi, so that both branches see the same edge). At tt the skew went to −14.2 and −21.3 ps: the 4 fin inverter passes fb's slow edge 5 ps later at 2 GHz than at 4 GHz, which is the same band dependence as before, now in a light gate, and both inputs lost about 9 ps against refs. The two inverters also added 34 ps to the period of band 0 at ss (3.93 GHz against the 4.0 GHz range). Dropped.
+
+Second, a copy of the band code's capacitance on refi: each band bit switches a binary-weighted capacitor onto refi, so refi's edge slows with the band as fb's does, and refi comes later at slow bands. At tt 0.04, 0.08, 0.14 and 0.18 fF a band unit (switches at the bank's 2 fins a 1.04 fF) gave −3.09/−8.78, −2.24/−5.66, −0.58/−0.12 and +0.52/+3.49 ps at the 4 and 2 GHz bands. At 0.14 fF ss and ff drifted apart (−1.62/−3.11 and +1.01/+2.90 ps), and neither a slower edge into the refi driver (1 or 3 fF on r1, r1 at 2 fins) nor a stacked refi driver moved the difference between the two bands by more than 0.8 ps at ff or at ss −40 °C (these at the bench's old bands for that crossing, below). With switches four times stronger (8 fins a 1.04 fF, so that the switch hides none of the capacitor at ss) and 0.12 fF a band unit the skew is +0.26/−0.60 ps at tt, −0.33/−2.36 ps at ss, +1.24/+1.23 ps at ff and −1.99/−5.92 ps at ss −40 °C 0.665 V, against −4.85/−12.5, −4.43/−12.30, −4.20/−10.78 and −7.32/−18.65 ps before. This is kept (commit 3c6df47). A linear fit of these runs (with ss −40 °C at its old bands) shows that no single capacitor per band unit with a fixed trim holds all eight points within 2.1 ps: the skew to correct is nearly the same in ps at every corner for a given output frequency, while the correction a fixed replica gives scales with the refi driver's resistance times the number of bands between 4 and 2 GHz, 1.6 times larger at ff than at ss. The mux is also more sensitive to its input's edge at slow and cold (0.62 ps of skew a ps of natural delay at ss −40 °C, 0.34 at ff).
+
+The skew bench had picked the bands for ss −40 °C from a period guess 1.2 times that of ss, so the figures listed for that crossing before (−4.04 and −11.88 ps) were at bands 0 and 20, which run at 5.2 GHz and, by the new guess, near 2.9 GHz there. Rings at bands 0, 40 and 80 at that crossing (193.6, 485.5 and 785.0 ps at fine 32) now give the bench its own guess, and bands 8 and 41.
+
+The third attempt goes at the cause, with the re-size for the device parasitics and wire loads: refi shaped by a scaled copy of a ring stage and its node (band and fine banks and fixed load), driven by an edge like the ring's, so that refi's edge equals fb's at every band and corner, with the same copy in the detector's clock path so that its delay cancels.
