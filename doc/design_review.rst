@@ -60,7 +60,7 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
    * - DR-10
      - The fast gear hands over half a code from a boundary, and the slow gear then needs 32 decisions to move the code.
      - medium
-     - The fast gear hands over at the fourth sign change once its last three turning points span a whole code (or the code is at a rail), and the accumulator is parked half a slow step from the code boundary nearest the middle of those turns, on the side of the last decision, so the code moves on the next decision that repeats it, and noisy decisions a code from the lock point do not leave it there.
+     - The fast gear hands over at the fourth sign change once its last three turning points span a code and a half (or the code is at a rail), and the accumulator is parked half a slow step from the code boundary nearest the middle of those turns, on the side of the last decision, so the code moves on the next decision that repeats it, and noisy decisions a code from the lock point do not leave it there.
      - ``tests/rtl/tb_gear.sv``; logic bench relocks over 8 phases at tt, ss and ff with the lock flag within 96 cycles of settling (``doc/failures.md``). The loop run at ss from both preset signs is not run.
    * - DR-11
      - A write of NDIV = 17, 7 or 40 while locked relocks at a wrong ratio with no flag.
@@ -105,8 +105,8 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
    * - DR-19
      - In lock the injected edge sits early: refi reaches the mux with a fast edge and fb with the ring's slower one, so the two branches differ in delay, more so toward 2 GHz.
      - high
-     - Match the two mux branches (a matched stage ahead of each), so that the static skew is within 1.5 ps at the 4.0 and 2.0 GHz bands at every corner.
-     - ``benches/skew.py`` (``make skew``) measures it at the 4 and 2 GHz bands: -4.85 and -12.5 ps at tt, -4.43 and -12.30 ps at ss, -4.20 and -10.78 ps at ff, -4.04 and -11.88 ps at ss -40 °C (``doc/datasheet.md``). The fix is not built: the buffer on the ring's side adds to the period, so it goes in with the re-size for the parasitics and wire loads; listed in ``signoff/pending``.
+     - Match the two mux branches, so that the static skew is within 1.5 ps at the 4.0 and 2.0 GHz bands at every corner. A matched buffer ahead of each branch made it worse (``doc/failures.md``); the band replica in ``analog/ref_buffer.sp`` (commit 3c6df47) switches 0.12 fF a band unit onto refi with the band code, so refi's edge slows with fb's.
+     - ``benches/skew.py`` (``make skew``) at the 4 and 2 GHz bands, outside CI on 3c6df47: +0.26 and -0.60 ps at tt, -0.33 and -2.36 ps at ss, +1.24 and +1.23 ps at ff, -1.99 and -5.92 ps at ss -40 °C (before: -4.85/-12.5, -4.43/-12.30, -4.20/-10.78, -7.32/-18.65). The 2 GHz band at ss and ss -40 °C miss; the third attempt goes in with the re-size (``signoff/pending``, skew-static). Rows dj and correction_sign in the loop bench at tt in CI, and at ss, ff and N = 8 outside CI (``doc/datasheet.md``).
    * - DR-20
      - CI on two cores took 80 of its 120 minutes with the loop at tt alone; slow settings ran at up to 520 points a cycle.
      - high
@@ -131,7 +131,7 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
      - The detector's skew is -1.97 ps at ss, -40 °C and 0.665 V, and the three corners never visit slow and cold or fast and hot at low supply.
      - medium
      - The skew bench and each block's shortest bench at the crossings.
-     - Waits for the wire loads; the crossings are defined in ``benches/spice.py`` and not run yet.
+     - The skew bench at ss -40 °C 0.665 V (its own period guess there, bands 8 and 41) gives -1.99 and -5.92 ps with the band replica, and the detector bench there +1.87 ps (outside CI on 3c6df47); listed in ``signoff/pending``. The other crossings, defined in ``benches/spice.py``, wait for the wire loads.
    * - DR-25
      - At ss the injected edge reaches clk_out about 190 ps after ref_in, past the bench's window of 0.75 of a ring period, so no ss figure is computed.
      - high

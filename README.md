@@ -25,23 +25,23 @@ kolmad is a multiplying DLL for the PHY of a wide stacked-memory interface. It m
 | Fine reversals (0) | 0 | 0 | 0 | line | transistors |
 | Largest fine step, 20 mismatch seeds (ps, at most 0.3) | 0.143 (outside CI) | | | mismatch | transistors |
 | Fine reversals, 20 mismatch seeds (0) | 0 (outside CI) | | | mismatch | transistors |
-| Cycles to lock at N = 16 (at most 30) | 14 | 24 (outside CI) | 21 (outside CI; first injected cycle 22.02 ps against 20 ± 2) | loop | transistors |
+| Cycles to lock at N = 16 (at most 30) | 11 | 11 (outside CI) | 16 (outside CI; first injected cycle 22.02 ps against 20 ± 2) | loop | transistors |
 | Intervals with a wrong edge count (0) | 0 | 0 (outside CI) | 0 (outside CI) | loop | transistors |
-| Code moves away from lock above 5 ps (0) | 2 (unmet) | 0 (outside CI) | 2 (unmet, outside CI) | loop | transistors |
-| Deterministic jitter in lock, pp (ps, at most 10) | 9.25 | 5.95 (outside CI) | 7.10 (outside CI) | loop | transistors |
-| Duty cycle (%, 45 to 55, stretch) | 49.8 | 49.8 (outside CI) | 49.7 (outside CI) | loop | transistors |
-| Power at 4 GHz (mW, at most 6) | 0.746 | | | loop | transistors |
-| Settling, model against transistors (%, at most 20) | 7.1 | 41.7 (unmet, outside CI) | 14.3 (outside CI) | loop | model and transistors |
-| DJ with the worst of 20 offset seeds (ps, at most 10) | 7.93 | | | offset | model from transistor skews |
-| Cold start (µs, at most 10) | 6.76 | 5.26 | 7.39 | model | model |
-| Relock after a change of N (µs, at most 2) | 1.04 | 1.75 | 1.80 | model | model |
+| Code moves away from lock above 5 ps (0) | 0 | 0 (outside CI) | 0 (outside CI) | loop | transistors |
+| Deterministic jitter in lock, pp (ps, at most 10) | 2.70 | 3.32 (outside CI) | 3.74 (outside CI) | loop | transistors |
+| Duty cycle (%, 45 to 55, stretch) | 49.8 | 49.8 (outside CI) | 49.6 (outside CI) | loop | transistors |
+| Power at 4 GHz (mW, at most 6) | 0.740 | | | loop | transistors |
+| Settling, model against transistors (%, at most 20) | 9.1 | 9.1 (outside CI) | 12.5 (outside CI) | loop | model and transistors |
+| DJ with the worst of 20 offset seeds (ps, at most 10) | 4.19 | | | offset | model from transistor skews |
+| Cold start (µs, at most 10) | 6.74 | 5.25 | 7.36 | model | model |
+| Relock after a change of N (µs, at most 2) | 1.02 | 1.74 | 1.76 | model | model |
 | Fast-gear bandwidth (MHz, at most 25) | 21.2 | 21.7 | 21.8 | model | model |
 | Slow-gear bandwidth (MHz, at most 1) | 0.478 | 0.488 | 0.472 | model | model |
 | Logic bench failures, unknown outputs after reset (0, 0) | 0, 0 | | | logic | RTL in Icarus |
 | Divided intervals with a wrong count at the fastest ring (0) | 0 | 0 | 0 | divider | transistors |
 | Random jitter, route, setup and hold | not built | | | | |
 
-Every figure is pre-layout, from the sign-off run of `.ci/run` on a clean clone of commit cf014a6 (outside CI, on seven cores of this machine; it ended in SIGNOFF OPEN), except where marked; `.ci/run` on a clean clone of the next commit, ba1c593, which changed only the docs and the pending list's reasons, confined to two cores (`taskset -c 0,1`), gave the same figures in 87.1 minutes of wall time (`doc/datasheet.md`). "Transistors" means the schematic in ngspice; "model" means the loop model of `model/`, fitted at that corner from the model bench's own transistor runs, with the RTL in Icarus. The loop bench runs at tt alone in CI (its two transistor runs take about an hour of CPU a corner); its ss and ff columns come from runs outside CI on the benches of commit f2e44c5 (`doc/datasheet.md`), and those rows stay open in `signoff/pending`. The mismatch bench runs outside CI for its CPU.
+Every figure is pre-layout. The rows of the loop at tt, the offset, the model's cold start and relock, and the logic come from `.ci/run` on a clean clone of commit a59c1d5 (band replica on refi, hand-over at a code and a half), confined to two cores (`taskset -c 0,1`) with an empty HOME: SIGNOFF OPEN in 4,734 s (78.9 minutes) of wall time. The line, divider and gear-bandwidth figures are from the sign-off run of cf014a6, whose ring those commits did not change; they were not re-read from the run of a59c1d5 for this table. "Transistors" means the schematic in ngspice; "model" means the loop model of `model/`, fitted at that corner from the model bench's own transistor runs, with the RTL in Icarus. The loop bench runs at tt alone in CI; its ss and ff columns come from runs outside CI on commit 3c6df47 (`doc/datasheet.md`), and those rows stay open in `signoff/pending`. The mismatch bench runs outside CI for its CPU.
 
 `doc/datasheet.md` gives every figure with its run and each bench's CPU, and `signoff/pending` lists every row that is not met or not built yet.
 

@@ -115,31 +115,31 @@ The two sign errors come from the static skew: the detector's zero lies about 5 
 
 The settling at 200 points a cycle (`benches/loop.py --settle-cap 1.25e-12 --no-jitter` at tt, run outside CI on the logic of commit 5cfea05, transistors, 3,322 s of CPU, 142,563 points) locked in 16 cycles with no count error and no sign error, from a first deviation of 20.54 ps; the model locked in 14 (settle_diff 12.5%) and d_cosim gave no report. Against the coarse run's 14 cycles and 2 sign errors, the lock is two cycles later and the sign errors are the skew's, within a cycle of lock, where the finer step moves the lock point by up to a code.
 
-The loop bench at ss and ff is not part of CI. Outside CI, `benches/loop.py` at each corner on the benches and logic of commit f2e44c5 (transistors; the model where named). The ss run repeats, figure for figure, the one on commit 5cfea05 before it. The ff run is the second at ff: the first, on 5cfea05, railed (below).
+The loop bench at ss and ff is not part of CI. Outside CI, `benches/loop.py` at each corner on the benches, circuits and logic of commit 3c6df47, with the band replica on refi (transistors; the model where named). The logic of 3c6df47 is that of f2e44c5; the fast gear's hand-over of a59c1d5 (a code and a half) came after these runs. Before the replica, on f2e44c5, ss locked in 24 cycles with 5.95 ps of jitter and a settling difference of 41.7%, and ff in 21 cycles with 2 sign errors and 7.10 ps.
 
 | Figure | ss | ff | Limit |
 |---|---|---|---|
-| Preset band, fine; free ring a reference cycle fast (ps) | 3, 44; +20.38 | 42, 30; +20.13 | |
-| First injected deviation (ps) | 20.01 | 22.02 (the bench exits 1) | 20 ± 2 |
-| Reference cycles to lock | 24 | 21 | at most 30 |
+| Preset band, fine; free ring a reference cycle fast (ps) | 3, 44; +20.38 | 42, 30; +20.10 | |
+| First injected deviation (ps) | 19.96 | 22.02 (the bench exits 1) | 20 ± 2 |
+| Reference cycles to lock | 11 | 16 | at most 30 |
 | Intervals whose edge count is not 16 | 0 | 0 | 0 |
-| Code moves away from lock above 5 ps | 0 | 2 | 0 |
-| Deterministic jitter in lock, pp (ps) | 5.95 | 7.10 | at most 10 (stretch 6) |
-| Duty cycle (%) | 49.80 | 49.69 | 45 to 55 (stretch) |
-| Power (mW) | 0.589 | 1.075 | at most 6 at tt |
-| Settling difference, model against transistors (%) | 41.7 (model 14 cycles; unmet) | 14.3 (model 18 cycles) | at most 20 |
-| Static skew at the loop's band (ps, skew run) | −5.33 | −4.78 | within 1.5 (unmet, DR-19) |
-| d_cosim reports, largest gap (ps) | 7, 0.180 | 0 | under the decision margin (71.2 ps at ss, 36.3 ps at ff) |
-| Settling run: cap (ps), points, CPU (s) | 2.5, 71,603, 1,731.0 | 1.0 (stopped at 2.5 and 1.6), 178,053, 5,336.5 | |
-| Jitter run: cap (ps), points, CPU (s) | 1.25, 49,336, 1,030.6 | 1.25, 49,336, 1,174.8 | |
-| Preset table and skew run CPU (s) | 402.6, 150.7 | 646.7, 93.7 | |
-| Wall time (s) | 3,320 | 7,263 | |
+| Code moves away from lock above 5 ps | 0 | 0 | 0 |
+| Deterministic jitter in lock, pp (ps) | 3.32 | 3.74 | at most 10 (stretch 6) |
+| Duty cycle (%) | 49.76 | 49.62 | 45 to 55 (stretch) |
+| Power (mW) | 0.586 | 1.061 | at most 6 at tt |
+| Settling difference, model against transistors (%) | 9.1 (model 12 cycles) | 12.5 (model 14 cycles) | at most 20 |
+| Static skew at the loop's band (ps, skew run) | −1.12 | +1.18 | within 1.5 |
+| d_cosim reports, largest gap (ps) | 14, 0.137 | 0 | under the decision margin (71.2 ps at ss, 36.3 ps at ff) |
+| Settling run: cap (ps), points, CPU (s) | 2.5, 71,603, 1,550.1 | 1.0 (stopped at 2.5 and 1.6), 178,042, 3,853.6 | |
+| Jitter run: cap (ps), points, CPU (s) | 1.25, 49,336, 1,007.9 | 1.25, 49,345, 987.2 | |
+| Preset table and skew run CPU (s) | 385.4, 175.2 | 672.2, 147.8 | |
+| Wall time (s) | 3,123 | 5,667 | |
 
-At ss the transistor and model settling follow each other to within about 1 ps a cycle (the traces are in the run's log), but a code is 3 ps a cycle there, the fast gear's dither spans three codes, and one swing of the transistors to −10.9 ps, 1 ps beyond the model's, lies outside the 5 ps window around the mean of the last ten intervals, so the transistors count as locked from cycle 24 and the model from 14. Row model_agreement misses at ss on that rule. The fast gear's new hand-over of f2e44c5 left the ss run unchanged: the transistor loop moved to the slow gear at about cycle 27 in both runs (by its codes, which stop reaching 54) and dithered between codes 52 and 53 from then on.
+With the static skew near zero, the fast gear's swing straddles the detector's zero, the slow gear then dithers between two adjacent codes (51 and 52 at ss, 41 and 42 at ff), and the transistors and the model lock within two cycles of each other. At ff the first injected cycle showed 22.02 ps, 0.02 ps outside the bench's 20 ± 2 ps, so the bench exits 1, as on f2e44c5. The preset code comes from the whole top's free run with the reference held low, and the first injected cycle of the loop differs from it by a corner-dependent amount (+1.92 ps at ff in this run, from +20.10 to 22.02 ps; −0.64 ps at tt and −0.42 ps at ss). At ff a code is 2.2 ps a reference cycle, so the nearest code can leave the cycle up to 1.1 ps from 20 ps before that offset. Its cause is not found yet. The settling run at ff stopped with "timestep too small" at the 2.5 ps cap and at 1.6 ps, and ran at 1.0 ps with 2.5 times the points.
 
-At ff the first run, on 5cfea05, did not lock: the ring deck swept bands 39 to 41 around the guess, only band 41 held both the preset and the lock point, near its end, and the whole top put the 20 ps preset at code 57, with the lock point about 10 codes past code 63; the loop ran to code 63 within 11 cycles and stayed there. The loop bench now estimates the lock code from the whole top's own slope and moves one band when the lock or the preset code lies within 3 codes of an end (`tests/test_loop.py`). In the second run it moved to band 42, where the preset is code 30, and the loop locked in 21 cycles, but the first injected cycle showed 22.02 ps, 0.02 ps outside the bench's 20 ± 2 ps, so the bench exits 1. The preset code comes from the whole top's free run with the reference held low, and the first injected cycle of the loop differs from it by a corner-dependent amount: +1.89 ps at ff (and +1.87 ps in the first run at band 41), −0.58 ps at tt and −0.37 ps at ss. At ff a code is 2.2 ps a reference cycle, so the nearest code can leave the cycle up to 1.1 ps from 20 ps before that offset. The cause of the offset is not found yet; the model, fitted from the same free-run table, carries it too (in the first run it railed 8.41 ps fast where the transistors were 10.27 ps fast). The two sign errors at ff are the static skew's, as at tt. The settling run at ff stopped with "timestep too small" at the 2.5 ps cap and at 1.6 ps, and ran at 1.0 ps with 2.5 times the points.
+Before that, the first run at ff, on 5cfea05, did not lock: the ring deck swept bands 39 to 41 around the guess, only band 41 held both the preset and the lock point, near its end, and the whole top put the 20 ps preset at code 57, with the lock point about 10 codes past code 63; the loop ran to code 63 within 11 cycles and stayed there. The loop bench now estimates the lock code from the whole top's own slope and moves one band when the lock or the preset code lies within 3 codes of an end (`tests/test_loop.py`).
 
-At N = 8 (2.0 GHz), `benches/loop.py --ratio 8` at tt outside CI (on the benches and logic of commit 5e34256, its model settling recomputed with the ring-deck band ends of 5cfea05; transistors, preset band 66 fine 11, +20.26 ps a reference cycle; settling 1,507 s, jitter 653 s, table 677 s of CPU): first deviation 20.08 ps, no lock within the 40 cycles, no count error, 5 sign errors, 16.7 ps pp of deterministic jitter, 49.75% duty and 0.628 mW. The model, with the skew run's −13.2 ps at that band, settled as the transistors did (settle_diff 0%) and flagged lock after 30 cycles; 25 d_cosim reports, the largest gap 0.787 ps. The detector's zero sits at the static skew of that band, so the fast gear slews 33 ps instead of 20 and the lock rule's window is not met; this is DR-19 at its worst band, and it stays open (`signoff/pending`, loop-n8).
+At N = 8 (2.0 GHz), `benches/loop.py --ratio 8` at tt outside CI on the benches, circuits and logic of commit 3c6df47 (transistors; preset band 66 fine 11, +20.27 ps a reference cycle; settling at 2.5 ps, 71,629 points, 1,533.5 s; jitter at 2.5 ps, 200 points a 2 GHz cycle, 24,786 points, 548.9 s; table 689.7 s and skew run 82.9 s of CPU; 2,859 s of wall time): first deviation 20.04 ps, lock in 22 cycles, no count error, no sign error, 4.21 ps pp of deterministic jitter, 49.63% duty and 0.610 mW; the skew run gave +0.06 ps at band 66, and the model locked in 20 cycles (settle_diff 9.1%); 24 d_cosim reports, the largest gap 0.790 ps against a margin of 48.8 ps. On 5e34256, before the replica, the same run did not lock within its 40 cycles, with 5 sign errors and 16.7 ps of jitter, because the skew at that band was −13.2 ps. Judged by the limits of the N = 16 rows, this run meets lock, count, correction sign and jitter at 2.0 GHz at tt.
 
 ## Capture
 

@@ -80,3 +80,6 @@ Second, a copy of the band code's capacitance on refi: each band bit switches a 
 The skew bench had picked the bands for ss −40 °C from a period guess 1.2 times that of ss, so the figures listed for that crossing before (−4.04 and −11.88 ps) were at bands 0 and 20, which run at 5.2 GHz and, by the new guess, near 2.9 GHz there. Rings at bands 0, 40 and 80 at that crossing (193.6, 485.5 and 785.0 ps at fine 32) now give the bench its own guess, and bands 8 and 41.
 
 The third attempt goes at the cause, with the re-size for the device parasitics and wire loads: refi shaped by a scaled copy of a ring stage and its node (band and fine banks and fixed load), driven by an edge like the ring's, so that refi's edge equals fb's at every band and corner, with the same copy in the detector's clock path so that its delay cancels.
+
+## Lock flag late after a noisy hand-over at ff, N = 8
+The parameter sets that `benches/model_bench.py --write` fitted on the band replica (commit 3c6df47) gave 1 failure in 456 logic-bench cases with the hand-over of b5c0a48: at ff, the relock from 16 to 8 in phase 7 flagged lock 139 cycles after the loop settled, against 96. At N = 8 at ff a code is about 1.05 ps a reference cycle, near the detector's 1 ps of noise. On its way up, the fast gear met four sign changes at codes 24 and 25, 1.4 ps from a lock point near code 26.3, and since those turns spanned a whole code it handed over there; the slow gear then walked up at 1/64 of a code a decision, and the first 64-cycle lock window saw too few sign changes. The hand-over now needs the last three turns to span a code and a half. The logic bench gave, for a span of one code, 1.25, 1.5, 1.75 and 2 codes: 0, –, 0, 0 and 22 failures on the committed sets of 5cfea05; 1, 1, 0, 0 and 21 on the sets fitted on 3c6df47; and 2, –, 1, 1 and – on the sets fitted on the shared code drivers of 641064d, which are not part of the product (at ff, relock 16 to 8, phase 5). Two codes is too many because the fast gear's own swing spans about two codes and sometimes less. The one failure left on the shared-driver sets shows that the margin is thin where a code is as small as the detector's noise; the hand-over is not robust to noise by construction, only by this margin.
