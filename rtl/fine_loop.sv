@@ -49,14 +49,14 @@ module fine_loop
   logic [13:0] step;
   logic [13:0] moved;
   logic        sign_change;
-  logic        spans_a_code;
+  logic        wide_swing;
   logic        shift;
 
   assign slow = gear_force == GEAR_SLOW || (gear_force != GEAR_FAST && slow_auto);
   assign step = slow ? SLOW_STEP : FAST_STEP;
   assign sign_change = have_last && bb != last_bb;
   assign shift = gear_force != GEAR_FAST && gear_force != GEAR_SLOW && !slow_auto
-                 && sign_change && changes == 2'd3 && spans_a_code;
+                 && sign_change && changes == 2'd3 && wide_swing;
 
   // The accumulator at a sign change is a turning point of the fast gear's swing,
   // and the lock point lies between the highest and the lowest of the last three
@@ -77,7 +77,7 @@ module fine_loop
   // near 26.3), and the fast gear goes on until its swing brackets the lock point.
   // Its own swing spans about two codes. At a rail the swing cannot span a code,
   // and the lock point is at the rail.
-  assign spans_a_code = top - bottom >= 14'd384 || accumulator[13:8] == 6'd0
+  assign wide_swing = top - bottom >= 14'd384 || accumulator[13:8] == 6'd0
                         || accumulator[13:8] == 6'd63;
   assign boundary = 7'((swing + 15'd256) >> 9);
   always_comb begin
