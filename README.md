@@ -35,13 +35,13 @@ kolmad is a multiplying DLL for the PHY of a wide stacked-memory interface. It m
 | DJ with the worst of 20 offset seeds (ps, at most 10) | 4.19 | | | offset | model from transistor skews |
 | Cold start (µs, at most 10) | 6.74 | 5.25 | 7.36 | model | model |
 | Relock after a change of N (µs, at most 2) | 1.02 | 1.74 | 1.76 | model | model |
-| Fast-gear bandwidth (MHz, at most 25) | 21.2 | 21.7 | 21.8 | model | model |
-| Slow-gear bandwidth (MHz, at most 1) | 0.478 | 0.488 | 0.472 | model | model |
+| Fast-gear bandwidth (MHz, at most 25) | 21.9 | 21.8 | 21.5 | model | model |
+| Slow-gear bandwidth (MHz, at most 1) | 0.504 | 0.519 | 0.499 | model | model |
 | Logic bench failures, unknown outputs after reset (0, 0) | 0, 0 | | | logic | RTL in Icarus |
 | Divided intervals with a wrong count at the fastest ring (0) | 0 | 0 | 0 | divider | transistors |
 | Random jitter, route, setup and hold | not built | | | | |
 
-Every figure is pre-layout. The rows of the loop at tt, the offset, the model's cold start and relock, and the logic come from `.ci/run` on a clean clone of commit a59c1d5 (band replica on refi, hand-over at a code and a half), confined to two cores (`taskset -c 0,1`) with an empty HOME: SIGNOFF OPEN in 4,734 s (78.9 minutes) of wall time. The line, divider and gear-bandwidth figures are from the sign-off run of cf014a6, whose ring those commits did not change; they were not re-read from the run of a59c1d5 for this table. "Transistors" means the schematic in ngspice; "model" means the loop model of `model/`, fitted at that corner from the model bench's own transistor runs, with the RTL in Icarus. The loop bench runs at tt alone in CI; its ss and ff columns come from runs outside CI on commit 3c6df47 (`doc/datasheet.md`), and those rows stay open in `signoff/pending`. The mismatch bench runs outside CI for its CPU.
+Every figure is pre-layout. Every column marked neither outside CI nor otherwise comes from `.ci/run` on a clean clone of commit a59c1d5 (band replica on refi, hand-over at a code and a half), confined to two cores (`taskset -c 0,1`) with an empty HOME: SIGNOFF OPEN in 4,734 s (78.9 minutes) of wall time. The line and divider figures of that run are the same as those of cf014a6 to the digits shown. "Transistors" means the schematic in ngspice; "model" means the loop model of `model/`, fitted at that corner from the model bench's own transistor runs, with the RTL in Icarus. The loop bench runs at tt alone in CI; its ss and ff columns come from runs outside CI on commit 3c6df47 (`doc/datasheet.md`), and those rows stay open in `signoff/pending`. The mismatch bench runs outside CI for its CPU.
 
 `doc/datasheet.md` gives every figure with its run and each bench's CPU, and `signoff/pending` lists every row that is not met or not built yet.
 
