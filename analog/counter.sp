@@ -1,24 +1,41 @@
 * kolmad programmable counter
+* Device parasitics are lumped per fin and per net (n and p once each), fitted to the kit's
+* extracted cell netlists (INVxp33 to INVx13, checked on NAND2, NAND3, NOR2, NOR3 and AOI22).
+* The extraction is one set of values at every corner, so they carry no cspread or wirescale.
 * Sizes follow tables/inverter_delay_*.csv and the ion column of tables/nmos_lvt_tt.csv
 * and tables/pmos_lvt_tt.csv (43 uA and 39 uA a fin, about 0.06 fF of gate a fin).
 * Plain logic gates are minimum (1 fin, or 2 fins in a series stack of two or three).
 
-.subckt counter_inv a y vdd vss
+.subckt counter_inv a y vdd vss cgfin=0.018f cgdfin=0.0115f cdfin=0.0075f cgnet=0.031f cdnet=0.027f
 Nn y a vss vss nmos_lvt l=20n nfin=1
 Np y a vdd vdd pmos_lvt l=20n nfin=1
 Cw y vss {0.15f*wirescale*cspread}
+
+* device parasitics
+Cpga a vss {2*cgfin + 2*cgnet}
+Cpdy y vss {2*cdfin + 2*cdnet}
+Cpmay a y {2*cgdfin}
 .ends counter_inv
 
-.subckt counter_nand2 a b y vdd vss
+.subckt counter_nand2 a b y vdd vss cgfin=0.018f cgdfin=0.0115f cdfin=0.0075f cgnet=0.031f cdnet=0.027f
 Nna y a m vss nmos_lvt l=20n nfin=2
 Nnb m b vss vss nmos_lvt l=20n nfin=2
 Npa y a vdd vdd pmos_lvt l=20n nfin=1
 Npb y b vdd vdd pmos_lvt l=20n nfin=1
 Cw y vss {0.15f*wirescale*cspread}
 Cwm m vss {0.15f*wirescale*cspread}
+
+* device parasitics
+Cpga a vss {3*cgfin + 2*cgnet}
+Cpgb b vss {3*cgfin + 2*cgnet}
+Cpdy y vss {4*cdfin + 2*cdnet}
+Cpdm m vss {4*cdfin + cdnet}
+Cpmay a y {3*cgdfin}
+Cpmbm b m {2*cgdfin}
+Cpmby b y {cgdfin}
 .ends counter_nand2
 
-.subckt counter_nand3 a b c y vdd vss
+.subckt counter_nand3 a b c y vdd vss cgfin=0.018f cgdfin=0.0115f cdfin=0.0075f cgnet=0.031f cdnet=0.027f
 Nna y a m1 vss nmos_lvt l=20n nfin=2
 Nnb m1 b m2 vss nmos_lvt l=20n nfin=2
 Nnc m2 c vss vss nmos_lvt l=20n nfin=2
@@ -28,18 +45,40 @@ Npc y c vdd vdd pmos_lvt l=20n nfin=1
 Cw y vss {0.15f*wirescale*cspread}
 Cwm1 m1 vss {0.15f*wirescale*cspread}
 Cwm2 m2 vss {0.15f*wirescale*cspread}
+
+* device parasitics
+Cpga a vss {3*cgfin + 2*cgnet}
+Cpgb b vss {3*cgfin + 2*cgnet}
+Cpgc c vss {3*cgfin + 2*cgnet}
+Cpdy y vss {5*cdfin + 2*cdnet}
+Cpdm1 m1 vss {4*cdfin + cdnet}
+Cpdm2 m2 vss {4*cdfin + cdnet}
+Cpmay a y {3*cgdfin}
+Cpmbm1 b m1 {2*cgdfin}
+Cpmcm2 c m2 {2*cgdfin}
+Cpmby b y {cgdfin}
+Cpmcy c y {cgdfin}
 .ends counter_nand3
 
-.subckt counter_nor2 a b y vdd vss
+.subckt counter_nor2 a b y vdd vss cgfin=0.018f cgdfin=0.0115f cdfin=0.0075f cgnet=0.031f cdnet=0.027f
 Nna y a vss vss nmos_lvt l=20n nfin=1
 Nnb y b vss vss nmos_lvt l=20n nfin=1
 Npa m a vdd vdd pmos_lvt l=20n nfin=2
 Npb y b m vdd pmos_lvt l=20n nfin=2
 Cw y vss {0.15f*wirescale*cspread}
 Cwm m vss {0.15f*wirescale*cspread}
+
+* device parasitics
+Cpga a vss {3*cgfin + 2*cgnet}
+Cpgb b vss {3*cgfin + 2*cgnet}
+Cpdy y vss {4*cdfin + 2*cdnet}
+Cpdm m vss {4*cdfin + cdnet}
+Cpmay a y {cgdfin}
+Cpmby b y {3*cgdfin}
+Cpmam a m {2*cgdfin}
 .ends counter_nor2
 
-.subckt counter_nor3 a b c y vdd vss
+.subckt counter_nor3 a b c y vdd vss cgfin=0.018f cgdfin=0.0115f cdfin=0.0075f cgnet=0.031f cdnet=0.027f
 Nna y a vss vss nmos_lvt l=20n nfin=1
 Nnb y b vss vss nmos_lvt l=20n nfin=1
 Nnc y c vss vss nmos_lvt l=20n nfin=1
@@ -49,10 +88,23 @@ Npc y c m2 vdd pmos_lvt l=20n nfin=2
 Cw y vss {0.15f*wirescale*cspread}
 Cwm1 m1 vss {0.15f*wirescale*cspread}
 Cwm2 m2 vss {0.15f*wirescale*cspread}
+
+* device parasitics
+Cpga a vss {3*cgfin + 2*cgnet}
+Cpgb b vss {3*cgfin + 2*cgnet}
+Cpgc c vss {3*cgfin + 2*cgnet}
+Cpdy y vss {5*cdfin + 2*cdnet}
+Cpdm1 m1 vss {4*cdfin + cdnet}
+Cpdm2 m2 vss {4*cdfin + cdnet}
+Cpmay a y {cgdfin}
+Cpmby b y {cgdfin}
+Cpmcy c y {3*cgdfin}
+Cpmam1 a m1 {2*cgdfin}
+Cpmbm2 b m2 {2*cgdfin}
 .ends counter_nor3
 
 * y = not(a b + c d)
-.subckt counter_aoi22 a b c d y vdd vss
+.subckt counter_aoi22 a b c d y vdd vss cgfin=0.018f cgdfin=0.0115f cdfin=0.0075f cgnet=0.031f cdnet=0.027f
 Nna y a m1 vss nmos_lvt l=20n nfin=2
 Nnb m1 b vss vss nmos_lvt l=20n nfin=2
 Nnc y c m2 vss nmos_lvt l=20n nfin=2
@@ -65,11 +117,28 @@ Cw y vss {0.15f*wirescale*cspread}
 Cwm1 m1 vss {0.15f*wirescale*cspread}
 Cwm2 m2 vss {0.15f*wirescale*cspread}
 Cwm3 m3 vss {0.15f*wirescale*cspread}
+
+* device parasitics
+Cpga a vss {4*cgfin + 2*cgnet}
+Cpgb b vss {4*cgfin + 2*cgnet}
+Cpgc c vss {4*cgfin + 2*cgnet}
+Cpgd d vss {4*cgfin + 2*cgnet}
+Cpdy y vss {8*cdfin + 2*cdnet}
+Cpdm1 m1 vss {4*cdfin + cdnet}
+Cpdm2 m2 vss {4*cdfin + cdnet}
+Cpdm3 m3 vss {8*cdfin + cdnet}
+Cpmay a y {2*cgdfin}
+Cpmbm1 b m1 {2*cgdfin}
+Cpmcy c y {4*cgdfin}
+Cpmdm2 d m2 {2*cgdfin}
+Cpmam3 a m3 {2*cgdfin}
+Cpmbm3 b m3 {2*cgdfin}
+Cpmdy d y {2*cgdfin}
 .ends counter_aoi22
 
 * Static master-slave flop for the 250 MHz reference domain. We keep it static
 * because inj_en must reach the ring domain without the output dip of a TSPC stage.
-.subckt counter_sdff d clk q vdd vss
+.subckt counter_sdff d clk q vdd vss cgfin=0.018f cgdfin=0.0115f cdfin=0.0075f cgnet=0.031f cdnet=0.027f
 Xclockb clk clkb vdd vss counter_inv
 Xclockd clkb clkd vdd vss counter_inv
 
@@ -96,10 +165,35 @@ Cwmk1 mk1 vss {0.15f*wirescale*cspread}
 Cwmk2 mk2 vss {0.15f*wirescale*cspread}
 Cwsk1 sk1 vss {0.15f*wirescale*cspread}
 Cwsk2 sk2 vss {0.15f*wirescale*cspread}
+
+* device parasitics
+Cpgclkb clkb vss {4*cgfin + 2*cgnet}
+Cpgclkd clkd vss {4*cgfin + 2*cgnet}
+Cpgmb mb vss {2*cgfin + 2*cgnet}
+Cpgq q vss {2*cgfin + 2*cgnet}
+Cpdd d vss {2*cdfin + 2*cdnet}
+Cpdm m vss {4*cdfin + 2*cdnet}
+Cpdmb mb vss {2*cdfin + 2*cdnet}
+Cpdmk1 mk1 vss {2*cdfin + cdnet}
+Cpdmk2 mk2 vss {2*cdfin + cdnet}
+Cpds s vss {4*cdfin + 2*cdnet}
+Cpdsk1 sk1 vss {2*cdfin + cdnet}
+Cpdsk2 sk2 vss {2*cdfin + cdnet}
+Cpmclkbd clkb d {cgdfin}
+Cpmclkdd clkd d {cgdfin}
+Cpmmbmk1 mb mk1 {cgdfin}
+Cpmclkbm clkb m {cgdfin}
+Cpmclkdm clkd m {cgdfin}
+Cpmmbmk2 mb mk2 {cgdfin}
+Cpmclkdmb clkd mb {cgdfin}
+Cpmclkbmb clkb mb {cgdfin}
+Cpmqsk1 q sk1 {cgdfin}
+Cpmclkds clkd s {cgdfin}
+Cpmclkbs clkb s {cgdfin}
+Cpmqsk2 q sk2 {cgdfin}
 .ends counter_sdff
 
-.subckt counter clk fb refi refs n0 n1 n2 n3 n4 inj_en sel div capt vdd vss
-
+.subckt counter clk fb refi refs n0 n1 n2 n3 n4 inj_en sel div capt vdd vss sel_length=6.1 cgfin=0.018f cgdfin=0.0115f cdfin=0.0075f cgnet=0.031f cdnet=0.027f
 * ring taps
 Xtapclk clk clkb vdd vss tap_inv
 Xtapfb fb fbb vdd vss tap_inv
@@ -228,9 +322,9 @@ Xdone doneb done vdd vss counter_inv
 * sel driver, sel = arm and not done, and never while inj_en is low
 * The inj_en term keeps a power-up arm state from stalling the ring when no
 * reference edge comes to release it.
-* The mux select gates and its selb inverter are about 130 fins, 6 to 8 fF with
-* wire and overlap. 10 fins turn that in about 12 ps at tt, and the NAND ahead of
-* them (4 fin stack, 3 fin pull-ups) sees a fanout of about four. arm is taken from
+* The mux select gates and its selb inverter are about 280 fins, 10 fF with their
+* parasitics and the wire to the mux. 14 fins turn that in about 12 ps at tt, and the
+* NAND ahead of them (4 fin stack, 3 fin pull-ups) sees a fanout of about five. arm is taken from
 * the flop's 2 fin stage, not its 1 fin buffer, to save a gate delay.
 Nselx1 selx arm sm vss nmos_lvt l=20n nfin=4
 Nselx2 sm doneb sm2 vss nmos_lvt l=20n nfin=4
@@ -241,9 +335,11 @@ Nselx6 selx injc vdd vdd pmos_lvt l=20n nfin=3
 Cwsm sm vss {0.15f*wirescale*cspread}
 Cwsm2 sm2 vss {0.15f*wirescale*cspread}
 Cwselx selx vss {0.15f*wirescale*cspread}
-Nsel1 sel selx vss vss nmos_lvt l=20n nfin=10
-Nsel2 sel selx vdd vdd pmos_lvt l=20n nfin=10
+Nsel1 sel selx vss vss nmos_lvt l=20n nfin=14
+Nsel2 sel selx vdd vdd pmos_lvt l=20n nfin=14
 Cwsel sel vss {0.15f*wirescale*cspread}
+* sel's wire to the mux (doc/floorplan.md)
+Cwiresel sel vss {sel_length*0.176f*wirescale*cspread}
 
 * div to the logic
 * 2 fins: a flop clock in the logic and its wire, about 8 ps into 1 fF at tt
@@ -257,4 +353,49 @@ Cwdiv div vss {0.15f*wirescale*cspread}
 Xselbuf1 sel selc1 vdd vss counter_inv
 Xselbuf2 selc1 selc2 vdd vss counter_inv
 Xcapture selc2 rck capt vdd vss counter_sdff
+
+* device parasitics
+Cpgclkb clkb vss {8*cgfin + 2*cgnet}
+Cpgckd ckd vss {16*cgfin + 2*cgnet}
+Cpgckn ckn vss {32*cgfin + 2*cgnet}
+Cpgrefsb refsb vss {4*cgfin + 2*cgnet}
+Cpgarm arm vss {10*cgfin + 2*cgnet}
+Cpgdoneb doneb vss {7*cgfin + 2*cgnet}
+Cpgfbb fbb vss {4*cgfin + 2*cgnet}
+Cpgrefib refib vss {4*cgfin + 2*cgnet}
+Cpgdone done vss {4*cgfin + 2*cgnet}
+Cpgselx selx vss {28*cgfin + 2*cgnet}
+Cpginjc injc vss {7*cgfin + 2*cgnet}
+Cpgtb tb vss {4*cgfin + 2*cgnet}
+Cpdckd ckd vss {8*cdfin + 2*cdnet}
+Cpdckn ckn vss {16*cdfin + 2*cdnet}
+Cpdck ck vss {32*cdfin + 2*cdnet}
+Cpdrck rck vss {4*cdfin + 2*cdnet}
+Cpddoneb doneb vss {5*cdfin + 2*cdnet}
+Cpddm1 dm1 vss {6*cdfin + cdnet}
+Cpddm2 dm2 vss {4*cdfin + cdnet}
+Cpddm3 dm3 vss {6*cdfin + cdnet}
+Cpdselx selx vss {13*cdfin + 2*cdnet}
+Cpdsm sm vss {8*cdfin + cdnet}
+Cpdsm2 sm2 vss {8*cdfin + cdnet}
+Cpdsel sel vss {28*cdfin + 2*cdnet}
+Cpddiv div vss {4*cdfin + 2*cdnet}
+Cpmclkbckd clkb ckd {8*cgdfin}
+Cpmckdckn ckd ckn {16*cgdfin}
+Cpmcknck ckn ck {32*cgdfin}
+Cpmrefsbrck refsb rck {4*cgdfin}
+Cpmarmdoneb arm doneb {3*cgdfin}
+Cpmfbbdm1 fbb dm1 {2*cgdfin}
+Cpmrefibdm2 refib dm2 {2*cgdfin}
+Cpmdonedm1 done dm1 {2*cgdfin}
+Cpmfbbdm3 fbb dm3 {2*cgdfin}
+Cpmrefibdm3 refib dm3 {2*cgdfin}
+Cpmdonedoneb done doneb {2*cgdfin}
+Cpmarmselx arm selx {7*cgdfin}
+Cpmdonebsm doneb sm {4*cgdfin}
+Cpminjcsm2 injc sm2 {4*cgdfin}
+Cpmdonebselx doneb selx {3*cgdfin}
+Cpminjcselx injc selx {3*cgdfin}
+Cpmselxsel selx sel {28*cgdfin}
+Cpmtbdiv tb div {4*cgdfin}
 .ends counter

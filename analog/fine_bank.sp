@@ -1,5 +1,8 @@
 * kolmad fine bank
-.subckt fine_bank node f0 f1 f2 f3 f4 f5 vdd vss
+* Device parasitics are lumped per fin and per net (n and p once each), fitted to the kit's
+* extracted cell netlists (INVxp33 to INVx13, checked on NAND2, NAND3, NOR2, NOR3 and AOI22).
+* The extraction is one set of values at every corner, so they carry no cspread or wirescale.
+.subckt fine_bank node f0 f1 f2 f3 f4 f5 vdd vss cgfin=0.018f cgdfin=0.0115f cdfin=0.0075f cgnet=0.031f cdnet=0.027f
 * Bit i is 2^i unit varactor cells, one instance with units=2^i (see nor2_varactor).
 
 * bit 0
@@ -40,4 +43,23 @@ Nc5p c5 f5 vdd vdd pmos_lvt l=20n nfin=32
 Cwc5 c5 vss {0.15f*wirescale*cspread}
 Xv5 node c5 y5 vdd vss nor2_varactor units=32
 
+* device parasitics
+Cpgf0 f0 vss {2*cgfin + 2*cgnet}
+Cpgf1 f1 vss {4*cgfin + 2*cgnet}
+Cpgf2 f2 vss {8*cgfin + 2*cgnet}
+Cpgf3 f3 vss {16*cgfin + 2*cgnet}
+Cpgf4 f4 vss {32*cgfin + 2*cgnet}
+Cpgf5 f5 vss {64*cgfin + 2*cgnet}
+Cpdc0 c0 vss {2*cdfin + 2*cdnet}
+Cpdc1 c1 vss {4*cdfin + 2*cdnet}
+Cpdc2 c2 vss {8*cdfin + 2*cdnet}
+Cpdc3 c3 vss {16*cdfin + 2*cdnet}
+Cpdc4 c4 vss {32*cdfin + 2*cdnet}
+Cpdc5 c5 vss {64*cdfin + 2*cdnet}
+Cpmf0c0 f0 c0 {2*cgdfin}
+Cpmf1c1 f1 c1 {4*cgdfin}
+Cpmf2c2 f2 c2 {8*cgdfin}
+Cpmf3c3 f3 c3 {16*cgdfin}
+Cpmf4c4 f4 c4 {32*cgdfin}
+Cpmf5c5 f5 c5 {64*cgdfin}
 .ends fine_bank

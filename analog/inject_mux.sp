@@ -1,29 +1,52 @@
 * kolmad injection mux
-.subckt inject_mux fb refi sel out vdd vss
+* Device parasitics are lumped per fin and per net (n and p once each), fitted to the kit's
+* extracted cell netlists (INVxp33 to INVx13, checked on NAND2, NAND3, NOR2, NOR3 and AOI22).
+* The extraction is one set of values at every corner, so they carry no cspread or wirescale.
+.subckt inject_mux fb refi sel out vdd vss out_length=26.9 cgfin=0.018f cgdfin=0.0115f cdfin=0.0075f cgnet=0.031f cdnet=0.027f
 
 * select inverter
-* 8 fins drive the 4.5 fF of select gates (0.04 fF/fin) in about 10 ps (tables/inverter_delay_tt.csv)
-Nsn selb sel vss vss nmos_lvt l=20n nfin=8
-Nsp selb sel vdd vdd pmos_lvt l=20n nfin=8
-Cws selb vss {0.15f*wirescale*cspread}
+* 16 fins drive the 248 fins of select gates on selb, about 15 fF with their parasitics, in about 15 ps
+Nsn selb sel vss vss nmos_lvt l=20n nfin=16
+Nsp selb sel vdd vdd pmos_lvt l=20n nfin=16
 
 * ring branch, on while sel is low
-* Every device is twice the ring stage's 28 fins, so a series pair drives p0 like a ring stage.
-Nfn na fb vss vss nmos_lvt l=20n nfin=56
-Nfsn out selb na vss nmos_lvt l=20n nfin=56
-Nfp pa fb vdd vdd pmos_lvt l=20n nfin=56
-Nfsp out sel pa vdd pmos_lvt l=20n nfin=56
+* Every device is twice the ring stage's 62 fins, so a series pair drives p0 like a ring stage.
+Nfn na fb vss vss nmos_lvt l=20n nfin=124
+Nfsn out selb na vss nmos_lvt l=20n nfin=124
+Nfp pa fb vdd vdd pmos_lvt l=20n nfin=124
+Nfsp out sel pa vdd pmos_lvt l=20n nfin=124
 
 * reference branch, the same devices with the select swapped
-Nrn nb refi vss vss nmos_lvt l=20n nfin=56
-Nrsn out sel nb vss nmos_lvt l=20n nfin=56
-Nrp pb refi vdd vdd pmos_lvt l=20n nfin=56
-Nrsp out selb pb vdd pmos_lvt l=20n nfin=56
+Nrn nb refi vss vss nmos_lvt l=20n nfin=124
+Nrsn out sel nb vss nmos_lvt l=20n nfin=124
+Nrp pb refi vdd vdd pmos_lvt l=20n nfin=124
+Nrsp out selb pb vdd pmos_lvt l=20n nfin=124
 
-* stack nodes carry their diffusion and wire too
+* p0's wire through its banks (doc/floorplan.md), and the local wires
+Cwire out vss {out_length*0.16f*wirescale*cspread}
+Cw out vss {0.15f*wirescale*cspread}
+Cws selb vss {0.15f*wirescale*cspread}
 Cwna na vss {0.15f*wirescale*cspread}
 Cwpa pa vss {0.15f*wirescale*cspread}
 Cwnb nb vss {0.15f*wirescale*cspread}
 Cwpb pb vss {0.15f*wirescale*cspread}
-Cw out vss {0.15f*wirescale*cspread}
+
+* device parasitics
+Cpgsel sel vss {280*cgfin + 2*cgnet}
+Cpgselb selb vss {248*cgfin + 2*cgnet}
+Cpgfb fb vss {248*cgfin + 2*cgnet}
+Cpgrefi refi vss {248*cgfin + 2*cgnet}
+Cpdselb selb vss {32*cdfin + 2*cdnet}
+Cpdna na vss {248*cdfin + cdnet}
+Cpdout out vss {496*cdfin + 2*cdnet}
+Cpdpa pa vss {248*cdfin + cdnet}
+Cpdnb nb vss {248*cdfin + cdnet}
+Cpdpb pb vss {248*cdfin + cdnet}
+Cpmselselb sel selb {32*cgdfin}
+Cpmfbna fb na {124*cgdfin}
+Cpmselbout selb out {248*cgdfin}
+Cpmfbpa fb pa {124*cgdfin}
+Cpmselout sel out {248*cgdfin}
+Cpmrefinb refi nb {124*cgdfin}
+Cpmrefipb refi pb {124*cgdfin}
 .ends inject_mux

@@ -1,14 +1,16 @@
 * kolmad line
 .subckt line refi sel p0 p1 p2 p3 p4 b0 b1 b2 b3 b4 b5 b6 f0 f1 f2 f3 f4 f5 vdd vss
 
-* mux and stages
-Xmux p4 refi sel p0 vdd vss inject_mux
-Xs1 p0 p1 vdd vss ring_inv
-Xs2 p1 p2 vdd vss ring_inv
-Xs3 p2 p3 vdd vss ring_inv
-Xs4 p3 p4 vdd vss ring_inv
+* mux and stages, each with its node's wire length from doc/floorplan.md
+Xmux p4 refi sel p0 vdd vss inject_mux out_length=26.9
+Xs1 p0 p1 vdd vss ring_inv out_length=23.5
+Xs2 p1 p2 vdd vss ring_inv out_length=17.5
+Xs3 p2 p3 vdd vss ring_inv out_length=23.5
+Xs4 p3 p4 vdd vss ring_inv out_length=23.2
 
 * banks on every node
+* The fixed load of the schematic is gone: the banks' off-state load, the
+* parasitics and the node wires already hold band 0 at ss near 4.3 GHz.
 Xband0 p0 b0 b1 b2 b3 b4 b5 b6 vdd vss band_bank
 Xfine0 p0 f0 f1 f2 f3 f4 f5 vdd vss fine_bank
 Xband1 p1 b0 b1 b2 b3 b4 b5 b6 vdd vss band_bank
@@ -19,12 +21,4 @@ Xband3 p3 b0 b1 b2 b3 b4 b5 b6 vdd vss band_bank
 Xfine3 p3 f0 f1 f2 f3 f4 f5 vdd vss fine_bank
 Xband4 p4 b0 b1 b2 b3 b4 b5 b6 vdd vss band_bank
 Xfine4 p4 f0 f1 f2 f3 f4 f5 vdd vss fine_bank
-
-* fixed load
-* Brings band 0 at ss down to about 4.6 GHz, so range is kept with the bands and no faster.
-Cfix0 p0 vss {10f*cspread}
-Cfix1 p1 vss {10f*cspread}
-Cfix2 p2 vss {10f*cspread}
-Cfix3 p3 vss {10f*cspread}
-Cfix4 p4 vss {10f*cspread}
 .ends line

@@ -1,8 +1,11 @@
 * kolmad reference buffer
-.subckt ref_buffer in refi refs refc b0 b1 b2 b3 b4 b5 b6 vdd vss
+* Device parasitics are lumped per fin and per net (n and p once each), fitted to the kit's
+* extracted cell netlists (INVxp33 to INVx13, checked on NAND2, NAND3, NOR2, NOR3 and AOI22).
+* The extraction is one set of values at every corner, so they carry no cspread or wirescale.
+.subckt ref_buffer in refi refs refc b0 b1 b2 b3 b4 b5 b6 vdd vss refi_length=3.8 refs_length=2.6 cgfin=0.018f cgdfin=0.0115f cdfin=0.0075f cgnet=0.031f cdnet=0.027f
 
 * input stage
-* 2 fins a side keep the load on the 500 ohm source near 0.2 fF (0.1 ps)
+* 2 fins a side keep the load on the 500 ohm source near 0.3 fF with parasitics (0.15 ps)
 Nan a in vss vss nmos_lvt l=20n nfin=2
 Nap a in vdd vdd pmos_lvt l=20n nfin=2
 
@@ -12,9 +15,11 @@ Ncn refc a vss vss nmos_lvt l=20n nfin=2
 Ncp refc a vdd vdd pmos_lvt l=20n nfin=2
 
 * detector clock delay
-* Four stages stand for the replica's two mux drive stages and the part of the replica's
-* decision time that comes after the saff's sampling instant. The 1-fin stage is the trim
-* (about 2 ps for one fin either way), set so that refi falls at the sampling instant.
+* Six stages stand for the replica's two mux drive stages and the part of the replica's
+* decision time that comes after the saff's sampling instant. The 1-fin stages are the trim
+* (about 2 ps for one fin either way), set so that refi falls at the sampling instant. With
+* the device parasitics the mux drive into the mux's gates took 15 ps more than four stages
+* gave, so d5 and d6 were added (skew bench, tt).
 Nd1n d1 a vss vss nmos_lvt l=20n nfin=2
 Nd1p d1 a vdd vdd pmos_lvt l=20n nfin=2
 Nd2n d2 d1 vss vss nmos_lvt l=20n nfin=2
@@ -23,12 +28,16 @@ Nd3n d3 d2 vss vss nmos_lvt l=20n nfin=1
 Nd3p d3 d2 vdd vdd pmos_lvt l=20n nfin=1
 Nd4n d4 d3 vss vss nmos_lvt l=20n nfin=2
 Nd4p d4 d3 vdd vdd pmos_lvt l=20n nfin=2
+Nd5n d5 d4 vss vss nmos_lvt l=20n nfin=1
+Nd5p d5 d4 vdd vdd pmos_lvt l=20n nfin=1
+Nd6n d6 d5 vss vss nmos_lvt l=20n nfin=2
+Nd6p d6 d5 vdd vdd pmos_lvt l=20n nfin=2
 
 * detector clock driver
 * 4 fins a side into the saff's 8 fins of clock gate and the counter's input inverter
 * (a 6 ps edge). Every extra fF on refs makes the skew about 2.7 ps more negative.
-Nsn refs d4 vss vss nmos_lvt l=20n nfin=4
-Nsp refs d4 vdd vdd pmos_lvt l=20n nfin=4
+Nsn refs d6 vss vss nmos_lvt l=20n nfin=4
+Nsp refs d6 vdd vdd pmos_lvt l=20n nfin=4
 
 * replica clock driver
 * The same as the refs driver, into the replica's copy of the saff clock pins and a copy
@@ -66,13 +75,13 @@ Nrdn rdummy rrn vss vss nmos_lvt l=20n nfin=2
 Nrdp rdummy rrn vdd vdd pmos_lvt l=20n nfin=2
 
 * mux drive
-* r1 at 4 fins a side squares up the replica's slow edge. 8 fins on refi give a 15 ps fall
-* into the mux's 112 fins of gate and the counter's input at band 0; the band replica below
-* slows it with the band as the ring's edge slows.
-Nr1n r1 rsn vss vss nmos_lvt l=20n nfin=4
-Nr1p r1 rsn vdd vdd pmos_lvt l=20n nfin=4
-Nr2n refi r1 vss vss nmos_lvt l=20n nfin=8
-Nr2p refi r1 vdd vdd pmos_lvt l=20n nfin=8
+* r1 at 6 fins a side squares up the replica's slow edge. 24 fins on refi give about a 15 ps
+* fall into the mux's 248 fins of gate and the counter's input at band 0; the band replica
+* below slows it with the band as the ring's edge slows.
+Nr1n r1 rsn vss vss nmos_lvt l=20n nfin=6
+Nr1p r1 rsn vdd vdd pmos_lvt l=20n nfin=6
+Nr2n refi r1 vss vss nmos_lvt l=20n nfin=24
+Nr2p refi r1 vdd vdd pmos_lvt l=20n nfin=24
 
 Cwa a vss {0.15f*wirescale*cspread}
 Cwrefc refc vss {0.15f*wirescale*cspread}
@@ -80,6 +89,8 @@ Cwd1 d1 vss {0.15f*wirescale*cspread}
 Cwd2 d2 vss {0.15f*wirescale*cspread}
 Cwd3 d3 vss {0.15f*wirescale*cspread}
 Cwd4 d4 vss {0.15f*wirescale*cspread}
+Cwd5 d5 vss {0.15f*wirescale*cspread}
+Cwd6 d6 vss {0.15f*wirescale*cspread}
 Cwrefs refs vss {0.15f*wirescale*cspread}
 Cwrclk rclk vss {0.15f*wirescale*cspread}
 Cwkdummy kdummy vss {0.15f*wirescale*cspread}
@@ -95,33 +106,124 @@ Cwrefi refi vss {0.15f*wirescale*cspread}
 
 * band replica on refi
 * The mux passes fb's slow edge later than refi's fast one, and fb slows as the band rises,
-* so without this the injected edge sat 4.9 ps early at the 4 GHz band and 12.5 ps early at
-* the 2 GHz band at tt (DR-19). Each band bit switches 0.12 fF a band unit onto refi, an
-* 8.7th of the band bank's 1.04 fF, which the skew bench at tt puts at +0.3 and -0.6 ps
-* (0.08 fF left -2.2 and -5.7 ps, 0.18 fF gave +0.5 and +3.5 ps; doc/failures.md has the
-* corners). The switches have 8 fins a 1.04 fF, four times the bank's, so that their
-* resistance hides none of the capacitor at ss. The gates take the band code lines, as the
-* banks' drivers do.
-.param crep=0.12f
-Crep0 refi xr0 {1*crep*cspread}
-Nrep0 xr0 b0 vss vss nmos_lvt l=20n nfin=1
+* so without a replica the injected edge sat 4.9 ps early at the 4 GHz band and 12.5 ps
+* early at the 2 GHz band at tt (DR-19). Each band bit switches a capacitor onto refi. The
+* bits are arranged as the band bank's are: each is sized so that its switched part is 2^k
+* times 0.47 fF with the local wire on its bottom plate at 1.5 times its value, so the
+* replica follows the bank's own steps at 1x and 2x wires, carries included (DR-31). At tt
+* 0.27, 0.40 and 0.47 fF behind 18, 24 and 24 fins moved the skew by -2.3, -1.6 and 0.0 ps
+* from the 4 GHz band to the 2 GHz one (skew bench). The
+* switches have about 8 fins a fF, so that their resistance hides none of the capacitor
+* at ss. The gates take the band code lines, as the banks' drivers do.
+Crep0 refi xr0 {0.7258f*cspread}
+Nrep0 xr0 b0 vss vss nmos_lvt l=20n nfin=6
 Cwxr0 xr0 vss {0.15f*wirescale*cspread}
-Crep1 refi xr1 {2*crep*cspread}
-Nrep1 xr1 b1 vss vss nmos_lvt l=20n nfin=2
+Cplxr0 xr0 vss {0.04*0.7258f*wirescale*cspread}
+Crep1 refi xr1 {1.298f*cspread}
+Nrep1 xr1 b1 vss vss nmos_lvt l=20n nfin=10
 Cwxr1 xr1 vss {0.15f*wirescale*cspread}
-Crep2 refi xr2 {4*crep*cspread}
-Nrep2 xr2 b2 vss vss nmos_lvt l=20n nfin=4
+Cplxr1 xr1 vss {0.04*1.298f*wirescale*cspread}
+Crep2 refi xr2 {2.442f*cspread}
+Nrep2 xr2 b2 vss vss nmos_lvt l=20n nfin=20
 Cwxr2 xr2 vss {0.15f*wirescale*cspread}
-Crep3 refi xr3 {8*crep*cspread}
-Nrep3 xr3 b3 vss vss nmos_lvt l=20n nfin=7
+Cplxr2 xr2 vss {0.04*2.442f*wirescale*cspread}
+Crep3 refi xr3 {4.691f*cspread}
+Nrep3 xr3 b3 vss vss nmos_lvt l=20n nfin=38
 Cwxr3 xr3 vss {0.15f*wirescale*cspread}
-Crep4 refi xr4 {16*crep*cspread}
-Nrep4 xr4 b4 vss vss nmos_lvt l=20n nfin=15
+Cplxr3 xr3 vss {0.04*4.691f*wirescale*cspread}
+Crep4 refi xr4 {9.166f*cspread}
+Nrep4 xr4 b4 vss vss nmos_lvt l=20n nfin=73
 Cwxr4 xr4 vss {0.15f*wirescale*cspread}
-Crep5 refi xr5 {32*crep*cspread}
-Nrep5 xr5 b5 vss vss nmos_lvt l=20n nfin=30
+Cplxr4 xr4 vss {0.04*9.166f*wirescale*cspread}
+Crep5 refi xr5 {18.14f*cspread}
+Nrep5 xr5 b5 vss vss nmos_lvt l=20n nfin=145
 Cwxr5 xr5 vss {0.15f*wirescale*cspread}
-Crep6 refi xr6 {64*crep*cspread}
-Nrep6 xr6 b6 vss vss nmos_lvt l=20n nfin=59
+Cplxr5 xr5 vss {0.04*18.14f*wirescale*cspread}
+Crep6 refi xr6 {36.07f*cspread}
+Nrep6 xr6 b6 vss vss nmos_lvt l=20n nfin=289
 Cwxr6 xr6 vss {0.15f*wirescale*cspread}
+Cplxr6 xr6 vss {0.04*36.07f*wirescale*cspread}
+
+* wires from doc/floorplan.md; the replica's clock carries the wire of the refs it copies
+Cwirerefi refi vss {refi_length*0.174f*wirescale*cspread}
+Cwirerefs refs vss {refs_length*0.147f*wirescale*cspread}
+Cwirerclk rclk vss {refs_length*0.147f*wirescale*cspread}
+
+* device parasitics
+Cpgin in vss {4*cgfin + 2*cgnet}
+Cpga a vss {16*cgfin + 2*cgnet}
+Cpgd1 d1 vss {4*cgfin + 2*cgnet}
+Cpgd2 d2 vss {2*cgfin + 2*cgnet}
+Cpgd3 d3 vss {4*cgfin + 2*cgnet}
+Cpgd4 d4 vss {2*cgfin + 2*cgnet}
+Cpgd5 d5 vss {4*cgfin + 2*cgnet}
+Cpgd6 d6 vss {8*cgfin + 2*cgnet}
+Cpgrclk rclk vss {10*cgfin + 2*cgnet}
+Cpgrbias rbias vss {4*cgfin + 2*cgnet}
+Cpgrrn rrn vss {8*cgfin + 2*cgnet}
+Cpgrsn rsn vss {16*cgfin + 2*cgnet}
+Cpgr1 r1 vss {48*cgfin + 2*cgnet}
+Cpgb0 b0 vss {6*cgfin + cgnet}
+Cpgb1 b1 vss {10*cgfin + cgnet}
+Cpgb2 b2 vss {20*cgfin + cgnet}
+Cpgb3 b3 vss {38*cgfin + cgnet}
+Cpgb4 b4 vss {73*cgfin + cgnet}
+Cpgb5 b5 vss {145*cgfin + cgnet}
+Cpgb6 b6 vss {289*cgfin + cgnet}
+Cpda a vss {4*cdfin + 2*cdnet}
+Cpdrefc refc vss {4*cdfin + 2*cdnet}
+Cpdd1 d1 vss {4*cdfin + 2*cdnet}
+Cpdd2 d2 vss {4*cdfin + 2*cdnet}
+Cpdd3 d3 vss {2*cdfin + 2*cdnet}
+Cpdd4 d4 vss {4*cdfin + 2*cdnet}
+Cpdd5 d5 vss {2*cdfin + 2*cdnet}
+Cpdd6 d6 vss {4*cdfin + 2*cdnet}
+Cpdrefs refs vss {8*cdfin + 2*cdnet}
+Cpdrclk rclk vss {8*cdfin + 2*cdnet}
+Cpdkdummy kdummy vss {2*cdfin + 2*cdnet}
+Cpdrbias rbias vss {2*cdfin + 2*cdnet}
+Cpdrtail rtail vss {8*cdfin + cdnet}
+Cpdrxp rxp vss {5*cdfin + 2*cdnet}
+Cpdrxn rxn vss {5*cdfin + 2*cdnet}
+Cpdrrn rrn vss {5*cdfin + 2*cdnet}
+Cpdrsn rsn vss {5*cdfin + 2*cdnet}
+Cpdrdummy rdummy vss {4*cdfin + 2*cdnet}
+Cpdr1 r1 vss {12*cdfin + 2*cdnet}
+Cpdrefi refi vss {48*cdfin + 2*cdnet}
+Cpdxr0 xr0 vss {6*cdfin + cdnet}
+Cpdxr1 xr1 vss {10*cdfin + cdnet}
+Cpdxr2 xr2 vss {20*cdfin + cdnet}
+Cpdxr3 xr3 vss {38*cdfin + cdnet}
+Cpdxr4 xr4 vss {73*cdfin + cdnet}
+Cpdxr5 xr5 vss {145*cdfin + cdnet}
+Cpdxr6 xr6 vss {289*cdfin + cdnet}
+Cpmina in a {4*cgdfin}
+Cpmarefc a refc {4*cgdfin}
+Cpmad1 a d1 {4*cgdfin}
+Cpmd1d2 d1 d2 {4*cgdfin}
+Cpmd2d3 d2 d3 {2*cgdfin}
+Cpmd3d4 d3 d4 {4*cgdfin}
+Cpmd4d5 d4 d5 {2*cgdfin}
+Cpmd5d6 d5 d6 {4*cgdfin}
+Cpmd6refs d6 refs {8*cgdfin}
+Cpmarclk a rclk {8*cgdfin}
+Cpmrclkkdummy rclk kdummy {2*cgdfin}
+Cpmrclkrtail rclk rtail {4*cgdfin}
+Cpmrbiasrxn rbias rxn {2*cgdfin}
+Cpmrrnrsn rrn rsn {4*cgdfin}
+Cpmrsnrrn rsn rrn {4*cgdfin}
+Cpmrclkrsn rclk rsn {cgdfin}
+Cpmrclkrrn rclk rrn {cgdfin}
+Cpmrclkrxp rclk rxp {cgdfin}
+Cpmrclkrxn rclk rxn {cgdfin}
+Cpmrrnrdummy rrn rdummy {4*cgdfin}
+Cpmrsnr1 rsn r1 {12*cgdfin}
+Cpmr1refi r1 refi {48*cgdfin}
+Cpmb0xr0 b0 xr0 {6*cgdfin}
+Cpmb1xr1 b1 xr1 {10*cgdfin}
+Cpmb2xr2 b2 xr2 {20*cgdfin}
+Cpmb3xr3 b3 xr3 {38*cgdfin}
+Cpmb4xr4 b4 xr4 {73*cgdfin}
+Cpmb5xr5 b5 xr5 {145*cgdfin}
+Cpmb6xr6 b6 xr6 {289*cgdfin}
 .ends ref_buffer

@@ -1,6 +1,8 @@
 * kolmad detector: strong-arm latch with set-reset latch
-.subckt saff clk inp inn q qb vdd vss
-
+* Device parasitics are lumped per fin and per net (n and p once each), fitted to the kit's
+* extracted cell netlists (INVxp33 to INVx13, checked on NAND2, NAND3, NOR2, NOR3 and AOI22).
+* The extraction is one set of values at every corner, so they carry no cspread or wirescale.
+.subckt saff clk inp inn q qb vdd vss cgfin=0.018f cgdfin=0.0115f cdfin=0.0075f cgnet=0.031f cdnet=0.027f
 * clocked tail
 * 4 fins, twice a pair device, so the pair and not the tail sets the integration current
 Ntail tail clk vss vss nmos_lvt l=20n nfin=4
@@ -57,4 +59,41 @@ Cwnq nq vss {0.15f*wirescale*cspread}
 Cwnqb nqb vss {0.15f*wirescale*cspread}
 Cwq q vss {0.15f*wirescale*cspread}
 Cwqb qb vss {0.15f*wirescale*cspread}
+
+* device parasitics
+Cpgclk clk vss {8*cgfin + 2*cgnet}
+Cpginp inp vss {2*cgfin + cgnet}
+Cpginn inn vss {2*cgfin + cgnet}
+Cpgrn rn vss {8*cgfin + 2*cgnet}
+Cpgsn sn vss {8*cgfin + 2*cgnet}
+Cpgset set vss {6*cgfin + 2*cgnet}
+Cpgreset reset vss {6*cgfin + 2*cgnet}
+Cpgq q vss {6*cgfin + 2*cgnet}
+Cpgqb qb vss {6*cgfin + 2*cgnet}
+Cpdtail tail vss {8*cdfin + cdnet}
+Cpdxp xp vss {5*cdfin + 2*cdnet}
+Cpdxn xn vss {5*cdfin + 2*cdnet}
+Cpdrn rn vss {5*cdfin + 2*cdnet}
+Cpdsn sn vss {5*cdfin + 2*cdnet}
+Cpdset set vss {4*cdfin + 2*cdnet}
+Cpdreset reset vss {4*cdfin + 2*cdnet}
+Cpdq q vss {8*cdfin + 2*cdnet}
+Cpdqb qb vss {8*cdfin + 2*cdnet}
+Cpdnq nq vss {8*cdfin + cdnet}
+Cpdnqb nqb vss {8*cdfin + cdnet}
+Cpmclktail clk tail {4*cgdfin}
+Cpminpxp inp xp {2*cgdfin}
+Cpminnxn inn xn {2*cgdfin}
+Cpmrnsn rn sn {8*cgdfin}
+Cpmclksn clk sn {cgdfin}
+Cpmclkrn clk rn {cgdfin}
+Cpmclkxp clk xp {cgdfin}
+Cpmclkxn clk xn {cgdfin}
+Cpmsnset sn set {4*cgdfin}
+Cpmrnreset rn reset {4*cgdfin}
+Cpmresetq reset q {2*cgdfin}
+Cpmqbq qb q {12*cgdfin}
+Cpmresetnq reset nq {4*cgdfin}
+Cpmsetqb set qb {2*cgdfin}
+Cpmsetnqb set nqb {4*cgdfin}
 .ends saff

@@ -1,5 +1,8 @@
 * kolmad TSPC flip-flop, rising edge
-.subckt tspc_dff d clk q qb vdd vss
+* Device parasitics are lumped per fin and per net (n and p once each), fitted to the kit's
+* extracted cell netlists (INVxp33 to INVx13, checked on NAND2, NAND3, NOR2, NOR3 and AOI22).
+* The extraction is one set of values at every corner, so they carry no cspread or wirescale.
+.subckt tspc_dff d clk q qb vdd vss cgfin=0.018f cgdfin=0.0115f cdfin=0.0075f cgnet=0.031f cdnet=0.027f
 * Sizes follow the ion column of tables/nmos_lvt_tt.csv and tables/pmos_lvt_tt.csv
 * (43 uA and 39 uA a fin) and about 0.06 fF of gate a fin.
 
@@ -35,4 +38,27 @@ Cwq q vss {0.15f*wirescale*cspread}
 Cwa a vss {0.15f*wirescale*cspread}
 Cwb b vss {0.15f*wirescale*cspread}
 Cwc c vss {0.15f*wirescale*cspread}
+
+* device parasitics
+Cpgd d vss {3*cgfin + 2*cgnet}
+Cpgclk clk vss {7*cgfin + 2*cgnet}
+Cpgx x vss {2*cgfin + cgnet}
+Cpgy y vss {4*cgfin + 2*cgnet}
+Cpgqb qb vss {2*cgfin + 2*cgnet}
+Cpda a vss {4*cdfin + cdnet}
+Cpdx x vss {3*cdfin + 2*cdnet}
+Cpdy y vss {3*cdfin + 2*cdnet}
+Cpdb b vss {4*cdfin + cdnet}
+Cpdqb qb vss {4*cdfin + 2*cdnet}
+Cpdc c vss {4*cdfin + cdnet}
+Cpdq q vss {2*cdfin + 2*cdnet}
+Cpmda d a {2*cgdfin}
+Cpmclkx clk x {2*cgdfin}
+Cpmdx d x {cgdfin}
+Cpmclky clk y {cgdfin}
+Cpmxy x y {2*cgdfin}
+Cpmclkb clk b {2*cgdfin}
+Cpmyqb y qb {4*cgdfin}
+Cpmclkc clk c {2*cgdfin}
+Cpmqbq qb q {2*cgdfin}
 .ends tspc_dff

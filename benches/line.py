@@ -23,12 +23,12 @@ BAND_BITS, FINE_BITS = 7, 6
 # Rough period model for window lengths only: T0, band step and fine step in ps.
 # Windows are made long enough for the slowest corner, and a window that still
 # holds too few edges fails the bench.
-PERIOD_GUESS = {"tt": (155, 5.6, 0.14), "ss": (222, 9.3, 0.26), "ff": (115, 3.7, 0.10),
-                # the slow and cold crossing, from rings at bands 0, 40 and 80 at fine 32
-                # run outside CI (193.6, 485.5 and 785.0 ps), for the skew bench's bands
-                "ss_cold": (188, 7.4, 0.20)}
+PERIOD_GUESS = {"tt": (167, 5.2, 0.14), "ss": (239, 8.35, 0.20), "ff": (119.5, 3.2, 0.095),
+                # the slow and cold crossing, scaled from ss by the old design's ratio,
+                # for the skew bench's bands
+                "ss_cold": (203, 6.6, 0.16)}
 # The bands near 4 GHz, where the loop bench looks first, step by less.
-BAND_STEP_NEAR_4GHZ = {"tt": 5.1, "ss": 7.0, "ff": 3.3}
+BAND_STEP_NEAR_4GHZ = {"tt": 4.3, "ss": 6.8, "ff": 2.6}
 # Each window drops its settling periods and averages the next ones. After a
 # change of the band code the bottom plates of the band switches settle with a
 # time constant of about 1.6 cycles (band 63 to 64 at tt leaves about 0.07 ps in
@@ -180,8 +180,8 @@ Xtapclk p0 clkb vdd 0 tap_inv
 Cclkb clkb 0 {{{CLOCK_TAP_FINS * GATE_PER_FIN:.4g}*cspread}}
 Xtapfb p4 fbb vdd 0 tap_inv
 Cfbb fbb 0 {{{FB_TAP_FINS * GATE_PER_FIN:.4g}*cspread}}
-Nsel1 sel vdd 0 0 nmos_lvt l=20n nfin=10
-Nsel2 sel vdd vdd vdd pmos_lvt l=20n nfin=10
+Nsel1 sel vdd 0 0 nmos_lvt l=20n nfin=14
+Nsel2 sel vdd vdd vdd pmos_lvt l=20n nfin=14
 Cwsel sel 0 {{0.15f*wirescale*cspread}}
 
 * detector input pair on fb

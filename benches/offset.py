@@ -32,12 +32,12 @@ from model import jitter  # noqa: E402
 SEEDS = tuple(range(1, 21))
 RATIO = 16
 PATH_CELLS = ("ref_buffer", "inject_mux", "saff", "vth_replica")
-CANDIDATES_FF = (20, 30, 40, 50, 60)
+CANDIDATES_FF = (45, 65, 90, 110, 130)
 FINE_WINDOW = np.arange(-6, 7) * 0.5e-12
 
 
 def lumped(capacitance):
-    return "\n".join(f"Cload{node} {node} 0 {{{capacitance:.4g}*cspread}}" for node in ("p3", "p4", "p0")) + "\n"
+    return "\n".join(f"Cload{node} {node} 0 {{{capacitance:.4g}*cspread}}" for node in ("p3", "p4", "p0", "p1")) + "\n"
 
 
 def natural_delay(folder, band, period, vdd, loads):

@@ -40,8 +40,14 @@ TARGETS_GHZ = (4.0, 2.0)
 COARSE = np.arange(-6, 7) * 3e-12
 FINE = np.arange(-6, 7) * 0.3e-12
 WARMUP = 1
-DRIVE_LEAD = 0.08
-TRIES = 3
+# The drive leads fb by two stage delays less the reference's delay to refs, in ring
+# periods. With the parasitics and the two added stages on refs, 0.08 put fb 39 ps
+# early at tt and 84 ps early at ss, and the offset bench's natural-delay run, which
+# has no coarse sweep to correct it, then lost its injected edge.
+DRIVE_LEAD = -0.10
+# With the device parasitics the drive reached fb 84 ps ahead of the first sweep's
+# centre at ss, which took four sweeps of 36 ps to cross.
+TRIES = 5
 
 
 def band_for(period, corner):
@@ -50,12 +56,11 @@ def band_for(period, corner):
 
 
 def bank_loads():
-    """loads.inc with the banks and the fixed load on p3, fb and p0."""
+    """loads.inc with the banks on p3, fb, p0 and p1."""
     lines = []
-    for node in ("p3", "p4", "p0"):
+    for node in ("p3", "p4", "p0", "p1"):
         lines += [f"Xband{node} {node} b0 b1 b2 b3 b4 b5 b6 vdd 0 band_bank",
-                  f"Xfine{node} {node} f0 f1 f2 f3 f4 f5 vdd 0 fine_bank",
-                  f"Cfix{node} {node} 0 {{10f*cspread}}"]
+                  f"Xfine{node} {node} f0 f1 f2 f3 f4 f5 vdd 0 fine_bank"]
     return "\n".join(lines) + "\n"
 
 

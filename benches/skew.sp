@@ -17,17 +17,16 @@ Crefc refc 0 {0.18f*cspread}
 
 * ring stages 3 and 4 behind a drive with the ring's timing, the mux and stage 1
 Rdrive drivesrc p2 500
-Xs3 p2 p3 vdd 0 ring_inv
-Xs4 p3 p4 vdd 0 ring_inv
-Xmux p4 refi sel p0 vdd 0 inject_mux
-Xs1 p0 p1 vdd 0 ring_inv
-Xs2 p1 p2load vdd 0 ring_inv
-Cp2load p2load 0 {10f*cspread}
+Xs3 p2 p3 vdd 0 ring_inv out_length=23.5
+Xs4 p3 p4 vdd 0 ring_inv out_length=23.2
+Xmux p4 refi sel p0 vdd 0 inject_mux out_length=26.9
+Xs1 p0 p1 vdd 0 ring_inv out_length=23.5
+Xs2 p1 p2load vdd 0 ring_inv out_length=17.5
+Cp2load p2load 0 {20f*cspread}
 
-* node loads: the banks at the band code and the line's fixed load on p3, fb and
-* p0 (loads.inc), and the fixed load alone on p1, which only loads stage 1
+* node loads: the banks at the band code on p3, fb, p0 and p1 (loads.inc). The
+* load behind stage 2 only shapes the edge of p1.
 .include loads.inc
-Cfix1 p1 0 {10f*cspread}
 
 * taps: the counter's on p0 and fb with the gates behind them, the output
 * buffer on p3 and the dummy on p1
@@ -45,11 +44,12 @@ Xvth vth vdd 0 vth_replica
 Xdet refs p4 vth bb bbn vdd 0 saff
 Cbb bb 0 {0.18f*cspread}
 
-* sel from the counter's 10 fin driver
+* sel from the counter's 14 fin driver and its wire to the mux
 Rsel selsrc selx 500
-Nsel1 sel selx 0 0 nmos_lvt l=20n nfin=10
-Nsel2 sel selx vdd vdd pmos_lvt l=20n nfin=10
+Nsel1 sel selx 0 0 nmos_lvt l=20n nfin=14
+Nsel2 sel selx vdd vdd pmos_lvt l=20n nfin=14
 Cwsel sel 0 {0.15f*wirescale*cspread}
+Cwiresel sel 0 {6.1*0.176f*wirescale*cspread}
 
 .options method=trap rshunt=1e9 klu
 .include stimulus.inc

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation (DR-1 to DR-13), a second reading of the plan found DR-14 to DR-18, the first loop was reviewed as netlists and runs (DR-19 to DR-25), and the plan for the remaining work was read once more (DR-26 to DR-30). Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where that test or run is not built yet, the row says so, and the item stands in ``signoff/pending``. DR-21, DR-22, DR-24, DR-28 and DR-29 wait for the wire loads and the device parasitics, which come together so that the line is re-sized once.
+The plan was reviewed before design work by reading and hand calculation (DR-1 to DR-13), a second reading of the plan found DR-14 to DR-18, the first loop was reviewed as netlists and runs (DR-19 to DR-25), and the plan for the remaining work was read once more (DR-26 to DR-30). Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where that test or run is not built yet, the row says so, and the item stands in ``signoff/pending``. DR-21, DR-22 and DR-28 were taken together with one re-size of the line. DR-24 and DR-29 wait for ``make wireload`` and the crossing runs.
 
 .. list-table::
    :header-rows: 1
@@ -115,13 +115,13 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
    * - DR-21
      - The schematic carries no device parasitics, so the fine step and every node would grow on layout.
      - high
-     - Calibrate each cell against the kit's extracted cells and re-size the line.
-     - Waits for the wire loads.
+     - Each cell carries lumped capacitors by fins and by net, fitted to the kit's extracted INV series and checked on the NAND2, NAND3, NOR2, NOR3 and AOI22 series and on NOR2xp33 as a varactor. The line was re-sized once for them and for the floorplan's wires (62-fin stages, band bits sized for binary switched capacitance with equal switch RC).
+     - Parasitics bench at tt, ss and ff in CI, row ``cell_parasitics`` (input, output and switched capacitance within 10%; the output-to-input part alone is printed and misses by up to 22%). Rows fine_step, range_high, range_low and band_overlap at every corner.
    * - DR-22
-     - Band overlap at ss is 8.2% against 15%, because the switch resistance hides part of each band capacitor at fast bands.
+     - Band overlap at ss is 8.2% against 15%. The cause first given, the switch resistance, was wrong: the fixed wire on each bit's bottom plate spreads the carry steps (DR-31).
      - medium
-     - Third attempt at that cause in the re-size for the wire loads.
-     - Waits for the wire loads. Line bench at ss.
+     - Third attempt, at the cause: each bit is sized so that its switched capacitance is binary with the bottom-plate wire at 1.5 times its value, and every switch has the same RC.
+     - Line bench at ss, row band_overlap, and the project's row band_step_spread (at most 1.5) at every corner.
    * - DR-23
      - A merged device with m = 32 takes one threshold draw for 32 units, overstating the varactor MSB's mismatch by about 5.7.
      - medium
@@ -150,8 +150,8 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
    * - DR-28
      - Long-net wires put into the top alone never reach the benches built from cells.
      - high
-     - A long net's wire belongs to the block that drives it.
-     - Waits for the wire loads.
+     - A long net's wire belongs to the block that drives it, as a capacitor with its length from ``doc/floorplan.md`` as an instance parameter (ring nodes in ``ring_inv`` and ``inject_mux``, refi and refs in ``ref_buffer``, sel in ``counter``, clk_out in ``out_buffer``).
+     - Skew and offset benches at 1×. The 2× runs wait for ``make wireload``, which is not built.
    * - DR-29
      - A table of every row at 1× and 2× wires cannot be filled without the model, offset and mismatch benches.
      - medium

@@ -165,8 +165,6 @@ def test_rule_is_read_from_the_cell():
         parasitics.read_rule(text, "counter_inv")
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the calibrated cells are not landed, see signoff/pending "
-                   "(cell-parasitics)")
 def test_project_cells_state_the_rule():
     for name in ("nor2_varactor", "tap_inv", "counter", "tspc_dff", "saff", "out_buffer", "fine_bank",
                  "vth_replica"):

@@ -4,7 +4,7 @@ The analog top of `analog/kolmad.sp` is laid out as five slices of the line side
 
 ## Sizes
 
-The areas were first worked out for a line re-sized to 56-fin stages, 112-fin mux devices, a band bank of about 267 fF with a 2.1 fF LSB, a 15 fF fixed load and a 16-fin refi driver. The re-size that was then made (commit 65b20ff, reverted until the counter's sel path is re-sized, `signoff/pending`) has 62-fin stages, 124-fin mux devices, a band bank of 309 fF with a 2.62 fF LSB and switches of about one fin a fF, no fixed load, and a 24-fin refi driver. The landed circuits are still those before the parasitics, with 28-fin stages and no long-net wires. The band banks therefore take about 16% more area than the table below gives, and the line's slices grow by the same share in height. The wire lengths below were not redone for that, and stay within the few percent that the floorplan's own allowances carry.
+The areas were first worked out for a line re-sized to 56-fin stages, 112-fin mux devices, a band bank of about 267 fF with a 2.1 fF LSB, a 15 fF fixed load and a 16-fin refi driver. The line as built (`analog/` at the commit that adds this floorplan) has 62-fin stages, 124-fin mux devices, a band bank of 309 fF with a 2.62 fF LSB and switches of about one fin a fF, no fixed load, and a 24-fin refi driver. The band banks therefore take about 16% more area than the table below gives, and the line's slices grow by the same share in height. The wire lengths below were not redone for that, and stay within the few percent that the floorplan's own allowances carry.
 
 ## Packing and capacitor density
 
@@ -134,11 +134,11 @@ Each bit's switch sits under its own capacitor, below the corner where the botto
 | 5 | 67.2 | 13.7 | 64 | 2.688 | 0.05 | 2.738 | 0.961 | 0.996 |
 | 6 | 134.4 | 27.4 | 128 | 5.376 | 0.05 | 5.426 | 0.961 | 0.998 |
 
-The bottom-plate capacitor of bit i is then (0.04 C_i + 0.05 fF) times `wirescale` and `cspread`. The re-size kept each bottom plate's 0.15 fF local wire, which covers the 0.05 fF strap, and added the plate's 0.04 C_i beside it. The node side carries the same 4%, which is 10.7 fF a bank on the node at every code. The part that grows with C leaves the bank binary, because every bit loses the same fraction, and the switch drains stay in proportion too because the switch fins double with the bit. Only the fixed strap spreads the carries. By DR-31's rule that a bit switches C²/(C + C_bottom), the carry steps come to 0.94 to 1.07 LSB at 1× wires and 0.89 to 1.13 LSB at 2×, against 0.87 to 1.68 and 0.78 to 2.31 for today's bank by the same rule. These are the wires alone, before the switches' resistance and the device parasitics of DR-21.
+The bottom-plate capacitor of bit i is then (0.04 C_i + 0.05 fF) times `wirescale` and `cspread`. The schematic keeps each bottom plate's 0.15 fF local wire, which covers the 0.05 fF strap, and adds the plate's 0.04 C_i beside it (`analog/band_bank.sp`). The node side carries the same 4%, which is 10.7 fF a bank on the node at every code. The part that grows with C leaves the bank binary, because every bit loses the same fraction, and the switch drains stay in proportion too because the switch fins double with the bit. Only the fixed strap spreads the carries. By DR-31's rule that a bit switches C²/(C + C_bottom), the carry steps come to 0.94 to 1.07 LSB at 1× wires and 0.89 to 1.13 LSB at 2×, against 0.87 to 1.68 and 0.78 to 2.31 for today's bank by the same rule. These are the wires alone, before the switches' resistance and the device parasitics of DR-21.
 
 The price is load at band 0. The off bits add 10.6 fF to every node through their bottom plates and the node side adds 10.7 fF, 21 fF in all at 1× and 42 fF at 2×, where the bank before the parasitics added about 1 fF. With M2 and M6 filled over the bank it would be 53 fF at 1×.
 
-The re-size carried the bottom plates' share but not the node side's. With the node plate's 4% on every node as well (12.4 fF at 309 fF a bank, 13.6 fF with the capacitors 10% high), band 0 would run near 3.5 GHz at ss by the line's sensitivity there (3.8 ps of period for each fF on every node, from two sizing runs at ss with 0 and 6 fF of fixed load, outside CI), against the 4.0 GHz limit. Shielding the node plate with the bottom plate does not help, because at band 0 the off bits pass their bottom plates' load to the node almost whole. What would help is a capacitor that sees less of the substrate (the combs on M4 to M6, with the ring spines moved to M7 alone) or a re-size of the line for the whole share. Until then the node side's share stays open in `signoff/pending`.
+The schematic carries the bottom plates' share but not the node side's. With the node plate's 4% on every node as well (12.4 fF at 309 fF a bank, 13.6 fF with the capacitors 10% high), band 0 would run near 3.5 GHz at ss by the line's sensitivity there (3.8 ps of period for each fF on every node, from two sizing runs at ss with 0 and 6 fF of fixed load, outside CI), against the 4.0 GHz limit. Shielding the node plate with the bottom plate does not help, because at band 0 the off bits pass their bottom plates' load to the node almost whole. What would help is a capacitor that sees less of the substrate (the combs on M4 to M6, with the ring spines moved to M7 alone) or a re-size of the line for the whole share. Until then the node side's share stays open in `signoff/pending`.
 
 Two other arrangements change the picture. If the switches were gathered in a row at the edge of the bank, every bottom plate would add a run from its capacitor to that row at about 0.15 to 0.19 fF/µm, longest for the bits farthest away and no longer in proportion to C. Unit elements of 2.1 fF, each with a switch under it, would carry 0.134 fF each and be equal at any wire load, and their off units would add 16 fF at band 0 in place of the binary bank's 10.6 fF. The band replica in `ref_buffer` uses the same structure at 0.12 fF a unit, where the 0.05 fF strap is 42% of the unit. Its carries would spread from 0.69 to 2.65 units by the same rule, so a replica that follows the bank has to be scaled with it.
 
