@@ -136,15 +136,18 @@ def one(name, band, fine, ratio, vdd, shift):
     start = int(np.argmax(flags))
     edges = references[start:]
     rises = measure.crossings(t, clk, level, "rise")
-    max_delay = 0.75 * REFERENCE / ratio
-    after = t > edges[0] - REFERENCE / ratio
+    period = REFERENCE / ratio
+    after = t > edges[0] - period
     widths = measure.pulse_widths(t[after], p0[after], level)
-    deviation = measure.deviations(rises, edges, max_delay) * 1e12
-    divided = measure.crossings(t, div, level, "rise")
     p0_rises = measure.crossings(t, p0, level, "rise")
+    # the injected edge follows its path, reference to p0 and then p0 to clk_out,
+    # which is longer than 0.75 of a ring period on the whole top
+    injected = measure.injected_p0_edges(p0_rises, edges, period)
+    deviation = measure.deviations(rises, injected, period) * 1e12
+    divided = measure.crossings(t, div, level, "rise")
     divided = divided[(divided > edges[0]) & (divided < p0_rises[-1])]
     return dict(name=name, captured=1, first_capture_edge=start + 1,
-                count_errors=measure.count_errors(rises, edges, ratio, max_delay),
+                count_errors=measure.count_errors(rises, injected, ratio, period),
                 missed=int(np.count_nonzero(~flags[start:])),
                 narrowest_p0_ps=float(widths.min() * 1e12),
                 deviation_ps=[float(x) for x in deviation],

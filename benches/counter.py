@@ -207,7 +207,7 @@ Cw out vss {0.15f*wirescale*cspread}
 """
 
 
-def deck(ratio, clock_pwl, fb_pwl, inj_pwl, stop):
+def deck(ratio, clock_pwl, fb_pwl, early_pwl, inj_pwl, stop):
     supply = spice.vdd()
     bits = [(ratio >> bit) & 1 for bit in range(5)]
     edge = 20e-12
@@ -233,6 +233,10 @@ def deck(ratio, clock_pwl, fb_pwl, inj_pwl, stop):
              f"Vfb fb_src 0 {fb_pwl}",
              "Xfb fb_src p4 vdrive 0 bench_drive",
              "Cp4 p4 0 {20f*cspread}",
+             "* p3 clocks the counter, two ring stages ahead of p0",
+             f"Vearly early_src 0 {early_pwl}",
+             "Xearly early_src p3 vdrive 0 bench_drive",
+             "Cp3 p3 0 {20f*cspread}",
              "",
              "* reference branches: refs rises and refi falls at each edge",
              f"Vrefs refs_src 0 {reference}",
@@ -245,7 +249,7 @@ def deck(ratio, clock_pwl, fb_pwl, inj_pwl, stop):
              *[f"Vn{bit} n{bit} 0 {supply * value}" for bit, value in enumerate(bits)],
              f"Vinj inj_en 0 {inj_pwl}",
              "",
-             "Xdut p0 p4 refi refs n0 n1 n2 n3 n4 inj_en sel div capt vdd 0 counter",
+             "Xdut p3 p4 refi refs n0 n1 n2 n3 n4 inj_en sel div capt vdd 0 counter",
              "* sel drives the mux, which drives a ring stage and 20 fF for the banks",
              "Xmux p4 refi sel mux_out vdrive 0 inject_mux",
              "Xstage mux_out stage_out vdrive 0 ring_inv",
@@ -308,7 +312,8 @@ def division_run(ratio, clock_ghz):
     rises, falls = clock_edges(0.1e-9, period, stop)
     supply = spice.vdd()
     text = deck(ratio, pwl(rises, falls, supply, 15e-12, 0, stop),
-                pwl(rises, falls, supply, 15e-12, 0.4 * period, stop), low_pwl(stop), stop)
+                pwl(rises, falls, supply, 15e-12, 0.4 * period, stop),
+                pwl(falls, rises, supply, 15e-12, 0.3 * period, stop), low_pwl(stop), stop)
     waves, cpu = simulate(f"division_n{ratio}", text, stop)
     half = supply / 2
     clock_rises = crossings(waves["time"], waves["p0"], half, True)
@@ -328,7 +333,8 @@ def start_run(ratio, factor, phase):
     rises, falls = clock_edges(0.1e-9 + phase * period / PHASES, period, stop)
     supply = spice.vdd()
     text = deck(ratio, pwl(rises, falls, supply, 15e-12, 0, stop),
-                pwl(rises, falls, supply, 15e-12, 0.4 * period, stop), enable_pwl(supply, stop), stop)
+                pwl(rises, falls, supply, 15e-12, 0.4 * period, stop),
+                pwl(falls, rises, supply, 15e-12, 0.3 * period, stop), enable_pwl(supply, stop), stop)
     waves, cpu = simulate(f"start_n{ratio}_f{factor:.2f}_p{phase}", text, stop)
     return evaluate_start(waves, period, supply), (rises, falls, period), cpu
 
@@ -363,12 +369,13 @@ def lock_run(ratio, factor, phase, free, sel_rise):
     supply = spice.vdd()
     stop = FIRST_EDGE + 4 * REFERENCE_PERIOD + CAPTURE_SETTLE + 0.1e-9
     references = FIRST_EDGE + REFERENCE_PERIOD * np.arange(2, 5)
-    driver = 15e-12
-    stall_fall = falls[falls < sel_rise - driver].max()
+    # sel rises after fb rises (0.1 T before p0 falls) and before fb falls (0.4 T after)
+    stall_fall = falls[falls < sel_rise + 0.2 * period].max()
     stalled_rises, stalled_falls = stalled_edges(rises, falls, stall_fall, references, period,
                                                  ratio, stop)
     text = deck(ratio, pwl(stalled_rises, stalled_falls, supply, 15e-12, 0, stop),
                 pwl(stalled_rises, stalled_falls, supply, 15e-12, 0.4 * period, stop),
+                pwl(stalled_falls, stalled_rises, supply, 15e-12, 0.3 * period, stop),
                 enable_pwl(supply, stop), stop)
     waves, cpu = simulate(f"lock_n{ratio}_f{factor:.2f}_p{phase}", text, stop)
     return evaluate_lock(waves, ratio, supply), waves, cpu

@@ -175,21 +175,23 @@ def ring(vdd):
     return f"""Xref ref_in refi refs refc {bands} vdd 0 ref_buffer
 Xline refi sel p0 p1 p2 p3 p4 {bands} {fines} vdd 0 line
 
-* counter: taps on p0 and fb with the gates behind them, sel held low by its driver
-Xtapclk p0 clkb vdd 0 tap_inv
+* counter: taps on p3 and fb with the gates behind them, sel held low by its driver
+Xtapclk p3 clkb vdd 0 tap_inv
 Cclkb clkb 0 {{{CLOCK_TAP_FINS * GATE_PER_FIN:.4g}*cspread}}
 Xtapfb p4 fbb vdd 0 tap_inv
 Cfbb fbb 0 {{{FB_TAP_FINS * GATE_PER_FIN:.4g}*cspread}}
-Nsel1 sel vdd 0 0 nmos_lvt l=20n nfin=14
-Nsel2 sel vdd vdd vdd pmos_lvt l=20n nfin=14
+Nsel1 sel vdd 0 0 nmos_lvt l=20n nfin=42
+Nsel2 sel vdd vdd vdd pmos_lvt l=20n nfin=42
 Cwsel sel 0 {{0.15f*wirescale*cspread}}
 
 * detector input pair on fb
 Cdet p4 0 {{{DETECTOR_INPUT_FINS * GATE_PER_FIN:.4g}*cspread}}
 
-* output buffer on p3, dummy taps on p1 and p2, the logic clock's load on refc
+* output buffer on p3, dummy taps on p0, p1 and p2, the logic clock's load on refc
 Xout p3 clk_out vdd 0 out_buffer
 Cout clk_out 0 {{20f*cspread}}
+Xtap0 p0 tap0 vdd 0 tap_inv
+Ctap0 tap0 0 {{{CLOCK_TAP_FINS * GATE_PER_FIN:.4g}*cspread}}
 Xtap1 p1 tap1 vdd 0 tap_inv
 Ctap1 tap1 0 {{{CLOCK_TAP_FINS * GATE_PER_FIN:.4g}*cspread}}
 Xtap2 p2 tap2 vdd 0 tap_inv

@@ -28,14 +28,16 @@ Cp2load p2load 0 {20f*cspread}
 * load behind stage 2 only shapes the edge of p1.
 .include loads.inc
 
-* taps: the counter's on p0 and fb with the gates behind them, the output
-* buffer on p3 and the dummy on p1
-Xtapclk p0 clkb vdd 0 tap_inv
+* taps: the counter's on p3 and fb with the gates behind them, the output
+* buffer on p3 and the dummies on p0 and p1
+Xtapclk p3 clkb vdd 0 tap_inv
 Cclkb clkb 0 {0.675f*cspread}
 Xtapfb p4 fbb vdd 0 tap_inv
 Cfbb fbb 0 {0.18f*cspread}
 Xout p3 clk_out vdd 0 out_buffer
 Cout clk_out 0 {20f*cspread}
+Xtap0 p0 tap0 vdd 0 tap_inv
+Ctap0 tap0 0 {0.675f*cspread}
 Xtap1 p1 tap1 vdd 0 tap_inv
 Ctap1 tap1 0 {0.675f*cspread}
 
@@ -44,10 +46,10 @@ Xvth vth vdd 0 vth_replica
 Xdet refs p4 vth bb bbn vdd 0 saff
 Cbb bb 0 {0.18f*cspread}
 
-* sel from the counter's 14 fin driver and its wire to the mux
+* sel from the counter's 42 fin driver and its wire to the mux
 Rsel selsrc selx 500
-Nsel1 sel selx 0 0 nmos_lvt l=20n nfin=14
-Nsel2 sel selx vdd vdd pmos_lvt l=20n nfin=14
+Nsel1 sel selx 0 0 nmos_lvt l=20n nfin=42
+Nsel2 sel selx vdd vdd pmos_lvt l=20n nfin=42
 Cwsel sel 0 {0.15f*wirescale*cspread}
 Cwiresel sel 0 {6.1*0.176f*wirescale*cspread}
 

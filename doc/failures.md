@@ -85,7 +85,7 @@ The third attempt goes at the cause, with the re-size for the device parasitics 
 The parameter sets that `benches/model_bench.py --write` fitted on the band replica (commit 3c6df47) gave 1 failure in 456 logic-bench cases with the hand-over of b5c0a48: at ff, the relock from 16 to 8 in phase 7 flagged lock 139 cycles after the loop settled, against 96. At N = 8 at ff a code is about 1.05 ps a reference cycle, near the detector's 1 ps of noise. On its way up, the fast gear met four sign changes at codes 24 and 25, 1.4 ps from a lock point near code 26.3, and since those turns spanned a whole code it handed over there; the slow gear then walked up at 1/64 of a code a decision, and the first 64-cycle lock window saw too few sign changes. The hand-over now needs the last three turns to span a code and a half. The logic bench gave, for a span of one code, 1.25, 1.5, 1.75 and 2 codes: 0, –, 0, 0 and 22 failures on the committed sets of 5cfea05; 1, 1, 0, 0 and 21 on the sets fitted on 3c6df47; and 2, –, 1, 1 and – on the sets fitted on the shared code drivers of 641064d, which are not part of the product (at ff, relock 16 to 8, phase 5). Two codes is too many because the fast gear's own swing spans about two codes and sometimes less. The one failure left on the shared-driver sets shows that the margin is thin where a code is as small as the detector's noise; the hand-over is not robust to noise by construction, only by this margin.
 
 ## Range lost to the band bank's off-state load
-This entry and the ones after it concern the re-size for the device parasitics and floorplan wires of commits a549ea0 and 65b20ff, which was reverted in 2da1969, so "now" in them means that re-size, not the landed circuits.
+This entry and the ones after it concern the re-size for the device parasitics and floorplan wires (commits a549ea0 and 65b20ff). It was reverted in 2da1969 for the capture fault below and landed again with its fix.
 
 With the kit-fitted device parasitics, the floorplan's node wires and each bottom plate's own 4% of its capacitor, a first re-size (60-fin stages, band switches of 2 fins a fF as before) ran band 0 at 3.94 GHz at ss against the 4.0 GHz limit, with no fixed load left on the nodes. The band bank's off bits load each node with about their bottom-plate capacitance, 20 fF a node, and a switch fin adds about 0.019 fF of drain and overlap to it (line sweeps of 14 settings at tt, ss and ff, outside CI). A switch's share of the off-state load is 0.26 ps over its RC with the capacitor, whatever its size, so the switches now have about 1 fin a fF (an RC of about 13 ps at tt on every bit) and the stages 62 fins. Band 0 then runs at 4.22 GHz at ss and band 127 at 1.89 GHz at ff.
 
@@ -104,11 +104,10 @@ The offset bench measures the natural fb to p0 delay with fb 60 ps ahead of refs
 ## Logic bench cases at ss past band 0
 The logic bench's rail cases make the ring 3% slow of the target at the searched band's code 0 once injection starts. On the re-sized line band 0 runs at 4.22 GHz at ss, so the search for N = 16 ends at band 1, and 3% slow of band 1's code 0 leaves band 0 itself 0.2% slow of 4 GHz. The logic steps to band 0, finds it slow too, and ends in FAIL "range", which is right for that ring, but the case wants lock. The two cases (start-up and relock) stay in the bench as listed misses (`benches/logic.py`, `signoff/pending`). The range margin at ss, 5.5% above 4 GHz at band 0, is what misses; before the parasitics it was 13.6%.
 
-## Early capture limit below 21 ps after the parasitics
-The model bench's bisection of the early capture limit lost capture at 20.99 ps at tt, 24.22 ps at ss and 27.73 ps at ff on the re-sized circuits, against a bracket of 43.6 to 50.7 ps at tt before, and found no clean trial above its 20 ps lower bound. The lost runs are the counter fault of the next entry.
+## Capture flag lost in lock after the parasitics
+On the re-sized circuits the loop bench at tt (outside CI, commit 65b20ff) missed 27 of its 40 captures, with the deviation held between 7 and 11 ps, 8 code moves away from lock, 10.40 ps of DJ and a settling difference of 50%, and the model bench's bisection lost capture at 20.99, 24.22 and 27.73 ps early at tt, ss and ff (43.6 to 50.7 ps at tt before). The ring was injected at every reference in that loop run, since every interval's periods add up to 4 ns, but the capture flag fell at the 15th reference and stayed low, so the logic took no more decisions. With the parasitics, the arm flop and the sel path (a three-high NAND and the 14 fin driver into the mux's 280 fins of select gates) took 89 ps from p0 falling, so sel rose only about 6 ps ahead of fb's falling edge at 4 GHz, and near lock 2 ps after refs. The capture flop, which reads sel two gates later at refs, then read it low, and an early reference found sel still low. The arm flop is now clocked from a tap on p3, two ring stages ahead of p0 falling. t changes only after p0 falls, so it reads the same count, and sel still rises after fb does (0.1 T after p3 falls, at most 50 ps at 2 GHz, against the 89 ps path).
 
-## Whole loop at tt missed its captures on the re-size
-On the re-sized circuits of commit 65b20ff the loop bench at tt (outside CI) missed 27 of its 40 captures from a preset 19.45 ps a reference cycle fast, with the deviation held between 7 and 11 ps instead of settling to the skew bench's −0.89 ps, 8 code moves away from lock, 10.40 ps of DJ and a settling difference of 50%. The skew bench drives sel from a source and saw nothing wrong. The capture deck of the model bench at tt, rerun with sel written (the ring 21 ps a reference cycle slow), shows the counter at fault: sel rose for the first injected edge and fell 104 ps after it, as designed, but did not rise at all in the next interval, so the next reference was not injected, while the interval's count of 16 was right. With the counter's nodes written too, its terminal count t rose 264 ps, one ring period, after that next reference instead of before it: the counter lost one count in the cycle that the early reference cut short, so the sel flop armed a cycle late. The flops and clock tree, whose minimum gates the parasitics about doubled, no longer resolve the narrow p0 pulse that an early reference leaves. Why the loop, whose references come late, missed its captures too was not run down. The re-size was reverted in commit 2da1969 so that the landed loop keeps its rows, and it comes back with the counter mended and a loop run at tt that holds.
+The capture deck first used to trace this was run after the revert of 2da1969, and it included the reverted line and top beside the re-sized cells, which ran the ring 26 ps a period slow. The lost count seen there was that ring's, not the counter's, so the entry that blamed the counter's flops was wrong.
 
 ## Range at ss lost at twice the wires
 On the re-sized line at twice the wires (line bench with wirescale = 2, outside CI) band 0 ran at 3.41 GHz at ss against 4.0, where it ran at 4.22 GHz at 1x. The node wires (17.5 to 26.9 µm) and the bottom plates' 4% double with wirescale, and at band 0 the off bits pass their bottom plates to the node almost whole, about 12 fF more on every node. The overlap held (22.7% at ss) because the bits are sized between the two wire loads. Range at 2x needs the ring's fixed load cut or its drive raised further, which goes with the next re-size.
