@@ -43,6 +43,8 @@ def main():
         return 1
     print(f"# kolmad_ctrl in Icarus against the model fitted at {args.corners}, cases {', '.join(cases)}")
     failures = [failure for failure in results["failures"] if failure not in LISTED_MISSES]
+    for step in results.get("steps", []):
+        print(f"# {step}")
     for failure in results["failures"]:
         print(f"# {'LISTED MISS' if failure in LISTED_MISSES else 'FAIL'} {failure}")
     for miss in LISTED_MISSES:
@@ -52,6 +54,11 @@ def main():
     print(f"failures = {len(failures)}")
     print(f"listed_misses = {len(results['failures']) - len(failures)}")
     print(f"reset_unknown = {results['reset_unknown']}")
+    # after the band steps of the drift cases, against the early capture limit
+    if "drift" in cases:
+        margin = results["capture_margin_s"]
+        print(f"missed_injections = {results['missed_injections']}")
+        print(f"capture_margin_ps = {'nan' if margin is None else f'{margin * 1e12:.1f}'}")
     print(f"wall_s = {time.time() - started:.1f}")
     return 0
 

@@ -23,7 +23,7 @@ def known(signal):
 
 class Record:
     __slots__ = ("cycle", "band", "fine", "ndiv", "inj_en", "lock", "fail", "gear", "state", "cause",
-                 "bb", "capt", "deviation", "time")
+                 "bb", "capt", "deviation", "error", "time")
 
 
 class Loop:
@@ -105,6 +105,7 @@ class Loop:
         start = self.mdll.time
         bb, capt, div_edges, deviation = self.mdll.step(record.band, record.fine, record.ndiv, record.inj_en)
         record.bb, record.capt, record.deviation = bb, capt, deviation
+        record.error = self.mdll.error
         await Timer(DRIVE_DELAY_PS, unit="ps")
         dut.we.value = 0
         if self.writes:

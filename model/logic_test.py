@@ -5,6 +5,7 @@ corner, and records what it finds wrong. Results go to results.json with every
 failure named; the bench counts them.
 """
 import cocotb
+import numpy as np
 from cocotb.triggers import RisingEdge, Timer
 
 from model import params
@@ -26,12 +27,18 @@ LOCK_BAND_PS = 5.0
 # sign changes, so it follows the settled loop by 64 cycles and a little more.
 FLAG_DELAY = 96
 PHASES = 8
+# Drift cases: ratio and carries (in bits) a parameter set. The period scale makes
+# the ratio itself immaterial. The 4-bit carry at tt is the band 16 of DR-32.
+DRIFTS = {"tt": (16, (3, 4)), "ss": (15, (3,)), "ff": (16, (3,))}
 
 
 class Findings:
     def __init__(self):
         self.failures = []
         self.cases = 0
+        self.missed = 0
+        self.margins = []
+        self.steps = []
 
     def check(self, condition, message):
         if not condition:
@@ -124,37 +131,168 @@ async def relocks(loop, data, findings):
                            f"{FLAG_DELAY} after the loop settled")
 
 
-async def drift(loop, data, findings):
-    """A slow period ramp in lock runs the code to a rail; the band steps, lock drops
-    while the fast gear runs, and comes back."""
-    for sign in (1, -1):
-        tag = f"{data['corner']} drift {'slower' if sign > 0 else 'faster'}"
-        await loop.reset(params.model(data, seed=5))
-        loop.write(ADDR_NDIV, 16)
-        loop.write(ADDR_CTRL, ENABLE)
+def code_at(dco, band, period):
+    """Fine code, interpolated, at which the band runs at the given period."""
+    periods = [dco.period(band, fine) for fine in range(64)]
+    return float(np.interp(period, periods, np.arange(64)))
+
+
+def carry_path(dco, ratio, sign, bits=3):
+    """Carry, start band, start code and period scale of a drift whose band steps
+    cross a carry of the given number of bits, neither first nor last.
+
+    The carry lies between bands low and low + 1, nearest the ratio's lock band, and
+    a slower ring (sign 1) steps to faster bands. The scale puts the lock at the
+    start code, standing in for a temperature at which drift has brought the lock
+    there. The search can end one band faster than the start when code 0 of the
+    start band is within one count of the target (0.8%). The slower ring starts
+    1% above code 0 where the band allows, since one band faster would put the
+    carry first. The faster ring may start a band early, a step more.
+    """
+    target = REFERENCE / ratio
+    native = next((band for band in range(128) if dco.period(band, 63) >= target), 127)
+    period = 1 << (bits + 1)
+    low = min(range(period // 2 - 1, 127, period), key=lambda band: abs(band + 0.5 - native))
+    start = low + 2 if sign > 0 else low - 1
+    below_next = int(np.floor(code_at(dco, start, dco.period(start + 1, 0)) + 1e-6)) - 3
+    if sign > 0:
+        code = min(below_next, int(np.ceil(code_at(dco, start, 1.01 * dco.period(start, 0)) - 1e-6)))
+    else:
+        code = below_next
+    return low, start, code, float(target / dco.period(start, code))
+
+
+def band_steps(records, capture_limit):
+    """Band steps taken with injection on, each with what followed it up to the
+    next step: the restart code, missed injections (capture flag low while
+    injecting), the error of the first injected reference and the largest early
+    one (positive: reference early), and the first cycle with lock."""
+    steps = []
+    for index in range(1, len(records)):
+        before, after = records[index - 1], records[index]
+        if after.band != before.band and before.inj_en and after.inj_en:
+            steps.append(index)
+    found = []
+    for number, index in enumerate(steps):
+        window = records[index:steps[number + 1] if number + 1 < len(steps) else len(records)]
+        errors = [r.error for r in window if r.error is not None]
+        locked = next((r.cycle for r in window if r.lock), None)
+        found.append({"cycle": records[index].cycle, "from": records[index - 1].band, "to": records[index].band,
+                      "in_lock": bool(records[index - 1].lock), "restart": records[index].fine,
+                      "misses": sum(1 for r in window if r.inj_en and not r.capt),
+                      "first": errors[0] if errors else None,
+                      "early": max(errors) if errors else None,
+                      "over": max(errors) > capture_limit if errors else False,
+                      "locked": locked})
+    return found
+
+
+def check_steps(steps, sign, data, findings, tag):
+    """Every step one band the right way, no injection missed, no early error past
+    the capture limit, and lock back before the next step."""
+    limit = data["capture_limit_s"]
+
+    def timing(error):
+        if error is None:
+            return "none"
+        return f"{abs(error) * 1e12:.1f} ps {'early' if error > 0 else 'late'}"
+
+    for step in steps:
+        where = f"{tag}: step from band {step['from']} to {step['to']} at cycle {step['cycle']}"
+        restart = f"restart code {step['restart']}{'' if step['in_lock'] else ' out of lock'}"
+        findings.check(step["to"] == step["from"] - sign, f"{where} went the wrong way")
+        findings.check(step["misses"] == 0, f"{where}, {restart}: injections missed {step['misses']}")
+        findings.check(not step["over"], f"{where}, {restart}: reference {timing(step['early'])} against an "
+                       f"early capture limit of {limit * 1e12:.1f} ps")
+        findings.check(step["locked"] is not None, f"{where}: no lock before the next step or the end")
+        findings.missed += step["misses"]
+        findings.steps.append(f"{where}, {restart}: first reference {timing(step['first'])}, earliest "
+                              f"{timing(step['early'])}, lock at cycle {step['locked']}")
+        if step["in_lock"] and step["early"] is not None:
+            findings.margins.append(limit - step["early"])
+
+
+async def drift_run(loop, data, findings, ratio, sign, bits=3, write=None):
+    """Lock, then ramp the period until the band has stepped across the carry and
+    once more, and run 600 cycles after. With write, the ratio is written in lock
+    after the step across the carry, the run goes on to one step after the relock,
+    and a restart ends it."""
+    tag = f"{data['corner']} drift {'slower' if sign > 0 else 'faster'} N={ratio} across a {bits}-bit carry"
+    if write:
+        tag += f", NDIV write of {write}"
+    low, start, code, scale = carry_path(data["dco"], ratio, sign, bits)
+    await loop.reset(params.model(data, seed=5, scale=scale))
+    loop.write(ADDR_NDIV, ratio)
+    loop.write(ADDR_CTRL, ENABLE)
+    findings.cases += 1
+    record = await loop.run(COLD_LIMIT, until=lambda r: r.lock or r.fail)
+    if not findings.check(record.lock, f"{tag}: no lock before the ramp"):
+        return
+    allowed = (start,) if sign > 0 else (start, start - 1)
+    if not findings.check(record.band in allowed, f"{tag}: locked at band {record.band}, not {allowed}"):
+        return
+    first_band = record.band
+
+    # a fifth of the slow gear's slew, one code in 320 cycles
+    rate = loop.mdll.dco.fine_step(first_band) / 320 / REFERENCE
+    loop.mdll.drift_per_s = sign * rate / loop.mdll.dco.period(first_band, record.fine)
+    loop.mdll.drift_from = loop.mdll.time
+    first = len(loop.records)
+    # at most a whole fine range a step
+    limit = 320 * 64 * 4
+    last = low - 1 if sign > 0 else low + 2
+    across = low if sign > 0 else low + 1
+    path = list(range(first_band, last - sign, -sign))
+    expected = list(zip(path, path[1:]))
+
+    if write:
+        record = await loop.run(limit, until=lambda r: r.band == across or r.fail)
         record = await loop.run(COLD_LIMIT, until=lambda r: r.lock or r.fail)
-        if not findings.check(record.lock, f"{tag}: no lock before the ramp"):
-            continue
-        band = record.band
-        # a fifth of the slow gear's slew, one code in 320 cycles
-        rate = loop.mdll.dco.fine_step(band) / 320 / REFERENCE
-        loop.mdll.drift_per_s = sign * rate / loop.mdll.dco.period(band, record.fine)
-        loop.mdll.drift_from = loop.mdll.time
-        first = len(loop.records)
-        # a slower ring steps to a faster band, and a faster ring to a slower one
-        wanted = (lambda r: r.band < band) if sign > 0 else (lambda r: r.band > band)
-        record = await loop.run(25000, until=lambda r: wanted(r) or r.fail)
-        findings.cases += 1
-        if not findings.check(wanted(record) and not record.fail,
-                              f"{tag}: no band step from {band} (band {record.band}, fail {record.fail} "
-                              f"cause {record.cause})"):
-            continue
-        await loop.run(600)
-        records = loop.records[first:]
-        findings.check(not records[-1].fail, f"{tag}: ended in FAIL cause {records[-1].cause}")
-        findings.check(false_locks(records, data["skew_s"] * 1e12) == 0,
-                       f"{tag}: lock flag high outside the lock band")
-        findings.check(records[-1].lock, f"{tag}: no lock 600 cycles after the band step")
+        learned = int(loop.dut.stepper.width.value)
+        if findings.check(record.band == across and record.lock and learned > 0,
+                          f"{tag}: band {record.band}, lock {record.lock} and width {learned} before the write"):
+            loop.write(ADDR_NDIV, write)
+            await loop.run(6)
+            width = int(loop.dut.stepper.width.value)
+            findings.check(width == 0, f"{tag}: width {width} kept after the write")
+            record = await loop.run(RELOCK_LIMIT + 200, until=lambda r: (r.lock and r.ndiv == write) or r.fail)
+            findings.check(record.lock and record.ndiv == write, f"{tag}: no relock after the write")
+            relocked = record.band
+            record = await loop.run(limit, until=lambda r: r.band != relocked or r.fail)
+            if findings.check(record.band == relocked - sign, f"{tag}: no band step after the write"):
+                findings.check(record.fine == 0, f"{tag}: the first step after the write restarted at code "
+                               f"{record.fine}, not 0")
+            expected = expected[:path.index(across)] + [(relocked, relocked - sign)]
+    else:
+        await loop.run(limit, until=lambda r: r.band == last or r.fail)
+
+    await loop.run(600)
+    records = loop.records[first:]
+    steps = band_steps(records, data["capture_limit_s"])
+    taken = [(step["from"], step["to"]) for step in steps]
+    findings.check(taken == expected, f"{tag}: band steps {taken}, not {expected}")
+    findings.check(not records[-1].fail, f"{tag}: ended in FAIL cause {records[-1].cause}")
+    findings.check(false_locks(records, data["skew_s"] * 1e12) == 0, f"{tag}: lock flag high outside the lock band")
+    findings.check(records[-1].lock, f"{tag}: no lock 600 cycles after the last band step")
+    check_steps(steps, sign, data, findings, tag)
+
+    if write:
+        learned = int(loop.dut.stepper.width.value)
+        loop.write(ADDR_CTRL, ENABLE | RESTART)
+        await loop.run(6)
+        width = int(loop.dut.stepper.width.value)
+        findings.check(learned > 0 and width == 0, f"{tag}: width {learned} before a restart and {width} after")
+
+
+async def drift(loop, data, findings):
+    """A slow period ramp in lock runs the code to a rail again and again. Each band
+    step in lock restarts the fine code from the width the last one learned, on the
+    fast side, and drops lock while the fast gear runs (DR-32)."""
+    ratio, carries = DRIFTS.get(data["corner"], (16, (3,)))
+    for bits in carries:
+        for sign in (1, -1):
+            await drift_run(loop, data, findings, ratio, sign, bits)
+    await drift_run(loop, data, findings, ratio, 1, write=ratio + 1 if ratio < 16 else ratio - 1)
 
 
 async def rails(loop, data, findings):
@@ -287,4 +425,6 @@ async def logic_bench(dut):
     for data in sets:
         for case in given["cases"]:
             await globals()[case](loop, data, findings)
-    write_results({"failures": findings.failures, "cases": findings.cases, "reset_unknown": unknown})
+    write_results({"failures": findings.failures, "cases": findings.cases, "reset_unknown": unknown,
+                   "missed_injections": findings.missed, "steps": findings.steps,
+                   "capture_margin_s": min(findings.margins) if findings.margins else None})

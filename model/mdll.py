@@ -42,6 +42,8 @@ class Mdll:
         self.count = int(phase * 16) % 16
         self.injecting = False
         self.last_injection = None
+        # error of the last injected reference, captured or missed
+        self.error = None
 
     def scale_from(self, time, factor):
         """Stretch every period by factor from the given time on (a supply or load step)."""
@@ -83,6 +85,7 @@ class Mdll:
         period = self.period(band, fine, start)
         ratio = max(1, int(ratio))
         self.time = stop
+        self.error = None
 
         if not inj_en:
             # the detector still fires, at an arbitrary ring phase
@@ -102,6 +105,7 @@ class Mdll:
 
         natural = self.last_injection + ratio * period
         error = natural - stop
+        self.error = error
         noise = self.noise * self.random.standard_normal() if self.noise else 0.0
         bb = 1 if error + self.skew + noise > 0 else 0
 

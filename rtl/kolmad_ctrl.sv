@@ -151,10 +151,22 @@ module kolmad_ctrl
   assign stepping = running && !band_ovr_en && !hold
                     && (state == STATE_ACQUIRE || state == STATE_TRACK);
 
+  // The relock prediction reads the width on the cycle after a valid NDIV write,
+  // so the width is cleared one cycle later than the write.
+  logic forget;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      forget <= 1'b0;
+    else
+      forget <= ratio_write || restart;
+  end
+
   band_step stepper (
       .clk, .rst_n,
       .active(stepping),
       .locked(lock),
+      .clear(forget),
       .code(fine),
       .bb,
       .slow(gear),

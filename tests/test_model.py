@@ -15,6 +15,8 @@ from model.agreement import band_periods, settling_interval  # noqa: E402
 from model.dco import Dco, fit_bank, from_short_table  # noqa: E402
 from model.figures_test import corner_frequency, response  # noqa: E402
 from model.local import LocalDco  # noqa: E402
+from model.harness import Record  # noqa: E402
+from model.logic_test import Findings, band_steps, carry_path, check_steps  # noqa: E402
 from model.mdll import REFERENCE, Mdll  # noqa: E402
 
 import mismatch  # noqa: E402
@@ -197,3 +199,65 @@ Nlone y a 0 0 nmos_lvt l=20n nfin=1
     assert mismatch.offsets(list(found.items()), seed=3) == mismatch.offsets(list(found.items()), seed=3)
     with pytest.raises(ValueError):
         mismatch.device_instances("Xtop a y vdd 0 nowhere\n")
+
+
+class Linear:
+    def period(self, band, fine):
+        return 200e-12 + band * 8e-12 + fine * 0.25e-12
+
+
+def test_carry_path_puts_the_carry_between_the_steps():
+    # N = 16 locks in band 5; the nearest 3-bit carry is 7 to 8
+    low, start, code, scale = carry_path(Linear(), 16, 1)
+    assert (low, start, code) == (7, 9, 11)
+    assert scale * Linear().period(9, 11) == pytest.approx(REFERENCE / 16)
+    low, start, code, scale = carry_path(Linear(), 16, -1)
+    assert (low, start, code) == (7, 6, 29)
+    assert scale == pytest.approx(250e-12 / 255.25e-12)
+    assert carry_path(Linear(), 16, 1, bits=4)[:2] == (15, 17)
+
+
+def record(cycle, band, fine=10, inj_en=1, capt=1, error=-5e-12, lock=0):
+    made = Record()
+    made.cycle, made.band, made.fine, made.inj_en, made.capt, made.error, made.lock = (
+        cycle, band, fine, inj_en, capt, error, lock)
+    return made
+
+
+def test_band_steps_counts_misses_and_the_worst_early_error_after_each_step():
+    records = [record(0, 9, lock=1), record(1, 8, fine=26, error=-60e-12), record(2, 8, lock=1),
+               # a band change with injection off is the search, not a step
+               record(3, 8, inj_en=0, error=None), record(4, 5, inj_en=0, error=None), record(5, 5),
+               record(6, 4, fine=37, error=40e-12, capt=0), record(7, 4, error=12e-12, capt=1),
+               record(8, 4, lock=1)]
+    steps = band_steps(records, 34e-12)
+    assert [(s["from"], s["to"], s["restart"], s["in_lock"]) for s in steps] == [(9, 8, 26, True), (5, 4, 37, False)]
+    assert [s["misses"] for s in steps] == [0, 1]
+    assert steps[0]["early"] == pytest.approx(-5e-12) and not steps[0]["over"]
+    assert steps[1]["early"] == pytest.approx(40e-12) and steps[1]["over"]
+    assert steps[0]["first"] == pytest.approx(-60e-12) and steps[1]["first"] == pytest.approx(40e-12)
+    assert [s["locked"] for s in steps] == [2, 8]
+    # the worst error is found in either order
+    records[6].error, records[7].error = 12e-12, 40e-12
+    assert band_steps(records, 34e-12)[1]["early"] == pytest.approx(40e-12)
+    assert band_steps(records[:1], 34e-12) == []
+    with pytest.raises(AttributeError):
+        band_steps([record(0, 9), object()], 34e-12)
+
+
+def test_check_steps_fails_an_early_miss_a_wrong_way_step_and_no_lock():
+    data = {"capture_limit_s": 34e-12}
+    clean = {"cycle": 5, "from": 9, "to": 8, "in_lock": True, "restart": 26, "misses": 0,
+             "first": -40e-12, "early": -40e-12, "over": False, "locked": 90}
+    findings = Findings()
+    check_steps([clean], 1, data, findings, "case")
+    assert findings.failures == [] and findings.missed == 0
+    assert findings.margins == [pytest.approx(74e-12)]
+    # late by 40 ps is clean, early by 40 ps is past the limit and missed
+    early = dict(clean, early=40e-12, over=True, misses=3, locked=None)
+    findings = Findings()
+    check_steps([early], 1, data, findings, "case")
+    assert len(findings.failures) == 3 and findings.missed == 3
+    findings = Findings()
+    check_steps([clean], -1, data, findings, "case")
+    assert len(findings.failures) == 1 and "wrong way" in findings.failures[0]
