@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation (DR-1 to DR-13), a second reading of the plan found DR-14 to DR-18, the first loop was reviewed as netlists and runs (DR-19 to DR-25), and the plan for the remaining work was read once more (DR-26 to DR-30). Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where that test or run is not built yet, the row says so, and the item stands in ``signoff/pending``. DR-21, DR-22 and DR-28 were taken together with one re-size of the line. DR-24 and DR-29 wait for ``make wireload`` and the crossing runs.
+The plan was reviewed before design work by reading and hand calculation (DR-1 to DR-13), a second reading of the plan found DR-14 to DR-18, the first loop was reviewed as netlists and runs (DR-19 to DR-25), the plan for the remaining work was read once more (DR-26 to DR-30), and the calibrated loop was reviewed as netlists, RTL, parameter sets and runs (DR-31 to DR-35). Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where that test or run is not built yet, the row says so, and the item stands in ``signoff/pending``. DR-21, DR-22 and DR-28 were taken together with one re-size of the line. DR-24 and DR-29 wait for ``make wireload`` and the crossing runs.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,28 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
      - medium
      - The model bench measures the limit itself with a three-run bisection of the capture deck.
      - ``benches/capture.py`` (``early_limit``), printed by the model bench at each corner.
+   * - DR-31
+     - Every band bit carries the same fixed wire on its bottom plate, so a bit switches C²/(C + Cw): 87% of the LSB but almost all of the MSB, and the carry steps grow across the band code (the cause of the overlap miss at ss).
+     - high
+     - Each bit is sized so that its switched capacitance is binary with the fixed part of its bottom plate (wire and switch) taken at 1.5 times its 1× value, between the 1× and 2× wires, and every switch has the same RC (about 13 ps at tt). The band replica on refi follows the bank.
+     - Line bench at tt, ss and ff: row ``band_step_spread`` (largest carry step over the smallest, at most 1.5) and ``band_overlap`` at ss. The 2× figures wait for ``make wireload``. The skew bench at a band either side of the 63 to 64 carry is not built (``skew-band-carry`` in ``signoff/pending``).
+   * - DR-32
+     - A band step in lock restarts the fine code at the width learned at the step before, kept across NDIV writes and restarts, so with unequal carries the restart can land more than the early capture limit early and miss injections.
+     - high
+     - The restart lies on the fast side of the learned width by a factor of 1.42, the largest spread of the band steps at 2× wires (45/64 of the width toward a faster band, 91/64 toward a slower one), so the reference lands late. The width is cleared one cycle after an NDIV write or a restart.
+     - Logic bench drift cases: three band steps each way across a three-bit carry at ss N = 15, tt N = 16 (and the four-bit carry at band 16) and ff N = 16, each with the capture flag, missed injections and the earliest injected error checked against the set's capture limit after every step, and a case with an NDIV write between two steps. ``tests/rtl/tb_band_step.sv`` for the restart codes. The capture deck 10% beyond the limit is not run (``capture-beyond-limit``).
+   * - DR-33
+     - The loop rows at ss and ff and both mismatch rows stay outside CI for CPU.
+     - high
+     - Device parasitics first, then the two-run form at ss and ff.
+     - The parasitics are in every cell. The two-run form is not built, and the rows stay in ``signoff/pending``.
+   * - DR-34
+     - The jitter run starts in the automatic gear, so dj_pp_ps measures the fast gear's hunt rather than the slow gear's dither.
+     - high
+     - Start the ten cycles at the lock code with the slow gear forced and fail outside the slow gear.
+     - Not built (``jitter-slow-gear``).
+   * - DR-35
+     - The first-cycle check of 20 ± 2 ps passes by construction against a behavioural oscillator, and the +1.9 ps first-cycle offset at ff has no cause yet.
+     - medium
+     - Check the ten transistor cycles' first deviation against the bench's own table and find the ff offset.
+     - Not built (``first-deviation-table``).

@@ -79,7 +79,8 @@ module fine_loop
   // and the lock point is at the rail.
   assign wide_swing = top - bottom >= 14'd384 || accumulator[13:8] == 6'd0
                         || accumulator[13:8] == 6'd63;
-  assign boundary = 7'((swing + 15'd256) >> 9);
+  // 16 bits: two turns near the top rail add up past 15 bits with the rounding
+  assign boundary = 7'(({1'b0, swing} + 16'd256) >> 9);
   always_comb begin
     if (boundary == 7'd0)
       park = {6'd0, 8'd2};

@@ -13,12 +13,16 @@ module tb_gear;
 
   int release_edge;
   int boundary;
+  int rail_period;
 
   // Ring model: slow (bb high) whenever the code that ran during the cycle is at
   // or above the boundary. The code that ran before edge k is the one set at edge k-1.
   function automatic logic detector(input int k);
     if (k < 1 || boundary == 0)
       return 1'b0;
+    // lock point just past code 63, where only an odd noisy decision reads slow
+    if (rail_period != 0)
+      return code_after[k - 1] == 6'd63 && k % rail_period == 0;
     return code_after[k - 1] >= 6'(boundary);
   endfunction
 
@@ -86,6 +90,7 @@ module tb_gear;
 
   initial begin
     boundary = 0;
+    rail_period = 0;
     release_edge = 0;
     bb = 1'b0;
     wait (rst_n === 1'b1);
@@ -144,6 +149,25 @@ module tb_gear;
     wait_edges(2);
     if (fine !== 6'd36)
       fail_check("FINE_OVR did not force the code");
+
+    // Lock point at the top rail: the fast gear's turns all lie near the top, and
+    // the slow gear must start there, not wrap to code 0.
+    rail_period = 4;
+    write_register(ADDR_FINE_OVR, 16'h8000 | 16'd58);
+    wait_edges(3);
+    release_edge = edge_count + 2;
+    write_register(ADDR_FINE_OVR, 16'd58);
+    wait_edges(60);
+    shift_edge = 0;
+    for (int e = release_edge + 1; e <= edge_count && shift_edge == 0; e++)
+      if (gear_after[e] === 1'b1)
+        shift_edge = e;
+    if (shift_edge == 0)
+      fail_check("no gear change at the top rail");
+    for (int e = shift_edge; e <= edge_count; e++)
+      if (code_after[e] < 6'd62)
+        fail_check($sformatf("code %0d at edge %0d after the gear change at the top rail",
+                             code_after[e], e));
 
     finish_test("tb_gear");
   end

@@ -9,7 +9,7 @@ kolmad is a multiplying DLL for the PHY of a wide stacked-memory interface. It m
                '-refc-+     v          '----------|inject_mux|-->inv-->inv-->inv-->inv--+
                       v  +-----------+            +----^-----+   every node carries a     |
           registers <--> kolmad_ctrl |   sel ----------'          band bank and a fine bank|
-                      |  (RTL)       |<--div-- counter <-- p0, fb <-----------------------+
+                      |  (RTL)       |<--div-- counter <-- p3, fb <-----------------------+
                       '-- band, fine, ndiv, inj_en --> banks, counter
                                          out_buffer <-- p3 --> clk_out (20 fF)
 ```

@@ -44,7 +44,7 @@ The five band banks hold 272 of the 319 µm² that the blocks need. Laid out as 
 
 The line is five slices of 6.0 µm by 11.2 µm side by side, one slice for each ring node. From the bottom, a slice holds the fine bank with Cfix over it (4 rows), band bits 0 to 5 (132 fF, 27.0 µm²), a stage band of 4 rows with the node's driver, and the MSB (134 fF, 27.4 µm²). Each bit's switch and code inverters sit under its own capacitor. Splitting the band bank at its MSB puts about half of the node's load on each side of the driver, so every node is fed from its middle.
 
-The slices are placed in the order p0, p4, p1, p3, p2 from the left. No node then passes more than one other slice on its way to the next stage, and p0 and p4, which the counter and the detector tap, end up next to those blocks. A column 1.4 µm wide at the left of the line holds the counter at the top, the reference buffer just below the level of the stage band and the detector with its threshold reference below that. The output buffer sits in one row above the slice of p3, at the IP's top edge. The code lines come up from the logic into a channel under the line.
+The slices are placed in the order p0, p4, p1, p3, p2 from the left. No node then passes more than one other slice on its way to the next stage, and p0 and p4, which the counter and the detector tap, end up next to those blocks. This order was chosen while the counter's clock tap was on p0. The counter is now clocked from p3 (`doc/failures.md`), whose slice lies about 18 µm from the counter's column, so either p3 or the tap's output needs about 3 fF more wire than the wires below give. That wire is not in the netlists yet and the slice order has not been redone for it. A column 1.4 µm wide at the left of the line holds the counter at the top, the reference buffer just below the level of the stage band and the detector with its threshold reference below that. The output buffer sits in one row above the slice of p3, at the IP's top edge. The code lines come up from the logic into a channel under the line.
 
 ```
   y (um)
