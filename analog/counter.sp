@@ -325,11 +325,11 @@ Xdone doneb done vdd vss counter_inv
 * The inj_en term keeps a power-up arm state from stalling the ring when no
 * reference edge comes to release it.
 * The mux select gates and its selb inverter are about 280 fins, 10 fF with their
-* parasitics and the wire to the mux, and sel must rise within 0.6 T of clk falling
-* less the capture limit. Three inverters of 4, 13 and 42 fins after the NAND (4 fin
-* stack, 3 fin pull-ups) keep each stage near a fanout of three, where the NAND into a
-* 14 fin driver took 67 ps at ss. arm is taken from the flop's 2 fin stage, not its
-* 1 fin buffer, to save a gate delay.
+* parasitics and the wire to the mux. 14 fins turn that in about 12 ps at tt, and the
+* NAND ahead of them (4 fin stack, 3 fin pull-ups) sees a fanout of about five. arm is taken from
+* the flop's 2 fin stage, not its 1 fin buffer, to save a gate delay. Three tapered
+* inverters in place of the 14 fin one gained 6 ps on the rise at ss but cost 30 ps on
+* the release, which must come before fb rises again, 0.4 T after the injected edge.
 Nselx1 selx arm sm vss nmos_lvt l=20n nfin=4
 Nselx2 sm doneb sm2 vss nmos_lvt l=20n nfin=4
 Nselx5 sm2 injc vss vss nmos_lvt l=20n nfin=4
@@ -339,14 +339,8 @@ Nselx6 selx injc vdd vdd pmos_lvt l=20n nfin=3
 Cwsm sm vss {0.15f*wirescale*cspread}
 Cwsm2 sm2 vss {0.15f*wirescale*cspread}
 Cwselx selx vss {0.15f*wirescale*cspread}
-Nseldrive1n seldrive1 selx vss vss nmos_lvt l=20n nfin=4
-Nseldrive1p seldrive1 selx vdd vdd pmos_lvt l=20n nfin=4
-Cwseldrive1 seldrive1 vss {0.15f*wirescale*cspread}
-Nseldrive2n seldrive2 seldrive1 vss vss nmos_lvt l=20n nfin=13
-Nseldrive2p seldrive2 seldrive1 vdd vdd pmos_lvt l=20n nfin=13
-Cwseldrive2 seldrive2 vss {0.15f*wirescale*cspread}
-Nsel1 sel seldrive2 vss vss nmos_lvt l=20n nfin=42
-Nsel2 sel seldrive2 vdd vdd pmos_lvt l=20n nfin=42
+Nsel1 sel selx vss vss nmos_lvt l=20n nfin=14
+Nsel2 sel selx vdd vdd pmos_lvt l=20n nfin=14
 Cwsel sel vss {0.15f*wirescale*cspread}
 * sel's wire to the mux (doc/floorplan.md)
 Cwiresel sel vss {sel_length*0.176f*wirescale*cspread}
@@ -374,9 +368,7 @@ Cpgdoneb doneb vss {7*cgfin + 2*cgnet}
 Cpgfbb fbb vss {4*cgfin + 2*cgnet}
 Cpgrefib refib vss {4*cgfin + 2*cgnet}
 Cpgdone done vss {4*cgfin + 2*cgnet}
-Cpgselx selx vss {8*cgfin + 2*cgnet}
-Cpgseldrive1 seldrive1 vss {26*cgfin + 2*cgnet}
-Cpgseldrive2 seldrive2 vss {84*cgfin + 2*cgnet}
+Cpgselx selx vss {28*cgfin + 2*cgnet}
 Cpginjc injc vss {7*cgfin + 2*cgnet}
 Cpgtb tb vss {4*cgfin + 2*cgnet}
 Cpdckd ckd vss {8*cdfin + 2*cdnet}
@@ -390,9 +382,7 @@ Cpddm3 dm3 vss {6*cdfin + cdnet}
 Cpdselx selx vss {13*cdfin + 2*cdnet}
 Cpdsm sm vss {8*cdfin + cdnet}
 Cpdsm2 sm2 vss {8*cdfin + cdnet}
-Cpdseldrive1 seldrive1 vss {8*cdfin + 2*cdnet}
-Cpdseldrive2 seldrive2 vss {26*cdfin + 2*cdnet}
-Cpdsel sel vss {84*cdfin + 2*cdnet}
+Cpdsel sel vss {28*cdfin + 2*cdnet}
 Cpddiv div vss {4*cdfin + 2*cdnet}
 Cpmclkbckd clkb ckd {8*cgdfin}
 Cpmckdckn ckd ckn {16*cgdfin}
@@ -410,8 +400,6 @@ Cpmdonebsm doneb sm {4*cgdfin}
 Cpminjcsm2 injc sm2 {4*cgdfin}
 Cpmdonebselx doneb selx {3*cgdfin}
 Cpminjcselx injc selx {3*cgdfin}
-Cpmselxseldrive1 selx seldrive1 {8*cgdfin}
-Cpmseldrive1seldrive2 seldrive1 seldrive2 {26*cgdfin}
-Cpmseldrive2sel seldrive2 sel {84*cgdfin}
+Cpmselxsel selx sel {28*cgdfin}
 Cpmtbdiv tb div {4*cgdfin}
 .ends counter

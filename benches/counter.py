@@ -388,7 +388,7 @@ def evaluate_lock(waves, ratio, supply):
     if references.size < 5:
         raise MeasurementError("the lock run holds fewer than five reference edges")
     clock_rises = crossings(time, waves["p0"], half, True)
-    clock_falls = crossings(time, waves["p0"], half, False)
+    fb_rises = crossings(time, waves["fb"], half, True)
     div_rises = crossings(time, waves["div"], half, True)
     sel_rises = crossings(time, waves["sel"], half, True)
     sel_falls = crossings(time, waves["sel"], half, False)
@@ -398,7 +398,8 @@ def evaluate_lock(waves, ratio, supply):
     errors += sum(value_at(time, waves["sel"], locked) < half)
     for edge in locked:
         rise = sel_rises[(sel_rises < edge) & (sel_rises > edge - REFERENCE_PERIOD)]
-        if rise.size != 1 or np.any((clock_falls > rise[0]) & (clock_falls < edge)):
+        # sel must rise in the ring's last cycle before the edge, after fb's last rise
+        if rise.size != 1 or np.any((fb_rises > rise[0]) & (fb_rises < edge)):
             errors += 1
     injected = sel_rises[sel_rises > references[1]]
     released = sel_falls[sel_falls > references[1]]

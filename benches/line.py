@@ -180,8 +180,8 @@ Xtapclk p3 clkb vdd 0 tap_inv
 Cclkb clkb 0 {{{CLOCK_TAP_FINS * GATE_PER_FIN:.4g}*cspread}}
 Xtapfb p4 fbb vdd 0 tap_inv
 Cfbb fbb 0 {{{FB_TAP_FINS * GATE_PER_FIN:.4g}*cspread}}
-Nsel1 sel vdd 0 0 nmos_lvt l=20n nfin=42
-Nsel2 sel vdd vdd vdd pmos_lvt l=20n nfin=42
+Nsel1 sel vdd 0 0 nmos_lvt l=20n nfin=14
+Nsel2 sel vdd vdd vdd pmos_lvt l=20n nfin=14
 Cwsel sel 0 {{0.15f*wirescale*cspread}}
 
 * detector input pair on fb

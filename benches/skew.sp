@@ -46,10 +46,10 @@ Xvth vth vdd 0 vth_replica
 Xdet refs p4 vth bb bbn vdd 0 saff
 Cbb bb 0 {0.18f*cspread}
 
-* sel from the counter's 42 fin driver and its wire to the mux
+* sel from the counter's 14 fin driver and its wire to the mux
 Rsel selsrc selx 500
-Nsel1 sel selx 0 0 nmos_lvt l=20n nfin=42
-Nsel2 sel selx vdd vdd pmos_lvt l=20n nfin=42
+Nsel1 sel selx 0 0 nmos_lvt l=20n nfin=14
+Nsel2 sel selx vdd vdd pmos_lvt l=20n nfin=14
 Cwsel sel 0 {0.15f*wirescale*cspread}
 Cwiresel sel 0 {6.1*0.176f*wirescale*cspread}
 
