@@ -328,8 +328,9 @@ Xdone doneb done vdd vss counter_inv
 * parasitics and the wire to the mux. 14 fins turn that in about 12 ps at tt, and the
 * NAND ahead of them (4 fin stack, 3 fin pull-ups) sees a fanout of about five. arm is taken from
 * the flop's 2 fin stage, not its 1 fin buffer, to save a gate delay. Three tapered
-* inverters in place of the 14 fin one gained 6 ps on the rise at ss but cost 30 ps on
-* the release, which must come before fb rises again, 0.4 T after the injected edge.
+* inverters in place of the 14 fin one gained 6 ps on the rise at ss and lost 3 ps on
+* the release, which has no margin there: it must come before fb rises again, 0.4 T
+* after the injected edge.
 Nselx1 selx arm sm vss nmos_lvt l=20n nfin=4
 Nselx2 sm doneb sm2 vss nmos_lvt l=20n nfin=4
 Nselx5 sm2 injc vss vss nmos_lvt l=20n nfin=4

@@ -189,7 +189,14 @@ def sweep(folder, band, fine, period, offsets, centre, vdd, loads=None, extra=""
         return DECK.read_text().replace("\nrun\n", "\n" + extra + "run\n")
 
     # the deck is the same for every run; stimulus.inc carries the cap
-    log, _ = spice.run_with_retries(make, folder, stop_time(offsets), STEPS)
+    try:
+        log, _ = spice.run_with_retries(make, folder, stop_time(offsets), STEPS)
+    except spice.TimestepStop:
+        # With some mismatch seeds KLU finds no operating point where ngspice's
+        # own sparse solver does (offset seed 5 at tt), so the last try drops it.
+        print(f"# {Path(folder).name}: no operating point with KLU, run again without it", file=sys.stderr)
+        log, _ = spice.run_with_retries(lambda step: make(step).replace(" rshunt=1e9 klu", " rshunt=1e9"),
+                                        folder, stop_time(offsets), STEPS[:1])
     t, refs, refi, fb, p0, bb, sel = spice.read_vectors(folder / "skew.txt")
     rows, fb_fall, p0_rise = cycles_of(t, refs, refi, fb, p0, bb, vdd, period, len(offsets))
     references = np.array([row["refs"] for row in rows])

@@ -43,7 +43,7 @@ kolmad is a multiplying DLL for the PHY of a wide stacked-memory interface. It m
 
 Every figure is pre-layout. Every column marked neither outside CI nor otherwise comes from `.ci/run` on a clean clone of commit a59c1d5 (band replica on refi, hand-over at a code and a half), confined to two cores (`taskset -c 0,1`) with an empty HOME: SIGNOFF OPEN in 4,734 s (78.9 minutes) of wall time. The line and divider figures of that run are the same as those of cf014a6 to the digits shown. "Transistors" means the schematic in ngspice; "model" means the loop model of `model/`, fitted at that corner from the model bench's own transistor runs, with the RTL in Icarus. The loop bench runs at tt alone in CI; its ss and ff columns come from runs outside CI on commit 3c6df47 (`doc/datasheet.md`), and those rows stay open in `signoff/pending`. The mismatch bench runs outside CI for its CPU.
 
-The schematic still carries no device parasitics beyond 0.15 fF a net. `make parasitics CORNER=tt` compares each hand-written cell with its counterpart among the kit's extracted cells, and a rule of lumped capacitors by fins and nets brings them within 7.5% at tt, ss and ff. A re-size of the line for that rule and for the wires of `doc/floorplan.md` met range, overlap (21.9% at ss) and fine step at every corner, but on it the whole loop at tt missed most of its captures, because the counter lost a count on a cycle cut short by an early reference and its sel came a cycle late, so it was reverted. `doc/datasheet.md` and `doc/failures.md` give its runs, and `signoff/pending` what stays open.
+Every cell carries lumped device parasitics by fins and by net, fitted to the kit's extracted cells (`make parasitics`, row `cell_parasitics`), and every long net carries its wire from `doc/floorplan.md` in the block that drives it. The line, mux, reference buffer and counter were re-sized once for both. The counter is clocked from p3, two ring stages ahead of p0, so that sel rises well ahead of fb with the slower gates (`doc/failures.md`).
 
 `doc/datasheet.md` gives every figure with its run and each bench's CPU, and `signoff/pending` lists every row that is not met or not built yet.
 

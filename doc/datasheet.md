@@ -2,24 +2,32 @@
 
 kolmad is a multiplying DLL for the PHY of a wide stacked-memory interface. It takes a 250 MHz reference and gives N × 250 MHz for N from 8 to 16 (2.0 to 4.0 GHz), in ASAP7 low-threshold FinFETs at 0.7 V ±5% from −40 to 125 °C. Every figure below names the run that made it and says whether it comes from transistors (schematic, pre-layout) or from the model. Nothing here is extracted from a layout. CPU figures of runs before commit 3c4db5b are ngspice's own "Total analysis time", which is elapsed time and exceeds the CPU time when runs share cores; from that commit on, the benches print the CPU time the kernel counted for each ngspice process.
 
-## Device parasitics (not landed)
+## Device parasitics and the re-size for them
 
-The ASAP7 cards carry no junctions and no fringe capacitance. The parasitics bench (`benches/parasitics.py`) drives each hand-written cell beside its counterpart among the kit's extracted cell netlists, through a source resistance with 25 ps edges, and compares the charge they take. A rule of lumped capacitors by fins and by net (0.018 fF a fin on a gate, 0.0115 fF a fin from gate to drain, 0.0075 fF a fin on a diffusion node off the rails, and 0.031 fF for a gate net and 0.027 fF for a diffusion net, once for the n devices and once for the p devices) brings the input, output and switched capacitance of every pair within 7.5% at tt, ss and ff (transistors, runs outside CI). The varactor unit with the rule switches 65.0 aF against the kit NOR2xp33's 62.3 aF at tt, where the bare unit in the landed circuits switches 33 aF. The output-to-input part alone misses by up to 22% on the smallest gates. The bench takes 4.5 to 5.7 s of CPU a corner.
+The ASAP7 cards carry no junctions and no fringe capacitance, so every hand-written cell now carries lumped capacitors by fins and by net, fitted to the kit's extracted cell netlists: 0.018 fF a fin on a gate, 0.0115 fF a fin from gate to drain and 0.0075 fF a fin on a diffusion node off the rails, and 0.031 fF (gate) and 0.027 fF (diffusion) a net for the n devices and again for the p devices on it. The parasitics bench (`benches/parasitics.py`, bench `parasitics`) drives each cell beside its kit counterpart through a source resistance with 25 ps edges and compares the charge they take. At tt, ss and ff (transistors, runs outside CI on the working tree of this re-size) the input, output and switched capacitance of every pair agrees within 7.5% (row `cell_parasitics`, at most 10%); the varactor unit switches 65.0 aF against the kit NOR2xp33's 62.3 aF at tt, where the bare schematic unit switched 33 aF. The output-to-input part alone misses by up to 22% on the smallest gates (INVxp33, NAND2xp33, NOR2xp33), since the kit couples the pin next to the output more than the other, which no rule by fins and nets can carry. It is printed as `worst_miller_error_pct` and listed in `signoff/pending`. The bench takes 4.5 to 5.7 s of CPU a corner.
 
-The rule, the floorplan's wires (`doc/floorplan.md`) and a re-size of the line for both were made in commits a549ea0 and 65b20ff and then reverted, because the whole loop at tt failed on them. The line bench on that re-size (transistors, outside CI, the CI's settings at each corner):
+`doc/floorplan.md` gives the analog top's floorplan and its long nets, with wire capacitance from the ASAP7 platform's RC settings of the OpenROAD flow scripts. Each long net's wire is a capacitor in the block that drives it, with its length as an instance parameter (p0 to p4 at 17.5 to 26.9 µm and 0.16 fF/µm, refi 3.8 µm, refs 2.6 µm, sel 6.1 µm, clk_out 2.0 µm), and each band bit's bottom plate carries 4% of its capacitor. None needs series resistance. The node plate's 4% is not in the schematic yet (`signoff/pending`, node-plate-share).
+
+With both in, the line was re-sized once. The varactor's switched charge doubled, so the stages went from 28 to 62 fins (124 in the mux) and the band bank from 1.04 fF to 2.62 fF a step. Each band bit is sized so that its switched capacitance C²/(C + C_bottom) is binary with its 0.15 fF bottom-plate wire taken at 1.5 times its value, which by that rule keeps every carry within 9% of the mean at 1× and 7% at 2× wires (DR-31), and every switch has about one fin a fF, the same RC of about 13 ps on every bit, so that the share of a capacitor that the switch's resistance hides is common to all bits (`doc/failures.md`). The fixed load of 10 fF a node is gone. The band replica on refi follows the bank's arrangement at 0.47 fF a band unit behind a 24-fin driver, and the detector clock's delay has two more stages.
+
+The line bench on the re-sized line (transistors, bench `line` in the two-core sign-off run of `.ci/run` on a clean clone of commit 7847386):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Band 0 fine 0 (GHz) | 6.041 | 4.219 | 8.451 | at least 4.0 |
-| Band 127 fine 63 (GHz) | 1.202 | 0.768 | 1.885 | at most 2.0 |
-| Least band overlap (%) | 27.8 | 21.9 | 34.3 | at least 15 |
-| Largest fine step (ps) | 0.171 | 0.236 | 0.132 | at most 0.3 |
-| Band steps, largest over smallest | 1.32 | 1.34 | 1.31 | |
-| CPU (s) | 406.8 | 516.3 | 432.4 | |
+| Band 0 fine 0 (GHz) | 6.056 | 4.227 | 8.473 | at least 4.0 |
+| Band 127 fine 63 (GHz) | 1.202 | 0.768 | 1.887 | at most 2.0 |
+| Least band overlap (%) | 27.9 | 22.0 | 34.4 | at least 15 |
+| Largest fine step (ps) | 0.168 | 0.236 | 0.121 | at most 0.3 |
+| Smallest fine step (ps) | 0.093 | 0.136 | 0.061 | |
+| Band steps, largest and smallest (ps) | 5.41, 4.08 | 8.68, 6.49 | 3.33, 2.54 | |
+| Band step spread | 1.33 | 1.34 | 1.31 | at most 1.5 (project's own row) |
+| CPU (s), time points | 477.2, 52,661 | 621.0, 67,491 | 464.8, 45,712 | |
 
-At twice the wires (the same bench with wirescale = 2 and window guesses 1.3 times longer, outside CI) the least overlap was 28.7%, 22.7% and 34.9% at tt, ss and ff, with no gap between bands and band steps within 1.42 of each other, but band 0 ran at 4.98, 3.41 and 7.14 GHz, so the range at ss does not hold twice the wires.
+The least overlap at ss was 7.7% before (DR-22), and this is the third attempt at it, made at the cause that DR-31 found. The line bench's CPU fell by 30 to 35% against the sign-off run of ba1c593, because the parasitics remove the sub-femtofarad nodes that held its caps short. The smallest fine step at ff, 0.061 ps at band 0, makes the loop's 20 ps preset about 16 codes at ff near 4 GHz, which lengthens lock there (the loop at ff is not run on the re-sized line). The range margin at ss, 5.7% above 4.0 GHz at band 0, is smaller than before (13.6%), and two rail cases of the logic bench show it (below).
 
-The model bench on it gave cold start 6.31, 5.83 and 4.86 µs and relock 1.752, 1.808 and 1.756 µs at tt, ss and ff, and the offset bench at tt 6.57 ps of DJ with the worst of 20 seeds (18.72 ps with the planted refi driver fault). The loop bench at tt (transistors with the RTL in d_cosim, outside CI, 2,601 s of wall time) missed 27 of its 40 captures and gave 8 code moves away from lock, 10.40 ps of DJ, 1.52 mW and a settling difference of 50%, so it could not land. `doc/failures.md` gives the cause as found so far, and `signoff/pending` lists what stays open. Everything below describes the landed circuits, before the parasitics.
+With the parasitics the counter's small gates slowed more than the ring, whose band code brings it back to 4 GHz. Clocked from p0, sel then rose only about 6 ps ahead of fb at 4 GHz, and the capture flag, which reads sel at refs, missed references in lock (`doc/failures.md`). The counter is now clocked from p3, two ring stages ahead of p0. The model bench's bisection of the early capture limit on this commit (transistors, runs outside CI with the sign-off run's settings) gives at least 28.5 ps at tt (every trial that band 17 reaches was clean), 20 ps clean and 26.6 ps lost at ss, and 65.6 ps clean and 73.5 ps lost at ff, against 43.6, 34.2 and at least 48.9 ps before the parasitics. At ss the tap, the arm flop and the sel path take about 115 ps of the 150 ps between p3 falling and fb falling, so the limit there is what the gates leave. The logic's restart after a band step lands late by construction (DR-32), and the loop's preset is fast. The counter bench (`make counter`, outside CI, transistors) gives no start miss and no lock error at ss and ff, with sel rising at least 34.2 ps (ss) and 82.2 ps (ff) ahead of fb falling, but at ss sel is released 3 ps after fb rises again in two lock runs at N = 16, which `signoff/pending` lists.
+
+In the sections that follow, figures that name a run before this re-size describe the circuits before it.
 
 ## Corner pilot
 
@@ -95,21 +103,23 @@ The divider bench (`benches/divider.py`, bench `divider`) clocks the counter thr
 
 The model (`model/`) steps the loop edge by edge: the ring period from T(band, fine) fitted to the model bench's own line table (20 settings: every band carry type at fine 0 and a few fine codes near mid-span), injection that resets the phase each reference cycle unless the ring is more than the early capture limit slow, the detector with the static skew from the skew run and 1.0 ps rms of noise (the plan's budget, not a simulated figure), the counter, and drift as a period ramp. The logic runs in Icarus under cocotb against it. The model bench (`benches/model_bench.py`, bench `model`) fits the model at its corner and gives cold start (9 ratios by 8 phases, worst), relock (16 to 8, 8 to 16, 12 to 13 and 9 to 16, by 8 phases, worst, with each relock's band moves printed) and the bandwidth of each gear (a sinusoidal period disturbance of two fine codes, the frequency at 3 dB of loss). `make model` writes the fitted parameters to `tests/cases/model_CORNER.toml`.
 
-From the sign-off run of cf014a6 outside CI (model, fitted at each corner from that bench's own transistor runs):
+From the two-core sign-off run of 7847386 (model, fitted at each corner from that bench's own transistor runs on the re-sized circuits):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Cold start, worst of 9 ratios by 8 phases (µs) | 6.76 | 5.26 | 7.388 | at most 10 |
-| Relock, worst of 4 changes by 8 phases (µs) | 1.04 | 1.752 | 1.796 | at most 2 |
-| Fast-gear bandwidth (MHz) | 21.23 | 21.68 | 21.83 | at most 25 |
-| Slow-gear bandwidth (MHz) | 0.478 | 0.488 | 0.472 | at most 1 |
-| Static skew at the 4 GHz band (ps, transistors) | −5.34 | −4.53 | −4.86 | |
-| Early capture limit, largest clean / smallest lost (ps) | 43.5 / 50.6 | 34.2 / 40.0 | 48.9 / 80.0 | |
-| Mean fine step near 4 GHz (ps, transistors) | 0.148 | 0.183 | 0.120 | |
+| Cold start, worst of 9 ratios by 8 phases (µs) | 6.296 | 5.812 | 7.828 | at most 10 |
+| Relock, worst of 4 changes by 8 phases (µs) | 1.74 | 1.872 | 1.744 | at most 2 |
+| Fast-gear bandwidth (MHz) | 22.37 | 21.25 | 20.75 | at most 25 |
+| Slow-gear bandwidth (MHz) | 0.453 | 0.471 | 0.442 | at most 1 |
+| Static skew at the 4 GHz band (ps, transistors) | +0.20 | −1.44 | +1.47 | |
+| Early capture limit, largest clean / smallest lost (ps) | 28.5 / – | 20.0 / 26.6 | 65.6 / 73.5 | |
+| Model bench CPU (s) | 397.0 | 556.6 | 495.1 | |
+
+At tt every trial that band 17 reaches was clean, so the limit there is at least 28.5 ps. At ss no trial above the bisection's 20 ps lower bound was clean, and the model takes 20 ps. Before the parasitics (sign-off run of cf014a6) the table read cold start 6.76, 5.26 and 7.388 µs, relock 1.04, 1.752 and 1.796 µs, and early capture limits of 43.5, 34.2 and at least 48.9 ps.
 
 In the run of 5e34256 before it, the relock at ff was 3.356 µs (16 to 8, phase 0: bands 119, 120, 118, 120, 832 cycles), over its limit. The band search now brackets the target between the bands it has counted (`doc/failures.md`), and the same case takes 449 cycles. The fast gear's hand-over of f2e44c5 (`doc/failures.md`) leaves these figures unchanged: against the same parameter sets, outside CI, cold start, relock and both bandwidths came out the same at all three corners. At ff all three capture runs were clean and all three ran at fine code 63 of band 42: the trials of 65 and 72 ps lie beyond the slowest code of the 4 GHz band, which is 48.9 ps a cycle slow, so the limit there is at least 48.9 ps and the 80 ps is the bisection's starting bound, not a measured loss. The model takes the clean 48.9 ps, the safe side. The bisection now stops when a trial lands on a code it has already run, which saves the two repeated runs at ff: its capture CPU fell from 316.3 s in the run of 5e34256 to 80.6 s.
 
-The logic bench (`benches/logic.py`, bench `logic`, `make logic`) runs `kolmad_ctrl` against the parameter sets of tt, ss and ff in `tests/cases`: cold start at every N over 8 phases, the four relocks over 8 phases, a drift ramp each way through a band step, the ring slow at code 0 and fast at code 63 after the search at start-up and in relock, NDIV writes of 7, 17, 0 and 40 and valid writes in search, acquisition, relock and band stepping, a ring whose band 0 is too slow for N = 16, and a reset test that fails on any unknown output. In the sign-off run of cf014a6 outside CI: 456 cases, no failure and no unknown output after reset, 303.0 s of wall time (256.4 s in the two-core CI run of ba1c593). The parameter sets in `tests/cases` are now those that `make model` wrote on commit 5cfea05; with them and the earlier logic, 2 relocks at ff flagged lock late (`doc/failures.md`). With the bracketing band search and the fast gear's hand-over of f2e44c5, runs outside CI gave 456 cases, no failure and no unknown output, both on those sets (281 s) and on the sets they replaced (407 s, on a busier machine).
+The logic bench (`benches/logic.py`, bench `logic`, `make logic`) runs `kolmad_ctrl` against the parameter sets of tt, ss and ff in `tests/cases`: cold start at every N over 8 phases, the four relocks over 8 phases, a drift ramp each way through three band steps across a three-bit carry (and the four-bit carry at band 16 at tt) with the capture flag, the missed injections and the earliest injected error checked against the set's capture limit after every step, the same drift with an NDIV write between two steps, the ring slow at code 0 and fast at code 63 after the search at start-up and in relock, NDIV writes of 7, 17, 0 and 40 and valid writes in search, acquisition, relock and band stepping, a ring whose band 0 is too slow for N = 16, and a reset test that fails on any unknown output. A band step in lock restarts the fine code on the fast side of the learned width (45/64 of it toward a faster band, 91/64 toward a slower one, for band steps that spread by up to 1.42), so that the reference lands late, and an NDIV write or a restart clears the width (DR-32). In the two-core sign-off run of 7847386, on the committed parameter sets, which `make model` wrote on the same circuits: 461 cases, no failure, no unknown output after reset, no missed injection and 13.7 ps of least capture margin after a band step, 225.8 s of wall time, with four listed misses (`benches/logic.py`, `signoff/pending`): the two rail cases at ss that the range margin leaves in FAIL "range", the ff drift case with an NDIV write, whose relock ends a band slower than the case expects, and an NDIV write of 9 during band stepping at ff, whose relock lands in a 0.45 ps gap of the model's band table between bands 95 and 96. The fine loop's park at the gear change overflowed 15 bits when the lock point lay at the top rail and parked at code 0 (two ss cases on these sets, `tests/rtl/tb_gear.sv` now covers it).
 
 ## Loop
 
