@@ -18,30 +18,32 @@ kolmad is a multiplying DLL for the PHY of a wide stacked-memory interface. It m
 
 | Row (limit) | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|
-| Highest frequency, band 0 fine 0 (GHz, at least 4) | 6.450 | 4.544 | 8.814 | line | transistors |
-| Lowest frequency, band 127 fine 63 (GHz, at most 2) | 1.208 | 0.774 | 1.887 | line | transistors |
-| Least band overlap (%, at least 15) | 20.2 | 7.7 (unmet) | 31.1 | line | transistors |
-| Largest fine step (ps, at most 0.3) | 0.192 | 0.256 | 0.135 | line | transistors |
+| Highest frequency, band 0 fine 0 (GHz, at least 4) | 6.056 | 4.227 | 8.473 | line | transistors |
+| Lowest frequency, band 127 fine 63 (GHz, at most 2) | 1.202 | 0.768 | 1.887 | line | transistors |
+| Least band overlap (%, at least 15) | 27.9 | 22.0 | 34.4 | line | transistors |
+| Band steps, largest over smallest (at most 1.5, own row) | 1.33 | 1.34 | 1.31 | line | transistors |
+| Largest fine step (ps, at most 0.3) | 0.168 | 0.236 | 0.121 | line | transistors |
 | Fine reversals (0) | 0 | 0 | 0 | line | transistors |
-| Largest fine step, 20 mismatch seeds (ps, at most 0.3) | 0.143 (outside CI) | | | mismatch | transistors |
-| Fine reversals, 20 mismatch seeds (0) | 0 (outside CI) | | | mismatch | transistors |
-| Cycles to lock at N = 16 (at most 30) | 11 | 11 (outside CI) | 16 (outside CI; first injected cycle 22.02 ps against 20 ± 2) | loop | transistors |
-| Intervals with a wrong edge count (0) | 0 | 0 (outside CI) | 0 (outside CI) | loop | transistors |
-| Code moves away from lock above 5 ps (0) | 0 | 0 (outside CI) | 0 (outside CI) | loop | transistors |
-| Deterministic jitter in lock, pp (ps, at most 10) | 2.70 | 3.32 (outside CI) | 3.74 (outside CI) | loop | transistors |
-| Duty cycle (%, 45 to 55, stretch) | 49.8 | 49.8 (outside CI) | 49.6 (outside CI) | loop | transistors |
-| Power at 4 GHz (mW, at most 6) | 0.740 | | | loop | transistors |
-| Settling, model against transistors (%, at most 20) | 9.1 | 9.1 (outside CI) | 12.5 (outside CI) | loop | model and transistors |
-| DJ with the worst of 20 offset seeds (ps, at most 10) | 4.19 | | | offset | model from transistor skews |
-| Cold start (µs, at most 10) | 6.74 | 5.25 | 7.36 | model | model |
-| Relock after a change of N (µs, at most 2) | 1.02 | 1.74 | 1.76 | model | model |
-| Fast-gear bandwidth (MHz, at most 25) | 21.9 | 21.8 | 21.5 | model | model |
-| Slow-gear bandwidth (MHz, at most 1) | 0.504 | 0.519 | 0.499 | model | model |
-| Logic bench failures, unknown outputs after reset (0, 0) | 0, 0 | | | logic | RTL in Icarus |
+| Cells against the kit's extracted cells (%, at most 10, own row) | 7.1 | 7.5 | 6.8 | parasitics | transistors |
+| Largest fine step, 20 mismatch seeds (ps, at most 0.3) | 0.143 (outside CI, before the parasitics) | | | mismatch | transistors |
+| Fine reversals, 20 mismatch seeds (0) | 0 (outside CI, before the parasitics) | | | mismatch | transistors |
+| Cycles to lock at N = 16 (at most 30) | 17 | 11 (outside CI, before the parasitics) | 16 (outside CI, before the parasitics; first injected cycle 22.02 ps against 20 ± 2) | loop | transistors |
+| Intervals with a wrong edge count (0) | 0 | 0 (as above) | 0 (as above) | loop | transistors |
+| Code moves away from lock above 5 ps (0) | 0 | 0 (as above) | 0 (as above) | loop | transistors |
+| Deterministic jitter in lock, pp (ps, at most 10) | 2.61 | 3.32 (as above) | 3.74 (as above) | loop | transistors |
+| Duty cycle (%, 45 to 55, stretch) | 49.6 | 49.8 (as above) | 49.6 (as above) | loop | transistors |
+| Power at 4 GHz (mW, at most 6) | 1.531 | | | loop | transistors |
+| Settling, model against transistors (%, at most 20) | 11.8 | 9.1 (as above) | 12.5 (as above) | loop | model and transistors |
+| DJ with the worst of 20 offset seeds (ps, at most 10) | 7.11 | | | offset | model from transistor skews |
+| Cold start (µs, at most 10) | 6.296 | 5.812 | 7.828 | model | model |
+| Relock after a change of N (µs, at most 2) | 1.74 | 1.872 | 1.744 | model | model |
+| Fast-gear bandwidth (MHz, at most 25) | 22.4 | 21.2 | 20.8 | model | model |
+| Slow-gear bandwidth (MHz, at most 1) | 0.453 | 0.471 | 0.442 | model | model |
+| Logic bench failures, unknown outputs after reset (0, 0) | 0, 0 (4 listed misses) | | | logic | RTL in Icarus |
 | Divided intervals with a wrong count at the fastest ring (0) | 0 | 0 | 0 | divider | transistors |
 | Random jitter, route, setup and hold | not built | | | | |
 
-Every figure is pre-layout. Every column marked neither outside CI nor otherwise comes from `.ci/run` on a clean clone of commit a59c1d5 (band replica on refi, hand-over at a code and a half), confined to two cores (`taskset -c 0,1`) with an empty HOME: SIGNOFF OPEN in 4,734 s (78.9 minutes) of wall time. The line and divider figures of that run are the same as those of cf014a6 to the digits shown. "Transistors" means the schematic in ngspice; "model" means the loop model of `model/`, fitted at that corner from the model bench's own transistor runs, with the RTL in Icarus. The loop bench runs at tt alone in CI; its ss and ff columns come from runs outside CI on commit 3c6df47 (`doc/datasheet.md`), and those rows stay open in `signoff/pending`. The mismatch bench runs outside CI for its CPU.
+Every figure is pre-layout. Every column marked neither outside CI nor otherwise comes from `.ci/run` on a clean clone of commit 754a7af, confined to two cores (`taskset -c 0,1`) with an empty HOME: SIGNOFF OPEN in 4,089 s (68.2 minutes) of wall time. "Transistors" means the schematic in ngspice, with the device parasitics and wires of the re-size; "model" means the loop model of `model/`, fitted at that corner from the model bench's own transistor runs, with the RTL in Icarus. The loop bench runs at tt alone in CI. Its ss and ff columns come from runs outside CI on commit 3c6df47, before the parasitics (`doc/datasheet.md`), and those rows stay open in `signoff/pending`. The mismatch bench runs outside CI for its CPU, and its figures are from before the parasitics too.
 
 Every cell carries lumped device parasitics by fins and by net, fitted to the kit's extracted cells (`make parasitics`, row `cell_parasitics`), and every long net carries its wire from `doc/floorplan.md` in the block that drives it. The line, mux, reference buffer and counter were re-sized once for both. The counter is clocked from p3, two ring stages ahead of p0, so that sel rises well ahead of fb with the slower gates (`doc/failures.md`).
 

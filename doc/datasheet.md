@@ -10,7 +10,7 @@ The ASAP7 cards carry no junctions and no fringe capacitance, so every hand-writ
 
 With both in, the line was re-sized once. The varactor's switched charge doubled, so the stages went from 28 to 62 fins (124 in the mux) and the band bank from 1.04 fF to 2.62 fF a step. Each band bit is sized so that its switched capacitance C²/(C + C_bottom) is binary with its 0.15 fF bottom-plate wire taken at 1.5 times its value, which by that rule keeps every carry within 9% of the mean at 1× and 7% at 2× wires (DR-31), and every switch has about one fin a fF, the same RC of about 13 ps on every bit, so that the share of a capacitor that the switch's resistance hides is common to all bits (`doc/failures.md`). The fixed load of 10 fF a node is gone. The band replica on refi follows the bank's arrangement at 0.47 fF a band unit behind a 24-fin driver, and the detector clock's delay has two more stages.
 
-The line bench on the re-sized line (transistors, bench `line` in the two-core sign-off run of `.ci/run` on a clean clone of commit 7847386):
+The line bench on the re-sized line (transistors, bench `line` in the two-core sign-off run of `.ci/run` on a clean clone of commit 754a7af):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -21,9 +21,9 @@ The line bench on the re-sized line (transistors, bench `line` in the two-core s
 | Smallest fine step (ps) | 0.093 | 0.136 | 0.061 | |
 | Band steps, largest and smallest (ps) | 5.41, 4.08 | 8.68, 6.49 | 3.33, 2.54 | |
 | Band step spread | 1.33 | 1.34 | 1.31 | at most 1.5 (project's own row) |
-| CPU (s), time points | 477.2, 52,661 | 621.0, 67,491 | 464.8, 45,712 | |
+| CPU (s), time points | 443.6, 52,661 | 521.5, 67,491 | 378.6, 45,712 | |
 
-The least overlap at ss was 7.7% before (DR-22), and this is the third attempt at it, made at the cause that DR-31 found. The line bench's CPU fell by 30 to 35% against the sign-off run of ba1c593, because the parasitics remove the sub-femtofarad nodes that held its caps short. The smallest fine step at ff, 0.061 ps at band 0, makes the loop's 20 ps preset about 16 codes at ff near 4 GHz, which lengthens lock there (the loop at ff is not run on the re-sized line). The range margin at ss, 5.7% above 4.0 GHz at band 0, is smaller than before (13.6%), and two rail cases of the logic bench show it (below).
+The least overlap at ss was 7.7% before (DR-22), and this is the third attempt at it, made at the cause that DR-31 found. The line bench's CPU fell by 39 to 45% against the sign-off run of ba1c593, because the parasitics remove the sub-femtofarad nodes that held its caps short. The smallest fine step at ff, 0.061 ps at band 0, makes the loop's 20 ps preset about 16 codes at ff near 4 GHz, which lengthens lock there (the loop at ff is not run on the re-sized line). The range margin at ss, 5.7% above 4.0 GHz at band 0, is smaller than before (13.6%), and two rail cases of the logic bench show it (below).
 
 With the parasitics the counter's small gates slowed more than the ring, whose band code brings it back to 4 GHz. Clocked from p0, sel then rose only about 6 ps ahead of fb at 4 GHz, and the capture flag, which reads sel at refs, missed references in lock (`doc/failures.md`). The counter is now clocked from p3, two ring stages ahead of p0. The model bench's bisection of the early capture limit on this commit (transistors, runs outside CI with the sign-off run's settings) gives at least 28.5 ps at tt (every trial that band 17 reaches was clean), 20 ps clean and 26.6 ps lost at ss, and 65.6 ps clean and 73.5 ps lost at ff, against 43.6, 34.2 and at least 48.9 ps before the parasitics. At ss the tap, the arm flop and the sel path take about 115 ps of the 150 ps between p3 falling and fb falling, so the limit there is what the gates leave. The logic's restart after a band step lands late by construction (DR-32), and the loop's preset is fast. The counter bench (`make counter`, outside CI, transistors) gives no start miss and no lock error at ss and ff, with sel rising at least 34.2 ps (ss) and 82.2 ps (ff) ahead of fb falling, but at ss sel is released 3 ps after fb rises again in two lock runs at N = 16, which `signoff/pending` lists.
 
@@ -58,17 +58,18 @@ Every bench is a plain ngspice deck under `benches/` with a script that writes t
 
 | Bench | What it runs | Corners | CPU a corner (s) |
 |---|---|---|---|
-| line | the ring with every tap of the top, 84 settings in 3 or 4 runs, caps 2.3 to 12 ps (52,172, 69,761 and 57,787 points) | tt, ss, ff | 731.2, 882.0, 694.2 |
-| loop | preset table (404.5 s) and skew run (103.6 s) of the whole top, settling run at 2.5 ps (1,754.7 s, 71,612 points), jitter run at 1.25 ps (1,031.2 s, 49,364 points) | tt | 3,294.0 (wall 3,617 s) |
-| model | line table (218.8, 372.9, 211.5 s), skew run (108.6, 184.5, 155.4 s) and capture bisection (259.5, 297.6, 76.5 s), then the RTL against the fitted model | tt, ss, ff | 587.0, 855.0, 443.3 |
-| offset | skew of the injection path over 20 seeds, two workers | tt | 466.6 |
-| divider | counter clocked at the corner's fastest ring, N = 16 | tt, ss, ff | 110.0, 128.5, 114.0 |
-| logic | `kolmad_ctrl` in Icarus against the three parameter sets, 456 cases | none | 256.4 (wall) |
-| mismatch (outside CI) | fine steps of band 0 over 20 seeds, on the benches of cf014a6 | tt | 1,123 |
+| line | the ring with every tap of the top, 84 settings in 3 or 4 runs, caps 2.3 to 12 ps (52,661, 67,491 and 45,712 points) | tt, ss, ff | 443.6, 521.5, 378.6 |
+| loop | preset table (274.3 s) and skew run (107.7 s) of the whole top, settling run at 2.5 ps (1,398.2 s, 71,595 points), jitter run at 1.25 ps (816.1 s, 49,345 points) | tt | 2,596.3 (wall 2,805.3) |
+| model | line table (192.7, 209.3, 212.4 s), skew run (102.8, 207.3, 164.9 s) and capture bisection (60.1, 269.0, 220.0 s), then the RTL against the fitted model | tt, ss, ff | 355.5, 685.7, 597.4 |
+| offset | skew of the injection path over 20 seeds, two workers | tt | 414.5 |
+| divider | counter clocked at the corner's fastest ring, N = 16 | tt, ss, ff | 92.5, 103.2, 78.5 |
+| parasitics | the hand-written cells beside the kit's extracted cells | tt, ss, ff | 5.4, 5.0, 6.0 |
+| logic | `kolmad_ctrl` in Icarus against the three parameter sets, 461 cases | none | 279.3 (wall) |
+| mismatch (outside CI) | fine steps of band 0 over 20 seeds, on the benches of cf014a6, before the parasitics | tt | 1,123 |
 
-CPU is the kernel's user and system time of the ngspice processes (and, for the logic bench, of Icarus). The figures above are from the sign-off run of `.ci/run` on a clean clone of commit ba1c593, confined to two cores (`taskset -c 0,1`) with an empty HOME and nothing else running on the machine. That run's sign-off spec step took 4,581 s, its three planted faults 611 s, and the whole `.ci/run` 5,224 s (87.1 minutes), against 100; it ended in SIGNOFF OPEN with every figure the same as in the run of cf014a6 that the tables of this datasheet quote. The code is the same in both runs; ba1c593 changes only the docs and the reasons in the pending list. Earlier two-core runs took 5,231 s (5cfea05) and 6,007 s (f2e44c5, with a loop bench at ff on another core), and the same benches' CPU moved by 15 to 35% between runs as other work on the machine came and went.
+CPU is the kernel's user and system time of the ngspice processes (and, for the logic bench, of Icarus). The figures above are from the sign-off run of `.ci/run` on a clean clone of commit 754a7af, confined to two cores (`taskset -c 0,1`) with an empty HOME, while other runs used the machine's other cores. That run's sign-off spec step took 3,389 s, its four planted faults 676 s, and the whole `.ci/run` 4,089 s (68.2 minutes), against 100; it ended in SIGNOFF OPEN. The eight-core wall time was not measured. The line bench now keeps within its 8 CPU-minutes at tt and ff and takes 8.7 at ss.
 
-The CPU in the table sums to about 8,600 s, and the faults rerun the logic bench, the divider at three corners and the offset bench on top of it, so both cores are busy for most of the run. The loop bench's 55 CPU-minutes at tt are the longest single bench. The line bench takes 12 to 15 CPU-minutes a corner, above its budget of 8. Its ring with every tap of the top cost 12 to 14 ms a time point in this run (10 to 11 ms in quieter ones), and the cuts tried for it are in `doc/failures.md`. The loop bench at ss and ff would add about three CPU-hours (ff runs at a 1.0 ps cap, below), which two cores cannot hold within 100 minutes, so it runs outside CI (below).
+The figures of earlier runs, before the parasitics, are in the history of this file (commit ba1c593: line 694 to 882 s a corner, loop 3,294 s).
 
 ## Line
 
@@ -91,7 +92,7 @@ refi reaches the mux with a faster edge than fb, and fb slows as the band rises,
 
 ## Offset and mismatch
 
-The offset bench (`benches/offset.py`, bench `offset`) gives every transistor of the injection path its own threshold offset (10 mV sigma, seeds 1 to 20) and measures each seed's static skew at the 4 GHz band. The model adds the worst seed's skew to the loop's dither for dj_mismatch. At tt, in the sign-off run of cf014a6 (transistors for the skew, the model for the jitter): nominal skew −4.40 ps, worst −6.72 ps (seed 10), sigma 1.16 ps over the 20 seeds, and dj_mismatch 7.93 ps against 10 (the model's dither between codes 39 and 40; 7.85 ps in the run of 5cfea05, whose line windows were longer). The planted fault `tests/faults/saff_tail.patch` (the detector's tail halved) gives a nominal −6.18 ps, a worst −8.31 ps (seed 10) and 10.28 ps (a run outside CI at tt on the bench of commit 5cfea05, 444 s).
+The offset bench (`benches/offset.py`, bench `offset`) gives every transistor of the injection path its own threshold offset (10 mV sigma, seeds 1 to 20) and measures each seed's static skew at the 4 GHz band. The model adds the worst seed's skew to the loop's dither for dj_mismatch. On the re-sized circuits at tt (bench `offset` in the two-core sign-off run of 754a7af, 414.5 s of CPU, transistors for the skew, the model for the jitter; the same bench outside CI with four workers gave the same figures): nominal skew +1.69 ps, worst +5.55 ps (seed 3), sigma 1.36 ps over the 20 seeds, and dj_mismatch 7.11 ps against 10 (the model's dither between codes 40 and 41). Seed 5 found no operating point with KLU and ran without it (`doc/failures.md`). The figures that follow are from before the parasitics. At tt, in the sign-off run of cf014a6 (transistors for the skew, the model for the jitter): nominal skew −4.40 ps, worst −6.72 ps (seed 10), sigma 1.16 ps over the 20 seeds, and dj_mismatch 7.93 ps against 10 (the model's dither between codes 39 and 40; 7.85 ps in the run of 5cfea05, whose line windows were longer). The planted fault `tests/faults/saff_tail.patch` (the detector's tail halved) gives a nominal −6.18 ps, a worst −8.31 ps (seed 10) and 10.28 ps (a run outside CI at tt on the bench of commit 5cfea05, 444 s).
 
 The mismatch bench (`benches/mismatch.py`, `make mismatch`) gives every transistor of the ring and its taps its own offset (10 mV sigma, sigma over the square root of m for a merged device with m units, seeds 1 to 20) and sweeps the fine steps of band 0, one step of each carry type (the bench's comments argue why that covers all 63 steps). It takes 19 minutes of CPU, which the two-core CI cannot hold beside the line and loop benches, so it runs outside CI: at tt (the benches of commit cf014a6, transistors, 1,123 s of CPU with two workers) the largest step was 0.143 ps (seed 17), the smallest 0.111 ps (seed 7), with no reversal, against 0.3 ps; a run while building commit 1ec1500, with the longer windows of then (1,893 s), gave 0.150 ps (seed 19) and 0.104 ps (seed 18), with no reversal, against 0.3 ps. The argument was tested once with all 63 steps of seed 19 (`make mismatch-full SEED=19`, the bench of commit 5e34256 at tt, transistors, 247 s): the largest step was 0.1375 ps (7 to 8) and the smallest 0.1140 ps (9 to 10), with no reversal, where the carry-type sweep of the same seed gave 0.1495 ps (31 to 32) and 0.1170 ps (3 to 4). Steps of one carry type in the full sweep spread by up to 0.010 ps (bit 3: 0.1292 to 0.1375 ps), and the same step measured in the two sweeps differs by up to 0.017 ps (31 to 32), which is the windows' settling after a change of six bits as much as any departure from superposition. The argument therefore holds to about 0.02 ps, a tenth of a step, far inside the margins to 0.3 ps and to a reversal.
 
@@ -103,7 +104,7 @@ The divider bench (`benches/divider.py`, bench `divider`) clocks the counter thr
 
 The model (`model/`) steps the loop edge by edge: the ring period from T(band, fine) fitted to the model bench's own line table (20 settings: every band carry type at fine 0 and a few fine codes near mid-span), injection that resets the phase each reference cycle unless the ring is more than the early capture limit slow, the detector with the static skew from the skew run and 1.0 ps rms of noise (the plan's budget, not a simulated figure), the counter, and drift as a period ramp. The logic runs in Icarus under cocotb against it. The model bench (`benches/model_bench.py`, bench `model`) fits the model at its corner and gives cold start (9 ratios by 8 phases, worst), relock (16 to 8, 8 to 16, 12 to 13 and 9 to 16, by 8 phases, worst, with each relock's band moves printed) and the bandwidth of each gear (a sinusoidal period disturbance of two fine codes, the frequency at 3 dB of loss). `make model` writes the fitted parameters to `tests/cases/model_CORNER.toml`.
 
-From the two-core sign-off run of 7847386 (model, fitted at each corner from that bench's own transistor runs on the re-sized circuits):
+From the two-core sign-off run of 754a7af (model, fitted at each corner from that bench's own transistor runs on the re-sized circuits):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -113,19 +114,40 @@ From the two-core sign-off run of 7847386 (model, fitted at each corner from tha
 | Slow-gear bandwidth (MHz) | 0.453 | 0.471 | 0.442 | at most 1 |
 | Static skew at the 4 GHz band (ps, transistors) | +0.20 | −1.44 | +1.47 | |
 | Early capture limit, largest clean / smallest lost (ps) | 28.5 / – | 20.0 / 26.6 | 65.6 / 73.5 | |
-| Model bench CPU (s) | 397.0 | 556.6 | 495.1 | |
+| Model bench CPU (s) | 355.5 | 685.7 | 597.4 | |
 
 At tt every trial that band 17 reaches was clean, so the limit there is at least 28.5 ps. At ss no trial above the bisection's 20 ps lower bound was clean, and the model takes 20 ps. Before the parasitics (sign-off run of cf014a6) the table read cold start 6.76, 5.26 and 7.388 µs, relock 1.04, 1.752 and 1.796 µs, and early capture limits of 43.5, 34.2 and at least 48.9 ps.
 
 In the run of 5e34256 before it, the relock at ff was 3.356 µs (16 to 8, phase 0: bands 119, 120, 118, 120, 832 cycles), over its limit. The band search now brackets the target between the bands it has counted (`doc/failures.md`), and the same case takes 449 cycles. The fast gear's hand-over of f2e44c5 (`doc/failures.md`) leaves these figures unchanged: against the same parameter sets, outside CI, cold start, relock and both bandwidths came out the same at all three corners. At ff all three capture runs were clean and all three ran at fine code 63 of band 42: the trials of 65 and 72 ps lie beyond the slowest code of the 4 GHz band, which is 48.9 ps a cycle slow, so the limit there is at least 48.9 ps and the 80 ps is the bisection's starting bound, not a measured loss. The model takes the clean 48.9 ps, the safe side. The bisection now stops when a trial lands on a code it has already run, which saves the two repeated runs at ff: its capture CPU fell from 316.3 s in the run of 5e34256 to 80.6 s.
 
-The logic bench (`benches/logic.py`, bench `logic`, `make logic`) runs `kolmad_ctrl` against the parameter sets of tt, ss and ff in `tests/cases`: cold start at every N over 8 phases, the four relocks over 8 phases, a drift ramp each way through three band steps across a three-bit carry (and the four-bit carry at band 16 at tt) with the capture flag, the missed injections and the earliest injected error checked against the set's capture limit after every step, the same drift with an NDIV write between two steps, the ring slow at code 0 and fast at code 63 after the search at start-up and in relock, NDIV writes of 7, 17, 0 and 40 and valid writes in search, acquisition, relock and band stepping, a ring whose band 0 is too slow for N = 16, and a reset test that fails on any unknown output. A band step in lock restarts the fine code on the fast side of the learned width (45/64 of it toward a faster band, 91/64 toward a slower one, for band steps that spread by up to 1.42), so that the reference lands late, and an NDIV write or a restart clears the width (DR-32). In the two-core sign-off run of 7847386, on the committed parameter sets, which `make model` wrote on the same circuits: 461 cases, no failure, no unknown output after reset, no missed injection and 13.7 ps of least capture margin after a band step, 225.8 s of wall time, with four listed misses (`benches/logic.py`, `signoff/pending`): the two rail cases at ss that the range margin leaves in FAIL "range", the ff drift case with an NDIV write, whose relock ends a band slower than the case expects, and an NDIV write of 9 during band stepping at ff, whose relock lands in a 0.45 ps gap of the model's band table between bands 95 and 96. The fine loop's park at the gear change overflowed 15 bits when the lock point lay at the top rail and parked at code 0 (two ss cases on these sets, `tests/rtl/tb_gear.sv` now covers it).
+The logic bench (`benches/logic.py`, bench `logic`, `make logic`) runs `kolmad_ctrl` against the parameter sets of tt, ss and ff in `tests/cases`: cold start at every N over 8 phases, the four relocks over 8 phases, a drift ramp each way through three band steps across a three-bit carry (and the four-bit carry at band 16 at tt) with the capture flag, the missed injections and the earliest injected error checked against the set's capture limit after every step, the same drift with an NDIV write between two steps, the ring slow at code 0 and fast at code 63 after the search at start-up and in relock, NDIV writes of 7, 17, 0 and 40 and valid writes in search, acquisition, relock and band stepping, a ring whose band 0 is too slow for N = 16, and a reset test that fails on any unknown output. A band step in lock restarts the fine code on the fast side of the learned width (45/64 of it toward a faster band, 91/64 toward a slower one, for band steps that spread by up to 1.42), so that the reference lands late, and an NDIV write or a restart clears the width (DR-32). In the two-core sign-off run of 754a7af, on the committed parameter sets, which `make model` wrote on the same circuits: 461 cases, no failure, no unknown output after reset, no missed injection and 13.7 ps of least capture margin after a band step, 279.3 s of wall time, with four listed misses (`benches/logic.py`, `signoff/pending`): the two rail cases at ss that the range margin leaves in FAIL "range", the ff drift case with an NDIV write, whose relock ends a band slower than the case expects, and an NDIV write of 9 during band stepping at ff, whose relock lands in a 0.45 ps gap of the model's band table between bands 95 and 96. The fine loop's park at the gear change overflowed 15 bits when the lock point lay at the top rail and parked at code 0 (two ss cases on these sets, `tests/rtl/tb_gear.sv` now covers it).
 
 ## Loop
 
 The loop bench (`benches/loop.py`, bench `loop`, `make loop`) runs the whole top on transistors with every module of `rtl/` in d_cosim (Icarus), from preset codes (BAND_OVR and FINE_OVR), which skip the start-up and the search. The preset band comes from ring sweeps of three bands at both fine ends, and the preset code from five codes of the whole top around the interpolated period (five more if the whole top's own slope puts the code outside them). Two transistor runs follow: 40 reference cycles of settling from the 20 ps preset at the 2.5 ps cap, for lock, count and correction sign, and 10 cycles started from the middle of the settled codes in the automatic gear at 1.25 ps (200 points a ring cycle), for the deterministic jitter, duty cycle and power. The model, fitted from the bench's own table and skew run, settles from the same preset, and settle_diff_pct compares its settling with the transistors'. d_cosim reports "XSPICE time is behind vtime" after some reference edges, when ngspice rejects a time point the logic had already run; the bench prints their count and the largest gap, and fails if a gap reaches the least time between a refc edge and a change of bb or capt.
 
-At tt in the sign-off run of cf014a6 outside CI (transistors; the model where named; the same figures as in the sign-off runs of 5cfea05 and f2e44c5), from band 18 fine 33, whose free ring is 19.07 ps a reference cycle fast:
+At tt on the re-sized circuits, in the two-core sign-off run of 754a7af (transistors; the model where named), from band 17 fine 38:
+
+| Figure | tt | Limit |
+|---|---|---|
+| First injected deviation (ps) | 20.48 | 20 ± 2 (preset) |
+| Reference cycles to lock | 17 (model 15) | at most 30 |
+| Intervals whose edge count is not 16 | 0 | 0 |
+| Code moves away from lock while the error exceeds 5 ps | 0 | 0 |
+| Captures missed (settling run, jitter run) | 0, 0 | |
+| Deterministic jitter in lock, pp (ps) | 2.61 | at most 10 (stretch 6) |
+| Duty cycle (%) | 49.60 | 45 to 55 (stretch) |
+| Power at 4 GHz (mW) | 1.531 | at most 6 |
+| Settling difference, model against transistors (%) | 11.76 | at most 20 |
+| Static skew at the loop's band (ps, skew run) | +0.06 | within 1.5 |
+| d_cosim "time is behind" reports, largest gap (ps) | 7, 0.584 | under the 105.3 ps decision margin |
+| Settling run: cap (ps), points, CPU (s) | 2.5, 71,595, 1,398.2 | |
+| Jitter run: cap (ps), points, CPU (s) | 1.25, 49,345, 816.1 | |
+| Preset table and skew run CPU (s) | 274.3, 107.7 | |
+
+The power doubled from 0.746 mW with the parasitics and the wider stages, which switch about twice the charge a cycle. A run of the same bench outside CI on the same circuits with the sel driver tapered (three inverters of 4, 13 and 42 fins, since reverted) locked in 17 cycles too, with 4.35 ps of jitter and a settling difference of 0%.
+
+Before the parasitics, at tt in the sign-off run of cf014a6 outside CI (transistors; the model where named; the same figures as in the sign-off runs of 5cfea05 and f2e44c5), from band 18 fine 33, whose free ring is 19.07 ps a reference cycle fast:
 
 | Figure | tt | Limit |
 |---|---|---|
@@ -144,7 +166,7 @@ The two sign errors come from the static skew: the detector's zero lies about 5 
 
 The settling at 200 points a cycle (`benches/loop.py --settle-cap 1.25e-12 --no-jitter` at tt, run outside CI on the logic of commit 5cfea05, transistors, 3,322 s of CPU, 142,563 points) locked in 16 cycles with no count error and no sign error, from a first deviation of 20.54 ps; the model locked in 14 (settle_diff 12.5%) and d_cosim gave no report. Against the coarse run's 14 cycles and 2 sign errors, the lock is two cycles later and the sign errors are the skew's, within a cycle of lock, where the finer step moves the lock point by up to a code.
 
-The loop bench at ss and ff is not part of CI. Outside CI, `benches/loop.py` at each corner on the benches, circuits and logic of commit 3c6df47, with the band replica on refi (transistors; the model where named). The logic of 3c6df47 is that of f2e44c5; the fast gear's hand-over of a59c1d5 (a code and a half) came after these runs. Before the replica, on f2e44c5, ss locked in 24 cycles with 5.95 ps of jitter and a settling difference of 41.7%, and ff in 21 cycles with 2 sign errors and 7.10 ps.
+The loop bench at ss and ff is not part of CI and has not been run on the re-sized circuits. Outside CI, `benches/loop.py` at each corner on the benches, circuits and logic of commit 3c6df47, with the band replica on refi (transistors; the model where named). The logic of 3c6df47 is that of f2e44c5; the fast gear's hand-over of a59c1d5 (a code and a half) came after these runs. Before the replica, on f2e44c5, ss locked in 24 cycles with 5.95 ps of jitter and a settling difference of 41.7%, and ff in 21 cycles with 2 sign errors and 7.10 ps.
 
 | Figure | ss | ff | Limit |
 |---|---|---|---|
