@@ -107,7 +107,7 @@ The logic bench's rail cases make the ring 3% slow of the target at the searched
 ## Capture flag lost in lock after the parasitics
 On the re-sized circuits the loop bench at tt (outside CI, commit 65b20ff) missed 27 of its 40 captures, with the deviation held between 7 and 11 ps, 8 code moves away from lock, 10.40 ps of DJ and a settling difference of 50%, and the model bench's bisection lost capture at 20.99, 24.22 and 27.73 ps early at tt, ss and ff (43.6 to 50.7 ps at tt before). The ring was injected at every reference in that loop run, since every interval's periods add up to 4 ns, but the capture flag fell at the 15th reference and stayed low, so the logic took no more decisions. With the parasitics, the arm flop and the sel path (a three-high NAND and the 14 fin driver into the mux's 280 fins of select gates) took 89 ps from p0 falling, so sel rose only about 6 ps ahead of fb's falling edge at 4 GHz, and near lock 2 ps after refs. The capture flop, which reads sel two gates later at refs, then read it low, and an early reference found sel still low.
 
-A first fix clocked only the arm flop from a tap on p3. At ss the terminal count t, clocked from p0 rising through the four-stage clock tree, then settled 12 ps before the arm flop's clock (capture deck at ss), and the flop missed it, so no reference was injected at all. Clocking t from the tree's second stage gained only 16 ps. The counter's clk port is now on p3, so the whole counter runs two ring stages (0.2 T) ahead of p0 and keeps its own timing between t and the arm flop. The sel driver after the NAND is three inverters of 4, 13 and 42 fins instead of one of 14. The model bench's bisection (transistors, outside CI) then gives an early capture limit of 41.3 ps clean and 49.1 ps lost at tt and at least 57.5 ps at ff. At ss no trial above 20 ps was clean (lost at 27.1 ps, against 34.2 ps before the parasitics): there the tap, the arm flop, the NAND and the three drivers take 115 ps of the 150 ps between p3 falling and fb falling at 4 GHz. Clocking the arm flop one more stage earlier would let sel rise before fb does near 2 GHz at ff, so that stays open. Three tapered inverters (4, 13 and 42 fins) in place of the 14-fin sel driver gained only 6 ps on the rise at ss and lost 3 ps on the release, which the counter bench at ss (outside CI) shows has no margin: sel falls 122 ps after refi falls, 3 ps after fb has risen again in two of its lock runs at N = 16 (with the bench's 12 ps mux delay), so the 14-fin driver stays and the release is listed in `signoff/pending`.
+A first fix clocked only the arm flop from a tap on p3. At ss the terminal count t, clocked from p0 rising through the four-stage clock tree, then settled 12 ps before the arm flop's clock (capture deck at ss), and the flop missed it, so no reference was injected at all. Clocking t from the tree's second stage gained only 16 ps. The counter's clk port is now on p3, so the whole counter runs two ring stages (0.2 T) ahead of p0 and keeps its own timing between t and the arm flop. The model bench's bisection (transistors, two-core sign-off run of 754a7af) then gives an early capture limit of at least 28.5 ps at tt (every trial band 17 reaches was clean) and 65.6 ps clean, 73.5 ps lost at ff, and the loop bench at tt locks in 17 cycles with no missed capture. At ss no trial above 20 ps was clean (lost at 26.6 ps, against 34.2 ps before the parasitics): there the tap, the arm flop, the NAND and the three drivers take 115 ps of the 150 ps between p3 falling and fb falling at 4 GHz. Clocking the arm flop one more stage earlier would let sel rise before fb does near 2 GHz at ff, so that stays open. Three tapered inverters (4, 13 and 42 fins) in place of the 14-fin sel driver gained only 6 ps on the rise at ss and lost 3 ps on the release, which the counter bench at ss (outside CI) shows has no margin: sel falls 122 ps after refi falls, 3 ps after fb has risen again in two of its lock runs at N = 16 (with the bench's 12 ps mux delay), so the 14-fin driver stays and the release is listed in `signoff/pending`.
 
 The capture deck first used to trace this was run after the revert of 2da1969, and it included the reverted line and top beside the re-sized cells, which ran the ring 26 ps a period slow. The lost count seen there was that ring's, not the counter's, so the entry that blamed the counter's flops was wrong.
 
