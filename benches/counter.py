@@ -98,6 +98,19 @@ def lead_times(edges, time, signal, threshold, rising):
     return leads
 
 
+def arm_errors(sel_rises, fb_rises, edges):
+    """Reference edges without exactly one sel rise in the reference period before
+    them, or whose sel rose before fb's last rise ahead of the edge (a cycle early)."""
+    sel_rises = np.asarray(sel_rises, dtype=float)
+    fb_rises = np.asarray(fb_rises, dtype=float)
+    errors = 0
+    for edge in edges:
+        rise = sel_rises[(sel_rises < edge) & (sel_rises > edge - REFERENCE_PERIOD)]
+        if rise.size != 1 or np.any((fb_rises > rise[0]) & (fb_rises < edge)):
+            errors += 1
+    return errors
+
+
 def capture_mismatches(reference_rises, time, sel, capt, threshold, settle):
     """Reference edges after which capt does not show sel as it was at the edge."""
     wrong = 0
@@ -396,11 +409,7 @@ def evaluate_lock(waves, ratio, supply):
     counts = interval_counts(clock_rises, div_rises[div_rises > references[2]])
     errors = sum(count != ratio for count in counts)
     errors += sum(value_at(time, waves["sel"], locked) < half)
-    for edge in locked:
-        rise = sel_rises[(sel_rises < edge) & (sel_rises > edge - REFERENCE_PERIOD)]
-        # sel must rise in the ring's last cycle before the edge, after fb's last rise
-        if rise.size != 1 or np.any((fb_rises > rise[0]) & (fb_rises < edge)):
-            errors += 1
+    errors += arm_errors(sel_rises, fb_rises, locked)
     injected = sel_rises[sel_rises > references[1]]
     released = sel_falls[sel_falls > references[1]]
     faults = switching_faults(injected, released, time, waves["fb"], waves["refi"], half)

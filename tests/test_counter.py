@@ -247,3 +247,21 @@ def test_a_written_case_gives_its_known_count():
     errors, counts = counter.division_errors(rises, marks, 11)
     assert counts == [11, 11, 10]
     assert errors == 1
+
+
+def test_arm_after_the_last_fb_rise_is_right_and_a_cycle_early_is_not():
+    period = 250e-12
+    edges = np.array([5e-9, 9e-9])
+    fb_rises = np.concatenate([edges - 0.6 * period, edges - 1.6 * period])
+    late = edges - 0.5 * period
+    assert counter.arm_errors(late, fb_rises, edges) == 0
+    early = edges - 1.5 * period
+    assert counter.arm_errors(early, fb_rises, edges) == 2
+    assert counter.arm_errors([late[0], early[1]], fb_rises, edges) == 1
+
+
+def test_arm_missing_or_doubled_is_an_error():
+    edges = np.array([5e-9])
+    fb_rises = edges - 150e-12
+    assert counter.arm_errors([], fb_rises, edges) == 1
+    assert counter.arm_errors([edges[0] - 100e-12, edges[0] - 50e-12], fb_rises, edges) == 1
