@@ -105,3 +105,8 @@ def test_fine_flip_fails_when_neither_sweep_runs_from_early_to_late():
     fine = rows([(14.5e-12, 0), (14.8e-12, 0)])
     with pytest.raises(ValueError):
         skew.fine_flip(coarse, fine)
+
+
+def test_the_deck_names_the_klu_option_that_the_operating_point_retry_drops():
+    # the retry without KLU replaces this text; were it gone, the retry would run the same deck
+    assert skew.DECK.read_text().count(" rshunt=1e9 klu") == 1
