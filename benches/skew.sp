@@ -17,7 +17,7 @@ Crefc refc 0 {0.18f*cspread}
 
 * ring stages 3 and 4 behind a drive with the ring's timing, the mux and stage 1
 Rdrive drivesrc p2 500
-Xs3 p2 p3 vdd 0 ring_inv out_length=23.5
+Xs3 p2 p3 vdd 0 ring_inv out_length=33.5
 Xs4 p3 p4 vdd 0 ring_inv out_length=23.2
 Xmux p4 refi sel p0 vdd 0 inject_mux out_length=26.9
 Xs1 p0 p1 vdd 0 ring_inv out_length=23.5

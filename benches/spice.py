@@ -32,9 +32,22 @@ CROSSINGS = [
 ]
 
 
+# make wireload runs each locked corner once more with every wire doubled; such
+# a corner is named after its locked corner with this suffix (tt_w2, ss_w2, ff_w2).
+WIRE_SUFFIX = "_w2"
+WIRE_SCALE = 2.0
+
+
+def wired(corner):
+    """A locked corner with its wires doubled."""
+    params = dict(corner.get("params", {}), wirescale=WIRE_SCALE)
+    return dict(corner, name=corner["name"] + WIRE_SUFFIX, params=params)
+
+
 def corner_settings(name):
-    """The locked corner table entry for one corner name, or one of the crossings."""
-    corners = tomllib.loads(LIMITS.read_text())["corner"] + CROSSINGS
+    """The corner table entry for a locked corner, its doubled-wire twin, or a crossing."""
+    locked = tomllib.loads(LIMITS.read_text())["corner"]
+    corners = locked + [wired(corner) for corner in locked] + CROSSINGS
     for corner in corners:
         if corner["name"] == name:
             return corner

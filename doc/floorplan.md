@@ -44,7 +44,7 @@ The five band banks hold 272 of the 319 µm² that the blocks need. Laid out as 
 
 The line is five slices of 6.0 µm by 11.2 µm side by side, one slice for each ring node. From the bottom, a slice holds the fine bank with Cfix over it (4 rows), band bits 0 to 5 (132 fF, 27.0 µm²), a stage band of 4 rows with the node's driver, and the MSB (134 fF, 27.4 µm²). Each bit's switch and code inverters sit under its own capacitor. Splitting the band bank at its MSB puts about half of the node's load on each side of the driver, so every node is fed from its middle.
 
-The slices are placed in the order p0, p4, p1, p3, p2 from the left. No node then passes more than one other slice on its way to the next stage, and p0 and p4, which the counter and the detector tap, end up next to those blocks. This order was chosen while the counter's clock tap was on p0. The counter is now clocked from p3 (`doc/failures.md`), whose slice lies about 18 µm from the counter's column, so either p3 or the tap's output needs about 3 fF more wire than the wires below give. That wire is not in the netlists yet and the slice order has not been redone for it. A column 1.4 µm wide at the left of the line holds the counter at the top, the reference buffer just below the level of the stage band and the detector with its threshold reference below that. The output buffer sits in one row above the slice of p3, at the IP's top edge. The code lines come up from the logic into a channel under the line.
+The slices are placed in the order p0, p4, p1, p3, p2 from the left. No node then passes more than one other slice on its way to the next stage, and p0 and p4, which the counter and the detector tap, end up next to those blocks. This order was chosen while the counter's clock tap was on p0. The counter is now clocked from p3 (`doc/failures.md`), so p3's M6 hop runs on past the stage it feeds to the counter's clock tap in the left column, 10 µm more than before, which is in the table below and in `analog/line.sp`. Putting p3's slice next to the column instead would move p0's, and with it the mux, away from the reference buffer and lengthen refi, which DR-28 asks to keep short, so the order stays. The dummy tap on p0 sits where the counter's clock tap was, so p0 keeps its wire. A column 1.4 µm wide at the left of the line holds the counter at the top, the reference buffer just below the level of the stage band and the detector with its threshold reference below that. The output buffer sits in one row above the slice of p3, at the IP's top edge. The code lines come up from the logic into a channel under the line.
 
 ```
   y (um)
@@ -88,7 +88,7 @@ Driver resistances come from the project's inverter delay table at tt (`tables/i
 | p0 | `inject_mux` | `out_length` | 26.9 | M7 11.2, M6 15.7 | 0.164 | 4.4 | 12.1 | 327 | 240 | 1.3 | 2.5 | no |
 | p1 | `ring_inv` (Xs1) | `out_length` | 23.5 | M7 11.2, M6 12.3 | 0.162 | 3.8 | 12.2 | 286 | 240 | 1.3 | 2.5 | no |
 | p2 | `ring_inv` (Xs2) | `out_length` | 17.5 | M7 11.2, M6 6.3 | 0.158 | 2.8 | 12.3 | 215 | 240 | 1.3 | 2.5 | no |
-| p3 | `ring_inv` (Xs3) | `out_length` | 23.5 | M7 11.5, M6 12.0 | 0.162 | 3.8 | 12.2 | 286 | 240 | 1.3 | 2.5 | no |
+| p3 | `ring_inv` (Xs3) | `out_length` | 33.5 | M7 11.5, M6 22.0 | 0.166 | 5.6 | 12.1 | 406 | 240 | 1.8 | 2.5 | no |
 | p4 | `ring_inv` (Xs4) | `out_length` | 23.2 | M7 13.5, M6 9.7 | 0.159 | 3.7 | 12.3 | 284 | 240 | 1.3 | 2.5 | no |
 | refi | `ref_buffer` | `refi_length` | 3.8 | M6 3.5, M7 0.3 | 0.174 | 0.66 | 11.9 | 45 | 840 | 0.28 | 1.5 | no |
 | refs | `ref_buffer` | `refs_length` | 2.6 | M7 2.6 | 0.147 | 0.38 | 12.5 | 33 | 3350 | 0.03 | 0.6 | no |
@@ -100,7 +100,7 @@ Driver resistances come from the project's inverter delay table at tt (`tables/i
 
 In each block the wire should be one capacitor from the net to vss, its length times its C per µm times `wirescale` and `cspread`. Each length parameter should default to the length above, so that a bench which places the block alone carries the wire too (DR-28), and `line.sp` sets the four `ring_inv` instances to their lengths.
 
-**Ring nodes.** Every node runs on one M7 track down the middle of its slice (the spine, 11.2 µm from the bottom of the fine bank to the top of the MSB) and on M6 through the stage band to the next stage and to its taps. The hops are 12 µm for p0, p1 and p3 and 6 µm for p2 and p4. p0 also runs 3.7 µm back to the counter's clock tap, p1 and p2 run 0.3 µm to their dummy taps, p4 runs 9.7 µm to the mux and the counter's fb tap and 2.3 µm down to the detector, and p3 runs 0.3 µm up into the output buffer. The two layers come in about equal parts on every node, so `ring_inv` and `inject_mux` can use 0.16 fF/µm and 12.2 Ω/µm for all five within 3%. The worst wire delay is the spine. Fed from the middle, its longer half is 6.1 µm (76 Ω) carrying half of the node's load spread along it, which is 1.3 ps on the 70 fF that a 25 ps edge from a 56-fin stage implies. Because the load and the edge grow together with the band, that stays about half of the tenth at every band. The 12 µm hops come to 1.1 ps into the next stage's 112 fins of gate. The nodes differ by up to 1.6 fF of wire. Adjacent hops must not share neighbouring M6 tracks, because two ring nodes switching against each other would double their coupling, and the band has room to keep a free track or a supply stripe between them.
+**Ring nodes.** Every node runs on one M7 track down the middle of its slice (the spine, 11.2 µm from the bottom of the fine bank to the top of the MSB) and on M6 through the stage band to the next stage and to its taps. The hops are 12 µm for p0, p1 and p3 and 6 µm for p2 and p4. p0 also runs 3.7 µm back to its dummy tap in the left column, where the counter's clock tap was, p1 and p2 run 0.3 µm to their dummy taps, p4 runs 9.7 µm to the mux and the counter's fb tap and 2.3 µm down to the detector, and p3 runs 0.3 µm up into the output buffer and 10 µm on along M6, past the stage it feeds, to the counter's clock tap. The two layers come in about equal parts on every node, so `ring_inv` and `inject_mux` can use 0.16 fF/µm and 12.2 Ω/µm for all five within 3%. The worst wire delay is the spine. Fed from the middle, its longer half is 6.1 µm (76 Ω) carrying half of the node's load spread along it, which is 1.3 ps on the 70 fF that a 25 ps edge from a 56-fin stage implies. Because the load and the edge grow together with the band, that stays about half of the tenth at every band. The 12 µm hops come to 1.1 ps into the next stage's 112 fins of gate. The nodes differ by up to 2.8 fF of wire. Adjacent hops must not share neighbouring M6 tracks, because two ring nodes switching against each other would double their coupling, and the band has room to keep a free track or a supply stripe between them.
 
 **refi and refs.** refi rises 0.3 µm from the reference buffer into the stage band and runs 2.8 µm along the mux's reference branch, with a 0.7 µm stub to the counter's refi input. refs runs 2.6 µm on M7 in the column, down to the detector's clock and up to the counter's refs input. Neither needs series resistance. Their loads do matter, because refi carries 0.28 fF more than refs, and the reference buffer's notes give about 2.7 ps of skew for each fF on refs. In `ref_buffer`, rclk is the replica's copy of refs and should carry `refs_length` too, so that the replica keeps tracking the detector clock.
 
