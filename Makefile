@@ -76,7 +76,12 @@ test: $(PYTHON)
 check: test
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff run signoff/kolmad.toml
 
-pnr noise wireload datasheet:
+# every bench at 1x and 2x wires and the crossings, one thread a run on the cores given
+# (outside CI); writes doc/wireload.md
+wireload: $(PYTHON)
+	PATH="$(abspath $(VENV))/bin:$$PATH" $(PYTHON) tools/wireload.py
+
+pnr noise datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"
 	@exit 1
 

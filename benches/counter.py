@@ -14,6 +14,7 @@ REFERENCE_PERIOD = 4e-9
 FIRST_EDGE = 0.2e-9
 INJ_DELAY = 40e-12
 MUX_DELAY = 10e-12
+# by process; a corner with longer wires or a crossing of the same process runs no faster
 FASTEST_RING_GHZ = {"tt": 6.5, "ss": 5.0, "ff": 8.0}
 PHASES = 8
 START_RATIOS = (8, 16)
@@ -428,7 +429,7 @@ def main():
     parser.add_argument("--division-only", action="store_true")
     arguments = parser.parse_args()
     corner = spice.corner_name()
-    clock_ghz = arguments.clock_ghz or FASTEST_RING_GHZ.get(corner, 8.0)
+    clock_ghz = arguments.clock_ghz or FASTEST_RING_GHZ[spice.corner_settings(corner)["process"]]
     print(f"# counter bench at {corner}: transistor netlist of analog/counter.sp, "
           "every figure from ngspice runs made here")
     cpu_total = 0.0

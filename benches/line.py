@@ -24,11 +24,15 @@ BAND_BITS, FINE_BITS = 7, 6
 # Windows are made long enough for the slowest corner, and a window that still
 # holds too few edges fails the bench.
 PERIOD_GUESS = {"tt": (167, 5.2, 0.14), "ss": (239, 8.35, 0.20), "ff": (119.5, 3.2, 0.095),
-                # the slow and cold crossing, scaled from ss by the old design's ratio,
-                # for the skew bench's bands
-                "ss_cold": (203, 6.6, 0.16)}
+                # doubled wires: band 0 ran 1.19 to 1.24 times slower on the re-sized line,
+                # and the band and fine steps within 5% of 1x
+                "tt_w2": (210, 5.5, 0.15), "ss_w2": (302, 8.8, 0.21), "ff_w2": (146, 3.4, 0.10),
+                # the crossings, scaled from their process corner by the supply, the
+                # temperature and cspread, and kept on the long side
+                "ss_cold": (215, 7.0, 0.17), "ss_cap_low": (245, 8.4, 0.20),
+                "ff_hot_low": (175, 4.7, 0.14), "ff_cap_high": (142, 3.8, 0.115)}
 # The bands near 4 GHz, where the loop bench looks first, step by less.
-BAND_STEP_NEAR_4GHZ = {"tt": 4.3, "ss": 6.8, "ff": 2.6}
+BAND_STEP_NEAR_4GHZ = {"tt": 4.3, "ss": 6.8, "ff": 2.6, "tt_w2": 4.5, "ss_w2": 7.1, "ff_w2": 2.7}
 # Each window drops its settling periods and averages the next ones. After a
 # change of the band code the bottom plates of the band switches settle with a
 # time constant of about 1.6 cycles (band 63 to 64 at tt leaves about 0.07 ps in
@@ -74,7 +78,9 @@ STEPS = (MAXSTEP, 1.6e-12, 1.0e-12)
 
 
 def guess_ps(corner, band, fine):
-    base, band_step, fine_step = PERIOD_GUESS.get(corner, tuple(1.2 * x for x in PERIOD_GUESS["ss"]))
+    if corner not in PERIOD_GUESS:
+        raise spice.SimulationError(f"no period guess for corner {corner}")
+    base, band_step, fine_step = PERIOD_GUESS[corner]
     return base + band * band_step + fine * fine_step
 
 

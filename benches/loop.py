@@ -103,8 +103,8 @@ def preset(ratio, sign):
     corner = spice.corner_name()
     target = REFERENCE / ratio
     wanted = (REFERENCE - sign * PRESET_ERROR) / ratio
-    base, band_step, fine_step = line.PERIOD_GUESS.get(corner, line.PERIOD_GUESS["ss"])
-    band_step = line.BAND_STEP_NEAR_4GHZ.get(corner, band_step)
+    base, _, fine_step = line.PERIOD_GUESS[corner]
+    band_step = line.BAND_STEP_NEAR_4GHZ[corner]
     guess = int(round((target * 1e12 - base - 32 * fine_step) / band_step))
     table, cpu, usable, tried = {}, 0.0, [], []
 

@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import line  # noqa: E402
 import measure  # noqa: E402
+import spice  # noqa: E402
 
 
 def ring(settings, corner, scale, phase):
@@ -51,3 +52,14 @@ def test_windows_fail_a_ring_far_slower_than_its_guess():
     with pytest.raises(ValueError, match="rising crossings"):
         for phase in (0.0, 0.3, 0.7, 0.95):
             measured(group, "tt", 1.06, phase)
+
+
+def test_every_corner_has_a_guess_and_an_unknown_one_fails():
+    for name in ("tt", "ss", "ff", "tt_w2", "ss_w2", "ff_w2") + tuple(c["name"] for c in spice.CROSSINGS):
+        spice.corner_settings(name)
+        assert line.guess_ps(name, 0, 0) > 100
+    # doubled wires run slower than their locked corner
+    for name in ("tt", "ss", "ff"):
+        assert line.guess_ps(name + "_w2", 0, 0) > 1.15 * line.guess_ps(name, 0, 0)
+    with pytest.raises(spice.SimulationError, match="nokit"):
+        line.guess_ps("nokit", 0, 0)

@@ -1,0 +1,65 @@
+"""The wire-load table: figures read from bench output, margins, misses."""
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import wireload  # noqa: E402
+
+
+def test_figures_are_read_and_comments_skipped():
+    text = "# corner tt\nfmax_ghz = 6.056\nfmin_ghz = nan\ndither_codes = 40,41\nline bench failed: x\n"
+    figures = wireload.parse_figures(text)
+    assert figures["fmax_ghz"] == pytest.approx(6.056)
+    assert math.isnan(figures["fmin_ghz"])
+    assert figures["dither_codes"] == "40,41"
+    assert len(figures) == 3
+
+
+def test_margin_sign_follows_the_limit():
+    assert wireload.margin(4.227, {"min": 4.0}) == pytest.approx(0.227)
+    assert wireload.margin(3.41, {"min": 4.0}) == pytest.approx(-0.59)
+    assert wireload.margin(1.887, {"max": 2.0}) == pytest.approx(0.113)
+    assert wireload.margin(49.6, {"min": 45, "max": 55}) == pytest.approx(4.6)
+    assert wireload.margin(-4.35, {"abs": 1.5}) == pytest.approx(-2.85)
+    assert wireload.margin(+4.35, {"abs": 1.5}) == pytest.approx(-2.85)
+    assert math.isnan(wireload.margin(None, {"min": 4.0}))
+    assert math.isnan(wireload.margin(math.nan, {"min": 4.0}))
+    with pytest.raises(ValueError):
+        wireload.margin(1.0, {})
+
+
+def result(bench, corner, figures, exit_code=0):
+    return {"bench": bench, "corner": corner, "commit": "abc", "exit": exit_code, "wall_s": 1.0,
+            "figures": figures, "error": ""}
+
+
+@pytest.mark.parametrize("single, double", [(4.22, 3.41), (3.41, 4.22)])
+def test_a_miss_is_listed_at_the_scale_it_happens(single, double):
+    results = {("line", "ss"): result("line", "ss", {"fmax_ghz": single}),
+               ("line", "ss_w2"): result("line", "ss_w2", {"fmax_ghz": double})}
+    lines, _, misses = wireload.table(results)
+    row = next(line for line in lines if "line.fmax_ghz" in line and "| ss |" in line)
+    assert f"| {single:.4g} | {single - 4.0:.4g} | {double:.4g} | {double - 4.0:.4g} | {double - single:.4g} |" in row
+    scale = "2x" if double < 4.0 else "1x"
+    assert f"line.fmax_ghz at ss {scale}: 3.41" in misses
+    assert not any("fmax_ghz at ss " + ("1x" if scale == "2x" else "2x") in miss for miss in misses)
+
+
+def test_a_failed_or_missing_figure_is_a_miss():
+    results = {("line", "tt"): result("line", "tt", {}, exit_code=1),
+               ("line", "tt_w2"): result("line", "tt_w2", {"fmin_ghz": 1.5})}
+    _, _, misses = wireload.table(results)
+    assert "line.fmax_ghz at tt 1x: failed" in misses
+    assert "line.fmax_ghz at tt 2x: nan" in misses
+    assert not any(miss.startswith("line.fmin_ghz at tt 2x") for miss in misses)
+
+
+def test_every_bench_runs_at_both_scales_and_the_crossings():
+    pairs = wireload.jobs()
+    assert ("loop", "ss_w2") in pairs and ("loop", "ff") in pairs
+    assert ("mismatch", "tt_w2") in pairs and ("mismatch", "ss") not in pairs
+    assert ("line", "ss_cold") in pairs and ("loop", "ss_cold") not in pairs
+    assert len(pairs) == len(set(pairs))

@@ -1,0 +1,281 @@
+#!/usr/bin/env python3
+"""Run the benches at 1x and 2x wires and at the crossings, and write doc/wireload.md."""
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import spice  # noqa: E402
+
+RESULTS = ROOT / "build" / "wireload"
+DOC = ROOT / "doc" / "wireload.md"
+LOCKED = ("tt", "ss", "ff")
+WIRED = tuple(name + spice.WIRE_SUFFIX for name in LOCKED)
+CROSSING_NAMES = tuple(corner["name"] for corner in spice.CROSSINGS)
+
+# one thread a run; the heaviest first, so that the long loop runs start at once
+BENCHES = {
+    "loop": ["benches/loop.py", "--ratio", "16"],
+    "mismatch": ["benches/mismatch.py", "--workers", "1"],
+    "model": ["benches/model_bench.py", "--workers", "1"],
+    "offset": ["benches/offset.py", "--workers", "1"],
+    "line": ["benches/line.py", "--workers", "1"],
+    "counter": ["benches/counter.py"],
+    "detector": ["benches/detector.py"],
+    "skew": ["benches/skew.py", "--workers", "1"],
+    "divider": ["benches/divider.py"],
+}
+# each block's shortest bench, run at the crossings
+CROSSING_BENCHES = ("line", "divider", "detector", "skew")
+
+# bench figures with a limit of the project's own; abs limits bound the magnitude
+OWN_LIMITS = {
+    "line.band_step_spread": {"max": 1.5},
+    "divider.div_errors": {"max": 0},
+    "counter.div_errors": {"max": 0},
+    "counter.start_misses": {"max": 0},
+    "counter.lock_errors": {"max": 0},
+    "counter.sel_glitches": {"max": 0},
+    "skew.skew_4ghz_ps": {"abs": 1.5},
+    "skew.skew_2ghz_ps": {"abs": 1.5},
+    "skew.skew_band63_ps": {"abs": 1.5},
+    "skew.skew_band64_ps": {"abs": 1.5},
+    "loop.skew_ps": {"abs": 1.5},
+    "model.skew_ps": {"abs": 1.5},
+}
+FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+
+
+def jobs():
+    """(bench, corner) pairs: every bench at 1x and 2x, mismatch at tt alone, and the crossings."""
+    pairs = []
+    for bench in BENCHES:
+        corners = ("tt", "tt" + spice.WIRE_SUFFIX) if bench == "mismatch" else LOCKED + WIRED
+        if bench == "divider":
+            corners = ()
+        pairs += [(bench, corner) for corner in corners]
+        if bench in CROSSING_BENCHES:
+            pairs += [(bench, corner) for corner in CROSSING_NAMES]
+    return pairs
+
+
+def parse_figures(text):
+    """name = value lines of a bench's output; anything else is a comment or a failure."""
+    figures = {}
+    for line in text.splitlines():
+        if not line or line.startswith("#"):
+            continue
+        match = FIGURE_LINE.match(line.strip())
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            figures[name] = value
+    return figures
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True)
+    if head.returncode:
+        raise RuntimeError("not a git checkout")
+    return head.stdout.strip() + ("+changes" if dirty.stdout.strip() else "")
+
+
+def result_path(bench, corner):
+    return RESULTS / f"{bench}_{corner}.json"
+
+
+def run_job(bench, corner, revision):
+    logs = RESULTS / "logs"
+    logs.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, CORNER=corner)
+    env.pop("SIGNOFF_DIR", None)
+    env.pop("SIGNOFF_HEADER", None)
+    env.pop("SIGNOFF_CORNER", None)
+    env.pop("SIGNOFF_NETLIST", None)
+    started = time.time()
+    done = subprocess.run([sys.executable] + BENCHES[bench], cwd=ROOT, env=env, capture_output=True, text=True)
+    (logs / f"{bench}_{corner}.out").write_text(done.stdout)
+    (logs / f"{bench}_{corner}.err").write_text(done.stderr)
+    result = {"bench": bench, "corner": corner, "commit": revision, "exit": done.returncode,
+              "wall_s": round(time.time() - started, 1), "figures": parse_figures(done.stdout),
+              "error": done.stderr.strip().splitlines()[-1] if done.returncode and done.stderr.strip() else ""}
+    result_path(bench, corner).write_text(json.dumps(result, indent=1))
+    print(f"{bench} at {corner}: exit {done.returncode}, {result['wall_s']:.0f} s", flush=True)
+    return result
+
+
+def load_results():
+    results = {}
+    for path in sorted(RESULTS.glob("*.json")):
+        result = json.loads(path.read_text())
+        results[result["bench"], result["corner"]] = result
+    return results
+
+
+def limits():
+    """Rows of the specification and of the project's configuration, by bench figure."""
+    rows = {}
+    for name in ("kolmad.limits.toml", "kolmad.toml"):
+        for spec in tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", []):
+            if spec.get("figure") and ("min" in spec or "max" in spec):
+                rows.setdefault(spec["figure"], {"rows": [], "min": None, "max": None})
+                entry = rows[spec["figure"]]
+                entry["rows"].append(spec["name"])
+                if "min" in spec:
+                    entry["min"] = spec["min"] if entry["min"] is None else max(entry["min"], spec["min"])
+                if "max" in spec:
+                    entry["max"] = spec["max"] if entry["max"] is None else min(entry["max"], spec["max"])
+    for figure, bound in OWN_LIMITS.items():
+        rows.setdefault(figure, {"rows": ["own"], "min": None, "max": None, **bound})
+    return rows
+
+
+def margin(value, bound):
+    """Distance to the limit, negative when the value misses it."""
+    if not isinstance(value, float) or math.isnan(value):
+        return math.nan
+    if "abs" in bound:
+        return bound["abs"] - abs(value)
+    candidates = []
+    if bound.get("min") is not None:
+        candidates.append(value - bound["min"])
+    if bound.get("max") is not None:
+        candidates.append(bound["max"] - value)
+    if not candidates:
+        raise ValueError("a limit needs a min, a max or an abs bound")
+    return min(candidates)
+
+
+def shown(value):
+    if isinstance(value, float):
+        return "nan" if math.isnan(value) else f"{value:.4g}"
+    return "failed" if value is None else str(value)
+
+
+def figure_of(results, bench, corner, name):
+    """A figure, None when the bench failed or did not run, nan when it printed nan."""
+    result = results.get((bench, corner))
+    if result is None or result["exit"] != 0:
+        return None
+    return result["figures"].get(name, math.nan)
+
+
+def limit_text(bound):
+    if "abs" in bound:
+        return f"within ±{bound['abs']:g}"
+    parts = []
+    if bound.get("min") is not None:
+        parts.append(f"≥ {bound['min']:g}")
+    if bound.get("max") is not None:
+        parts.append(f"≤ {bound['max']:g}")
+    return " and ".join(parts)
+
+
+def table(results):
+    """Markdown rows: each limited figure at 1x and 2x with margins, and at the crossings."""
+    bounds = limits()
+    lines = ["| Row | Figure | Limit | Corner | 1x | Margin 1x | 2x | Margin 2x | Change |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    misses = []
+    for figure, bound in bounds.items():
+        bench, name = figure.split(".", 1)
+        if bench not in BENCHES or not any(key[0] == bench for key in results):
+            continue
+        for corner in LOCKED:
+            single = figure_of(results, bench, corner, name)
+            double = figure_of(results, bench, corner + spice.WIRE_SUFFIX, name)
+            if single is None and double is None and (bench, corner) not in results:
+                continue
+            single_margin, double_margin = margin(single, bound), margin(double, bound)
+            change = double - single if isinstance(single, float) and isinstance(double, float) else math.nan
+            lines.append(f"| {', '.join(bound['rows'])} | {figure} | {limit_text(bound)} | {corner} | "
+                         f"{shown(single)} | {shown(single_margin)} | {shown(double)} | {shown(double_margin)} "
+                         f"| {shown(change)} |")
+            for scale, value, left in (("1x", single, single_margin), ("2x", double, double_margin)):
+                if value is None or not left >= 0:
+                    misses.append(f"{figure} at {corner} {scale}: {shown(value)}")
+    crossing = ["| Row | Figure | Limit | " + " | ".join(CROSSING_NAMES) + " |",
+                "|---|---|---|" + "---|" * len(CROSSING_NAMES)]
+    for figure, bound in bounds.items():
+        bench, name = figure.split(".", 1)
+        if bench not in CROSSING_BENCHES:
+            continue
+        cells = []
+        for corner in CROSSING_NAMES:
+            value = figure_of(results, bench, corner, name)
+            left = margin(value, bound)
+            cells.append(shown(value) if value is None or left >= 0 else f"{shown(value)} (miss)")
+            if value is None or not left >= 0:
+                misses.append(f"{figure} at {corner}: {shown(value)}")
+        crossing.append(f"| {', '.join(bound['rows'])} | {figure} | {limit_text(bound)} | " + " | ".join(cells) + " |")
+    return lines, crossing, misses
+
+
+def write_doc(results):
+    lines, crossing, misses = table(results)
+    revisions = sorted({result["commit"] for result in results.values()})
+    runs = ["| Bench | Corner | Commit | Exit | Wall (s) | CPU (s) |", "|---|---|---|---|---|---|"]
+    for (bench, corner), result in sorted(results.items()):
+        cpu = result["figures"].get("cpu_s", math.nan)
+        runs.append(f"| {bench} | {corner} | {result['commit']} | {result['exit']} | {result['wall_s']:.0f} | "
+                    f"{shown(cpu)} |")
+    text = ["<!-- generated by tools/wireload.py (make wireload); edit the tool, not this file -->",
+            "# Wire load and crossings", "",
+            "Every bench with a figure that a row limits was run on transistors at tt, ss and ff with the "
+            "floorplan's wires (1x) and with every wire doubled (2x, wirescale = 2), one ngspice thread a run. "
+            "The mismatch bench ran at tt alone. Each block's shortest bench also ran at the crossings of "
+            f"`benches/spice.py`. Commits: {', '.join(revisions) or 'none'}. A margin is the distance to the "
+            "limit, negative for a miss, and 'failed' marks a bench that did not finish.", "",
+            "## 1x and 2x", ""] + lines + ["", "## Crossings", ""] + crossing + [
+            "", "## Misses", ""] + ([f"- {miss}" for miss in misses] or ["None."]) + [
+            "", "## Runs", ""] + runs
+    DOC.write_text("\n".join(text) + "\n")
+    return misses
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("--only", nargs="*", help="benches to run")
+    parser.add_argument("--corners", nargs="*", help="corners to run")
+    parser.add_argument("--rerun", action="store_true", help="run again what this commit already ran")
+    parser.add_argument("--table", action="store_true", help="write the document from the stored runs alone")
+    args = parser.parse_args()
+    RESULTS.mkdir(parents=True, exist_ok=True)
+    revision = commit()
+    if not args.table:
+        stored = load_results()
+        todo = [(bench, corner) for bench, corner in jobs()
+                if (not args.only or bench in args.only) and (not args.corners or corner in args.corners)
+                and (args.rerun or stored.get((bench, corner), {}).get("commit") != revision)]
+        print(f"wireload: {len(todo)} runs on {args.workers} workers at {revision}", flush=True)
+        with ThreadPoolExecutor(args.workers) as pool:
+            list(pool.map(lambda job: run_job(*job, revision), todo))
+    results = load_results()
+    missing = [job for job in jobs() if job not in results]
+    misses = write_doc(results)
+    for bench, corner in missing:
+        print(f"wireload: {bench} at {corner} has not run", file=sys.stderr)
+    failed = [key for key, result in results.items() if result["exit"] != 0]
+    for bench, corner in failed:
+        print(f"wireload: {bench} at {corner} failed: {results[bench, corner]['error']}", file=sys.stderr)
+    print(f"wireload: {len(misses)} misses, {len(failed)} failed runs, written to {DOC.relative_to(ROOT)}")
+    return 1 if failed or missing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
