@@ -105,7 +105,7 @@ def preset(ratio, sign):
     wanted = (REFERENCE - sign * PRESET_ERROR) / ratio
     base, _, fine_step = line.PERIOD_GUESS[corner]
     band_step = line.BAND_STEP_NEAR_4GHZ[corner]
-    guess = int(round((target * 1e12 - base - 32 * fine_step) / band_step))
+    guess = min(127, max(0, int(round((target * 1e12 - base - 32 * fine_step) / band_step))))
     table, cpu, usable, tried = {}, 0.0, [], []
 
     for attempt in range(3):
@@ -129,7 +129,7 @@ def preset(ratio, sign):
         low_band, high_band = min(tried), max(tried)
         step = (table[high_band, 0] - table[low_band, 0]) / max(1, high_band - low_band)
         middle = (table[low_band, 0] + table[low_band, 63]) / 2
-        guess = low_band + int(round((target - middle) / step))
+        guess = min(127, max(0, low_band + int(round((target - middle) / step))))
     if not usable:
         raise spice.SimulationError(f"no band of {sorted(tried)} holds {target * 1e12:.1f} ps "
                                     f"and {wanted * 1e12:.1f} ps in its fine span")

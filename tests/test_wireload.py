@@ -62,4 +62,5 @@ def test_every_bench_runs_at_both_scales_and_the_crossings():
     assert ("loop", "ss_w2") in pairs and ("loop", "ff") in pairs
     assert ("mismatch", "tt_w2") in pairs and ("mismatch", "ss") not in pairs
     assert ("line", "ss_cold") in pairs and ("loop", "ss_cold") not in pairs
+    assert ("loop12", "ss_w2") in pairs and ("loop12", "tt") not in pairs
     assert len(pairs) == len(set(pairs))

@@ -25,6 +25,7 @@ CROSSING_NAMES = tuple(corner["name"] for corner in spice.CROSSINGS)
 # one thread a run; the heaviest first, so that the long loop runs start at once
 BENCHES = {
     "loop": ["benches/loop.py", "--ratio", "16"],
+    "loop12": ["benches/loop.py", "--ratio", "12"],
     "mismatch": ["benches/mismatch.py", "--workers", "1"],
     "model": ["benches/model_bench.py", "--workers", "1"],
     "offset": ["benches/offset.py", "--workers", "1"],
@@ -34,6 +35,10 @@ BENCHES = {
     "skew": ["benches/skew.py", "--workers", "1"],
     "divider": ["benches/divider.py"],
 }
+# N = 16 lies beyond band 0 at ss with doubled wires, so the loop also runs at 3 GHz there
+RATIO_RUNS = {"loop12": ("ss" + spice.WIRE_SUFFIX,)}
+LOOP_FIGURES = ("lock_cycles", "count_errors", "sign_errors", "dj_pp_ps", "duty_pct", "power_mw",
+                "settle_diff_pct", "preset_band")
 # each block's shortest bench, run at the crossings
 CROSSING_BENCHES = ("line", "divider", "detector", "skew")
 
@@ -52,6 +57,12 @@ OWN_LIMITS = {
     "loop.skew_ps": {"abs": 1.5},
     "model.skew_ps": {"abs": 1.5},
 }
+# figures without a limit that say how much a margin moved, shown beside the rows
+OTHER_FIGURES = ("line.band_step_max_ps", "line.band_step_min_ps", "line.fine_step_band0_ps",
+                 "line.mean_fine_step_band127_ps", "loop.preset_band", "loop.settle_cpu_s",
+                 "model.early_capture_clean_ps", "model.fine_step_4ghz_ps", "offset.nominal_skew_ps",
+                 "counter.sel_setup_ps", "counter.sel_release_ps", "counter.start_margin_ps",
+                 "detector.skew_ps", "detector.sample_delay_ps", "detector.window_ps", "detector.power_mw")
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
 
@@ -62,6 +73,8 @@ def jobs():
         corners = ("tt", "tt" + spice.WIRE_SUFFIX) if bench == "mismatch" else LOCKED + WIRED
         if bench == "divider":
             corners = ()
+        if bench in RATIO_RUNS:
+            corners = RATIO_RUNS[bench]
         pairs += [(bench, corner) for corner in corners]
         if bench in CROSSING_BENCHES:
             pairs += [(bench, corner) for corner in CROSSING_NAMES]
@@ -208,6 +221,16 @@ def table(results):
             for scale, value, left in (("1x", single, single_margin), ("2x", double, double_margin)):
                 if value is None or not left >= 0:
                     misses.append(f"{figure} at {corner} {scale}: {shown(value)}")
+    lines += ["", "| Figure | Corner | 1x | 2x | Change |", "|---|---|---|---|---|"]
+    for figure in OTHER_FIGURES:
+        bench, name = figure.split(".", 1)
+        for corner in LOCKED:
+            single = figure_of(results, bench, corner, name)
+            double = figure_of(results, bench, corner + spice.WIRE_SUFFIX, name)
+            if (bench, corner) not in results and (bench, corner + spice.WIRE_SUFFIX) not in results:
+                continue
+            change = double - single if isinstance(single, float) and isinstance(double, float) else math.nan
+            lines.append(f"| {figure} | {corner} | {shown(single)} | {shown(double)} | {shown(change)} |")
     crossing = ["| Row | Figure | Limit | " + " | ".join(CROSSING_NAMES) + " |",
                 "|---|---|---|" + "---|" * len(CROSSING_NAMES)]
     for figure, bound in bounds.items():
@@ -241,6 +264,10 @@ def write_doc(results):
             f"`benches/spice.py`. Commits: {', '.join(revisions) or 'none'}. A margin is the distance to the "
             "limit, negative for a miss, and 'failed' marks a bench that did not finish.", "",
             "## 1x and 2x", ""] + lines + ["", "## Crossings", ""] + crossing + [
+            "", "## Loop at N = 12", "",
+            "| Corner | " + " | ".join(LOOP_FIGURES) + " |", "|---|" + "---|" * len(LOOP_FIGURES)] + [
+            f"| {corner} | " + " | ".join(shown(figure_of(results, bench, corner, name)) for name in LOOP_FIGURES)
+            + " |" for bench, runs in RATIO_RUNS.items() for corner in runs] + [
             "", "## Misses", ""] + ([f"- {miss}" for miss in misses] or ["None."]) + [
             "", "## Runs", ""] + runs
     DOC.write_text("\n".join(text) + "\n")
