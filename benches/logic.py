@@ -15,17 +15,9 @@ CASES = ("cold_starts", "relocks", "drift", "rails", "ratio_writes", "impossible
 # search ends at band 1, and a ring 3% slow of the target at that band's code 0
 # needs more than band 0 holds (4.22 GHz at ss after the re-size for the device
 # parasitics), so the logic rightly ends in FAIL "range" where the case wants lock.
-# On the ff set, the relock after the drift case's NDIV write ends one band slower
-# than the case expects, and the steps that follow take the loop back. In the ff set's
-# band table, band 96 fine 0 is 0.45 ps slower than band 95 fine 63 (the fitted bit
-# weights with their residuals interpolated between the measured codes), so a relock
-# to N = 9 that lands there swings between the two bands until the time-out.
 LISTED_MISSES = (
     "ss ring slow at code 0 after the search, start-up: no lock (fail 1 cause 2)",
     "ss ring slow at code 0 after the search, relock: no lock (fail 1 cause 2)",
-    "ff drift slower N=16 across a 3-bit carry, NDIV write of 15: band steps [(41, 40), (40, 39), (45, 44), (44, 43)], "
-    "not [(41, 40), (40, 39), (44, 43)]",
-    "ff NDIV write of 9 during band stepping: lock 0 ndiv 9 fail 1",
 )
 
 

@@ -159,6 +159,17 @@ module band_search
                  : slow_seen && landed >= slow_min ? slow_min - 7'd1
                  : landed;
 
+  // A band slow by less than the smallest band step, less one count edge, has
+  // a fast neighbour, so the relock takes it without counting it. The smallest
+  // carry step is 0.77 of the mean at every corner, so 5/8 of the mean is used.
+  logic        nearly_fast;
+  logic [23:0] slow_bound;
+
+  assign slow_bound = 24'({error_magnitude, 7'd0}) + 24'({target >> FINAL_WINDOW, 7'd0});
+  assign nearly_fast = error_negative && band != 7'd0
+                    && slow_bound < 24'(band_period) * 24'd5
+                    && !(slow_seen && slow_min < band);
+
   task automatic begin_count(input logic [6:0] where, input logic [3:0] size);
     band <= where;
     log_window <= size;
@@ -370,6 +381,10 @@ module band_search
               if (bracket_band != band)
                 moves <= moves + 1'b1;
               band <= bracket_band;
+              finish(1'b0);
+            end else if (nearly_fast) begin
+              moves <= moves + 1'b1;
+              band <= band - 1'b1;
               finish(1'b0);
             end else if (counts_left == 0) begin
               // out of counts: the slowest band counted fast, if any
