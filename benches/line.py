@@ -25,14 +25,14 @@ BAND_BITS, FINE_BITS = 7, 6
 # holds too few edges fails the bench.
 PERIOD_GUESS = {"tt": (167, 5.2, 0.14), "ss": (239, 8.35, 0.20), "ff": (119.5, 3.2, 0.095),
                 # doubled wires: band 0 ran 1.19 to 1.24 times slower on the re-sized line,
-                # and the band and fine steps within 5% of 1x
-                "tt_w2": (210, 5.5, 0.15), "ss_w2": (302, 8.8, 0.21), "ff_w2": (146, 3.4, 0.10),
+                # and the band steps within 3% of 1x (band 63 at 512 against 489 ps at tt)
+                "tt_w2": (205, 5.2, 0.15), "ss_w2": (298, 8.35, 0.21), "ff_w2": (143, 3.2, 0.10),
                 # the crossings, scaled from their process corner by the supply, the
                 # temperature and cspread, and kept on the long side
                 "ss_cold": (215, 7.0, 0.17), "ss_cap_low": (245, 8.4, 0.20),
                 "ff_hot_low": (175, 4.7, 0.14), "ff_cap_high": (142, 3.8, 0.115)}
 # The bands near 4 GHz, where the loop bench looks first, step by less.
-BAND_STEP_NEAR_4GHZ = {"tt": 4.3, "ss": 6.8, "ff": 2.6, "tt_w2": 4.5, "ss_w2": 7.1, "ff_w2": 2.7}
+BAND_STEP_NEAR_4GHZ = {"tt": 4.3, "ss": 6.8, "ff": 2.6, "tt_w2": 4.3, "ss_w2": 6.8, "ff_w2": 2.6}
 # Each window drops its settling periods and averages the next ones. After a
 # change of the band code the bottom plates of the band switches settle with a
 # time constant of about 1.6 cycles (band 63 to 64 at tt leaves about 0.07 ps in

@@ -9,6 +9,10 @@ flips, so the static skew of the injected edge is
     skew = (p0 injected - refs) - (flip + natural delay fb to p0)
 
 positive when the injected edge comes late, which makes the injected cycle long.
+
+Bands 63 and 64, either side of the band code's largest carry, run too, each at
+its own ring period from the line deck, because the band replica on refi switches
+that carry together with the ring's banks.
 """
 import argparse
 import math
@@ -48,11 +52,50 @@ DRIVE_LEAD = -0.10
 # With the device parasitics the drive reached fb 84 ps ahead of the first sweep's
 # centre at ss, which took four sweeps of 36 ps to cross.
 TRIES = 5
+# bands either side of the largest carry of the band code, near 2 GHz
+CARRY_BANDS = (63, 64)
+CARRY_FINE = 32
 
 
 def band_for(period, corner):
     """Band whose mid-span period, by the line's period guess, is nearest the target."""
     return min(range(128), key=lambda band: abs(line.guess_ps(corner, band, 32) * 1e-12 - period))
+
+
+def carry_reference(period):
+    """Reference period of whole ring cycles nearest REFERENCE, and never under two cycles.
+
+    The carry bands run at their own ring period, which divides no round reference.
+    Two cycles at least keep one natural fb edge between injections, where
+    natural_delay reads the fb to p0 delay (band 63 runs at 754 ps at ss).
+    """
+    if not (math.isfinite(period) and period > 0):
+        raise ValueError(f"no ring period to set the reference from ({period})")
+    return max(2, round(REFERENCE / period)) * period
+
+
+def carry_runs(table):
+    """(band, ring period, reference period) for each carry band, from the ring's own periods."""
+    runs = []
+    for band in CARRY_BANDS:
+        period = table.get((band, CARRY_FINE), math.nan)
+        if not (math.isfinite(period) and period > 0):
+            raise ValueError(f"no ring period at band {band}, fine {CARRY_FINE}")
+        runs.append((band, period, carry_reference(period)))
+    return runs
+
+
+def carry_figures(results):
+    """Skew either side of the carry and its step (upper band less lower band), in ps."""
+    skews = {}
+    for band in CARRY_BANDS:
+        value = results.get(band, {}).get("skew", math.nan)
+        if not math.isfinite(value):
+            raise ValueError(f"no skew at band {band}")
+        skews[band] = value * 1e12
+    lower, upper = CARRY_BANDS
+    return {f"skew_band{lower}_ps": skews[lower], f"skew_band{upper}_ps": skews[upper],
+            "skew_band_carry_ps": skews[upper] - skews[lower]}
 
 
 def bank_loads():
@@ -64,7 +107,7 @@ def bank_loads():
     return "\n".join(lines) + "\n"
 
 
-def write_inputs(folder, band, fine, period, offsets, centre, vdd, maxstep, loads=None):
+def write_inputs(folder, band, fine, period, offsets, centre, vdd, maxstep, loads=None, reference=REFERENCE):
     """corner.inc, cells.inc, loads.inc and stimulus.inc for one run; returns the stop time.
 
     loads replaces the banks with other loads.
@@ -74,11 +117,11 @@ def write_inputs(folder, band, fine, period, offsets, centre, vdd, maxstep, load
     (folder / "cells.inc").write_text(spice.cells(CELLS))
     (folder / "loads.inc").write_text(loads if loads is not None else bank_loads())
     cycles = len(offsets)
-    stop = FIRST_EDGE + cycles * REFERENCE + 0.3e-9
-    per_reference = int(round(REFERENCE / period))
+    stop = FIRST_EDGE + cycles * reference + 0.3e-9
+    per_reference = int(round(reference / period))
 
     lines = [f"Vref refsrc 0 pulse(0 {vdd} {FIRST_EDGE - SOURCE_EDGE / 2:.6e} {SOURCE_EDGE:.3e} "
-             f"{SOURCE_EDGE:.3e} {REFERENCE / 2 - SOURCE_EDGE:.6e} {REFERENCE:.6e})"]
+             f"{SOURCE_EDGE:.3e} {reference / 2 - SOURCE_EDGE:.6e} {reference:.6e})"]
     lines += [f"Vb{bit} b{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(7)]
     lines += [f"Vf{bit} f{bit} 0 {vdd if fine >> bit & 1 else 0}" for bit in range(6)]
 
@@ -86,7 +129,7 @@ def write_inputs(folder, band, fine, period, offsets, centre, vdd, maxstep, load
     # to refs; the coarse sweep moves by what fb really did where this misses
     edges = []
     for k, offset in enumerate(offsets):
-        fall = FIRST_EDGE + k * REFERENCE + centre + offset - DRIVE_LEAD * period
+        fall = FIRST_EDGE + k * reference + centre + offset - DRIVE_LEAD * period
         for m in range(-per_reference + 1, 1):
             edges.append((fall + m * period - period / 2, 1))
             edges.append((fall + m * period, 0))
@@ -102,7 +145,7 @@ def write_inputs(folder, band, fine, period, offsets, centre, vdd, maxstep, load
     # sel rises a quarter period before each reference edge and falls after fb and refi
     sel = [(0.0, vdd)]
     for k in range(cycles):
-        edge = FIRST_EDGE + k * REFERENCE
+        edge = FIRST_EDGE + k * reference
         rise, fall = edge - period / 4, edge + 0.35 * period + max(centre, 0.0)
         sel += [(rise - 5e-12, vdd), (rise + 5e-12, 0.0), (fall - 5e-12, 0.0), (fall + 5e-12, vdd)]
     lines.append("Vsel selsrc 0 pwl(" + " ".join(f"{t:.7e} {v:.4g}" for t, v in sel) + ")")
@@ -178,25 +221,25 @@ def flip_offset(offsets, decisions):
     return 0.5 * (earliest_late + latest_early)
 
 
-def sweep(folder, band, fine, period, offsets, centre, vdd, loads=None, extra=""):
+def sweep(folder, band, fine, period, offsets, centre, vdd, loads=None, extra="", reference=REFERENCE):
     offsets = [offsets[0]] * WARMUP + list(offsets)
     stop = None
 
     def make(step):
         nonlocal stop
-        stop = write_inputs(folder, band, fine, period, offsets, centre, vdd, step, loads)
+        stop = write_inputs(folder, band, fine, period, offsets, centre, vdd, step, loads, reference)
         # extra control lines (alter, for instance) go ahead of the analysis
         return DECK.read_text().replace("\nrun\n", "\n" + extra + "run\n")
 
     # the deck is the same for every run; stimulus.inc carries the cap
     try:
-        log, _ = spice.run_with_retries(make, folder, stop_time(offsets), STEPS)
+        log, _ = spice.run_with_retries(make, folder, stop_time(offsets, reference), STEPS)
     except spice.TimestepStop:
         # With some mismatch seeds KLU finds no operating point where ngspice's
         # own sparse solver does (offset seed 5 at tt), so the last try drops it.
         print(f"# {Path(folder).name}: no operating point with KLU, run again without it", file=sys.stderr)
         log, _ = spice.run_with_retries(lambda step: make(step).replace(" rshunt=1e9 klu", " rshunt=1e9"),
-                                        folder, stop_time(offsets), STEPS[:1])
+                                        folder, stop_time(offsets, reference), STEPS[:1])
     t, refs, refi, fb, p0, bb, sel = spice.read_vectors(folder / "skew.txt")
     rows, fb_fall, p0_rise = cycles_of(t, refs, refi, fb, p0, bb, vdd, period, len(offsets))
     references = np.array([row["refs"] for row in rows])
@@ -204,8 +247,8 @@ def sweep(folder, band, fine, period, offsets, centre, vdd, loads=None, extra=""
     return rows[WARMUP:], delay, spice.cpu_seconds(log)[0]
 
 
-def stop_time(offsets):
-    return FIRST_EDGE + len(offsets) * REFERENCE + 0.3e-9
+def stop_time(offsets, reference=REFERENCE):
+    return FIRST_EDGE + len(offsets) * reference + 0.3e-9
 
 
 def fine_flip(coarse, fine):
@@ -248,7 +291,7 @@ def next_centre(seen, decisions, offsets):
     raise ValueError("the sweep already holds the flip")
 
 
-def measure_skew(name, band, fine, period, vdd, centre=12e-12, loads=None, extra=""):
+def measure_skew(name, band, fine, period, vdd, centre=12e-12, loads=None, extra="", reference=REFERENCE):
     """Static skew of the injected edge at one band, with its parts, in seconds.
 
     A coarse sweep brackets the detector's flip (moved by what fb really did when
@@ -258,7 +301,7 @@ def measure_skew(name, band, fine, period, vdd, centre=12e-12, loads=None, extra
     cpu = 0.0
     for attempt in range(TRIES):
         coarse, delay, seconds = sweep(base / f"coarse{attempt}", band, fine, period, COARSE, centre, vdd,
-                                       loads, extra)
+                                       loads, extra, reference)
         cpu += seconds
         decisions = [row["decision"] for row in coarse]
         seen = [row["fb"] - row["refs"] for row in coarse]
@@ -272,7 +315,8 @@ def measure_skew(name, band, fine, period, vdd, centre=12e-12, loads=None, extra
         raise ValueError(f"the detector's flip lies outside {TRIES} coarse sweeps")
     seen = [row["fb"] - row["refs"] for row in coarse]
     flip = flip_offset(seen, [row["decision"] for row in coarse])
-    fine_rows, delay, cpu_fine = sweep(base / "fine", band, fine, period, FINE, flip - shift, vdd, loads, extra)
+    fine_rows, delay, cpu_fine = sweep(base / "fine", band, fine, period, FINE, flip - shift, vdd, loads, extra,
+                                       reference)
     cpu_coarse = cpu
     flip = fine_flip(coarse, fine_rows)
     injected = float(np.median([row["injected"] - row["refs"] for row in fine_rows]))
@@ -293,25 +337,49 @@ def main():
     for target in TARGETS_GHZ:
         period = 1e-9 / target
         jobs.append((target, band_for(period, corner), period))
+
+    # the carry bands wait for their periods from the ring; the target bands run meanwhile
+    pool = ThreadPoolExecutor(args.workers)
     try:
-        with ThreadPoolExecutor(args.workers) as pool:
-            results = list(pool.map(
-                lambda job: measure_skew(f"skew/{job[0]:.0f}ghz", job[1], 32, job[2], vdd), jobs))
+        ring = pool.submit(line.sweep, [(band, CARRY_FINE) for band in CARRY_BANDS], 1, "skew/carry_periods")
+        pending = [pool.submit(measure_skew, f"skew/{target:.0f}ghz", band, 32, period, vdd)
+                   for target, band, period in jobs]
+        table, ring_cpu, _, _ = ring.result()
+        carries = carry_runs(table)
+        pending += [pool.submit(measure_skew, f"skew/band{band}", band, CARRY_FINE, period, vdd,
+                                reference=reference) for band, period, reference in carries]
+        results = [future.result() for future in pending]
+        carry = carry_figures({band: result for (band, _, _), result in zip(carries, results[len(jobs):])})
     except (spice.SimulationError, ValueError) as error:
+        pool.shutdown(cancel_futures=True)
         print(f"skew bench failed: {error}", file=sys.stderr)
         return 1
+    pool.shutdown()
+
     print(f"# corner {corner}: reference buffer, mux and detector on transistors, fb from ring stages "
-          "at the band, 1 ns reference period")
-    cpu = 0.0
+          "at the band")
     for (target, band, period), result in zip(jobs, results):
         tag = f"{target:.0f}ghz"
-        print(f"# {target:.1f} GHz at band {band}, fine 32")
+        print(f"# {target:.1f} GHz at band {band}, fine 32, 1 ns reference period")
         print(f"skew_{tag}_ps = {result['skew'] * 1e12:.3f}")
         for key in ("flip", "natural_delay", "injected_after_refs", "refi_after_refs"):
             print(f"{key}_{tag}_ps = {result[key] * 1e12:.3f}")
-        cpu += result["cpu"]
+    for (band, period, reference), result in zip(carries, results[len(jobs):]):
+        tag = f"band{band}"
+        print(f"# band {band}, fine {CARRY_FINE}, at its ring period from the line deck, "
+              f"{reference / period:.0f} ring cycles a reference period")
+        print(f"period_{tag}_ps = {period * 1e12:.3f}")
+        print(f"skew_{tag}_ps = {result['skew'] * 1e12:.3f}")
+        for key in ("flip", "natural_delay", "injected_after_refs", "refi_after_refs"):
+            print(f"{key}_{tag}_ps = {result[key] * 1e12:.3f}")
+    print(f"skew_band_carry_ps = {carry['skew_band_carry_ps']:.3f}")
     print(f"worst_skew_ps = {max(abs(result['skew']) for result in results) * 1e12:.3f}")
-    print(f"cpu_s = {cpu:.1f}")
+    for (target, _, _), result in zip(jobs, results):
+        print(f"cpu_{target:.0f}ghz_s = {result['cpu']:.1f}")
+    for (band, _, _), result in zip(carries, results[len(jobs):]):
+        print(f"cpu_band{band}_s = {result['cpu']:.1f}")
+    print(f"cpu_carry_periods_s = {ring_cpu:.1f}")
+    print(f"cpu_s = {sum(result['cpu'] for result in results) + ring_cpu:.1f}")
     print(f"wall_s = {time.time() - started:.1f}")
     return 0
 

@@ -110,3 +110,84 @@ def test_fine_flip_fails_when_neither_sweep_runs_from_early_to_late():
 def test_the_deck_names_the_klu_option_that_the_operating_point_retry_drops():
     # the retry without KLU replaces this text; were it gone, the retry would run the same deck
     assert skew.DECK.read_text().count(" rshunt=1e9 klu") == 1
+
+
+@pytest.mark.parametrize("period, cycles", [(250e-12, 4), (489e-12, 2), (318e-12, 3), (754e-12, 2), (1.3e-9, 2)])
+def test_carry_reference_holds_whole_ring_cycles_and_never_fewer_than_two(period, cycles):
+    assert skew.carry_reference(period) == pytest.approx(cycles * period)
+
+
+@pytest.mark.parametrize("period", [0.0, -500e-12, float("nan"), float("inf")])
+def test_carry_reference_refuses_a_missing_period(period):
+    with pytest.raises(ValueError):
+        skew.carry_reference(period)
+
+
+def test_carry_runs_take_each_band_at_its_own_period():
+    table = {(63, 32): 499e-12, (64, 32): 506e-12, (63, 0): 490e-12}
+    runs = skew.carry_runs(table)
+    assert [band for band, _, _ in runs] == [63, 64]
+    assert runs[0][1:] == pytest.approx((499e-12, 998e-12))
+    assert runs[1][1:] == pytest.approx((506e-12, 1012e-12))
+
+
+@pytest.mark.parametrize("table", [{(63, 32): 499e-12}, {(63, 32): 499e-12, (64, 0): 506e-12},
+                                   {(63, 32): 499e-12, (64, 32): float("nan")}])
+def test_carry_runs_refuse_a_missing_or_garbled_period(table):
+    with pytest.raises(ValueError):
+        skew.carry_runs(table)
+
+
+@pytest.mark.parametrize("lower, upper", [(-0.40e-12, 0.26e-12), (0.26e-12, -0.40e-12)])
+def test_carry_step_is_the_upper_band_less_the_lower_one(lower, upper):
+    figures = skew.carry_figures({63: {"skew": lower}, 64: {"skew": upper}})
+    assert figures["skew_band63_ps"] == pytest.approx(lower * 1e12)
+    assert figures["skew_band64_ps"] == pytest.approx(upper * 1e12)
+    assert figures["skew_band_carry_ps"] == pytest.approx((upper - lower) * 1e12)
+
+
+@pytest.mark.parametrize("results", [{63: {"skew": 1e-12}}, {63: {"skew": 1e-12}, 64: {}},
+                                     {63: {"skew": float("nan")}, 64: {"skew": 1e-12}}])
+def test_carry_step_fails_without_both_skews(results):
+    with pytest.raises(ValueError):
+        skew.carry_figures(results)
+
+
+def pwl_points(text, name):
+    line = next(line for line in text.splitlines() if line.startswith(name))
+    values = [float(value) for value in line[line.index("(") + 1:line.rindex(")")].split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_stimulus_runs_the_drive_at_the_ring_period_and_the_reference_at_its_own(tmp_path):
+    # band 63 at ss: two ring cycles of 754 ps a reference period
+    period, reference = 754e-12, 1.508e-9
+    offsets = [0.0, 3e-12, 6e-12]
+    stop = skew.write_inputs(tmp_path, 63, 32, period, offsets, 0.0, VDD, 2.5e-12, reference=reference)
+    assert stop == pytest.approx(skew.FIRST_EDGE + 3 * reference + 0.3e-9)
+    assert stop == pytest.approx(skew.stop_time(offsets, reference))
+    text = (tmp_path / "stimulus.inc").read_text()
+    pulse = next(line for line in text.splitlines() if line.startswith("Vref"))
+    assert float(pulse.rstrip(")").split()[-1]) == pytest.approx(reference)
+
+    # p2's falls: one a ring period ahead of each reference's own fall, and the
+    # reference's falls follow the offsets
+    times, levels = pwl_points(text, "Vdrive")
+    falls = times[1:][np.diff(levels) < 0] - skew.SOURCE_EDGE / 2
+    assert falls.size == 6
+    lead = -skew.DRIVE_LEAD * period
+    expected = []
+    for number, offset in enumerate(offsets):
+        fall = skew.FIRST_EDGE + number * reference + offset + lead
+        expected += [fall - period, fall]
+    assert falls == pytest.approx(expected, abs=1e-16)
+
+
+def test_band_of_a_doubled_wire_corner_is_faster_than_at_its_locked_corner():
+    assert skew.band_for(250e-12, "tt") == 15
+    assert skew.band_for(500e-12, "tt") == 63
+    for corner in ("tt", "ss", "ff"):
+        for period in (250e-12, 500e-12):
+            assert skew.band_for(period, corner + "_w2") < skew.band_for(period, corner)
+    # a faster target never lands on a slower band
+    assert skew.band_for(250e-12, "ss_w2") < skew.band_for(500e-12, "ss_w2")
