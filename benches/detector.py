@@ -17,13 +17,23 @@ RING_PERIOD = 250e-12
 SOURCE_EDGE = 20e-12
 SOURCE_RESISTANCE = 500
 FIRST_EDGE = 2e-9
-MAXSTEP = 1e-12
-RING_EDGE = 25e-12
+# Every run is capped at 200 points a ring cycle (1.25 ps). At 50 points refi fell
+# up to 1 ps early against refs at tt, by a different amount in each cycle, and the
+# coarse sweep's flip landed 2.4 ps from the fine one.
+POINTS = 200
 OVERDRIVE = 30e-12
 SMALL_SIGNAL = 1e-12
+FINE_CODE = 32
+COARSE = np.arange(-5, 6) * 4e-12
+TRIES = 3
+# Every sweep opens with a cycle that is left out. The band replica's off switches
+# start at 0 V from the operating point and sit near 0.45 V once refi has toggled,
+# so the first refi fall comes 2.3 ps late at tt.
+WARMUP = 1
 
-DETECTOR_CELLS = ["tap_inv", "ring_inv", "inject_mux", "saff", "vth_replica", "ref_buffer"]
-EDGE_CELLS = ["tap_inv", "ring_inv", "inject_mux"]
+ROOT = Path(__file__).resolve().parent.parent
+DETECTOR_CELLS = ["tap_inv", "ring_inv", "inject_mux", "saff", "vth_replica", "ref_buffer", "counter"]
+EDGE_CELLS = DETECTOR_CELLS + ["band_bank", "fine_bank", "nor2_varactor", "out_buffer"]
 OUTPUT_CELLS = ["tap_inv", "ring_inv", "out_buffer"]
 DETECTOR_VECTORS = ["v(refs)", "v(refi)", "v(refc)", "v(fb)", "v(fbt)", "v(q)",
                     "v(xdet.sn)", "v(xdet.rn)", "v(muxfb)", "v(muxfbn)", "v(fbn)", "i(vref)", "i(vdet)"]
@@ -247,59 +257,133 @@ def pwl(name, plus, points):
 
 
 def ring_drive(offsets, supply, pulses=6):
-    """Driver input for fb: a 4 GHz square wave whose rising edge (fb falling) sits offsets[k] after reference edge k."""
-    points = [(0.0, 0.0)]
+    """Drive two stages ahead of fb: a 4 GHz square wave that falls, as fb will, offsets[k] after reference edge k."""
+    points = [(0.0, supply)]
     for k, offset in enumerate(offsets):
         edge = FIRST_EDGE + k * REFERENCE_PERIOD + offset
         for m in range(-pulses, pulses + 1):
-            rise = edge + m * RING_PERIOD
-            fall = rise + RING_PERIOD / 2
-            points += [(rise - SOURCE_EDGE / 2, 0.0), (rise + SOURCE_EDGE / 2, supply),
-                       (fall - SOURCE_EDGE / 2, supply), (fall + SOURCE_EDGE / 2, 0.0)]
+            fall = edge + m * RING_PERIOD
+            rise = fall + RING_PERIOD / 2
+            points += [(fall - SOURCE_EDGE / 2, supply), (fall + SOURCE_EDGE / 2, 0.0),
+                       (rise - SOURCE_EDGE / 2, 0.0), (rise + SOURCE_EDGE / 2, supply)]
     return points
 
 
-def counter_input(node):
-    return f"""Ncount{node}n count{node} {node} 0 0 nmos_lvt l=20n nfin=1
-Ncount{node}p count{node} {node} vload vload pmos_lvt l=20n nfin=1
-Ccount{node} count{node} 0 {{0.15f*wirescale*cspread}}"""
+def node_wire(text, stage):
+    """A ring stage's node wire length (out_length, in um) from the line's netlist."""
+    match = re.search(rf"(?im)^{stage}\s[^\n]*\bout_length\s*=\s*([0-9.]+)", text)
+    if not match:
+        raise ValueError(f"the line gives {stage} no out_length")
+    return float(match.group(1))
+
+
+def counter_tap(node):
+    """The counter's tap on fb, with the gates behind it."""
+    return f"""Xtap{node} {node} tap{node} vload 0 tap_inv
+Ctap{node} tap{node} 0 {{0.18f*cspread}}
+"""
+
+
+def stand_in(node, load):
+    """Two ring stages from the common drive, each into load, so that node's stage sees a ring edge."""
+    return f"""Rdrive{node} drive {node}in {SOURCE_RESISTANCE}
+Xahead{node} {node}in {node}ahead vring 0 ring_inv
+Cahead{node} {node}ahead 0 {{{load:.4g}*cspread}}
+Xstage{node} {node}ahead {node} vring 0 ring_inv
+C{node} {node} 0 {{{load:.4g}*cspread}}
+"""
 
 
 def ring_node(node, load, mux="idle"):
-    """A ring stage driving node from the common drive, with its node load, a counter input and one mux.
+    """A stand-in ring node with the counter's tap and one mux.
 
     The mux is the injecting one (sel high, refi from the buffer), the natural one
     (sel low, so its output follows the node), or an idle copy with sel and refi held high.
     """
     inputs = {"inject": "refi vload", "natural": "vload 0", "idle": "vload vload"}[mux]
-    return f"""Rdrive{node} drive {node}in {SOURCE_RESISTANCE}
-Xstage{node} {node}in {node} vring 0 ring_inv
-C{node} {node} 0 {{{load:.4g}*cspread}}
-{counter_input(node)}
-Xmux{node} {node} {inputs} mux{node} vload 0 inject_mux
+    return f"""{stand_in(node, load)}{counter_tap(node)}Xmux{node} {node} {inputs} mux{node} vload 0 inject_mux
 Cmux{node} mux{node} 0 {{{load:.4g}*cspread}}
 """
 
 
-def edge_deck(loads, supply):
-    """fb stages with a range of node loads, to find the one that gives the ring's edge."""
-    drive = ring_drive([0.0], supply, pulses=2)
+def code_sources(band, fine=None):
+    lines = [f"Vb{bit} b{bit} 0 {{vdd*{band >> bit & 1}}}" for bit in range(7)]
+    if fine is not None:
+        lines += [f"Vf{bit} f{bit} 0 {{vdd*{fine >> bit & 1}}}" for bit in range(6)]
+    return "\n".join(lines)
+
+
+def band_code():
+    """The band whose mid-span period is 4 GHz by the line's guess at this corner."""
+    return skew.band_for(RING_PERIOD, spice.corner_name())
+
+
+def reference_branch():
+    """Source, reference buffer and the loads the top puts on its three branches."""
+    return f"""Vsrc src 0 PULSE(0 {{vdd}} {FIRST_EDGE - SOURCE_EDGE / 2:.6e} {SOURCE_EDGE:.3e} {SOURCE_EDGE:.3e} {REFERENCE_PERIOD / 2 - SOURCE_EDGE:.6e} {REFERENCE_PERIOD:.6e})
+Rsrc src in {SOURCE_RESISTANCE}
+Xref in refi refs refc b0 b1 b2 b3 b4 b5 b6 vddref 0 ref_buffer
+Xcountrefi refi countrefi vload 0 counter_inv
+Xcountrefs refs countrefs vload 0 counter_inv
+Xbridgerefc refc bridgerefc vload 0 tap_inv
+"""
+
+
+def edge_deck(loads, supply, maxstep):
+    """The ring's own p3 and fb at the 4 GHz band beside stand-in fb nodes with a range of loads.
+
+    The ring's three stages run from the opposite of the stand-ins' drive, so that
+    its fb falls with theirs. The reference branch gives refi's delay, which
+    centres the sweeps.
+    """
+    drive = ring_drive([0.0], supply)
+    opposite = [(time, supply - value) for time, value in drive]
     tstop = FIRST_EDGE + 300e-12
+    line = (ROOT / "analog" / "line.sp").read_text()
     nodes = [f"fb{index}" for index in range(len(loads))]
     stages = "".join(ring_node(node, load) for node, load in zip(nodes, loads))
-    vectors = " ".join(f"v({node})" for node in nodes)
+    banks = "\n".join(f"Xband{node} {node} b0 b1 b2 b3 b4 b5 b6 vload 0 band_bank\n"
+                      f"Xfine{node} {node} f0 f1 f2 f3 f4 f5 vload 0 fine_bank" for node in ("p2", "p3", "p4", "p0"))
+    vectors = " ".join(["v(p3)", "v(p4)", "v(refi)"] + [f"v({node})" for node in nodes])
     deck = f"""* kolmad fb edge calibration
 {spice.header()}
 {spice.cells(EDGE_CELLS)}
 Vring vring 0 {{vdd}}
 Vload vload 0 {{vdd}}
+Vref vddref 0 {{vdd}}
+{code_sources(band_code(), FINE_CODE)}
+
+* ring stages 2, 3 and 4 with the mux and stage 1, their banks and the top's taps
+{pwl("Vchain", "chain", opposite)}
+Rchain chain p1 {SOURCE_RESISTANCE}
+Xs2 p1 p2 vring 0 ring_inv out_length={node_wire(line, "Xs2")}
+Xs3 p2 p3 vring 0 ring_inv out_length={node_wire(line, "Xs3")}
+Xs4 p3 p4 vring 0 ring_inv out_length={node_wire(line, "Xs4")}
+Xmux p4 refi 0 p0 vload 0 inject_mux out_length={node_wire(line, "Xmux")}
+Xs1 p0 p1load vring 0 ring_inv out_length={node_wire(line, "Xs1")}
+Cp1load p1load 0 {{20f*cspread}}
+{banks}
+Xtapclk p3 clkb vload 0 tap_inv
+Cclkb clkb 0 {{0.675f*cspread}}
+Xout p3 clk_out vload 0 out_buffer
+Cout clk_out 0 {{20f*cspread}}
+{counter_tap("p4")}Xtap0 p0 tap0 vload 0 tap_inv
+Ctap0 tap0 0 {{0.675f*cspread}}
+Xtap2 p2 tap2 vload 0 tap_inv
+Ctap2 tap2 0 {{0.675f*cspread}}
+Xvth vth vload 0 vth_replica
+Xdet refs p4 vth q qb vload 0 saff
+
+* reference branch
+{reference_branch()}
+* fb stages
 {pwl("Vdrive", "drive", drive)}
 {stages}
-.options method=trap
+.options method=trap rshunt=1e9
 .control
-tran 0.5p {tstop:.6e} 0 {MAXSTEP:.1e}
+tran 0.5p {tstop:.6e} 0 {maxstep:.3e}
 wrdata edges.txt {vectors}
-wrdata end.txt {vectors.split()[0]}
+wrdata end.txt v(p4)
 rusage everything
 .endc
 .end
@@ -307,13 +391,7 @@ rusage everything
     return deck, tstop
 
 
-def band_sources():
-    """Sources for the band code whose mid-span period is 4 GHz by the line's guess."""
-    band = skew.band_for(RING_PERIOD, spice.corner_name())
-    return "\n".join(f"Vb{bit} b{bit} 0 {{vdd*{band >> bit & 1}}}" for bit in range(7))
-
-
-def detector_deck(offsets, supply, load):
+def detector_deck(offsets, supply, load, maxstep):
     cycles = len(offsets)
     tstop = FIRST_EDGE + cycles * REFERENCE_PERIOD + 200e-12
     drive = ring_drive(list(offsets) + [offsets[-1]], supply)
@@ -327,18 +405,9 @@ Vdet vdddet 0 {{vdd}}
 Vring vring 0 {{vdd}}
 Vload vload 0 {{vdd}}
 
-* reference source behind its 500 ohm
-Vsrc src 0 PULSE(0 {{vdd}} {FIRST_EDGE - SOURCE_EDGE / 2:.6e} {SOURCE_EDGE:.3e} {SOURCE_EDGE:.3e} {REFERENCE_PERIOD / 2 - SOURCE_EDGE:.6e} {REFERENCE_PERIOD:.6e})
-Rsrc src in {SOURCE_RESISTANCE}
-Xref in refi refs refc b0 b1 b2 b3 b4 b5 b6 vddref 0 ref_buffer
-* the band code of 4 GHz at this corner, for the band replica on refi
-{band_sources()}
-
-* branch loads: the counter's 1-fin input inverters on refi and refs, the bridge's tap on refc
-{counter_input("refi")}
-{counter_input("refs")}
-Xbridgerefc refc bridgerefc vload 0 tap_inv
-
+* reference behind its 500 ohm, with the band replica at the 4 GHz band
+{code_sources(band_code())}
+{reference_branch()}
 * ring node fb with the injecting mux, a twin without the detector for the kickback,
 * and a third node whose mux passes the natural edge
 {pwl("Vdrive", "drive", drive)}
@@ -350,9 +419,9 @@ Xvth vth vdddet 0 vth_replica
 Xdet refs fb vth q qb vdddet 0 saff
 Xbridgeq q bridgeq vload 0 tap_inv
 
-.options method=trap
+.options method=trap rshunt=1e9
 .control
-tran 0.5p {tstop:.6e} 0 {MAXSTEP:.1e}
+tran 0.5p {tstop:.6e} 0 {maxstep:.3e}
 wrdata detector.txt {vectors}
 wrdata end.txt v(q)
 rusage everything
@@ -362,7 +431,7 @@ rusage everything
     return deck, tstop
 
 
-def output_deck(supply, load, periods=14):
+def output_deck(supply, load, maxstep, periods=14):
     tstop = 200e-12 + periods * RING_PERIOD
     high = RING_PERIOD / 2 - SOURCE_EDGE
     vectors = " ".join(OUTPUT_VECTORS)
@@ -374,16 +443,13 @@ Vring vring 0 {{vdd}}
 
 * ring node p3 at 4 GHz
 Vdrive drive 0 PULSE(0 {{vdd}} 200p {SOURCE_EDGE:.3e} {SOURCE_EDGE:.3e} {high:.6e} {RING_PERIOD:.6e})
-Rdrive drive p3in {SOURCE_RESISTANCE}
-Xstage p3in p3 vring 0 ring_inv
-Cp3 p3 0 {{{load:.4g}*cspread}}
-
+{stand_in("p3", load)}
 Xout p3 clk_out vddout 0 out_buffer
 Cload clk_out 0 {{20f*cspread}}
 
-.options method=trap
+.options method=trap rshunt=1e9
 .control
-tran 0.5p {tstop:.6e} 0 {MAXSTEP:.1e}
+tran 0.5p {tstop:.6e} 0 {maxstep:.3e}
 wrdata output.txt {vectors}
 wrdata end.txt v(clk_out)
 rusage everything
@@ -395,33 +461,83 @@ rusage everything
 
 # runs
 
-def ring_load(supply):
-    """Node load that gives fb the ring's 4 GHz fall time at this corner, with its CPU time.
+def caps(points):
+    """Time-step caps for a run at points a ring cycle, then finer ones for a run that ngspice stops."""
+    return tuple(RING_PERIOD / (points * factor) for factor in (1, 2, 4))
 
-    In lock the band code holds the stage delay at a tenth of 250 ps at every corner, so
-    the ring's edges keep their rate while the drive spreads. A fixed load would give
-    ss edges nearly twice as slow as ff ones, and the sampling instant moves with them.
+
+def run(make_deck, folder):
+    """Run make_deck(cap) at the first of the caps that ngspice gets through; returns the log."""
+    steps = caps(POINTS)
+    tstop = make_deck(steps[0])[1]
+    log, _ = spice.run_with_retries(lambda step: make_deck(step)[0], folder, tstop, steps)
+    return log
+
+
+def matching_load(loads, falls, target):
+    """Node load whose fall time is target, interpolated between calibration loads."""
+    loads, falls = _checked(loads, falls, ordered=False)
+    if np.any(np.diff(loads) <= 0) or np.any(np.diff(falls) <= 0):
+        raise ValueError("the calibration's fall times do not grow with the load")
+    if not falls[0] < target < falls[-1]:
+        raise ValueError(f"no calibration load gives a {target * 1e12:.1f} ps fall")
+    return float(np.interp(target, falls, loads))
+
+
+def calibration(supply):
+    """Loads that give fb and p3 the ring's own fall times at this corner, and the drive's centre.
+
+    The ring's nodes are heavy and their edges slow (about 39 ps from 90 to 10% on fb
+    at tt), and the sampling instant moves with the edge, so the stand-in stages must
+    match them rather than a fixed fraction of the period. The centre is the drive
+    offset at which a matched fb falls with refi.
     """
-    loads = np.array([10, 20, 35, 55, 80]) * 1e-15
+    loads = np.array([10, 20, 35, 55, 80, 110, 150, 200, 260]) * 1e-15
     folder = spice.work_folder("detector/edge")
-    deck, tstop = edge_deck(loads, supply)
-    log = spice.run(deck, folder, tstop=tstop)
-    t, *nodes = spice.read_vectors(folder / "edges.txt")
-    falls = np.array([transition_times(t, node, 0.1 * supply, 0.9 * supply, 0, tstop, ("fall",))[0]
-                      for node in nodes])
-    if np.any(np.diff(falls) <= 0) or not falls[0] < RING_EDGE < falls[-1]:
-        raise ValueError("the fb edge calibration does not bracket the ring's edge")
-    return float(np.interp(RING_EDGE, falls, loads)), spice.cpu_seconds(log)[0]
+    log = run(lambda step: edge_deck(loads, supply, step), folder)
+    t, p3, p4, refi, *nodes = spice.read_vectors(folder / "edges.txt")
+    if len(nodes) != len(loads):
+        raise spice.SimulationError(f"{folder / 'edges.txt'} lacks vectors")
+    # Edges are taken once the banks have settled and before the reference edge,
+    # whose kickback the detector deck carries itself.
+    start, stop = FIRST_EDGE - 2 * RING_PERIOD - 10e-12, FIRST_EDGE - 20e-12
+
+    def fall(node):
+        return transition_times(t, node, 0.1 * supply, 0.9 * supply, start, stop, ("fall",))[0]
+
+    # the heaviest stand-ins do not swing in half a period at ss
+    falls = []
+    for node in nodes:
+        try:
+            falls.append(fall(node))
+        except ValueError:
+            falls.append(math.nan)
+    falls = np.array(falls)
+    swinging = np.isfinite(falls)
+    loads, falls, nodes = loads[swinging], falls[swinging], [node for node, keep in zip(nodes, swinging) if keep]
+    fb_fall = fall(p4)
+    load = matching_load(loads, falls, fb_fall)
+
+    half = supply / 2
+    delays = np.array([first_after(crossings(t, node, half, "fall"), FIRST_EDGE, FIRST_EDGE + RING_PERIOD / 2)
+                       for node in nodes]) - FIRST_EDGE
+    refi_delay = first_after(crossings(t, refi, half, "fall"), FIRST_EDGE, FIRST_EDGE + REFERENCE_PERIOD / 4)
+    if not (np.all(np.isfinite(delays)) and math.isfinite(refi_delay)):
+        raise ValueError("the calibration run lacks the fb or refi fall after the reference edge")
+    centre = refi_delay - FIRST_EDGE - float(np.interp(load, loads, delays))
+    return {"load": load, "out_load": matching_load(loads, falls, fall(p3)), "fb_fall": fb_fall,
+            "centre": centre, "cpu": spice.cpu_seconds(log)[0]}
 
 
 def run_sweep(name, offsets, supply, load):
+    """Rows of one sweep, after its warm-up cycles, with the vectors and the CPU."""
+    offsets = [offsets[0]] * WARMUP + list(offsets)
     folder = spice.work_folder(f"detector/{name}")
-    deck, tstop = detector_deck(offsets, supply, load)
-    log = spice.run(deck, folder, tstop=tstop)
+    log = run(lambda step: detector_deck(offsets, supply, load, step), folder)
     vectors = spice.read_vectors(folder / "detector.txt")
     if len(vectors) != len(DETECTOR_VECTORS) + 1:
         raise spice.SimulationError(f"{folder / 'detector.txt'} lacks vectors")
-    return vectors, cycle_table(vectors, supply, len(offsets)), spice.cpu_seconds(log)[0]
+    return vectors, cycle_table(vectors, supply, len(offsets))[WARMUP:], spice.cpu_seconds(log)[0]
 
 
 def sweep_offset(rows, drive_offsets):
@@ -433,15 +549,32 @@ def sweep_offset(rows, drive_offsets):
     return float(np.median(shifts))
 
 
+def coarse_search(supply, load, centre):
+    """Coarse sweep that brackets the flip, with its rows, drive shift and CPU.
+
+    A sweep that reads one side throughout is moved past that side by what fb really did.
+    """
+    cpu = 0.0
+    for attempt in range(TRIES):
+        offsets = centre + COARSE
+        _, rows, seconds = run_sweep(f"coarse{attempt}", offsets, supply, load)
+        cpu += seconds
+        shift = sweep_offset(rows, offsets)
+        seen, decisions = decided(rows)
+        if decisions.size >= 2 and 0 < decisions.sum() < decisions.size:
+            return rows, shift, cpu
+        centre = skew.next_centre(list(seen), list(decisions), COARSE) - shift
+    raise ValueError(f"the detector's flip lies outside {TRIES} coarse sweeps")
+
+
 def detector_figures(supply):
     figures, cpu = {}, []
-    load, seconds = ring_load(supply)
-    cpu.append(seconds)
+    ring = calibration(supply)
+    load = ring["load"]
+    cpu.append(ring["cpu"])
 
-    coarse = np.arange(-10, 70, 4) * 1e-12
-    _, rows, seconds = run_sweep("coarse", coarse, supply, load)
+    rows, shift, seconds = coarse_search(supply, load, ring["centre"])
     cpu.append(seconds)
-    shift = sweep_offset(rows, coarse)
     flip = flip_point(*decided(rows))
 
     # Each finer sweep opens with two far-late and two far-early cycles, so q switches
@@ -449,10 +582,11 @@ def detector_figures(supply):
     # taken over a dithering decision as in lock.
     centre = flip - shift
     lead = [centre + OVERDRIVE, centre - OVERDRIVE] * 2
-    steps = centre + np.arange(-12, 13) * 0.2e-12
+    steps = centre + np.arange(-16, 17) * 0.2e-12
     vectors, rows, seconds = run_sweep("fine", np.concatenate([lead, steps]), supply, load)
     cpu.append(seconds)
     lead, near = rows[1:4], rows[4:]
+    shift = sweep_offset(near, steps)
     flip = flip_point(*decided(near))
 
     # The finest steps are swept up and then down, so each side of the flip is reached
@@ -469,7 +603,7 @@ def detector_figures(supply):
     figures["hysteresis_ps"] = (flips[0] - flips[1]) * 1e12
 
     t, reference_current, detector_current = vectors[0], vectors[-2], vectors[-1]
-    start = FIRST_EDGE + REFERENCE_PERIOD / 2
+    start = FIRST_EDGE + (WARMUP + 0.5) * REFERENCE_PERIOD
     stop = start + 3 * REFERENCE_PERIOD
     figures["ref_power_mw"] = mean_power(t, reference_current, supply, start, stop) * 1e3
     figures["det_power_mw"] = mean_power(t, detector_current, supply, start, stop) * 1e3
@@ -492,13 +626,15 @@ def detector_figures(supply):
     figures["clk_to_q_ps"] = max(row["q_time"] for row in lead) * 1e12
     figures["kick_ps"] = max(abs(row["kick"]) for row in near) * 1e12
     figures["fb_load_ff"] = load * 1e15
+    figures["fb_fall_ps"] = ring["fb_fall"] * 1e12
+    figures["out_load_ff"] = ring["out_load"] * 1e15
     return figures, cpu
 
 
 def output_figures(supply, load):
     folder = spice.work_folder("detector/output")
-    deck, tstop = output_deck(supply, load)
-    log = spice.run(deck, folder, tstop=tstop)
+    log = run(lambda step: output_deck(supply, load, step), folder)
+    tstop = output_deck(supply, load, caps(POINTS)[0])[1]
     t, ring, out, current = spice.read_vectors(folder / "output.txt")
     start, stop = tstop - 9 * RING_PERIOD, tstop - RING_PERIOD / 2
     rise_delays, fall_delays = edge_delays(t, ring, out, supply / 2, start, stop - RING_PERIOD / 2,
@@ -533,7 +669,7 @@ def transistor_count(text, names):
 FIGURES = ["skew_ps", "inject_error_ps", "sample_delay_ps", "hysteresis_ps", "window_ps", "tau_ps",
            "unsettled_cycles", "clk_to_q_ps", "kick_ps", "duty_pct", "in_duty_pct", "duty_shift_pct",
            "out_delay_ps", "out_edge_ps", "ref_power_mw", "det_power_mw", "out_power_mw", "power_mw",
-           "fb_load_ff", "transistors", "cpu_s", "vdd", "temp_c"]
+           "fb_fall_ps", "fb_load_ff", "out_load_ff", "transistors", "cpu_s", "vdd", "temp_c"]
 
 
 def main():
@@ -543,7 +679,7 @@ def main():
     try:
         detector, cpu = detector_figures(supply)
         figures.update(detector)
-        output, seconds = output_figures(supply, detector["fb_load_ff"] * 1e-15)
+        output, seconds = output_figures(supply, detector["out_load_ff"] * 1e-15)
         figures.update(output)
         figures["power_mw"] = figures["ref_power_mw"] + figures["out_power_mw"]
         figures["cpu_s"] = sum(cpu) + seconds

@@ -153,10 +153,110 @@ def test_mean_power_sign_and_scale():
 def test_ring_drive_puts_fb_edges_at_the_offsets():
     offsets = [3 * PS, -7 * PS]
     points = np.array(detector.ring_drive(offsets, 0.7, pulses=1))
-    rises = detector.crossings(points[:, 0], points[:, 1], 0.35, "rise")
+    falls = detector.crossings(points[:, 0], points[:, 1], 0.35, "fall")
     expected = [detector.FIRST_EDGE + k * detector.REFERENCE_PERIOD + offset + m * detector.RING_PERIOD
                 for k, offset in enumerate(offsets) for m in (-1, 0, 1)]
-    assert rises == pytest.approx(expected, abs=1e-15)
+    assert falls == pytest.approx(expected, abs=1e-15)
+    assert points[0, 1] == 0.7
+
+
+# stand-in ring node
+
+def test_matching_load_interpolates_the_fall():
+    loads = np.array([10, 20, 40, 80]) * 1e-15
+    falls = np.array([12, 16, 24, 40]) * PS
+    assert detector.matching_load(loads, falls, 20 * PS) == pytest.approx(30e-15, rel=1e-9)
+    assert detector.matching_load(loads, falls, 36 * PS) == pytest.approx(70e-15, rel=1e-9)
+
+
+def test_matching_load_refuses_unbracketed_or_falling_curves():
+    loads = np.array([10, 20, 40, 80]) * 1e-15
+    falls = np.array([12, 16, 24, 40]) * PS
+    with pytest.raises(ValueError):
+        detector.matching_load(loads, falls, 45 * PS)
+    with pytest.raises(ValueError):
+        detector.matching_load(loads, falls, 10 * PS)
+    with pytest.raises(ValueError):
+        detector.matching_load(loads, falls[::-1], 20 * PS)
+    with pytest.raises(ValueError):
+        detector.matching_load(loads, [12 * PS, math.nan, 24 * PS, 40 * PS], 20 * PS)
+
+
+def test_node_wire_reads_each_stage():
+    text = "Xs3 p2 p3 vdd vss ring_inv out_length=33.5\nXs4 p3 p4 vdd vss ring_inv out_length=23.2\n"
+    assert detector.node_wire(text, "Xs3") == 33.5
+    assert detector.node_wire(text, "Xs4") == 23.2
+    with pytest.raises(ValueError):
+        detector.node_wire(text, "Xs1")
+    line = (ROOT / "analog" / "line.sp").read_text()
+    assert detector.node_wire(line, "Xs3") > detector.node_wire(line, "Xs4")
+
+
+# sweeps
+
+def test_caps_follow_the_ring_period():
+    assert detector.caps(50)[0] == pytest.approx(5 * PS)
+    assert detector.caps(200)[0] == pytest.approx(1.25 * PS)
+    assert list(detector.caps(200)) == sorted(detector.caps(200), reverse=True)
+
+
+def test_sweep_offset_gives_the_drive_shift():
+    drive = np.array([-8, -4, 0, 4]) * PS
+    rows = [{"offset": offset - 60 * PS + jitter} for offset, jitter in zip(drive, [0, 0.01 * PS, 0, -0.01 * PS])]
+    assert detector.sweep_offset(rows, drive) == pytest.approx(-60 * PS, abs=0.011 * PS)
+    rows[1]["offset"] = math.nan
+    assert detector.sweep_offset(rows, drive) == pytest.approx(-60 * PS, abs=0.011 * PS)
+
+
+def test_sweep_offset_refuses_a_cycle_that_does_not_follow():
+    drive = np.array([-8, -4, 0, 4]) * PS
+    rows = [{"offset": offset - 60 * PS} for offset in drive]
+    rows[0]["offset"] -= 2.3 * PS
+    with pytest.raises(ValueError):
+        detector.sweep_offset(rows, drive)
+    with pytest.raises(ValueError):
+        detector.sweep_offset([{"offset": math.nan}] * 3 + rows[3:], drive)
+
+
+def fake_sweeps(monkeypatch, flip, shift=-40 * PS):
+    """run_sweep stand-in: fb reads shift after the drive and decides late beyond flip."""
+    calls = []
+
+    def sweep(name, offsets, supply, load):
+        calls.append(np.array(offsets))
+        rows = [{"offset": offset + shift, "decision": float(offset + shift > flip)} for offset in offsets]
+        return None, rows, 1.0
+    monkeypatch.setattr(detector, "run_sweep", sweep)
+    return calls
+
+
+def test_coarse_search_moves_either_way_to_the_flip(monkeypatch):
+    for flip in (30 * PS, -25 * PS):
+        calls = fake_sweeps(monkeypatch, flip)
+        rows, shift, cpu = detector.coarse_search(0.7, 50e-15, 40 * PS)
+        seen = [row["offset"] for row in rows]
+        assert min(seen) < flip < max(seen)
+        assert shift == pytest.approx(-40 * PS)
+        assert len(calls) == 2 and cpu == 2.0
+
+
+def test_coarse_search_gives_up_after_its_tries(monkeypatch):
+    fake_sweeps(monkeypatch, 500 * PS)
+    with pytest.raises(ValueError):
+        detector.coarse_search(0.7, 50e-15, 40 * PS)
+
+
+def test_run_sweep_leaves_out_the_warm_up(monkeypatch, tmp_path):
+    offsets = [-4 * PS, 6 * PS, 2 * PS]
+    # the warm-up cycle reads 2.3 ps off, as the first refi fall does
+    vectors = cycle_vectors([0, 0, 1, 0], [-6.3 * PS] + offsets)
+    monkeypatch.setattr(detector, "run", lambda make, folder: spice.CPU_LINE + "3.5\n")
+    monkeypatch.setattr(detector.spice, "work_folder", lambda name: tmp_path)
+    monkeypatch.setattr(detector.spice, "read_vectors", lambda path: vectors)
+    _, rows, cpu = detector.run_sweep("fine", offsets, 0.7, 50e-15)
+    assert [row["offset"] for row in rows] == pytest.approx(offsets, abs=0.01 * PS)
+    assert [row["decision"] for row in rows] == [0, 1, 0]
+    assert cpu == 3.5
 
 
 def test_transistor_count_reads_only_named_cells():
