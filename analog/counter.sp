@@ -213,7 +213,9 @@ Nck2 ck ckn vdd vdd pmos_lvt l=20n nfin=16
 Cwck ck vss {0.15f*wirescale*cspread}
 
 * reference inputs
+* two inverters on refi, for the release stack behind them
 Xrefi refi refib vdd vss counter_inv
+Xrefi2 refi refib vdd vss counter_inv
 Xrefs refs refsb vdd vss counter_inv
 * 2 fins: two static flops (4 clock fins) and wire, 8 ps at tt
 Nrck1 rck refsb vss vss nmos_lvt l=20n nfin=2
@@ -307,9 +309,13 @@ Xarmd t s2 armd vdd vss counter_nand2
 Xarm armd clkb armb arm vdd vss tspc_dff
 
 * sel release once fb and refi are both low, done = arm (fbb refib + done)
-Nd1 doneb arm dm1 vss nmos_lvt l=20n nfin=2
-Nd2 dm1 fbb dm2 vss nmos_lvt l=20n nfin=2
-Nd3 dm2 refib vss vss nmos_lvt l=20n nfin=2
+* The release must reach the mux before fb rises again, 0.4 T after the injected edge.
+* With a 2 fin stack and a 3 fin pull-up on selx it came 3 ps late at ss, which
+* stretched the half cycle after each injection in the loop, so the stack has
+* 4 fins, selx's pull-up from doneb 8 and refib two inverters (31 ps early at ss).
+Nd1 doneb arm dm1 vss nmos_lvt l=20n nfin=4
+Nd2 dm1 fbb dm2 vss nmos_lvt l=20n nfin=4
+Nd3 dm2 refib vss vss nmos_lvt l=20n nfin=4
 Nd4 dm1 done vss vss nmos_lvt l=20n nfin=2
 Nd5 doneb arm vdd vdd pmos_lvt l=20n nfin=1
 Nd6 dm3 fbb vdd vdd pmos_lvt l=20n nfin=2
@@ -328,14 +334,12 @@ Xdone doneb done vdd vss counter_inv
 * parasitics and the wire to the mux. 14 fins turn that in about 12 ps at tt, and the
 * NAND ahead of them (4 fin stack, 3 fin pull-ups) sees a fanout of about five. arm is taken from
 * the flop's 2 fin stage, not its 1 fin buffer, to save a gate delay. Three tapered
-* inverters in place of the 14 fin one gained 6 ps on the rise at ss and lost 3 ps on
-* the release, which has no margin there: it must come before fb rises again, 0.4 T
-* after the injected edge.
+* inverters in place of the 14 fin one gained only 6 ps on the rise at ss.
 Nselx1 selx arm sm vss nmos_lvt l=20n nfin=4
 Nselx2 sm doneb sm2 vss nmos_lvt l=20n nfin=4
 Nselx5 sm2 injc vss vss nmos_lvt l=20n nfin=4
 Nselx3 selx arm vdd vdd pmos_lvt l=20n nfin=3
-Nselx4 selx doneb vdd vdd pmos_lvt l=20n nfin=3
+Nselx4 selx doneb vdd vdd pmos_lvt l=20n nfin=8
 Nselx6 selx injc vdd vdd pmos_lvt l=20n nfin=3
 Cwsm sm vss {0.15f*wirescale*cspread}
 Cwsm2 sm2 vss {0.15f*wirescale*cspread}
@@ -364,10 +368,10 @@ Cpgclkb clkb vss {8*cgfin + 2*cgnet}
 Cpgckd ckd vss {16*cgfin + 2*cgnet}
 Cpgckn ckn vss {32*cgfin + 2*cgnet}
 Cpgrefsb refsb vss {4*cgfin + 2*cgnet}
-Cpgarm arm vss {10*cgfin + 2*cgnet}
-Cpgdoneb doneb vss {7*cgfin + 2*cgnet}
-Cpgfbb fbb vss {4*cgfin + 2*cgnet}
-Cpgrefib refib vss {4*cgfin + 2*cgnet}
+Cpgarm arm vss {12*cgfin + 2*cgnet}
+Cpgdoneb doneb vss {12*cgfin + 2*cgnet}
+Cpgfbb fbb vss {6*cgfin + 2*cgnet}
+Cpgrefib refib vss {6*cgfin + 2*cgnet}
 Cpgdone done vss {4*cgfin + 2*cgnet}
 Cpgselx selx vss {28*cgfin + 2*cgnet}
 Cpginjc injc vss {7*cgfin + 2*cgnet}
@@ -376,11 +380,11 @@ Cpdckd ckd vss {8*cdfin + 2*cdnet}
 Cpdckn ckn vss {16*cdfin + 2*cdnet}
 Cpdck ck vss {32*cdfin + 2*cdnet}
 Cpdrck rck vss {4*cdfin + 2*cdnet}
-Cpddoneb doneb vss {5*cdfin + 2*cdnet}
-Cpddm1 dm1 vss {6*cdfin + cdnet}
-Cpddm2 dm2 vss {4*cdfin + cdnet}
+Cpddoneb doneb vss {7*cdfin + 2*cdnet}
+Cpddm1 dm1 vss {10*cdfin + cdnet}
+Cpddm2 dm2 vss {8*cdfin + cdnet}
 Cpddm3 dm3 vss {6*cdfin + cdnet}
-Cpdselx selx vss {13*cdfin + 2*cdnet}
+Cpdselx selx vss {18*cdfin + 2*cdnet}
 Cpdsm sm vss {8*cdfin + cdnet}
 Cpdsm2 sm2 vss {8*cdfin + cdnet}
 Cpdsel sel vss {28*cdfin + 2*cdnet}
@@ -389,9 +393,9 @@ Cpmclkbckd clkb ckd {8*cgdfin}
 Cpmckdckn ckd ckn {16*cgdfin}
 Cpmcknck ckn ck {32*cgdfin}
 Cpmrefsbrck refsb rck {4*cgdfin}
-Cpmarmdoneb arm doneb {3*cgdfin}
-Cpmfbbdm1 fbb dm1 {2*cgdfin}
-Cpmrefibdm2 refib dm2 {2*cgdfin}
+Cpmarmdoneb arm doneb {5*cgdfin}
+Cpmfbbdm1 fbb dm1 {4*cgdfin}
+Cpmrefibdm2 refib dm2 {4*cgdfin}
 Cpmdonedm1 done dm1 {2*cgdfin}
 Cpmfbbdm3 fbb dm3 {2*cgdfin}
 Cpmrefibdm3 refib dm3 {2*cgdfin}
@@ -399,7 +403,7 @@ Cpmdonedoneb done doneb {2*cgdfin}
 Cpmarmselx arm selx {7*cgdfin}
 Cpmdonebsm doneb sm {4*cgdfin}
 Cpminjcsm2 injc sm2 {4*cgdfin}
-Cpmdonebselx doneb selx {3*cgdfin}
+Cpmdonebselx doneb selx {8*cgdfin}
 Cpminjcselx injc selx {3*cgdfin}
 Cpmselxsel selx sel {28*cgdfin}
 Cpmtbdiv tb div {4*cgdfin}

@@ -280,7 +280,7 @@ def node_wire(text, stage):
 def counter_tap(node):
     """The counter's tap on fb, with the gates behind it."""
     return f"""Xtap{node} {node} tap{node} vload 0 tap_inv
-Ctap{node} tap{node} 0 {{0.18f*cspread}}
+Ctap{node} tap{node} 0 {{0.27f*cspread}}
 """
 
 
@@ -324,6 +324,7 @@ def reference_branch():
 Rsrc src in {SOURCE_RESISTANCE}
 Xref in refi refs refc b0 b1 b2 b3 b4 b5 b6 vddref 0 ref_buffer
 Xcountrefi refi countrefi vload 0 counter_inv
+Xcountrefi2 refi countrefi vload 0 counter_inv
 Xcountrefs refs countrefs vload 0 counter_inv
 Xbridgerefc refc bridgerefc vload 0 tap_inv
 """

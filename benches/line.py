@@ -161,7 +161,7 @@ Xlrefc refc lrefc vdd 0 tap_inv
 # mean Cgg of tables/nmos_lvt_tt.csv and pmos_lvt_tt.csv over a swing (0.045 fF a fin).
 GATE_PER_FIN = 0.045e-15
 CLOCK_TAP_FINS = 15
-FB_TAP_FINS = 4
+FB_TAP_FINS = 6
 DETECTOR_INPUT_FINS = 2
 LOGIC_INPUT_FINS = 4
 

@@ -12,6 +12,7 @@ Vdd vdd 0 {vdd}
 Rref refsrc ref_in 500
 Xref ref_in refi refs refc b0 b1 b2 b3 b4 b5 b6 vdd 0 ref_buffer
 Xcrefi refi crefi vdd 0 counter_inv
+Xcrefi2 refi crefi vdd 0 counter_inv
 Xcrefs refs crefs vdd 0 counter_inv
 Crefc refc 0 {0.18f*cspread}
 
@@ -33,7 +34,7 @@ Cp2load p2load 0 {20f*cspread}
 Xtapclk p3 clkb vdd 0 tap_inv
 Cclkb clkb 0 {0.675f*cspread}
 Xtapfb p4 fbb vdd 0 tap_inv
-Cfbb fbb 0 {0.18f*cspread}
+Cfbb fbb 0 {0.27f*cspread}
 Xout p3 clk_out vdd 0 out_buffer
 Cout clk_out 0 {20f*cspread}
 Xtap0 p0 tap0 vdd 0 tap_inv

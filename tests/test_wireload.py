@@ -64,3 +64,21 @@ def test_every_bench_runs_at_both_scales_and_the_crossings():
     assert ("line", "ss_cold") in pairs and ("loop", "ss_cold") not in pairs
     assert ("loop12", "ss_w2") in pairs and ("loop12", "tt") not in pairs
     assert len(pairs) == len(set(pairs))
+
+
+def test_signoff_logs_are_taken_and_a_failed_bench_stays_failed(tmp_path, monkeypatch):
+    folder = tmp_path / "clone" / "build" / "signoff" / "kolmad"
+    for bench, corner, text in (("line", "tt", "# corner tt\nfmax_ghz = 6.1\n"),
+                                ("line", "ss", "fmax_ghz = 4.2\nline bench failed: no edges\n"),
+                                ("model", "ff", "# nothing\n")):
+        (folder / "spec" / bench / corner).mkdir(parents=True)
+        (folder / "spec" / bench / corner / "command.log").write_text(text)
+    monkeypatch.setattr(wireload, "RESULTS", tmp_path / "results")
+    (tmp_path / "results").mkdir()
+    monkeypatch.setattr(wireload, "commit", lambda root=None: "abc1234")
+    assert sorted(wireload.import_signoff(folder)) == [("line", "ss"), ("line", "tt"), ("model", "ff")]
+    results = wireload.load_results()
+    assert results["line", "tt"]["exit"] == 0 and results["line", "tt"]["figures"]["fmax_ghz"] == 6.1
+    assert results["line", "ss"]["exit"] == 1 and "no edges" in results["line", "ss"]["error"]
+    assert results["model", "ff"]["exit"] == 1
+    assert wireload.figure_of(results, "line", "ss", "fmax_ghz") is None

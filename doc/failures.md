@@ -121,3 +121,6 @@ In the two-core sign-off run of 7847386 the offset bench at tt stopped at seed 5
 Putting the 10 µm that p3 runs on to the counter's clock tap into `analog/line.sp` (2 fF on one node) shifted the ss band table by about 1 ps at the fast bands. The model bench at ss (outside CI, on f4d690d) then gave a relock of 2.584 µs against 2 µs: from N = 8 to 16 the predicted band was 4, its count said 15 ps slow, the jump of one whole band step plus one landed on band 2, which was 1.3 ps slow, and a third 128-cycle count was needed to reach band 1. The prediction uses the mean band step between bands 32 and 96 (8.3 ps at ss), but near band 0 the steps are 6.5 to 7.2 ps, so a jump from a count falls short there by about a band. A count that finds the band slow by less than 5/8 of the mean step, after one count edge is added to its error, now moves one band faster without counting again (`rtl/band_search.sv`), since the smallest carry step is 0.77 of the mean at every corner. The same bench then gave 1.892 µs at ss (1.700 µs at tt and 1.776 µs at ff). The logic bench on the refitted parameter sets also failed the ss relock from 8 to 16 (no relock flag within 700 cycles) and the ss relock from 12 to 13 at phase 7 (lock flag 598 cycles after the write) on the old rule, and passes every case with it.
 
 The two ff cases that the logic bench listed as misses (the NDIV write between band steps in the drift case, and the NDIV write of 9 during band stepping) passed on the refitted ff parameter set with the old rule too, so they left the list. The cause named for the second, the 0.45 ps gap between bands 95 and 96 in the model's band table, is a property of how the model builds its table from fitted bit weights, and a refit can bring it back.
+
+## Detector bench stopped on its first reference cycle
+On the re-sized circuits the detector bench stopped at tt with "the fb timing does not follow the drive". fb followed its drive to 0.01 ps, but the first refi fall came 2.3 ps late (87.90 ps after the source edge against 85.58 ps in every later cycle), because the band replica's off switches start with their bottom plates at 0 V and settle near 0.45 V only once refi has toggled. Every sweep now opens with a warm-up cycle that is not measured. The bench's stand-in fb is now two ring stages into a load chosen so that its fall matches the ring's own at the band (39 ps at tt, not the 25 ps it assumed), because with the old edge the skew at tt read +1.50 ps against −0.64 ps. Its time-step cap is 200 points a ring cycle: at 50 points the coarse flip landed 2.4 ps from the fine one and the skew at tt read −1.19 ps against −0.64 ps at 1 ps.
