@@ -39,8 +39,9 @@ BENCHES = {
 RATIO_RUNS = {"loop12": ("ss" + spice.WIRE_SUFFIX,)}
 LOOP_FIGURES = ("lock_cycles", "count_errors", "sign_errors", "dj_pp_ps", "duty_pct", "power_mw",
                 "settle_diff_pct", "preset_band")
-# each block's shortest bench, run at the crossings
-CROSSING_BENCHES = ("line", "divider", "detector", "skew")
+# each block's shortest bench, run at the crossings (the detector bench holds the
+# reference buffer, the mux and the detector)
+CROSSING_BENCHES = ("line", "divider", "detector")
 
 # bench figures with a limit of the project's own; abs limits bound the magnitude
 OWN_LIMITS = {

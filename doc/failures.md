@@ -124,3 +124,9 @@ The two ff cases that the logic bench listed as misses (the NDIV write between b
 
 ## Detector bench stopped on its first reference cycle
 On the re-sized circuits the detector bench stopped at tt with "the fb timing does not follow the drive". fb followed its drive to 0.01 ps, but the first refi fall came 2.3 ps late (87.90 ps after the source edge against 85.58 ps in every later cycle), because the band replica's off switches start with their bottom plates at 0 V and settle near 0.45 V only once refi has toggled. Every sweep now opens with a warm-up cycle that is not measured. The bench's stand-in fb is now two ring stages into a load chosen so that its fall matches the ring's own at the band (39 ps at tt, not the 25 ps it assumed), because with the old edge the skew at tt read +1.50 ps against −0.64 ps. Its time-step cap is 200 points a ring cycle: at 50 points the coarse flip landed 2.4 ps from the fine one and the skew at tt read −1.19 ps against −0.64 ps at 1 ps.
+
+## Loop at ss held off lock by a late sel release
+The loop bench at ss on the re-sized circuits (make wireload on 4c9018c, outside CI) preset the ring 21.2 ps fast, but its first injected cycle showed 1.23 ps, the codes dithered around the preset code instead of walking to lock, and the jitter run gave 19.7 ps of DJ. The p0 edges showed why. The injected edge itself was hardly delayed, but the next half cycle was stretched by 14 ps, because sel was released only after fb had risen again (the counter bench at ss had listed the release as 3 ps late), so the mux held p0 on refi until the release. The stretch took up most of the ring's error in every cycle, so the detector saw little. The release path (refi's inverter, the done stack, selx's pull-up and the sel driver) took 122 ps from refi falling. With the stack at 4 fins, selx's pull-up from doneb at 8 fins and two inverters on refi, the counter bench gives the release 30.7 ps ahead of fb at ss (50.0 at tt, 64.3 at ff) and sel's setup 31.7 ps (61.2, 81.1), with no glitch and no count error at any corner. The loop at ss then locked in 10 cycles with 8.78 ps of DJ (outside CI, transistors). Its first injected cycle showed 17.31 ps against the preset's 18.80 ps, 1.5 ps off like the ff offset of DR-35, which fails the bench's 20 ± 2 ps check, and its jitter run missed 3 captures while the fast gear hunted.
+
+## Static skew at the 2 GHz bands and at twice the wires
+The skew bench with the band carry runs (outside CI, on the circuits of f4d690d) gave +0.39, −1.49 and +1.21 ps at the 4 GHz band at tt, ss and ff, but −0.92, −4.55 and +2.07 ps at the 2 GHz band, and −6.57 and −12.97 ps at the 4 GHz band at tt and ss with every wire doubled. The band replica tracks the 63 to 64 carry (the skew moves by −0.28, −0.12 and +0.11 ps across it, within the flip's repeatability). Two causes were found by probing the reference buffer's stages. First, the refs chain is built of 1 and 2 fin stages loaded mostly by their own wires and parasitics, and they slow more than the refi path at ss (1.42 against 1.34 times tt) and at doubled wires (11.1 ps against 7.5 ps at tt), while the detector's flip, which moves with fb's edge, slows with the ring. Second, between 4 and 2 GHz the flip moves 0.19, 0.36 and 0.09 ps a band at tt, ss and ff, and the replica gives 0.16, 0.25 and 0.10, so the spread between the bands exceeds the 3 ps that ±1.5 ps allows at ss. A trial on copies of the cells, with refs stages 3 to 6 replaced by two 2-fin stages each loaded by a dummy inverter, gave +1.03, +1.09 and +0.86 ps at 4 GHz and −0.05, −1.92 and +1.81 ps at 2 GHz, and by probes about −1.2 ps at 4 GHz at tt with doubled wires. It was not adopted, because it still misses at 2 GHz at ss and ff. What the figures ask for is a band correction whose step scales like the detector's flip (about 1.9 times tt at ss and 0.5 at ff), for example the replica's capacitance on a small-device node of the replica path, or refi and the detector clock shaped by scaled copies of a ring stage.
