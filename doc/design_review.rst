@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation (DR-1 to DR-13), a second reading of the plan found DR-14 to DR-18, the first loop was reviewed as netlists and runs (DR-19 to DR-25), the plan for the remaining work was read once more (DR-26 to DR-30), and the calibrated loop was reviewed as netlists, RTL, parameter sets and runs (DR-31 to DR-35). Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where that test or run is not built yet, the row says so, and the item stands in ``signoff/pending``. DR-21, DR-22 and DR-28 were taken together with one re-size of the line. DR-24 and DR-29 wait for ``make wireload`` and the crossing runs.
+The plan was reviewed before design work by reading and hand calculation (DR-1 to DR-13), a second reading of the plan found DR-14 to DR-18, the first loop was reviewed as netlists and runs (DR-19 to DR-25), the plan for the remaining work was read once more (DR-26 to DR-30), and the calibrated loop was reviewed as netlists, RTL, parameter sets and runs (DR-31 to DR-35). Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where that test or run is not built yet, the row says so, and the item stands in ``signoff/pending``. DR-21, DR-22 and DR-28 were taken together with one re-size of the line. DR-24 and DR-29 are covered by ``make wireload`` and ``doc/wireload.md``.
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +131,7 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
      - The detector's skew is -1.97 ps at ss, -40 °C and 0.665 V, and the three corners never visit slow and cold or fast and hot at low supply.
      - medium
      - The skew bench and each block's shortest bench at the crossings.
-     - The skew bench at ss -40 °C 0.665 V (its own period guess there, bands 8 and 41) gives -1.99 and -5.92 ps with the band replica, and the detector bench there +1.87 ps (outside CI on 3c6df47); listed in ``signoff/pending``. The other crossings, defined in ``benches/spice.py``, wait for the wire loads.
+     - ``make wireload`` runs the line, divider and detector benches at the four crossings of ``benches/spice.py`` (``doc/wireload.md``). The line meets every row there. The detector bench puts its sampling instant -3.30 ps from refi at ss -40 °C (on f4d690d), which is listed in ``signoff/pending`` with the skew at the 2 GHz bands.
    * - DR-25
      - At ss the injected edge reaches clk_out about 190 ps after ref_in, past the bench's window of 0.75 of a ring period, so no ss figure is computed.
      - high
@@ -151,12 +151,12 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
      - Long-net wires put into the top alone never reach the benches built from cells.
      - high
      - A long net's wire belongs to the block that drives it, as a capacitor with its length from ``doc/floorplan.md`` as an instance parameter (ring nodes in ``ring_inv`` and ``inject_mux``, refi and refs in ``ref_buffer``, sel in ``counter``, clk_out in ``out_buffer``).
-     - Skew and offset benches at 1×. The 2× runs wait for ``make wireload``, which is not built.
+     - Skew, offset, loop and model benches at 1× and 2× in ``make wireload`` (``doc/wireload.md``). At 2× the static skew misses by up to 11 ps, which is listed in ``signoff/pending`` (wireload-skew).
    * - DR-29
      - A table of every row at 1× and 2× wires cannot be filled without the model, offset and mismatch benches.
      - medium
      - The wire-load run includes them; the noise bench adds its own figures.
-     - Waits for the wire loads.
+     - ``make wireload``: every row whose bench exists at 1× and 2×, with the mismatch bench at tt; ``doc/wireload.md``. The noise bench is not built.
    * - DR-30
      - The model needs the early capture limit, and a quarter-period guess passes cold-start cases that the transistors would miss.
      - medium
@@ -166,7 +166,7 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
      - Every band bit carries the same fixed wire on its bottom plate, so a bit switches C²/(C + Cw): 87% of the LSB but almost all of the MSB, and the carry steps grow across the band code (the cause of the overlap miss at ss).
      - high
      - Each bit is sized so that its switched capacitance is binary with the fixed part of its bottom plate (wire and switch) taken at 1.5 times its 1× value, between the 1× and 2× wires, and every switch has the same RC (about 13 ps at tt). The band replica on refi follows the bank.
-     - Line bench at tt, ss and ff: row ``band_step_spread`` (largest carry step over the smallest, at most 1.5) and ``band_overlap`` at ss. The 2× figures wait for ``make wireload``. The skew bench at a band either side of the 63 to 64 carry is not built (``skew-band-carry`` in ``signoff/pending``).
+     - Line bench at tt, ss and ff: row ``band_step_spread`` (largest carry step over the smallest, at most 1.5) and ``band_overlap`` at ss. ``make wireload`` gives the carry steps and the spread at 2× (1.37 to 1.39). The skew bench runs bands 63 and 64 at their own periods, and the skew moves across the carry by -0.28, -0.12 and +0.11 ps at tt, ss and ff (outside CI).
    * - DR-32
      - A band step in lock restarts the fine code at the width learned at the step before, kept across NDIV writes and restarts, so with unequal carries the restart can land more than the early capture limit early and miss injections.
      - high

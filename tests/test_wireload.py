@@ -76,9 +76,31 @@ def test_signoff_logs_are_taken_and_a_failed_bench_stays_failed(tmp_path, monkey
     monkeypatch.setattr(wireload, "RESULTS", tmp_path / "results")
     (tmp_path / "results").mkdir()
     monkeypatch.setattr(wireload, "commit", lambda root=None: "abc1234")
-    assert sorted(wireload.import_signoff(folder)) == [("line", "ss"), ("line", "tt"), ("model", "ff")]
+    assert sorted(wireload.import_signoff(folder)) == [("line", "ss"), ("line", "tt")]
     results = wireload.load_results()
     assert results["line", "tt"]["exit"] == 0 and results["line", "tt"]["figures"]["fmax_ghz"] == 6.1
     assert results["line", "ss"]["exit"] == 1 and "no edges" in results["line", "ss"]["error"]
-    assert results["model", "ff"]["exit"] == 1
-    assert wireload.figure_of(results, "line", "ss", "fmax_ghz") is None
+    assert ("model", "ff") not in results
+    assert wireload.figure_of(results, "line", "ss", "fmax_ghz") == 4.2
+    assert wireload.figure_of(results, "model", "ff", "cold_start_us") == "not run"
+
+
+def test_a_bench_failing_its_own_check_keeps_its_figures_and_is_listed(tmp_path, monkeypatch):
+    failed = result("loop", "ss", {"lock_cycles": 10.0}, exit_code=1)
+    failed["error"] = "loop bench failed: the first injected cycle shows 17.31 ps"
+    results = {("loop", "ss"): failed}
+    assert wireload.figure_of(results, "loop", "ss", "lock_cycles") == 10.0
+    assert wireload.figure_of(results, "loop", "ss", "dj_pp_ps") is None
+    monkeypatch.setattr(wireload, "DOC", tmp_path / "wireload.md")
+    misses = wireload.write_doc(results)
+    assert "loop at ss failed: loop bench failed: the first injected cycle shows 17.31 ps" in misses
+    assert "loop.dj_pp_ps at ss 1x: failed" in misses
+
+
+def test_a_row_held_at_tt_alone_is_not_a_miss_elsewhere():
+    results = {("loop", "ss"): result("loop", "ss", {"power_mw": 9.0}),
+               ("loop", "tt"): result("loop", "tt", {"power_mw": 9.0})}
+    lines, _, misses = wireload.table(results)
+    assert "loop.power_mw at tt 1x: 9" in misses
+    assert not any(miss.startswith("loop.power_mw at ss") for miss in misses)
+    assert any("| power | loop.power_mw |" in line and "| ss |" in line and "row at tt" in line for line in lines)

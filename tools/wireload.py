@@ -45,8 +45,6 @@ CROSSING_BENCHES = ("line", "divider", "detector")
 
 # bench figures with a limit of the project's own; abs limits bound the magnitude
 OWN_LIMITS = {
-    "line.band_step_spread": {"max": 1.5},
-    "divider.div_errors": {"max": 0},
     "counter.div_errors": {"max": 0},
     "counter.start_misses": {"max": 0},
     "counter.lock_errors": {"max": 0},
@@ -137,7 +135,8 @@ def import_signoff(folder):
 
     signoff keeps each bench's output in spec/BENCH/CORNER/command.log under its
     build folder, which sits three levels inside the clone it ran in. A log with
-    no figure, or with a bench's own failure line, counts as a failed run.
+    no figure is a corner the bench was not run at and is left alone; one with a
+    bench's own failure line counts as a failed run.
     """
     folder = Path(folder)
     revision = commit(folder.resolve().parents[2])
@@ -149,10 +148,12 @@ def import_signoff(folder):
                 continue
             text = log.read_text(errors="replace")
             figures = parse_figures(text)
+            if not figures:
+                continue
             failure = re.search(r"(?m)^.*\bfailed: .*$", text)
             result = {"bench": bench, "corner": corner, "commit": revision + " (sign-off run)",
-                      "exit": 1 if failure or not figures else 0, "wall_s": math.nan, "figures": figures,
-                      "error": failure.group(0) if failure else ("" if figures else "no figures")}
+                      "exit": 1 if failure else 0, "wall_s": math.nan, "figures": figures,
+                      "error": failure.group(0) if failure else ""}
             result_path(bench, corner).write_text(json.dumps(result, indent=1))
             imported.append((bench, corner))
     return imported
@@ -167,21 +168,23 @@ def load_results():
 
 
 def limits():
-    """Rows of the specification and of the project's configuration, by bench figure."""
+    """Rows of the specification and of the project's configuration, as (figure, bound) pairs.
+
+    Rows with the same figure and the same bounds share a line of the table.
+    """
     rows = {}
     for name in ("kolmad.limits.toml", "kolmad.toml"):
         for spec in tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", []):
             if spec.get("figure") and ("min" in spec or "max" in spec):
-                rows.setdefault(spec["figure"], {"rows": [], "min": None, "max": None})
-                entry = rows[spec["figure"]]
-                entry["rows"].append(spec["name"])
-                if "min" in spec:
-                    entry["min"] = spec["min"] if entry["min"] is None else max(entry["min"], spec["min"])
-                if "max" in spec:
-                    entry["max"] = spec["max"] if entry["max"] is None else min(entry["max"], spec["max"])
+                key = (spec["figure"], spec.get("min"), spec.get("max"))
+                rows.setdefault(key, {"rows": [], "min": spec.get("min"), "max": spec.get("max"), "corners": set()})
+                rows[key]["rows"].append(spec["name"])
+                # a row without a corner list holds at every corner
+                corners = rows[key]["corners"]
+                rows[key]["corners"] = None if corners is None or "corners" not in spec else corners | set(spec["corners"])
     for figure, bound in OWN_LIMITS.items():
-        rows.setdefault(figure, {"rows": ["own"], "min": None, "max": None, **bound})
-    return rows
+        rows.setdefault((figure, None, None), {"rows": ["own"], "min": None, "max": None, "corners": None, **bound})
+    return [(figure, bound) for (figure, _, _), bound in rows.items()]
 
 
 def margin(value, bound):
@@ -207,9 +210,15 @@ def shown(value):
 
 
 def figure_of(results, bench, corner, name):
-    """A figure, None when the bench failed or did not run, nan when it printed nan."""
+    """A figure, "not run", None when the bench failed before printing it, nan when it printed nan.
+
+    A bench that failed one of its own checks after printing its figures keeps
+    them; the failure itself is listed among the misses.
+    """
     result = results.get((bench, corner))
-    if result is None or result["exit"] != 0:
+    if result is None:
+        return "not run"
+    if result["exit"] != 0 and name not in result["figures"]:
         return None
     return result["figures"].get(name, math.nan)
 
@@ -231,7 +240,7 @@ def table(results):
     lines = ["| Row | Figure | Limit | Corner | 1x | Margin 1x | 2x | Margin 2x | Change |",
              "|---|---|---|---|---|---|---|---|---|"]
     misses = []
-    for figure, bound in bounds.items():
+    for figure, bound in bounds:
         bench, name = figure.split(".", 1)
         if bench not in BENCHES or not any(key[0] == bench for key in results):
             continue
@@ -240,8 +249,13 @@ def table(results):
             double = figure_of(results, bench, corner + spice.WIRE_SUFFIX, name)
             if single is None and double is None and (bench, corner) not in results:
                 continue
-            single_margin, double_margin = margin(single, bound), margin(double, bound)
             change = double - single if isinstance(single, float) and isinstance(double, float) else math.nan
+            if bound["corners"] is not None and corner not in bound["corners"]:
+                lines.append(f"| {', '.join(bound['rows'])} | {figure} | {limit_text(bound)} | {corner} | "
+                             f"{shown(single)} | row at {', '.join(sorted(bound['corners']))} | {shown(double)} | "
+                             f"| {shown(change)} |")
+                continue
+            single_margin, double_margin = margin(single, bound), margin(double, bound)
             lines.append(f"| {', '.join(bound['rows'])} | {figure} | {limit_text(bound)} | {corner} | "
                          f"{shown(single)} | {shown(single_margin)} | {shown(double)} | {shown(double_margin)} "
                          f"| {shown(change)} |")
@@ -260,7 +274,7 @@ def table(results):
             lines.append(f"| {figure} | {corner} | {shown(single)} | {shown(double)} | {shown(change)} |")
     crossing = ["| Row | Figure | Limit | " + " | ".join(CROSSING_NAMES) + " |",
                 "|---|---|---|" + "---|" * len(CROSSING_NAMES)]
-    for figure, bound in bounds.items():
+    for figure, bound in bounds:
         bench, name = figure.split(".", 1)
         if bench not in CROSSING_BENCHES:
             continue
@@ -277,6 +291,8 @@ def table(results):
 
 def write_doc(results):
     lines, crossing, misses = table(results)
+    misses += [f"{bench} at {corner} failed: {result['error'] or 'exit ' + str(result['exit'])}"
+               for (bench, corner), result in sorted(results.items()) if result["exit"] != 0]
     revisions = sorted({result["commit"] for result in results.values()})
     runs = ["| Bench | Corner | Commit | Exit | Wall (s) | CPU (s) |", "|---|---|---|---|---|---|"]
     for (bench, corner), result in sorted(results.items()):
@@ -289,7 +305,8 @@ def write_doc(results):
             "floorplan's wires (1x) and with every wire doubled (2x, wirescale = 2), one ngspice thread a run. "
             "The mismatch bench ran at tt alone. Each block's shortest bench also ran at the crossings of "
             f"`benches/spice.py`. Commits: {', '.join(revisions) or 'none'}. A margin is the distance to the "
-            "limit, negative for a miss, and 'failed' marks a bench that did not finish.", "",
+            "limit, negative for a miss. 'failed' marks a bench that stopped before it printed the figure, and "
+            "'not run' a bench that was not run at that corner.", "",
             "## 1x and 2x", ""] + lines + ["", "## Crossings", ""] + crossing + [
             "", "## Loop at N = 12", "",
             "| Corner | " + " | ".join(LOOP_FIGURES) + " |", "|---|" + "---|" * len(LOOP_FIGURES)] + [

@@ -18,32 +18,32 @@ kolmad is a multiplying DLL for the PHY of a wide stacked-memory interface. It m
 
 | Row (limit) | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|
-| Highest frequency, band 0 fine 0 (GHz, at least 4) | 6.056 | 4.227 | 8.473 | line | transistors |
-| Lowest frequency, band 127 fine 63 (GHz, at most 2) | 1.202 | 0.768 | 1.887 | line | transistors |
-| Least band overlap (%, at least 15) | 27.9 | 22.0 | 34.4 | line | transistors |
-| Band steps, largest over smallest (at most 1.5, own row) | 1.33 | 1.34 | 1.31 | line | transistors |
-| Largest fine step (ps, at most 0.3) | 0.168 | 0.236 | 0.121 | line | transistors |
+| Highest frequency, band 0 fine 0 (GHz, at least 4) | 6.027 | 4.205 | 8.437 | line | transistors |
+| Lowest frequency, band 127 fine 63 (GHz, at most 2) | 1.201 | 0.767 | 1.885 | line | transistors |
+| Least band overlap (%, at least 15) | 28.0 | 22.1 | 34.4 | line | transistors |
+| Band steps, largest over smallest (at most 1.5, own row) | 1.32 | 1.33 | 1.31 | line | transistors |
+| Largest fine step (ps, at most 0.3) | 0.170 | 0.236 | 0.135 | line | transistors |
 | Fine reversals (0) | 0 | 0 | 0 | line | transistors |
 | Cells against the kit's extracted cells (%, at most 10, own row) | 7.1 | 7.5 | 6.8 | parasitics | transistors |
-| Largest fine step, 20 mismatch seeds (ps, at most 0.3) | 0.143 (outside CI, before the parasitics) | | | mismatch | transistors |
-| Fine reversals, 20 mismatch seeds (0) | 0 (outside CI, before the parasitics) | | | mismatch | transistors |
-| Cycles to lock at N = 16 (at most 30) | 17 | 11 (outside CI, before the parasitics) | 16 (outside CI, before the parasitics; first injected cycle 22.02 ps against 20 ± 2) | loop | transistors |
-| Intervals with a wrong edge count (0) | 0 | 0 (as above) | 0 (as above) | loop | transistors |
-| Code moves away from lock above 5 ps (0) | 0 | 0 (as above) | 0 (as above) | loop | transistors |
-| Deterministic jitter in lock, pp (ps, at most 10) | 2.61 | 3.32 (as above) | 3.74 (as above) | loop | transistors |
-| Duty cycle (%, 45 to 55, stretch) | 49.6 | 49.8 (as above) | 49.6 (as above) | loop | transistors |
-| Power at 4 GHz (mW, at most 6) | 1.531 | | | loop | transistors |
-| Settling, model against transistors (%, at most 20) | 11.8 | 9.1 (as above) | 12.5 (as above) | loop | model and transistors |
-| DJ with the worst of 20 offset seeds (ps, at most 10) | 7.11 | | | offset | model from transistor skews |
-| Cold start (µs, at most 10) | 6.296 | 5.812 | 7.828 | model | model |
-| Relock after a change of N (µs, at most 2) | 1.74 | 1.872 | 1.744 | model | model |
-| Fast-gear bandwidth (MHz, at most 25) | 22.4 | 21.2 | 20.8 | model | model |
-| Slow-gear bandwidth (MHz, at most 1) | 0.453 | 0.471 | 0.442 | model | model |
-| Logic bench failures, unknown outputs after reset (0, 0) | 0, 0 (4 listed misses) | | | logic | RTL in Icarus |
+| Largest fine step, 20 mismatch seeds (ps, at most 0.3) | 0.107 (outside CI) | | | mismatch | transistors |
+| Fine reversals, 20 mismatch seeds (0) | 0 (outside CI) | | | mismatch | transistors |
+| Cycles to lock at N = 16 (at most 30) | 17 | 10 (outside CI; first injected cycle 17.31 ps against 20 ± 2) | 18 (outside CI) | loop | transistors |
+| Intervals with a wrong edge count (0) | 0 | 0 (outside CI) | 0 (outside CI) | loop | transistors |
+| Code moves away from lock above 5 ps (0) | 0 | 0 (outside CI) | 0 (outside CI) | loop | transistors |
+| Deterministic jitter in lock, pp (ps, at most 10) | 2.56 | 8.78 (outside CI) | 4.70 (outside CI) | loop | transistors |
+| Duty cycle (%, 45 to 55, stretch) | 49.6 | 49.5 (outside CI) | 49.5 (outside CI) | loop | transistors |
+| Power at 4 GHz (mW, at most 6) | 1.492 | | | loop | transistors |
+| Settling, model against transistors (%, at most 20) | 11.8 | 40 (outside CI) | 0 (outside CI) | loop | model and transistors |
+| DJ with the worst of 20 offset seeds (ps, at most 10) | 5.71 | | | offset | model from transistor skews |
+| Cold start (µs, at most 10) | 6.252 | 5.764 | 7.796 | model | model |
+| Relock after a change of N (µs, at most 2) | 1.700 | 1.892 | 1.776 | model | model |
+| Fast-gear bandwidth (MHz, at most 25) | 21.1 | 21.0 | 20.9 | model | model |
+| Slow-gear bandwidth (MHz, at most 1) | 0.450 | 0.472 | 0.470 | model | model |
+| Logic bench failures, unknown outputs after reset (0, 0) | 0, 0 (2 listed misses) | | | logic | RTL in Icarus |
 | Divided intervals with a wrong count at the fastest ring (0) | 0 | 0 | 0 | divider | transistors |
 | Random jitter, route, setup and hold | not built | | | | |
 
-Every figure is pre-layout. Every column marked neither outside CI nor otherwise comes from `.ci/run` on a clean clone of commit 754a7af, confined to two cores (`taskset -c 0,1`) with an empty HOME: SIGNOFF OPEN in 4,089 s (68.2 minutes) of wall time. "Transistors" means the schematic in ngspice, with the device parasitics and wires of the re-size; "model" means the loop model of `model/`, fitted at that corner from the model bench's own transistor runs, with the RTL in Icarus. The loop bench runs at tt alone in CI. Its ss and ff columns come from runs outside CI on commit 3c6df47, before the parasitics (`doc/datasheet.md`), and those rows stay open in `signoff/pending`. The mismatch bench runs outside CI for its CPU, and its figures are from before the parasitics too.
+Every figure is pre-layout. Every column not marked outside CI comes from `.ci/run` on a clean clone of commit de6833a, confined to two cores (`taskset -c 0,1`) with an empty HOME: SIGNOFF OPEN in 4,010 s (66.8 minutes) of wall time. "Transistors" means the schematic in ngspice, with the device parasitics and wires of the re-size; "model" means the loop model of `model/`, fitted at that corner from the model bench's own transistor runs, with the RTL in Icarus. The loop bench runs at tt alone in CI. Its ss and ff columns and the mismatch figures come from `make wireload` on the same commit, outside CI (`doc/wireload.md`), and the loop rows at ss and ff stay open in `signoff/pending`. `doc/wireload.md` also gives every row at twice the wires and at the crossings.
 
 Every cell carries lumped device parasitics by fins and by net, fitted to the kit's extracted cells (`make parasitics`, row `cell_parasitics`), and every long net carries its wire from `doc/floorplan.md` in the block that drives it. The line, mux, reference buffer and counter were re-sized once for both. The counter is clocked from p3, two ring stages ahead of p0, so that sel rises well ahead of fb with the slower gates (`doc/failures.md`).
 
@@ -60,7 +60,7 @@ make loop
 
 `.ci/run` installs what the project uses (Debian packages and a Python venv under `build/`), then runs the test command `make check`, which runs the unit tests and then the sign-off, and prints `signoff/pending`.
 
-Other targets: `make model CORNER=tt` fits the model from its block runs at the corner, writes `tests/cases/model_tt.toml`, runs the loop bench and plots the model's settling over the transistors' in `doc/plots/settling_tt.png`; `make logic` runs the logic bench against the committed parameter sets; `make line CORNER=ss` sweeps every band at both fine ends and every fine code at bands 0 and 127 and writes `build/line_ss.csv`; `make skew`, `make divider`, `make offset`, `make parasitics`, `make mismatch` and `make mismatch-full SEED=19` run those benches; `make capture CORNER=tt` runs the capture bench; `make tables` regenerates the device tables in `tables/`.
+Other targets: `make model CORNER=tt` fits the model from its block runs at the corner, writes `tests/cases/model_tt.toml`, runs the loop bench and plots the model's settling over the transistors' in `doc/plots/settling_tt.png`; `make logic` runs the logic bench against the committed parameter sets; `make line CORNER=ss` sweeps every band at both fine ends and every fine code at bands 0 and 127 and writes `build/line_ss.csv`; `make skew`, `make divider`, `make offset`, `make parasitics`, `make mismatch` and `make mismatch-full SEED=19` run those benches; `make capture CORNER=tt` runs the capture bench; `make counter` and `make detector` run those block benches; `make wireload` runs every bench at 1× and 2× wires at tt, ss and ff and the block benches at the crossings, one ngspice thread a run on the cores it is given, and writes `doc/wireload.md` (several hours of CPU, outside CI); `make tables` regenerates the device tables in `tables/`.
 
 ## Tools the project needs
 

@@ -10,22 +10,22 @@ The ASAP7 cards carry no junctions and no fringe capacitance, so every hand-writ
 
 With both in, the line was re-sized once. The varactor's switched charge doubled, so the stages went from 28 to 62 fins (124 in the mux) and the band bank from 1.04 fF to 2.62 fF a step. Each band bit is sized so that its switched capacitance C²/(C + C_bottom) is binary with its 0.15 fF bottom-plate wire taken at 1.5 times its value, which by that rule keeps every carry within 9% of the mean at 1× and 7% at 2× wires (DR-31), and every switch has about one fin a fF, the same RC of about 13 ps on every bit, so that the share of a capacitor that the switch's resistance hides is common to all bits (`doc/failures.md`). The fixed load of 10 fF a node is gone. The band replica on refi follows the bank's arrangement at 0.47 fF a band unit behind a 24-fin driver, and the detector clock's delay has two more stages.
 
-The line bench on the re-sized line (transistors, bench `line` in the two-core sign-off run of `.ci/run` on a clean clone of commit 754a7af):
+The line bench on the re-sized line (transistors, bench `line` in the two-core sign-off run of `.ci/run` on a clean clone of commit de6833a, which carries p3's wire on to the counter's clock tap):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Band 0 fine 0 (GHz) | 6.056 | 4.227 | 8.473 | at least 4.0 |
-| Band 127 fine 63 (GHz) | 1.202 | 0.768 | 1.887 | at most 2.0 |
-| Least band overlap (%) | 27.9 | 22.0 | 34.4 | at least 15 |
-| Largest fine step (ps) | 0.168 | 0.236 | 0.121 | at most 0.3 |
-| Smallest fine step (ps) | 0.093 | 0.136 | 0.061 | |
-| Band steps, largest and smallest (ps) | 5.41, 4.08 | 8.68, 6.49 | 3.33, 2.54 | |
-| Band step spread | 1.33 | 1.34 | 1.31 | at most 1.5 (project's own row) |
-| CPU (s), time points | 443.6, 52,661 | 521.5, 67,491 | 378.6, 45,712 | |
+| Band 0 fine 0 (GHz) | 6.027 | 4.205 | 8.437 | at least 4.0 |
+| Band 127 fine 63 (GHz) | 1.201 | 0.767 | 1.885 | at most 2.0 |
+| Least band overlap (%) | 28.0 | 22.1 | 34.4 | at least 15 |
+| Largest fine step (ps) | 0.170 | 0.236 | 0.135 | at most 0.3 |
+| Smallest fine step (ps) | 0.089 | 0.137 | 0.063 | |
+| Band steps, largest and smallest (ps) | 5.42, 4.09 | 8.68, 6.50 | 3.34, 2.54 | |
+| Band step spread | 1.32 | 1.33 | 1.31 | at most 1.5 (project's own row) |
+| CPU (s), time points | 490.7, 52,663 | 610.5, 67,491 | 481.2, 45,710 | |
 
-The least overlap at ss was 7.7% before (DR-22), and this is the third attempt at it, made at the cause that DR-31 found. The line bench's CPU fell by 39 to 45% against the sign-off run of ba1c593, because the parasitics remove the sub-femtofarad nodes that held its caps short. The smallest fine step at ff, 0.061 ps at band 0, makes the loop's 20 ps preset about 16 codes at ff near 4 GHz, which lengthens lock there (the loop at ff is not run on the re-sized line). The range margin at ss, 5.7% above 4.0 GHz at band 0, is smaller than before (13.6%), and two rail cases of the logic bench show it (below).
+The least overlap at ss was 7.7% before (DR-22), and this is the third attempt at it, made at the cause that DR-31 found. The line bench's CPU fell by 39 to 45% against the sign-off run of ba1c593, because the parasitics remove the sub-femtofarad nodes that held its caps short. The smallest fine step at ff, 0.061 ps at band 0, makes the loop's 20 ps preset about 16 codes at ff near 4 GHz, which lengthens lock there (the loop at ff is not run on the re-sized line). The range margin at ss, 5.1% above 4.0 GHz at band 0, is smaller than before (13.6%), and two rail cases of the logic bench show it (below).
 
-With the parasitics the counter's small gates slowed more than the ring, whose band code brings it back to 4 GHz. Clocked from p0, sel then rose only about 6 ps ahead of fb at 4 GHz, and the capture flag, which reads sel at refs, missed references in lock (`doc/failures.md`). The counter is now clocked from p3, two ring stages ahead of p0. The model bench's bisection of the early capture limit on this commit (transistors, runs outside CI with the sign-off run's settings) gives at least 28.5 ps at tt (every trial that band 17 reaches was clean), 20 ps clean and 26.6 ps lost at ss, and 65.6 ps clean and 73.5 ps lost at ff, against 43.6, 34.2 and at least 48.9 ps before the parasitics. At ss the tap, the arm flop and the sel path take about 115 ps of the 150 ps between p3 falling and fb falling, so the limit there is what the gates leave. The logic's restart after a band step lands late by construction (DR-32), and the loop's preset is fast. The counter bench (`make counter`, outside CI, transistors) gives no start miss and no lock error at ss and ff, with sel rising at least 34.2 ps (ss) and 82.2 ps (ff) ahead of fb falling, but at ss sel is released 3 ps after fb rises again in two lock runs at N = 16, which `signoff/pending` lists.
+With the parasitics the counter's small gates slowed more than the ring, whose band code brings it back to 4 GHz. Clocked from p0, sel then rose only about 6 ps ahead of fb at 4 GHz, and the capture flag, which reads sel at refs, missed references in lock (`doc/failures.md`). The counter is now clocked from p3, two ring stages ahead of p0, and p3's wire runs on 10 µm to the counter's clock tap. Its release path was widened (a 4-fin done stack, an 8-fin pull-up on selx and two inverters on refi), because at ss sel was released after fb had risen again and the loop there locked to the wrong code (`doc/failures.md`). The counter bench (`make counter`, outside CI, transistors, on the counter of de6833a) gives no start miss, no lock error and no sel glitch at tt, ss and ff, with sel rising at least 61.2, 31.7 and 81.1 ps ahead of fb falling and released at least 50.0, 30.7 and 64.3 ps ahead of fb rising again (1,427, 1,457 and 1,385 s of CPU). The model bench's bisection of the early capture limit (two-core sign-off run of de6833a, transistors) gives 36.0 ps clean and 41.8 ps lost at tt, 20 ps clean and 29.1 ps lost at ss, and 29.5 ps clean and 80.0 ps lost at ff, against 43.6, 34.2 and at least 48.9 ps before the parasitics. At ss the tap, the arm flop and the sel path take most of the 150 ps between p3 falling and fb falling, so the limit there is what the gates leave. The logic's restart after a band step lands late by construction (DR-32), and the loop's preset is fast.
 
 In the sections that follow, figures that name a run before this re-size describe the circuits before it.
 
@@ -58,18 +58,27 @@ Every bench is a plain ngspice deck under `benches/` with a script that writes t
 
 | Bench | What it runs | Corners | CPU a corner (s) |
 |---|---|---|---|
-| line | the ring with every tap of the top, 84 settings in 3 or 4 runs, caps 2.3 to 12 ps (52,661, 67,491 and 45,712 points) | tt, ss, ff | 443.6, 521.5, 378.6 |
-| loop | preset table (274.3 s) and skew run (107.7 s) of the whole top, settling run at 2.5 ps (1,398.2 s, 71,595 points), jitter run at 1.25 ps (816.1 s, 49,345 points) | tt | 2,596.3 (wall 2,805.3) |
-| model | line table (192.7, 209.3, 212.4 s), skew run (102.8, 207.3, 164.9 s) and capture bisection (60.1, 269.0, 220.0 s), then the RTL against the fitted model | tt, ss, ff | 355.5, 685.7, 597.4 |
-| offset | skew of the injection path over 20 seeds, two workers | tt | 414.5 |
-| divider | counter clocked at the corner's fastest ring, N = 16 | tt, ss, ff | 92.5, 103.2, 78.5 |
-| parasitics | the hand-written cells beside the kit's extracted cells | tt, ss, ff | 5.4, 5.0, 6.0 |
-| logic | `kolmad_ctrl` in Icarus against the three parameter sets, 461 cases | none | 279.3 (wall) |
-| mismatch (outside CI) | fine steps of band 0 over 20 seeds, on the benches of cf014a6, before the parasitics | tt | 1,123 |
+| line | the ring with every tap of the top, 84 settings in 3 or 4 runs, caps 2.3 to 12 ps (52,663, 67,491 and 45,710 points) | tt, ss, ff | 490.7, 610.5, 481.2 |
+| loop | preset table (353.7 s) and skew run (122.5 s) of the whole top, settling run at 2.5 ps (1,221.5 s, 71,611 points), jitter run at 1.25 ps (738.2 s, 49,346 points) | tt | 2,435.9 (wall 2,638.4) |
+| model | line table (188.9, 184.1, 155.4 s), skew run (96.6, 145.9, 147.9 s) and capture bisection (190.9, 176.7, 60.0 s), then the RTL against the fitted model | tt, ss, ff | 476.4, 506.7, 363.2 |
+| offset | skew of the injection path over 20 seeds, two workers | tt | 465.4 |
+| divider | counter clocked at the corner's fastest ring, N = 16 | tt, ss, ff | 75.2, 113.9, 82.9 |
+| parasitics | the hand-written cells beside the kit's extracted cells | tt, ss, ff | 4.4, 4.7, 5.5 |
+| logic | `kolmad_ctrl` in Icarus against the three parameter sets, 461 cases | none | 241.1 (wall) |
+| counter (outside CI) | division at the fastest ring for every N, start of injection at 8 phases, lock runs | tt, ss, ff | 1,427, 1,457, 1,385 |
+| detector (outside CI) | reference buffer, detector and output buffer, 200 points a ring cycle | tt, ss, ff | about 520 to 590 a corner on f4d690d |
+| skew (outside CI) | the 4 and 2 GHz bands and bands 63 and 64, on f4d690d | tt, ss, ff | 764, 1,078, 668 |
+| mismatch (outside CI) | fine steps of band 0 over 20 seeds, one worker, `make wireload` on de6833a | tt | see `doc/wireload.md` |
 
-CPU is the kernel's user and system time of the ngspice processes (and, for the logic bench, of Icarus). The figures above are from the sign-off run of `.ci/run` on a clean clone of commit 754a7af, confined to two cores (`taskset -c 0,1`) with an empty HOME, while other runs used the machine's other cores. That run's sign-off spec step took 3,389 s, its four planted faults 676 s, and the whole `.ci/run` 4,089 s (68.2 minutes), against 100; it ended in SIGNOFF OPEN. The eight-core wall time was not measured. The line bench now keeps within its 8 CPU-minutes at tt and ff and takes 8.7 at ss.
+CPU is the kernel's user and system time of the ngspice processes (and, for the logic bench, of Icarus). The figures above are from the sign-off run of `.ci/run` on a clean clone of commit de6833a, confined to two cores (`taskset -c 0,1`) with an empty HOME, while `make wireload` used the machine's other six cores. That run's sign-off spec step took 3,331 s, its four planted faults 646 s, and the whole `.ci/run` 4,010 s (66.8 minutes), against 100; it ended in SIGNOFF OPEN. The eight-core wall time was not measured. The line bench keeps within its 8 CPU-minutes at tt and ff and takes 10.2 at ss, and the counter, detector and skew benches, which are outside CI, take 9 to 24 CPU-minutes a corner. `make wireload` on de6833a ran 45 benches on six cores in about two hours of wall time, and its runs' CPU is in `doc/wireload.md`.
 
 The figures of earlier runs, before the parasitics, are in the history of this file (commit ba1c593: line 694 to 882 s a corner, loop 3,294 s).
+
+## Wire load and crossings
+
+`make wireload` (`tools/wireload.py`) runs every bench with a limited figure at tt, ss and ff with the floorplan's wires and again with every wire doubled, and the line, divider and detector benches at the four crossings of `benches/spice.py` (ss at −40 °C, ff at 125 °C and 0.665 V, and the capacitors 10% low at ss and 10% high at ff). It writes `doc/wireload.md`, whose table gives each row's figure at 1× and 2×, its margin and the change, and names the commit of every run. The 1× runs of the line, model and offset benches and of the loop at tt come from the two-core sign-off run of the same commit, de6833a. All figures there are transistors, except the model bench's cold start, relock and bandwidths.
+
+At twice the wires the line keeps its overlap (28.8, 22.9 and 35.2% at tt, ss and ff), its fine step (0.162, 0.228 and 0.127 ps) and its band step spread (1.37, 1.38 and 1.39), and band 127 stays below 2 GHz, but band 0 at ss falls to 3.37 GHz against 4.0, so the loop, the offset bench and the model cannot run at 4 GHz there. The static skew of the injected edge moves by −7.1 ps at tt, −11.1 ps at ss and −4.0 ps at ff, because the refs chain's small stages are loaded mostly by their own wires (`doc/failures.md`); at tt the loop then makes 5 code updates away from lock and its jitter is 9.73 ps. The mismatch bench gives 0.107 ps at 1× and 0.109 ps at 2× for its largest fine step, with no reversal, against 0.3 ps. At the four crossings the line bench meets every row (band 0 at 4.43 GHz or more, band 127 at 1.59 GHz or less, overlap 16.4% or more, fine step 0.232 ps or less). What misses is listed in `signoff/pending` under keys beginning with wireload.
 
 ## Line
 
@@ -90,9 +99,19 @@ The skew bench (`benches/skew.sp` with `benches/skew.py`, `make skew`) runs the 
 
 refi reaches the mux with a faster edge than fb, and fb slows as the band rises, so before the replica the injected edge came early, more so at slow bands (DR-19). The band replica in `analog/ref_buffer.sp` switches 0.12 fF a band unit onto refi with the band code, so refi's edge slows with fb's. It holds the 4 GHz bands within 1.5 ps at tt, ss and ff and the 2 GHz bands at tt and ff; the 2 GHz band at ss and both bands at ss −40 °C miss, because the mux's sensitivity to its input's edge grows at slow and cold corners while the replica's correction scales with its driver's resistance times the number of bands (`doc/failures.md`, "Static skew of the injected edge across bands and corners"). The skew before the replica at ss −40 °C is from the bench of 3c6df47 run on the circuits of b5c0a48; the figures listed earlier for that crossing (−4.04 and −11.88 ps) came from bands 0 and 20, which a guess 1.2 times that of ss had picked. The loop bench and the model bench run the same measurement at their own band.
 
+On the re-sized circuits the skew bench also runs bands 63 and 64, either side of the band code's largest carry, each at its own ring period from the line deck (transistors, `make skew` outside CI on the circuits of f4d690d, before the counter's release was widened):
+
+| Corner | 4.0 GHz band, skew (ps) | 2.0 GHz band, skew (ps) | Band 63, skew (ps) | Band 64, skew (ps) | Across the carry (ps) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 15, +0.39 | 63, −0.92 | −0.70 | −0.98 | −0.28 | 764 |
+| ss | 1, −1.49 | 30, −4.55 | −3.01 | −3.14 | −0.12 | 1,078 |
+| ff | 40, +1.21 | 118, +2.07 | +0.92 | +1.03 | +0.11 | 668 |
+
+The replica follows the carry, so the skew moves across it by no more than the detector's flip repeats (about 0.25 ps). The 2 GHz bands miss 1.5 ps at ss and ff, and `doc/failures.md` gives the cause and what a fix needs. The detector bench (`make detector`, outside CI, transistors, on the same circuits) puts the detector's sampling instant −0.64 ps from refi at tt, −4.03 ps at ss, +2.10 ps at ff and −3.30 ps at ss −40 °C (DR-24), with no unsettled decision, 0.076 mW for the reference buffer, detector and output buffer at tt, and clk_out's duty moved by at most 0.15% through the output buffer.
+
 ## Offset and mismatch
 
-The offset bench (`benches/offset.py`, bench `offset`) gives every transistor of the injection path its own threshold offset (10 mV sigma, seeds 1 to 20) and measures each seed's static skew at the 4 GHz band. The model adds the worst seed's skew to the loop's dither for dj_mismatch. On the re-sized circuits at tt (bench `offset` in the two-core sign-off run of 754a7af, 414.5 s of CPU, transistors for the skew, the model for the jitter; the same bench outside CI with four workers gave the same figures): nominal skew +1.69 ps, worst +5.55 ps (seed 3), sigma 1.36 ps over the 20 seeds, and dj_mismatch 7.11 ps against 10 (the model's dither between codes 40 and 41). Seed 5 found no operating point with KLU and ran without it (`doc/failures.md`). The figures that follow are from before the parasitics. At tt, in the sign-off run of cf014a6 (transistors for the skew, the model for the jitter): nominal skew −4.40 ps, worst −6.72 ps (seed 10), sigma 1.16 ps over the 20 seeds, and dj_mismatch 7.93 ps against 10 (the model's dither between codes 39 and 40; 7.85 ps in the run of 5cfea05, whose line windows were longer). The planted fault `tests/faults/saff_tail.patch` (the detector's tail halved) gives a nominal −6.18 ps, a worst −8.31 ps (seed 10) and 10.28 ps (a run outside CI at tt on the bench of commit 5cfea05, 444 s).
+The offset bench (`benches/offset.py`, bench `offset`) gives every transistor of the injection path its own threshold offset (10 mV sigma, seeds 1 to 20) and measures each seed's static skew at the 4 GHz band. The model adds the worst seed's skew to the loop's dither for dj_mismatch. On the re-sized circuits at tt (bench `offset` in the two-core sign-off run of de6833a, 465.4 s of CPU, transistors for the skew, the model for the jitter): nominal skew +1.73 ps, worst +5.58 ps (seed 3), sigma 1.36 ps over the 20 seeds, and dj_mismatch 5.71 ps against 10. The planted fault `tests/faults/refi_driver.patch` gave 18.09 ps in the same run, and `tests/faults/saff_tail.patch` 4.45 ps, which is not caught (`signoff/pending`). The bench now also runs at ss and ff and at doubled wires (`doc/wireload.md`). Seed 5 found no operating point with KLU and ran without it (`doc/failures.md`). The figures that follow are from before the parasitics. At tt, in the sign-off run of cf014a6 (transistors for the skew, the model for the jitter): nominal skew −4.40 ps, worst −6.72 ps (seed 10), sigma 1.16 ps over the 20 seeds, and dj_mismatch 7.93 ps against 10 (the model's dither between codes 39 and 40; 7.85 ps in the run of 5cfea05, whose line windows were longer). The planted fault `tests/faults/saff_tail.patch` (the detector's tail halved) gives a nominal −6.18 ps, a worst −8.31 ps (seed 10) and 10.28 ps (a run outside CI at tt on the bench of commit 5cfea05, 444 s).
 
 The mismatch bench (`benches/mismatch.py`, `make mismatch`) gives every transistor of the ring and its taps its own offset (10 mV sigma, sigma over the square root of m for a merged device with m units, seeds 1 to 20) and sweeps the fine steps of band 0, one step of each carry type (the bench's comments argue why that covers all 63 steps). It takes 19 minutes of CPU, which the two-core CI cannot hold beside the line and loop benches, so it runs outside CI: at tt (the benches of commit cf014a6, transistors, 1,123 s of CPU with two workers) the largest step was 0.143 ps (seed 17), the smallest 0.111 ps (seed 7), with no reversal, against 0.3 ps; a run while building commit 1ec1500, with the longer windows of then (1,893 s), gave 0.150 ps (seed 19) and 0.104 ps (seed 18), with no reversal, against 0.3 ps. The argument was tested once with all 63 steps of seed 19 (`make mismatch-full SEED=19`, the bench of commit 5e34256 at tt, transistors, 247 s): the largest step was 0.1375 ps (7 to 8) and the smallest 0.1140 ps (9 to 10), with no reversal, where the carry-type sweep of the same seed gave 0.1495 ps (31 to 32) and 0.1170 ps (3 to 4). Steps of one carry type in the full sweep spread by up to 0.010 ps (bit 3: 0.1292 to 0.1375 ps), and the same step measured in the two sweeps differs by up to 0.017 ps (31 to 32), which is the windows' settling after a change of six bits as much as any departure from superposition. The argument therefore holds to about 0.02 ps, a tenth of a step, far inside the margins to 0.3 ps and to a reversal.
 
@@ -104,46 +123,49 @@ The divider bench (`benches/divider.py`, bench `divider`) clocks the counter thr
 
 The model (`model/`) steps the loop edge by edge: the ring period from T(band, fine) fitted to the model bench's own line table (20 settings: every band carry type at fine 0 and a few fine codes near mid-span), injection that resets the phase each reference cycle unless the ring is more than the early capture limit slow, the detector with the static skew from the skew run and 1.0 ps rms of noise (the plan's budget, not a simulated figure), the counter, and drift as a period ramp. The logic runs in Icarus under cocotb against it. The model bench (`benches/model_bench.py`, bench `model`) fits the model at its corner and gives cold start (9 ratios by 8 phases, worst), relock (16 to 8, 8 to 16, 12 to 13 and 9 to 16, by 8 phases, worst, with each relock's band moves printed) and the bandwidth of each gear (a sinusoidal period disturbance of two fine codes, the frequency at 3 dB of loss). `make model` writes the fitted parameters to `tests/cases/model_CORNER.toml`.
 
-From the two-core sign-off run of 754a7af (model, fitted at each corner from that bench's own transistor runs on the re-sized circuits):
+From the two-core sign-off run of de6833a (model, fitted at each corner from that bench's own transistor runs on the re-sized circuits; the relock takes a band that counts slow by less than 5/8 of a band step without another count, `doc/failures.md`):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Cold start, worst of 9 ratios by 8 phases (µs) | 6.296 | 5.812 | 7.828 | at most 10 |
-| Relock, worst of 4 changes by 8 phases (µs) | 1.74 | 1.872 | 1.744 | at most 2 |
-| Fast-gear bandwidth (MHz) | 22.37 | 21.25 | 20.75 | at most 25 |
-| Slow-gear bandwidth (MHz) | 0.453 | 0.471 | 0.442 | at most 1 |
-| Static skew at the 4 GHz band (ps, transistors) | +0.20 | −1.44 | +1.47 | |
-| Early capture limit, largest clean / smallest lost (ps) | 28.5 / – | 20.0 / 26.6 | 65.6 / 73.5 | |
-| Model bench CPU (s) | 355.5 | 685.7 | 597.4 | |
+| Cold start, worst of 9 ratios by 8 phases (µs) | 6.252 | 5.764 | 7.796 | at most 10 |
+| Relock, worst of 4 changes by 8 phases (µs) | 1.700 | 1.892 | 1.776 | at most 2 |
+| Fast-gear bandwidth (MHz) | 21.13 | 21.05 | 20.92 | at most 25 |
+| Slow-gear bandwidth (MHz) | 0.450 | 0.472 | 0.470 | at most 1 |
+| Static skew at the 4 GHz band (ps, transistors) | +0.64 | −1.33 | +1.43 | |
+| Early capture limit, largest clean / smallest lost (ps) | 36.0 / 41.8 | 20.0 / 29.1 | 29.5 / 80.0 | |
+| Model bench CPU (s) | 476.4 | 506.7 | 363.2 | |
 
-At tt every trial that band 17 reaches was clean, so the limit there is at least 28.5 ps. At ss no trial above the bisection's 20 ps lower bound was clean, and the model takes 20 ps. Before the parasitics (sign-off run of cf014a6) the table read cold start 6.76, 5.26 and 7.388 µs, relock 1.04, 1.752 and 1.796 µs, and early capture limits of 43.5, 34.2 and at least 48.9 ps.
+At ss no trial above the bisection's 20 ps lower bound was clean, and the model takes 20 ps. In the sign-off run of 754a7af, before the p3 wire and the release change, the relock was 1.872 µs at ss; with the wire alone and the old relock rule it was 2.584 µs. Before the parasitics (sign-off run of cf014a6) the table read cold start 6.76, 5.26 and 7.388 µs, relock 1.04, 1.752 and 1.796 µs, and early capture limits of 43.5, 34.2 and at least 48.9 ps.
 
 In the run of 5e34256 before it, the relock at ff was 3.356 µs (16 to 8, phase 0: bands 119, 120, 118, 120, 832 cycles), over its limit. The band search now brackets the target between the bands it has counted (`doc/failures.md`), and the same case takes 449 cycles. The fast gear's hand-over of f2e44c5 (`doc/failures.md`) leaves these figures unchanged: against the same parameter sets, outside CI, cold start, relock and both bandwidths came out the same at all three corners. At ff all three capture runs were clean and all three ran at fine code 63 of band 42: the trials of 65 and 72 ps lie beyond the slowest code of the 4 GHz band, which is 48.9 ps a cycle slow, so the limit there is at least 48.9 ps and the 80 ps is the bisection's starting bound, not a measured loss. The model takes the clean 48.9 ps, the safe side. The bisection now stops when a trial lands on a code it has already run, which saves the two repeated runs at ff: its capture CPU fell from 316.3 s in the run of 5e34256 to 80.6 s.
 
-The logic bench (`benches/logic.py`, bench `logic`, `make logic`) runs `kolmad_ctrl` against the parameter sets of tt, ss and ff in `tests/cases`: cold start at every N over 8 phases, the four relocks over 8 phases, a drift ramp each way through three band steps across a three-bit carry (and the four-bit carry at band 16 at tt) with the capture flag, the missed injections and the earliest injected error checked against the set's capture limit after every step, the same drift with an NDIV write between two steps, the ring slow at code 0 and fast at code 63 after the search at start-up and in relock, NDIV writes of 7, 17, 0 and 40 and valid writes in search, acquisition, relock and band stepping, a ring whose band 0 is too slow for N = 16, and a reset test that fails on any unknown output. A band step in lock restarts the fine code on the fast side of the learned width (45/64 of it toward a faster band, 91/64 toward a slower one, for band steps that spread by up to 1.42), so that the reference lands late, and an NDIV write or a restart clears the width (DR-32). In the two-core sign-off run of 754a7af, on the committed parameter sets, which `make model` wrote on the same circuits: 461 cases, no failure, no unknown output after reset, no missed injection and 13.7 ps of least capture margin after a band step, 279.3 s of wall time, with four listed misses (`benches/logic.py`, `signoff/pending`): the two rail cases at ss that the range margin leaves in FAIL "range", the ff drift case with an NDIV write, whose relock ends a band slower than the case expects, and an NDIV write of 9 during band stepping at ff, whose relock lands in a 0.45 ps gap of the model's band table between bands 95 and 96. The fine loop's park at the gear change overflowed 15 bits when the lock point lay at the top rail and parked at code 0 (two ss cases on these sets, `tests/rtl/tb_gear.sv` now covers it).
+The logic bench (`benches/logic.py`, bench `logic`, `make logic`) runs `kolmad_ctrl` against the parameter sets of tt, ss and ff in `tests/cases`: cold start at every N over 8 phases, the four relocks over 8 phases, a drift ramp each way through three band steps across a three-bit carry (and the four-bit carry at band 16 at tt) with the capture flag, the missed injections and the earliest injected error checked against the set's capture limit after every step, the same drift with an NDIV write between two steps, the ring slow at code 0 and fast at code 63 after the search at start-up and in relock, NDIV writes of 7, 17, 0 and 40 and valid writes in search, acquisition, relock and band stepping, a ring whose band 0 is too slow for N = 16, and a reset test that fails on any unknown output. A band step in lock restarts the fine code on the fast side of the learned width (45/64 of it toward a faster band, 91/64 toward a slower one, for band steps that spread by up to 1.42), so that the reference lands late, and an NDIV write or a restart clears the width (DR-32). In the two-core sign-off run of de6833a, on the committed parameter sets, which `make model` wrote on the same circuits: 461 cases, no failure, no unknown output after reset, no missed injection and 14.9 ps of least capture margin after a band step, 241.1 s of wall time, with two listed misses (`benches/logic.py`, `signoff/pending`), the two rail cases at ss that the range margin leaves in FAIL "range". The ff drift case with an NDIV write and the NDIV write of 9 during band stepping at ff, listed on the parameter sets of 754a7af, pass on these; the 0.45 ps gap that the second one met in the model's band table comes from how the model builds the table and can return with a refit. `tests/rtl/tb_relock.sv` covers the relock's rule for a band that counts a little slow. The fine loop's park at the gear change overflowed 15 bits when the lock point lay at the top rail and parked at code 0 (two ss cases on these sets, `tests/rtl/tb_gear.sv` now covers it).
 
 ## Loop
 
 The loop bench (`benches/loop.py`, bench `loop`, `make loop`) runs the whole top on transistors with every module of `rtl/` in d_cosim (Icarus), from preset codes (BAND_OVR and FINE_OVR), which skip the start-up and the search. The preset band comes from ring sweeps of three bands at both fine ends, and the preset code from five codes of the whole top around the interpolated period (five more if the whole top's own slope puts the code outside them). Two transistor runs follow: 40 reference cycles of settling from the 20 ps preset at the 2.5 ps cap, for lock, count and correction sign, and 10 cycles started from the middle of the settled codes in the automatic gear at 1.25 ps (200 points a ring cycle), for the deterministic jitter, duty cycle and power. The model, fitted from the bench's own table and skew run, settles from the same preset, and settle_diff_pct compares its settling with the transistors'. d_cosim reports "XSPICE time is behind vtime" after some reference edges, when ngspice rejects a time point the logic had already run; the bench prints their count and the largest gap, and fails if a gap reaches the least time between a refc edge and a change of bb or capt.
 
-At tt on the re-sized circuits, in the two-core sign-off run of 754a7af (transistors; the model where named), from band 17 fine 38:
+On the re-sized circuits, tt in the two-core sign-off run of de6833a, and ss and ff in `make wireload` on the same commit outside CI (transistors; the model where named):
 
-| Figure | tt | Limit |
-|---|---|---|
-| First injected deviation (ps) | 20.48 | 20 ± 2 (preset) |
-| Reference cycles to lock | 17 (model 15) | at most 30 |
-| Intervals whose edge count is not 16 | 0 | 0 |
-| Code moves away from lock while the error exceeds 5 ps | 0 | 0 |
-| Captures missed (settling run, jitter run) | 0, 0 | |
-| Deterministic jitter in lock, pp (ps) | 2.61 | at most 10 (stretch 6) |
-| Duty cycle (%) | 49.60 | 45 to 55 (stretch) |
-| Power at 4 GHz (mW) | 1.531 | at most 6 |
-| Settling difference, model against transistors (%) | 11.76 | at most 20 |
-| Static skew at the loop's band (ps, skew run) | +0.06 | within 1.5 |
-| d_cosim "time is behind" reports, largest gap (ps) | 7, 0.584 | under the 105.3 ps decision margin |
-| Settling run: cap (ps), points, CPU (s) | 2.5, 71,595, 1,398.2 | |
-| Jitter run: cap (ps), points, CPU (s) | 1.25, 49,345, 816.1 | |
-| Preset table and skew run CPU (s) | 274.3, 107.7 | |
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Preset band, fine; free ring a reference cycle fast (ps) | 17, 31; +20.97 | 1, 32; +18.80 | 42, 31; +20.66 | |
+| First injected deviation (ps) | 21.16 | 17.31 (the bench exits 1) | 20.67 | 20 ± 2 (preset) |
+| Reference cycles to lock | 17 (model 15) | 10 (model 14) | 18 (model 18) | at most 30 |
+| Intervals whose edge count is not 16 | 0 | 0 | 0 | 0 |
+| Code moves away from lock while the error exceeds 5 ps | 0 | 0 | 0 | 0 |
+| Captures missed (settling run, jitter run) | 0, 0 | 0, 3 | 0, 0 | |
+| Deterministic jitter in lock, pp (ps) | 2.56 | 8.78 | 4.70 | at most 10 (stretch 6) |
+| Duty cycle (%) | 49.61 | 49.53 | 49.46 | 45 to 55 (stretch) |
+| Power at 4 GHz (mW) | 1.492 | 1.030 | 2.198 | at most 6 at tt |
+| Settling difference, model against transistors (%) | 11.76 | 40 | 0 | at most 20 |
+| Static skew at the loop's band (ps, skew run) | +0.66 | −1.33 | +1.45 | within 1.5 |
+| d_cosim "time is behind" reports, largest gap (ps) | 7, 0.569 | 4, 0.056 | 25, 0.704 | under the decision margin (105.3, 151.4 and 75.7 ps) |
+| Settling run: cap (ps), points, CPU (s) | 2.5, 71,611, 1,221.5 | 2.5, 71,591, 1,319.1 | 2.5, 71,649, 1,397.6 | |
+| Jitter run: cap (ps), CPU (s) | 1.25, 738.2 | 1.25, 720.4 | 1.25, 759.1 | |
+| Preset table and skew run CPU (s) | 353.7, 122.5 | 283.1, 140.4 | 385.4, 195.2 | |
+
+At ss the first injected cycle is 1.5 ps shorter than the whole top's free run at the preset code predicts, like the offset at ff that DR-35 names, so the bench's 20 ± 2 ps check fails there, and the model, which starts from the free run, locks four cycles later than the transistors. The jitter run at ss starts in the automatic gear, whose hunt missed 3 captures against the 20 ps early capture limit there and sets the 8.78 ps. Both wait for the jitter run in the slow gear and the first-deviation check against the table (`signoff/pending`). Before the counter's release was widened, the same bench at ss gave a first deviation of 1.23 ps and 19.7 ps of jitter, because the late release stretched the half cycle after every injection (`doc/failures.md`). At ff the settling run now finishes at the 2.5 ps cap.
 
 The power doubled from 0.746 mW with the parasitics and the wider stages, which switch about twice the charge a cycle. A run of the same bench outside CI on the same circuits with the sel driver tapered (three inverters of 4, 13 and 42 fins, since reverted) locked in 17 cycles too, with 4.35 ps of jitter and a settling difference of 0%.
 
@@ -166,7 +188,7 @@ The two sign errors come from the static skew: the detector's zero lies about 5 
 
 The settling at 200 points a cycle (`benches/loop.py --settle-cap 1.25e-12 --no-jitter` at tt, run outside CI on the logic of commit 5cfea05, transistors, 3,322 s of CPU, 142,563 points) locked in 16 cycles with no count error and no sign error, from a first deviation of 20.54 ps; the model locked in 14 (settle_diff 12.5%) and d_cosim gave no report. Against the coarse run's 14 cycles and 2 sign errors, the lock is two cycles later and the sign errors are the skew's, within a cycle of lock, where the finer step moves the lock point by up to a code.
 
-The loop bench at ss and ff is not part of CI and has not been run on the re-sized circuits. Outside CI, `benches/loop.py` at each corner on the benches, circuits and logic of commit 3c6df47, with the band replica on refi (transistors; the model where named). The logic of 3c6df47 is that of f2e44c5; the fast gear's hand-over of a59c1d5 (a code and a half) came after these runs. Before the replica, on f2e44c5, ss locked in 24 cycles with 5.95 ps of jitter and a settling difference of 41.7%, and ff in 21 cycles with 2 sign errors and 7.10 ps.
+Before the re-size for the parasitics, outside CI, `benches/loop.py` at each corner on the benches, circuits and logic of commit 3c6df47, with the band replica on refi (transistors; the model where named). The logic of 3c6df47 is that of f2e44c5; the fast gear's hand-over of a59c1d5 (a code and a half) came after these runs. Before the replica, on f2e44c5, ss locked in 24 cycles with 5.95 ps of jitter and a settling difference of 41.7%, and ff in 21 cycles with 2 sign errors and 7.10 ps.
 
 | Figure | ss | ff | Limit |
 |---|---|---|---|
