@@ -131,7 +131,7 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
      - The detector's skew is -1.97 ps at ss, -40 °C and 0.665 V, and the three corners never visit slow and cold or fast and hot at low supply.
      - medium
      - The skew bench and each block's shortest bench at the crossings.
-     - ``make wireload`` runs the line, divider and detector benches at the four crossings of ``benches/spice.py`` (``doc/wireload.md``). The line meets every row there. The detector bench puts its sampling instant -3.30 ps from refi at ss -40 °C (on f4d690d), which is listed in ``signoff/pending`` with the skew at the 2 GHz bands.
+     - ``make wireload`` runs the line, divider and detector benches at the four crossings of ``benches/spice.py`` (``doc/wireload.md``). The line meets every row there. The detector bench puts its sampling instant -3.18 ps from refi at ss -40 °C, which is listed in ``signoff/pending`` with the skew at the 2 GHz bands.
    * - DR-25
      - At ss the injected edge reaches clk_out about 190 ps after ref_in, past the bench's window of 0.75 of a ring period, so no ss figure is computed.
      - high

@@ -104,3 +104,12 @@ def test_a_row_held_at_tt_alone_is_not_a_miss_elsewhere():
     assert "loop.power_mw at tt 1x: 9" in misses
     assert not any(miss.startswith("loop.power_mw at ss") for miss in misses)
     assert any("| power | loop.power_mw |" in line and "| ss |" in line and "row at tt" in line for line in lines)
+
+
+def test_a_run_the_tool_does_not_make_is_not_a_miss():
+    results = {("divider", "tt"): result("divider", "tt", {"div_errors": 0.0})}
+    _, _, misses = wireload.table(results)
+    assert not any(miss.startswith("divider.div_errors at tt 2x") for miss in misses)
+    results = {("line", "tt"): result("line", "tt", {"fmax_ghz": 6.0})}
+    _, _, misses = wireload.table(results)
+    assert "line.fmax_ghz at tt 2x: not run" in misses

@@ -237,6 +237,7 @@ def limit_text(bound):
 def table(results):
     """Markdown rows: each limited figure at 1x and 2x with margins, and at the crossings."""
     bounds = limits()
+    planned = set(jobs())
     lines = ["| Row | Figure | Limit | Corner | 1x | Margin 1x | 2x | Margin 2x | Change |",
              "|---|---|---|---|---|---|---|---|---|"]
     misses = []
@@ -259,7 +260,10 @@ def table(results):
             lines.append(f"| {', '.join(bound['rows'])} | {figure} | {limit_text(bound)} | {corner} | "
                          f"{shown(single)} | {shown(single_margin)} | {shown(double)} | {shown(double_margin)} "
                          f"| {shown(change)} |")
-            for scale, value, left in (("1x", single, single_margin), ("2x", double, double_margin)):
+            for scale, value, left, name_at in (("1x", single, single_margin, corner),
+                                                 ("2x", double, double_margin, corner + spice.WIRE_SUFFIX)):
+                if value == "not run" and (bench, name_at) not in planned:
+                    continue
                 if value is None or not left >= 0:
                     misses.append(f"{figure} at {corner} {scale}: {shown(value)}")
     lines += ["", "| Figure | Corner | 1x | 2x | Change |", "|---|---|---|---|---|"]

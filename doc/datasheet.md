@@ -66,11 +66,11 @@ Every bench is a plain ngspice deck under `benches/` with a script that writes t
 | parasitics | the hand-written cells beside the kit's extracted cells | tt, ss, ff | 4.4, 4.7, 5.5 |
 | logic | `kolmad_ctrl` in Icarus against the three parameter sets, 461 cases | none | 241.1 (wall) |
 | counter (outside CI) | division at the fastest ring for every N, start of injection at 8 phases, lock runs | tt, ss, ff | 1,427, 1,457, 1,385 |
-| detector (outside CI) | reference buffer, detector and output buffer, 200 points a ring cycle | tt, ss, ff | about 520 to 590 a corner on f4d690d |
+| detector (outside CI) | reference buffer, detector and output buffer, 200 points a ring cycle, `make wireload` on de6833a | tt, ss, ff | 611.7, 611.5, 619.2 |
 | skew (outside CI) | the 4 and 2 GHz bands and bands 63 and 64, on f4d690d | tt, ss, ff | 764, 1,078, 668 |
 | mismatch (outside CI) | fine steps of band 0 over 20 seeds, one worker, `make wireload` on de6833a | tt | see `doc/wireload.md` |
 
-CPU is the kernel's user and system time of the ngspice processes (and, for the logic bench, of Icarus). The figures above are from the sign-off run of `.ci/run` on a clean clone of commit de6833a, confined to two cores (`taskset -c 0,1`) with an empty HOME, while `make wireload` used the machine's other six cores. That run's sign-off spec step took 3,331 s, its four planted faults 646 s, and the whole `.ci/run` 4,010 s (66.8 minutes), against 100; it ended in SIGNOFF OPEN. The eight-core wall time was not measured. The line bench keeps within its 8 CPU-minutes at tt and ff and takes 10.2 at ss, and the counter, detector and skew benches, which are outside CI, take 9 to 24 CPU-minutes a corner. `make wireload` on de6833a ran 45 benches on six cores in about two hours of wall time, and its runs' CPU is in `doc/wireload.md`.
+CPU is the kernel's user and system time of the ngspice processes (and, for the logic bench, of Icarus). The figures above are from the sign-off run of `.ci/run` on a clean clone of commit de6833a, confined to two cores (`taskset -c 0,1`) with an empty HOME, while `make wireload` used the machine's other six cores. That run's sign-off spec step took 3,331 s, its four planted faults 646 s, and the whole `.ci/run` 4,010 s (66.8 minutes), against 100; it ended in SIGNOFF OPEN. The eight-core wall time was not measured. The line bench keeps within its 8 CPU-minutes at tt and ff and takes 10.2 at ss, and the counter, detector and skew benches, which are outside CI, take 10 to 30 CPU-minutes a corner. `make wireload` on de6833a ran 45 benches on six cores in 102 minutes of wall time beside the sign-off run, and its runs' CPU is in `doc/wireload.md`.
 
 The figures of earlier runs, before the parasitics, are in the history of this file (commit ba1c593: line 694 to 882 s a corner, loop 3,294 s).
 
@@ -107,7 +107,7 @@ On the re-sized circuits the skew bench also runs bands 63 and 64, either side o
 | ss | 1, −1.49 | 30, −4.55 | −3.01 | −3.14 | −0.12 | 1,078 |
 | ff | 40, +1.21 | 118, +2.07 | +0.92 | +1.03 | +0.11 | 668 |
 
-The replica follows the carry, so the skew moves across it by no more than the detector's flip repeats (about 0.25 ps). The 2 GHz bands miss 1.5 ps at ss and ff, and `doc/failures.md` gives the cause and what a fix needs. The detector bench (`make detector`, outside CI, transistors, on the same circuits) puts the detector's sampling instant −0.64 ps from refi at tt, −4.03 ps at ss, +2.10 ps at ff and −3.30 ps at ss −40 °C (DR-24), with no unsettled decision, 0.076 mW for the reference buffer, detector and output buffer at tt, and clk_out's duty moved by at most 0.15% through the output buffer.
+The replica follows the carry, so the skew moves across it by no more than the detector's flip repeats (about 0.25 ps). With the counter's release widened, `make wireload` on de6833a gave +0.52, −1.33 and +1.32 ps at the 4 GHz band and −0.79, −4.40 and +2.17 ps at the 2 GHz band at tt, ss and ff (`doc/wireload.md`). The 2 GHz bands miss 1.5 ps at ss and ff, and `doc/failures.md` gives the cause and what a fix needs. The detector bench (`make detector`, transistors, in `make wireload` on de6833a, about 610 s of CPU a corner) puts the detector's sampling instant −0.55 ps from refi at tt, −3.92 ps at ss, +2.15 ps at ff and −3.18 ps at ss −40 °C (DR-24), with no unsettled decision, 0.076 mW for the reference buffer, detector and output buffer at tt, and clk_out's duty at 49.0 to 49.5%.
 
 ## Offset and mismatch
 
