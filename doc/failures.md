@@ -130,3 +130,6 @@ The loop bench at ss on the re-sized circuits (make wireload on 4c9018c, outside
 
 ## Static skew at the 2 GHz bands and at twice the wires
 The skew bench with the band carry runs (outside CI, on the circuits of f4d690d) gave +0.39, −1.49 and +1.21 ps at the 4 GHz band at tt, ss and ff, but −0.92, −4.55 and +2.07 ps at the 2 GHz band, and −6.57 and −12.97 ps at the 4 GHz band at tt and ss with every wire doubled. The band replica tracks the 63 to 64 carry (the skew moves by −0.28, −0.12 and +0.11 ps across it, within the flip's repeatability). Two causes were found by probing the reference buffer's stages. First, the refs chain is built of 1 and 2 fin stages loaded mostly by their own wires and parasitics, and they slow more than the refi path at ss (1.42 against 1.34 times tt) and at doubled wires (11.1 ps against 7.5 ps at tt), while the detector's flip, which moves with fb's edge, slows with the ring. Second, between 4 and 2 GHz the flip moves 0.19, 0.36 and 0.09 ps a band at tt, ss and ff, and the replica gives 0.16, 0.25 and 0.10, so the spread between the bands exceeds the 3 ps that ±1.5 ps allows at ss. A trial on copies of the cells, with refs stages 3 to 6 replaced by two 2-fin stages each loaded by a dummy inverter, gave +1.03, +1.09 and +0.86 ps at 4 GHz and −0.05, −1.92 and +1.81 ps at 2 GHz, and by probes about −1.2 ps at 4 GHz at tt with doubled wires. It was not adopted, because it still misses at 2 GHz at ss and ff. What the figures ask for is a band correction whose step scales like the detector's flip (about 1.9 times tt at ss and 0.5 at ff), for example the replica's capacitance on a small-device node of the replica path, or refi and the detector clock shaped by scaled copies of a ring stage.
+
+## Counter division at ss with doubled wires
+In `make wireload` on de6833a the counter bench at ss with every wire doubled stopped in its first division run, clocked at 5 GHz, with fewer than two div edges. 5 GHz is the fastest ring at ss with the floorplan's wires, but with doubled wires band 0 runs at 3.37 GHz there. The same bench's division at 3.4 GHz (`--division-only --clock-ghz 3.4`) counted every N from 8 to 16 without an error. The cause of the stop at 5 GHz was not traced, and the bench still clocks every corner of a process at that process's fastest ring.
