@@ -113,3 +113,10 @@ def test_a_run_the_tool_does_not_make_is_not_a_miss():
     results = {("line", "tt"): result("line", "tt", {"fmax_ghz": 6.0})}
     _, _, misses = wireload.table(results)
     assert "line.fmax_ghz at tt 2x: not run" in misses
+
+
+def test_a_corner_with_no_run_at_either_scale_has_no_line():
+    results = {("mismatch", "tt"): result("mismatch", "tt", {"fine_step_ps": 0.11})}
+    lines, _, _ = wireload.table(results)
+    rows = [line for line in lines if "mismatch.fine_step_ps" in line]
+    assert len(rows) == 1 and "| tt |" in rows[0]

@@ -248,7 +248,7 @@ def table(results):
         for corner in LOCKED:
             single = figure_of(results, bench, corner, name)
             double = figure_of(results, bench, corner + spice.WIRE_SUFFIX, name)
-            if single is None and double is None and (bench, corner) not in results:
+            if (bench, corner) not in results and (bench, corner + spice.WIRE_SUFFIX) not in results:
                 continue
             change = double - single if isinstance(single, float) and isinstance(double, float) else math.nan
             if bound["corners"] is not None and corner not in bound["corners"]:

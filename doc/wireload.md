@@ -23,11 +23,7 @@ Every bench with a figure that a row limits was run on transistors at tt, ss and
 | fine_monotonic | line.fine_reversals | ≤ 0 | ss | 0 | 0 | 0 | 0 | 0 |
 | fine_monotonic | line.fine_reversals | ≤ 0 | ff | 0 | 0 | 0 | 0 | 0 |
 | fine_step_mismatch | mismatch.fine_step_ps | ≤ 0.3 | tt | 0.1074 | 0.1926 | 0.1089 | 0.1911 | 0.00146 |
-| fine_step_mismatch | mismatch.fine_step_ps | ≤ 0.3 | ss | not run | row at tt | not run | | nan |
-| fine_step_mismatch | mismatch.fine_step_ps | ≤ 0.3 | ff | not run | row at tt | not run | | nan |
 | fine_monotonic_mismatch | mismatch.fine_reversals | ≤ 0 | tt | 0 | 0 | 0 | 0 | 0 |
-| fine_monotonic_mismatch | mismatch.fine_reversals | ≤ 0 | ss | not run | row at tt | not run | | nan |
-| fine_monotonic_mismatch | mismatch.fine_reversals | ≤ 0 | ff | not run | row at tt | not run | | nan |
 | lock_tt, lock | loop.lock_cycles | ≤ 30 | tt | 17 | 13 | 25 | 5 | 8 |
 | lock_tt, lock | loop.lock_cycles | ≤ 30 | ss | 10 | 20 | failed | nan | nan |
 | lock_tt, lock | loop.lock_cycles | ≤ 30 | ff | 18 | 12 | 25 | 5 | 7 |
