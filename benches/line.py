@@ -179,16 +179,19 @@ def ring(vdd):
     bands = " ".join(f"b{bit}" for bit in range(BAND_BITS))
     fines = " ".join(f"f{bit}" for bit in range(FINE_BITS))
     return f"""Xref ref_in refi refs refc {bands} vdd 0 ref_buffer
-Xline refi sel p0 p1 p2 p3 p4 {bands} {fines} vdd 0 line
+Xline refi sel selb p0 p1 p2 p3 p4 {bands} {fines} vdd 0 line
 
-* counter: taps on p3 and fb with the gates behind them, sel held low by its driver
+* counter: taps on p3 and fb with the gates behind them, sel held low and selb high by their drivers
 Xtapclk p3 clkb vdd 0 tap_inv
 Cclkb clkb 0 {{{CLOCK_TAP_FINS * GATE_PER_FIN:.4g}*cspread}}
 Xtapfb p4 fbb vdd 0 tap_inv
 Cfbb fbb 0 {{{FB_TAP_FINS * GATE_PER_FIN:.4g}*cspread}}
-Nsel1 sel vdd 0 0 nmos_lvt l=20n nfin=14
-Nsel2 sel vdd vdd vdd pmos_lvt l=20n nfin=14
+Nsel1 sel vdd 0 0 nmos_lvt l=20n nfin=12
+Nsel2 sel vdd vdd vdd pmos_lvt l=20n nfin=12
 Cwsel sel 0 {{0.15f*wirescale*cspread}}
+Nselb1 selb 0 0 0 nmos_lvt l=20n nfin=32
+Nselb2 selb 0 vdd vdd pmos_lvt l=20n nfin=32
+Cwselb selb 0 {{0.15f*wirescale*cspread}}
 
 * detector input pair on fb
 Cdet p4 0 {{{DETECTOR_INPUT_FINS * GATE_PER_FIN:.4g}*cspread}}
