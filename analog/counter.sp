@@ -370,12 +370,14 @@ Cwdiv div vss {0.15f*wirescale*cspread}
 * capture flag
 * The flop takes selb at the mux, turned active high, on refi's fall (refib from the
 * release's inverters), so it reads high only when the select had switched before
-* the reference edge reached the mux. selb goes through three inverters to match
-* refib and the flop's own two clock inverters, which puts the sampling instant at
-* refi's fall. The release waits for refib and takes three gates more to reach selb,
-* so the flop holds with the whole data path to spare.
-Xselflag1 selb selflag1 vdd vss counter_inv
-Xselflag2 selflag1 selflag2 vdd vss counter_inv
+* the reference edge reached the mux. selb goes through three inverters against
+* refib and the flop's own clock inverter, which puts the sampling instant a few ps
+* ahead of refi's fall, on the side that reads a late select as missed. The first two
+* are 2 fin ones (the tap cell) to keep that lead short. The release waits for refib
+* and takes three gates more to reach selb, so the flop holds with the whole data
+* path to spare.
+Xselflag1 selb selflag1 vdd vss tap_inv
+Xselflag2 selflag1 selflag2 vdd vss tap_inv
 Xselflag selflag2 selflag vdd vss counter_inv
 Xcapture selflag refib capt vdd vss counter_sdff
 

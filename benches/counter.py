@@ -22,6 +22,9 @@ FASTEST_RING_GHZ = {"tt": 6.5, "ss": 5.0, "ff": 8.0}
 REFI_AHEAD = (-2e-12, 20e-12)
 # sel and selb edges closer than this are one switching of the select
 SELECT_PAIR = 0.1e-9
+# The flag samples a few ps ahead of refi's fall, so a select that led refi by less
+# than this may read as missed; only a lead beyond it must read as captured.
+CAPTURE_GUARD = 10e-12
 PHASES = 8
 START_RATIOS = (8, 16)
 PERIOD_FACTORS = (0.95, 1.0)
@@ -106,8 +109,8 @@ def lead_times(edges, time, signal, threshold, rising):
 
 
 def arm_errors(sel_rises, fb_rises, edges):
-    """Reference edges without exactly one sel rise in the reference period before
-    them, or whose sel rose before fb's last rise ahead of the edge (a cycle early)."""
+    """Reference edges (refi falls) without exactly one sel rise in the reference period
+    before them, or whose sel rose before fb's last rise ahead of the edge (a cycle early)."""
     sel_rises = np.asarray(sel_rises, dtype=float)
     fb_rises = np.asarray(fb_rises, dtype=float)
     errors = 0
@@ -118,15 +121,18 @@ def arm_errors(sel_rises, fb_rises, edges):
     return errors
 
 
-def capture_mismatches(refi_falls, time, selb, capt, threshold, settle):
-    """refi falls after which capt does not show whether selb was already low."""
+def capture_mismatches(refi_falls, time, selb, capt, threshold, settle, guard=CAPTURE_GUARD):
+    """refi falls after which capt is high with selb still high at the fall, or low
+    with selb low from guard before it."""
     wrong = 0
     for instant in refi_falls:
         if instant + settle > time[-1]:
             continue
-        expected = value_at(time, selb, instant) < threshold
         shown = value_at(time, capt, instant + settle) > threshold
-        wrong += expected != shown
+        if shown and value_at(time, selb, instant) > threshold:
+            wrong += 1
+        if not shown and value_at(time, selb, instant - guard) < threshold:
+            wrong += 1
     return wrong
 
 
@@ -387,7 +393,23 @@ def start_run(ratio, factor, phase):
                 pwl(rises, falls, supply, 15e-12, 0.4 * period, stop),
                 pwl(falls, rises, supply, 15e-12, 0.3 * period, stop), enable_pwl(supply, stop), stop)
     waves, cpu = simulate(f"start_n{ratio}_f{factor:.2f}_p{phase}", text, stop)
-    return evaluate_start(waves, period, supply), (rises, falls, period), cpu
+    result = evaluate_start(waves, period, supply)
+    result["fb_delay"] = drive_delay(waves["time"], waves["fb"], supply / 2,
+                                     falls + 0.4 * period + OFF_GRID)
+    return result, (rises, falls, period), cpu
+
+
+def drive_delay(time, signal, threshold, source_falls):
+    """Median delay from the source's falls to the driven node's."""
+    falls = crossings(time, signal, threshold, False)
+    delays = []
+    for fall in falls:
+        before = source_falls[source_falls < fall]
+        if before.size:
+            delays.append(fall - before[-1])
+    if not delays:
+        raise MeasurementError("the driven node never falls after its source")
+    return float(np.median(delays))
 
 
 def evaluate_start(waves, period, supply):
@@ -455,11 +477,18 @@ def evaluate_lock(waves, ratio, supply):
     selb_rises = crossings(time, waves["selb"], half, True)
     selb_falls = crossings(time, waves["selb"], half, False)
     refi_falls = crossings(time, waves["refi"], half, False)
-    locked = references[2:]
+    fb_falls = crossings(time, waves["fb"], half, False)
+    locked = np.array([refi_falls[refi_falls > edge][0] for edge in references[2:]
+                       if np.any(refi_falls > edge)])
+    if locked.size != references.size - 2:
+        raise MeasurementError("a locked reference edge has no refi fall after it")
     counts = interval_counts(clock_rises, div_rises[div_rises > references[2]])
     errors = sum(count != ratio for count in counts)
-    errors += sum(value_at(time, waves["sel"], locked) < half)
+    errors += sum(value_at(time, waves["selb"], locked) > half)
     errors += arm_errors(sel_rises, fb_rises, locked)
+    # how far refi fell ahead of fb's own fall, the ring's edge that the select blocks;
+    # the first locked edge ends the stall and has none
+    ahead = [fb_falls[np.argmin(np.abs(fb_falls - fall))] - fall for fall in locked[1:]]
     injected = sel_rises[sel_rises > references[1]]
     released = sel_falls[sel_falls > references[1]]
     injected_b = selb_falls[selb_falls > references[1]]
@@ -474,7 +503,7 @@ def evaluate_lock(waves, ratio, supply):
                                        waves["capt"], half, CAPTURE_SETTLE)
     return dict(count_errors=errors, faults=faults, wrong_capture=wrong_capture,
                 references=references, counts=counts, setup=setup, setup_b=setup_b,
-                release=release, hold=hold)
+                release=release, hold=hold, ahead=ahead)
 
 
 def main():
@@ -503,7 +532,7 @@ def main():
         print(f"cpu_s = {cpu_total:.1f}")
         return 0
 
-    margins, after_refi, misses, holds, refi_delays = [], [], 0, [], []
+    margins, after_refi, misses, holds, refi_delays, fb_delays = [], [], 0, [], [], []
     worst = {}
     for ratio in START_RATIOS:
         for factor in PERIOD_FACTORS:
@@ -516,6 +545,7 @@ def main():
                 after_refi.append(result["after_refi"])
                 holds.append(result["hold"])
                 refi_delays.append(result["refi_delay"])
+                fb_delays.append(result["fb_delay"])
                 print(f"# start N={ratio} period x{factor} phase {phase}/{PHASES}: "
                       f"sel {result['margin'] * 1e12:.0f} ps before the edge, "
                       f"{result['after_refi'] * 1e12:.0f} ps after refi rose, cpu {cpu:.1f} s")
@@ -527,14 +557,15 @@ def main():
     lock_errors, capture_wrong, power = 0, 0, np.nan
     setups, setups_b, releases = [], [], []
     refi_delay = float(np.median(refi_delays))
+    fb_delay = float(np.median(fb_delays))
     runs = []
     for (ratio, factor), (_, phase, free, rise) in sorted(worst.items()):
         runs.append((ratio, factor, phase, free, rise, MUX_DELAY, None))
         if factor != 1.0:
             continue
-        # fb's own fall comes 0.1 T before p0's restart
+        # fb's own fall comes 0.1 T before p0's restart, and its driver's delay after
         for ahead in REFI_AHEAD:
-            restart = refi_delay + ahead + 0.1 * free[2]
+            restart = refi_delay + ahead + 0.1 * free[2] - fb_delay
             runs.append((ratio, factor, phase, free, rise, restart,
                          f"lock_n{ratio}_p{phase}_refi{ahead * 1e12:+.0f}ps"))
     for ratio, factor, phase, free, rise, restart, name in runs:
@@ -552,7 +583,8 @@ def main():
             power = mean_power(waves["time"], waves["current"], spice.vdd(),
                                references[2], references[4]) * 1e3
         print(f"# lock N={ratio} period x{factor} phase {phase}, p0 restarted "
-              f"{restart * 1e12:.1f} ps after each edge: count errors "
+              f"{restart * 1e12:.1f} ps after each edge, refi ahead of fb's own fall by "
+              f"{min(result['ahead']) * 1e12:.1f} to {max(result['ahead']) * 1e12:.1f} ps: count errors "
               f"{result['count_errors']}, select faults {result['faults']}, "
               f"capt mismatches {result['wrong_capture']}, sel before fb "
               f"{least(result['setup']) * 1e12:.1f} ps, selb before refi "
@@ -564,7 +596,8 @@ def main():
     print(f"start_margin_ps = {least(margins) * 1e12:.1f}")
     print(f"start_refi_ps = {least(after_refi) * 1e12:.1f}")
     print(f"start_misses = {misses}")
-    print(f"# refi falls {refi_delay * 1e12:.1f} ps after the reference source")
+    print(f"# refi falls {refi_delay * 1e12:.1f} ps after the reference source, "
+          f"fb {fb_delay * 1e12:.1f} ps after its own")
     print(f"sel_setup_ps = {least(setups) * 1e12:.1f}")
     print(f"selb_setup_ps = {least(setups_b) * 1e12:.1f}")
     print(f"sel_release_ps = {least(releases) * 1e12:.1f}")

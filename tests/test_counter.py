@@ -124,6 +124,22 @@ def test_capture_shows_whether_selb_fell_before_each_refi_fall():
     assert counter.capture_mismatches(refi_falls, TIME, selb, low, HALF, 0.25e-9) == 1
 
 
+def test_capture_may_read_a_select_just_ahead_of_refi_as_missed():
+    refi_falls = [5e-9]
+    selb = VDD - square(TIME, [5e-9 - 5 * PS], [5.3e-9])
+    low = np.zeros_like(TIME)
+    assert counter.capture_mismatches(refi_falls, TIME, selb, low, HALF, 0.25e-9, guard=10 * PS) == 0
+    assert counter.capture_mismatches(refi_falls, TIME, selb, low, HALF, 0.25e-9, guard=2 * PS) == 1
+
+
+def test_drive_delay_is_the_median_lag_behind_the_source():
+    source_falls = np.array([1e-9, 2e-9, 3e-9])
+    node = square(TIME, [0.5e-9, 1.5e-9, 2.5e-9], source_falls + np.array([30, 40, 35]) * PS)
+    assert counter.drive_delay(TIME, node, HALF, source_falls) == pytest.approx(35 * PS, abs=0.05 * PS)
+    with pytest.raises(counter.MeasurementError):
+        counter.drive_delay(TIME, node, HALF, source_falls + 5e-9)
+
+
 def test_hold_runs_from_the_last_fb_rise():
     fb_rises = [1.0e-9, 1.5e-9, 2.0e-9]
     holds = counter.hold_times([1.52e-9, 2.3e-9], fb_rises)
