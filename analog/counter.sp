@@ -217,7 +217,7 @@ Cwck ck vss {0.15f*wirescale*cspread}
 Xrefi refi refib vdd vss counter_inv
 Xrefi2 refi refib vdd vss counter_inv
 Xrefs refs refsb vdd vss counter_inv
-* 2 fins: the enable flop and wire, under 8 ps at tt
+* 2 fins: the enable flop and wire
 Nrck1 rck refsb vss vss nmos_lvt l=20n nfin=2
 Nrck2 rck refsb vdd vdd pmos_lvt l=20n nfin=2
 Cwrck rck vss {0.15f*wirescale*cspread}
@@ -335,8 +335,8 @@ Xdone doneb done vdd vss counter_inv
 * with their parasitics. selb must fall before refi and rise before fb's next rise,
 * so it takes the tapered path (NAND, 8 fins, 32 fins, fanout about four a stage).
 * sel must only beat fb, which falls after refi, and rising early it would pull p0
-* down before fb rises at ff, so it gets 12 fins straight from the NAND and lands a
-* few ps after selb. The NAND's stack is 8 fins to carry both; arm is taken from the
+* down before fb rises at ff, so it gets 12 fins straight from the NAND and lands
+* with selb rather than ahead of it. The NAND's stack is 8 fins to carry both; arm is taken from the
 * flop's 2 fin stage, not its 1 fin buffer, to save a gate delay.
 Nselx1 selx arm sm vss nmos_lvt l=20n nfin=8
 Nselx2 sm doneb sm2 vss nmos_lvt l=20n nfin=8
@@ -371,9 +371,9 @@ Cwdiv div vss {0.15f*wirescale*cspread}
 * The flop takes selb at the mux, turned active high, on refi's fall (refib from the
 * release's inverters), so it reads high only when the select had switched before
 * the reference edge reached the mux. selb goes through three inverters against
-* refib and the flop's own clock inverter, which puts the sampling instant a few ps
-* ahead of refi's fall, on the side that reads a late select as missed. The first two
-* are 2 fin ones (the tap cell) to keep that lead short. The release waits for refib
+* refib and the flop's own clock inverter, which puts the sampling instant near
+* refi's fall and early rather than late, so a late select reads as missed. The
+* first two are 2 fin ones (the tap cell) to keep that lead short. The release waits for refib
 * and takes three gates more to reach selb, so the flop holds with the whole data
 * path to spare.
 Xselflag1 selb selflag1 vdd vss tap_inv

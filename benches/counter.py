@@ -22,8 +22,8 @@ FASTEST_RING_GHZ = {"tt": 6.5, "ss": 5.0, "ff": 8.0}
 REFI_AHEAD = (-2e-12, 20e-12)
 # sel and selb edges closer than this are one switching of the select
 SELECT_PAIR = 0.1e-9
-# The flag samples a few ps ahead of refi's fall, so a select that led refi by less
-# than this may read as missed; only a lead beyond it must read as captured.
+# The flag samples near refi's fall and early rather than late, so a select that led
+# refi by less than this may read as missed; only a lead beyond it must read as captured.
 CAPTURE_GUARD = 10e-12
 PHASES = 8
 START_RATIOS = (8, 16)
