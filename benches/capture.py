@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Capture bench: injection enabled at eight ring phases, ring preset fast and slow, and the early capture limit."""
+"""Capture bench: injection enabled at eight ring phases, ring preset fast and slow, the capture sweep and the early capture limit."""
 import argparse
 import os
 import sys
@@ -69,57 +69,252 @@ wrdata end.txt v(xtop.p0)
 """
 
 
-def early_clean(name, band, fine, ratio, vdd):
-    """Whether the second injected reference edge, early by the ring's own period
-    error, is captured: the flag high and the count right. The first injected
-    edge always holds the ring, because the counter restarts short. inj_en rises
-    half a reference period before the first edge, so that edge restarts the
-    counter and the next one is the first injected."""
+# Capture sweep and the early capture limit
+#
+# Both runs start with the ring free, so that its own period is measured, and
+# then place each reference edge against the ring's natural edge. A held edge
+# comes late, so the ring waits for it and restarts from the reference; the
+# edge after it is one case, early or late by a chosen amount. Errors are
+# positive where the reference is early.
+
+FOLLOW_TOLERANCE = 1e-12
+SWEEP_ERRORS = (-2e-12, -1e-12, 0.0, 1e-12, 2e-12, 4e-12, 7e-12, 10e-12)
+# A held edge must land after the mux's select has switched even when the case
+# before it followed the ring (up to 4 ps after the natural edge at ss), so it
+# comes this much late, plus the case's own early amount.
+HOLD_LATE = 25e-12
+# The floating bottom plates of the band bank drift after the start from rails
+# (benches/line.py), so the free window skips its first cycles.
+FREE_CYCLES = 20
+FREE_SETTLE = 8
+AFTER_CYCLES = 10
+# capt holds its state from its own sample until the next reference edge
+FLAG_DELAY = REFERENCE / 4
+TRIALS = 3
+
+
+def reference_pwl(edges, vdd):
+    """A reference source whose rising edges cross half the supply at the given times."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge - 10e-12, 0.0), (edge + 10e-12, vdd), (edge + REFERENCE / 2 - 10e-12, vdd),
+                   (edge + REFERENCE / 2 + 10e-12, 0.0)]
+    return " ".join(f"{time:.9g} {value:.4g}" for time, value in points)
+
+
+def schedule_deck(band, fine, ratio, vdd, edges, enable, disable, tstop, maxstep):
+    """The top at one code with reference edges and inj_en placed by the caller."""
+    codes = "".join(f"V{name} {name} 0 {vdd if band >> bit & 1 else 0}\n" for bit, name in enumerate(loop.BANDS))
+    codes += "".join(f"V{name} {name} 0 {vdd if fine >> bit & 1 else 0}\n" for bit, name in enumerate(loop.FINES))
+    codes += "".join(f"V{name} {name} 0 {vdd if ratio >> bit & 1 else 0}\n" for bit, name in enumerate(loop.RATIOS))
+    points = [(0.0, 0.0)]
+    if enable is not None and enable < tstop:
+        points += [(enable, 0.0), (enable + 10e-12, vdd)]
+        if disable is not None and disable < tstop:
+            points += [(disable, vdd), (disable + 10e-12, 0.0)]
+    enabling = " ".join(f"{time:.9g} {value:.4g}" for time, value in points)
+    source = f"pwl({reference_pwl(edges, vdd)})" if len(edges) else "0"
+    return f"""kolmad capture sweep
+{spice.header()}{spice.cells(line.CELLS)}{spice.include("line", "kolmad")}
+Vdd vdd 0 {vdd}
+Vref refsrc 0 {source}
+Rref refsrc ref_in 500
+{codes}Vinj injsrc 0 pwl({enabling})
+Rinj injsrc inj_en 500
+
+{line.top(vdd)}.control
+tran 1p {tstop:.9g} 0 {maxstep:.4g}
+wrdata edges.txt v(xtop.p0) v(ref_in) v(capt)
+wrdata end.txt v(xtop.p0)
+.endc
+.end
+"""
+
+
+def free_period(t, p0, level, start, stop):
+    """Mean period of the p0 rises between start and stop."""
+    rises = measure.crossings(t, p0, level, "rise", cubic=True)
+    inside = rises[(rises >= start) & (rises <= stop)]
+    if inside.size < 4:
+        raise ValueError(f"{inside.size} free p0 rises between {start * 1e9:.3f} and {stop * 1e9:.3f} ns, 4 needed")
+    return float((inside[-1] - inside[0]) / (inside.size - 1))
+
+
+def follow_cases(p0_rises, held, cases, ratio, periods, tolerance=FOLLOW_TOLERANCE):
+    """Delay and error of each case edge, judged against the held edge before it.
+
+    held[k] is the late reference edge before cases[k], and periods[k] the
+    ring's free period there. The injected edge of a held reference is the first
+    p0 rise after it; that of a case is the p0 rise nearest the case plus the
+    held delay (the median over the held edges). A case follows its reference
+    when its delay lies within tolerance of the held delay and the ring gives
+    exactly ratio p0 rises from the held edge's injected edge to its own.
+    """
+    p0_rises = measure._times("p0 rises", p0_rises, minimum=2)
+    held = measure._times("held reference edges", held, minimum=1)
+    cases = measure._vector("case reference edges", cases)
+    periods = measure._vector("free periods", periods)
+    ratio = measure._integer("ratio", ratio, 1)
+    if not held.size == cases.size == periods.size:
+        raise ValueError(f"{held.size} held edges, {cases.size} cases and {periods.size} periods")
+    if np.any(periods <= 0):
+        raise ValueError("a free period is not positive")
+    if np.any(cases <= held):
+        raise ValueError("a case does not follow its held edge")
+
+    index = np.searchsorted(p0_rises, held, side="right")
+    if index.max() >= p0_rises.size:
+        raise ValueError("no p0 rise follows the last held edge")
+    held_edges = p0_rises[index]
+    held_delays = held_edges - held
+    late = np.flatnonzero(held_delays > periods)
+    if late.size:
+        raise ValueError(f"held edge {late[0] + 1} has no p0 rise within a period")
+    held_delay = float(np.median(held_delays))
+
+    results = []
+    for number, (start, case, period) in enumerate(zip(held_edges, cases, periods), 1):
+        expected = case + held_delay
+        nearest = int(np.argmin(np.abs(p0_rises - expected)))
+        if abs(p0_rises[nearest] - expected) > period / 2:
+            raise ValueError(f"case {number} has no p0 rise within half a period of {expected * 1e9:.4f} ns")
+        edge = p0_rises[nearest]
+        count = int(np.count_nonzero((p0_rises > start) & (p0_rises <= edge)))
+        delay = float(edge - case)
+        follows = abs(delay - held_delay) <= tolerance and count == ratio
+        results.append(dict(error=float(start + ratio * period - expected), delay=delay, count=count,
+                            follows=bool(follows)))
+    return results, held_delay, held_delays
+
+
+def flag_errors(cases, flags):
+    """Cases where the capture flag disagrees with the edge test."""
+    return sum(1 for case, flag in zip(cases, flags) if bool(flag) != case["follows"])
+
+
+def sweep_schedule(period, ratio, start, errors=SWEEP_ERRORS):
+    """Reference edges of the sweep: a restart, then a held edge and a case for each error."""
+    restart = start + REFERENCE / 8
+    edges = [restart]
+    held = restart + ratio * period + HOLD_LATE
+    for error in errors:
+        case = held + ratio * period - error
+        edges += [held, case]
+        held = case + ratio * period + HOLD_LATE + max(error, 0.0)
+    return edges
+
+
+def free_run(name, band, fine, ratio, vdd, cycles, period_guess):
+    """Free period of the top at one code, from the same deck with no reference."""
     folder = spice.work_folder(name)
-    tstop = FIRST_EDGE + 2 * REFERENCE + 0.4e-9
-    enable = FIRST_EDGE - REFERENCE / 8
-    log, _ = spice.run_with_retries(lambda step: deck(band, fine, ratio, vdd, 0.0, tstop, step, enable), folder,
-                                    tstop, line.STEPS)
-    t, p0, ref, clk, capt, div = spice.read_vectors(folder / "edges.txt")
+    tstop = cycles * period_guess
+    log, _ = spice.run_with_retries(
+        lambda step: schedule_deck(band, fine, ratio, vdd, [], None, None, tstop, step), folder, tstop, line.STEPS)
+    t, p0, _, _ = spice.read_vectors(folder / "edges.txt")
+    period = free_period(t, p0, vdd / 2, FREE_SETTLE * period_guess, tstop)
+    return period, spice.cpu_seconds(log)[0]
+
+
+def run_schedule(folder, band, fine, ratio, vdd, edges, enable, disable, tstop):
+    log, _ = spice.run_with_retries(
+        lambda step: schedule_deck(band, fine, ratio, vdd, edges, enable, disable, tstop, step),
+        folder, tstop, line.STEPS)
+    t, p0, ref, capt = spice.read_vectors(folder / "edges.txt")
     level = vdd / 2
     references = measure.crossings(t, ref, level, "rise")
-    if references.size < 3:
-        raise ValueError(f"{references.size} reference edges in {folder}, 3 needed")
-    # the flop samples sel at each edge, so the flag just after edge k tells edge k
-    flags = measure.levels_at(t, capt, references[1:3] + 0.3e-9, level)
-    if not flags[0]:
-        raise ValueError(f"the second reference edge did not hold the ring in {folder}")
+    if references.size != len(edges):
+        raise ValueError(f"{references.size} reference edges in {folder}, {len(edges)} placed")
+    return t, p0, capt, references, spice.cpu_seconds(log)[0]
+
+
+def capture_sweep(name, dco, band, ratio, vdd):
+    """References from 2 ps late to 10 ps early against the top's own free ring at
+    the band's 4 GHz code, each after a held edge."""
+    fine = min(range(64), key=lambda code: abs(dco.period(band, code) - REFERENCE / ratio))
+    guess = dco.period(band, fine)
+    start = FREE_CYCLES * guess
+    period, free_cpu = free_run(f"{name}/free", band, fine, ratio, vdd, FREE_CYCLES, guess)
+
+    edges = sweep_schedule(period, ratio, start)
+    disable = edges[-1] + REFERENCE / 2
+    tstop = disable + (AFTER_CYCLES + 2) * period
+    folder = spice.work_folder(f"{name}/sweep")
+    t, p0, capt, references, cpu = run_schedule(folder, band, fine, ratio, vdd, edges, start, disable, tstop)
+    level = vdd / 2
+    before = free_period(t, p0, level, FREE_SETTLE * guess, start)
+    after = free_period(t, p0, level, disable + 2 * period, tstop)
+    held, cases = references[1::2], references[2::2]
+    # the plates still drift, so each case takes the free period interpolated
+    # between the windows before and after the injection
+    periods = np.interp(cases, [start / 2, (disable + tstop) / 2], [before, after])
     p0_rises = measure.crossings(t, p0, level, "rise")
-    count = int(np.diff(np.searchsorted(p0_rises, references[1:3] + 0.15e-9))[0])
-    clean = bool(flags[1]) and count == ratio
-    return clean, spice.cpu_seconds(log)[0]
+    results, held_delay, held_delays = follow_cases(p0_rises, held, cases, ratio, periods)
+    flags = measure.levels_at(t, capt, cases + FLAG_DELAY, level)
+    for result, flag in zip(results, flags):
+        result["capt"] = bool(flag)
+    return dict(band=band, fine=fine, model_period=guess, free_period=after, free_before=before,
+                cases=results, held_delay=held_delay, held_delays=held_delays,
+                spread=max(abs(result["delay"] - held_delay) for result in results),
+                flag_errors=flag_errors(results, flags), cpu=free_cpu + cpu)
 
 
-def early_limit(name, dco, band, ratio, vdd, low=20e-12, high=80e-12, runs=3):
-    """Bisection of the early capture limit in runs of the capture deck.
+def early_trial(name, band, fine, ratio, vdd, period_guess):
+    """One trial of the early capture limit: the ring free, a restart, a held edge,
+    then a reference a reference period later, early by the ring's own slowness."""
+    folder = spice.work_folder(name)
+    start = FREE_CYCLES * period_guess
+    restart = start + REFERENCE / 8
+    # the held edge must come late even where the guess is a few codes off
+    held = restart + ratio * period_guess + 2 * HOLD_LATE
+    edges = [restart, held, held + REFERENCE]
+    tstop = edges[-1] + FLAG_DELAY + 0.1e-9
+    t, p0, capt, references, cpu = run_schedule(folder, band, fine, ratio, vdd, edges, start, None, tstop)
+    level = vdd / 2
+    period = free_period(t, p0, level, FREE_SETTLE * period_guess, start)
+    p0_rises = measure.crossings(t, p0, level, "rise")
+    results, held_delay, _ = follow_cases(p0_rises, references[1:2], references[2:3], ratio, [period])
+    result = results[0]
+    result["capt"] = bool(measure.levels_at(t, capt, references[2:3] + FLAG_DELAY, level)[0])
+    result.update(fine=fine, period=period, held_delay=held_delay, cpu=cpu)
+    return result
 
-    The ring is preset slow by the trial amount a reference cycle at the band's
-    fine code nearest to it (from the fitted line model dco). Returns the largest
-    clean amount, the smallest one that failed, and the CPU.
+
+def early_limit(name, dco, band, ratio, vdd, offset=0.0, low=20e-12, high=80e-12, trials=TRIALS, on_trial=None):
+    """Bisection of the early capture limit in trials of the top.
+
+    Each trial presets the ring slow at the fine code whose period, from dco
+    plus offset (the top's free period less the table's, measured at this
+    band), puts the reference early by the wanted amount; the amount itself is
+    taken from the trial's own free period. The first trial is at the lower
+    bound. Returns the largest clean amount, the smallest lost one (nan when no
+    trial was lost), the trials and the CPU, and raises when no trial is clean.
     """
-    cpu = 0.0
-    tried = set()
-    for run in range(runs):
-        trial = 0.5 * (low + high)
-        fine = min(range(64), key=lambda code: abs(ratio * dco.period(band, code) - REFERENCE - trial))
-        if fine in tried:
-            # the trial lies past the band's end code, which has run: its answer
-            # is known and would leave the bracket as it is
+    results, cpu = [], 0.0
+    clean, lost = [], []
+    wanted = low
+    for number in range(trials):
+        fine = min(range(64), key=lambda code: abs(ratio * (dco.period(band, code) + offset) - REFERENCE - wanted))
+        if any(result["fine"] == fine for result in results):
+            # past the band's slowest code, or a bracket narrower than a code
             break
-        tried.add(fine)
-        amount = ratio * dco.period(band, fine) - REFERENCE
-        clean, seconds = early_clean(f"{name}/run{run}", band, fine, ratio, vdd)
-        cpu += seconds
-        if clean:
-            low = max(low, amount)
+        result = early_trial(f"{name}/trial{number}", band, fine, ratio, vdd, dco.period(band, fine) + offset)
+        results.append(result)
+        cpu += result["cpu"]
+        if on_trial:
+            on_trial(result)
+        if result["follows"]:
+            clean.append(result["error"])
         else:
-            high = min(high, amount)
-    return low, high, cpu
+            lost.append(result["error"])
+        if not clean:
+            break
+        upper = min(lost) if lost else high
+        wanted = 0.5 * (max(clean) + upper)
+    if not clean:
+        amounts = ", ".join(f"{result['error'] * 1e12:.1f}" for result in results)
+        raise ValueError(f"no trial of the early capture limit at corner {spice.corner_name()} was clean "
+                         f"(early by {amounts} ps)")
+    return max(clean), min(lost) if lost else float("nan"), results, cpu
 
 
 def one(name, band, fine, ratio, vdd, shift):
