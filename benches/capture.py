@@ -246,7 +246,8 @@ def capture_sweep(name, dco, band, ratio, vdd):
     held, cases = references[1::2], references[2::2]
     # the plates still drift, so each case takes the free period interpolated
     # between the windows before and after the injection
-    periods = np.interp(cases, [start / 2, (disable + tstop) / 2], [before, after])
+    centres = [(FREE_SETTLE * guess + start) / 2, (disable + 2 * period + tstop) / 2]
+    periods = np.interp(cases, centres, [before, after])
     p0_rises = measure.crossings(t, p0, level, "rise")
     results, held_delay, held_delays = follow_cases(p0_rises, held, cases, ratio, periods)
     flags = measure.levels_at(t, capt, cases + FLAG_DELAY, level)
