@@ -72,19 +72,29 @@ wrdata end.txt v(xtop.p0)
 # Capture sweep and the early capture limit
 #
 # Both runs start with the ring free, so that its own period is measured, and
-# then place each reference edge against the ring's natural edge. A held edge
-# comes late, so the ring waits for it and restarts from the reference; the
-# edge after it is one case, early or late by a chosen amount. Errors are
-# positive where the reference is early.
+# then place each reference edge against the ring's natural edge. A restart
+# edge comes well late, so the ring waits for it and takes its phase from the
+# reference; the edge after it is one case, late or early by a chosen amount.
+# Errors are positive where the reference is early. The held delay is that of
+# the latest case, a reference a few ps late that the ring waits for. The
+# restart edges are not used for it, because after a long wait p0 comes later
+# (about 1 ps after 25 ps at tt).
 
 FOLLOW_TOLERANCE = 1e-12
+# A captured edge still moves a little with the ring's phase (0.04 ps a ps at
+# tt), and one that follows the ring by 0.8 to 1 ps a ps, so the test widens
+# by a tenth of the case's early amount over the held case.
+FOLLOW_SLOPE = 0.1
 SWEEP_ERRORS = (-2e-12, -1e-12, 0.0, 1e-12, 2e-12, 4e-12, 7e-12, 10e-12)
-# A held edge must land after the mux's select has switched even when the case
-# before it followed the ring (up to 4 ps after the natural edge at ss), so it
-# comes this much late, plus the case's own early amount.
+# A restart edge must land after the mux's select has switched even when the
+# case before it followed the ring (up to 4 ps after its natural edge at ss),
+# so it comes this much late, plus the case's own early amount.
 HOLD_LATE = 25e-12
+# the late reference of an early capture trial, which gives its held delay
+TRIAL_LATE = 3e-12
 # The floating bottom plates of the band bank drift after the start from rails
-# (benches/line.py), so the free window skips its first cycles.
+# (0.24 ps a period between cycles 8 to 20 and the settled ring at ss band 1), so
+# each run measures its free period before and after the injection.
 FREE_CYCLES = 20
 FREE_SETTLE = 8
 AFTER_CYCLES = 10
@@ -140,51 +150,56 @@ def free_period(t, p0, level, start, stop):
     return float((inside[-1] - inside[0]) / (inside.size - 1))
 
 
-def follow_cases(p0_rises, held, cases, ratio, periods, tolerance=FOLLOW_TOLERANCE):
-    """Delay and error of each case edge, judged against the held edge before it.
+def follow_cases(p0_rises, restarts, cases, ratio, periods, tolerance=FOLLOW_TOLERANCE, slope=FOLLOW_SLOPE):
+    """Error, delay and edge test of each case against the held delay.
 
-    held[k] is the late reference edge before cases[k], and periods[k] the
-    ring's free period there. The injected edge of a held reference is the first
-    p0 rise after it; that of a case is the p0 rise nearest the case plus the
-    held delay (the median over the held edges). A case follows its reference
-    when its delay lies within tolerance of the held delay and the ring gives
-    exactly ratio p0 rises from the held edge's injected edge to its own.
+    restarts[k] is the reference edge before cases[k], whose injected edge the
+    ring counts from, and periods[k] the ring's free period there. The injected
+    edge of an edge is the first p0 rise after it, within a period. A case's
+    error is how much earlier than the ring's natural edge the reference comes,
+    ratio * period less the reference interval. The held delay is the delay of
+    the latest case, which must be late. A case follows its reference when its
+    delay lies within tolerance, widened by slope times its error over the
+    held case's, of the held delay, and the ring gives exactly ratio p0 rises
+    from the restart's injected edge to its own.
     """
     p0_rises = measure._times("p0 rises", p0_rises, minimum=2)
-    held = measure._times("held reference edges", held, minimum=1)
-    cases = measure._vector("case reference edges", cases)
+    restarts = measure._vector("restart edges", restarts)
+    cases = measure._vector("case edges", cases)
     periods = measure._vector("free periods", periods)
     ratio = measure._integer("ratio", ratio, 1)
-    if not held.size == cases.size == periods.size:
-        raise ValueError(f"{held.size} held edges, {cases.size} cases and {periods.size} periods")
+    if not restarts.size == cases.size == periods.size:
+        raise ValueError(f"{restarts.size} restart edges, {cases.size} cases and {periods.size} periods")
     if np.any(periods <= 0):
         raise ValueError("a free period is not positive")
-    if np.any(cases <= held):
-        raise ValueError("a case does not follow its held edge")
+    if np.any(cases <= restarts):
+        raise ValueError("a case does not follow its restart edge")
 
-    index = np.searchsorted(p0_rises, held, side="right")
-    if index.max() >= p0_rises.size:
-        raise ValueError("no p0 rise follows the last held edge")
-    held_edges = p0_rises[index]
-    held_delays = held_edges - held
-    late = np.flatnonzero(held_delays > periods)
-    if late.size:
-        raise ValueError(f"held edge {late[0] + 1} has no p0 rise within a period")
-    held_delay = float(np.median(held_delays))
+    def injected(edges, what):
+        index = np.searchsorted(p0_rises, edges, side="right")
+        if index.max() >= p0_rises.size:
+            raise ValueError(f"no p0 rise follows the last {what}")
+        late = np.flatnonzero(p0_rises[index] - edges > periods)
+        if late.size:
+            raise ValueError(f"{what} {late[0] + 1} has no p0 rise within a period")
+        return p0_rises[index]
 
+    starts = injected(restarts, "restart edge")
+    edges = injected(cases, "case")
+    delays = edges - cases
+    errors = ratio * periods - (cases - restarts)
+    held = int(np.argmin(errors))
+    if errors[held] >= 0:
+        raise ValueError(f"no case came late (the latest was {errors[held] * 1e12:.2f} ps early), "
+                         "so the held delay is not measured")
+    held_delay = float(delays[held])
     results = []
-    for number, (start, case, period) in enumerate(zip(held_edges, cases, periods), 1):
-        expected = case + held_delay
-        nearest = int(np.argmin(np.abs(p0_rises - expected)))
-        if abs(p0_rises[nearest] - expected) > period / 2:
-            raise ValueError(f"case {number} has no p0 rise within half a period of {expected * 1e9:.4f} ns")
-        edge = p0_rises[nearest]
+    for start, edge, delay, error in zip(starts, edges, delays, errors):
         count = int(np.count_nonzero((p0_rises > start) & (p0_rises <= edge)))
-        delay = float(edge - case)
-        follows = abs(delay - held_delay) <= tolerance and count == ratio
-        results.append(dict(error=float(start + ratio * period - expected), delay=delay, count=count,
-                            follows=bool(follows)))
-    return results, held_delay, held_delays
+        allowed = tolerance + slope * (error - errors[held])
+        results.append(dict(error=float(error), delay=float(delay), count=count,
+                            follows=bool(abs(delay - held_delay) <= allowed and count == ratio)))
+    return results, held_delay, starts - restarts
 
 
 def flag_errors(cases, flags):
@@ -193,15 +208,60 @@ def flag_errors(cases, flags):
 
 
 def sweep_schedule(period, ratio, start, errors=SWEEP_ERRORS):
-    """Reference edges of the sweep: a restart, then a held edge and a case for each error."""
-    restart = start + REFERENCE / 8
-    edges = [restart]
-    held = restart + ratio * period + HOLD_LATE
+    """Reference edges of the sweep: a first edge, then a restart and a case for each error."""
+    first = start + REFERENCE / 8
+    edges = [first]
+    restart = first + ratio * period + HOLD_LATE
     for error in errors:
-        case = held + ratio * period - error
-        edges += [held, case]
-        held = case + ratio * period + HOLD_LATE + max(error, 0.0)
+        case = restart + ratio * period - error
+        edges += [restart, case]
+        restart = case + ratio * period + HOLD_LATE + max(error, 0.0)
     return edges
+
+
+def trial_schedule(period, ratio, start):
+    """Reference edges of an early capture trial: a first edge, a restart, a late
+    case and a reference period later the early one."""
+    first = start + REFERENCE / 8
+    restart = first + ratio * period + HOLD_LATE
+    late = restart + ratio * period + TRIAL_LATE
+    return [first, restart, late, late + REFERENCE]
+
+
+def run_schedule(folder, band, fine, ratio, vdd, edges, guess):
+    """One run of the top: free for FREE_CYCLES, inj_en on for the given reference
+    edges, then free again. Returns the vectors, the reference edges, the free
+    periods before and after the injection with their centres, and the CPU."""
+    start = FREE_CYCLES * guess
+    disable = edges[-1] + REFERENCE / 2
+    tstop = disable + (AFTER_CYCLES + 2) * guess
+    log, _ = spice.run_with_retries(
+        lambda step: schedule_deck(band, fine, ratio, vdd, edges, start, disable, tstop, step),
+        folder, tstop, line.STEPS)
+    t, p0, ref, capt = spice.read_vectors(folder / "edges.txt")
+    level = vdd / 2
+    references = measure.crossings(t, ref, level, "rise")
+    if references.size != len(edges):
+        raise ValueError(f"{references.size} reference edges in {folder}, {len(edges)} placed")
+    windows = [(FREE_SETTLE * guess, start), (disable + 2 * guess, tstop)]
+    free = [free_period(t, p0, level, *window) for window in windows]
+    centres = [sum(window) / 2 for window in windows]
+    return dict(t=t, p0=p0, capt=capt, references=references, free=free, centres=centres,
+                cpu=spice.cpu_seconds(log)[0])
+
+
+def judge(run, ratio, vdd, restarts, cases):
+    """Cases of one run with their capture flags, the held delay and the restarts' delays."""
+    level = vdd / 2
+    # the plates still drift, so each case takes the free period interpolated
+    # between the windows before and after the injection
+    periods = np.interp(cases, run["centres"], run["free"])
+    p0_rises = measure.crossings(run["t"], run["p0"], level, "rise")
+    results, held_delay, restart_delays = follow_cases(p0_rises, restarts, cases, ratio, periods)
+    flags = measure.levels_at(run["t"], run["capt"], cases + FLAG_DELAY, level)
+    for result, flag in zip(results, flags):
+        result["capt"] = bool(flag)
+    return results, held_delay, restart_delays
 
 
 def free_run(name, band, fine, ratio, vdd, cycles, period_guess):
@@ -215,68 +275,33 @@ def free_run(name, band, fine, ratio, vdd, cycles, period_guess):
     return period, spice.cpu_seconds(log)[0]
 
 
-def run_schedule(folder, band, fine, ratio, vdd, edges, enable, disable, tstop):
-    log, _ = spice.run_with_retries(
-        lambda step: schedule_deck(band, fine, ratio, vdd, edges, enable, disable, tstop, step),
-        folder, tstop, line.STEPS)
-    t, p0, ref, capt = spice.read_vectors(folder / "edges.txt")
-    level = vdd / 2
-    references = measure.crossings(t, ref, level, "rise")
-    if references.size != len(edges):
-        raise ValueError(f"{references.size} reference edges in {folder}, {len(edges)} placed")
-    return t, p0, capt, references, spice.cpu_seconds(log)[0]
-
-
 def capture_sweep(name, dco, band, ratio, vdd):
     """References from 2 ps late to 10 ps early against the top's own free ring at
-    the band's 4 GHz code, each after a held edge."""
+    the band's 4 GHz code, each after a restart edge."""
     fine = min(range(64), key=lambda code: abs(dco.period(band, code) - REFERENCE / ratio))
     guess = dco.period(band, fine)
-    start = FREE_CYCLES * guess
     period, free_cpu = free_run(f"{name}/free", band, fine, ratio, vdd, FREE_CYCLES, guess)
-
-    edges = sweep_schedule(period, ratio, start)
-    disable = edges[-1] + REFERENCE / 2
-    tstop = disable + (AFTER_CYCLES + 2) * period
-    folder = spice.work_folder(f"{name}/sweep")
-    t, p0, capt, references, cpu = run_schedule(folder, band, fine, ratio, vdd, edges, start, disable, tstop)
-    level = vdd / 2
-    before = free_period(t, p0, level, FREE_SETTLE * guess, start)
-    after = free_period(t, p0, level, disable + 2 * period, tstop)
-    held, cases = references[1::2], references[2::2]
-    # the plates still drift, so each case takes the free period interpolated
-    # between the windows before and after the injection
-    centres = [(FREE_SETTLE * guess + start) / 2, (disable + 2 * period + tstop) / 2]
-    periods = np.interp(cases, centres, [before, after])
-    p0_rises = measure.crossings(t, p0, level, "rise")
-    results, held_delay, held_delays = follow_cases(p0_rises, held, cases, ratio, periods)
-    flags = measure.levels_at(t, capt, cases + FLAG_DELAY, level)
-    for result, flag in zip(results, flags):
-        result["capt"] = bool(flag)
-    return dict(band=band, fine=fine, model_period=guess, free_period=after, free_before=before,
-                cases=results, held_delay=held_delay, held_delays=held_delays,
+    edges = sweep_schedule(period, ratio, FREE_CYCLES * guess)
+    run = run_schedule(spice.work_folder(f"{name}/sweep"), band, fine, ratio, vdd, edges, guess)
+    references = run["references"]
+    results, held_delay, restart_delays = judge(run, ratio, vdd, references[1::2], references[2::2])
+    return dict(band=band, fine=fine, model_period=guess, free_before=run["free"][0], free_period=run["free"][1],
+                cases=results, held_delay=held_delay, restart_delays=restart_delays,
                 spread=max(abs(result["delay"] - held_delay) for result in results),
-                flag_errors=flag_errors(results, flags), cpu=free_cpu + cpu)
+                flag_errors=flag_errors(results, [result["capt"] for result in results]),
+                cpu=free_cpu + run["cpu"])
 
 
 def early_trial(name, band, fine, ratio, vdd, period_guess):
-    """One trial of the early capture limit: the ring free, a restart, a held edge,
-    then a reference a reference period later, early by the ring's own slowness."""
-    folder = spice.work_folder(name)
-    start = FREE_CYCLES * period_guess
-    restart = start + REFERENCE / 8
-    # the held edge must come late even where the guess is a few codes off
-    held = restart + ratio * period_guess + 2 * HOLD_LATE
-    edges = [restart, held, held + REFERENCE]
-    tstop = edges[-1] + FLAG_DELAY + 0.1e-9
-    t, p0, capt, references, cpu = run_schedule(folder, band, fine, ratio, vdd, edges, start, None, tstop)
-    level = vdd / 2
-    period = free_period(t, p0, level, FREE_SETTLE * period_guess, start)
-    p0_rises = measure.crossings(t, p0, level, "rise")
-    results, held_delay, _ = follow_cases(p0_rises, references[1:2], references[2:3], ratio, [period])
-    result = results[0]
-    result["capt"] = bool(measure.levels_at(t, capt, references[2:3] + FLAG_DELAY, level)[0])
-    result.update(fine=fine, period=period, held_delay=held_delay, cpu=cpu)
+    """One trial of the early capture limit: after a restart, a late reference
+    gives the held delay, and a reference period later the next comes early by
+    the ring's own slowness."""
+    edges = trial_schedule(period_guess, ratio, FREE_CYCLES * period_guess)
+    run = run_schedule(spice.work_folder(name), band, fine, ratio, vdd, edges, period_guess)
+    references = run["references"]
+    results, held_delay, _ = judge(run, ratio, vdd, references[1:3], references[2:4])
+    result = results[1]
+    result.update(fine=fine, period=run["free"][1], late=results[0]["error"], held_delay=held_delay, cpu=run["cpu"])
     return result
 
 

@@ -45,6 +45,13 @@ def block_runs(workers, vdd, blocks):
     dco = Dco.from_short_table(table, SHAPE_BAND)
     period = 4e-9 / RATIO
     band = min(range(128), key=lambda code: abs(dco.period(code, 32) - period))
+
+    # Both ends of the 4 GHz band join the table, because between the bands it
+    # holds the fit was 0.21 ps (1.7 fine codes) off the top at tt.
+    ends, ends_cpu, _, _ = line.sweep([(band, 0), (band, 63)], workers, "model_band", cap_limit=line.MAXSTEP)
+    table.update(ends)
+    line_cpu += ends_cpu
+    dco = Dco.from_short_table(table, SHAPE_BAND)
     blocks.update(table=table, dco=dco, band=band, cpu={"line": line_cpu})
     skewed = skew.measure_skew("model_skew", band, 32, period, vdd)
     blocks["skew"] = skewed
@@ -73,8 +80,8 @@ def print_sweep(sweep, dco):
           f"{sweep['free_before'] * 1e12:.3f} ps before the injection and {sweep['free_period'] * 1e12:.3f} ps "
           f"after it, the table's {sweep['model_period'] * 1e12:.3f} ps (fine step "
           f"{dco.fine_step(sweep['band']) * 1e12:.3f} ps)")
-    print(f"# held delay {sweep['held_delay'] * 1e12:.2f} ps after ref_in, held edges from "
-          f"{min(sweep['held_delays']) * 1e12:.2f} to {max(sweep['held_delays']) * 1e12:.2f} ps")
+    print(f"# held delay {sweep['held_delay'] * 1e12:.2f} ps after ref_in (the latest case), restart edges "
+          f"{min(sweep['restart_delays']) * 1e12:.2f} to {max(sweep['restart_delays']) * 1e12:.2f} ps")
     for case in sweep["cases"]:
         print(f"# capture case: reference {case['error'] * 1e12:+.2f} ps early, p0 {case['delay'] * 1e12:.2f} ps "
               f"after ref_in ({(case['delay'] - sweep['held_delay']) * 1e12:+.2f} ps from held), "
@@ -84,7 +91,7 @@ def print_sweep(sweep, dco):
 def print_trial(trial):
     print(f"# early trial at fine {trial['fine']}: free period {trial['period'] * 1e12:.3f} ps, reference "
           f"{trial['error'] * 1e12:.2f} ps early, p0 {trial['delay'] * 1e12:.2f} ps after ref_in against "
-          f"{trial['held_delay'] * 1e12:.2f} ps held, count {trial['count']}, "
+          f"{trial['held_delay'] * 1e12:.2f} ps held ({-trial['late'] * 1e12:.2f} ps late), count {trial['count']}, "
           f"{'clean' if trial['follows'] else 'lost'}, capt {int(trial['capt'])}")
 
 

@@ -18,106 +18,122 @@ HELD_DELAY = 150e-12
 PS = 1e-12
 
 
-def ring_edges(held, cases, landings):
-    """p0 rises of a ring that restarts from each held edge and ends its count at the landing."""
+RESTART_DELAY = HELD_DELAY + 1 * PS
+
+
+def ring_edges(restarts, cases, landings):
+    """p0 rises of a ring that takes its phase from each restart edge and ends its
+    count at the case plus the landing (None: at its own edge)."""
     rises = []
-    for start, case, landing in zip(held, cases, landings):
-        rises += list(start + HELD_DELAY + PERIOD * np.arange(RATIO))
-        rises.append(case + landing)
+    for start, case, landing in zip(restarts, cases, landings):
+        rises += list(start + RESTART_DELAY + PERIOD * np.arange(RATIO))
+        rises.append(start + RESTART_DELAY + RATIO * PERIOD if landing is None else case + landing)
     return np.array(sorted(rises))
 
 
-def sweep_case(error, follows, offset=3 * PS):
-    """One held edge and one case early by error: p0 lands at the held delay when it
-    follows, else offset after the ring's own edge."""
-    held = np.array([1e-9])
-    cases = held + RATIO * PERIOD - error
-    landing = HELD_DELAY if follows else HELD_DELAY + error + offset
-    return ring_edges(held, cases, [landing]), held, cases
+def sweep(errors, landings):
+    """A late case (2 ps, held at the held delay) and cases early by errors with their landings."""
+    restarts = 1e-9 + 10e-9 * np.arange(len(errors) + 1)
+    cases = restarts + RATIO * PERIOD - np.array([-2 * PS] + list(errors))
+    rises = ring_edges(restarts, cases, [HELD_DELAY] + list(landings))
+    return capture.follow_cases(rises, restarts, cases, RATIO, [PERIOD] * cases.size)
 
 
 # Edge test
 
-@pytest.mark.parametrize("error", [-2 * PS, 0.0, 4 * PS, 10 * PS])
+@pytest.mark.parametrize("error", [-1 * PS, 0.0, 4 * PS, 10 * PS, 40 * PS])
 def test_a_followed_reference_keeps_the_held_delay(error):
-    rises, held, cases = sweep_case(error, True)
-    results, held_delay, _ = capture.follow_cases(rises, held, cases, RATIO, [PERIOD])
+    results, held_delay, restart_delays = sweep([error], [HELD_DELAY])
     assert held_delay == pytest.approx(HELD_DELAY)
-    assert results[0]["follows"]
-    assert results[0]["count"] == RATIO
-    assert results[0]["error"] == pytest.approx(error, abs=1e-15)
-    assert results[0]["delay"] == pytest.approx(HELD_DELAY)
+    assert restart_delays == pytest.approx([RESTART_DELAY, RESTART_DELAY])
+    late, case = results
+    assert late["follows"] and case["follows"]
+    assert late["error"] == pytest.approx(-2 * PS, abs=1e-15)
+    assert case["error"] == pytest.approx(error, abs=1e-15)
+    assert case["count"] == RATIO
+    assert case["delay"] == pytest.approx(HELD_DELAY)
 
 
-@pytest.mark.parametrize("error, offset", [(4 * PS, 3 * PS), (10 * PS, 2.3 * PS), (-2 * PS, -2 * PS),
-                                           (1.5 * PS, -3 * PS)])
+@pytest.mark.parametrize("error, offset", [(4 * PS, 3 * PS), (10 * PS, 2.3 * PS), (1.5 * PS, 2 * PS), (6 * PS, -1 * PS),
+                                           (40 * PS, 3 * PS)])
 def test_an_edge_that_follows_the_ring_is_lost(error, offset):
-    # the ring's own edge, after or before the reference's place
-    rises, held, cases = sweep_case(error, False, offset)
-    results, _, _ = capture.follow_cases(rises, held, cases, RATIO, [PERIOD])
-    assert not results[0]["follows"]
-    assert results[0]["delay"] - HELD_DELAY == pytest.approx(error + offset)
-    assert results[0]["error"] == pytest.approx(error, abs=1e-15)
+    # the ring's own edge would land error + 1 ps (the restart's longer delay)
+    # after the held delay; the lost edge comes offset from there
+    landing = HELD_DELAY + error + 1 * PS + offset
+    results, _, _ = sweep([error], [landing])
+    assert not results[1]["follows"]
+    assert results[1]["delay"] - HELD_DELAY == pytest.approx(error + 1 * PS + offset)
+    assert results[1]["error"] == pytest.approx(error, abs=1e-15)
 
 
-def test_the_tolerance_is_one_picosecond_either_side():
-    for offset, follows in ((0.9 * PS, True), (-0.9 * PS, True), (1.1 * PS, False), (-1.1 * PS, False)):
-        held = np.array([1e-9])
-        cases = held + RATIO * PERIOD
-        rises = ring_edges(held, cases, [HELD_DELAY + offset])
-        results, _, _ = capture.follow_cases(rises, held, cases, RATIO, [PERIOD])
-        assert results[0]["follows"] is follows
+def test_the_tolerance_widens_with_the_early_amount():
+    # 1 ps at the held case's error, and a tenth of each ps beyond it
+    for error, offset, follows in ((-2 * PS, 0.9 * PS, True), (-2 * PS, -1.1 * PS, False),
+                                   (8 * PS, -1.9 * PS, True), (8 * PS, 2.1 * PS, False),
+                                   (38 * PS, -4.9 * PS, True), (38 * PS, 5.1 * PS, False)):
+        results, _, _ = sweep([error], [HELD_DELAY + offset])
+        assert results[1]["follows"] is follows, (error, offset)
+
+
+def test_the_held_delay_is_the_latest_case_in_either_order():
+    restarts = np.array([1e-9, 11e-9, 21e-9])
+    for order in ((-2 * PS, -0.5 * PS, 3 * PS), (3 * PS, -0.5 * PS, -2 * PS)):
+        cases = restarts + RATIO * PERIOD - np.array(order)
+        landings = [HELD_DELAY + (0.4 * PS if error == -2 * PS else 0.0) for error in order]
+        _, held_delay, _ = capture.follow_cases(ring_edges(restarts, cases, landings), restarts, cases, RATIO,
+                                                [PERIOD] * 3)
+        assert held_delay == pytest.approx(HELD_DELAY + 0.4 * PS)
+
+
+def test_without_a_late_case_there_is_no_held_delay():
+    restarts = np.array([1e-9])
+    cases = restarts + RATIO * PERIOD - 0.5 * PS
+    with pytest.raises(ValueError, match="no case came late"):
+        capture.follow_cases(ring_edges(restarts, cases, [HELD_DELAY]), restarts, cases, RATIO, [PERIOD])
 
 
 def test_a_wrong_count_is_lost_even_at_the_held_delay():
-    rises, held, cases = sweep_case(0.0, True)
-    # one ring edge dropped between the held edge and the case
-    rises = np.delete(rises, 5)
-    results, _, _ = capture.follow_cases(rises, held, cases, RATIO, [PERIOD])
-    assert results[0]["count"] == RATIO - 1
-    assert not results[0]["follows"]
+    restarts = 1e-9 + 10e-9 * np.arange(2)
+    cases = restarts + RATIO * PERIOD + np.array([2 * PS, 0.0])
+    rises = ring_edges(restarts, cases, [HELD_DELAY, HELD_DELAY])
+    # one ring edge dropped between the second restart and its case
+    rises = np.delete(rises, RATIO + 1 + 5)
+    results, _, _ = capture.follow_cases(rises, restarts, cases, RATIO, [PERIOD, PERIOD])
+    assert results[1]["count"] == RATIO - 1
+    assert not results[1]["follows"]
 
 
 def test_the_error_comes_from_the_measured_period():
-    # a ring 0.6 ps a period slower than the schedule assumed: the case is 9.6 ps
-    # further early than placed
-    held = np.array([1e-9])
-    cases = held + RATIO * PERIOD
-    rises = ring_edges(held, cases, [HELD_DELAY])
-    results, _, _ = capture.follow_cases(rises, held, cases, RATIO, [PERIOD + 0.6 * PS])
-    assert results[0]["error"] == pytest.approx(9.6 * PS)
+    # a ring 0.6 ps a period slower than the placement assumed: the case is
+    # 9.6 ps further early than placed
+    restarts = 1e-9 + 10e-9 * np.arange(2)
+    cases = restarts + RATIO * PERIOD + np.array([12 * PS, 0.0])
+    rises = ring_edges(restarts, cases, [HELD_DELAY, HELD_DELAY])
+    results, _, _ = capture.follow_cases(rises, restarts, cases, RATIO, [PERIOD + 0.6 * PS] * 2)
+    assert results[0]["error"] == pytest.approx(-2.4 * PS)
+    assert results[1]["error"] == pytest.approx(9.6 * PS)
 
 
-def test_the_held_delay_is_the_median_of_the_held_edges():
-    held = np.array([1e-9, 10e-9, 20e-9])
-    cases = held + RATIO * PERIOD
-    rises = []
-    for start, extra in zip(held, (0.0, 0.4 * PS, 5 * PS)):
-        rises += list(start + HELD_DELAY + extra + PERIOD * np.arange(RATIO))
-        rises.append(start + RATIO * PERIOD + HELD_DELAY)
-    results, held_delay, held_delays = capture.follow_cases(np.sort(rises), held, cases, RATIO, [PERIOD] * 3)
-    assert held_delay == pytest.approx(HELD_DELAY + 0.4 * PS)
-    assert held_delays == pytest.approx(HELD_DELAY + np.array([0.0, 0.4, 5.0]) * PS)
-
-
-@pytest.mark.parametrize("rises, held, cases, periods", [
+@pytest.mark.parametrize("rises, restarts, cases, periods", [
     (None, [1e-9], [5e-9], [PERIOD]),
     ([1e-9, 2e-9, float("nan")], [1e-9], [5e-9], [PERIOD]),
     ([1.15e-9, 1.4e-9], [1e-9], [5e-9], [PERIOD, PERIOD]),
     ([1.15e-9, 1.4e-9], [1e-9], [0.5e-9], [PERIOD]),
     ([1.15e-9, 1.4e-9], [1e-9], [5e-9], [0.0]),
 ])
-def test_the_edge_test_refuses_missing_or_garbled_edges(rises, held, cases, periods):
+def test_the_edge_test_refuses_missing_or_garbled_edges(rises, restarts, cases, periods):
     with pytest.raises(ValueError):
-        capture.follow_cases(rises, held, cases, RATIO, periods)
+        capture.follow_cases(rises, restarts, cases, RATIO, periods)
 
 
 def test_a_case_without_a_p0_edge_fails():
-    rises, held, cases = sweep_case(0.0, True)
-    with pytest.raises(ValueError, match="no p0 rise"):
-        capture.follow_cases(rises[:-1], held, cases, RATIO, [PERIOD])
-    with pytest.raises(ValueError, match="held edge"):
-        capture.follow_cases(rises[rises > 1.2e-9], held, cases, RATIO, [PERIOD])
+    restarts = np.array([1e-9])
+    cases = restarts + RATIO * PERIOD + 2 * PS
+    rises = ring_edges(restarts, cases, [HELD_DELAY])
+    with pytest.raises(ValueError, match="no p0 rise follows the last case"):
+        capture.follow_cases(rises[:-1], restarts, cases, RATIO, [PERIOD])
+    with pytest.raises(ValueError, match="restart edge 1 has no p0 rise"):
+        capture.follow_cases(rises[rises > 1.3e-9], restarts, cases, RATIO, [PERIOD])
 
 
 def test_flag_errors_count_both_disagreements():
@@ -127,13 +143,20 @@ def test_flag_errors_count_both_disagreements():
     assert capture.flag_errors(cases, [True, True, True, True]) == 2
 
 
-def test_sweep_schedule_places_each_case_from_its_held_edge():
+def test_sweep_schedule_places_each_case_from_its_restart():
     edges = capture.sweep_schedule(PERIOD, RATIO, 5e-9, errors=(-2 * PS, 10 * PS))
-    restart, held1, case1, held2, case2 = edges
-    assert held1 - restart == pytest.approx(RATIO * PERIOD + capture.HOLD_LATE)
-    assert case1 - held1 == pytest.approx(RATIO * PERIOD + 2 * PS)
-    assert held2 - case1 == pytest.approx(RATIO * PERIOD + capture.HOLD_LATE)
-    assert case2 - held2 == pytest.approx(RATIO * PERIOD - 10 * PS)
+    first, restart1, case1, restart2, case2 = edges
+    assert first == pytest.approx(5e-9 + capture.REFERENCE / 8)
+    assert restart1 - first == pytest.approx(RATIO * PERIOD + capture.HOLD_LATE)
+    assert case1 - restart1 == pytest.approx(RATIO * PERIOD + 2 * PS)
+    assert restart2 - case1 == pytest.approx(RATIO * PERIOD + capture.HOLD_LATE)
+    assert case2 - restart2 == pytest.approx(RATIO * PERIOD - 10 * PS)
+
+
+def test_trial_schedule_ends_with_a_late_and_a_reference_period():
+    first, restart, late, early = capture.trial_schedule(PERIOD, RATIO, 5e-9)
+    assert late - restart == pytest.approx(RATIO * PERIOD + capture.TRIAL_LATE)
+    assert early - late == pytest.approx(capture.REFERENCE)
 
 
 def test_free_period_of_a_known_clock():
@@ -169,31 +192,32 @@ def write_trial(folder, rises, references, capt_high, end, garble=False):
 
 
 def fake_trial(monkeypatch, tmp_path, early, follows, capt_high, garble=False, drop_reference=False):
-    """A trial whose ring runs early / RATIO slow of the reference period."""
+    """A trial whose ring runs early / RATIO slow of the reference period, placed from the right period."""
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    period = (capture.REFERENCE + early) / RATIO
 
     def run(make_deck, folder, tstop, steps):
-        period = (capture.REFERENCE + early) / RATIO
-        start = capture.FREE_CYCLES * period
-        restart = start + capture.REFERENCE / 8
-        held = restart + RATIO * period + 2 * capture.HOLD_LATE
-        case = held + capture.REFERENCE
-        free = list(PERIOD / 4 + period * np.arange(int(restart / period)))
-        rises = free + list(held + HELD_DELAY + period * np.arange(RATIO))
+        first, restart, late, case = capture.trial_schedule(period, RATIO, capture.FREE_CYCLES * period)
+        rises = list(PERIOD / 4 + period * np.arange(int(first / period)))
+        rises += list(restart + RESTART_DELAY + period * np.arange(RATIO))
+        rises += list(late + HELD_DELAY + period * np.arange(RATIO))
         rises.append(case + HELD_DELAY + (0.0 if follows else early + 3 * PS))
-        references = [restart, held] if drop_reference else [restart, held, case]
+        rises += list(rises[-1] + period * np.arange(1, int((tstop - rises[-1]) / period)))
+        references = [first, restart, late] if drop_reference else [first, restart, late, case]
         write_trial(Path(folder), np.array(sorted(rises)), references, capt_high, tstop, garble)
         return f"{spice.CPU_LINE}2.0\n", steps[0]
 
     monkeypatch.setattr(spice, "run_with_retries", run)
-    return capture.early_trial("trial", 1, 40, RATIO, 0.7, (capture.REFERENCE + early) / RATIO)
+    return capture.early_trial("trial", 1, 40, RATIO, 0.7, period)
 
 
 def test_written_trials_judge_the_edge_and_the_flag(monkeypatch, tmp_path):
     result = fake_trial(monkeypatch, tmp_path, 30 * PS, True, True)
     assert result["follows"] and result["capt"]
     assert result["error"] == pytest.approx(30 * PS, abs=0.1 * PS)
+    assert result["late"] == pytest.approx(-capture.TRIAL_LATE, abs=0.1 * PS)
     assert result["delay"] == pytest.approx(HELD_DELAY, abs=0.1 * PS)
+    assert result["held_delay"] == pytest.approx(HELD_DELAY, abs=0.1 * PS)
     result = fake_trial(monkeypatch, tmp_path, 30 * PS, False, True)
     assert not result["follows"] and result["capt"]
     assert result["delay"] - HELD_DELAY == pytest.approx(33 * PS, abs=0.1 * PS)
@@ -210,6 +234,8 @@ def test_a_missing_vector_file_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(spice, "run_with_retries", lambda make_deck, folder, tstop, steps: (
         f"{spice.CPU_LINE}1.0\n", steps[0]))
+    (tmp_path / "trial").mkdir()
+    (tmp_path / "trial" / "edges.txt").unlink(missing_ok=True)
     with pytest.raises(spice.SimulationError, match="missing"):
         capture.early_trial("trial", 1, 40, RATIO, 0.7, PERIOD)
 
@@ -235,7 +261,7 @@ def bisect(monkeypatch, step, limit, offset=0.0, trials=capture.TRIALS):
         runs.append(fine)
         error = fine * step + RATIO * offset
         return dict(fine=fine, error=error, follows=error <= limit, capt=error <= limit, delay=HELD_DELAY,
-                    count=RATIO, period=period_guess, held_delay=HELD_DELAY, cpu=1.0)
+                    count=RATIO, period=period_guess, late=-capture.TRIAL_LATE, held_delay=HELD_DELAY, cpu=1.0)
 
     monkeypatch.setattr(capture, "early_trial", trial)
     low, high, results, cpu = capture.early_limit("test", Band(step), 18, RATIO, 0.7, offset, trials=trials)
