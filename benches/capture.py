@@ -28,7 +28,7 @@ def codes_for(errors, ratio, workers):
     """Fine codes at the band of the 4 GHz code whose free ring runs each error per reference cycle."""
     band, _, _, _, _ = loop.preset(ratio, 1)
     table, _, _, _ = line.sweep([(band, fine) for fine in range(0, 64, 3)] + [(band, 63)], workers,
-                                "capture_table", )
+                                "capture_table", cap_limit=line.MAXSTEP)
     fines = np.array(sorted(fine for _, fine in table))
     periods = np.array([table[band, fine] for fine in fines])
     chosen = {}
