@@ -92,11 +92,15 @@ SWEEP_ERRORS = (-2e-12, -1e-12, 0.0, 1e-12, 2e-12, 4e-12, 7e-12, 10e-12)
 HOLD_LATE = 25e-12
 # the late reference of an early capture trial, which gives its held delay
 TRIAL_LATE = 3e-12
-# The floating bottom plates of the band bank drift after the start from rails
-# (0.24 ps a period between cycles 8 to 20 and the settled ring at ss band 1), so
-# each run measures its free period before and after the injection.
+# The floating bottom plates of the band bank drift after the start from rails:
+# at ss band 1 the period over cycles 8 to 20 is 0.24 ps short of the settled
+# ring, which moves a case by 3.8 ps. Each case therefore takes the free period
+# measured after the injection, when the ring has run over 50 cycles, and the
+# sweep is placed from a free run of its own that skips its first 32 cycles.
 FREE_CYCLES = 20
 FREE_SETTLE = 8
+PLACING_CYCLES = 48
+PLACING_SETTLE = 32
 AFTER_CYCLES = 10
 # capt holds its state from its own sample until the next reference edge
 FLAG_DELAY = REFERENCE / 4
@@ -231,7 +235,7 @@ def trial_schedule(period, ratio, start):
 def run_schedule(folder, band, fine, ratio, vdd, edges, guess):
     """One run of the top: free for FREE_CYCLES, inj_en on for the given reference
     edges, then free again. Returns the vectors, the reference edges, the free
-    periods before and after the injection with their centres, and the CPU."""
+    periods before and after the injection, and the CPU."""
     start = FREE_CYCLES * guess
     disable = edges[-1] + REFERENCE / 2
     tstop = disable + (AFTER_CYCLES + 2) * guess
@@ -245,17 +249,13 @@ def run_schedule(folder, band, fine, ratio, vdd, edges, guess):
         raise ValueError(f"{references.size} reference edges in {folder}, {len(edges)} placed")
     windows = [(FREE_SETTLE * guess, start), (disable + 2 * guess, tstop)]
     free = [free_period(t, p0, level, *window) for window in windows]
-    centres = [sum(window) / 2 for window in windows]
-    return dict(t=t, p0=p0, capt=capt, references=references, free=free, centres=centres,
-                cpu=spice.cpu_seconds(log)[0])
+    return dict(t=t, p0=p0, capt=capt, references=references, free=free, cpu=spice.cpu_seconds(log)[0])
 
 
 def judge(run, ratio, vdd, restarts, cases):
     """Cases of one run with their capture flags, the held delay and the restarts' delays."""
     level = vdd / 2
-    # the plates still drift, so each case takes the free period interpolated
-    # between the windows before and after the injection
-    periods = np.interp(cases, run["centres"], run["free"])
+    periods = np.full(len(cases), run["free"][1])
     p0_rises = measure.crossings(run["t"], run["p0"], level, "rise")
     results, held_delay, restart_delays = follow_cases(p0_rises, restarts, cases, ratio, periods)
     flags = measure.levels_at(run["t"], run["capt"], cases + FLAG_DELAY, level)
@@ -264,14 +264,14 @@ def judge(run, ratio, vdd, restarts, cases):
     return results, held_delay, restart_delays
 
 
-def free_run(name, band, fine, ratio, vdd, cycles, period_guess):
+def free_run(name, band, fine, ratio, vdd, period_guess):
     """Free period of the top at one code, from the same deck with no reference."""
     folder = spice.work_folder(name)
-    tstop = cycles * period_guess
+    tstop = PLACING_CYCLES * period_guess
     log, _ = spice.run_with_retries(
         lambda step: schedule_deck(band, fine, ratio, vdd, [], None, None, tstop, step), folder, tstop, line.STEPS)
     t, p0, _, _ = spice.read_vectors(folder / "edges.txt")
-    period = free_period(t, p0, vdd / 2, FREE_SETTLE * period_guess, tstop)
+    period = free_period(t, p0, vdd / 2, PLACING_SETTLE * period_guess, tstop)
     return period, spice.cpu_seconds(log)[0]
 
 
@@ -280,12 +280,13 @@ def capture_sweep(name, dco, band, ratio, vdd):
     the band's 4 GHz code, each after a restart edge."""
     fine = min(range(64), key=lambda code: abs(dco.period(band, code) - REFERENCE / ratio))
     guess = dco.period(band, fine)
-    period, free_cpu = free_run(f"{name}/free", band, fine, ratio, vdd, FREE_CYCLES, guess)
+    period, free_cpu = free_run(f"{name}/free", band, fine, ratio, vdd, guess)
     edges = sweep_schedule(period, ratio, FREE_CYCLES * guess)
     run = run_schedule(spice.work_folder(f"{name}/sweep"), band, fine, ratio, vdd, edges, guess)
     references = run["references"]
     results, held_delay, restart_delays = judge(run, ratio, vdd, references[1::2], references[2::2])
-    return dict(band=band, fine=fine, model_period=guess, free_before=run["free"][0], free_period=run["free"][1],
+    return dict(band=band, fine=fine, model_period=guess, free_placing=period, free_before=run["free"][0],
+                free_period=run["free"][1],
                 cases=results, held_delay=held_delay, restart_delays=restart_delays,
                 spread=max(abs(result["delay"] - held_delay) for result in results),
                 flag_errors=flag_errors(results, [result["capt"] for result in results]),

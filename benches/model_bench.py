@@ -77,8 +77,9 @@ def block_runs(workers, vdd, blocks):
 
 def print_sweep(sweep, dco):
     print(f"# capture sweep at band {sweep['band']} fine {sweep['fine']}: free period of the top "
-          f"{sweep['free_before'] * 1e12:.3f} ps before the injection and {sweep['free_period'] * 1e12:.3f} ps "
-          f"after it, the table's {sweep['model_period'] * 1e12:.3f} ps (fine step "
+          f"{sweep['free_placing'] * 1e12:.3f} ps in its own run (cycles 32 to 48), "
+          f"{sweep['free_before'] * 1e12:.3f} ps before the injection (cycles 8 to 20) and "
+          f"{sweep['free_period'] * 1e12:.3f} ps after it, the table's {sweep['model_period'] * 1e12:.3f} ps (fine step "
           f"{dco.fine_step(sweep['band']) * 1e12:.3f} ps)")
     print(f"# held delay {sweep['held_delay'] * 1e12:.2f} ps after ref_in (the latest case), restart edges "
           f"{min(sweep['restart_delays']) * 1e12:.2f} to {max(sweep['restart_delays']) * 1e12:.2f} ps")
