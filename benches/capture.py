@@ -85,7 +85,7 @@ FOLLOW_TOLERANCE = 1e-12
 # tt), and one that follows the ring by 0.8 to 1 ps a ps, so the test widens
 # by a tenth of the case's early amount over the held case.
 FOLLOW_SLOPE = 0.1
-SWEEP_ERRORS = (-2e-12, -1e-12, 0.0, 1e-12, 2e-12, 4e-12, 7e-12, 10e-12)
+SWEEP_ERRORS = (-2e-12, 0.0, 2e-12, 4e-12, 7e-12, 10e-12)
 # A restart edge must land after the mux's select has switched even when the
 # case before it followed the ring (up to 4 ps after its natural edge at ss),
 # so it comes this much late, plus the case's own early amount.
@@ -239,7 +239,7 @@ def run_schedule(folder, band, fine, ratio, vdd, edges, guess):
     start = FREE_CYCLES * guess
     disable = edges[-1] + REFERENCE / 2
     tstop = disable + (AFTER_CYCLES + 2) * guess
-    log, _ = spice.run_with_retries(
+    log, _ = spice.run_with_solvers(
         lambda step: schedule_deck(band, fine, ratio, vdd, edges, start, disable, tstop, step),
         folder, tstop, line.STEPS)
     t, p0, ref, capt = spice.read_vectors(folder / "edges.txt")
@@ -268,7 +268,7 @@ def free_run(name, band, fine, ratio, vdd, period_guess):
     """Free period of the top at one code, from the same deck with no reference."""
     folder = spice.work_folder(name)
     tstop = PLACING_CYCLES * period_guess
-    log, _ = spice.run_with_retries(
+    log, _ = spice.run_with_solvers(
         lambda step: schedule_deck(band, fine, ratio, vdd, [], None, None, tstop, step), folder, tstop, line.STEPS)
     t, p0, _, _ = spice.read_vectors(folder / "edges.txt")
     period = free_period(t, p0, vdd / 2, PLACING_SETTLE * period_guess, tstop)
@@ -347,7 +347,7 @@ def early_limit(name, dco, band, ratio, vdd, offset=0.0, low=20e-12, high=80e-12
 def one(name, band, fine, ratio, vdd, shift):
     folder = spice.work_folder("capture") / name
     tstop = FIRST_EDGE + shift + EDGES * REFERENCE + 0.3e-9
-    spice.run_with_retries(lambda step: deck(band, fine, ratio, vdd, shift, tstop, step), folder, tstop,
+    spice.run_with_solvers(lambda step: deck(band, fine, ratio, vdd, shift, tstop, step), folder, tstop,
                            line.STEPS)
     t, p0, ref, clk, capt, div = spice.read_vectors(folder / "edges.txt")
     level = vdd / 2

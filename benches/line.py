@@ -345,7 +345,7 @@ def run_chunk(index, settings, corner, vdd, base, whole_top=False, cap_limit=CAP
     folder = base / f"run{index:02d}"
     _, windows, kinds, tstop = timeline(settings, corner)
     if whole_top:
-        log, step = spice.run_with_retries(lambda step: top_deck(settings, corner, vdd, step), folder, tstop,
+        log, step = spice.run_with_solvers(lambda step: top_deck(settings, corner, vdd, step), folder, tstop,
                                            STEPS)
     else:
         steps = tuple(cap(settings, corner, cap_limit) * factor for factor in RETRY_FACTORS)

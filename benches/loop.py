@@ -281,7 +281,7 @@ def analyse_jitter(folder, ratio, vdd):
 def transistor_run(name, band, fine, ratio, vdd, intervals_needed, cap, gear=0):
     folder = spice.work_folder(name)
     tstop = FIRST_EDGE + (RELEASE + intervals_needed + 1) * REFERENCE + 0.4e-9
-    log, step = spice.run_with_retries(
+    log, step = spice.run_with_solvers(
         lambda step: deck(band, fine, ratio, vdd, folder, tstop, step, gear), folder, tstop,
         (cap, cap * 0.64, cap * 0.4))
     _, current, _ = spice.read_vectors(folder / "supply.txt")

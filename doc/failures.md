@@ -133,3 +133,30 @@ The skew bench with the band carry runs (outside CI, on the circuits of f4d690d)
 
 ## Counter division at ss with doubled wires
 In `make wireload` on de6833a the counter bench at ss with every wire doubled stopped in its first division run, clocked at 5 GHz, with fewer than two div edges. 5 GHz is the fastest ring at ss with the floorplan's wires, but with doubled wires band 0 runs at 3.37 GHz there. The same bench's division at 3.4 GHz (`--division-only --clock-ghz 3.4`) counted every N from 8 to 16 without an error. The cause of the stop at 5 GHz was not traced, and the bench still clocks every corner of a process at that process's fastest ring.
+
+## Injected edge followed the ring at ss, 4 GHz
+At ss at the 4 GHz band (band 1, N = 16) the mux's own select inverter, 16 fins into the 248 fins of select gates, put selb 29 ps behind sel, so selb fell 8.2 ps after refi. p0 can rise on the reference branch only once selb is low, so near lock the injected edge followed selb, and through the counter the ring's own phase: it moved about 0.8 ps for each ps of ring error (DR-36). The counter bench had measured sel against a PWL fb and never saw selb. The counter now drives sel and selb itself, selb through a tapered 8 and 32 fin pair from the select NAND and sel from a 12 fin inverter on the same node, and the mux has no select inverter. The NAND's stack went from 4 to 8 fins to carry both, which slowed the release to 19.7 ps ahead of fb at ss on the top, so the release stack now has 6 fins on arm and refib and selx's pull-up from doneb 12. The counter bench (outside CI, transistors) now puts selb 55.1, 24.6, 76.5 and 36.2 ps ahead of refi's fall at tt, ss, ff and ss −40 °C 0.665 V.
+
+## Capture flag read a select the mux had not seen
+The capture flag was sel through two inverters sampled at refs, so at ss it read high in cases where selb reached the mux after refi and p0 followed the ring (DR-37). It now samples selb itself, turned active high through three inverters, on refi's fall (refib from the release's inverters). A first try with one inverter on selb sampled about 10 ps after refi's fall and read high with selb 10.2 ps late. Three inverters, the first two of 2 fins, put the sampling instant near refi's fall and early rather than late, and the flag read low with selb 10.5 ps late and high with selb 19.1 ps early (capture deck at ss, transistors). An all-1-fin chain read low even with selb 6 ps early.
+
+## Early capture limit taken from a run that never captured
+The model bench's bisection returned its 20 ps lower bound at ss as clean without trying it, although every trial it ran was lost (DR-38). Its trial amounts came from the fitted table, which at ss ran 0.57 to 0.60 ps a period slow of the whole top, and it judged a trial by counting p0 edges from refs + 0.15 ns, which split the ss edge. Each trial now takes its early amount from its own free period after the injection, the first trial is at the lower bound, capture is judged by whether the injected edge's delay after ref_in stays within 1 ps (plus a tenth of the early amount) of a late reference's in the same run, and the bench fails when no trial is clean.
+
+The table ran slow of the top because of the time-step cap, not the lumped taps. At 50 points a cycle trap integration made the ring deck's period about 0.23% long (ss band 1 fine 42: 250.92 ps at a 5.11 ps cap, 250.35 ps at 2.5 ps, 250.21 ps at 1.25 ps, and 250.29 ps on the whole top at 2.5 ps). The lumped taps add 0.06 ps at ss and 0.006 ps at tt. The model bench's table, the loop bench's preset search and the capture bench's codes now run at the top's 2.5 ps cap, and the model bench compares its table with the top's free run at the 4 GHz code (row table_error). The line bench's own figures keep 50 points a cycle, which leaves its periods about 0.23% long. Between the bands it holds, the short table was still 0.21 ps (1.7 fine codes) off the top at tt, so both ends of the 4 GHz band join it. The datasheet had put the 0.7 ps between the ring deck and the top at tt on the lumped taps, which was wrong.
+
+Two things seen on the way bear on the first-cycle offsets of DR-35, and neither is verified as their cause. The first captured edge's delay after ref_in depends on how long the ring waited for it: after a 25 ps wait p0 came about 1 ps later than after a 2 ps wait at tt (0.85 ps at tt, about 2 ps at ss and 0.25 ps at ff for the first restart after a free run). And the band bank's floating plates drift after the start from rails, so cycles 8 to 20 run 0.12, 0.23 and 0.05 ps a period short of the settled ring at tt, ss and ff. The capture sweep therefore places its references from a free run past its first 32 cycles and judges each case on the free period measured after the injection.
+
+## Operating point of the top lost with KLU after the select change
+With the complementary select the model bench's free run of the top at ss (no reference edge, inj_en low) found no operating point with KLU at any cap, where ngspice's own sparse solver did. Every run of the top (capture, skew, loop, and the line bench's whole-top sweep) now runs once more without KLU when every cap has stopped.
+
+## Range at twice the wires with both plates' share
+With the node plates' 4% share added to the bottom-plate bank (0.04 C on the node for every bit, with wirescale and cspread), band 0 at ss with doubled wires ran at 389.99 ps, 2.564 GHz, and band 127 fine 63 at ff at 1.819 GHz (single settings of the line deck, transistors, outside CI on copies of f88dee1). Setting parts to zero one at a time at ss with doubled wires, band 0 fine 0, gave 215.2 ps without either plate share, 359.9 ps without the node wires and 182.2 ps without the band bank, and doubling the fine bank gave 449.5 ps. So the plate shares cost about 175 ps, the node wires about 30 ps and the fine bank's static load about 60 ps. The shares grow with the bank, and range_low at ff needs at least 0.89 of the bank at today's drive, so scaling the drive and both banks together shrinks only the wire part: band 0 at ss with doubled wires stays above about 360 ps (2.8 GHz) for any scale. A smaller share would have to fall under about 0.9% a plate (1% with the bank at 0.93 gave 3.928 GHz at ss with doubled wires and 1.984 GHz at ff), and moving the combs up to M4 to M6 gives about 3.5% by the flow's asap7 RC rules (0.0099 against 0.0112 fF/µm to ground), not 1%.
+
+The arrangement that hides both shares puts one plate of each band capacitor on vss and switches the other onto the node through a transmission gate, so an off bit shows the node only the gate's drain side. Three attempts on copies of f88dee1 (line bench, transistors, outside CI):
+
+1. Today's capacitor values times 0.85 behind transmission gates: 4.351 GHz at band 0 at ss with doubled wires and 1.812 GHz at band 127 at ff, but the ss sweep gave 14.3% overlap and a band step spread of 20.65, because the 63 to 64 carry fell to 0.51 ps. The values had been sized for the bottom-plate rule, so the bits were re-sized binary with the switched plate's own 4%, its wire and the gate's net terms in.
+2. A binary 1.814 fF step with 2 gate fins a step: band step spread 1.88 at ss (5.3 ps steps at the fast bands against 9.97 ps at 63 to 64), because the gates hide part of each bit at the fast bands. With 6 fins a step the spread was 1.27, but band 0 at ss slowed to 312.9 ps.
+3. A 1.7 fF step, 3 fins a step, stages of 68 fins: ss passed (spread 1.482), but at ss with doubled wires the overlap was 9.39%, since the fine span at band 0 fell to 7.04 ps with the wires while the band step rose to 6.38 ps (1.55 fF gave 14.4%).
+
+A 1.5 fF step (1.5, 3.255, 6.764, 13.78, 27.82, 55.9 and 112 fF), 3 gate fins a step on each side, stages of 65 fins and mux branches of 130 then met every line row at 1x and 2x: fmax 6.038, 4.316 and 8.272 GHz at tt, ss and ff and 5.709, 4.049 and 7.884 GHz with doubled wires; fmin 1.299, 0.856 and 1.948 GHz (1.249, 0.822 and 1.878); least overlap 34.7, 31.3 and 36.9% (20.7, 15.9 and 23.8%); largest fine step 0.165, 0.224 and 0.119 ps (0.155, 0.217 and 0.117 ps); band step spread 1.40, 1.45 and 1.33 (1.29, 1.29 and 1.31); no reversal (line bench, transistors, about 500 to 600 s of CPU a corner; ss, tt_w2 and ff_w2 ran on a netlist equal to the cells element by element before they were written out). Its margins are thin (1.2% on range at ss with doubled wires, 0.9 points on overlap there, 2.6% on range_low at ff, spread 1.446 against 1.5 at ss). It is not in the product yet: the band replica on refi, the skew, detector, loop and model benches, the parameter sets and the floorplan's bank area were not redone for it, and the select drivers were sized for 248 fins of mux gates, not 260.
