@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation (DR-1 to DR-13), a second reading of the plan found DR-14 to DR-18, the first loop was reviewed as netlists and runs (DR-19 to DR-25), the plan for the remaining work was read once more (DR-26 to DR-30), and the calibrated loop was reviewed as netlists, RTL, parameter sets and runs (DR-31 to DR-35). Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where that test or run is not built yet, the row says so, and the item stands in ``signoff/pending``. DR-21, DR-22 and DR-28 were taken together with one re-size of the line. DR-24 and DR-29 are covered by ``make wireload`` and ``doc/wireload.md``.
+The plan was reviewed before design work by reading and hand calculation (DR-1 to DR-13), a second reading of the plan found DR-14 to DR-18, the first loop was reviewed as netlists and runs (DR-19 to DR-25), the plan for the remaining work was read once more (DR-26 to DR-30), the calibrated loop was reviewed as netlists, RTL, parameter sets and runs (DR-31 to DR-35), and the design after the real loads was reviewed with the capture deck probed (DR-36 to DR-40). Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where that test or run is not built yet, the row says so, and the item stands in ``signoff/pending``. DR-21, DR-22 and DR-28 were taken together with one re-size of the line. DR-24 and DR-29 are covered by ``make wireload`` and ``doc/wireload.md``.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +187,28 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
      - medium
      - Check the ten transistor cycles' first deviation against the bench's own table and find the ff offset.
      - Not built (``first-deviation-table``).
+   * - DR-36
+     - At ss, 4 GHz, the mux's own select inverter put selb 8.2 ps after refi, so p0 followed selb and through the counter the ring's own phase (0.8 ps a ps of ring error), and the reference reset no phase.
+     - high
+     - The counter drives sel and selb itself (selb through 8 and 32 fin inverters, sel through 12 fins from the same NAND), and the mux has no select inverter.
+     - Counter bench (``make counter``, outside CI, transistors): selb falls 55.1, 24.6, 76.5 and 36.2 ps before refi at tt, ss, ff and ss −40 °C 0.665 V, with the release 44.2, 22.4, 58.6 and 31.6 ps before fb's next rise and sel 7.8 ps after fb's rise at ff, N = 8. Capture sweep in the model bench at every corner (row capture_spread, references 2 ps late to 10 ps early). The loop bench prints the spread of the injected edge's delay after ref_in (row edge_delay_spread, tt in CI).
+   * - DR-37
+     - The capture flag read sel at refs, so it read high while p0 followed the ring.
+     - high
+     - The flag samples selb at the mux, turned active high, on refi's fall.
+     - Capture sweep and early capture trials in the model bench: the flag against the edge test at every case (row capture_flag).
+   * - DR-38
+     - The early capture limit at ss was the bisection's 20 ps lower bound, returned as clean though every trial was lost, with amounts from a table that ran 0.6 ps a period slow of the top.
+     - high
+     - Amounts from each trial's own free period, a trial at the lower bound, capture judged by the injected edge following the reference, failure when no trial is clean. The table's offset was the 50-point cap, and the model's tables now run at the top's 2.5 ps cap.
+     - ``tests/test_capture.py`` (every trial lost fails, the edge test both ways). The model bench compares its table with the top's free run at the 4 GHz code (row table_error, listed while the short table is more than half a code off at tt and ff).
+   * - DR-39
+     - Band 0 at ss runs at 4.205 GHz without the node plates' share and at 3.374 GHz with doubled wires.
+     - high
+     - A band bank switched onto the node by transmission gates, with binary capacitors of a 1.5 fF step, 65-fin stages and 130-fin mux branches, met every line row at 1x and 2x on a working copy (``doc/failures.md``). It is not in the product yet, since the replica, the other benches and the parameter sets were not redone for it.
+     - Not built in the product (``node-plate-share``, ``wireload-range-ss``, ``logic-rails-ss``). Line bench at 1x in CI and at 2x in ``make wireload`` once it is.
+   * - DR-40
+     - The loop bench stopped at ss −40 °C 0.665 V with a raw KeyError, and the counter bench was never run at a crossing.
+     - medium
+     - Every guess table lookup stops with a message naming the corner and the missing figure, and the crossings have their guesses.
+     - ``tests/test_loop.py`` and ``tests/test_counter.py`` (the plain message). Counter bench at ss −40 °C 0.665 V (above). The capture sweep at that crossing is not recorded on the final circuits.
