@@ -10,17 +10,17 @@ Nsn selb sel vss vss nmos_lvt l=20n nfin=16
 Nsp selb sel vdd vdd pmos_lvt l=20n nfin=16
 
 * ring branch, on while sel is low
-* Every device is twice the ring stage's 62 fins, so a series pair drives p0 like a ring stage.
-Nfn na fb vss vss nmos_lvt l=20n nfin=124
-Nfsn out selb na vss nmos_lvt l=20n nfin=124
-Nfp pa fb vdd vdd pmos_lvt l=20n nfin=124
-Nfsp out sel pa vdd pmos_lvt l=20n nfin=124
+* Every device is twice the ring stage's 65 fins, so a series pair drives p0 like a ring stage.
+Nfn na fb vss vss nmos_lvt l=20n nfin=130
+Nfsn out selb na vss nmos_lvt l=20n nfin=130
+Nfp pa fb vdd vdd pmos_lvt l=20n nfin=130
+Nfsp out sel pa vdd pmos_lvt l=20n nfin=130
 
 * reference branch, the same devices with the select swapped
-Nrn nb refi vss vss nmos_lvt l=20n nfin=124
-Nrsn out sel nb vss nmos_lvt l=20n nfin=124
-Nrp pb refi vdd vdd pmos_lvt l=20n nfin=124
-Nrsp out selb pb vdd pmos_lvt l=20n nfin=124
+Nrn nb refi vss vss nmos_lvt l=20n nfin=130
+Nrsn out sel nb vss nmos_lvt l=20n nfin=130
+Nrp pb refi vdd vdd pmos_lvt l=20n nfin=130
+Nrsp out selb pb vdd pmos_lvt l=20n nfin=130
 
 * p0's wire through its banks (doc/floorplan.md), and the local wires
 Cwire out vss {out_length*0.16f*wirescale*cspread}
@@ -32,21 +32,21 @@ Cwnb nb vss {0.15f*wirescale*cspread}
 Cwpb pb vss {0.15f*wirescale*cspread}
 
 * device parasitics
-Cpgsel sel vss {280*cgfin + 2*cgnet}
-Cpgselb selb vss {248*cgfin + 2*cgnet}
-Cpgfb fb vss {248*cgfin + 2*cgnet}
-Cpgrefi refi vss {248*cgfin + 2*cgnet}
+Cpgsel sel vss {292*cgfin + 2*cgnet}
+Cpgselb selb vss {260*cgfin + 2*cgnet}
+Cpgfb fb vss {260*cgfin + 2*cgnet}
+Cpgrefi refi vss {260*cgfin + 2*cgnet}
 Cpdselb selb vss {32*cdfin + 2*cdnet}
-Cpdna na vss {248*cdfin + cdnet}
-Cpdout out vss {496*cdfin + 2*cdnet}
-Cpdpa pa vss {248*cdfin + cdnet}
-Cpdnb nb vss {248*cdfin + cdnet}
-Cpdpb pb vss {248*cdfin + cdnet}
+Cpdna na vss {260*cdfin + cdnet}
+Cpdout out vss {520*cdfin + 2*cdnet}
+Cpdpa pa vss {260*cdfin + cdnet}
+Cpdnb nb vss {260*cdfin + cdnet}
+Cpdpb pb vss {260*cdfin + cdnet}
 Cpmselselb sel selb {32*cgdfin}
-Cpmfbna fb na {124*cgdfin}
-Cpmselbout selb out {248*cgdfin}
-Cpmfbpa fb pa {124*cgdfin}
-Cpmselout sel out {248*cgdfin}
-Cpmrefinb refi nb {124*cgdfin}
-Cpmrefipb refi pb {124*cgdfin}
+Cpmfbna fb na {130*cgdfin}
+Cpmselbout selb out {260*cgdfin}
+Cpmfbpa fb pa {130*cgdfin}
+Cpmselout sel out {260*cgdfin}
+Cpmrefinb refi nb {130*cgdfin}
+Cpmrefipb refi pb {130*cgdfin}
 .ends inject_mux
