@@ -193,7 +193,7 @@ Cpmclkbs clkb s {cgdfin}
 Cpmqsk2 q sk2 {cgdfin}
 .ends counter_sdff
 
-.subckt counter clk fb refi refs n0 n1 n2 n3 n4 inj_en sel div capt vdd vss sel_length=6.1 cgfin=0.018f cgdfin=0.0115f cdfin=0.0075f cgnet=0.031f cdnet=0.027f
+.subckt counter clk fb refi refs n0 n1 n2 n3 n4 inj_en sel selb div capt vdd vss sel_length=6.1 cgfin=0.018f cgdfin=0.0115f cdfin=0.0075f cgnet=0.031f cdnet=0.027f
 * ring taps
 Xtapclk clk clkb vdd vss tap_inv
 Xtapfb fb fbb vdd vss tap_inv
@@ -213,11 +213,11 @@ Nck2 ck ckn vdd vdd pmos_lvt l=20n nfin=16
 Cwck ck vss {0.15f*wirescale*cspread}
 
 * reference inputs
-* two inverters on refi, for the release stack behind them
+* two inverters on refi, for the release stack and the capture flag's clock behind them
 Xrefi refi refib vdd vss counter_inv
 Xrefi2 refi refib vdd vss counter_inv
 Xrefs refs refsb vdd vss counter_inv
-* 2 fins: two static flops (4 clock fins) and wire, 8 ps at tt
+* 2 fins: the enable flop and wire
 Nrck1 rck refsb vss vss nmos_lvt l=20n nfin=2
 Nrck2 rck refsb vdd vdd pmos_lvt l=20n nfin=2
 Cwrck rck vss {0.15f*wirescale*cspread}
@@ -311,11 +311,12 @@ Xarm armd clkb armb arm vdd vss tspc_dff
 * sel release once fb and refi are both low, done = arm (fbb refib + done)
 * The release must reach the mux before fb rises again, 0.4 T after the injected edge.
 * With a 2 fin stack and a 3 fin pull-up on selx it came 3 ps late at ss, which
-* stretched the half cycle after each injection in the loop, so the stack has
-* 4 fins, selx's pull-up from doneb 8 and refib two inverters (31 ps early at ss).
-Nd1 doneb arm dm1 vss nmos_lvt l=20n nfin=4
+* stretched the half cycle after each injection in the loop. The stack has 6 fins on
+* arm and refib and 4 on fbb, which keeps the fb tap's load, selx's pull-up from
+* doneb has 12, and refib comes from two inverters.
+Nd1 doneb arm dm1 vss nmos_lvt l=20n nfin=6
 Nd2 dm1 fbb dm2 vss nmos_lvt l=20n nfin=4
-Nd3 dm2 refib vss vss nmos_lvt l=20n nfin=4
+Nd3 dm2 refib vss vss nmos_lvt l=20n nfin=6
 Nd4 dm1 done vss vss nmos_lvt l=20n nfin=2
 Nd5 doneb arm vdd vdd pmos_lvt l=20n nfin=1
 Nd6 dm3 fbb vdd vdd pmos_lvt l=20n nfin=2
@@ -327,28 +328,38 @@ Cwdm3 dm3 vss {0.15f*wirescale*cspread}
 Cwdoneb doneb vss {0.15f*wirescale*cspread}
 Xdone doneb done vdd vss counter_inv
 
-* sel driver, sel = arm and not done, and never while inj_en is low
+* select drivers, sel = arm and not done, and never while inj_en is low
 * The inj_en term keeps a power-up arm state from stalling the ring when no
 * reference edge comes to release it.
-* The mux select gates and its selb inverter are about 280 fins, 10 fF with their
-* parasitics and the wire to the mux. 14 fins turn that in about 12 ps at tt, and the
-* NAND ahead of them (4 fin stack, 3 fin pull-ups) sees a fanout of about five. arm is taken from
-* the flop's 2 fin stage, not its 1 fin buffer, to save a gate delay. Three tapered
-* inverters in place of the 14 fin one gained only 6 ps on the rise at ss.
-Nselx1 selx arm sm vss nmos_lvt l=20n nfin=4
-Nselx2 sm doneb sm2 vss nmos_lvt l=20n nfin=4
-Nselx5 sm2 injc vss vss nmos_lvt l=20n nfin=4
+* sel and selb each drive 248 fins of mux gates and the wire to the mux, about 17 fF
+* with their parasitics. selb must fall before refi and rise before fb's next rise,
+* so it takes the tapered path (NAND, 8 fins, 32 fins, fanout about four a stage).
+* sel must only beat fb, which falls after refi, and rising early it would pull p0
+* down before fb rises at ff, so it gets 12 fins straight from the NAND and lands
+* with selb rather than ahead of it. The NAND's stack is 8 fins to carry both; arm is taken from the
+* flop's 2 fin stage, not its 1 fin buffer, to save a gate delay.
+Nselx1 selx arm sm vss nmos_lvt l=20n nfin=8
+Nselx2 sm doneb sm2 vss nmos_lvt l=20n nfin=8
+Nselx5 sm2 injc vss vss nmos_lvt l=20n nfin=8
 Nselx3 selx arm vdd vdd pmos_lvt l=20n nfin=3
-Nselx4 selx doneb vdd vdd pmos_lvt l=20n nfin=8
-Nselx6 selx injc vdd vdd pmos_lvt l=20n nfin=3
+Nselx4 selx doneb vdd vdd pmos_lvt l=20n nfin=12
+Nselx6 selx injc vdd vdd pmos_lvt l=20n nfin=2
 Cwsm sm vss {0.15f*wirescale*cspread}
 Cwsm2 sm2 vss {0.15f*wirescale*cspread}
 Cwselx selx vss {0.15f*wirescale*cspread}
-Nsel1 sel selx vss vss nmos_lvt l=20n nfin=14
-Nsel2 sel selx vdd vdd pmos_lvt l=20n nfin=14
+Nsel1 sel selx vss vss nmos_lvt l=20n nfin=12
+Nsel2 sel selx vdd vdd pmos_lvt l=20n nfin=12
 Cwsel sel vss {0.15f*wirescale*cspread}
-* sel's wire to the mux (doc/floorplan.md)
+Nselm1 selm selx vss vss nmos_lvt l=20n nfin=8
+Nselm2 selm selx vdd vdd pmos_lvt l=20n nfin=8
+Cwselm selm vss {0.15f*wirescale*cspread}
+Nselb1 selb selm vss vss nmos_lvt l=20n nfin=32
+Nselb2 selb selm vdd vdd pmos_lvt l=20n nfin=32
+Cwselb selb vss {0.15f*wirescale*cspread}
+
+* sel and selb run side by side to the mux (doc/floorplan.md)
 Cwiresel sel vss {sel_length*0.176f*wirescale*cspread}
+Cwireselb selb vss {sel_length*0.176f*wirescale*cspread}
 
 * div to the logic
 * 2 fins: a flop clock in the logic and its wire, about 8 ps into 1 fF at tt
@@ -357,54 +368,66 @@ Ndiv2 div tb vdd vdd pmos_lvt l=20n nfin=2
 Cwdiv div vss {0.15f*wirescale*cspread}
 
 * capture flag
-* sel goes through two gates first, which lets the flop hold while sel falls just
-* after refs rises.
-Xselbuf1 sel selc1 vdd vss counter_inv
-Xselbuf2 selc1 selc2 vdd vss counter_inv
-Xcapture selc2 rck capt vdd vss counter_sdff
+* The flop takes selb at the mux, turned active high, on refi's fall (refib from the
+* release's inverters), so it reads high only when the select had switched before
+* the reference edge reached the mux. selb goes through three inverters against
+* refib and the flop's own clock inverter, which puts the sampling instant near
+* refi's fall and early rather than late, so a late select reads as missed. The
+* first two are 2 fin ones (the tap cell) to keep that lead short. The release waits for refib
+* and takes three gates more to reach selb, so the flop holds with the whole data
+* path to spare.
+Xselflag1 selb selflag1 vdd vss tap_inv
+Xselflag2 selflag1 selflag2 vdd vss tap_inv
+Xselflag selflag2 selflag vdd vss counter_inv
+Xcapture selflag refib capt vdd vss counter_sdff
 
 * device parasitics
 Cpgclkb clkb vss {8*cgfin + 2*cgnet}
 Cpgckd ckd vss {16*cgfin + 2*cgnet}
 Cpgckn ckn vss {32*cgfin + 2*cgnet}
 Cpgrefsb refsb vss {4*cgfin + 2*cgnet}
-Cpgarm arm vss {12*cgfin + 2*cgnet}
-Cpgdoneb doneb vss {12*cgfin + 2*cgnet}
+Cpgarm arm vss {18*cgfin + 2*cgnet}
+Cpgdoneb doneb vss {20*cgfin + 2*cgnet}
 Cpgfbb fbb vss {6*cgfin + 2*cgnet}
-Cpgrefib refib vss {6*cgfin + 2*cgnet}
+Cpgrefib refib vss {8*cgfin + 2*cgnet}
 Cpgdone done vss {4*cgfin + 2*cgnet}
-Cpgselx selx vss {28*cgfin + 2*cgnet}
-Cpginjc injc vss {7*cgfin + 2*cgnet}
+Cpgselx selx vss {40*cgfin + 2*cgnet}
+Cpgselm selm vss {64*cgfin + 2*cgnet}
+Cpginjc injc vss {10*cgfin + 2*cgnet}
 Cpgtb tb vss {4*cgfin + 2*cgnet}
 Cpdckd ckd vss {8*cdfin + 2*cdnet}
 Cpdckn ckn vss {16*cdfin + 2*cdnet}
 Cpdck ck vss {32*cdfin + 2*cdnet}
 Cpdrck rck vss {4*cdfin + 2*cdnet}
-Cpddoneb doneb vss {7*cdfin + 2*cdnet}
-Cpddm1 dm1 vss {10*cdfin + cdnet}
-Cpddm2 dm2 vss {8*cdfin + cdnet}
+Cpddoneb doneb vss {9*cdfin + 2*cdnet}
+Cpddm1 dm1 vss {12*cdfin + cdnet}
+Cpddm2 dm2 vss {10*cdfin + cdnet}
 Cpddm3 dm3 vss {6*cdfin + cdnet}
-Cpdselx selx vss {18*cdfin + 2*cdnet}
-Cpdsm sm vss {8*cdfin + cdnet}
-Cpdsm2 sm2 vss {8*cdfin + cdnet}
-Cpdsel sel vss {28*cdfin + 2*cdnet}
+Cpdselx selx vss {25*cdfin + 2*cdnet}
+Cpdsm sm vss {16*cdfin + cdnet}
+Cpdsm2 sm2 vss {16*cdfin + cdnet}
+Cpdsel sel vss {24*cdfin + 2*cdnet}
+Cpdselm selm vss {16*cdfin + 2*cdnet}
+Cpdselb selb vss {64*cdfin + 2*cdnet}
 Cpddiv div vss {4*cdfin + 2*cdnet}
 Cpmclkbckd clkb ckd {8*cgdfin}
 Cpmckdckn ckd ckn {16*cgdfin}
 Cpmcknck ckn ck {32*cgdfin}
 Cpmrefsbrck refsb rck {4*cgdfin}
-Cpmarmdoneb arm doneb {5*cgdfin}
+Cpmarmdoneb arm doneb {7*cgdfin}
 Cpmfbbdm1 fbb dm1 {4*cgdfin}
-Cpmrefibdm2 refib dm2 {4*cgdfin}
+Cpmrefibdm2 refib dm2 {6*cgdfin}
 Cpmdonedm1 done dm1 {2*cgdfin}
 Cpmfbbdm3 fbb dm3 {2*cgdfin}
 Cpmrefibdm3 refib dm3 {2*cgdfin}
 Cpmdonedoneb done doneb {2*cgdfin}
-Cpmarmselx arm selx {7*cgdfin}
-Cpmdonebsm doneb sm {4*cgdfin}
-Cpminjcsm2 injc sm2 {4*cgdfin}
-Cpmdonebselx doneb selx {8*cgdfin}
-Cpminjcselx injc selx {3*cgdfin}
-Cpmselxsel selx sel {28*cgdfin}
+Cpmarmselx arm selx {11*cgdfin}
+Cpmdonebsm doneb sm {8*cgdfin}
+Cpminjcsm2 injc sm2 {8*cgdfin}
+Cpmdonebselx doneb selx {12*cgdfin}
+Cpminjcselx injc selx {2*cgdfin}
+Cpmselxsel selx sel {24*cgdfin}
+Cpmselxselm selx selm {16*cgdfin}
+Cpmselmselb selm selb {64*cgdfin}
 Cpmtbdiv tb div {4*cgdfin}
 .ends counter

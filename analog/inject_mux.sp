@@ -2,12 +2,7 @@
 * Device parasitics are lumped per fin and per net (n and p once each), fitted to the kit's
 * extracted cell netlists (INVxp33 to INVx13, checked on NAND2, NAND3, NOR2, NOR3 and AOI22).
 * The extraction is one set of values at every corner, so they carry no cspread or wirescale.
-.subckt inject_mux fb refi sel out vdd vss out_length=26.9 cgfin=0.018f cgdfin=0.0115f cdfin=0.0075f cgnet=0.031f cdnet=0.027f
-
-* select inverter
-* 16 fins drive the 248 fins of select gates on selb, about 15 fF with their parasitics, in about 15 ps
-Nsn selb sel vss vss nmos_lvt l=20n nfin=16
-Nsp selb sel vdd vdd pmos_lvt l=20n nfin=16
+.subckt inject_mux fb refi sel selb out vdd vss out_length=26.9 cgfin=0.018f cgdfin=0.0115f cdfin=0.0075f cgnet=0.031f cdnet=0.027f
 
 * ring branch, on while sel is low
 * Every device is twice the ring stage's 62 fins, so a series pair drives p0 like a ring stage.
@@ -25,24 +20,21 @@ Nrsp out selb pb vdd pmos_lvt l=20n nfin=124
 * p0's wire through its banks (doc/floorplan.md), and the local wires
 Cwire out vss {out_length*0.16f*wirescale*cspread}
 Cw out vss {0.15f*wirescale*cspread}
-Cws selb vss {0.15f*wirescale*cspread}
 Cwna na vss {0.15f*wirescale*cspread}
 Cwpa pa vss {0.15f*wirescale*cspread}
 Cwnb nb vss {0.15f*wirescale*cspread}
 Cwpb pb vss {0.15f*wirescale*cspread}
 
 * device parasitics
-Cpgsel sel vss {280*cgfin + 2*cgnet}
+Cpgsel sel vss {248*cgfin + 2*cgnet}
 Cpgselb selb vss {248*cgfin + 2*cgnet}
 Cpgfb fb vss {248*cgfin + 2*cgnet}
 Cpgrefi refi vss {248*cgfin + 2*cgnet}
-Cpdselb selb vss {32*cdfin + 2*cdnet}
 Cpdna na vss {248*cdfin + cdnet}
 Cpdout out vss {496*cdfin + 2*cdnet}
 Cpdpa pa vss {248*cdfin + cdnet}
 Cpdnb nb vss {248*cdfin + cdnet}
 Cpdpb pb vss {248*cdfin + cdnet}
-Cpmselselb sel selb {32*cgdfin}
 Cpmfbna fb na {124*cgdfin}
 Cpmselbout selb out {248*cgdfin}
 Cpmfbpa fb pa {124*cgdfin}

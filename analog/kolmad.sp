@@ -6,10 +6,10 @@
 Xref ref_in refi refs refc b0 b1 b2 b3 b4 b5 b6 vdd vss ref_buffer
 
 * ring with its banks
-Xline refi sel p0 p1 p2 p3 p4 b0 b1 b2 b3 b4 b5 b6 f0 f1 f2 f3 f4 f5 vdd vss line
+Xline refi sel selb p0 p1 p2 p3 p4 b0 b1 b2 b3 b4 b5 b6 f0 f1 f2 f3 f4 f5 vdd vss line
 
 * counter on p3, two stages ahead of p0, with fb for the select release
-Xcount p3 p4 refi refs n0 n1 n2 n3 n4 inj_en sel div capt vdd vss counter
+Xcount p3 p4 refi refs n0 n1 n2 n3 n4 inj_en sel selb div capt vdd vss counter
 
 * detector on fb against the ring's own threshold
 Xvth vth vdd vss vth_replica

@@ -1,9 +1,9 @@
 * kolmad line
-.subckt line refi sel p0 p1 p2 p3 p4 b0 b1 b2 b3 b4 b5 b6 f0 f1 f2 f3 f4 f5 vdd vss
+.subckt line refi sel selb p0 p1 p2 p3 p4 b0 b1 b2 b3 b4 b5 b6 f0 f1 f2 f3 f4 f5 vdd vss
 
 * mux and stages, each with its node's wire length from doc/floorplan.md;
 * p3 runs on to the counter's clock tap in the left column (10 um more)
-Xmux p4 refi sel p0 vdd vss inject_mux out_length=26.9
+Xmux p4 refi sel selb p0 vdd vss inject_mux out_length=26.9
 Xs1 p0 p1 vdd vss ring_inv out_length=23.5
 Xs2 p1 p2 vdd vss ring_inv out_length=17.5
 Xs3 p2 p3 vdd vss ring_inv out_length=33.5

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Capture bench: injection enabled at eight ring phases, ring preset fast and slow, and the early capture limit."""
+"""Capture bench: injection enabled at eight ring phases, ring preset fast and slow, the capture sweep and the early capture limit."""
 import argparse
 import os
 import sys
@@ -28,7 +28,7 @@ def codes_for(errors, ratio, workers):
     """Fine codes at the band of the 4 GHz code whose free ring runs each error per reference cycle."""
     band, _, _, _, _ = loop.preset(ratio, 1)
     table, _, _, _ = line.sweep([(band, fine) for fine in range(0, 64, 3)] + [(band, 63)], workers,
-                                "capture_table", )
+                                "capture_table", cap_limit=line.MAXSTEP)
     fines = np.array(sorted(fine for _, fine in table))
     periods = np.array([table[band, fine] for fine in fines])
     chosen = {}
@@ -69,63 +69,285 @@ wrdata end.txt v(xtop.p0)
 """
 
 
-def early_clean(name, band, fine, ratio, vdd):
-    """Whether the second injected reference edge, early by the ring's own period
-    error, is captured: the flag high and the count right. The first injected
-    edge always holds the ring, because the counter restarts short. inj_en rises
-    half a reference period before the first edge, so that edge restarts the
-    counter and the next one is the first injected."""
-    folder = spice.work_folder(name)
-    tstop = FIRST_EDGE + 2 * REFERENCE + 0.4e-9
-    enable = FIRST_EDGE - REFERENCE / 8
-    log, _ = spice.run_with_retries(lambda step: deck(band, fine, ratio, vdd, 0.0, tstop, step, enable), folder,
-                                    tstop, line.STEPS)
-    t, p0, ref, clk, capt, div = spice.read_vectors(folder / "edges.txt")
+# Capture sweep and the early capture limit
+#
+# Both runs start with the ring free, so that its own period is measured, and
+# then place each reference edge against the ring's natural edge. A restart
+# edge comes well late, so the ring waits for it and takes its phase from the
+# reference; the edge after it is one case, late or early by a chosen amount.
+# Errors are positive where the reference is early. The held delay is that of
+# the latest case, a reference a few ps late that the ring waits for. The
+# restart edges are not used for it, because after a long wait p0 comes later
+# (about 1 ps after 25 ps at tt).
+
+FOLLOW_TOLERANCE = 1e-12
+# A captured edge still moves a little with the ring's phase (0.04 ps a ps at
+# tt), and one that follows the ring by 0.8 to 1 ps a ps, so the test widens
+# by a tenth of the case's early amount over the held case.
+FOLLOW_SLOPE = 0.1
+SWEEP_ERRORS = (-2e-12, 0.0, 2e-12, 4e-12, 7e-12, 10e-12)
+# A restart edge must land after the mux's select has switched even when the
+# case before it followed the ring (up to 4 ps after its natural edge at ss),
+# so it comes this much late, plus the case's own early amount.
+HOLD_LATE = 25e-12
+# the late reference of an early capture trial, which gives its held delay
+TRIAL_LATE = 3e-12
+# The floating bottom plates of the band bank drift after the start from rails:
+# at ss band 1 the period over cycles 8 to 20 is 0.24 ps short of the settled
+# ring, which moves a case by 3.8 ps. Each case therefore takes the free period
+# measured after the injection, when the ring has run over 50 cycles, and the
+# sweep is placed from a free run of its own that skips its first 32 cycles.
+FREE_CYCLES = 20
+FREE_SETTLE = 8
+PLACING_CYCLES = 48
+PLACING_SETTLE = 32
+AFTER_CYCLES = 10
+# capt holds its state from its own sample until the next reference edge
+FLAG_DELAY = REFERENCE / 4
+TRIALS = 3
+
+
+def reference_pwl(edges, vdd):
+    """A reference source whose rising edges cross half the supply at the given times."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge - 10e-12, 0.0), (edge + 10e-12, vdd), (edge + REFERENCE / 2 - 10e-12, vdd),
+                   (edge + REFERENCE / 2 + 10e-12, 0.0)]
+    return " ".join(f"{time:.9g} {value:.4g}" for time, value in points)
+
+
+def schedule_deck(band, fine, ratio, vdd, edges, enable, disable, tstop, maxstep):
+    """The top at one code with reference edges and inj_en placed by the caller."""
+    codes = "".join(f"V{name} {name} 0 {vdd if band >> bit & 1 else 0}\n" for bit, name in enumerate(loop.BANDS))
+    codes += "".join(f"V{name} {name} 0 {vdd if fine >> bit & 1 else 0}\n" for bit, name in enumerate(loop.FINES))
+    codes += "".join(f"V{name} {name} 0 {vdd if ratio >> bit & 1 else 0}\n" for bit, name in enumerate(loop.RATIOS))
+    points = [(0.0, 0.0)]
+    if enable is not None and enable < tstop:
+        points += [(enable, 0.0), (enable + 10e-12, vdd)]
+        if disable is not None and disable < tstop:
+            points += [(disable, vdd), (disable + 10e-12, 0.0)]
+    enabling = " ".join(f"{time:.9g} {value:.4g}" for time, value in points)
+    source = f"pwl({reference_pwl(edges, vdd)})" if len(edges) else "0"
+    return f"""kolmad capture sweep
+{spice.header()}{spice.cells(line.CELLS)}{spice.include("line", "kolmad")}
+Vdd vdd 0 {vdd}
+Vref refsrc 0 {source}
+Rref refsrc ref_in 500
+{codes}Vinj injsrc 0 pwl({enabling})
+Rinj injsrc inj_en 500
+
+{line.top(vdd)}.control
+tran 1p {tstop:.9g} 0 {maxstep:.4g}
+wrdata edges.txt v(xtop.p0) v(ref_in) v(capt)
+wrdata end.txt v(xtop.p0)
+.endc
+.end
+"""
+
+
+def free_period(t, p0, level, start, stop):
+    """Mean period of the p0 rises between start and stop."""
+    rises = measure.crossings(t, p0, level, "rise", cubic=True)
+    inside = rises[(rises >= start) & (rises <= stop)]
+    if inside.size < 4:
+        raise ValueError(f"{inside.size} free p0 rises between {start * 1e9:.3f} and {stop * 1e9:.3f} ns, 4 needed")
+    return float((inside[-1] - inside[0]) / (inside.size - 1))
+
+
+def follow_cases(p0_rises, restarts, cases, ratio, periods, tolerance=FOLLOW_TOLERANCE, slope=FOLLOW_SLOPE):
+    """Error, delay and edge test of each case against the held delay.
+
+    restarts[k] is the reference edge before cases[k], whose injected edge the
+    ring counts from, and periods[k] the ring's free period there. The injected
+    edge of an edge is the first p0 rise after it, within a period. A case's
+    error is how much earlier than the ring's natural edge the reference comes,
+    ratio * period less the reference interval. The held delay is the delay of
+    the latest case, which must be late. A case follows its reference when its
+    delay lies within tolerance, widened by slope times its error over the
+    held case's, of the held delay, and the ring gives exactly ratio p0 rises
+    from the restart's injected edge to its own.
+    """
+    p0_rises = measure._times("p0 rises", p0_rises, minimum=2)
+    restarts = measure._vector("restart edges", restarts)
+    cases = measure._vector("case edges", cases)
+    periods = measure._vector("free periods", periods)
+    ratio = measure._integer("ratio", ratio, 1)
+    if not restarts.size == cases.size == periods.size:
+        raise ValueError(f"{restarts.size} restart edges, {cases.size} cases and {periods.size} periods")
+    if np.any(periods <= 0):
+        raise ValueError("a free period is not positive")
+    if np.any(cases <= restarts):
+        raise ValueError("a case does not follow its restart edge")
+
+    def injected(edges, what):
+        index = np.searchsorted(p0_rises, edges, side="right")
+        if index.max() >= p0_rises.size:
+            raise ValueError(f"no p0 rise follows the last {what}")
+        late = np.flatnonzero(p0_rises[index] - edges > periods)
+        if late.size:
+            raise ValueError(f"{what} {late[0] + 1} has no p0 rise within a period")
+        return p0_rises[index]
+
+    starts = injected(restarts, "restart edge")
+    edges = injected(cases, "case")
+    delays = edges - cases
+    errors = ratio * periods - (cases - restarts)
+    held = int(np.argmin(errors))
+    if errors[held] >= 0:
+        raise ValueError(f"no case came late (the latest was {errors[held] * 1e12:.2f} ps early), "
+                         "so the held delay is not measured")
+    held_delay = float(delays[held])
+    results = []
+    for start, edge, delay, error in zip(starts, edges, delays, errors):
+        count = int(np.count_nonzero((p0_rises > start) & (p0_rises <= edge)))
+        allowed = tolerance + slope * (error - errors[held])
+        results.append(dict(error=float(error), delay=float(delay), count=count,
+                            follows=bool(abs(delay - held_delay) <= allowed and count == ratio)))
+    return results, held_delay, starts - restarts
+
+
+def flag_errors(cases, flags):
+    """Cases where the capture flag disagrees with the edge test."""
+    return sum(1 for case, flag in zip(cases, flags) if bool(flag) != case["follows"])
+
+
+def sweep_schedule(period, ratio, start, errors=SWEEP_ERRORS):
+    """Reference edges of the sweep: a first edge, then a restart and a case for each error."""
+    first = start + REFERENCE / 8
+    edges = [first]
+    restart = first + ratio * period + HOLD_LATE
+    for error in errors:
+        case = restart + ratio * period - error
+        edges += [restart, case]
+        restart = case + ratio * period + HOLD_LATE + max(error, 0.0)
+    return edges
+
+
+def trial_schedule(period, ratio, start):
+    """Reference edges of an early capture trial: a first edge, a restart, a late
+    case and a reference period later the early one."""
+    first = start + REFERENCE / 8
+    restart = first + ratio * period + HOLD_LATE
+    late = restart + ratio * period + TRIAL_LATE
+    return [first, restart, late, late + REFERENCE]
+
+
+def run_schedule(folder, band, fine, ratio, vdd, edges, guess):
+    """One run of the top: free for FREE_CYCLES, inj_en on for the given reference
+    edges, then free again. Returns the vectors, the reference edges, the free
+    periods before and after the injection, and the CPU."""
+    start = FREE_CYCLES * guess
+    disable = edges[-1] + REFERENCE / 2
+    tstop = disable + (AFTER_CYCLES + 2) * guess
+    log, _ = spice.run_with_solvers(
+        lambda step: schedule_deck(band, fine, ratio, vdd, edges, start, disable, tstop, step),
+        folder, tstop, line.STEPS)
+    t, p0, ref, capt = spice.read_vectors(folder / "edges.txt")
     level = vdd / 2
     references = measure.crossings(t, ref, level, "rise")
-    if references.size < 3:
-        raise ValueError(f"{references.size} reference edges in {folder}, 3 needed")
-    # the flop samples sel at each edge, so the flag just after edge k tells edge k
-    flags = measure.levels_at(t, capt, references[1:3] + 0.3e-9, level)
-    if not flags[0]:
-        raise ValueError(f"the second reference edge did not hold the ring in {folder}")
-    p0_rises = measure.crossings(t, p0, level, "rise")
-    count = int(np.diff(np.searchsorted(p0_rises, references[1:3] + 0.15e-9))[0])
-    clean = bool(flags[1]) and count == ratio
-    return clean, spice.cpu_seconds(log)[0]
+    if references.size != len(edges):
+        raise ValueError(f"{references.size} reference edges in {folder}, {len(edges)} placed")
+    windows = [(FREE_SETTLE * guess, start), (disable + 2 * guess, tstop)]
+    free = [free_period(t, p0, level, *window) for window in windows]
+    return dict(t=t, p0=p0, capt=capt, references=references, free=free, cpu=spice.cpu_seconds(log)[0])
 
 
-def early_limit(name, dco, band, ratio, vdd, low=20e-12, high=80e-12, runs=3):
-    """Bisection of the early capture limit in runs of the capture deck.
+def judge(run, ratio, vdd, restarts, cases):
+    """Cases of one run with their capture flags, the held delay and the restarts' delays."""
+    level = vdd / 2
+    periods = np.full(len(cases), run["free"][1])
+    p0_rises = measure.crossings(run["t"], run["p0"], level, "rise")
+    results, held_delay, restart_delays = follow_cases(p0_rises, restarts, cases, ratio, periods)
+    flags = measure.levels_at(run["t"], run["capt"], cases + FLAG_DELAY, level)
+    for result, flag in zip(results, flags):
+        result["capt"] = bool(flag)
+    return results, held_delay, restart_delays
 
-    The ring is preset slow by the trial amount a reference cycle at the band's
-    fine code nearest to it (from the fitted line model dco). Returns the largest
-    clean amount, the smallest one that failed, and the CPU.
+
+def free_run(name, band, fine, ratio, vdd, period_guess):
+    """Free period of the top at one code, from the same deck with no reference."""
+    folder = spice.work_folder(name)
+    tstop = PLACING_CYCLES * period_guess
+    log, _ = spice.run_with_solvers(
+        lambda step: schedule_deck(band, fine, ratio, vdd, [], None, None, tstop, step), folder, tstop, line.STEPS)
+    t, p0, _, _ = spice.read_vectors(folder / "edges.txt")
+    period = free_period(t, p0, vdd / 2, PLACING_SETTLE * period_guess, tstop)
+    return period, spice.cpu_seconds(log)[0]
+
+
+def capture_sweep(name, dco, band, ratio, vdd):
+    """References from 2 ps late to 10 ps early against the top's own free ring at
+    the band's 4 GHz code, each after a restart edge."""
+    fine = min(range(64), key=lambda code: abs(dco.period(band, code) - REFERENCE / ratio))
+    guess = dco.period(band, fine)
+    period, free_cpu = free_run(f"{name}/free", band, fine, ratio, vdd, guess)
+    edges = sweep_schedule(period, ratio, FREE_CYCLES * guess)
+    run = run_schedule(spice.work_folder(f"{name}/sweep"), band, fine, ratio, vdd, edges, guess)
+    references = run["references"]
+    results, held_delay, restart_delays = judge(run, ratio, vdd, references[1::2], references[2::2])
+    return dict(band=band, fine=fine, model_period=guess, free_placing=period, free_before=run["free"][0],
+                free_period=run["free"][1],
+                cases=results, held_delay=held_delay, restart_delays=restart_delays,
+                spread=max(abs(result["delay"] - held_delay) for result in results),
+                flag_errors=flag_errors(results, [result["capt"] for result in results]),
+                cpu=free_cpu + run["cpu"])
+
+
+def early_trial(name, band, fine, ratio, vdd, period_guess):
+    """One trial of the early capture limit: after a restart, a late reference
+    gives the held delay, and a reference period later the next comes early by
+    the ring's own slowness."""
+    edges = trial_schedule(period_guess, ratio, FREE_CYCLES * period_guess)
+    run = run_schedule(spice.work_folder(name), band, fine, ratio, vdd, edges, period_guess)
+    references = run["references"]
+    results, held_delay, _ = judge(run, ratio, vdd, references[1:3], references[2:4])
+    result = results[1]
+    result.update(fine=fine, period=run["free"][1], late=results[0]["error"], held_delay=held_delay, cpu=run["cpu"])
+    return result
+
+
+def early_limit(name, dco, band, ratio, vdd, offset=0.0, low=20e-12, high=80e-12, trials=TRIALS, on_trial=None):
+    """Bisection of the early capture limit in trials of the top.
+
+    Each trial presets the ring slow at the fine code whose period, from dco
+    plus offset (the top's free period less the table's, measured at this
+    band), puts the reference early by the wanted amount; the amount itself is
+    taken from the trial's own free period. The first trial is at the lower
+    bound. Returns the largest clean amount, the smallest lost one (nan when no
+    trial was lost), the trials and the CPU, and raises when no trial is clean.
     """
-    cpu = 0.0
-    tried = set()
-    for run in range(runs):
-        trial = 0.5 * (low + high)
-        fine = min(range(64), key=lambda code: abs(ratio * dco.period(band, code) - REFERENCE - trial))
-        if fine in tried:
-            # the trial lies past the band's end code, which has run: its answer
-            # is known and would leave the bracket as it is
+    results, cpu = [], 0.0
+    clean, lost = [], []
+    wanted = low
+    for number in range(trials):
+        fine = min(range(64), key=lambda code: abs(ratio * (dco.period(band, code) + offset) - REFERENCE - wanted))
+        if any(result["fine"] == fine for result in results):
+            # past the band's slowest code, or a bracket narrower than a code
             break
-        tried.add(fine)
-        amount = ratio * dco.period(band, fine) - REFERENCE
-        clean, seconds = early_clean(f"{name}/run{run}", band, fine, ratio, vdd)
-        cpu += seconds
-        if clean:
-            low = max(low, amount)
+        result = early_trial(f"{name}/trial{number}", band, fine, ratio, vdd, dco.period(band, fine) + offset)
+        results.append(result)
+        cpu += result["cpu"]
+        if on_trial:
+            on_trial(result)
+        if result["follows"]:
+            clean.append(result["error"])
         else:
-            high = min(high, amount)
-    return low, high, cpu
+            lost.append(result["error"])
+        if not clean:
+            break
+        upper = min(lost) if lost else high
+        wanted = 0.5 * (max(clean) + upper)
+    if not clean:
+        amounts = ", ".join(f"{result['error'] * 1e12:.1f}" for result in results)
+        raise ValueError(f"no trial of the early capture limit at corner {spice.corner_name()} was clean "
+                         f"(early by {amounts} ps)")
+    return max(clean), min(lost) if lost else float("nan"), results, cpu
 
 
 def one(name, band, fine, ratio, vdd, shift):
     folder = spice.work_folder("capture") / name
     tstop = FIRST_EDGE + shift + EDGES * REFERENCE + 0.3e-9
-    spice.run_with_retries(lambda step: deck(band, fine, ratio, vdd, shift, tstop, step), folder, tstop,
+    spice.run_with_solvers(lambda step: deck(band, fine, ratio, vdd, shift, tstop, step), folder, tstop,
                            line.STEPS)
     t, p0, ref, clk, capt, div = spice.read_vectors(folder / "edges.txt")
     level = vdd / 2

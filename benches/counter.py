@@ -16,6 +16,15 @@ INJ_DELAY = 40e-12
 MUX_DELAY = 10e-12
 # by process; a corner with longer wires or a crossing of the same process runs no faster
 FASTEST_RING_GHZ = {"tt": 6.5, "ss": 5.0, "ff": 8.0}
+# Lock runs at the reference's own period also run with refi falling this far ahead
+# of fb's own fall. Near lock the detector holds refi about 7 ps ahead at ss (capture
+# deck of the top), and a reference 10 ps early adds to that, so 20 ps covers it.
+REFI_AHEAD = (-2e-12, 20e-12)
+# sel and selb edges closer than this are one switching of the select
+SELECT_PAIR = 0.1e-9
+# The flag samples near refi's fall and early rather than late, so a select that led
+# refi by less than this may read as missed; only a lead beyond it must read as captured.
+CAPTURE_GUARD = 10e-12
 PHASES = 8
 START_RATIOS = (8, 16)
 PERIOD_FACTORS = (0.95, 1.0)
@@ -100,8 +109,8 @@ def lead_times(edges, time, signal, threshold, rising):
 
 
 def arm_errors(sel_rises, fb_rises, edges):
-    """Reference edges without exactly one sel rise in the reference period before
-    them, or whose sel rose before fb's last rise ahead of the edge (a cycle early)."""
+    """Reference edges (refi falls) without exactly one sel rise in the reference period
+    before them, or whose sel rose before fb's last rise ahead of the edge (a cycle early)."""
     sel_rises = np.asarray(sel_rises, dtype=float)
     fb_rises = np.asarray(fb_rises, dtype=float)
     errors = 0
@@ -112,16 +121,49 @@ def arm_errors(sel_rises, fb_rises, edges):
     return errors
 
 
-def capture_mismatches(reference_rises, time, sel, capt, threshold, settle):
-    """Reference edges after which capt does not show sel as it was at the edge."""
+def capture_mismatches(refi_falls, time, selb, capt, threshold, settle, guard=CAPTURE_GUARD):
+    """refi falls after which capt is high with selb still high at the fall, or low
+    with selb low from guard before it."""
     wrong = 0
-    for instant in reference_rises:
+    for instant in refi_falls:
         if instant + settle > time[-1]:
             continue
-        expected = value_at(time, sel, instant) > threshold
         shown = value_at(time, capt, instant + settle) > threshold
-        wrong += expected != shown
+        if shown and value_at(time, selb, instant) > threshold:
+            wrong += 1
+        if not shown and value_at(time, selb, instant - guard) < threshold:
+            wrong += 1
     return wrong
+
+
+def hold_times(sel_rises, fb_rises):
+    """Time from fb's last rise to each sel rise; nan where fb never rose before it."""
+    fb_rises = np.asarray(fb_rises, dtype=float)
+    holds = []
+    for rise in sel_rises:
+        before = fb_rises[fb_rises < rise]
+        holds.append(rise - before[-1] if before.size else np.nan)
+    return holds
+
+
+def release_edges(sel_falls, selb_rises, window=SELECT_PAIR):
+    """The later of sel falling and selb rising for each release; nan where the two
+    are not within the window of each other."""
+    selb_rises = np.asarray(selb_rises, dtype=float)
+    edges = []
+    for fall in sel_falls:
+        near = selb_rises[np.abs(selb_rises - fall) < window]
+        edges.append(max(fall, near[0]) if near.size == 1 else np.nan)
+    return edges
+
+
+def fastest_ring_ghz(corner):
+    """The division runs' clock: the fastest ring of the corner's process."""
+    process = spice.corner_settings(corner)["process"]
+    if process not in FASTEST_RING_GHZ:
+        raise MeasurementError(f"no fastest ring clock for corner {corner} (process {process}): "
+                               "add it to FASTEST_RING_GHZ or give --clock-ghz")
+    return FASTEST_RING_GHZ[process]
 
 
 def least(values):
@@ -156,9 +198,9 @@ def clock_edges(first_rise, period, stop):
     return rises, rises + period / 2
 
 
-def stalled_edges(rises, falls, stall_fall, reference_edges, period, ratio, stop):
+def stalled_edges(rises, falls, stall_fall, reference_edges, period, ratio, stop, restart=MUX_DELAY):
     """The ring as injection leaves it: free until stall_fall, then held low until each
-    reference edge, which starts ratio cycles of the given period."""
+    reference edge, which starts ratio cycles of the given period restart after it."""
     keep = falls <= stall_fall + 1e-15
     new_rises = list(rises[rises < stall_fall])
     new_falls = list(falls[keep])
@@ -166,7 +208,7 @@ def stalled_edges(rises, falls, stall_fall, reference_edges, period, ratio, stop
         if edge <= stall_fall:
             continue
         for cycle in range(ratio):
-            rise = edge + MUX_DELAY + cycle * period
+            rise = edge + restart + cycle * period
             if rise > stop:
                 break
             new_rises.append(rise)
@@ -264,9 +306,9 @@ def deck(ratio, clock_pwl, fb_pwl, early_pwl, inj_pwl, stop):
              *[f"Vn{bit} n{bit} 0 {supply * value}" for bit, value in enumerate(bits)],
              f"Vinj inj_en 0 {inj_pwl}",
              "",
-             "Xdut p3 p4 refi refs n0 n1 n2 n3 n4 inj_en sel div capt vdd 0 counter",
-             "* sel drives the mux, which drives a ring stage and 20 fF for the banks",
-             "Xmux p4 refi sel mux_out vdrive 0 inject_mux",
+             "Xdut p3 p4 refi refs n0 n1 n2 n3 n4 inj_en sel selb div capt vdd 0 counter",
+             "* sel and selb drive the mux, which drives a ring stage and 20 fF for the banks",
+             "Xmux p4 refi sel selb mux_out vdrive 0 inject_mux",
              "Xstage mux_out stage_out vdrive 0 ring_inv",
              "Cmux mux_out 0 {20f*cspread}",
              "Xdivload div vdrive 0 bench_logic",
@@ -277,7 +319,7 @@ def deck(ratio, clock_pwl, fb_pwl, early_pwl, inj_pwl, stop):
              f".tran 1p {stop:.6e} 0 2p uic",
              ".control",
              "run",
-             "wrdata waves.txt v(p0) v(p4) v(refi) v(refs) v(sel) v(div) v(capt) i(vdd)",
+             "wrdata waves.txt v(p0) v(p4) v(refi) v(refs) v(sel) v(selb) v(div) v(capt) i(vdd)",
              "wrdata end.txt v(sel)",
              ".endc",
              ".end", ""]
@@ -304,8 +346,8 @@ def simulate(name, text, stop):
                 raise
             print(f"# {name}: {error} with {step} steps, run again")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    time, p0, fb, refi, refs, sel, div, capt, current = spice.read_vectors(folder / "waves.txt")
-    waves = dict(time=time, p0=p0, fb=fb, refi=refi, refs=refs, sel=sel, div=div,
+    time, p0, fb, refi, refs, sel, selb, div, capt, current = spice.read_vectors(folder / "waves.txt")
+    waves = dict(time=time, p0=p0, fb=fb, refi=refi, refs=refs, sel=sel, selb=selb, div=div,
                  capt=capt, current=current)
     return waves, cpu
 
@@ -351,7 +393,23 @@ def start_run(ratio, factor, phase):
                 pwl(rises, falls, supply, 15e-12, 0.4 * period, stop),
                 pwl(falls, rises, supply, 15e-12, 0.3 * period, stop), enable_pwl(supply, stop), stop)
     waves, cpu = simulate(f"start_n{ratio}_f{factor:.2f}_p{phase}", text, stop)
-    return evaluate_start(waves, period, supply), (rises, falls, period), cpu
+    result = evaluate_start(waves, period, supply)
+    result["fb_delay"] = drive_delay(waves["time"], waves["fb"], supply / 2,
+                                     falls + 0.4 * period + OFF_GRID)
+    return result, (rises, falls, period), cpu
+
+
+def drive_delay(time, signal, threshold, source_falls):
+    """Median delay from the source's falls to the driven node's."""
+    falls = crossings(time, signal, threshold, False)
+    delays = []
+    for fall in falls:
+        before = source_falls[source_falls < fall]
+        if before.size:
+            delays.append(fall - before[-1])
+    if not delays:
+        raise MeasurementError("the driven node never falls after its source")
+    return float(np.median(delays))
 
 
 def evaluate_start(waves, period, supply):
@@ -359,27 +417,36 @@ def evaluate_start(waves, period, supply):
     time = waves["time"]
     references = crossings(time, waves["refs"], half, True)
     refi_rises = crossings(time, waves["refi"], half, True)
+    refi_falls = crossings(time, waves["refi"], half, False)
     sel_rises = crossings(time, waves["sel"], half, True)
     if references.size < 3:
         raise MeasurementError("the start run holds fewer than three reference edges")
     edge_k, edge_next = references[1], references[2]
+    source_edge = FIRST_EDGE + REFERENCE_PERIOD + OFF_GRID
+    refi_fall = refi_falls[(refi_falls > source_edge - REFI_SETTLE) & (refi_falls < source_edge + REFI_SETTLE)]
+    if refi_fall.size != 1:
+        raise MeasurementError(f"{refi_fall.size} refi falls near the second reference edge, 1 expected")
+    refi_delay = refi_fall[0] - source_edge
     early = sel_rises[(sel_rises > references[0] + POWER_UP) & (sel_rises < edge_k)]
     after = sel_rises[sel_rises > edge_k]
     if after.size == 0:
         return dict(rise=np.nan, margin=np.nan, after_refi=np.nan, miss=True,
-                    faults=len(early))
+                    faults=len(early), hold=np.nan, refi_delay=refi_delay)
     rise = after[0]
     refi_rise = refi_rises[(refi_rises > edge_k) & (refi_rises < edge_next)]
     after_refi = rise - refi_rise[0] if refi_rise.size else np.nan
     margin = edge_next - rise
     faults = len(early) + switching_faults([rise], [], time, waves["fb"], waves["refi"], half)
     miss = not (margin >= period and rise > edge_k + REFERENCE_PERIOD / 2 + REFI_SETTLE)
-    return dict(rise=rise, margin=margin, after_refi=after_refi, miss=miss, faults=faults)
+    hold = hold_times([rise], crossings(time, waves["fb"], half, True))[0]
+    return dict(rise=rise, margin=margin, after_refi=after_refi, miss=miss, faults=faults,
+                hold=hold, refi_delay=refi_delay)
 
 
-def lock_run(ratio, factor, phase, free, sel_rise):
+def lock_run(ratio, factor, phase, free, sel_rise, restart=MUX_DELAY, name=None):
     """The start run again, with the clock held low from the edge that raised sel until
-    each reference edge, as the ring does under injection."""
+    each reference edge, as the ring does under injection. Each edge restarts the ring's
+    p0 restart after it."""
     rises, falls, period = free
     supply = spice.vdd()
     stop = FIRST_EDGE + 4 * REFERENCE_PERIOD + CAPTURE_SETTLE + 0.1e-9
@@ -387,12 +454,12 @@ def lock_run(ratio, factor, phase, free, sel_rise):
     # sel rises after fb rises (0.1 T before p0 falls) and before fb falls (0.4 T after)
     stall_fall = falls[falls < sel_rise + 0.2 * period].max()
     stalled_rises, stalled_falls = stalled_edges(rises, falls, stall_fall, references, period,
-                                                 ratio, stop)
+                                                 ratio, stop, restart)
     text = deck(ratio, pwl(stalled_rises, stalled_falls, supply, 15e-12, 0, stop),
                 pwl(stalled_rises, stalled_falls, supply, 15e-12, 0.4 * period, stop),
                 pwl(stalled_falls, stalled_rises, supply, 15e-12, 0.3 * period, stop),
                 enable_pwl(supply, stop), stop)
-    waves, cpu = simulate(f"lock_n{ratio}_f{factor:.2f}_p{phase}", text, stop)
+    waves, cpu = simulate(name or f"lock_n{ratio}_f{factor:.2f}_p{phase}", text, stop)
     return evaluate_lock(waves, ratio, supply), waves, cpu
 
 
@@ -407,20 +474,36 @@ def evaluate_lock(waves, ratio, supply):
     div_rises = crossings(time, waves["div"], half, True)
     sel_rises = crossings(time, waves["sel"], half, True)
     sel_falls = crossings(time, waves["sel"], half, False)
-    locked = references[2:]
+    selb_rises = crossings(time, waves["selb"], half, True)
+    selb_falls = crossings(time, waves["selb"], half, False)
+    refi_falls = crossings(time, waves["refi"], half, False)
+    fb_falls = crossings(time, waves["fb"], half, False)
+    locked = np.array([refi_falls[refi_falls > edge][0] for edge in references[2:]
+                       if np.any(refi_falls > edge)])
+    if locked.size != references.size - 2:
+        raise MeasurementError("a locked reference edge has no refi fall after it")
     counts = interval_counts(clock_rises, div_rises[div_rises > references[2]])
     errors = sum(count != ratio for count in counts)
-    errors += sum(value_at(time, waves["sel"], locked) < half)
+    errors += sum(value_at(time, waves["selb"], locked) > half)
     errors += arm_errors(sel_rises, fb_rises, locked)
+    # how far refi fell ahead of fb's own fall, the ring's edge that the select blocks;
+    # the first locked edge ends the stall and has none
+    ahead = [fb_falls[np.argmin(np.abs(fb_falls - fall))] - fall for fall in locked[1:]]
     injected = sel_rises[sel_rises > references[1]]
     released = sel_falls[sel_falls > references[1]]
+    injected_b = selb_falls[selb_falls > references[1]]
+    released_b = selb_rises[selb_rises > references[1]]
     faults = switching_faults(injected, released, time, waves["fb"], waves["refi"], half)
+    faults += switching_faults(injected_b, released_b, time, waves["fb"], waves["refi"], half)
     setup = lead_times(injected, time, waves["fb"], half, False)
-    release = lead_times(released, time, waves["fb"], half, True)
-    wrong_capture = capture_mismatches(references, time, waves["sel"], waves["capt"], half,
-                                       CAPTURE_SETTLE)
+    setup_b = lead_times(injected_b, time, waves["refi"], half, False)
+    release = lead_times(release_edges(released, released_b), time, waves["fb"], half, True)
+    hold = hold_times(injected, fb_rises)
+    wrong_capture = capture_mismatches(refi_falls[refi_falls > references[1]], time, waves["selb"],
+                                       waves["capt"], half, CAPTURE_SETTLE)
     return dict(count_errors=errors, faults=faults, wrong_capture=wrong_capture,
-                references=references, counts=counts, setup=setup, release=release)
+                references=references, counts=counts, setup=setup, setup_b=setup_b,
+                release=release, hold=hold, ahead=ahead)
 
 
 def main():
@@ -429,7 +512,7 @@ def main():
     parser.add_argument("--division-only", action="store_true")
     arguments = parser.parse_args()
     corner = spice.corner_name()
-    clock_ghz = arguments.clock_ghz or FASTEST_RING_GHZ[spice.corner_settings(corner)["process"]]
+    clock_ghz = arguments.clock_ghz or fastest_ring_ghz(corner)
     print(f"# counter bench at {corner}: transistor netlist of analog/counter.sp, "
           "every figure from ngspice runs made here")
     cpu_total = 0.0
@@ -449,7 +532,7 @@ def main():
         print(f"cpu_s = {cpu_total:.1f}")
         return 0
 
-    margins, after_refi, misses = [], [], 0
+    margins, after_refi, misses, holds, refi_delays, fb_delays = [], [], 0, [], [], []
     worst = {}
     for ratio in START_RATIOS:
         for factor in PERIOD_FACTORS:
@@ -460,6 +543,9 @@ def main():
                 misses += result["miss"]
                 margins.append(result["margin"])
                 after_refi.append(result["after_refi"])
+                holds.append(result["hold"])
+                refi_delays.append(result["refi_delay"])
+                fb_delays.append(result["fb_delay"])
                 print(f"# start N={ratio} period x{factor} phase {phase}/{PHASES}: "
                       f"sel {result['margin'] * 1e12:.0f} ps before the edge, "
                       f"{result['after_refi'] * 1e12:.0f} ps after refi rose, cpu {cpu:.1f} s")
@@ -469,34 +555,63 @@ def main():
                     worst[key] = (result["margin"], phase, free, result["rise"])
 
     lock_errors, capture_wrong, power = 0, 0, np.nan
-    setups, releases = [], []
+    setups, setups_b, releases = [], [], []
+    refi_delay = float(np.median(refi_delays))
+    fb_delay = float(np.median(fb_delays))
+    runs = []
     for (ratio, factor), (_, phase, free, rise) in sorted(worst.items()):
-        result, waves, cpu = lock_run(ratio, factor, phase, free, rise)
+        runs.append((ratio, factor, phase, free, rise, MUX_DELAY, None))
+        if factor != 1.0:
+            continue
+        # fb's own fall comes 0.1 T before p0's restart, and its driver's delay after
+        for ahead in REFI_AHEAD:
+            restart = refi_delay + ahead + 0.1 * free[2] - fb_delay
+            runs.append((ratio, factor, phase, free, rise, restart,
+                         f"lock_n{ratio}_p{phase}_refi{ahead * 1e12:+.0f}ps"))
+    for ratio, factor, phase, free, rise, restart, name in runs:
+        result, waves, cpu = lock_run(ratio, factor, phase, free, rise, restart, name)
         cpu_total += cpu
         lock_errors += result["count_errors"]
         glitches += result["faults"]
         capture_wrong += result["wrong_capture"]
         setups += result["setup"]
+        setups_b += result["setup_b"]
         releases += result["release"]
-        if ratio == 16 and factor == 1.0:
+        holds += result["hold"]
+        if ratio == 16 and factor == 1.0 and name is None:
             references = result["references"]
             power = mean_power(waves["time"], waves["current"], spice.vdd(),
                                references[2], references[4]) * 1e3
-        print(f"# lock N={ratio} period x{factor} phase {phase}: count errors "
-              f"{result['count_errors']}, sel faults {result['faults']}, "
-              f"capt mismatches {result['wrong_capture']}, cpu {cpu:.1f} s")
+        print(f"# lock N={ratio} period x{factor} phase {phase}, p0 restarted "
+              f"{restart * 1e12:.1f} ps after each edge, refi ahead of fb's own fall by "
+              f"{min(result['ahead']) * 1e12:.1f} to {max(result['ahead']) * 1e12:.1f} ps: count errors "
+              f"{result['count_errors']}, select faults {result['faults']}, "
+              f"capt mismatches {result['wrong_capture']}, sel before fb "
+              f"{least(result['setup']) * 1e12:.1f} ps, selb before refi "
+              f"{least(result['setup_b']) * 1e12:.1f} ps, release before fb "
+              f"{least(result['release']) * 1e12:.1f} ps, cpu {cpu:.1f} s")
     missing = len(PERIOD_FACTORS) * len(START_RATIOS) - len(worst)
 
     print(f"sel_glitches = {glitches}")
     print(f"start_margin_ps = {least(margins) * 1e12:.1f}")
     print(f"start_refi_ps = {least(after_refi) * 1e12:.1f}")
     print(f"start_misses = {misses}")
+    print(f"# refi falls {refi_delay * 1e12:.1f} ps after the reference source, "
+          f"fb {fb_delay * 1e12:.1f} ps after its own")
     print(f"sel_setup_ps = {least(setups) * 1e12:.1f}")
+    print(f"selb_setup_ps = {least(setups_b) * 1e12:.1f}")
     print(f"sel_release_ps = {least(releases) * 1e12:.1f}")
+    print(f"sel_hold_ps = {least(holds) * 1e12:.1f}")
     print(f"lock_errors = {lock_errors + missing}")
     print(f"capt_ok = {int(capture_wrong == 0 and missing == 0)}")
     print(f"power_mw = {power:.4f}")
     print(f"cpu_s = {cpu_total:.1f}")
+    unmeasured = [name for name, values in (("sel_setup_ps", setups), ("selb_setup_ps", setups_b),
+                                            ("sel_release_ps", releases), ("sel_hold_ps", holds))
+                  if np.isnan(least(values))]
+    if unmeasured:
+        print(f"counter bench failed: no value for {', '.join(unmeasured)}", file=sys.stderr)
+        return 1
     return 0
 
 

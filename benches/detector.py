@@ -300,7 +300,7 @@ def ring_node(node, load, mux="idle"):
     The mux is the injecting one (sel high, refi from the buffer), the natural one
     (sel low, so its output follows the node), or an idle copy with sel and refi held high.
     """
-    inputs = {"inject": "refi vload", "natural": "vload 0", "idle": "vload vload"}[mux]
+    inputs = {"inject": "refi vload 0", "natural": "vload 0 vload", "idle": "vload vload 0"}[mux]
     return f"""{stand_in(node, load)}{counter_tap(node)}Xmux{node} {node} {inputs} mux{node} vload 0 inject_mux
 Cmux{node} mux{node} 0 {{{load:.4g}*cspread}}
 """
@@ -360,7 +360,7 @@ Rchain chain p1 {SOURCE_RESISTANCE}
 Xs2 p1 p2 vring 0 ring_inv out_length={node_wire(line, "Xs2")}
 Xs3 p2 p3 vring 0 ring_inv out_length={node_wire(line, "Xs3")}
 Xs4 p3 p4 vring 0 ring_inv out_length={node_wire(line, "Xs4")}
-Xmux p4 refi 0 p0 vload 0 inject_mux out_length={node_wire(line, "Xmux")}
+Xmux p4 refi 0 vload p0 vload 0 inject_mux out_length={node_wire(line, "Xmux")}
 Xs1 p0 p1load vring 0 ring_inv out_length={node_wire(line, "Xs1")}
 Cp1load p1load 0 {{20f*cspread}}
 {banks}

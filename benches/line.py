@@ -31,8 +31,10 @@ PERIOD_GUESS = {"tt": (167, 5.2, 0.14), "ss": (239, 8.35, 0.20), "ff": (119.5, 3
                 # temperature and cspread, and kept on the long side
                 "ss_cold": (215, 7.0, 0.17), "ss_cap_low": (245, 8.4, 0.20),
                 "ff_hot_low": (175, 4.7, 0.14), "ff_cap_high": (142, 3.8, 0.115)}
-# The bands near 4 GHz, where the loop bench looks first, step by less.
-BAND_STEP_NEAR_4GHZ = {"tt": 4.3, "ss": 6.8, "ff": 2.6, "tt_w2": 4.3, "ss_w2": 6.8, "ff_w2": 2.6}
+# The bands near 4 GHz, where the loop bench looks first, step by less (about
+# 0.81 of the guess's band step at tt, ss and ff, and so at the crossings).
+BAND_STEP_NEAR_4GHZ = {"tt": 4.3, "ss": 6.8, "ff": 2.6, "tt_w2": 4.3, "ss_w2": 6.8, "ff_w2": 2.6,
+                       "ss_cold": 5.7, "ss_cap_low": 6.8, "ff_hot_low": 3.8, "ff_cap_high": 3.1}
 # Each window drops its settling periods and averages the next ones. After a
 # change of the band code the bottom plates of the band switches settle with a
 # time constant of about 1.6 cycles (band 63 to 64 at tt leaves about 0.07 ps in
@@ -78,10 +80,15 @@ STEPS = (MAXSTEP, 1.6e-12, 1.0e-12)
 
 
 def guess_ps(corner, band, fine):
-    if corner not in PERIOD_GUESS:
-        raise spice.SimulationError(f"no period guess for corner {corner}")
-    base, band_step, fine_step = PERIOD_GUESS[corner]
+    base, band_step, fine_step = corner_guess(PERIOD_GUESS, corner, "period guess")
     return base + band * band_step + fine * fine_step
+
+
+def corner_guess(table, corner, what):
+    """A corner's entry in one of the guess tables above, or a plain stop."""
+    if corner not in table:
+        raise spice.SimulationError(f"corner {corner} has no {what} in benches/line.py")
+    return table[corner]
 
 
 def ci_settings():
@@ -179,16 +186,19 @@ def ring(vdd):
     bands = " ".join(f"b{bit}" for bit in range(BAND_BITS))
     fines = " ".join(f"f{bit}" for bit in range(FINE_BITS))
     return f"""Xref ref_in refi refs refc {bands} vdd 0 ref_buffer
-Xline refi sel p0 p1 p2 p3 p4 {bands} {fines} vdd 0 line
+Xline refi sel selb p0 p1 p2 p3 p4 {bands} {fines} vdd 0 line
 
-* counter: taps on p3 and fb with the gates behind them, sel held low by its driver
+* counter: taps on p3 and fb with the gates behind them, sel held low and selb high by their drivers
 Xtapclk p3 clkb vdd 0 tap_inv
 Cclkb clkb 0 {{{CLOCK_TAP_FINS * GATE_PER_FIN:.4g}*cspread}}
 Xtapfb p4 fbb vdd 0 tap_inv
 Cfbb fbb 0 {{{FB_TAP_FINS * GATE_PER_FIN:.4g}*cspread}}
-Nsel1 sel vdd 0 0 nmos_lvt l=20n nfin=14
-Nsel2 sel vdd vdd vdd pmos_lvt l=20n nfin=14
+Nsel1 sel vdd 0 0 nmos_lvt l=20n nfin=12
+Nsel2 sel vdd vdd vdd pmos_lvt l=20n nfin=12
 Cwsel sel 0 {{0.15f*wirescale*cspread}}
+Nselb1 selb 0 0 0 nmos_lvt l=20n nfin=32
+Nselb2 selb 0 vdd vdd pmos_lvt l=20n nfin=32
+Cwselb selb 0 {{0.15f*wirescale*cspread}}
 
 * detector input pair on fb
 Cdet p4 0 {{{DETECTOR_INPUT_FINS * GATE_PER_FIN:.4g}*cspread}}
@@ -261,10 +271,10 @@ Rsteps steps 0 1meg
 """
 
 
-def cap(settings, corner):
+def cap(settings, corner, limit=CAP_LIMIT):
     """Time-step cap of a run: POINTS_PER_CYCLE points in its shortest guessed period."""
     shortest = min(guess_ps(corner, *code) for code in settings) * 1e-12
-    return min(shortest / POINTS_PER_CYCLE, CAP_LIMIT)
+    return min(shortest / POINTS_PER_CYCLE, limit)
 
 
 def deck(settings, corner, vdd, maxstep):
@@ -331,14 +341,14 @@ rusage all
 """
 
 
-def run_chunk(index, settings, corner, vdd, base, whole_top=False):
+def run_chunk(index, settings, corner, vdd, base, whole_top=False, cap_limit=CAP_LIMIT):
     folder = base / f"run{index:02d}"
     _, windows, kinds, tstop = timeline(settings, corner)
     if whole_top:
-        log, step = spice.run_with_retries(lambda step: top_deck(settings, corner, vdd, step), folder, tstop,
+        log, step = spice.run_with_solvers(lambda step: top_deck(settings, corner, vdd, step), folder, tstop,
                                            STEPS)
     else:
-        steps = tuple(cap(settings, corner) * factor for factor in RETRY_FACTORS)
+        steps = tuple(cap(settings, corner, cap_limit) * factor for factor in RETRY_FACTORS)
         log, step = spice.run_with_retries(lambda step: deck(settings, corner, vdd, step), folder, tstop, steps)
     t, p0, current = spice.read_vectors(folder / "p0.txt")
     spice.check_supply(current, folder)
@@ -348,10 +358,11 @@ def run_chunk(index, settings, corner, vdd, base, whole_top=False):
     return dict(zip(settings, periods)), cpu, points, step
 
 
-def sweep(settings, workers, name="line", whole_top=False):
+def sweep(settings, workers, name="line", whole_top=False, cap_limit=CAP_LIMIT):
     """Periods of the settings, in runs of similar period, with the CPU, points and caps.
 
     whole_top runs the settings as one run on the whole top at the 2.5 ps cap.
+    A table whose periods must match the whole top's passes cap_limit=MAXSTEP.
     """
     corner = spice.corner_name()
     vdd = spice.vdd()
@@ -361,7 +372,8 @@ def sweep(settings, workers, name="line", whole_top=False):
     table, cpu, points, caps = {}, 0.0, 0, []
     with ThreadPoolExecutor(workers) as pool:
         for part, seconds, count, step in pool.map(
-                lambda item: run_chunk(item[0], item[1], corner, vdd, base, whole_top), enumerate(groups)):
+                lambda item: run_chunk(item[0], item[1], corner, vdd, base, whole_top, cap_limit),
+                enumerate(groups)):
             table.update(part)
             cpu += seconds
             points += count

@@ -103,8 +103,8 @@ def preset(ratio, sign):
     corner = spice.corner_name()
     target = REFERENCE / ratio
     wanted = (REFERENCE - sign * PRESET_ERROR) / ratio
-    base, _, fine_step = line.PERIOD_GUESS[corner]
-    band_step = line.BAND_STEP_NEAR_4GHZ[corner]
+    base, _, fine_step = line.corner_guess(line.PERIOD_GUESS, corner, "period guess")
+    band_step = line.corner_guess(line.BAND_STEP_NEAR_4GHZ, corner, "band step near 4 GHz")
     guess = min(127, max(0, int(round((target * 1e12 - base - 32 * fine_step) / band_step))))
     table, cpu, usable, tried = {}, 0.0, [], []
 
@@ -114,7 +114,7 @@ def preset(ratio, sign):
             break
         tried += bands
         part, seconds, _, _ = line.sweep([(band, fine) for band in bands for fine in (0, 63)],
-                                         1, f"loop_bands{attempt}")
+                                         1, f"loop_bands{attempt}", cap_limit=line.MAXSTEP)
         table.update(part)
         cpu += seconds
 
@@ -156,7 +156,8 @@ def preset(ratio, sign):
         band = nearby
         if (band, 0) not in table:
             # the model's fit needs the ring deck's ends of the band the loop runs at
-            part, seconds, _, _ = line.sweep([(band, 0), (band, 63)], 1, f"loop_bands{band}")
+            part, seconds, _, _ = line.sweep([(band, 0), (band, 63)], 1, f"loop_bands{band}",
+                                                cap_limit=line.MAXSTEP)
             table.update(part)
             cpu += seconds
     if band_move(lock_code, fine) != 0:
@@ -253,7 +254,9 @@ def analyse_settling(folder, ratio, vdd):
         "captures_missed": run["missed"],
         "first_capture_edge": run["start"] + 1,
     }
+    delays = measure.edge_delays(injected, run["edges"], measure.LOCK_WINDOW)
     trace = {
+        "edge_delays": delays,
         "deviation_ps": measure.deviations(rises, injected, period) * 1e12,
         "code": run["codes"],
         "decision": run["decisions"],
@@ -272,13 +275,13 @@ def analyse_jitter(folder, ratio, vdd):
         "duty_pct": measure.duty_pct(rises, falls, injected, period, window=window),
         "power_mw": measure.power_mw(ts, current, supply, run["edges"], -1, window=window),
         "jitter_captures_missed": run["missed"],
-    }, run["codes"]
+    }, run["codes"], measure.edge_delays(injected, run["edges"], window)
 
 
 def transistor_run(name, band, fine, ratio, vdd, intervals_needed, cap, gear=0):
     folder = spice.work_folder(name)
     tstop = FIRST_EDGE + (RELEASE + intervals_needed + 1) * REFERENCE + 0.4e-9
-    log, step = spice.run_with_retries(
+    log, step = spice.run_with_solvers(
         lambda step: deck(band, fine, ratio, vdd, folder, tstop, step, gear), folder, tstop,
         (cap, cap * 0.64, cap * 0.4))
     _, current, _ = spice.read_vectors(folder / "supply.txt")
@@ -313,6 +316,7 @@ def main():
 
         folder, log, settle_cap = transistor_run("loop", band, fine, args.ratio, vdd, INTERVALS, args.settle_cap)
         result, trace = analyse_settling(folder, args.ratio, vdd)
+        delays = [trace["edge_delays"]]
         reports, largest_gap, margin = cosim_report(log, folder, vdd)
         settle_cpu, settle_points = spice.cpu_seconds(log)
 
@@ -326,7 +330,8 @@ def main():
             settled = int(round(float(np.mean(trace["code"][-JITTER_INTERVALS:]))))
             folder_j, log_j, jitter_cap = transistor_run("loop_jitter", band, settled, args.ratio, vdd,
                                                          JITTER_INTERVALS + 1, jitter_cap)
-            jitter, jitter_codes = analyse_jitter(folder_j, args.ratio, vdd)
+            jitter, jitter_codes, jitter_delays = analyse_jitter(folder_j, args.ratio, vdd)
+            delays.append(jitter_delays)
             jitter_reports, jitter_gap, jitter_margin = cosim_report(log_j, folder_j, vdd)
             reports += jitter_reports
             largest_gap = max(largest_gap, jitter_gap)
@@ -351,6 +356,8 @@ def main():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     for name, value in jitter.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print("# injected edge after ref_in (ps): " + " ".join(f"{value * 1e12:.2f}" for run in delays for value in run))
+    print(f"edge_delay_spread_ps = {measure.edge_delay_spread_ps(delays):.3f}")
     print(f"settle_diff_pct = {fitted['settle_diff_pct']:.4g}")
     print(f"model_lock_cycles = {fitted['model_lock_cycles']:.6g}")
     print(f"skew_ps = {skewed['skew'] * 1e12:.3f}")

@@ -404,6 +404,29 @@ def injected_p0_edges(p0_rises, references, period):
     return p0_rises[index]
 
 
+def edge_delays(injected, references, window):
+    """Delays of the injected edges after their reference edges over a window of intervals.
+
+    Interval j ends with the injected edge of reference edge j + 1, so the
+    window (first, last) takes edges first + 1 to last + 1.
+    """
+    injected = _times("injected edges", injected)
+    references = _times("reference edges", references)
+    if injected.size != references.size:
+        raise ValueError(f"{injected.size} injected edges for {references.size} reference edges")
+    first, last = _window(window, references.size - 1)
+    delays = injected[first:last + 1] - references[first:last + 1]
+    if np.any(delays <= 0):
+        raise ValueError("an injected edge comes before its reference edge")
+    return delays
+
+
+def edge_delay_spread_ps(delays):
+    """Largest less smallest of several runs' delays, in ps."""
+    delays = np.concatenate([_vector("delays", run) for run in delays])
+    return float(delays.max() - delays.min()) * 1e12
+
+
 def _intervals(rises, references, max_delay):
     injected = injected_edges(rises, references, max_delay)
     rises = np.asarray(rises, dtype=float)

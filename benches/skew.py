@@ -98,6 +98,12 @@ def carry_figures(results):
             "skew_band_carry_ps": skews[upper] - skews[lower]}
 
 
+# The release stack takes refi through two inverters, the done stack and the select
+# drivers, 40 to 60 ps after refi at tt. Released at refi's own fall, the 12-fin sel
+# driver turned the reference branch off under the injected edge and made it 13 ps late.
+RELEASE_AFTER = 50e-12
+
+
 def bank_loads():
     """loads.inc with the banks on p3, fb, p0 and p1."""
     lines = []
@@ -142,11 +148,12 @@ def write_inputs(folder, band, fine, period, offsets, centre, vdd, maxstep, load
         level = new
     lines.append("Vdrive drivesrc 0 pwl(" + " ".join(f"{t:.7e} {v:.4g}" for t, v in points) + ")")
 
-    # sel rises a quarter period before each reference edge and falls after fb and refi
+    # sel rises a quarter period before each reference edge and is released after the
+    # injected edge, as the counter's release stack does once fb and refi are low
     sel = [(0.0, vdd)]
     for k in range(cycles):
         edge = FIRST_EDGE + k * reference
-        rise, fall = edge - period / 4, edge + 0.35 * period + max(centre, 0.0)
+        rise, fall = edge - period / 4, edge + 0.35 * period + max(centre, 0.0) + RELEASE_AFTER
         sel += [(rise - 5e-12, vdd), (rise + 5e-12, 0.0), (fall - 5e-12, 0.0), (fall + 5e-12, vdd)]
     lines.append("Vsel selsrc 0 pwl(" + " ".join(f"{t:.7e} {v:.4g}" for t, v in sel) + ")")
     lines.append(f".tran 1p {stop:.7e} 0 {maxstep:.4g}")
@@ -232,14 +239,7 @@ def sweep(folder, band, fine, period, offsets, centre, vdd, loads=None, extra=""
         return DECK.read_text().replace("\nrun\n", "\n" + extra + "run\n")
 
     # the deck is the same for every run; stimulus.inc carries the cap
-    try:
-        log, _ = spice.run_with_retries(make, folder, stop_time(offsets, reference), STEPS)
-    except spice.TimestepStop:
-        # With some mismatch seeds KLU finds no operating point where ngspice's
-        # own sparse solver does (offset seed 5 at tt), so the last try drops it.
-        print(f"# {Path(folder).name}: no operating point with KLU, run again without it", file=sys.stderr)
-        log, _ = spice.run_with_retries(lambda step: make(step).replace(" rshunt=1e9 klu", " rshunt=1e9"),
-                                        folder, stop_time(offsets, reference), STEPS[:1])
+    log, _ = spice.run_with_solvers(make, folder, stop_time(offsets, reference), STEPS)
     t, refs, refi, fb, p0, bb, sel = spice.read_vectors(folder / "skew.txt")
     rows, fb_fall, p0_rise = cycles_of(t, refs, refi, fb, p0, bb, vdd, period, len(offsets))
     references = np.array([row["refs"] for row in rows])

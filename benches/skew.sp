@@ -20,7 +20,7 @@ Crefc refc 0 {0.18f*cspread}
 Rdrive drivesrc p2 500
 Xs3 p2 p3 vdd 0 ring_inv out_length=33.5
 Xs4 p3 p4 vdd 0 ring_inv out_length=23.2
-Xmux p4 refi sel p0 vdd 0 inject_mux out_length=26.9
+Xmux p4 refi sel selb p0 vdd 0 inject_mux out_length=26.9
 Xs1 p0 p1 vdd 0 ring_inv out_length=23.5
 Xs2 p1 p2load vdd 0 ring_inv out_length=17.5
 Cp2load p2load 0 {20f*cspread}
@@ -47,12 +47,19 @@ Xvth vth vdd 0 vth_replica
 Xdet refs p4 vth bb bbn vdd 0 saff
 Cbb bb 0 {0.18f*cspread}
 
-* sel from the counter's 14 fin driver and its wire to the mux
+* sel and selb from the counter's drivers and their wires to the mux
 Rsel selsrc selx 500
-Nsel1 sel selx 0 0 nmos_lvt l=20n nfin=14
-Nsel2 sel selx vdd vdd pmos_lvt l=20n nfin=14
+Nsel1 sel selx 0 0 nmos_lvt l=20n nfin=12
+Nsel2 sel selx vdd vdd pmos_lvt l=20n nfin=12
 Cwsel sel 0 {0.15f*wirescale*cspread}
 Cwiresel sel 0 {6.1*0.176f*wirescale*cspread}
+Nselm1 selm selx 0 0 nmos_lvt l=20n nfin=8
+Nselm2 selm selx vdd vdd pmos_lvt l=20n nfin=8
+Cwselm selm 0 {0.15f*wirescale*cspread}
+Nselb1 selb selm 0 0 nmos_lvt l=20n nfin=32
+Nselb2 selb selm vdd vdd pmos_lvt l=20n nfin=32
+Cwselb selb 0 {0.15f*wirescale*cspread}
+Cwireselb selb 0 {6.1*0.176f*wirescale*cspread}
 
 .options method=trap rshunt=1e9 klu
 .include stimulus.inc

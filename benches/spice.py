@@ -181,6 +181,20 @@ def run_with_retries(make_deck, folder, tstop, steps):
                   file=sys.stderr)
 
 
+def run_with_solvers(make_deck, folder, tstop, steps):
+    """run_with_retries, and once more at the first cap without KLU when every cap stopped.
+
+    With some circuits KLU finds no operating point where ngspice's own sparse
+    solver does (offset seed 5 at tt, the top with the complementary select at ss).
+    """
+    try:
+        return run_with_retries(make_deck, folder, tstop, steps)
+    except TimestepStop:
+        print(f"# {Path(folder).name}: no operating point with KLU, run again without it", file=sys.stderr)
+        return run_with_retries(lambda step: make_deck(step).replace(" rshunt=1e9 klu", " rshunt=1e9"),
+                                folder, tstop, steps[:1])
+
+
 # No block here draws a tenth of an ampere. Larger currents are the mark of a
 # non-physical Newton solution (doc/failures.md), which ngspice can accept.
 SUPPLY_LIMIT = 0.1

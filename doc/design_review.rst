@@ -190,18 +190,18 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
    * - DR-36
      - At ss, 4 GHz, the mux's own select inverter put selb 8.2 ps after refi, so p0 followed selb and through the counter the ring's own phase (0.8 ps a ps of ring error), and the reference reset no phase.
      - high
-     - The counter drives sel and selb itself (selb through 8 and 32 fin inverters, sel through 12 fins from the same NAND), and the mux has no select inverter. Built and measured, then held back, because on its parameter sets the model's relock at tt took 2.42 µs (``doc/failures.md``).
-     - Not in the product (``select-ahead-ss``). On the held-back re-size: counter bench (``make counter``, outside CI, transistors): selb falls 55.1, 24.6, 76.5 and 36.2 ps before refi at tt, ss, ff and ss −40 °C 0.665 V, with the release 44.2, 22.4, 58.6 and 31.6 ps before fb's next rise and sel 7.8 ps after fb's rise at ff, N = 8. Capture sweep in the model bench (references 2 ps late to 10 ps early): 0.46, 0.85 and 0.13 ps at tt, ss and ff against a limit of 1 ps, where the circuits in the product give 6.9 ps at ss.
+     - The counter drives sel and selb itself (selb through 8 and 32 fin inverters, sel through 12 fins from the same NAND), and the mux has no select inverter.
+     - Counter bench (``make counter``, outside CI, transistors): selb falls 55.1, 24.6, 76.5 and 36.2 ps before refi at tt, ss, ff and ss −40 °C 0.665 V, with the release 44.2, 22.4, 58.6 and 31.6 ps before fb's next rise and sel 7.8 ps after fb's rise at ff, N = 8. Capture sweep in the model bench at every corner (row capture_spread, references 2 ps late to 10 ps early). The loop bench prints the spread of the injected edge's delay after ref_in (row edge_delay_spread, tt in CI).
    * - DR-37
      - The capture flag read sel at refs, so it read high while p0 followed the ring.
      - high
-     - The flag samples selb at the mux, turned active high, on refi's fall. Held back with DR-36.
-     - Not in the product (``capture-flag-mux``). On the held-back re-size the capture sweep and early trials found no case where the flag disagreed with the edge test.
+     - The flag samples selb at the mux, turned active high, on refi's fall.
+     - Capture sweep and early capture trials in the model bench: the flag against the edge test at every case (row capture_flag).
    * - DR-38
      - The early capture limit at ss was the bisection's 20 ps lower bound, returned as clean though every trial was lost, with amounts from a table that ran 0.6 ps a period slow of the top.
      - high
-     - Amounts from each trial's own free period, a trial at the lower bound, capture judged by the injected edge following the reference, failure when no trial is clean. The table's offset was the 50-point cap. Held back with DR-36, since on the product's circuits no trial is clean at ss and the model bench would stop there.
-     - Not in the product (``capture-limit``). On the held-back benches: 38.7 ps or more at tt, 35.7 ps clean and 45.4 ps lost at ss, 65.3 ps or more at ff, and the short table 1.89, 0.49 and 4.18 fine codes off the top at the 4 GHz code.
+     - Amounts from each trial's own free period, a trial at the lower bound, capture judged by the injected edge following the reference, failure when no trial is clean. The table's offset was the 50-point cap, and the model's tables now run at the top's 2.5 ps cap.
+     - ``tests/test_capture.py`` (every trial lost fails, the edge test both ways). The model bench compares its table with the top's free run at the 4 GHz code (row table_error, listed while the short table is more than half a code off at tt and ff).
    * - DR-39
      - Band 0 at ss runs at 4.205 GHz without the node plates' share and at 3.374 GHz with doubled wires.
      - high
@@ -210,5 +210,5 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
    * - DR-40
      - The loop bench stopped at ss −40 °C 0.665 V with a raw KeyError, and the counter bench was never run at a crossing.
      - medium
-     - Every guess table lookup stops with a message naming the corner and the missing figure, and the crossings have their guesses. Held back with DR-36.
-     - Not in the product (``crossings-plain-message``). The held-back counter bench ran at ss −40 °C 0.665 V (above). The capture sweep at that crossing was run only on the circuits before the re-size (1.09 ps).
+     - Every guess table lookup stops with a message naming the corner and the missing figure, and the crossings have their guesses.
+     - ``tests/test_loop.py`` and ``tests/test_counter.py`` (the plain message). Counter bench at ss −40 °C 0.665 V (above). The capture sweep at that crossing is not recorded on the final circuits.

@@ -112,13 +112,63 @@ def test_lead_times_run_to_the_next_edge_of_the_chosen_direction():
     assert np.isnan(rises[1])
 
 
-def test_capture_shows_sel_at_each_reference_edge():
-    references = [1e-9, 5e-9, 9e-9, 13e-9]
-    sel = square(TIME, [4.8e-9, 8.8e-9], [5.03e-9, 9.03e-9])
+def test_capture_shows_whether_selb_fell_before_each_refi_fall():
+    refi_falls = [1e-9, 5e-9, 9e-9, 13e-9]
+    selb = VDD - square(TIME, [4.8e-9, 9.03e-9], [5.3e-9, 9.3e-9])
     capt = square(TIME, [5.05e-9], [9.05e-9])
-    assert counter.capture_mismatches(references, TIME, sel, capt, HALF, 0.25e-9) == 1
-    right = square(TIME, [5.05e-9], [13.05e-9])
-    assert counter.capture_mismatches(references, TIME, sel, right, HALF, 0.25e-9) == 0
+    assert counter.capture_mismatches(refi_falls, TIME, selb, capt, HALF, 0.25e-9) == 0
+    # a flag high after selb fell just behind refi is wrong, and so is one that stays low
+    late = square(TIME, [5.05e-9, 9.05e-9], [13.05e-9])
+    assert counter.capture_mismatches(refi_falls, TIME, selb, late, HALF, 0.25e-9) == 1
+    low = np.zeros_like(TIME)
+    assert counter.capture_mismatches(refi_falls, TIME, selb, low, HALF, 0.25e-9) == 1
+
+
+def test_capture_may_read_a_select_just_ahead_of_refi_as_missed():
+    refi_falls = [5e-9]
+    selb = VDD - square(TIME, [5e-9 - 5 * PS], [5.3e-9])
+    low = np.zeros_like(TIME)
+    assert counter.capture_mismatches(refi_falls, TIME, selb, low, HALF, 0.25e-9, guard=10 * PS) == 0
+    assert counter.capture_mismatches(refi_falls, TIME, selb, low, HALF, 0.25e-9, guard=2 * PS) == 1
+
+
+def test_drive_delay_is_the_median_lag_behind_the_source():
+    source_falls = np.array([1e-9, 2e-9, 3e-9])
+    node = square(TIME, [0.5e-9, 1.5e-9, 2.5e-9], source_falls + np.array([30, 40, 35]) * PS)
+    assert counter.drive_delay(TIME, node, HALF, source_falls) == pytest.approx(35 * PS, abs=0.05 * PS)
+    with pytest.raises(counter.MeasurementError):
+        counter.drive_delay(TIME, node, HALF, source_falls + 5e-9)
+
+
+def test_hold_runs_from_the_last_fb_rise():
+    fb_rises = [1.0e-9, 1.5e-9, 2.0e-9]
+    holds = counter.hold_times([1.52e-9, 2.3e-9], fb_rises)
+    assert holds == pytest.approx([20 * PS, 300 * PS], abs=0.01 * PS)
+    assert np.isnan(counter.hold_times([0.9e-9], fb_rises)[0])
+
+
+@pytest.mark.parametrize("sel_fall, selb_rise", [(2.00e-9, 2.02e-9), (2.02e-9, 2.00e-9)])
+def test_release_is_the_later_of_sel_and_selb(sel_fall, selb_rise):
+    edges = counter.release_edges([sel_fall], [0.5e-9, selb_rise])
+    assert edges == pytest.approx([2.02e-9], abs=0.01 * PS)
+
+
+def test_release_without_a_matching_selb_edge_is_nan():
+    assert np.isnan(counter.release_edges([2e-9], [2.3e-9])[0])
+    assert np.isnan(counter.release_edges([2e-9], [1.99e-9, 2.01e-9])[0])
+    assert np.isnan(counter.least(counter.release_edges([2e-9, 4e-9], [2.01e-9])))
+
+
+def test_corner_without_a_fastest_ring_stops_with_a_plain_message(monkeypatch):
+    monkeypatch.setattr(counter, "FASTEST_RING_GHZ", {"tt": 6.5, "ff": 8.0})
+    with pytest.raises(counter.MeasurementError, match="no fastest ring clock for corner ss_cold"):
+        counter.fastest_ring_ghz("ss_cold")
+    assert counter.fastest_ring_ghz("tt") == 6.5
+
+
+def test_every_crossing_has_a_fastest_ring():
+    for corner in spice.CROSSINGS:
+        assert counter.fastest_ring_ghz(corner["name"]) > 0
 
 
 def test_least_picks_the_smaller_in_either_order_and_nan_wins():
@@ -220,6 +270,23 @@ def test_start_too_late_or_before_refi_is_a_miss():
     result = counter.evaluate_start(early, period, VDD)
     assert result["miss"]
     assert result["after_refi"] == pytest.approx(0.0625e-9, abs=0.5 * PS)
+
+
+def test_start_reads_refi_delay_and_hold():
+    waves, period = start_waves(7.0e-9 - 0.1e-9 + 0.0125e-9 + 0.1e-9)
+    refs = square(TIME, [0.2e-9, 4.215e-9, 8.2e-9], [2.2e-9, 6.2e-9, 10.2e-9])
+    waves["refi"] = VDD - refs
+    result = counter.evaluate_start(waves, period, VDD)
+    assert result["refi_delay"] == pytest.approx(15 * PS - counter.OFF_GRID, abs=0.05 * PS)
+    # fb rises 0.4 T after each p0 rise at 0.1 ns + k T
+    assert result["hold"] == pytest.approx(7.0125e-9 - (0.1e-9 + 27.4 * period), abs=0.05 * PS)
+
+
+def test_start_without_a_refi_fall_fails():
+    waves, period = start_waves(7.0e-9)
+    waves["refi"] = np.full_like(TIME, VDD)
+    with pytest.raises(counter.MeasurementError):
+        counter.evaluate_start(waves, period, VDD)
 
 
 def test_start_with_no_sel_is_nan():

@@ -32,3 +32,25 @@ def test_garbled_or_impossible_codes_fail():
         loop.band_move(float("nan"), 30)
     with pytest.raises(ValueError):
         loop.band_move(70.0, -5)
+
+
+# Corners
+
+@pytest.mark.parametrize("corner", ["ss_cold", "ff_hot_low", "ss_cap_low", "ff_cap_high", "tt_w2", "ss_w2", "ff_w2"])
+def test_crossings_and_doubled_wires_have_their_guesses(corner):
+    line = loop.line
+    assert line.corner_guess(line.PERIOD_GUESS, corner, "period guess")
+    assert line.corner_guess(line.BAND_STEP_NEAR_4GHZ, corner, "band step near 4 GHz") > 0
+    assert loop.spice.corner_settings(corner)["name"] == corner
+
+
+def test_a_corner_without_a_guess_stops_with_a_plain_message(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setenv("CORNER", "ss_cold")
+    monkeypatch.delitem(loop.line.BAND_STEP_NEAR_4GHZ, "ss_cold")
+    monkeypatch.setattr(loop.line, "sweep", lambda *args, **kwargs: pytest.fail("no run may start"))
+    with pytest.raises(loop.spice.SimulationError, match="corner ss_cold has no band step near 4 GHz"):
+        loop.preset(16, 1)
+    monkeypatch.setenv("CORNER", "nowhere")
+    with pytest.raises(loop.spice.SimulationError, match="corner nowhere has no period guess"):
+        loop.preset(16, 1)

@@ -637,3 +637,36 @@ def test_cubic_crossings_of_a_coarsely_sampled_sine():
     expected = (np.arange(10) + 0.5) * period
     expected = expected[(expected > t[1]) & (expected < t[-3])]
     assert falls[(falls > t[1]) & (falls < t[-3])] == pytest.approx(expected, abs=0.005 * PS)
+
+
+# Delay of the injected edge after its reference
+
+def test_edge_delays_take_the_window_of_intervals():
+    references = 1e-9 + 4e-9 * np.arange(6)
+    delays = 150e-12 + np.array([9, 0.5, 0.2, 0.8, 0.1, 0.3]) * PS
+    edges = measure.edge_delays(references + delays, references, (2, 4))
+    # intervals 2 to 4 end with reference edges 3 to 5
+    assert edges == pytest.approx(delays[2:5])
+    assert measure.edge_delay_spread_ps([edges]) == pytest.approx(0.7)
+
+
+def test_edge_delay_spread_spans_every_run_in_both_orders():
+    first, second = np.array([150.1, 150.4]) * PS, np.array([151.3, 150.2]) * PS
+    assert measure.edge_delay_spread_ps([first, second]) == pytest.approx(1.2)
+    assert measure.edge_delay_spread_ps([second, first]) == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("injected, references, window", [
+    ([1.15e-9, 5.15e-9], [1e-9, 5e-9, 9e-9], (1, 1)),
+    ([1.15e-9, 5.15e-9, 9.15e-9], [1e-9, 5e-9, 9e-9], (1, 3)),
+    ([1.15e-9, 4.9e-9, 9.15e-9], [1e-9, 5e-9, 9e-9], (1, 2)),
+    ([1.15e-9, float("nan"), 9.15e-9], [1e-9, 5e-9, 9e-9], (1, 2)),
+])
+def test_edge_delays_refuse_bad_edges(injected, references, window):
+    with pytest.raises(ValueError):
+        measure.edge_delays(injected, references, window)
+
+
+def test_edge_delay_spread_refuses_a_missing_run():
+    with pytest.raises(ValueError):
+        measure.edge_delay_spread_ps([np.array([150e-12]), None])

@@ -101,3 +101,29 @@ def test_wired_corner_doubles_the_wires_only(monkeypatch):
 def test_unknown_corner_fails():
     with pytest.raises(spice.SimulationError, match="nokit"):
         spice.corner_settings("nokit")
+
+
+def test_solvers_drop_klu_once_every_cap_stopped(monkeypatch, tmp_path):
+    calls = []
+    outcomes = [spice.TimestepStop("a"), spice.TimestepStop("b"), "log"]
+    monkeypatch.setattr(spice, "run", fake_run(outcomes, calls))
+    log, step = spice.run_with_solvers(lambda step: f".options rshunt=1e9 klu\ncap {step}", tmp_path, 1e-9,
+                                       (2e-12, 1e-12))
+    assert log.startswith("log")
+    assert step == 2e-12
+    assert ["klu" in deck for deck in calls] == [True, True, False]
+
+
+def test_solvers_keep_klu_when_a_cap_runs(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(spice, "run", fake_run(["log"], calls))
+    spice.run_with_solvers(lambda step: f".options rshunt=1e9 klu\ncap {step}", tmp_path, 1e-9, (2e-12,))
+    assert calls == [".options rshunt=1e9 klu\ncap 2e-12"]
+
+
+def test_solvers_raise_when_neither_solver_runs(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(spice, "run", fake_run([spice.TimestepStop("a"), spice.TimestepStop("b")], calls))
+    with pytest.raises(spice.TimestepStop):
+        spice.run_with_solvers(lambda step: f".options rshunt=1e9 klu\ncap {step}", tmp_path, 1e-9, (2e-12,))
+    assert len(calls) == 2

@@ -92,7 +92,8 @@ Driver resistances come from the project's inverter delay table at tt (`tables/i
 | p4 | `ring_inv` (Xs4) | `out_length` | 23.2 | M7 13.5, M6 9.7 | 0.159 | 3.7 | 12.3 | 284 | 240 | 1.3 | 2.5 | no |
 | refi | `ref_buffer` | `refi_length` | 3.8 | M6 3.5, M7 0.3 | 0.174 | 0.66 | 11.9 | 45 | 840 | 0.28 | 1.5 | no |
 | refs | `ref_buffer` | `refs_length` | 2.6 | M7 2.6 | 0.147 | 0.38 | 12.5 | 33 | 3350 | 0.03 | 0.6 | no |
-| sel | `counter` | `sel_length` | 6.1 | M6 6.1 | 0.176 | 1.07 | 11.9 | 72 | 1340 | 0.56 | 1.2 | no |
+| sel | `counter` | `sel_length` | 6.1 | M6 6.1 | 0.176 | 1.07 | 11.9 | 72 | 1120 | 0.56 | 1.2 | no |
+| selb | `counter` | `sel_length` | 6.1 | M6 6.1 | 0.176 | 1.07 | 11.9 | 72 | 420 | 0.56 | 1.2 | no |
 | clk_out | `out_buffer` | `out_length` | 2.0 | M7 2.0 | 0.147 | 0.29 | 12.5 | 25 | 450 | 0.50 | 1.6 | no |
 | f0 to f5 | logic | none | 28.5 | M6 24.0, M7 4.5 | 0.172 | 4.9 | 12.0 | 341 | 1120 | 0.9 to 4.1 | 0.9 to 4.0 | no, static |
 | b0 to b5 | logic | none | 50.2 | M6 27.7, M7 22.5 | 0.163 | 8.2 | 12.2 | 611 | 1120 | 2.7 to 3.4 | 1.5 to 1.9 | no, static |
@@ -104,7 +105,7 @@ In each block the wire should be one capacitor from the net to vss, its length t
 
 **refi and refs.** refi rises 0.3 µm from the reference buffer into the stage band and runs 2.8 µm along the mux's reference branch, with a 0.7 µm stub to the counter's refi input. refs runs 2.6 µm on M7 in the column, down to the detector's clock and up to the counter's refs input. Neither needs series resistance. Their loads do matter, because refi carries 0.28 fF more than refs, and the reference buffer's notes give about 2.7 ps of skew for each fF on refs. In `ref_buffer`, rclk is the replica's copy of refs and should carry `refs_length` too, so that the replica keeps tracking the detector clock.
 
-**sel.** sel leaves the counter's bottom edge and runs 0.5 µm into the stage band and then along the whole mux, whose select gates span its 5.6 µm. After the mux re-size it drives 240 fins of gate instead of about 130, so its 12 ps edge will slow unless the counter's 10-fin driver grows with it, and a slower edge only widens the margin against the wire.
+**sel.** sel leaves the counter's bottom edge and runs 0.5 µm into the stage band and then along the whole mux, whose select gates span its 5.6 µm. selb runs beside it on the next M6 track, since the mux's select inverter moved into the counter, and takes the same length. After the mux re-size it drives 240 fins of gate instead of about 130, so its 12 ps edge will slow unless the counter's 10-fin driver grows with it, and a slower edge only widens the margin against the wire.
 
 **clk_out.** The output buffer sits at the top edge, so clk_out is only the 2 µm to the pin across the supply ring. The 20 fF is the customer's load and wire beyond the pin.
 
