@@ -46,6 +46,12 @@ def block_runs(workers, vdd, blocks):
     period = 4e-9 / RATIO
     band = min(range(128), key=lambda code: abs(dco.period(code, 32) - period))
 
+    # Both ends of the 4 GHz band join the table: between the bands it holds,
+    # the fit was 1.89 and 4.18 fine codes off the top's free run at tt and ff.
+    ends, ends_cpu, _, _ = line.sweep([(band, 0), (band, 63)], workers, "model_band", cap_limit=line.MAXSTEP)
+    table.update(ends)
+    line_cpu += ends_cpu
+    dco = Dco.from_short_table(table, SHAPE_BAND)
     blocks.update(table=table, dco=dco, band=band, cpu={"line": line_cpu})
     skewed = skew.measure_skew("model_skew", band, 32, period, vdd)
     blocks["skew"] = skewed

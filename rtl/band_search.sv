@@ -7,7 +7,8 @@
 // ring is still fast. A relock predicts the band for the new ratio from the
 // locked band and code, whose period is exactly Tref/N, checks it with a
 // 128-cycle count and jumps by that count's own estimate when it disagrees,
-// stopping on the fast band once a fast and a slow count bracket the target.
+// stopping once a fast and a slow count bracket the target: on the fast band
+// when they are adjacent, on the band between when one lies between them.
 // Periods are in units of Tref/2^16, and the period per band in sixteenths of
 // that unit.
 module band_search
@@ -114,7 +115,12 @@ module band_search
   // Relock bracket: the slowest band counted fast and the fastest counted slow.
   // A count is good to about one edge, which near 2 GHz is more than a band, so
   // the estimates can swing across the target; once the two bands are adjacent
-  // the search stops on the fast one.
+  // the search stops on the fast one. With one band between them, the fast band
+  // counted fast by a band or more (less would have ended the search on it), so
+  // the band between is fast at fine 0 within that count's edge, and the slow
+  // band above it bounds the target inside its fine range: the search takes it
+  // without counting it. Near 4 GHz one edge is about 0.4 band, and a target at a
+  // band's code 0 otherwise spends a third count there.
   logic               fast_seen;
   logic [6:0]         fast_max;
   logic               slow_seen;
@@ -151,8 +157,9 @@ module band_search
   assign next_fast_max = !error_negative && (!fast_seen || band > fast_max) ? band : fast_max;
   assign next_slow_seen = slow_seen || error_negative;
   assign next_slow_min = error_negative && (!slow_seen || band < slow_min) ? band : slow_min;
-  assign closed = next_fast_seen && next_slow_seen && {1'b0, next_slow_min} <= {1'b0, next_fast_max} + 8'd1;
-  // adjacent: the fast one; counts that contradict each other: the band just faster than the slow one
+  assign closed = next_fast_seen && next_slow_seen && {1'b0, next_slow_min} <= {1'b0, next_fast_max} + 8'd2;
+  // adjacent: the fast one; one band between: that band; counts that contradict
+  // each other: the band just faster than the slow one
   assign bracket_band = next_slow_min == next_fast_max + 7'd1 ? next_fast_max : next_slow_min - 7'd1;
   // a jump stays strictly inside the bracket
   assign bounded = fast_seen && landed <= fast_max ? fast_max + 7'd1
