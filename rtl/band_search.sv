@@ -166,15 +166,18 @@ module band_search
                  : slow_seen && landed >= slow_min ? slow_min - 7'd1
                  : landed;
 
-  // A band slow by less than the smallest band step, less one count edge, has
-  // a fast neighbour, so the relock takes it without counting it. The smallest
-  // carry step is 0.77 of the mean at every corner, so 5/8 of the mean is used.
+  // A band counted slow by less than 3/4 of the mean band step most likely has a
+  // fast neighbour (the smallest carry step is 0.77 of the mean), so the relock
+  // takes that neighbour without counting it. The count is good to one edge,
+  // about 0.4 band near 4 GHz, so the neighbour can be slow at fine 0 after all.
+  // Its code then sits at 0 and the band step moves one band faster within
+  // eight cycles, which costs less than the 140 cycles of another count.
   logic        nearly_fast;
   logic [23:0] slow_bound;
 
-  assign slow_bound = 24'({error_magnitude, 7'd0}) + 24'({target >> FINAL_WINDOW, 7'd0});
+  assign slow_bound = 24'({error_magnitude, 7'd0});
   assign nearly_fast = error_negative && band != 7'd0
-                    && slow_bound < 24'(band_period) * 24'd5
+                    && slow_bound < 24'(band_period) * 24'd6
                     && !(slow_seen && slow_min < band);
 
   task automatic begin_count(input logic [6:0] where, input logic [3:0] size);

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from benches import cosim  # noqa: E402
 
 BENCHES = ROOT / "tests" / "rtl"
-NAMES = ["tb_latency", "tb_gear", "tb_ndiv", "tb_reset", "tb_loop_host", "tb_band_step", "tb_relock"]
+NAMES = ["tb_latency", "tb_gear", "tb_ndiv", "tb_reset", "tb_loop_host", "tb_band_step", "tb_relock", "tb_divider"]
 
 
 def test_every_bench_is_listed():

@@ -124,9 +124,12 @@ module tb_relock;
     relock(16, 0.0, 2, " 3", 1, "relock 8 to 16");
 
     // With the ring 10.5 ps slower than at the lock, N = 12 lands on band 10,
-    // which is slow by 8.2 ps. That is more than 5/8 of a band (7.5 ps) less a
-    // 2.6 ps edge, so band 9 is counted.
-    relock(12, 10.5, 9, " 10 9", 1, "relock 8 to 12, ring slower");
+    // which is slow by 8.2 ps, less than 3/4 of a band (9 ps), so band 9 is taken
+    // without a count.
+    relock(12, 10.5, 9, " 10", 1, "relock 8 to 12, ring slower");
+
+    // 13 ps slower, band 10 is slow by 10.7 ps, and band 9 is counted.
+    relock(12, 13.0, 9, " 10 9", 1, "relock 8 to 12, ring slower by a band");
 
     // At N = 12 the prediction lands on band 10, fast by 2.3 ps, and stays.
     relock(12, 0.0, 10, " 10", 0, "relock 8 to 12");
