@@ -2,10 +2,11 @@
 """Model bench: block runs at the corner, the model fitted from them, and the logic around it.
 
 The block runs are this bench's own: a short line table of the ring with every
-tap (bands of each bit alone at fine 0, the fine span at three bands, codes near
-mid-span), the skew bench at the 4 GHz band, the capture sweep of the whole top
-at the 4 GHz code, and a bisection of the early capture limit on the whole top. The logic then runs in Icarus against the model for
-cold starts, relocks and the gears' bandwidths.
+tap (bands of each bit alone at fine 0, the fine span at three bands, and the
+4 GHz band's ends and mid-span codes, which give the fine shape), the skew bench
+at the 4 GHz band, the capture sweep of the whole top at the 4 GHz code, and a
+bisection of the early capture limit on the whole top. The logic then runs in
+Icarus against the model for cold starts, relocks and the gears' bandwidths.
 """
 import argparse
 import sys
@@ -46,12 +47,15 @@ def block_runs(workers, vdd, blocks):
     period = 4e-9 / RATIO
     band = min(range(128), key=lambda code: abs(dco.period(code, 32) - period))
 
-    # Both ends of the 4 GHz band join the table: between the bands it holds,
-    # the fit was 1.89 and 4.18 fine codes off the top's free run at tt and ff.
-    ends, ends_cpu, _, _ = line.sweep([(band, 0), (band, 63)], workers, "model_band", cap_limit=line.MAXSTEP)
+    # The 4 GHz band's ends join the table, and the fine shape comes from that
+    # band. Between the bands the table held, the fit was 1.89 and 4.18 fine
+    # codes off the top's free run at tt and ff, and with band 32's shape the
+    # ends alone left ss 1.18 codes off.
+    more = [(band, code) for code in (0,) + SHAPE_CODES if (band, code) not in table]
+    ends, ends_cpu, _, _ = line.sweep(more, workers, "model_band", cap_limit=line.MAXSTEP)
     table.update(ends)
     line_cpu += ends_cpu
-    dco = Dco.from_short_table(table, SHAPE_BAND)
+    dco = Dco.from_short_table(table, band)
     blocks.update(table=table, dco=dco, band=band, cpu={"line": line_cpu})
     skewed = skew.measure_skew("model_skew", band, 32, period, vdd)
     blocks["skew"] = skewed
