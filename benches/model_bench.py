@@ -24,8 +24,7 @@ from model.cocotb_run import ModelError, run  # noqa: E402
 from model.dco import Dco  # noqa: E402
 
 FAST_BANDS = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127)
-SPAN_BANDS = (0, 64, 127)
-SHAPE_BAND = 32
+SPAN_BANDS = (0, 32, 64, 127)
 SHAPE_CODES = (31, 32, 63)
 RATIO = 16
 # the detector's random jitter is not simulated yet: the plan's budget for the
@@ -35,7 +34,6 @@ NOISE = 1e-12
 
 def settings():
     codes = {(band, 0) for band in FAST_BANDS} | {(band, 63) for band in SPAN_BANDS}
-    codes |= {(SHAPE_BAND, code) for code in (0,) + SHAPE_CODES}
     return sorted(codes)
 
 
@@ -43,14 +41,15 @@ def block_runs(workers, vdd, blocks):
     """Fill blocks as each run ends, so that a failed run leaves the figures before it."""
     blocks["corner"] = spice.corner_name()
     table, line_cpu, points, caps = line.sweep(settings(), workers, "model_line", cap_limit=line.MAXSTEP)
-    dco = Dco.from_short_table(table, SHAPE_BAND)
+    dco = Dco.from_short_table(table)
     period = 4e-9 / RATIO
     band = min(range(128), key=lambda code: abs(dco.period(code, 32) - period))
 
     # The 4 GHz band's ends join the table, and the fine shape comes from that
     # band. Between the bands the table held, the fit was 1.89 and 4.18 fine
     # codes off the top's free run at tt and ff, and with band 32's shape the
-    # ends alone left ss 1.18 codes off.
+    # ends alone left ss 1.18 codes off. The binary shape above only finds the
+    # band.
     more = [(band, code) for code in (0,) + SHAPE_CODES if (band, code) not in table]
     ends, ends_cpu, _, _ = line.sweep(more, workers, "model_band", cap_limit=line.MAXSTEP)
     table.update(ends)

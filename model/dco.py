@@ -154,8 +154,12 @@ class ShortTableDco(Dco):
                 "fine_weights": [float(x) for x in self.fine_weights]}
 
 
-def from_short_table(table, shape_band):
-    """Fit a ShortTableDco; see its docstring for what the table must hold."""
+def from_short_table(table, shape_band=None):
+    """Fit a ShortTableDco; see its docstring for what the table must hold.
+
+    Without a shape band the fine code is taken as binary, which is good enough
+    to find a band but not to fit the loop.
+    """
     fast_points = sorted((band, period) for (band, fine), period in table.items() if fine == 0)
     fast = fit_bank([band for band, _ in fast_points], [period for _, period in fast_points], BAND_BITS)
     span_bands = sorted(band for (band, fine) in table if fine == FINE_MAX and (band, 0) in table)
@@ -164,6 +168,8 @@ def from_short_table(table, shape_band):
     spans = [table[band, FINE_MAX] - table[band, 0] for band in span_bands]
     if min(spans) <= 0:
         raise ValueError("a fine span is not positive")
+    if shape_band is None:
+        return ShortTableDco(fast, span_bands, spans, 2.0 ** np.arange(FINE_BITS))
     low, below, above, high = (table.get((shape_band, code)) for code in (0, 31, 32, FINE_MAX))
     if None in (low, below, above, high) or not (low < below < high and low < above < high):
         raise ValueError(f"the fine shape needs codes 0, 31, 32 and 63 at band {shape_band}, inside the span")

@@ -134,8 +134,13 @@ The skew bench with the band carry runs (outside CI, on the circuits of f4d690d)
 ## Counter division at ss with doubled wires
 In `make wireload` on de6833a the counter bench at ss with every wire doubled stopped in its first division run, clocked at 5 GHz, with fewer than two div edges. 5 GHz is the fastest ring at ss with the floorplan's wires, but with doubled wires band 0 runs at 3.37 GHz there. The same bench's division at 3.4 GHz (`--division-only --clock-ghz 3.4`) counted every N from 8 to 16 without an error. The cause of the stop at 5 GHz was not traced, and the bench still clocks every corner of a process at that process's fastest ring.
 
+## Relock at tt past 2 µs on the complementary select
+The re-size for the injection at ss (DR-36 to DR-38, DR-40, the entries below) was built in commits 181e0f9 to a2ed8e6 and first held back, because on the parameter sets that the model bench fitted on it (tt, ss and ff, transistors for the blocks, outside CI) every capture figure held but the relock at tt took 2.42 µs against 2 µs (1.81 µs at ss, 1.77 µs at ff). From N = 9 to 16 at tt the logic locked at band 55 fine 25, predicted band 19 in six of eight phases and 18 in the others, found 19 slow by one to two mean band steps, jumped to 17, found it fast by more than a band and counted 18 as well, three 128-cycle counts in all (603 to 605 cycles). The target at N = 16 lies within a fine code of band 18's code 0 at tt, and the static skew moved from +0.64 to −1.61 ps with the new select, which moves the lock code at N = 9 by about a code and with it the prediction across that boundary. On the parameter sets of the same run with the skew left at a wrong +13.0 ps the relock was 1.68 µs. With the 4 GHz band's ends in the table the same thing happened from 8 to 16 (bands 19, 18 and 17, 659 cycles): band 18 counted slow by one count edge, which the rule of 5/8 of a band less an edge did not take. Each count cost about 160 cycles, 24 of them in the serial divider, and each jump took another division.
+
+Three changes to the logic fixed it. A fast and a slow count with one band between them now end the search on that band without a count. A band that counts slow by less than 3/4 of the mean band step now goes one band faster without a count, with no edge added: the smallest band step is 0.77 of the mean, and when the band taken is slow at fine code 0 after all, the band step's rail rule moves one band faster within eight cycles, which costs less than another count. And the divider takes four quotient bits a cycle, six cycles for 24 bits. On the parameter sets of a2ed8e6 the relock then took 1.380, 1.448 and 1.424 µs at tt, ss and ff (cocotb against those sets, outside CI).
+
 ## Injected edge followed the ring at ss, 4 GHz
-At ss at the 4 GHz band (band 1, N = 16) the mux's own select inverter, 16 fins into the 248 fins of select gates, put selb 29 ps behind sel, so selb fell 8.2 ps after refi. p0 can rise on the reference branch only once selb is low, so near lock the injected edge followed selb, and through the counter the ring's own phase: it moved about 0.8 ps for each ps of ring error (DR-36). The counter bench had measured sel against a PWL fb and never saw selb. The counter now drives sel and selb itself, selb through a tapered 8 and 32 fin pair from the select NAND and sel from a 12 fin inverter on the same node, and the mux has no select inverter. The NAND's stack went from 4 to 8 fins to carry both, which slowed the release to 19.7 ps ahead of fb at ss on the top, so the release stack now has 6 fins on arm and refib and selx's pull-up from doneb 12. The counter bench (outside CI, transistors) now puts selb 55.1, 24.6, 76.5 and 36.2 ps ahead of refi's fall at tt, ss, ff and ss −40 °C 0.665 V.
+At ss at the 4 GHz band (band 1, N = 16) the mux's own select inverter, 16 fins into the 248 fins of select gates, put selb 29 ps behind sel, so selb fell 8.2 ps after refi. p0 can rise on the reference branch only once selb is low, so near lock the injected edge followed selb, and through the counter the ring's own phase: it moved about 0.8 ps for each ps of ring error (DR-36). The counter bench had measured sel against a PWL fb and never saw selb. The counter now drives sel and selb itself, selb through a tapered 8 and 32 fin pair from the select NAND and sel from a 12 fin inverter on the same node, and the mux has no select inverter. The NAND's stack went from 4 to 8 fins to carry both, which slowed the release to 19.7 ps ahead of fb at ss on the top, so the release stack has 6 fins on arm and refib and selx's pull-up from doneb 12. The counter bench (outside CI, transistors) puts selb 55.1, 24.6, 76.5 and 36.2 ps ahead of refi's fall at tt, ss, ff and ss −40 °C 0.665 V. The model bench on 95848eb (capture sweep of references from 2 ps late to 10 ps early by the top's own free period, transistors, outside CI on 95848eb) kept the injected edge within 0.46, 0.85 and 0.13 ps of the held edge's delay at tt, ss and ff, with the flag agreeing at every case, and the early capture limit came out at least 38.7 ps at tt (every trial clean up to the band's slowest code), 35.7 ps clean and 45.4 ps lost at ss, and at least 65.3 ps at ff. On the circuits of f88dee1 the same sweep at ss gave a spread of 6.9 ps with the flag high in four cases the edge had lost, and no early trial was clean.
 
 ## Capture flag read a select the mux had not seen
 The capture flag was sel through two inverters sampled at refs, so at ss it read high in cases where selb reached the mux after refi and p0 followed the ring (DR-37). It now samples selb itself, turned active high through three inverters, on refi's fall (refib from the release's inverters). A first try with one inverter on selb sampled about 10 ps after refi's fall and read high with selb 10.2 ps late. Three inverters, the first two of 2 fins, put the sampling instant near refi's fall and early rather than late, and the flag read low with selb 10.5 ps late and high with selb 19.1 ps early (capture deck at ss, transistors). An all-1-fin chain read low even with selb 6 ps early.
@@ -143,12 +148,12 @@ The capture flag was sel through two inverters sampled at refs, so at ss it read
 ## Early capture limit taken from a run that never captured
 The model bench's bisection returned its 20 ps lower bound at ss as clean without trying it, although every trial it ran was lost (DR-38). Its trial amounts came from the fitted table, which at ss ran 0.57 to 0.60 ps a period slow of the whole top, and it judged a trial by counting p0 edges from refs + 0.15 ns, which split the ss edge. Each trial now takes its early amount from its own free period after the injection, the first trial is at the lower bound, capture is judged by whether the injected edge's delay after ref_in stays within 1 ps (plus a tenth of the early amount) of a late reference's in the same run, and the bench fails when no trial is clean.
 
-The table ran slow of the top because of the time-step cap, not the lumped taps. At 50 points a cycle trap integration made the ring deck's period about 0.23% long (ss band 1 fine 42: 250.92 ps at a 5.11 ps cap, 250.35 ps at 2.5 ps, 250.21 ps at 1.25 ps, and 250.29 ps on the whole top at 2.5 ps). The lumped taps add 0.06 ps at ss and 0.006 ps at tt. The model bench's table, the loop bench's preset search and the capture bench's codes now run at the top's 2.5 ps cap, and the model bench compares its table with the top's free run at the 4 GHz code (row table_error). The line bench's own figures keep 50 points a cycle, which leaves its periods about 0.23% long. Between the bands it holds, the short table is still off the top at the 4 GHz code, by 1.78 fine codes at tt and 4.21 at ff (model bench outside CI on 95848eb's circuits, transistors). With both ends of the 4 GHz band added to the table the error fell to 0.37 and 0.11 codes, but the band bank's fit then carries a residual at that band, and the relock from 8 to 16 at tt took two band moves and 2.59 µs against 2 µs (1.68 µs on the same table without the ends, cocotb against parameter sets made from that run's table). The ends stay out, and the row table_error stays listed until the fit can take a point between its carry bands without bending its neighbours. The datasheet had put the 0.7 ps between the ring deck and the top at tt on the lumped taps, which was wrong.
+The table ran slow of the top because of the time-step cap, not the lumped taps. At 50 points a cycle trap integration made the ring deck's period about 0.23% long (ss band 1 fine 42: 250.92 ps at a 5.11 ps cap, 250.35 ps at 2.5 ps, 250.21 ps at 1.25 ps, and 250.29 ps on the whole top at 2.5 ps). The lumped taps add 0.06 ps at ss and 0.006 ps at tt. The model bench's table, the loop bench's preset search and the capture bench's codes now run at the top's 2.5 ps cap, and the model bench compares its table with the top's free run at the 4 GHz code (a row table_error of the project's own). The line bench's own figures keep 50 points a cycle, which leaves its periods about 0.23% long. Between the bands it holds, the short table is still off the top at the 4 GHz code, by 1.78 fine codes at tt and 4.21 at ff (model bench outside CI on 95848eb's circuits, transistors). With both ends of the 4 GHz band added to the table the error fell to 0.37 and 0.11 codes, but the band bank's fit then carries a residual at that band, and the relock from 8 to 16 at tt took two band moves and 2.59 µs against 2 µs (1.68 µs on the same table without the ends, cocotb against parameter sets made from that run's table). The ends were first left out for that reason. With the relock rules above they went back in, and at ss the ends alone then left the table 1.18 codes off (0.49 without them), because the fine shape came from band 32: at band 1 fine 43 the table read 250.008 ps against the top's 249.835 ps. The model bench now takes the fine shape from codes 31 and 32 of the 4 GHz band itself, and finds that band with a binary shape first. The datasheet had put the 0.7 ps between the ring deck and the top at tt on the lumped taps, which was wrong.
 
 Two things seen on the way bear on the first-cycle offsets of DR-35, and neither is verified as their cause. The first captured edge's delay after ref_in depends on how long the ring waited for it: after a 25 ps wait p0 came about 1 ps later than after a 2 ps wait at tt (0.85 ps at tt, about 2 ps at ss and 0.25 ps at ff for the first restart after a free run). And the band bank's floating plates drift after the start from rails, so cycles 8 to 20 run 0.12, 0.23 and 0.05 ps a period short of the settled ring at tt, ss and ff. The capture sweep therefore places its references from a free run past its first 32 cycles and judges each case on the free period measured after the injection.
 
 ## Operating point of the top lost with KLU after the select change
-With the complementary select the model bench's free run of the top at ss (no reference edge, inj_en low) found no operating point with KLU at any cap, where ngspice's own sparse solver did. Every run of the top (capture, skew, loop, and the line bench's whole-top sweep) now runs once more without KLU when every cap has stopped.
+With the complementary select the model bench's free run of the top at ss (no reference edge, inj_en low) found no operating point with KLU at any cap, where ngspice's own sparse solver did. Every run of the top (capture, skew, loop, and the line bench's whole-top sweep) now runs once more without KLU when every cap has stopped. The skew deck's stand-in select was also released at refi's own fall, which with the faster 12-fin sel driver turned the reference branch off under the injected edge and read +13.0 ps at tt; released 25, 50, 75 or 100 ps later it read −1.61 ps every time, and 50 ps was kept.
 
 ## Range at twice the wires with both plates' share
 With the node plates' 4% share added to the bottom-plate bank (0.04 C on the node for every bit, with wirescale and cspread), band 0 at ss with doubled wires ran at 389.99 ps, 2.564 GHz, and band 127 fine 63 at ff at 1.819 GHz (single settings of the line deck, transistors, outside CI on copies of f88dee1). Setting parts to zero one at a time at ss with doubled wires, band 0 fine 0, gave 215.2 ps without either plate share, 359.9 ps without the node wires and 182.2 ps without the band bank, and doubling the fine bank gave 449.5 ps. So the plate shares cost about 175 ps, the node wires about 30 ps and the fine bank's static load about 60 ps. The shares grow with the bank, and range_low at ff needs at least 0.89 of the bank at today's drive, so scaling the drive and both banks together shrinks only the wire part: band 0 at ss with doubled wires stays above about 360 ps (2.8 GHz) for any scale. A smaller share would have to fall under about 0.9% a plate (1% with the bank at 0.93 gave 3.928 GHz at ss with doubled wires and 1.984 GHz at ff), and moving the combs up to M4 to M6 gives about 3.5% by the flow's asap7 RC rules (0.0099 against 0.0112 fF/µm to ground), not 1%.

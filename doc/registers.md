@@ -43,7 +43,7 @@ The reset values are parameters of `kolmad_ctrl` (and of `regs`), so a bench can
 
 ## NDIV
 
-The whole 16-bit write is checked, so 40 is refused rather than read as 8. A value outside 8 to 16 leaves NDIV as it was and sets the fail flag with cause ratio, whether the loop is locked or not; the loop runs on at the ratio it has, and the flag holds until a restart. A valid write in search, acquire, track or relock drops inj_en and lock and enters relock. Once the loop has locked, the band for the new ratio is predicted from the locked band and fine code, whose period is exactly Tref/N, then checked with one 128-cycle count and corrected by that count's own estimate. A band that counts slow by less than 5/8 of the mean band step, less one count edge, is left for the next faster band without another count, because the smallest band step is 0.77 of the mean; before the first lock it is a full search. The counter takes the new ratio only while inj_en is low on both sides of the edge, and acquisition starts again from fine code 0.
+The whole 16-bit write is checked, so 40 is refused rather than read as 8. A value outside 8 to 16 leaves NDIV as it was and sets the fail flag with cause ratio, whether the loop is locked or not; the loop runs on at the ratio it has, and the flag holds until a restart. A valid write in search, acquire, track or relock drops inj_en and lock and enters relock. Once the loop has locked, the band for the new ratio is predicted from the locked band and fine code, whose period is exactly Tref/N, then checked with one 128-cycle count and corrected by that count's own estimate. A band that counts slow by less than 3/4 of the mean band step is left for the next faster band without another count, because the smallest band step is 0.77 of the mean. When a fast and a slow count have one band between them, that band is taken without a count. If the band taken is slow at fine code 0 after all, the band step moves one band faster within eight cycles. Before the first lock it is a full search. The counter takes the new ratio only while inj_en is low on both sides of the edge, and acquisition starts again from fine code 0.
 
 ## Start-up sequence
 
