@@ -115,7 +115,7 @@ class Dco:
                 "fine_weights": [float(x) for x in self.fine_weights]}
 
     @classmethod
-    def from_short_table(cls, table, shape_band):
+    def from_short_table(cls, table, shape_band=None):
         return from_short_table(table, shape_band)
 
     @classmethod

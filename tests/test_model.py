@@ -73,7 +73,7 @@ def test_short_table_without_a_shape_is_binary():
     table = linear_table()
     short = {key: table[key] for key in [(band, 0) for band in (0, 1, 2, 4, 8, 16, 32, 64, 127)]
              + [(0, 63), (64, 63), (127, 63)]}
-    dco = from_short_table(short)
+    dco = Dco.from_short_table(short)
     span = table[64, 63] - table[64, 0]
     assert dco.period(64, 21) - dco.period(64, 0) == pytest.approx(span * 21 / 63, abs=1e-16)
     assert dco.period(64, 42) > dco.period(64, 21)
