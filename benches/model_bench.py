@@ -45,13 +45,12 @@ def block_runs(workers, vdd, blocks):
     period = 4e-9 / RATIO
     band = min(range(128), key=lambda code: abs(dco.period(code, 32) - period))
 
-    # The 4 GHz band's ends join the table, and the fine shape comes from that
-    # band. Between the bands the table held, the fit was 1.89 and 4.18 fine
-    # codes off the top's free run at tt and ff, and with band 32's shape the
-    # ends alone left ss 1.18 codes off. The binary shape above only finds the
-    # band.
-    more = [(band, code) for code in (0,) + SHAPE_CODES if (band, code) not in table]
-    ends, ends_cpu, _, _ = line.sweep(more, workers, "model_band", cap_limit=line.MAXSTEP)
+    # The 4 GHz band comes from the whole top, and the fine shape from that band.
+    # The ring deck's lumped taps run 0.12 ps slow of the top at ss, band 1, and
+    # between the bands the table held the fit was 1.89 and 4.18 fine codes off
+    # the top at tt and ff. The binary shape above only finds the band.
+    ends, ends_cpu, _, _ = line.sweep([(band, code) for code in (0,) + SHAPE_CODES], workers, "model_band",
+                                      whole_top=True)
     table.update(ends)
     line_cpu += ends_cpu
     dco = Dco.from_short_table(table, band)

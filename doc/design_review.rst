@@ -191,7 +191,7 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
      - At ss, 4 GHz, the mux's own select inverter put selb 8.2 ps after refi, so p0 followed selb and through the counter the ring's own phase (0.8 ps a ps of ring error), and the reference reset no phase.
      - high
      - The counter drives sel and selb itself (selb through 8 and 32 fin inverters, sel through 12 fins from the same NAND), and the mux has no select inverter.
-     - Counter bench (``make counter``, outside CI, transistors): selb falls 55.1, 24.6, 76.5 and 36.2 ps before refi at tt, ss, ff and ss −40 °C 0.665 V, with the release 44.2, 22.4, 58.6 and 31.6 ps before fb's next rise and sel 7.8 ps after fb's rise at ff, N = 8. Capture sweep in the model bench at every corner (row capture_spread, references 2 ps late to 10 ps early). The loop bench prints the spread of the injected edge's delay after ref_in (row edge_delay_spread, tt in CI).
+     - Counter bench (``make counter``, outside CI, transistors): selb falls 55.1, 24.6, 76.5 and 36.2 ps before refi at tt, ss, ff and ss −40 °C 0.665 V, with the release 44.2, 22.4, 58.6 and 31.6 ps before fb's next rise and sel 7.8 ps after fb's rise at ff, N = 8. Capture sweep in the model bench at tt, ss and ff in CI (row capture_spread, references 2 ps late to 10 ps early by the run's own free period), and once at ss −40 °C 0.665 V outside CI (0.99 ps, model bench on 1e0165a, whose circuits are the product's). The loop bench prints the spread of the injected edge's delay after ref_in (row edge_delay_spread, tt in CI).
    * - DR-37
      - The capture flag read sel at refs, so it read high while p0 followed the ring.
      - high
@@ -201,7 +201,7 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
      - The early capture limit at ss was the bisection's 20 ps lower bound, returned as clean though every trial was lost, with amounts from a table that ran 0.6 ps a period slow of the top.
      - high
      - Amounts from each trial's own free period, a trial at the lower bound, capture judged by the injected edge following the reference, failure when no trial is clean. The table's offset was the 50-point cap, and the model's tables now run at the top's 2.5 ps cap.
-     - ``tests/test_capture.py`` (every trial lost fails, the edge test both ways). The model bench compares its table with the top's free run at the 4 GHz code (row table_error, listed while the short table is more than half a code off at tt and ff).
+     - ``tests/test_capture.py`` (every trial lost fails, the edge test both ways). The model bench compares its table with the top's free run at the 4 GHz code (row table_error at tt, ss and ff in CI). The table's offset from the top was the fit between the bands it held, not the line deck: the table now holds the 4 GHz band's own ends and takes the fine shape from that band (``doc/failures.md``).
    * - DR-39
      - Band 0 at ss runs at 4.205 GHz without the node plates' share and at 3.374 GHz with doubled wires.
      - high
@@ -211,4 +211,4 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
      - The loop bench stopped at ss −40 °C 0.665 V with a raw KeyError, and the counter bench was never run at a crossing.
      - medium
      - Every guess table lookup stops with a message naming the corner and the missing figure, and the crossings have their guesses.
-     - ``tests/test_loop.py`` and ``tests/test_counter.py`` (the plain message). Counter bench at ss −40 °C 0.665 V (above). The capture sweep at that crossing is not recorded on the final circuits.
+     - ``tests/test_loop.py`` and ``tests/test_counter.py`` (the plain message). Counter bench and capture sweep at ss −40 °C 0.665 V (above, outside CI). ``doc/wireload.md`` is still the run of de6833a and holds neither (``wireload-rerun``).

@@ -124,16 +124,25 @@ class Dco:
             return (part["base_s"], np.array(part["weights_s"]), np.array(part["codes"], dtype=int),
                     np.array(part["residual_s"]))
         if "span" in data:
+            if "fine_upper_weights" not in data:
+                raise ValueError("a short-table fit needs fine_upper_weights")
             return ShortTableDco(one(data["fine_0"]), data["span"]["bands"], data["span"]["span_s"],
-                                 data["fine_weights"])
+                                 data["fine_weights"], data["fine_upper_weights"])
         return cls(one(data["fine_0"]), one(data["fine_63"]), data["fine_weights"])
 
 
 class ShortTableDco(Dco):
     """A Dco from a short table: the band bank at fine 0, the fine span at a few bands
-    (interpolated between them), and the fine shape from codes 0, 31, 32 and 63 at one band."""
+    (interpolated between them), and the fine shape from codes 0, 31, 32 and 63 at one band.
 
-    def __init__(self, fast, span_bands, spans, fine_weights):
+    The varactor's step grows with the code (at ss, band 1: 0.144 ps a code below
+    the MSB, 0.150 above it), so the five low bits take one set of weights with
+    the MSB off and another with it on:
+
+        shape(f) = (sum_k f_k (f_5 u_k + (1 - f_5) l_k) + f_5 m) / (m + sum_k u_k)
+    """
+
+    def __init__(self, fast, span_bands, spans, fine_weights, upper_weights):
         self.fast_fit = fast
         codes = np.arange(BAND_MAX + 1)
         self.fast = self._bank(fast, codes)
@@ -141,17 +150,27 @@ class ShortTableDco(Dco):
         self.spans = [float(span) for span in spans]
         self.slow = self.fast + np.interp(codes, self.span_bands, self.spans)
         shape = np.asarray(fine_weights, dtype=float)
+        upper = np.asarray(upper_weights, dtype=float)
         if shape.size != FINE_BITS or np.any(shape <= 0):
             raise ValueError("the fine shape needs 6 positive weights")
-        self.fine_weights = shape / shape.sum()
-        self.shape = bits_of(np.arange(FINE_MAX + 1), FINE_BITS) @ self.fine_weights
+        if upper.size != FINE_BITS - 1 or np.any(upper <= 0):
+            raise ValueError("the fine shape needs 5 positive weights for the low bits with the MSB on")
+        total = shape[-1] + upper.sum()
+        self.fine_weights = shape / total
+        self.upper_weights = upper / total
+        bits = bits_of(np.arange(FINE_MAX + 1), FINE_BITS)
+        msb = bits[:, -1]
+        low = bits[:, :-1]
+        self.shape = (low @ self.upper_weights) * msb + (low @ self.fine_weights[:-1]) * (1 - msb) \
+            + msb * self.fine_weights[-1]
 
     def to_dict(self):
         base, weights, codes, residual = self.fast_fit
         return {"fine_0": {"base_s": float(base), "weights_s": [float(x) for x in weights],
                            "codes": [int(x) for x in codes], "residual_s": [float(x) for x in residual]},
                 "span": {"bands": self.span_bands, "span_s": self.spans},
-                "fine_weights": [float(x) for x in self.fine_weights]}
+                "fine_weights": [float(x) for x in self.fine_weights],
+                "fine_upper_weights": [float(x) for x in self.upper_weights]}
 
 
 def from_short_table(table, shape_band=None):
@@ -168,12 +187,13 @@ def from_short_table(table, shape_band=None):
     spans = [table[band, FINE_MAX] - table[band, 0] for band in span_bands]
     if min(spans) <= 0:
         raise ValueError("a fine span is not positive")
+    binary = 2.0 ** np.arange(FINE_BITS - 1)
     if shape_band is None:
-        return ShortTableDco(fast, span_bands, spans, 2.0 ** np.arange(FINE_BITS))
+        return ShortTableDco(fast, span_bands, spans, np.append(binary, 32.0), binary)
     low, below, above, high = (table.get((shape_band, code)) for code in (0, 31, 32, FINE_MAX))
-    if None in (low, below, above, high) or not (low < below < high and low < above < high):
-        raise ValueError(f"the fine shape needs codes 0, 31, 32 and 63 at band {shape_band}, inside the span")
-    lower = (below - low) * np.array([2 ** bit for bit in range(5)]) / 31
-    weights = np.append(lower, above - low)
-    return ShortTableDco(fast, span_bands, spans, weights)
+    if None in (low, below, above, high) or not (low < below < above < high):
+        raise ValueError(f"the fine shape needs codes 0, 31, 32 and 63 at band {shape_band}, in order")
+    lower = (below - low) * binary / 31
+    upper = (high - above) * binary / 31
+    return ShortTableDco(fast, span_bands, spans, np.append(lower, above - low), upper)
 

@@ -34,6 +34,8 @@ def write(path, corner, values, dco, source):
     lines += [f"{key} = {_value(value)}" for key, value in sorted(values.items())]
     lines.append("\n[dco]")
     lines.append(f"fine_weights = {_value(dco.to_dict()['fine_weights'])}")
+    if "fine_upper_weights" in dco.to_dict():
+        lines.append(f"fine_upper_weights = {_value(dco.to_dict()['fine_upper_weights'])}")
     for end, part in dco.to_dict().items():
         if isinstance(part, dict):
             lines.append(f"\n[dco.{end}]")

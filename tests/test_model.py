@@ -79,6 +79,42 @@ def test_short_table_without_a_shape_is_binary():
     assert dco.period(64, 42) > dco.period(64, 21)
 
 
+@pytest.mark.parametrize("bow", [0.0002e-12, -0.0002e-12])
+def test_short_table_shape_holds_a_bowed_fine_curve(bow):
+    # steps of 0.144 ps a code growing by the bow each code, as the varactor's do at ss
+    table = linear_table()
+    short = {key: table[key] for key in [(band, 0) for band in (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127)]
+             + [(0, 63), (64, 63), (127, 63)]}
+    curve = {code: table[1, 0] + 0.144e-12 * code + bow * code * (code - 1) / 2 for code in range(64)}
+    for code in (0, 31, 32, 63):
+        short[1, code] = curve[code]
+    dco = from_short_table(short, 1)
+    for code in (0, 31, 32, 63):
+        assert dco.period(1, code) == pytest.approx(curve[code], abs=1e-18)
+    chord = max(abs(dco.period(1, code) - curve[code]) for code in range(64))
+    assert chord < abs(bow) * 31 * 31 / 8 * 1.01
+    # the six-weight binary shape of the same points misses code 43 by several times more
+    binary = curve[32] - curve[0] + (curve[31] - curve[0]) * 11 / 31
+    normalised = curve[0] + (curve[63] - curve[0]) * binary / (curve[32] - curve[0] + curve[31] - curve[0])
+    assert abs(normalised - curve[43]) > 3 * abs(dco.period(1, 43) - curve[43])
+    assert dco.period(1, 43) > dco.period(1, 42) > dco.period(0, 42)
+
+
+def test_short_table_parameters_need_the_upper_weights(tmp_path):
+    table = linear_table()
+    short = {key: value for key, value in table.items() if key[1] == 0 or key in ((0, 63), (32, 63), (64, 63), (127, 63))}
+    short[32, 31] = table[32, 0] + (table[32, 63] - table[32, 0]) * 31 / 63
+    short[32, 32] = table[32, 0] + (table[32, 63] - table[32, 0]) * 32 / 63
+    dco = from_short_table(short, 32)
+    path = tmp_path / "model_ss.toml"
+    params.write(path, "ss", {"skew_s": -4e-12, "capture_limit_s": 33e-12, "noise_s": 1e-12}, dco, "a test")
+    assert params.read(path)["dco"].period(40, 43) == pytest.approx(dco.period(40, 43), abs=1e-18)
+    path.write_text("\n".join(line for line in path.read_text().splitlines()
+                              if not line.startswith("fine_upper_weights")) + "\n")
+    with pytest.raises(ValueError):
+        params.read(path)
+
+
 def test_parameters_round_trip(tmp_path):
     dco = Dco.from_table({key: value for key, value in linear_table().items()
                           if key[1] in (0, 63) or key[0] == 0})

@@ -62,6 +62,8 @@ def test_every_bench_runs_at_both_scales_and_the_crossings():
     assert ("loop", "ss_w2") in pairs and ("loop", "ff") in pairs
     assert ("mismatch", "tt_w2") in pairs and ("mismatch", "ss") not in pairs
     assert ("line", "ss_cold") in pairs and ("loop", "ss_cold") not in pairs
+    assert ("counter", "ff_hot_low") in pairs
+    assert ("model", "ss_cold") in pairs and ("model", "ff_hot_low") not in pairs
     assert ("loop12", "ss_w2") in pairs and ("loop12", "tt") not in pairs
     assert len(pairs) == len(set(pairs))
 
@@ -120,3 +122,17 @@ def test_a_corner_with_no_run_at_either_scale_has_no_line():
     lines, _, _ = wireload.table(results)
     rows = [line for line in lines if "mismatch.fine_step_ps" in line]
     assert len(rows) == 1 and "| tt |" in rows[0]
+
+
+@pytest.mark.parametrize("spread", [0.99, 1.4])
+def test_the_capture_sweep_is_judged_at_the_slow_and_cold_crossing_alone(spread):
+    results = {("model", "ss_cold"): result("model", "ss_cold", {"capture_spread_ps": spread}),
+               ("counter", "ss_cold"): result("counter", "ss_cold", {"sel_setup_ps": 36.2})}
+    _, crossing, misses = wireload.table(results)
+    row = next(line for line in crossing if "model.capture_spread_ps" in line and "≤ 1" in line)
+    cells = [cell.strip() for cell in row.split("|")[4:-1]]
+    assert cells[0].startswith(f"{spread:.4g}") and cells[1:] == ["not run"] * (len(cells) - 1)
+    assert ("model.capture_spread_ps at ss_cold: 1.4" in misses) == (spread > 1)
+    assert not any("ff_hot_low" in miss and "model." in miss for miss in misses)
+    setup = next(line for line in crossing if "counter.sel_setup_ps" in line)
+    assert "| 36.2 |" in setup

@@ -40,8 +40,12 @@ RATIO_RUNS = {"loop12": ("ss" + spice.WIRE_SUFFIX,)}
 LOOP_FIGURES = ("lock_cycles", "count_errors", "sign_errors", "dj_pp_ps", "duty_pct", "power_mw",
                 "settle_diff_pct", "preset_band")
 # each block's shortest bench, run at the crossings (the detector bench holds the
-# reference buffer, the mux and the detector)
-CROSSING_BENCHES = ("line", "divider", "detector")
+# reference buffer, the mux and the detector), and the model bench's capture
+# sweep at the slow and cold one
+CROSSING_BENCHES = ("line", "divider", "detector", "counter", "model")
+CROSSING_ONLY = {"model": ("ss_cold",)}
+CROSSING_FIGURES = ("counter.sel_setup_ps", "counter.sel_release_ps", "model.capture_spread_ps",
+                    "model.capture_flag_errors", "model.early_capture_clean_ps", "detector.skew_ps")
 
 # bench figures with a limit of the project's own; abs limits bound the magnitude
 OWN_LIMITS = {
@@ -76,7 +80,7 @@ def jobs():
             corners = RATIO_RUNS[bench]
         pairs += [(bench, corner) for corner in corners]
         if bench in CROSSING_BENCHES:
-            pairs += [(bench, corner) for corner in CROSSING_NAMES]
+            pairs += [(bench, corner) for corner in CROSSING_ONLY.get(bench, CROSSING_NAMES)]
     return pairs
 
 
@@ -285,11 +289,18 @@ def table(results):
         cells = []
         for corner in CROSSING_NAMES:
             value = figure_of(results, bench, corner, name)
+            if value == "not run" and (bench, corner) not in planned:
+                cells.append("not run")
+                continue
             left = margin(value, bound)
             cells.append(shown(value) if value is None or left >= 0 else f"{shown(value)} (miss)")
             if value is None or not left >= 0:
                 misses.append(f"{figure} at {corner}: {shown(value)}")
         crossing.append(f"| {', '.join(bound['rows'])} | {figure} | {limit_text(bound)} | " + " | ".join(cells) + " |")
+    for figure in CROSSING_FIGURES:
+        bench, name = figure.split(".", 1)
+        cells = [shown(figure_of(results, bench, corner, name)) for corner in CROSSING_NAMES]
+        crossing.append(f"| | {figure} | | " + " | ".join(cells) + " |")
     return lines, crossing, misses
 
 
