@@ -200,8 +200,8 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
    * - DR-38
      - The early capture limit at ss was the bisection's 20 ps lower bound, returned as clean though every trial was lost, with amounts from a table that ran 0.6 ps a period slow of the top.
      - high
-     - Amounts from each trial's own free period, a trial at the lower bound, capture judged by the injected edge following the reference, failure when no trial is clean. The table's offset was the 50-point cap, and the model's tables now run at the top's 2.5 ps cap.
-     - ``tests/test_capture.py`` (every trial lost fails, the edge test both ways). The model bench compares its table with the top's free run at the 4 GHz code (row table_error at tt, ss and ff in CI). The table's offset from the top was the fit between the bands it held, not the line deck: the table now holds the 4 GHz band's own ends and takes the fine shape from that band (``doc/failures.md``).
+     - Amounts from each trial's own free period, a trial at the lower bound, capture judged by the injected edge following the reference, failure when no trial is clean. The model's tables run at the top's 2.5 ps cap, the 4 GHz band's four codes come from the whole top, and the low fine bits are weighted apart below and above the MSB, since the 50-point cap, the ring deck's lumped taps (0.12 ps at ss, band 1) and the varactor's bow each put the table off the top (``doc/failures.md``).
+     - ``tests/test_capture.py`` (every trial lost fails, the edge test both ways). The model bench compares its table with the top's free run at the 4 GHz code (row table_error at tt, ss and ff in CI).
    * - DR-39
      - Band 0 at ss runs at 4.205 GHz without the node plates' share and at 3.374 GHz with doubled wires.
      - high

@@ -27,6 +27,8 @@ The least overlap at ss was 7.7% before (DR-22), and this is the third attempt a
 
 With the parasitics the counter's small gates slowed more than the ring, whose band code brings it back to 4 GHz. Clocked from p0, sel then rose only about 6 ps ahead of fb at 4 GHz, and the capture flag, which reads sel at refs, missed references in lock (`doc/failures.md`). The counter is now clocked from p3, two ring stages ahead of p0, and p3's wire runs on 10 µm to the counter's clock tap. Its release path was widened (a 4-fin done stack, an 8-fin pull-up on selx and two inverters on refi), because at ss sel was released after fb had risen again and the loop there locked to the wrong code (`doc/failures.md`). The counter bench (`make counter`, outside CI, transistors, on the counter of de6833a) gives no start miss, no lock error and no sel glitch at tt, ss and ff, with sel rising at least 61.2, 31.7 and 81.1 ps ahead of fb falling and released at least 50.0, 30.7 and 64.3 ps ahead of fb rising again (1,427, 1,457 and 1,385 s of CPU). The model bench's bisection of the early capture limit (two-core sign-off run of de6833a, transistors) gives 36.0 ps clean and 41.8 ps lost at tt, 20 ps clean and 29.1 ps lost at ss, and 29.5 ps clean and 80.0 ps lost at ff, against 43.6, 34.2 and at least 48.9 ps before the parasitics. At ss the tap, the arm flop and the sel path take most of the 150 ps between p3 falling and fb falling, so the limit there is what the gates leave. The logic's restart after a band step lands late by construction (DR-32), and the loop's preset is fast.
 
+At ss the mux's own select inverter then put selb 8.2 ps after refi's fall at the 4 GHz band, so the injected edge followed the ring rather than the reference (DR-36, `doc/failures.md`). The counter now drives sel and selb itself, the mux has no select inverter, and the capture flag samples selb on refi's fall (DR-37). The counter bench (outside CI, transistors, on the counter of a2ed8e6, which the product keeps) puts selb's fall 55.1, 24.6, 76.5 and 36.2 ps ahead of refi's fall at tt, ss, ff and ss −40 °C 0.665 V and the release 44.2, 22.4, 58.6 and 31.6 ps ahead of fb's next rise, and at ff, N = 8, sel rises 7.8 ps after fb has risen again. The capture sweep, the flag and the early capture limit are in the model table below, and at ss −40 °C 0.665 V the sweep gave 0.99 ps with no flag error (model bench outside CI on 1e0165a, whose circuits are the product's).
+
 In the sections that follow, figures that name a run before this re-size describe the circuits before it.
 
 ## Corner pilot
@@ -76,7 +78,7 @@ The figures of earlier runs, before the parasitics, are in the history of this f
 
 ## Wire load and crossings
 
-`make wireload` (`tools/wireload.py`) runs every bench with a limited figure at tt, ss and ff with the floorplan's wires and again with every wire doubled, and the line, divider and detector benches at the four crossings of `benches/spice.py` (ss at −40 °C, ff at 125 °C and 0.665 V, and the capacitors 10% low at ss and 10% high at ff). It writes `doc/wireload.md`, whose table gives each row's figure at 1× and 2×, its margin and the change, and names the commit of every run. The 1× runs of the line, model and offset benches and of the loop at tt come from the two-core sign-off run of the same commit, de6833a. All figures there are transistors, except the model bench's cold start, relock and bandwidths.
+`make wireload` (`tools/wireload.py`) runs every bench with a limited figure at tt, ss and ff with the floorplan's wires and again with every wire doubled, and the line, divider, detector and counter benches at the four crossings of `benches/spice.py` (ss at −40 °C, ff at 125 °C and 0.665 V, and the capacitors 10% low at ss and 10% high at ff), with the model bench's capture sweep at ss −40 °C. It writes `doc/wireload.md`, whose table gives each row's figure at 1× and 2×, its margin and the change, and names the commit of every run. The 1× runs of the line, model and offset benches and of the loop at tt come from the two-core sign-off run of the same commit, de6833a. `doc/wireload.md` has not been run again since, so it predates the complementary select and holds neither the counter nor the capture sweep at the crossings (`signoff/pending`, wireload-rerun). All figures there are transistors, except the model bench's cold start, relock and bandwidths.
 
 At twice the wires the line keeps its overlap (28.8, 22.9 and 35.2% at tt, ss and ff), its fine step (0.162, 0.228 and 0.127 ps) and its band step spread (1.37, 1.38 and 1.39), and band 127 stays below 2 GHz, but band 0 at ss falls to 3.37 GHz against 4.0, so the loop, the offset bench and the model cannot run at 4 GHz there. The static skew of the injected edge moves by −7.1 ps at tt, −11.1 ps at ss and −4.0 ps at ff, because the refs chain's small stages are loaded mostly by their own wires (`doc/failures.md`); at tt the loop then makes 5 code updates away from lock and its jitter is 9.73 ps. The mismatch bench gives 0.107 ps at 1× and 0.109 ps at 2× for its largest fine step, with no reversal, against 0.3 ps. At the four crossings the line bench meets every row (band 0 at 4.43 GHz or more, band 127 at 1.59 GHz or less, overlap 16.4% or more, fine step 0.232 ps or less). What misses is listed in `signoff/pending` under keys beginning with wireload.
 
@@ -121,25 +123,29 @@ The divider bench (`benches/divider.py`, bench `divider`) clocks the counter thr
 
 ## Model and logic
 
-The model (`model/`) steps the loop edge by edge: the ring period from T(band, fine) fitted to the model bench's own line table (20 settings: every band carry type at fine 0 and a few fine codes near mid-span), injection that resets the phase each reference cycle unless the ring is more than the early capture limit slow, the detector with the static skew from the skew run and 1.0 ps rms of noise (the plan's budget, not a simulated figure), the counter, and drift as a period ramp. The logic runs in Icarus under cocotb against it. The model bench (`benches/model_bench.py`, bench `model`) fits the model at its corner and gives cold start (9 ratios by 8 phases, worst), relock (16 to 8, 8 to 16, 12 to 13 and 9 to 16, by 8 phases, worst, with each relock's band moves printed) and the bandwidth of each gear (a sinusoidal period disturbance of two fine codes, the frequency at 3 dB of loss). `make model` writes the fitted parameters to `tests/cases/model_CORNER.toml`.
+The model (`model/`) steps the loop edge by edge: the ring period from T(band, fine) fitted to the model bench's own line table, injection that resets the phase each reference cycle unless the ring is more than the early capture limit slow, the detector with the static skew from the skew run and 1.0 ps rms of noise (the plan's budget, not a simulated figure), the counter, and drift as a period ramp. The table holds every band carry type at fine 0 and bands 0, 32, 64 and 127 at fine 63 from the ring deck, and the 4 GHz band at codes 0, 31, 32 and 63 from the whole top. The fine shape comes from that band, with the five low bits weighted apart below and above the MSB, because the varactor's step grows with the code. The logic runs in Icarus under cocotb against it. The model bench (`benches/model_bench.py`, bench `model`) fits the model at its corner and gives cold start (9 ratios by 8 phases, worst), relock (16 to 8, 8 to 16, 12 to 13 and 9 to 16, by 8 phases, worst, with each relock's band moves printed) and the bandwidth of each gear (a sinusoidal period disturbance of two fine codes, the frequency at 3 dB of loss). It also runs the capture sweep and the early capture trials on the whole top (transistors), and compares the table with the top's free run at the 4 GHz code. `make model` writes the fitted parameters to `tests/cases/model_CORNER.toml`.
 
-From the two-core sign-off run of de6833a (model, fitted at each corner from that bench's own transistor runs on the re-sized circuits; the relock takes a band that counts slow by less than 5/8 of a band step without another count, `doc/failures.md`):
+From the model bench runs of 10df1bc outside CI (model, fitted at each corner from that bench's own transistor runs; the sets in `tests/cases` are these runs'):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Cold start, worst of 9 ratios by 8 phases (µs) | 6.252 | 5.764 | 7.796 | at most 10 |
-| Relock, worst of 4 changes by 8 phases (µs) | 1.700 | 1.892 | 1.776 | at most 2 |
-| Fast-gear bandwidth (MHz) | 21.13 | 21.05 | 20.92 | at most 25 |
-| Slow-gear bandwidth (MHz) | 0.450 | 0.472 | 0.470 | at most 1 |
-| Static skew at the 4 GHz band (ps, transistors) | +0.64 | −1.33 | +1.43 | |
-| Early capture limit, largest clean / smallest lost (ps) | 36.0 / 41.8 | 20.0 / 29.1 | 29.5 / 80.0 | |
-| Model bench CPU (s) | 476.4 | 506.7 | 363.2 | |
+| Cold start, worst of 9 ratios by 8 phases (µs) | 6.176 | 5.764 | 5.692 | at most 10 |
+| Relock, worst of 4 changes by 8 phases (µs) | 1.384 | 1.456 | 1.424 | at most 2 |
+| Fast-gear bandwidth (MHz) | 21.14 | 21.98 | 22.61 | at most 25 |
+| Slow-gear bandwidth (MHz) | 0.478 | 0.473 | 0.438 | at most 1 |
+| Static skew at the 4 GHz band (ps, transistors) | −1.61 | −4.02 | +0.06 | |
+| Capture sweep, largest distance from the held delay (ps, transistors) | 0.46 | 0.85 | 0.13 | at most 1 (project's own row) |
+| Capture flag errors (transistors) | 0 | 0 | 0 | 0 (project's own row) |
+| Early capture limit, largest clean / smallest lost (ps, transistors) | 38.7 / none | 33.3 / 45.4 | 65.3 / none | |
+| Table against the top's free run at the 4 GHz code (fine codes) | 0.07 | 0.03 | 0.04 | at most 0.5 (project's own row) |
+| 4 GHz band and fine code of the sweep | 17, 45 | 1, 44 | 43, 14 | |
+| Model bench CPU (s) | 1,241 | 1,536 | 1,412 | |
 
-At ss no trial above the bisection's 20 ps lower bound was clean, and the model takes 20 ps. In the sign-off run of 754a7af, before the p3 wire and the release change, the relock was 1.872 µs at ss; with the wire alone and the old relock rule it was 2.584 µs. Before the parasitics (sign-off run of cf014a6) the table read cold start 6.76, 5.26 and 7.388 µs, relock 1.04, 1.752 and 1.796 µs, and early capture limits of 43.5, 34.2 and at least 48.9 ps.
+At tt and ff every early trial was clean up to the band's slowest code, so the limit there is at least the figure given. Against the two-core sign-off run of de6833a (relock 1.700, 1.892 and 1.776 µs, early capture 36.0, 20.0 and 29.5 ps clean), the relock is shorter for the band search's new rules and the four-bit divider (`doc/failures.md`), and at ss the limit is now measured. In the sign-off run of 754a7af, before the p3 wire and the release change, the relock was 1.872 µs at ss; with the wire alone and the old relock rule it was 2.584 µs. Before the parasitics (sign-off run of cf014a6) the table read cold start 6.76, 5.26 and 7.388 µs, relock 1.04, 1.752 and 1.796 µs, and early capture limits of 43.5, 34.2 and at least 48.9 ps.
 
 In the run of 5e34256 before it, the relock at ff was 3.356 µs (16 to 8, phase 0: bands 119, 120, 118, 120, 832 cycles), over its limit. The band search now brackets the target between the bands it has counted (`doc/failures.md`), and the same case takes 449 cycles. The fast gear's hand-over of f2e44c5 (`doc/failures.md`) leaves these figures unchanged: against the same parameter sets, outside CI, cold start, relock and both bandwidths came out the same at all three corners. At ff all three capture runs were clean and all three ran at fine code 63 of band 42: the trials of 65 and 72 ps lie beyond the slowest code of the 4 GHz band, which is 48.9 ps a cycle slow, so the limit there is at least 48.9 ps and the 80 ps is the bisection's starting bound, not a measured loss. The model takes the clean 48.9 ps, the safe side. The bisection now stops when a trial lands on a code it has already run, which saves the two repeated runs at ff: its capture CPU fell from 316.3 s in the run of 5e34256 to 80.6 s.
 
-The logic bench (`benches/logic.py`, bench `logic`, `make logic`) runs `kolmad_ctrl` against the parameter sets of tt, ss and ff in `tests/cases`: cold start at every N over 8 phases, the four relocks over 8 phases, a drift ramp each way through three band steps across a three-bit carry (and the four-bit carry at band 16 at tt) with the capture flag, the missed injections and the earliest injected error checked against the set's capture limit after every step, the same drift with an NDIV write between two steps, the ring slow at code 0 and fast at code 63 after the search at start-up and in relock, NDIV writes of 7, 17, 0 and 40 and valid writes in search, acquisition, relock and band stepping, a ring whose band 0 is too slow for N = 16, and a reset test that fails on any unknown output. A band step in lock restarts the fine code on the fast side of the learned width (45/64 of it toward a faster band, 91/64 toward a slower one, for band steps that spread by up to 1.42), so that the reference lands late, and an NDIV write or a restart clears the width (DR-32). In the two-core sign-off run of de6833a, on the committed parameter sets, which `make model` wrote on the same circuits: 461 cases, no failure, no unknown output after reset, no missed injection and 14.9 ps of least capture margin after a band step, 241.1 s of wall time, with two listed misses (`benches/logic.py`, `signoff/pending`), the two rail cases at ss that the range margin leaves in FAIL "range". The ff drift case with an NDIV write and the NDIV write of 9 during band stepping at ff, listed on the parameter sets of 754a7af, pass on these; the 0.45 ps gap that the second one met in the model's band table comes from how the model builds the table and can return with a refit. `tests/rtl/tb_relock.sv` covers the relock's rule for a band that counts a little slow. The fine loop's park at the gear change overflowed 15 bits when the lock point lay at the top rail and parked at code 0 (two ss cases on these sets, `tests/rtl/tb_gear.sv` now covers it).
+The logic bench (`benches/logic.py`, bench `logic`, `make logic`) runs `kolmad_ctrl` against the parameter sets of tt, ss and ff in `tests/cases`: cold start at every N over 8 phases, the four relocks over 8 phases, a drift ramp each way through three band steps across a three-bit carry (and the four-bit carry at band 16 at tt) with the capture flag, the missed injections and the earliest injected error checked against the set's capture limit after every step, the same drift with an NDIV write between two steps, the ring slow at code 0 and fast at code 63 after the search at start-up and in relock, NDIV writes of 7, 17, 0 and 40 and valid writes in search, acquisition, relock and band stepping, a ring whose band 0 is too slow for N = 16, and a reset test that fails on any unknown output. A band step in lock restarts the fine code on the fast side of the learned width (45/64 of it toward a faster band, 91/64 toward a slower one, for band steps that spread by up to 1.42), so that the reference lands late, and an NDIV write or a restart clears the width (DR-32). On the committed parameter sets (model bench outside CI on 10df1bc), run outside CI on the logic of the same commit: 461 cases, no failure, no unknown output after reset, no missed injection and 10.7 ps of least capture margin after a band step, 168.3 s of wall time, with two listed misses (`benches/logic.py`, `signoff/pending`), the two rail cases at ss that the range margin leaves in FAIL "range". The ff drift case with an NDIV write and the NDIV write of 9 during band stepping at ff, listed on the parameter sets of 754a7af, pass on these; the 0.45 ps gap that the second one met in the model's band table comes from how the model builds the table and can return with a refit. `tests/rtl/tb_relock.sv` covers the relock's rule for a band that counts a little slow. The fine loop's park at the gear change overflowed 15 bits when the lock point lay at the top rail and parked at code 0 (two ss cases on these sets, `tests/rtl/tb_gear.sv` now covers it).
 
 ## Loop
 
