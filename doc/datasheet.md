@@ -60,19 +60,19 @@ Every bench is a plain ngspice deck under `benches/` with a script that writes t
 
 | Bench | What it runs | Corners | CPU a corner (s) |
 |---|---|---|---|
-| line | the ring with every tap of the top, 84 settings in 3 or 4 runs, caps 2.3 to 12 ps (52,663, 67,491 and 45,710 points) | tt, ss, ff | 490.7, 610.5, 481.2 |
-| loop | preset table (353.7 s) and skew run (122.5 s) of the whole top, settling run at 2.5 ps (1,221.5 s, 71,611 points), jitter run at 1.25 ps (738.2 s, 49,346 points) | tt | 2,435.9 (wall 2,638.4) |
-| model | line table (188.9, 184.1, 155.4 s), skew run (96.6, 145.9, 147.9 s) and capture bisection (190.9, 176.7, 60.0 s), then the RTL against the fitted model | tt, ss, ff | 476.4, 506.7, 363.2 |
-| offset | skew of the injection path over 20 seeds, two workers | tt | 465.4 |
-| divider | counter clocked at the corner's fastest ring, N = 16 | tt, ss, ff | 75.2, 113.9, 82.9 |
-| parasitics | the hand-written cells beside the kit's extracted cells | tt, ss, ff | 4.4, 4.7, 5.5 |
-| logic | `kolmad_ctrl` in Icarus against the three parameter sets, 461 cases | none | 241.1 (wall) |
-| counter (outside CI) | division at the fastest ring for every N, start of injection at 8 phases, lock runs | tt, ss, ff | 1,427, 1,457, 1,385 |
+| line | the ring with every tap of the top, 84 settings in 3 or 4 runs, caps 2.3 to 12 ps (52,665, 67,491 and 45,709 points) | tt, ss, ff | 407.6, 500.6, 353.1 |
+| loop | preset table (180.1 s) and skew run (98.9 s) of the whole top, settling run at 2.5 ps (1,088.6 s, 71,599 points), jitter run at 1.25 ps (704.5 s, 49,345 points) | tt | 2,072.1 (wall 2,251.9) |
+| model | line table with the 4 GHz band on the whole top (355.5, 498.8, 317.7 s), skew run (81.2, 134.6, 144.6 s), capture sweep (424.4, 442.5, 457.4 s) and early capture trials (283.8, 396.9, 405.8 s), then the RTL against the fitted model | tt, ss, ff | 1,144.9, 1,472.8, 1,325.4 |
+| offset | skew of the injection path over 20 seeds, two workers | tt | 356.7 |
+| divider | counter clocked at the corner's fastest ring, N = 16 | tt, ss, ff | 67.1, 75.9, 54.3 |
+| parasitics | the hand-written cells beside the kit's extracted cells | tt, ss, ff | 3.0, 3.1, 3.2 |
+| logic | `kolmad_ctrl` in Icarus against the three parameter sets, 461 cases | none | 162.1 (wall) |
+| counter (outside CI) | division at the fastest ring for every N, start of injection at 8 phases, lock runs, on de6833a | tt, ss, ff | 1,427, 1,457, 1,385 |
 | detector (outside CI) | reference buffer, detector and output buffer, 200 points a ring cycle, `make wireload` on de6833a | tt, ss, ff | 611.7, 611.5, 619.2 |
 | skew (outside CI) | the 4 and 2 GHz bands and bands 63 and 64, on f4d690d | tt, ss, ff | 764, 1,078, 668 |
 | mismatch (outside CI) | fine steps of band 0 over 20 seeds, one worker, `make wireload` on de6833a | tt | see `doc/wireload.md` |
 
-CPU is the kernel's user and system time of the ngspice processes (and, for the logic bench, of Icarus). The figures above are from the sign-off run of `.ci/run` on a clean clone of commit de6833a, confined to two cores (`taskset -c 0,1`) with an empty HOME, while `make wireload` used the machine's other six cores. That run's sign-off spec step took 3,331 s, its four planted faults 646 s, and the whole `.ci/run` 4,010 s (66.8 minutes), against 100; it ended in SIGNOFF OPEN. The eight-core wall time was not measured. The line bench keeps within its 8 CPU-minutes at tt and ff and takes 10.2 at ss, and the counter, detector and skew benches, which are outside CI, take 10 to 30 CPU-minutes a corner. `make wireload` on de6833a ran 45 benches on six cores in 102 minutes of wall time beside the sign-off run, and its runs' CPU is in `doc/wireload.md`.
+CPU is the kernel's user and system time of the ngspice processes (and, for the logic bench, of Icarus). The figures above are from the sign-off run of `.ci/run` on a clean clone of commit a5cd241, confined to two cores (`taskset -c 0,1`) with an empty HOME, while other work used the machine's other six cores. That run's sign-off spec step took 4,152 s, its four planted faults 507 s, and the whole `.ci/run` 4,687 s (78.1 minutes), against 100; it ended in SIGNOFF OPEN. The eight-core wall time was not measured. The model bench takes 19 to 25 CPU-minutes a corner, most of it in the capture sweep and the early capture trials on the whole top. The counter, detector and skew benches, which are outside CI, take 10 to 30 CPU-minutes a corner.
 
 The figures of earlier runs, before the parasitics, are in the history of this file (commit ba1c593: line 694 to 882 s a corner, loop 3,294 s).
 
