@@ -150,7 +150,7 @@ The model bench's bisection returned its 20 ps lower bound at ss as clean withou
 
 The table ran slow of the top because of the time-step cap, not the lumped taps. At 50 points a cycle trap integration made the ring deck's period about 0.23% long (ss band 1 fine 42: 250.92 ps at a 5.11 ps cap, 250.35 ps at 2.5 ps, 250.21 ps at 1.25 ps, and 250.29 ps on the whole top at 2.5 ps). The lumped taps add 0.06 ps at ss and 0.006 ps at tt. The model bench's table, the loop bench's preset search and the capture bench's codes now run at the top's 2.5 ps cap, and the model bench compares its table with the top's free run at the 4 GHz code (a row table_error of the project's own). The line bench's own figures keep 50 points a cycle, which leaves its periods about 0.23% long. Between the bands it holds, the short table is still off the top at the 4 GHz code, by 1.78 fine codes at tt and 4.21 at ff (model bench outside CI on 95848eb's circuits, transistors). With both ends of the 4 GHz band added to the table the error fell to 0.37 and 0.11 codes, but the band bank's fit then carries a residual at that band, and the relock from 8 to 16 at tt took two band moves and 2.59 µs against 2 µs (1.68 µs on the same table without the ends, cocotb against parameter sets made from that run's table). The ends were first left out for that reason. With the relock rules above they went back in, and at ss the ends alone then left the table 1.18 codes off (0.49 without them), because the fine shape came from band 32: at band 1 fine 43 the table read 250.008 ps against the top's 249.835 ps. Taking the fine shape from codes 31 and 32 of the 4 GHz band itself did not help at ss (1.22 codes, 0.376 and 0.148 at tt and ff, model bench outside CI on 5b25534). Single settings of band 1 at ss (outside CI, transistors, 2.5 ps cap) showed two parts. The ring deck reads fine 43 at 249.933 ps and the whole top at 249.815 ps, so the lumped taps now put 0.118 ps on the deck there, twice what they did before the complementary select. And the six binary weights could not hold the varactor's bow: the step is 0.144 ps a code below the MSB and 0.150 above it, so weights fitted to codes 0, 31, 32 and 63 read fine 43 at 250.014 ps where the deck's own chord gives 249.953 ps. The model bench now runs the 4 GHz band's four codes on the whole top, and the fine shape weights the five low bits separately with the MSB off and on, which holds all four codes. The table then read 0.07, 0.03 and 0.04 codes off the top's free run at tt, ss and ff (model bench outside CI on 10df1bc, transistors). The datasheet had put the 0.7 ps between the ring deck and the top at tt on the lumped taps, which was wrong.
 
-Two things seen on the way bear on the first-cycle offsets of DR-35, and neither is verified as their cause. The first captured edge's delay after ref_in depends on how long the ring waited for it: after a 25 ps wait p0 came about 1 ps later than after a 2 ps wait at tt (0.85 ps at tt, about 2 ps at ss and 0.25 ps at ff for the first restart after a free run). And the band bank's floating plates drift after the start from rails, so cycles 8 to 20 run 0.12, 0.23 and 0.05 ps a period short of the settled ring at tt, ss and ff. The capture sweep therefore places its references from a free run past its first 32 cycles and judges each case on the free period measured after the injection.
+Two things seen on the way bear on the first-cycle offsets of DR-35, and neither is verified as their cause. The first captured edge's delay after ref_in depends on how long the ring waited for it: after a 25 ps wait p0 came about 1 ps later than after a 2 ps wait at tt (0.85 ps at tt, about 2 ps at ss and 0.25 ps at ff for the first restart after a free run). And the band bank's floating plates drift after the start from rails, so cycles 8 to 20 run 0.12, 0.23 and 0.05 ps a period short of the settled ring at tt, ss and ff. The capture sweep therefore places its references from a free run past its first 32 cycles and judges each case on the free period measured after the injection. On the complementary select the loop bench's first injected cycle ran 1.51 ps over the preset's free run at ss (20.86 against 19.35 ps) and 0.17 ps over at ff (19.68 against 19.51 ps), where on de6833a it ran 1.49 ps under at ss (benches/loop.py on 1e8c7ae, transistors, outside CI). The sign at ss and the size at both corners match the later first capture after a long wait, but no run separates that from the plates' drift, so the cause stays open (first-deviation-table).
 
 ## Operating point of the top lost with KLU after the select change
 With the complementary select the model bench's free run of the top at ss (no reference edge, inj_en low) found no operating point with KLU at any cap, where ngspice's own sparse solver did. Every run of the top (capture, skew, loop, and the line bench's whole-top sweep) now runs once more without KLU when every cap has stopped. The skew deck's stand-in select was also released at refi's own fall, which with the faster 12-fin sel driver turned the reference branch off under the injected edge and read +13.0 ps at tt; released 25, 50, 75 or 100 ps later it read −1.61 ps every time, and 50 ps was kept.
