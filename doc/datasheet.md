@@ -171,7 +171,7 @@ On the re-sized circuits, tt in the two-core sign-off run of de6833a, and ss and
 | Jitter run: cap (ps), CPU (s) | 1.25, 738.2 | 1.25, 720.4 | 1.25, 759.1 | |
 | Preset table and skew run CPU (s) | 353.7, 122.5 | 283.1, 140.4 | 385.4, 195.2 | |
 
-On the complementary select, in the two-core sign-off run of a5cd241 at tt (transistors, the model where named): preset band 17 fine 35, first injected deviation 20.41 ps, lock in 17 reference cycles (model 17, settling difference 0%), no count error, no sign error, no missed capture, 3.24 ps pp of deterministic jitter, 49.39% duty, 1.518 mW, static skew −1.68 ps at band 17, and a spread of 0.33 ps in the injected edge's delay after ref_in over the judged window (the project's row edge_delay_spread, at most 1 ps). d_cosim gave 7 reports, the largest gap 0.58 ps against a decision margin of 130.6 ps. The ss and ff columns above were run before the complementary select.
+On the complementary select, in the two-core sign-off run of a5cd241 at tt (transistors, the model where named): preset band 17 fine 35, first injected deviation 20.41 ps, lock in 17 reference cycles (model 17, settling difference 0%), no count error, no sign error, no missed capture, 3.24 ps pp of deterministic jitter, 49.39% duty, 1.518 mW, static skew −1.68 ps at band 17, and a spread of 0.33 ps in the injected edge's delay after ref_in over the judged window (the project's row edge_delay_spread, at most 1 ps). d_cosim gave 7 reports, the largest gap 0.58 ps against a decision margin of 130.6 ps. The ss and ff columns above were run before the complementary select. On it, `benches/loop.py` at ss and ff outside CI (commit 1e8c7ae, transistors, the model where named) gave: preset band 1 fine 36 and band 42 fine 35, first injected deviation 20.86 and 19.68 ps, lock in 18 and 17 cycles (model 17 and 18), no count error, 6 and 0 sign errors, no missed capture, 8.24 and 4.75 ps pp of deterministic jitter, 49.31 and 49.32% duty, 1.081 and 2.221 mW, static skew −4.12 and +0.15 ps, and an injected-edge delay spread of 0.43 and 0.34 ps (1,846 and 2,103 s of CPU, 1,863 and 2,117 s of wall time). At ss the static skew puts the lock point near −7.5 ps, and the fast gear's hunt over three codes there counts as sign errors (`signoff/pending`, correction_sign).
 
 At ss the first injected cycle is 1.5 ps shorter than the whole top's free run at the preset code predicts, like the offset at ff that DR-35 names, so the bench's 20 ± 2 ps check fails there, and the model, which starts from the free run, locks four cycles later than the transistors. The jitter run at ss starts in the automatic gear, whose hunt missed 3 captures against the 20 ps early capture limit there and sets the 8.78 ps. Both wait for the jitter run in the slow gear and the first-deviation check against the table (`signoff/pending`). Before the counter's release was widened, the same bench at ss gave a first deviation of 1.23 ps and 19.7 ps of jitter, because the late release stretched the half cycle after every injection (`doc/failures.md`). At ff the settling run now finishes at the 2.5 ps cap.
 
