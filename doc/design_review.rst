@@ -205,7 +205,7 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
    * - DR-39
      - Band 0 at ss runs at 4.205 GHz without the node plates' share and at 3.374 GHz with doubled wires.
      - high
-     - A band bank switched onto the node by transmission gates, with binary capacitors of a 1.5 fF step, 65-fin stages and 130-fin mux branches, met every line row at 1x and 2x on a working copy (``doc/failures.md``). It is not in the product yet, since the replica, the other benches and the parameter sets were not redone for it.
+     - A band bank switched onto the node by transmission gates, with binary capacitors of a 1.5 fF step, 65-fin stages and 130-fin mux branches, met every line row at 1x and 2x on a working copy (``doc/failures.md``). It is not in the product: carried through the replica, counter, model, logic and loop benches outside CI (commits 799fc01 to 7f8dac8), it leaves the relock at ss at 1.968 µs, three logic-bench cases failing and the skew at ff's 2 GHz band at +3.24 ps, and it has had no sign-off run.
      - Not built in the product (``node-plate-share``, ``wireload-range-ss``, ``logic-rails-ss``). Line bench at 1x in CI and at 2x in ``make wireload`` once it is.
    * - DR-40
      - The loop bench stopped at ss −40 °C 0.665 V with a raw KeyError, and the counter bench was never run at a crossing.
