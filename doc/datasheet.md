@@ -72,7 +72,7 @@ Every bench is a plain ngspice deck under `benches/` with a script that writes t
 | skew (outside CI) | the 4 and 2 GHz bands and bands 63 and 64, on f4d690d | tt, ss, ff | 764, 1,078, 668 |
 | mismatch (outside CI) | fine steps of band 0 over 20 seeds, one worker, `make wireload` on de6833a | tt | see `doc/wireload.md` |
 
-CPU is the kernel's user and system time of the ngspice processes (and, for the logic bench, of Icarus). The figures above are from the sign-off run of `.ci/run` on a clean clone of commit a5cd241, confined to two cores (`taskset -c 0,1`) with an empty HOME, while other work used the machine's other six cores. That run's sign-off spec step took 4,152 s, its four planted faults 507 s, and the whole `.ci/run` 4,687 s (78.1 minutes), against 100; it ended in SIGNOFF OPEN. The eight-core wall time was not measured. The model bench takes 19 to 25 CPU-minutes a corner, most of it in the capture sweep and the early capture trials on the whole top. The counter, detector and skew benches, which are outside CI, take 10 to 30 CPU-minutes a corner.
+CPU is the kernel's user and system time of the ngspice processes (and, for the logic bench, of Icarus). The figures above are from the sign-off run of `.ci/run` on a clean clone of commit a5cd241, confined to two cores (`taskset -c 0,1`) with an empty HOME, while other work used the machine's other six cores. That run's sign-off spec step took 4,152 s, its four planted faults 507 s, and the whole `.ci/run` 4,687 s (78.1 minutes), against 100; it ended in SIGNOFF OPEN. The same `.ci/run` on a clean clone of 6a29230 with all eight cores took 2,290 s (38.2 minutes), also SIGNOFF OPEN. The model bench takes 19 to 25 CPU-minutes a corner, most of it in the capture sweep and the early capture trials on the whole top. The counter, detector and skew benches, which are outside CI, take 10 to 30 CPU-minutes a corner.
 
 The figures of earlier runs, before the parasitics, are in the history of this file (commit ba1c593: line 694 to 882 s a corner, loop 3,294 s).
 
