@@ -129,7 +129,9 @@ def test_the_capture_sweep_is_judged_at_the_slow_and_cold_crossing_alone(spread)
     results = {("model", "ss_cold"): result("model", "ss_cold", {"capture_spread_ps": spread}),
                ("counter", "ss_cold"): result("counter", "ss_cold", {"sel_setup_ps": 36.2})}
     _, crossing, misses = wireload.table(results)
-    row = next(line for line in crossing if "model.capture_spread_ps" in line and "≤ 1" in line)
+    rows = [line for line in crossing if "model.capture_spread_ps" in line]
+    assert len(rows) == 1
+    row = rows[0]
     cells = [cell.strip() for cell in row.split("|")[4:-1]]
     assert cells[0].startswith(f"{spread:.4g}") and cells[1:] == ["not run"] * (len(cells) - 1)
     assert ("model.capture_spread_ps at ss_cold: 1.4" in misses) == (spread > 1)

@@ -44,8 +44,9 @@ LOOP_FIGURES = ("lock_cycles", "count_errors", "sign_errors", "dj_pp_ps", "duty_
 # sweep at the slow and cold one
 CROSSING_BENCHES = ("line", "divider", "detector", "counter", "model")
 CROSSING_ONLY = {"model": ("ss_cold",)}
-CROSSING_FIGURES = ("counter.sel_setup_ps", "counter.sel_release_ps", "model.capture_spread_ps",
-                    "model.capture_flag_errors", "model.early_capture_clean_ps", "detector.skew_ps")
+# unlimited figures shown at the crossings beside the rows (the capture sweep's rows are among those)
+CROSSING_FIGURES = ("counter.sel_setup_ps", "counter.sel_release_ps", "model.early_capture_clean_ps",
+                    "detector.skew_ps")
 
 # bench figures with a limit of the project's own; abs limits bound the magnitude
 OWN_LIMITS = {
