@@ -23,10 +23,10 @@ BAND_BITS, FINE_BITS = 7, 6
 # Rough period model for window lengths only: T0, band step and fine step in ps.
 # Windows are made long enough for the slowest corner, and a window that still
 # holds too few edges fails the bench.
-PERIOD_GUESS = {"tt": (167, 5.2, 0.14), "ss": (239, 8.35, 0.20), "ff": (119.5, 3.2, 0.095),
-                # doubled wires: band 0 ran 1.19 to 1.24 times slower on the re-sized line,
-                # and the band steps within 3% of 1x (band 63 at 512 against 489 ps at tt)
-                "tt_w2": (205, 5.2, 0.15), "ss_w2": (298, 8.35, 0.21), "ff_w2": (143, 3.2, 0.10),
+PERIOD_GUESS = {"tt": (166, 5.0, 0.14), "ss": (236, 7.6, 0.20), "ff": (122, 3.1, 0.095),
+                # doubled wires: band 0 ran 1.05 to 1.07 times slower than at 1x on the
+                # line with transmission-gate band banks, and band 127 about 4% slower
+                "tt_w2": (176, 5.2, 0.15), "ss_w2": (250, 7.9, 0.21), "ff_w2": (128, 3.2, 0.10),
                 # the crossings, scaled from their process corner by the supply, the
                 # temperature and cspread, and kept on the long side
                 "ss_cold": (215, 7.0, 0.17), "ss_cap_low": (245, 8.4, 0.20),
@@ -42,8 +42,8 @@ BAND_STEP_NEAR_4GHZ = {"tt": 4.3, "ss": 6.8, "ff": 2.6, "tt_w2": 4.3, "ss_w2": 6
 # within 0.01 ps from the second one. Window lengths are in guessed cycles. A
 # window needs settle + count + 1 rising edges after its start and the 30 ps
 # that skip the code edge: at most 9 periods and 30 ps for a band window, 5 and
-# 30 ps for a fine window. The guesses are 0.05 ps short at band 0 at tt and run
-# long elsewhere (1 to 1.5% at band 0 at ss and ff, 6 to 11% at band 127), so
+# 30 ps for a fine window. The guesses run 0.2 to 1.9% long at band 0 and 1.5 to 5.5%
+# long at band 127 at the locked corners and their doubled wires, so
 # 9.6 and 5.4 guessed cycles hold them with 60 and 30 ps to spare at the
 # fastest setting, and a window that still holds too few edges fails the bench.
 BAND_WINDOW = dict(settle=4, count=4, cycles=9.6)

@@ -37,7 +37,7 @@ def measured(settings, corner, scale, phase):
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_windows_hold_a_ring_slower_than_its_guess(corner):
-    # the guesses are 0.05 ps short at band 0 at tt; a ring 1% slower still fits
+    # the guesses run long at band 0; a ring 1% slower than its guess still fits
     for group in line.chunks(line.ci_settings(), corner):
         for phase in (0.0, 0.3, 0.7):
             periods = measured(group, corner, 1.01, phase)
@@ -60,6 +60,6 @@ def test_every_corner_has_a_guess_and_an_unknown_one_fails():
         assert line.guess_ps(name, 0, 0) > 100
     # doubled wires run slower than their locked corner
     for name in ("tt", "ss", "ff"):
-        assert line.guess_ps(name + "_w2", 0, 0) > 1.15 * line.guess_ps(name, 0, 0)
+        assert line.guess_ps(name + "_w2", 0, 0) > 1.04 * line.guess_ps(name, 0, 0)
     with pytest.raises(spice.SimulationError, match="nokit"):
         line.guess_ps("nokit", 0, 0)

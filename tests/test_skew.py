@@ -184,8 +184,8 @@ def test_stimulus_runs_the_drive_at_the_ring_period_and_the_reference_at_its_own
 
 
 def test_band_of_a_doubled_wire_corner_is_faster_than_at_its_locked_corner():
-    assert skew.band_for(250e-12, "tt") == 15
-    assert skew.band_for(500e-12, "tt") == 63
+    assert skew.band_for(250e-12, "tt") == 16
+    assert skew.band_for(500e-12, "tt") == 66
     for corner in ("tt", "ss", "ff"):
         for period in (250e-12, 500e-12):
             assert skew.band_for(period, corner + "_w2") < skew.band_for(period, corner)
