@@ -76,7 +76,7 @@ Nrdp rdummy rrn vdd vdd pmos_lvt l=20n nfin=2
 
 * mux drive
 * r1 at 6 fins a side squares up the replica's slow edge. 24 fins on refi give about a 15 ps
-* fall into the mux's 248 fins of gate and the counter's input at band 0; the band replica
+* fall into the mux's 260 fins of gate and the counter's input at band 0; the band replica
 * below slows it with the band as the ring's edge slows.
 Nr1n r1 rsn vss vss nmos_lvt l=20n nfin=6
 Nr1p r1 rsn vdd vdd pmos_lvt l=20n nfin=6
@@ -107,42 +107,83 @@ Cwrefi refi vss {0.15f*wirescale*cspread}
 * band replica on refi
 * The mux passes fb's slow edge later than refi's fast one, and fb slows as the band rises,
 * so without a replica the injected edge sat 4.9 ps early at the 4 GHz band and 12.5 ps
-* early at the 2 GHz band at tt (DR-19). Each band bit switches a capacitor onto refi. The
-* bits are arranged as the band bank's are: each is sized so that its switched part is 2^k
-* times 0.47 fF with the local wire on its bottom plate at 1.5 times its value, so the
-* replica follows the bank's own steps at 1x and 2x wires, carries included (DR-31). At tt
-* 0.27, 0.40 and 0.47 fF behind 18, 24 and 24 fins moved the skew by -2.3, -1.6 and 0.0 ps
-* from the 4 GHz band to the 2 GHz one (skew bench). The
-* switches have about 8 fins a fF, so that their resistance hides none of the capacitor
-* at ss. The gates take the band code lines, as the banks' drivers do.
-Crep0 refi xr0 {0.7258f*cspread}
-Nrep0 xr0 b0 vss vss nmos_lvt l=20n nfin=6
+* early at the 2 GHz band at tt (DR-19). Each band bit switches a capacitor onto refi in
+* the band bank's arrangement: one plate on vss and the other switched onto refi by a
+* transmission gate. Each bit's switched part (C with its plate's 4%, its 0.15 fF wire and
+* the gate's parasitics, wires at 1.5 times their value) is 2^k times 0.422 fF, which is
+* 0.47/2.21 of the bank's own LSB, as the bottom-plate replica was of its bank.
+* The gates have 1 fin a side for each 0.42 fF. At 2 fins the on gates' channel charge made
+* refi's fall slow by 0.193 ps a band at tt against 0.158 with the bottom-plate replica, and
+* 1 fin gives 0.163. The nmos gates take the band code lines, and a local inverter of about
+* a sixth of the gate's fins drives each pmos gate.
+Nrh0n hr0 b0 vss vss nmos_lvt l=20n nfin=1
+Nrh0p hr0 b0 vdd vdd pmos_lvt l=20n nfin=1
+Nrep0n refi b0 xr0 vss nmos_lvt l=20n nfin=1
+Nrep0p refi hr0 xr0 vdd pmos_lvt l=20n nfin=1
+Crep0 xr0 vss {0.09877f*cspread}
+Cplxr0 xr0 vss {0.04*0.09877f*wirescale*cspread}
+Cwhr0 hr0 vss {0.15f*wirescale*cspread}
 Cwxr0 xr0 vss {0.15f*wirescale*cspread}
-Cplxr0 xr0 vss {0.04*0.7258f*wirescale*cspread}
-Crep1 refi xr1 {1.298f*cspread}
-Nrep1 xr1 b1 vss vss nmos_lvt l=20n nfin=10
+
+Nrh1n hr1 b1 vss vss nmos_lvt l=20n nfin=1
+Nrh1p hr1 b1 vdd vdd pmos_lvt l=20n nfin=1
+Nrep1n refi b1 xr1 vss nmos_lvt l=20n nfin=2
+Nrep1p refi hr1 xr1 vdd pmos_lvt l=20n nfin=2
+Crep1 xr1 vss {0.4608f*cspread}
+Cplxr1 xr1 vss {0.04*0.4608f*wirescale*cspread}
+Cwhr1 hr1 vss {0.15f*wirescale*cspread}
 Cwxr1 xr1 vss {0.15f*wirescale*cspread}
-Cplxr1 xr1 vss {0.04*1.298f*wirescale*cspread}
-Crep2 refi xr2 {2.442f*cspread}
-Nrep2 xr2 b2 vss vss nmos_lvt l=20n nfin=20
+
+Nrh2n hr2 b2 vss vss nmos_lvt l=20n nfin=1
+Nrh2p hr2 b2 vdd vdd pmos_lvt l=20n nfin=1
+Nrep2n refi b2 xr2 vss nmos_lvt l=20n nfin=4
+Nrep2p refi hr2 xr2 vdd pmos_lvt l=20n nfin=4
+Crep2 xr2 vss {1.185f*cspread}
+Cplxr2 xr2 vss {0.04*1.185f*wirescale*cspread}
+Cwhr2 hr2 vss {0.15f*wirescale*cspread}
 Cwxr2 xr2 vss {0.15f*wirescale*cspread}
-Cplxr2 xr2 vss {0.04*2.442f*wirescale*cspread}
-Crep3 refi xr3 {4.691f*cspread}
-Nrep3 xr3 b3 vss vss nmos_lvt l=20n nfin=38
+
+Nrh3n hr3 b3 vss vss nmos_lvt l=20n nfin=1
+Nrh3p hr3 b3 vdd vdd pmos_lvt l=20n nfin=1
+Nrep3n refi b3 xr3 vss nmos_lvt l=20n nfin=8
+Nrep3p refi hr3 xr3 vdd pmos_lvt l=20n nfin=8
+Crep3 xr3 vss {2.633f*cspread}
+Cplxr3 xr3 vss {0.04*2.633f*wirescale*cspread}
+Cwhr3 hr3 vss {0.15f*wirescale*cspread}
 Cwxr3 xr3 vss {0.15f*wirescale*cspread}
-Cplxr3 xr3 vss {0.04*4.691f*wirescale*cspread}
-Crep4 refi xr4 {9.166f*cspread}
-Nrep4 xr4 b4 vss vss nmos_lvt l=20n nfin=73
+
+Nrh4n hr4 b4 vss vss nmos_lvt l=20n nfin=3
+Nrh4p hr4 b4 vdd vdd pmos_lvt l=20n nfin=3
+Nrep4n refi b4 xr4 vss nmos_lvt l=20n nfin=16
+Nrep4p refi hr4 xr4 vdd pmos_lvt l=20n nfin=16
+Crep4 xr4 vss {5.528f*cspread}
+Cplxr4 xr4 vss {0.04*5.528f*wirescale*cspread}
+Cwhr4 hr4 vss {0.15f*wirescale*cspread}
 Cwxr4 xr4 vss {0.15f*wirescale*cspread}
-Cplxr4 xr4 vss {0.04*9.166f*wirescale*cspread}
-Crep5 refi xr5 {18.14f*cspread}
-Nrep5 xr5 b5 vss vss nmos_lvt l=20n nfin=145
+
+Nrh5n hr5 b5 vss vss nmos_lvt l=20n nfin=5
+Nrh5p hr5 b5 vdd vdd pmos_lvt l=20n nfin=5
+Nrep5n refi b5 xr5 vss nmos_lvt l=20n nfin=32
+Nrep5p refi hr5 xr5 vdd pmos_lvt l=20n nfin=32
+Crep5 xr5 vss {11.32f*cspread}
+Cplxr5 xr5 vss {0.04*11.32f*wirescale*cspread}
+Cwhr5 hr5 vss {0.15f*wirescale*cspread}
 Cwxr5 xr5 vss {0.15f*wirescale*cspread}
-Cplxr5 xr5 vss {0.04*18.14f*wirescale*cspread}
-Crep6 refi xr6 {36.07f*cspread}
-Nrep6 xr6 b6 vss vss nmos_lvt l=20n nfin=289
+
+Nrh6n hr6 b6 vss vss nmos_lvt l=20n nfin=11
+Nrh6p hr6 b6 vdd vdd pmos_lvt l=20n nfin=11
+Nrep6n refi b6 xr6 vss nmos_lvt l=20n nfin=64
+Nrep6p refi hr6 xr6 vdd pmos_lvt l=20n nfin=64
+Crep6 xr6 vss {22.9f*cspread}
+Cplxr6 xr6 vss {0.04*22.9f*wirescale*cspread}
+Cwhr6 hr6 vss {0.15f*wirescale*cspread}
 Cwxr6 xr6 vss {0.15f*wirescale*cspread}
-Cplxr6 xr6 vss {0.04*36.07f*wirescale*cspread}
+
+* fixed load on refi
+* An off gate shows refi far less than an off bottom-plate switch did (about 12 fF for the
+* whole replica), and refs' delay chain was trimmed against that load. 8.8 fF puts refi's
+* fall within 0.1 ps of the bottom-plate replica's at tt from band 0 to band 64.
+Cfixrefi refi vss {8.8f*cspread}
 
 * wires from doc/floorplan.md; the replica's clock carries the wire of the refs it copies
 Cwirerefi refi vss {refi_length*0.174f*wirescale*cspread}
@@ -163,13 +204,20 @@ Cpgrbias rbias vss {4*cgfin + 2*cgnet}
 Cpgrrn rrn vss {8*cgfin + 2*cgnet}
 Cpgrsn rsn vss {16*cgfin + 2*cgnet}
 Cpgr1 r1 vss {48*cgfin + 2*cgnet}
-Cpgb0 b0 vss {6*cgfin + cgnet}
-Cpgb1 b1 vss {10*cgfin + cgnet}
-Cpgb2 b2 vss {20*cgfin + cgnet}
-Cpgb3 b3 vss {38*cgfin + cgnet}
-Cpgb4 b4 vss {73*cgfin + cgnet}
-Cpgb5 b5 vss {145*cgfin + cgnet}
-Cpgb6 b6 vss {289*cgfin + cgnet}
+Cpgb0 b0 vss {3*cgfin + 2*cgnet}
+Cpgb1 b1 vss {4*cgfin + 2*cgnet}
+Cpgb2 b2 vss {6*cgfin + 2*cgnet}
+Cpgb3 b3 vss {10*cgfin + 2*cgnet}
+Cpgb4 b4 vss {22*cgfin + 2*cgnet}
+Cpgb5 b5 vss {42*cgfin + 2*cgnet}
+Cpgb6 b6 vss {86*cgfin + 2*cgnet}
+Cpghr0 hr0 vss {1*cgfin + cgnet}
+Cpghr1 hr1 vss {2*cgfin + cgnet}
+Cpghr2 hr2 vss {4*cgfin + cgnet}
+Cpghr3 hr3 vss {8*cgfin + cgnet}
+Cpghr4 hr4 vss {16*cgfin + cgnet}
+Cpghr5 hr5 vss {32*cgfin + cgnet}
+Cpghr6 hr6 vss {64*cgfin + cgnet}
 Cpda a vss {4*cdfin + 2*cdnet}
 Cpdrefc refc vss {4*cdfin + 2*cdnet}
 Cpdd1 d1 vss {4*cdfin + 2*cdnet}
@@ -190,13 +238,27 @@ Cpdrsn rsn vss {5*cdfin + 2*cdnet}
 Cpdrdummy rdummy vss {4*cdfin + 2*cdnet}
 Cpdr1 r1 vss {12*cdfin + 2*cdnet}
 Cpdrefi refi vss {48*cdfin + 2*cdnet}
-Cpdxr0 xr0 vss {6*cdfin + cdnet}
-Cpdxr1 xr1 vss {10*cdfin + cdnet}
-Cpdxr2 xr2 vss {20*cdfin + cdnet}
-Cpdxr3 xr3 vss {38*cdfin + cdnet}
-Cpdxr4 xr4 vss {73*cdfin + cdnet}
-Cpdxr5 xr5 vss {145*cdfin + cdnet}
-Cpdxr6 xr6 vss {289*cdfin + cdnet}
+Cpdhr0 hr0 vss {2*cdfin + 2*cdnet}
+Cpdxr0 xr0 vss {2*cdfin + 2*cdnet}
+Cpdrep0 refi vss {2*cdfin + 2*cdnet}
+Cpdhr1 hr1 vss {2*cdfin + 2*cdnet}
+Cpdxr1 xr1 vss {4*cdfin + 2*cdnet}
+Cpdrep1 refi vss {4*cdfin + 2*cdnet}
+Cpdhr2 hr2 vss {2*cdfin + 2*cdnet}
+Cpdxr2 xr2 vss {8*cdfin + 2*cdnet}
+Cpdrep2 refi vss {8*cdfin + 2*cdnet}
+Cpdhr3 hr3 vss {2*cdfin + 2*cdnet}
+Cpdxr3 xr3 vss {16*cdfin + 2*cdnet}
+Cpdrep3 refi vss {16*cdfin + 2*cdnet}
+Cpdhr4 hr4 vss {6*cdfin + 2*cdnet}
+Cpdxr4 xr4 vss {32*cdfin + 2*cdnet}
+Cpdrep4 refi vss {32*cdfin + 2*cdnet}
+Cpdhr5 hr5 vss {10*cdfin + 2*cdnet}
+Cpdxr5 xr5 vss {64*cdfin + 2*cdnet}
+Cpdrep5 refi vss {64*cdfin + 2*cdnet}
+Cpdhr6 hr6 vss {22*cdfin + 2*cdnet}
+Cpdxr6 xr6 vss {128*cdfin + 2*cdnet}
+Cpdrep6 refi vss {128*cdfin + 2*cdnet}
 Cpmina in a {4*cgdfin}
 Cpmarefc a refc {4*cgdfin}
 Cpmad1 a d1 {4*cgdfin}
@@ -219,11 +281,39 @@ Cpmrclkrxn rclk rxn {cgdfin}
 Cpmrrnrdummy rrn rdummy {4*cgdfin}
 Cpmrsnr1 rsn r1 {12*cgdfin}
 Cpmr1refi r1 refi {48*cgdfin}
-Cpmb0xr0 b0 xr0 {6*cgdfin}
-Cpmb1xr1 b1 xr1 {10*cgdfin}
-Cpmb2xr2 b2 xr2 {20*cgdfin}
-Cpmb3xr3 b3 xr3 {38*cgdfin}
-Cpmb4xr4 b4 xr4 {73*cgdfin}
-Cpmb5xr5 b5 xr5 {145*cgdfin}
-Cpmb6xr6 b6 xr6 {289*cgdfin}
+Cpmb0hr0 b0 hr0 {2*cgdfin}
+Cpmb0xr0 b0 xr0 {cgdfin}
+Cpmb0refi b0 refi {cgdfin}
+Cpmhr0xr0 hr0 xr0 {cgdfin}
+Cpmhr0refi hr0 refi {cgdfin}
+Cpmb1hr1 b1 hr1 {2*cgdfin}
+Cpmb1xr1 b1 xr1 {2*cgdfin}
+Cpmb1refi b1 refi {2*cgdfin}
+Cpmhr1xr1 hr1 xr1 {2*cgdfin}
+Cpmhr1refi hr1 refi {2*cgdfin}
+Cpmb2hr2 b2 hr2 {2*cgdfin}
+Cpmb2xr2 b2 xr2 {4*cgdfin}
+Cpmb2refi b2 refi {4*cgdfin}
+Cpmhr2xr2 hr2 xr2 {4*cgdfin}
+Cpmhr2refi hr2 refi {4*cgdfin}
+Cpmb3hr3 b3 hr3 {2*cgdfin}
+Cpmb3xr3 b3 xr3 {8*cgdfin}
+Cpmb3refi b3 refi {8*cgdfin}
+Cpmhr3xr3 hr3 xr3 {8*cgdfin}
+Cpmhr3refi hr3 refi {8*cgdfin}
+Cpmb4hr4 b4 hr4 {6*cgdfin}
+Cpmb4xr4 b4 xr4 {16*cgdfin}
+Cpmb4refi b4 refi {16*cgdfin}
+Cpmhr4xr4 hr4 xr4 {16*cgdfin}
+Cpmhr4refi hr4 refi {16*cgdfin}
+Cpmb5hr5 b5 hr5 {10*cgdfin}
+Cpmb5xr5 b5 xr5 {32*cgdfin}
+Cpmb5refi b5 refi {32*cgdfin}
+Cpmhr5xr5 hr5 xr5 {32*cgdfin}
+Cpmhr5refi hr5 refi {32*cgdfin}
+Cpmb6hr6 b6 hr6 {22*cgdfin}
+Cpmb6xr6 b6 xr6 {64*cgdfin}
+Cpmb6refi b6 refi {64*cgdfin}
+Cpmhr6xr6 hr6 xr6 {64*cgdfin}
+Cpmhr6refi hr6 refi {64*cgdfin}
 .ends ref_buffer

@@ -6,6 +6,8 @@ The analog top of `analog/kolmad.sp` is laid out as five slices of the line side
 
 The areas were first worked out for a line re-sized to 56-fin stages, 112-fin mux devices, a band bank of about 267 fF with a 2.1 fF LSB, a 15 fF fixed load and a 16-fin refi driver. The line as built (`analog/` at the commit that adds this floorplan) has 62-fin stages, 124-fin mux devices, a band bank of 309 fF with a 2.62 fF LSB and switches of about one fin a fF, no fixed load, and a 24-fin refi driver. The band banks therefore take about 16% more area than the table below gives, and the line's slices grow by the same share in height. The wire lengths below were not redone for that, and stay within the few percent that the floorplan's own allowances carry.
 
+The band bank has since moved behind transmission gates, with one plate of every capacitor on VSS, a 1.5 fF step and 3 gate fins a step on each side. A bank now holds 221 fF, which takes 45.1 µm² at 4.9 fF/µm², against 54.4 µm² in the table and 62.9 µm² for the 309 fF bank. Its devices (1,054 fins in 243 gate pitches, 4.6 µm² with the allowance) still fit under the capacitors. The stages grew to 65 fins and the mux devices to 130, which adds about one gate pitch to each stage and 8 to the mux. The band replica in `ref_buffer` switches its capacitors the same way and carries a fixed 8.8 fF on refi, 52.9 fF in all, or 10.8 µm², against 72.5 fF (14.8 µm²) for the bottom-plate replica it replaces. The slices and the left column were not redrawn for these figures.
+
 ## Packing and capacitor density
 
 Devices are packed the way the kit packs its cells. A row is 7.5 M2 tracks of 36 nm, or 270 nm, which is the site height in the kit's standard-cell library, and it holds one n and one p finger of up to 3 fins at every 54 nm gate pitch. The kit's extracted cell netlists show this, for example INVx13 as 13 fingers of 3 fins a side. A device of n fins therefore takes ceil(n/3) fingers. Devices joined by a drain or source net share diffusion and form one cell, and a cell takes the larger of its n and p finger counts plus two gate pitches for its diffusion breaks. This rule gives the widths of the kit's INVx1 (3 pitches), INVx4 (6), INVx13 (15) and NOR2xp33 (4) in its library LEF. One gate pitch of one row is 0.01458 µm². On top of that we allow 30% for well taps, dummy gates at the ends of long finger arrays and local routing. The 30% is an allowance, not something derived.
