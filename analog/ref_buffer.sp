@@ -110,8 +110,11 @@ Cwrefi refi vss {0.15f*wirescale*cspread}
 * early at the 2 GHz band at tt (DR-19). Each band bit switches a capacitor onto refi in
 * the band bank's arrangement: one plate on vss and the other switched onto refi by a
 * transmission gate. Each bit's switched part (C with its plate's 4%, its 0.15 fF wire and
-* the gate's parasitics, wires at 1.5 times their value) is 2^k times 0.422 fF, which is
-* 0.47/2.21 of the bank's own LSB, as the bottom-plate replica was of its bank.
+* the gate's parasitics, wires at 1.5 times their value) is 2^k times 0.358 fF.
+* At 0.422 fF a unit, the bottom-plate replica's share of its bank, the skew was right at
+* tt but 4.8 ps late at the 2 GHz band at ff, because the ff line spends 81 bands between
+* 4 and 2 GHz against 50 at tt and 33 at ss. 0.358 fF a unit with 11 fF fixed below moves
+* that error toward ss's early offset instead (doc/failures.md).
 * The gates have 1 fin a side for each 0.42 fF. At 2 fins the on gates' channel charge made
 * refi's fall slow by 0.193 ps a band at tt against 0.158 with the bottom-plate replica, and
 * 1 fin gives 0.163. The nmos gates take the band code lines, and a local inverter of about
@@ -120,8 +123,8 @@ Nrh0n hr0 b0 vss vss nmos_lvt l=20n nfin=1
 Nrh0p hr0 b0 vdd vdd pmos_lvt l=20n nfin=1
 Nrep0n refi b0 xr0 vss nmos_lvt l=20n nfin=1
 Nrep0p refi hr0 xr0 vdd pmos_lvt l=20n nfin=1
-Crep0 xr0 vss {0.09877f*cspread}
-Cplxr0 xr0 vss {0.04*0.09877f*wirescale*cspread}
+Crep0 xr0 vss {0.0391f*cspread}
+Cplxr0 xr0 vss {0.04*0.0391f*wirescale*cspread}
 Cwhr0 hr0 vss {0.15f*wirescale*cspread}
 Cwxr0 xr0 vss {0.15f*wirescale*cspread}
 
@@ -129,8 +132,8 @@ Nrh1n hr1 b1 vss vss nmos_lvt l=20n nfin=1
 Nrh1p hr1 b1 vdd vdd pmos_lvt l=20n nfin=1
 Nrep1n refi b1 xr1 vss nmos_lvt l=20n nfin=2
 Nrep1p refi hr1 xr1 vdd pmos_lvt l=20n nfin=2
-Crep1 xr1 vss {0.4608f*cspread}
-Cplxr1 xr1 vss {0.04*0.4608f*wirescale*cspread}
+Crep1 xr1 vss {0.3414f*cspread}
+Cplxr1 xr1 vss {0.04*0.3414f*wirescale*cspread}
 Cwhr1 hr1 vss {0.15f*wirescale*cspread}
 Cwxr1 xr1 vss {0.15f*wirescale*cspread}
 
@@ -138,8 +141,8 @@ Nrh2n hr2 b2 vss vss nmos_lvt l=20n nfin=1
 Nrh2p hr2 b2 vdd vdd pmos_lvt l=20n nfin=1
 Nrep2n refi b2 xr2 vss nmos_lvt l=20n nfin=4
 Nrep2p refi hr2 xr2 vdd pmos_lvt l=20n nfin=4
-Crep2 xr2 vss {1.185f*cspread}
-Cplxr2 xr2 vss {0.04*1.185f*wirescale*cspread}
+Crep2 xr2 vss {0.946f*cspread}
+Cplxr2 xr2 vss {0.04*0.946f*wirescale*cspread}
 Cwhr2 hr2 vss {0.15f*wirescale*cspread}
 Cwxr2 xr2 vss {0.15f*wirescale*cspread}
 
@@ -147,8 +150,8 @@ Nrh3n hr3 b3 vss vss nmos_lvt l=20n nfin=1
 Nrh3p hr3 b3 vdd vdd pmos_lvt l=20n nfin=1
 Nrep3n refi b3 xr3 vss nmos_lvt l=20n nfin=8
 Nrep3p refi hr3 xr3 vdd pmos_lvt l=20n nfin=8
-Crep3 xr3 vss {2.633f*cspread}
-Cplxr3 xr3 vss {0.04*2.633f*wirescale*cspread}
+Crep3 xr3 vss {2.155f*cspread}
+Cplxr3 xr3 vss {0.04*2.155f*wirescale*cspread}
 Cwhr3 hr3 vss {0.15f*wirescale*cspread}
 Cwxr3 xr3 vss {0.15f*wirescale*cspread}
 
@@ -156,8 +159,8 @@ Nrh4n hr4 b4 vss vss nmos_lvt l=20n nfin=3
 Nrh4p hr4 b4 vdd vdd pmos_lvt l=20n nfin=3
 Nrep4n refi b4 xr4 vss nmos_lvt l=20n nfin=16
 Nrep4p refi hr4 xr4 vdd pmos_lvt l=20n nfin=16
-Crep4 xr4 vss {5.528f*cspread}
-Cplxr4 xr4 vss {0.04*5.528f*wirescale*cspread}
+Crep4 xr4 vss {4.574f*cspread}
+Cplxr4 xr4 vss {0.04*4.574f*wirescale*cspread}
 Cwhr4 hr4 vss {0.15f*wirescale*cspread}
 Cwxr4 xr4 vss {0.15f*wirescale*cspread}
 
@@ -165,8 +168,8 @@ Nrh5n hr5 b5 vss vss nmos_lvt l=20n nfin=5
 Nrh5p hr5 b5 vdd vdd pmos_lvt l=20n nfin=5
 Nrep5n refi b5 xr5 vss nmos_lvt l=20n nfin=32
 Nrep5p refi hr5 xr5 vdd pmos_lvt l=20n nfin=32
-Crep5 xr5 vss {11.32f*cspread}
-Cplxr5 xr5 vss {0.04*11.32f*wirescale*cspread}
+Crep5 xr5 vss {9.411f*cspread}
+Cplxr5 xr5 vss {0.04*9.411f*wirescale*cspread}
 Cwhr5 hr5 vss {0.15f*wirescale*cspread}
 Cwxr5 xr5 vss {0.15f*wirescale*cspread}
 
@@ -174,16 +177,17 @@ Nrh6n hr6 b6 vss vss nmos_lvt l=20n nfin=11
 Nrh6p hr6 b6 vdd vdd pmos_lvt l=20n nfin=11
 Nrep6n refi b6 xr6 vss nmos_lvt l=20n nfin=64
 Nrep6p refi hr6 xr6 vdd pmos_lvt l=20n nfin=64
-Crep6 xr6 vss {22.9f*cspread}
-Cplxr6 xr6 vss {0.04*22.9f*wirescale*cspread}
+Crep6 xr6 vss {19.08f*cspread}
+Cplxr6 xr6 vss {0.04*19.08f*wirescale*cspread}
 Cwhr6 hr6 vss {0.15f*wirescale*cspread}
 Cwxr6 xr6 vss {0.15f*wirescale*cspread}
 
 * fixed load on refi
 * An off gate shows refi far less than an off bottom-plate switch did (about 12 fF for the
-* whole replica), and refs' delay chain was trimmed against that load. 8.8 fF puts refi's
-* fall within 0.1 ps of the bottom-plate replica's at tt from band 0 to band 64.
-Cfixrefi refi vss {8.8f*cspread}
+* whole replica), and refs' delay chain was trimmed against that load. 8.8 fF put refi's
+* fall within 0.1 ps of the bottom-plate replica's at tt from band 0 to band 64 with the
+* 0.422 fF unit; the smaller unit takes 11 fF, which holds the 4 GHz band at tt.
+Cfixrefi refi vss {11f*cspread}
 
 * wires from doc/floorplan.md; the replica's clock carries the wire of the refs it copies
 Cwirerefi refi vss {refi_length*0.174f*wirescale*cspread}

@@ -6,7 +6,7 @@ The analog top of `analog/kolmad.sp` is laid out as five slices of the line side
 
 The areas were first worked out for a line re-sized to 56-fin stages, 112-fin mux devices, a band bank of about 267 fF with a 2.1 fF LSB, a 15 fF fixed load and a 16-fin refi driver. The line as built (`analog/` at the commit that adds this floorplan) has 62-fin stages, 124-fin mux devices, a band bank of 309 fF with a 2.62 fF LSB and switches of about one fin a fF, no fixed load, and a 24-fin refi driver. The band banks therefore take about 16% more area than the table below gives, and the line's slices grow by the same share in height. The wire lengths below were not redone for that, and stay within the few percent that the floorplan's own allowances carry.
 
-The band bank has since moved behind transmission gates, with one plate of every capacitor on VSS, a 1.5 fF step and 3 gate fins a step on each side. A bank now holds 221 fF, which takes 45.1 µm² at 4.9 fF/µm², against 54.4 µm² in the table and 62.9 µm² for the 309 fF bank. Its devices (1,054 fins in 243 gate pitches, 4.6 µm² with the allowance) still fit under the capacitors. The stages grew to 65 fins and the mux devices to 130, which adds about one gate pitch to each stage and 8 to the mux. The band replica in `ref_buffer` switches its capacitors the same way and carries a fixed 8.8 fF on refi, 52.9 fF in all, or 10.8 µm², against 72.5 fF (14.8 µm²) for the bottom-plate replica it replaces. The slices and the left column were not redrawn for these figures.
+The band bank has since moved behind transmission gates, with one plate of every capacitor on VSS, a 1.5 fF step and 3 gate fins a step on each side. A bank now holds 221 fF, which takes 45.1 µm² at 4.9 fF/µm², against 54.4 µm² in the table and 62.9 µm² for the 309 fF bank. Its devices (1,054 fins in 243 gate pitches, 4.6 µm² with the allowance) still fit under the capacitors. The stages grew to 65 fins and the mux devices to 130, which adds about one gate pitch to each stage and 8 to the mux. The band replica in `ref_buffer` switches its capacitors the same way and carries a fixed 11 fF on refi, 47.6 fF in all, or 9.7 µm², against 72.5 fF (14.8 µm²) for the bottom-plate replica it replaces. The slices and the left column were not redrawn for these figures.
 
 ## Packing and capacitor density
 
