@@ -331,13 +331,15 @@ Xdone doneb done vdd vss counter_inv
 * select drivers, sel = arm and not done, and never while inj_en is low
 * The inj_en term keeps a power-up arm state from stalling the ring when no
 * reference edge comes to release it.
-* sel and selb each drive 248 fins of mux gates and the wire to the mux, about 17 fF
-* with their parasitics. selb must fall before refi and rise before fb's next rise,
-* so it takes the tapered path (NAND, 8 fins, 32 fins, fanout about four a stage).
-* sel must only beat fb, which falls after refi, and rising early it would pull p0
-* down before fb rises at ff, so it gets 12 fins straight from the NAND and lands
-* with selb rather than ahead of it. The NAND's stack is 8 fins to carry both; arm is taken from the
-* flop's 2 fin stage, not its 1 fin buffer, to save a gate delay.
+* sel and selb each drive 260 fins of mux gates and the wire to the mux, about 18 fF
+* with their parasitics. selb must fall before refi and rise before fb's next rise, so it
+* takes the tapered path (NAND, 8 fins, 32 fins, fanout about four a stage). sel must only
+* beat fb, which falls after refi, and rising early it would pull p0 down before fb rises
+* at ff, so it gets 12 fins straight from the NAND and lands with selb rather than ahead
+* of it. The NAND's stack is 8 fins to carry both; arm is taken from the flop's 2 fin
+* stage, not its 1 fin buffer, to save a gate delay. These sizes were set for 248 fins of
+* mux gate, and at 260 the counter bench still put selb 55.4 ps ahead of refi at tt and
+* 24.8 ps at ss (4 GHz, N = 16), against 55.1 and 24.6 ps before.
 Nselx1 selx arm sm vss nmos_lvt l=20n nfin=8
 Nselx2 sm doneb sm2 vss nmos_lvt l=20n nfin=8
 Nselx5 sm2 injc vss vss nmos_lvt l=20n nfin=8
