@@ -31,10 +31,13 @@ PERIOD_GUESS = {"tt": (166, 5.0, 0.14), "ss": (236, 7.6, 0.20), "ff": (122, 3.1,
                 # temperature and cspread, and kept on the long side
                 "ss_cold": (215, 7.0, 0.17), "ss_cap_low": (245, 8.4, 0.20),
                 "ff_hot_low": (175, 4.7, 0.14), "ff_cap_high": (142, 3.8, 0.115)}
-# The bands near 4 GHz, where the loop bench looks first, step by less (about
-# 0.81 of the guess's band step at tt, ss and ff, and so at the crossings).
-BAND_STEP_NEAR_4GHZ = {"tt": 4.3, "ss": 6.8, "ff": 2.6, "tt_w2": 4.3, "ss_w2": 6.8, "ff_w2": 2.6,
-                       "ss_cold": 5.7, "ss_cap_low": 6.8, "ff_hot_low": 3.8, "ff_cap_high": 3.1}
+# The bands near 4 GHz, where the loop bench looks first, step by less: 4.2, 5.8
+# and 2.9 ps a band from band 0 to the 4 GHz band (19, 3 and 44) at tt, ss and
+# ff in the model bench's tables on the transmission-gate line. The doubled
+# wires take their locked corner's value, and the crossings are scaled from
+# their process corner as before; neither was measured on this line.
+BAND_STEP_NEAR_4GHZ = {"tt": 4.2, "ss": 5.8, "ff": 2.9, "tt_w2": 4.2, "ss_w2": 5.8, "ff_w2": 2.9,
+                       "ss_cold": 4.9, "ss_cap_low": 5.8, "ff_hot_low": 4.2, "ff_cap_high": 3.5}
 # Each window drops its settling periods and averages the next ones. After a
 # change of the band code the bottom plates of the band switches settle with a
 # time constant of about 1.6 cycles (band 63 to 64 at tt leaves about 0.07 ps in
