@@ -33,10 +33,10 @@ PERIOD_GUESS = {"tt": (166, 5.0, 0.14), "ss": (236, 7.6, 0.20), "ff": (122, 3.1,
                 "ff_hot_low": (175, 4.7, 0.14), "ff_cap_high": (142, 3.8, 0.115)}
 # The bands near 4 GHz, where the loop bench looks first, step by less: 4.2, 5.8
 # and 2.9 ps a band from band 0 to the 4 GHz band (19, 3 and 44) at tt, ss and
-# ff in the model bench's tables on the transmission-gate line. The doubled
-# wires take their locked corner's value, and the crossings are scaled from
-# their process corner as before; neither was measured on this line.
-BAND_STEP_NEAR_4GHZ = {"tt": 4.2, "ss": 5.8, "ff": 2.9, "tt_w2": 4.2, "ss_w2": 5.8, "ff_w2": 2.9,
+# ff in the model bench's tables on the transmission-gate line, and 4.4, 6.3 and
+# 3.0 ps with doubled wires (short ring sweeps to bands 18, 1 and 42). The
+# crossings are scaled from their process corner as before, not measured.
+BAND_STEP_NEAR_4GHZ = {"tt": 4.2, "ss": 5.8, "ff": 2.9, "tt_w2": 4.4, "ss_w2": 6.3, "ff_w2": 3.0,
                        "ss_cold": 4.9, "ss_cap_low": 5.8, "ff_hot_low": 4.2, "ff_cap_high": 3.5}
 # Each window drops its settling periods and averages the next ones. After a
 # change of the band code the bottom plates of the band switches settle with a
