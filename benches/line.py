@@ -27,17 +27,17 @@ PERIOD_GUESS = {"tt": (166, 5.0, 0.14), "ss": (236, 7.6, 0.20), "ff": (122, 3.1,
                 # doubled wires: band 0 ran 1.05 to 1.07 times slower than at 1x on the
                 # line with transmission-gate band banks, and band 127 about 4% slower
                 "tt_w2": (176, 5.2, 0.15), "ss_w2": (250, 7.9, 0.21), "ff_w2": (128, 3.2, 0.10),
-                # the crossings, scaled from their process corner by the supply, the
-                # temperature and cspread, and kept on the long side
-                "ss_cold": (215, 7.0, 0.17), "ss_cap_low": (245, 8.4, 0.20),
-                "ff_hot_low": (175, 4.7, 0.14), "ff_cap_high": (142, 3.8, 0.115)}
+                # the crossings, from short ring sweeps of band 0 fine 0 and band 127
+                # fine 63 on the transmission-gate line, kept about 1.5% long at band 0
+                "ss_cold": (204, 6.4, 0.17), "ss_cap_low": (232, 6.15, 0.20),
+                "ff_hot_low": (158, 3.9, 0.14), "ff_cap_high": (124, 3.6, 0.115)}
 # The bands near 4 GHz, where the loop bench looks first, step by less: 4.2, 5.8
 # and 2.9 ps a band from band 0 to the 4 GHz band (19, 3 and 44) at tt, ss and
 # ff in the model bench's tables on the transmission-gate line, and 4.4, 6.3 and
-# 3.0 ps with doubled wires (short ring sweeps to bands 18, 1 and 42). The
-# crossings are scaled from their process corner as before, not measured.
+# 3.0 ps with doubled wires (short ring sweeps to bands 18, 1 and 42), and 5.2,
+# 5.2, 3.6 and 3.3 ps at the crossings (to bands 6, 2, 16 and 30).
 BAND_STEP_NEAR_4GHZ = {"tt": 4.2, "ss": 5.8, "ff": 2.9, "tt_w2": 4.4, "ss_w2": 6.3, "ff_w2": 3.0,
-                       "ss_cold": 4.9, "ss_cap_low": 5.8, "ff_hot_low": 4.2, "ff_cap_high": 3.5}
+                       "ss_cold": 5.2, "ss_cap_low": 5.2, "ff_hot_low": 3.6, "ff_cap_high": 3.3}
 # Each window drops its settling periods and averages the next ones. After a
 # change of the band code the bottom plates of the band switches settle with a
 # time constant of about 1.6 cycles (band 63 to 64 at tt leaves about 0.07 ps in
