@@ -115,7 +115,7 @@ Cwrefi refi vss {0.15f*wirescale*cspread}
 * tt but 4.8 ps late at the 2 GHz band at ff, because the ff line spends 81 bands between
 * 4 and 2 GHz against 50 at tt and 33 at ss. 0.358 fF a unit with 11 fF fixed below moves
 * that error toward ss's early offset instead (doc/failures.md).
-* The gates have 1 fin a side for each 0.42 fF. At 2 fins the on gates' channel charge made
+* The gates keep 1 fin a side for each 0.422 fF unit. At 2 fins the on gates' channel charge made
 * refi's fall slow by 0.193 ps a band at tt against 0.158 with the bottom-plate replica, and
 * 1 fin gives 0.163. The nmos gates take the band code lines, and a local inverter of about
 * a sixth of the gate's fins drives each pmos gate.
