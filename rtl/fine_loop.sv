@@ -8,8 +8,9 @@
 // the fourth sign change of the detector moves to the slow gear, once the last
 // three turning points of the fast gear's swing span a code and a half (or the code
 // sits at a rail), and parks the accumulator half a slow step from the code
-// boundary nearest the middle of that swing, so the code dithers at once, even
-// when some of the decisions were noisy ones.
+// boundary nearest the middle of that swing. The automatic slow gear starts at
+// 1/8 of a code and halves its step at every fourth sign change down to 1/64, so
+// a park a code off the lock point is walked back in about ten decisions.
 module fine_loop
   import kolmad_pkg::*;
 #(
@@ -29,11 +30,14 @@ module fine_loop
 
   localparam logic [13:0] FAST_STEP = 14'd160;
   localparam logic [13:0] SLOW_STEP = 14'd4;
+  localparam logic [13:0] SETTLE_STEP = 14'd32;
   localparam logic [13:0] TOP = 14'h3fff;
 
   logic [13:0] accumulator;
   logic        slow_auto;
   logic [1:0]  changes;
+  logic [1:0]  settle;
+  logic [1:0]  settle_changes;
   logic        last_bb;
   logic        have_last;
   logic [13:0] turn_last;
@@ -53,7 +57,10 @@ module fine_loop
   logic        shift;
 
   assign slow = gear_force == GEAR_SLOW || (gear_force != GEAR_FAST && slow_auto);
-  assign step = slow ? SLOW_STEP : FAST_STEP;
+  // The forced slow gear steps 1/64 from its first decision.
+  assign step = gear_force == GEAR_SLOW ? SLOW_STEP
+              : gear_force != GEAR_FAST && slow_auto ? SETTLE_STEP >> settle
+              : FAST_STEP;
   assign sign_change = have_last && bb != last_bb;
   assign shift = gear_force != GEAR_FAST && gear_force != GEAR_SLOW && !slow_auto
                  && sign_change && changes == 2'd3 && wide_swing;
@@ -103,6 +110,8 @@ module fine_loop
       accumulator <= {RESET_CODE, 8'd0};
       slow_auto <= 1'b0;
       changes <= 2'd0;
+      settle <= 2'd0;
+      settle_changes <= 2'd0;
       last_bb <= 1'b0;
       have_last <= 1'b0;
       flip <= 1'b0;
@@ -112,6 +121,8 @@ module fine_loop
       accumulator <= {load_code, 8'd0};
       slow_auto <= 1'b0;
       changes <= 2'd0;
+      settle <= 2'd0;
+      settle_changes <= 2'd0;
       have_last <= 1'b0;
       flip <= 1'b0;
     end else if (freeze) begin
@@ -139,6 +150,13 @@ module fine_loop
 
       if (sign_change && !slow_auto && changes != 2'd3)
         changes <= changes + 2'd1;
+
+      // step halving in the automatic slow gear
+      if (sign_change && slow_auto && settle != 2'd3) begin
+        settle_changes <= settle_changes + 2'd1;
+        if (settle_changes == 2'd3)
+          settle <= settle + 2'd1;
+      end
     end
   end
 

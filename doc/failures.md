@@ -165,3 +165,6 @@ The arrangement that hides both shares puts one plate of each band capacitor on 
 3. A 1.7 fF step, 3 fins a step, stages of 68 fins: ss passed (spread 1.482), but at ss with doubled wires the overlap was 9.39%, since the fine span at band 0 fell to 7.04 ps with the wires while the band step rose to 6.38 ps (1.55 fF gave 14.4%).
 
 A 1.5 fF step (1.5, 3.255, 6.764, 13.78, 27.82, 55.9 and 112 fF), 3 gate fins a step on each side, stages of 65 fins and mux branches of 130 then met every line row at 1x and 2x: fmax 6.038, 4.316 and 8.272 GHz at tt, ss and ff and 5.709, 4.049 and 7.884 GHz with doubled wires; fmin 1.299, 0.856 and 1.948 GHz (1.249, 0.822 and 1.878); least overlap 34.7, 31.3 and 36.9% (20.7, 15.9 and 23.8%); largest fine step 0.165, 0.224 and 0.119 ps (0.155, 0.217 and 0.117 ps); band step spread 1.40, 1.45 and 1.33 (1.29, 1.29 and 1.31); no reversal (line bench, transistors, about 500 to 600 s of CPU a corner; ss, tt_w2 and ff_w2 ran on a netlist equal to the cells element by element before they were written out). Its margins are thin (1.2% on range at ss with doubled wires, 0.9 points on overlap there, 2.6% on range_low at ff, spread 1.446 against 1.5 at ss). It is not in the product yet: the band replica on refi, the skew, detector, loop and model benches, the parameter sets and the floorplan's bank area were not redone for it, and the select drivers were sized for 248 fins of mux gates, not 260. On a separate line of commits (799fc01 to 7f8dac8, outside CI, transistors) the replica on refi took the same arrangement, the select drivers kept their sizes at 260 fins (selb 24.8 ps ahead of refi at ss), the model and logic benches were rerun on refitted sets and the loop ran at tt. Every model row and the loop at tt held, but the relock at ss came to 1.968 µs, three logic-bench cases that pass on the product failed on the new sets, and the replica's trim left ff's 2 GHz band at +3.24 ps, so the re-size has not entered the product.
+
+## Lock flag late after the hand-over, third time
+On the parameter sets fitted on the transmission-gate line (model bench outside CI on 9e04351), the logic bench flagged lock 364 and 474 cycles after the NDIV write in the relocks from 9 to 16 at tt (phase 0) and ss (phase 5), 140 and more cycles after the loop had settled, against 96. At tt the lock point lay at code 38.45 of band 19, a code is 2.0 ps a reference cycle at N = 16, and the fast gear's last turns centred the park on the boundary between codes 37 and 38, a code below the one the slow gear had to dither about. At 1/64 of a code a decision and about 70% of the decisions one way, the slow gear needed some 90 decisions to walk the code back, and only then could the 64-cycle lock window see its sign changes. This is the margin that the shared code drivers and the hand-over at ff, N = 8, ran into before: the park is a guess from noisy turns and can be a code off. The automatic slow gear now starts at 1/8 of a code and halves its step at every fourth sign change down to 1/64 (`rtl/fine_loop.sv`), so a code-off park is walked back in about ten decisions, while the forced slow gear, whose bandwidth the model bench measures, steps 1/64 from its first decision. The logic bench then passed both relocks on those sets, and every case on the committed sets.
