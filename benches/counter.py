@@ -15,7 +15,9 @@ FIRST_EDGE = 0.2e-9
 INJ_DELAY = 40e-12
 MUX_DELAY = 10e-12
 # by process; a corner with longer wires or a crossing of the same process runs no faster
-FASTEST_RING_GHZ = {"tt": 6.5, "ss": 5.0, "ff": 8.0}
+# Band 0 at fine 0 from the line bench on the transmission-gate line, rounded up
+FASTEST_RING_GHZ = {"tt": 6.1, "ss": 4.4, "ff": 8.3, "tt_w2": 5.8, "ss_w2": 4.1, "ff_w2": 8.0,
+                    "ss_cold": 5.0, "ss_cap_low": 4.4, "ff_hot_low": 6.5, "ff_cap_high": 8.3}
 # Lock runs at the reference's own period also run with refi falling this far ahead
 # of fb's own fall. Near lock the detector holds refi about 7 ps ahead at ss (capture
 # deck of the top), and a reference 10 ps early adds to that, so 20 ps covers it.
@@ -158,12 +160,11 @@ def release_edges(sel_falls, selb_rises, window=SELECT_PAIR):
 
 
 def fastest_ring_ghz(corner):
-    """The division runs' clock: the fastest ring of the corner's process."""
-    process = spice.corner_settings(corner)["process"]
-    if process not in FASTEST_RING_GHZ:
-        raise MeasurementError(f"no fastest ring clock for corner {corner} (process {process}): "
+    """The division runs' clock: the corner's own fastest ring."""
+    if corner not in FASTEST_RING_GHZ:
+        raise MeasurementError(f"no fastest ring clock for corner {corner}: "
                                "add it to FASTEST_RING_GHZ or give --clock-ghz")
-    return FASTEST_RING_GHZ[process]
+    return FASTEST_RING_GHZ[corner]
 
 
 def least(values):

@@ -166,9 +166,10 @@ def test_corner_without_a_fastest_ring_stops_with_a_plain_message(monkeypatch):
     assert counter.fastest_ring_ghz("tt") == 6.5
 
 
-def test_every_crossing_has_a_fastest_ring():
+def test_every_crossing_and_doubled_wire_corner_has_its_own_fastest_ring():
     for corner in spice.CROSSINGS:
         assert counter.fastest_ring_ghz(corner["name"]) > 0
+    assert counter.fastest_ring_ghz("ss_w2") < counter.fastest_ring_ghz("ss")
 
 
 def test_least_picks_the_smaller_in_either_order_and_nan_wins():
