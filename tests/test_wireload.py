@@ -64,7 +64,6 @@ def test_every_bench_runs_at_both_scales_and_the_crossings():
     assert ("line", "ss_cold") in pairs and ("loop", "ss_cold") not in pairs
     assert ("counter", "ff_hot_low") in pairs
     assert ("model", "ss_cold") in pairs and ("model", "ff_hot_low") not in pairs
-    assert ("loop12", "ss_w2") in pairs and ("loop12", "tt") not in pairs
     assert len(pairs) == len(set(pairs))
 
 

@@ -25,7 +25,6 @@ CROSSING_NAMES = tuple(corner["name"] for corner in spice.CROSSINGS)
 # one thread a run; the heaviest first, so that the long loop runs start at once
 BENCHES = {
     "loop": ["benches/loop.py", "--ratio", "16"],
-    "loop12": ["benches/loop.py", "--ratio", "12"],
     "mismatch": ["benches/mismatch.py", "--workers", "1"],
     "model": ["benches/model_bench.py", "--workers", "1"],
     "offset": ["benches/offset.py", "--workers", "1"],
@@ -35,10 +34,6 @@ BENCHES = {
     "skew": ["benches/skew.py", "--workers", "1"],
     "divider": ["benches/divider.py"],
 }
-# N = 16 lies beyond band 0 at ss with doubled wires, so the loop also runs at 3 GHz there
-RATIO_RUNS = {"loop12": ("ss" + spice.WIRE_SUFFIX,)}
-LOOP_FIGURES = ("lock_cycles", "count_errors", "sign_errors", "dj_pp_ps", "duty_pct", "power_mw",
-                "settle_diff_pct", "preset_band")
 # each block's shortest bench, run at the crossings (the detector bench holds the
 # reference buffer, the mux and the detector), and the model bench's capture
 # sweep at the slow and cold one
@@ -77,8 +72,6 @@ def jobs():
         corners = ("tt", "tt" + spice.WIRE_SUFFIX) if bench == "mismatch" else LOCKED + WIRED
         if bench == "divider":
             corners = ()
-        if bench in RATIO_RUNS:
-            corners = RATIO_RUNS[bench]
         pairs += [(bench, corner) for corner in corners]
         if bench in CROSSING_BENCHES:
             pairs += [(bench, corner) for corner in CROSSING_ONLY.get(bench, CROSSING_NAMES)]
@@ -324,10 +317,6 @@ def write_doc(results):
             "limit, negative for a miss. 'failed' marks a bench that stopped before it printed the figure, and "
             "'not run' a bench that was not run at that corner.", "",
             "## 1x and 2x", ""] + lines + ["", "## Crossings", ""] + crossing + [
-            "", "## Loop at N = 12", "",
-            "| Corner | " + " | ".join(LOOP_FIGURES) + " |", "|---|" + "---|" * len(LOOP_FIGURES)] + [
-            f"| {corner} | " + " | ".join(shown(figure_of(results, bench, corner, name)) for name in LOOP_FIGURES)
-            + " |" for bench, runs in RATIO_RUNS.items() for corner in runs] + [
             "", "## Misses", ""] + ([f"- {miss}" for miss in misses] or ["None."]) + [
             "", "## Runs", ""] + runs
     DOC.write_text("\n".join(text) + "\n")
