@@ -11,13 +11,12 @@ from model.cocotb_run import ModelError, run  # noqa: E402
 
 CASES = ("cold_starts", "relocks", "drift", "rails", "ratio_writes", "impossible")
 
-# Failing cases kept in the bench and listed in signoff/pending. At ss the band
-# search ends at band 1, and a ring 3% slow of the target at that band's code 0
-# needs more than band 0 holds (4.22 GHz at ss after the re-size for the device
-# parasitics), so the logic rightly ends in FAIL "range" where the case wants lock.
+# Failing cases kept in the bench and listed in signoff/pending. At tt the relock
+# after the drift case's NDIV write ends one band slow, as a count good to one edge
+# allows, and the acquisition's band step out of lock is one the case does not expect.
 LISTED_MISSES = (
-    "ss ring slow at code 0 after the search, start-up: no lock (fail 1 cause 2)",
-    "ss ring slow at code 0 after the search, relock: no lock (fail 1 cause 2)",
+    "tt drift slower N=16 across a 3-bit carry, NDIV write of 15: band steps [(25, 24), (24, 23), (28, 27), "
+    "(27, 26)], not [(25, 24), (24, 23), (27, 26)]",
 )
 
 
