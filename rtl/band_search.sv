@@ -142,6 +142,12 @@ module band_search
   logic [7:0] whole_bands;
   logic       too_far;
 
+  // A fast ring's estimate is rounded to the nearest band: landing slow by less
+  // than half a band, the nearly-fast rule below takes the faster neighbour without
+  // another count, so an estimate short by up to half a band costs no count either.
+  logic [23:0] band_units;
+
+  assign band_units = {4'd0, error_magnitude, 4'd0} + (error_negative ? 24'd0 : 24'(band_period >> 1));
   assign whole_bands = quotient[7:0];
   assign too_far = |quotient[23:8];
   assign jumped = error_negative ? $signed({3'b000, band}) - $signed({2'b00, whole_bands}) - 10'sd1
@@ -353,7 +359,7 @@ module band_search
           end
 
           PREDICT: begin
-            begin_divide({4'd0, error_magnitude, 4'd0}, band_period);
+            begin_divide(band_units, band_period);
             step <= PREDICT_JUMP;
           end
 
@@ -404,7 +410,7 @@ module band_search
               end
               finish(1'b0);
             end else begin
-              begin_divide({4'd0, error_magnitude, 4'd0}, band_period);
+              begin_divide(band_units, band_period);
               step <= JUMP;
             end
           end

@@ -168,3 +168,6 @@ A 1.5 fF step (1.5, 3.255, 6.764, 13.78, 27.82, 55.9 and 112 fF), 3 gate fins a 
 
 ## Lock flag late after the hand-over, third time
 On the parameter sets fitted on the transmission-gate line (model bench outside CI on 9e04351), the logic bench flagged lock 364 and 474 cycles after the NDIV write in the relocks from 9 to 16 at tt (phase 0) and ss (phase 5), 140 and more cycles after the loop had settled, against 96. At tt the lock point lay at code 38.45 of band 19, a code is 2.0 ps a reference cycle at N = 16, and the fast gear's last turns centred the park on the boundary between codes 37 and 38, a code below the one the slow gear had to dither about. At 1/64 of a code a decision and about 70% of the decisions one way, the slow gear needed some 90 decisions to walk the code back, and only then could the 64-cycle lock window see its sign changes. This is the margin that the shared code drivers and the hand-over at ff, N = 8, ran into before: the park is a guess from noisy turns and can be a code off. The automatic slow gear now starts at 1/8 of a code and halves its step at every fourth sign change down to 1/64 (`rtl/fine_loop.sv`), so a code-off park is walked back in about ten decisions, while the forced slow gear, whose bandwidth the model bench measures, steps 1/64 from its first decision. The logic bench then passed both relocks on those sets, and every case on the committed sets.
+
+## Relock at ss 32 ns inside its limit on the transmission-gate line
+The model bench on the transmission-gate line (outside CI, on 78e90b7's circuits with the sets now in `tests/cases`) gave a relock of 1.968 µs at ss against 2 µs. The worst case, 16 to 8 at every phase, counted three bands (36, 38 and 39, about 145 cycles a count) before the fine loop could start, because the count's estimate at band 36 was 2.6 band steps of the calibrated mean and the jump took the whole part, 2, where the ring needed 3. A fast ring's estimate is now rounded to the nearest band (`rtl/band_search.sv`). Landing slow by less than half a band, the relock's nearly-fast rule takes the faster neighbour without another count, so rounding costs nothing where the floor was right and saves a count where the estimate was short by up to half a band. Against the same sets the relock became 1.296, 1.368 and 0.768 µs at tt, ss and ff (1.296, 1.968 and 1.256 µs with the floor; `model/figures_test.py` in Icarus, outside CI), and the logic bench gave the same result as before, 461 cases with the one listed miss. On the sets fitted before the transmission-gate line, the ff drift case with an NDIV write then ended its relock one band slow and took the same acquisition step as the tt case below, so that case's expectation is met only by chance of the count at either corner.
