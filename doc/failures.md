@@ -171,3 +171,6 @@ On the parameter sets fitted on the transmission-gate line (model bench outside 
 
 ## Relock at ss 32 ns inside its limit on the transmission-gate line
 The model bench on the transmission-gate line (outside CI, on 78e90b7's circuits with the sets now in `tests/cases`) gave a relock of 1.968 µs at ss against 2 µs. The worst case, 16 to 8 at every phase, counted three bands (36, 38 and 39, about 145 cycles a count) before the fine loop could start, because the count's estimate at band 36 was 2.6 band steps of the calibrated mean and the jump took the whole part, 2, where the ring needed 3. A fast ring's estimate is now rounded to the nearest band (`rtl/band_search.sv`). Landing slow by less than half a band, the relock's nearly-fast rule takes the faster neighbour without another count, so rounding costs nothing where the floor was right and saves a count where the estimate was short by up to half a band. Against the same sets the relock became 1.296, 1.368 and 0.768 µs at tt, ss and ff (1.296, 1.968 and 1.256 µs with the floor; `model/figures_test.py` in Icarus, outside CI), and the logic bench gave the same result as before, 461 cases with the one listed miss. On the sets fitted before the transmission-gate line, the ff drift case with an NDIV write then ended its relock one band slow and took the same acquisition step as the tt case below, so that case's expectation is met only by chance of the count at either corner.
+
+## Band step out of lock after the NDIV write in the tt drift case
+On the sets fitted on the transmission-gate line the logic bench's tt drift case with an NDIV write (16 to 15 after the step across the carry) fails: it expects the band steps (25, 24), (24, 23) and (27, 26) and sees (28, 27) between the last two. After the write the relock counted band 27 fast by more than a band, jumped to 28, and counted 28 fast by less than a band, which a count good to one edge (about 0.4 band near 4 GHz) allows for a band that is slow at fine 0. Injection then started at band 28 with the fine code at 0, the acquisition stepped one band faster eleven cycles later, out of lock, and the loop locked at band 27 before the drift's next step, with no missed injection. This is the relock's designed way out of a count that lands one band slow (`rtl/band_search.sv`), but the case counts every band step taken with injection on and has no place for it, so it stays as a listed miss (`benches/logic.py`, `signoff/pending`).
