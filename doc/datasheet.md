@@ -6,7 +6,7 @@ kolmad is a multiplying DLL for the PHY of a wide stacked-memory interface. It t
 
 The ASAP7 cards carry no junctions and no fringe capacitance, so every hand-written cell now carries lumped capacitors by fins and by net, fitted to the kit's extracted cell netlists: 0.018 fF a fin on a gate, 0.0115 fF a fin from gate to drain and 0.0075 fF a fin on a diffusion node off the rails, and 0.031 fF (gate) and 0.027 fF (diffusion) a net for the n devices and again for the p devices on it. The parasitics bench (`benches/parasitics.py`, bench `parasitics`) drives each cell beside its kit counterpart through a source resistance with 25 ps edges and compares the charge they take. At tt, ss and ff (transistors, runs outside CI on the working tree of this re-size) the input, output and switched capacitance of every pair agrees within 7.5% (row `cell_parasitics`, at most 10%); the varactor unit switches 65.0 aF against the kit NOR2xp33's 62.3 aF at tt, where the bare schematic unit switched 33 aF. The output-to-input part alone misses by up to 22% on the smallest gates (INVxp33, NAND2xp33, NOR2xp33), since the kit couples the pin next to the output more than the other, which no rule by fins and nets can carry. It is printed as `worst_miller_error_pct` and listed in `signoff/pending`. The bench takes 4.5 to 5.7 s of CPU a corner.
 
-`doc/floorplan.md` gives the analog top's floorplan and its long nets, with wire capacitance from the ASAP7 platform's RC settings of the OpenROAD flow scripts. Each long net's wire is a capacitor in the block that drives it, with its length as an instance parameter (p0 to p4 at 17.5 to 26.9 µm and 0.16 fF/µm, refi 3.8 µm, refs 2.6 µm, sel 6.1 µm, clk_out 2.0 µm), and each band bit's bottom plate carries 4% of its capacitor. None needs series resistance. The node plate's 4% is not in the schematic yet (`signoff/pending`, node-plate-share).
+`doc/floorplan.md` gives the analog top's floorplan and its long nets, with wire capacitance from the ASAP7 platform's RC settings of the OpenROAD flow scripts. Each long net's wire is a capacitor in the block that drives it, with its length as an instance parameter (p0 to p4 at 17.5 to 26.9 µm and 0.16 fF/µm, refi 3.8 µm, refs 2.6 µm, sel 6.1 µm, clk_out 2.0 µm), and each band capacitor carries 4% of its value to ground on each plate. None needs series resistance. The bottom-plate bank of the re-size below carried the bottom plate's share alone, and the bank behind transmission gates that replaced it hides both (next section).
 
 With both in, the line was re-sized once. The varactor's switched charge doubled, so the stages went from 28 to 62 fins (124 in the mux) and the band bank from 1.04 fF to 2.62 fF a step. Each band bit is sized so that its switched capacitance C²/(C + C_bottom) is binary with its 0.15 fF bottom-plate wire taken at 1.5 times its value, which by that rule keeps every carry within 9% of the mean at 1× and 7% at 2× wires (DR-31), and every switch has about one fin a fF, the same RC of about 13 ps on every bit, so that the share of a capacitor that the switch's resistance hides is common to all bits (`doc/failures.md`). The fixed load of 10 fF a node is gone. The band replica on refi follows the bank's arrangement at 0.47 fF a band unit behind a 24-fin driver, and the detector clock's delay has two more stages.
 
@@ -28,6 +28,29 @@ The least overlap at ss was 7.7% before (DR-22), and this is the third attempt a
 With the parasitics the counter's small gates slowed more than the ring, whose band code brings it back to 4 GHz. Clocked from p0, sel then rose only about 6 ps ahead of fb at 4 GHz, and the capture flag, which reads sel at refs, missed references in lock (`doc/failures.md`). The counter is now clocked from p3, two ring stages ahead of p0, and p3's wire runs on 10 µm to the counter's clock tap. Its release path was widened (a 4-fin done stack, an 8-fin pull-up on selx and two inverters on refi), because at ss sel was released after fb had risen again and the loop there locked to the wrong code (`doc/failures.md`). The counter bench (`make counter`, outside CI, transistors, on the counter of de6833a) gives no start miss, no lock error and no sel glitch at tt, ss and ff, with sel rising at least 61.2, 31.7 and 81.1 ps ahead of fb falling and released at least 50.0, 30.7 and 64.3 ps ahead of fb rising again (1,427, 1,457 and 1,385 s of CPU). The model bench's bisection of the early capture limit (two-core sign-off run of de6833a, transistors) gives 36.0 ps clean and 41.8 ps lost at tt, 20 ps clean and 29.1 ps lost at ss, and 29.5 ps clean and 80.0 ps lost at ff, against 43.6, 34.2 and at least 48.9 ps before the parasitics. At ss the tap, the arm flop and the sel path take most of the 150 ps between p3 falling and fb falling, so the limit there is what the gates leave. The logic's restart after a band step lands late by construction (DR-32), and the loop's preset is fast.
 
 At ss the mux's own select inverter then put selb 8.2 ps after refi's fall at the 4 GHz band, so the injected edge followed the ring rather than the reference (DR-36, `doc/failures.md`). The counter now drives sel and selb itself, the mux has no select inverter, and the capture flag samples selb on refi's fall (DR-37). The counter bench (outside CI, transistors, on the counter of a2ed8e6, which the product keeps) puts selb's fall 55.1, 24.6, 76.5 and 36.2 ps ahead of refi's fall at tt, ss, ff and ss −40 °C 0.665 V and the release 44.2, 22.4, 58.6 and 31.6 ps ahead of fb's next rise, and at ff, N = 8, sel rises 7.8 ps after fb has risen again. The capture sweep, the flag and the early capture limit are in the model table below, and at ss −40 °C 0.665 V the sweep gave 0.99 ps with no flag error (model bench outside CI on 1e0165a, whose circuits are the product's).
+
+## Band bank behind transmission gates
+
+With the node plate's 4% in as well, the bottom-plate bank ran band 0 at ss at 2.56 GHz with doubled wires (DR-39), and no common scale of drive and banks passed about 2.8 GHz there (`doc/failures.md`). Each band capacitor now has one plate on VSS, and its other plate is switched onto the node by a transmission gate, so an off bit shows the node only the gate's drain side and neither plate's share. The bank steps by 1.5 fF (1.5 to 112 fF, each sized so that its switched part, with its own plate share, its wire and the gate's parasitics, is binary), each gate has 3 fins a step on each side, the stages have 65 fins and the mux branches 130. The band replica on refi switches its capacitors the same way, at 0.358 fF a band unit with 11 fF fixed on refi, and the counter's select drivers keep their sizes for the 260 fins of mux gate.
+
+The line bench on this line (transistors, schematic, pre-layout; `signoff sim signoff/kolmad.toml line` at tt, ss and ff and `benches/line.py --workers 1` at tt_w2, ss_w2 and ff_w2, outside CI, on df4f708):
+
+| Figure | tt | ss | ff | tt, 2× wires | ss, 2× wires | ff, 2× wires | Limit |
+|---|---|---|---|---|---|---|---|
+| Band 0 fine 0 (GHz) | 6.053 | 4.326 | 8.292 | 5.722 | 4.059 | 7.902 | at least 4.0 |
+| Band 127 fine 63 (GHz) | 1.300 | 0.857 | 1.949 | 1.250 | 0.822 | 1.879 | at most 2.0 |
+| Least band overlap (%) | 34.7 | 31.3 | 37.0 | 20.8 | 16.0 | 23.8 | at least 15 |
+| Largest fine step (ps) | 0.168 | 0.225 | 0.118 | 0.153 | 0.218 | 0.111 | at most 0.3 |
+| Smallest fine step (ps) | 0.089 | 0.127 | 0.061 | 0.078 | 0.113 | 0.054 | |
+| Band steps, largest and smallest (ps) | 5.34, 3.82 | 8.39, 5.79 | 3.39, 2.54 | 5.16, 4.00 | 8.01, 6.23 | 3.34, 2.56 | |
+| Band step spread | 1.40 | 1.45 | 1.33 | 1.29 | 1.29 | 1.30 | at most 1.5 (project's own row) |
+| CPU (s), time points | 549.3, 51,937 | 622.6, 61,732 | 507.4, 45,591 | 553.4, 52,903 | 635.4, 62,976 | 499.2, 45,630 | |
+
+No fine code reverses at any of the six. The margins are thin at ss with doubled wires, 1.5% on range and one point of overlap, and the band step spread at ss is 0.05 inside its limit. At the four crossings (`benches/line.py --workers 1` at ss_cold, ss_cap_low, ff_hot_low and ff_cap_high, outside CI, on 799fc01, whose ring cells 927bccc carries unchanged, with the period guesses of 78e90b7) band 0 runs at 4.967, 4.378, 6.441 and 8.202 GHz, band 127 fine 63 at 0.978, 0.981, 1.516 and 1.714 GHz, the least overlap is 28.7, 41.2, 41.5 and 27.0%, the largest fine step 0.191, 0.222, 0.145 and 0.163 ps and the band step spread 1.48, 1.36, 1.32 and 1.45, with no reversal.
+
+The counter bench (`benches/counter.py`, outside CI, transistors) clocks each corner's division runs at that corner's own fastest ring, band 0 rounded up. On the counter of 863fd73 (tt, ss and ss −40 °C 0.665 V) and 43e805f (ff at 8.3 GHz and ss with doubled wires at 4.1 GHz) there is no wrong count, start miss, lock error or sel glitch. selb falls 55.4, 24.8, 76.7 and 36.4 ps ahead of refi at tt, ss, ff and ss −40 °C 0.665 V and 17.3 ps at ss with doubled wires, and the release comes 43.7, 21.7, 58.3, 30.9 and 10.8 ps ahead of fb's next rise. At ff, N = 8, sel rises 8.2 ps after fb has risen again. The release at ss with doubled wires is the thinnest margin of the counter (1,842 s of CPU at ff and 1,919 s at ss with doubled wires).
+
+The static skew of the injected edge on this line (skew bench, transistors, outside CI, on the cells of c3b04b5) is −0.02, −2.61 and +1.29 ps at the 4 GHz band and −0.72, −3.72 and +3.24 ps at the 2 GHz band at tt, ss and ff, and −0.73 and −0.77, −3.23 and −3.48, and +1.38 and +1.24 ps at bands 63 and 64. Against the bottom-plate line tt and ss are better and ff's 2 GHz band is 1.0 ps worse, because the ff line spends 81 bands between 4 and 2 GHz where ss spends 33 (`doc/failures.md`, `signoff/pending` skew-static).
 
 In the sections that follow, figures that name a run before this re-size describe the circuits before it.
 
@@ -80,7 +103,7 @@ The figures of earlier runs, before the parasitics, are in the history of this f
 
 `make wireload` (`tools/wireload.py`) runs every bench with a limited figure at tt, ss and ff with the floorplan's wires and again with every wire doubled, and the line, divider, detector and counter benches at the four crossings of `benches/spice.py` (ss at −40 °C, ff at 125 °C and 0.665 V, and the capacitors 10% low at ss and 10% high at ff), with the model bench's capture sweep at ss −40 °C. It writes `doc/wireload.md`, whose table gives each row's figure at 1× and 2×, its margin and the change, and names the commit of every run. The 1× runs of the line, model and offset benches and of the loop at tt come from the two-core sign-off run of the same commit, de6833a. `doc/wireload.md` has not been run again since, so it predates the complementary select and holds neither the counter nor the capture sweep at the crossings (`signoff/pending`, wireload-rerun). All figures there are transistors, except the model bench's cold start, relock and bandwidths.
 
-At twice the wires the line keeps its overlap (28.8, 22.9 and 35.2% at tt, ss and ff), its fine step (0.162, 0.228 and 0.127 ps) and its band step spread (1.37, 1.38 and 1.39), and band 127 stays below 2 GHz, but band 0 at ss falls to 3.37 GHz against 4.0, so the loop, the offset bench and the model cannot run at 4 GHz there. The static skew of the injected edge moves by −7.1 ps at tt, −11.1 ps at ss and −4.0 ps at ff, because the refs chain's small stages are loaded mostly by their own wires (`doc/failures.md`); at tt the loop then makes 5 code updates away from lock and its jitter is 9.73 ps. The mismatch bench gives 0.107 ps at 1× and 0.109 ps at 2× for its largest fine step, with no reversal, against 0.3 ps. At the four crossings the line bench meets every row (band 0 at 4.43 GHz or more, band 127 at 1.59 GHz or less, overlap 16.4% or more, fine step 0.232 ps or less). What misses is listed in `signoff/pending` under keys beginning with wireload.
+At twice the wires the line keeps its overlap (28.8, 22.9 and 35.2% at tt, ss and ff), its fine step (0.162, 0.228 and 0.127 ps) and its band step spread (1.37, 1.38 and 1.39), and band 127 stays below 2 GHz, but band 0 at ss falls to 3.37 GHz against 4.0, so the loop, the offset bench and the model cannot run at 4 GHz there. The static skew of the injected edge moves by −7.1 ps at tt, −11.1 ps at ss and −4.0 ps at ff, because the refs chain's small stages are loaded mostly by their own wires (`doc/failures.md`); at tt the loop then makes 5 code updates away from lock and its jitter is 9.73 ps. The mismatch bench gives 0.107 ps at 1× and 0.109 ps at 2× for its largest fine step, with no reversal, against 0.3 ps. At the four crossings the line bench meets every row (band 0 at 4.43 GHz or more, band 127 at 1.59 GHz or less, overlap 16.4% or more, fine step 0.232 ps or less). What misses is listed in `signoff/pending` under keys beginning with wireload. These figures are from the bottom-plate line of de6833a. On the transmission-gate line band 0 at ss with doubled wires runs at 4.059 GHz ("Band bank behind transmission gates" above), and `make wireload`, which now runs the loop, offset and model benches at ss with doubled wires at N = 16, has not been run on it.
 
 ## Line
 
@@ -125,27 +148,29 @@ The divider bench (`benches/divider.py`, bench `divider`) clocks the counter thr
 
 The model (`model/`) steps the loop edge by edge: the ring period from T(band, fine) fitted to the model bench's own line table, injection that resets the phase each reference cycle unless the ring is more than the early capture limit slow, the detector with the static skew from the skew run and 1.0 ps rms of noise (the plan's budget, not a simulated figure), the counter, and drift as a period ramp. The table holds every band carry type at fine 0 and bands 0, 32, 64 and 127 at fine 63 from the ring deck, and the 4 GHz band at codes 0, 31, 32 and 63 from the whole top. The fine shape comes from that band, with the five low bits weighted apart below and above the MSB, because the varactor's step grows with the code. The logic runs in Icarus under cocotb against it. The model bench (`benches/model_bench.py`, bench `model`) fits the model at its corner and gives cold start (9 ratios by 8 phases, worst), relock (16 to 8, 8 to 16, 12 to 13 and 9 to 16, by 8 phases, worst, with each relock's band moves printed) and the bandwidth of each gear (a sinusoidal period disturbance of two fine codes, the frequency at 3 dB of loss). It also runs the capture sweep and the early capture trials on the whole top (transistors), and compares the table with the top's free run at the 4 GHz code. `make model` writes the fitted parameters to `tests/cases/model_CORNER.toml`.
 
-From the model bench runs of 10df1bc outside CI (model, fitted at each corner from that bench's own transistor runs; the sets in `tests/cases` are these runs'):
+From the model bench runs of 9b4fca9 outside CI (`signoff sim signoff/kolmad.toml model` at each corner; model, fitted at each corner from that bench's own transistor runs; the sets in `tests/cases` are these runs'). Cold start, relock and the bandwidths are from the same sets against the logic of d42ed58 (`model/figures_test.py` in Icarus), whose slow gear and band search changed after the block runs; with the logic of 9b4fca9 the relock was 1.296, 1.968 and 1.256 µs and cold start 5.252 µs at tt (`doc/failures.md`).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Cold start, worst of 9 ratios by 8 phases (µs) | 6.176 | 5.764 | 5.692 | at most 10 |
-| Relock, worst of 4 changes by 8 phases (µs) | 1.384 | 1.456 | 1.424 | at most 2 |
-| Fast-gear bandwidth (MHz) | 21.14 | 21.98 | 22.61 | at most 25 |
-| Slow-gear bandwidth (MHz) | 0.478 | 0.473 | 0.438 | at most 1 |
-| Static skew at the 4 GHz band (ps, transistors) | −1.61 | −4.02 | +0.06 | |
-| Capture sweep, largest distance from the held delay (ps, transistors) | 0.46 | 0.85 | 0.13 | at most 1 (project's own row) |
+| Cold start, worst of 9 ratios by 8 phases (µs) | 5.244 | 4.752 | 5.564 | at most 10 |
+| Relock, worst of 4 changes by 8 phases (µs) | 1.296 | 1.368 | 0.768 | at most 2 |
+| Fast-gear bandwidth (MHz) | 21.51 | 21.57 | 20.87 | at most 25 |
+| Slow-gear bandwidth (MHz) | 0.516 | 0.494 | 0.491 | at most 1 |
+| Static skew at the 4 GHz band (ps, transistors) | −0.19 | −2.01 | +1.07 | |
+| Capture sweep, largest distance from the held delay (ps, transistors) | 0.49 | 0.71 | 0.14 | at most 1 (project's own row) |
 | Capture flag errors (transistors) | 0 | 0 | 0 | 0 (project's own row) |
-| Early capture limit, largest clean / smallest lost (ps, transistors) | 38.7 / none | 33.3 / 45.4 | 65.3 / none | |
-| Table against the top's free run at the 4 GHz code (fine codes) | 0.07 | 0.03 | 0.04 | at most 0.5 (project's own row) |
-| 4 GHz band and fine code of the sweep | 17, 45 | 1, 44 | 43, 14 | |
-| Model bench CPU (s) | 1,241 | 1,536 | 1,412 | |
+| Early capture limit, largest clean / smallest lost (ps, transistors) | 49.0 / none | 35.5 / 49.5 | 65.1 / none | |
+| Table against the top's free run at the 4 GHz code (fine codes) | 0.04 | 0.24 | 0.04 | at most 0.5 (project's own row) |
+| 4 GHz band and fine step there (ps) | 19, 0.124 | 3, 0.146 | 44, 0.095 | |
+| Model bench CPU (s) | 1,288 | 1,591 | 1,490 | |
+
+The 65-fin stages make half a fine code only 0.05 to 0.07 ps at the 4 GHz band, so the table error at ss, 0.24 codes, is 0.035 ps. Before the transmission-gate line (model bench on 10df1bc) the table read cold start 6.176, 5.764 and 5.692 µs, relock 1.384, 1.456 and 1.424 µs, capture sweep 0.46, 0.85 and 0.13 ps and early capture limits of at least 38.7, 33.3 and at least 65.3 ps.
 
 At tt and ff every early trial was clean up to the band's slowest code, so the limit there is at least the figure given. Against the two-core sign-off run of de6833a (relock 1.700, 1.892 and 1.776 µs, early capture 36.0, 20.0 and 29.5 ps clean), the relock is shorter for the band search's new rules and the four-bit divider (`doc/failures.md`), and at ss the limit is now measured. In the sign-off run of 754a7af, before the p3 wire and the release change, the relock was 1.872 µs at ss; with the wire alone and the old relock rule it was 2.584 µs. Before the parasitics (sign-off run of cf014a6) the table read cold start 6.76, 5.26 and 7.388 µs, relock 1.04, 1.752 and 1.796 µs, and early capture limits of 43.5, 34.2 and at least 48.9 ps.
 
 In the run of 5e34256 before it, the relock at ff was 3.356 µs (16 to 8, phase 0: bands 119, 120, 118, 120, 832 cycles), over its limit. The band search now brackets the target between the bands it has counted (`doc/failures.md`), and the same case takes 449 cycles. The fast gear's hand-over of f2e44c5 (`doc/failures.md`) leaves these figures unchanged: against the same parameter sets, outside CI, cold start, relock and both bandwidths came out the same at all three corners. At ff all three capture runs were clean and all three ran at fine code 63 of band 42: the trials of 65 and 72 ps lie beyond the slowest code of the 4 GHz band, which is 48.9 ps a cycle slow, so the limit there is at least 48.9 ps and the 80 ps is the bisection's starting bound, not a measured loss. The model takes the clean 48.9 ps, the safe side. The bisection now stops when a trial lands on a code it has already run, which saves the two repeated runs at ff: its capture CPU fell from 316.3 s in the run of 5e34256 to 80.6 s.
 
-The logic bench (`benches/logic.py`, bench `logic`, `make logic`) runs `kolmad_ctrl` against the parameter sets of tt, ss and ff in `tests/cases`: cold start at every N over 8 phases, the four relocks over 8 phases, a drift ramp each way through three band steps across a three-bit carry (and the four-bit carry at band 16 at tt) with the capture flag, the missed injections and the earliest injected error checked against the set's capture limit after every step, the same drift with an NDIV write between two steps, the ring slow at code 0 and fast at code 63 after the search at start-up and in relock, NDIV writes of 7, 17, 0 and 40 and valid writes in search, acquisition, relock and band stepping, a ring whose band 0 is too slow for N = 16, and a reset test that fails on any unknown output. A band step in lock restarts the fine code on the fast side of the learned width (45/64 of it toward a faster band, 91/64 toward a slower one, for band steps that spread by up to 1.42), so that the reference lands late, and an NDIV write or a restart clears the width (DR-32). On the committed parameter sets (model bench outside CI on 10df1bc), run outside CI on the logic of the same commit: 461 cases, no failure, no unknown output after reset, no missed injection and 10.7 ps of least capture margin after a band step, 168.3 s of wall time, with two listed misses (`benches/logic.py`, `signoff/pending`), the two rail cases at ss that the range margin leaves in FAIL "range". The ff drift case with an NDIV write and the NDIV write of 9 during band stepping at ff, listed on the parameter sets of 754a7af, pass on these; the 0.45 ps gap that the second one met in the model's band table comes from how the model builds the table and can return with a refit. `tests/rtl/tb_relock.sv` covers the relock's rule for a band that counts a little slow. The fine loop's park at the gear change overflowed 15 bits when the lock point lay at the top rail and parked at code 0 (two ss cases on these sets, `tests/rtl/tb_gear.sv` now covers it).
+The logic bench (`benches/logic.py`, bench `logic`, `make logic`) runs `kolmad_ctrl` against the parameter sets of tt, ss and ff in `tests/cases`: cold start at every N over 8 phases, the four relocks over 8 phases, a drift ramp each way through three band steps across a three-bit carry (and the four-bit carry at band 16 at tt) with the capture flag, the missed injections and the earliest injected error checked against the set's capture limit after every step, the same drift with an NDIV write between two steps, the ring slow at code 0 and fast at code 63 after the search at start-up and in relock, NDIV writes of 7, 17, 0 and 40 and valid writes in search, acquisition, relock and band stepping, a ring whose band 0 is too slow for N = 16, and a reset test that fails on any unknown output. A band step in lock restarts the fine code on the fast side of the learned width (45/64 of it toward a faster band, 91/64 toward a slower one, for band steps that spread by up to 1.42), so that the reference lands late, and an NDIV write or a restart clears the width (DR-32). On the committed parameter sets (model bench outside CI on 9b4fca9), run outside CI on the logic of d42ed58: 461 cases, no failure, no unknown output after reset, no missed injection and 29.3 ps of least capture margin after a band step, 204.7 s of wall time, with one listed miss (`benches/logic.py`, `signoff/pending`): after the NDIV write in the tt drift case the relock ends one band slow, as a count good to one edge allows, and the acquisition's band step out of lock is one the case does not expect (`doc/failures.md`). The two ss rail cases that the range margin used to leave in FAIL "range" now lock. `tests/rtl/tb_relock.sv` covers the relock's rule for a band that counts a little slow. The fine loop's park at the gear change overflowed 15 bits when the lock point lay at the top rail and parked at code 0 (two ss cases on these sets, `tests/rtl/tb_gear.sv` now covers it).
 
 ## Loop
 

@@ -164,13 +164,18 @@ The arrangement that hides both shares puts one plate of each band capacitor on 
 2. A binary 1.814 fF step with 2 gate fins a step: band step spread 1.88 at ss (5.3 ps steps at the fast bands against 9.97 ps at 63 to 64), because the gates hide part of each bit at the fast bands. With 6 fins a step the spread was 1.27, but band 0 at ss slowed to 312.9 ps.
 3. A 1.7 fF step, 3 fins a step, stages of 68 fins: ss passed (spread 1.482), but at ss with doubled wires the overlap was 9.39%, since the fine span at band 0 fell to 7.04 ps with the wires while the band step rose to 6.38 ps (1.55 fF gave 14.4%).
 
-A 1.5 fF step (1.5, 3.255, 6.764, 13.78, 27.82, 55.9 and 112 fF), 3 gate fins a step on each side, stages of 65 fins and mux branches of 130 then met every line row at 1x and 2x: fmax 6.038, 4.316 and 8.272 GHz at tt, ss and ff and 5.709, 4.049 and 7.884 GHz with doubled wires; fmin 1.299, 0.856 and 1.948 GHz (1.249, 0.822 and 1.878); least overlap 34.7, 31.3 and 36.9% (20.7, 15.9 and 23.8%); largest fine step 0.165, 0.224 and 0.119 ps (0.155, 0.217 and 0.117 ps); band step spread 1.40, 1.45 and 1.33 (1.29, 1.29 and 1.31); no reversal (line bench, transistors, about 500 to 600 s of CPU a corner; ss, tt_w2 and ff_w2 ran on a netlist equal to the cells element by element before they were written out). Its margins are thin (1.2% on range at ss with doubled wires, 0.9 points on overlap there, 2.6% on range_low at ff, spread 1.446 against 1.5 at ss). It is not in the product yet: the band replica on refi, the skew, detector, loop and model benches, the parameter sets and the floorplan's bank area were not redone for it, and the select drivers were sized for 248 fins of mux gates, not 260. On a separate line of commits (799fc01 to 7f8dac8, outside CI, transistors) the replica on refi took the same arrangement, the select drivers kept their sizes at 260 fins (selb 24.8 ps ahead of refi at ss), the model and logic benches were rerun on refitted sets and the loop ran at tt. Every model row and the loop at tt held, but the relock at ss came to 1.968 µs, three logic-bench cases that pass on the product failed on the new sets, and the replica's trim left ff's 2 GHz band at +3.24 ps, so the re-size has not entered the product.
+A 1.5 fF step (1.5, 3.255, 6.764, 13.78, 27.82, 55.9 and 112 fF), 3 gate fins a step on each side, stages of 65 fins and mux branches of 130 then met every line row at 1x and 2x: fmax 6.038, 4.316 and 8.272 GHz at tt, ss and ff and 5.709, 4.049 and 7.884 GHz with doubled wires; fmin 1.299, 0.856 and 1.948 GHz (1.249, 0.822 and 1.878); least overlap 34.7, 31.3 and 36.9% (20.7, 15.9 and 23.8%); largest fine step 0.165, 0.224 and 0.119 ps (0.155, 0.217 and 0.117 ps); band step spread 1.40, 1.45 and 1.33 (1.29, 1.29 and 1.31); no reversal (line bench, transistors, about 500 to 600 s of CPU a corner; ss, tt_w2 and ff_w2 ran on a netlist equal to the cells element by element before they were written out). Its margins are thin (1.2% on range at ss with doubled wires, 0.9 points on overlap there, 2.6% on range_low at ff, spread 1.446 against 1.5 at ss). It went into the product at 927bccc, with the band replica on refi moved to the same arrangement (next entry) and the counter's select drivers checked at 260 fins of mux gate. On the product the line bench gave the same figures (`doc/datasheet.md`, "Band bank behind transmission gates"). Two logic-bench cases that the new parameter sets failed, the lock flag late after the hand-over and the relock at ss 32 ns inside 2 µs, were fixed at their causes (entries below).
+
+## Static skew with the transmission-gate replica
+The band replica on refi was first moved to the band bank's arrangement with its share of the bank unchanged (0.422 fF a band unit, gates of 1 fin a side a unit, 8.8 fF fixed, which put refi's fall within 0.1 ps of the bottom-plate replica's at tt). The skew bench then gave −0.68, −4.13 and +1.29 ps at the 4 GHz band and +0.01, −4.03 and +4.79 ps at the 2 GHz band at tt, ss and ff, against −1.6, −4.0 and +0.1 ps and −0.8, −4.4 and +2.2 ps before the re-size (transistors, outside CI, on ad370fc). The ff line now spends 81 bands between 4 and 2 GHz (bands 40 and 121) where tt spends 50 and ss 33, and a replica that adds a fixed capacitance a band slows refi by about the same share of the ring's step at every corner, so it overcorrects most at ff. The detector's flip also moves less with the band at ff (3.5 ps from 4 to 2 GHz against 4.9 ps at tt).
+
+A linear fit over the replica's unit and the fixed load showed that no pair holds ff at its old figures without pushing tt's 2 GHz band past 1.5 ps, so the trim trades them. A trial at 0.9 of the unit with 9.8 fF fixed gave +1.15 and +3.61 ps at ff and −3.44 and −4.16 ps at ss. The product takes 0.85 of the unit (0.358 fF) with 11 fF fixed: −0.02, −2.61 and +1.29 ps at the 4 GHz band and −0.72, −3.72 and +3.24 ps at the 2 GHz band at tt, ss and ff (skew bench at bands 16 and 66, 1 and 34, and 40 and 121, transistors, outside CI, on the cells of c3b04b5, 760, 1,044 and 853 s of CPU). The worst figure at each band is smaller than before, but ff's 2 GHz band is 1.0 ps worse, and ss at both bands and ff at 2 GHz still miss 1.5 ps (`signoff/pending`, skew-static).
 
 ## Lock flag late after the hand-over, third time
-On the parameter sets fitted on the transmission-gate line (model bench outside CI on 9e04351), the logic bench flagged lock 364 and 474 cycles after the NDIV write in the relocks from 9 to 16 at tt (phase 0) and ss (phase 5), 140 and more cycles after the loop had settled, against 96. At tt the lock point lay at code 38.45 of band 19, a code is 2.0 ps a reference cycle at N = 16, and the fast gear's last turns centred the park on the boundary between codes 37 and 38, a code below the one the slow gear had to dither about. At 1/64 of a code a decision and about 70% of the decisions one way, the slow gear needed some 90 decisions to walk the code back, and only then could the 64-cycle lock window see its sign changes. This is the margin that the shared code drivers and the hand-over at ff, N = 8, ran into before: the park is a guess from noisy turns and can be a code off. The automatic slow gear now starts at 1/8 of a code and halves its step at every fourth sign change down to 1/64 (`rtl/fine_loop.sv`), so a code-off park is walked back in about ten decisions, while the forced slow gear, whose bandwidth the model bench measures, steps 1/64 from its first decision. The logic bench then passed both relocks on those sets, and every case on the committed sets.
+On the parameter sets fitted on the transmission-gate line (model bench outside CI on 9b4fca9), the logic bench flagged lock 364 and 474 cycles after the NDIV write in the relocks from 9 to 16 at tt (phase 0) and ss (phase 5), 140 and more cycles after the loop had settled, against 96. At tt the lock point lay at code 38.45 of band 19, a code is 2.0 ps a reference cycle at N = 16, and the fast gear's last turns centred the park on the boundary between codes 37 and 38, a code below the one the slow gear had to dither about. At 1/64 of a code a decision and about 70% of the decisions one way, the slow gear needed some 90 decisions to walk the code back, and only then could the 64-cycle lock window see its sign changes. This is the margin that the shared code drivers and the hand-over at ff, N = 8, ran into before: the park is a guess from noisy turns and can be a code off. The automatic slow gear now starts at 1/8 of a code and halves its step at every fourth sign change down to 1/64 (`rtl/fine_loop.sv`), so a code-off park is walked back in about ten decisions, while the forced slow gear, whose bandwidth the model bench measures, steps 1/64 from its first decision. The logic bench then passed both relocks on those sets, and every case on the committed sets.
 
 ## Relock at ss 32 ns inside its limit on the transmission-gate line
-The model bench on the transmission-gate line (outside CI, on 78e90b7's circuits with the sets now in `tests/cases`) gave a relock of 1.968 µs at ss against 2 µs. The worst case, 16 to 8 at every phase, counted three bands (36, 38 and 39, about 145 cycles a count) before the fine loop could start, because the count's estimate at band 36 was 2.6 band steps of the calibrated mean and the jump took the whole part, 2, where the ring needed 3. A fast ring's estimate is now rounded to the nearest band (`rtl/band_search.sv`). Landing slow by less than half a band, the relock's nearly-fast rule takes the faster neighbour without another count, so rounding costs nothing where the floor was right and saves a count where the estimate was short by up to half a band. Against the same sets the relock became 1.296, 1.368 and 0.768 µs at tt, ss and ff (1.296, 1.968 and 1.256 µs with the floor; `model/figures_test.py` in Icarus, outside CI), and the logic bench gave the same result as before, 461 cases with the one listed miss. On the sets fitted before the transmission-gate line, the ff drift case with an NDIV write then ended its relock one band slow and took the same acquisition step as the tt case below, so that case's expectation is met only by chance of the count at either corner.
+The model bench on the transmission-gate line (outside CI, on 9b4fca9, whose fitted sets are those now in `tests/cases`) gave a relock of 1.968 µs at ss against 2 µs. The worst case, 16 to 8 at every phase, counted three bands (36, 38 and 39, about 145 cycles a count) before the fine loop could start, because the count's estimate at band 36 was 2.6 band steps of the calibrated mean and the jump took the whole part, 2, where the ring needed 3. A fast ring's estimate is now rounded to the nearest band (`rtl/band_search.sv`). Landing slow by less than half a band, the relock's nearly-fast rule takes the faster neighbour without another count, so rounding costs nothing where the floor was right and saves a count where the estimate was short by up to half a band. Against the same sets the relock became 1.296, 1.368 and 0.768 µs at tt, ss and ff (1.296, 1.968 and 1.256 µs with the floor; `model/figures_test.py` in Icarus, outside CI), and the logic bench gave the same result as before, 461 cases with the one listed miss. On the sets fitted before the transmission-gate line, the ff drift case with an NDIV write then ended its relock one band slow and took the same acquisition step as the tt case below, so that case's expectation is met only by chance of the count at either corner.
 
 ## Band step out of lock after the NDIV write in the tt drift case
 On the sets fitted on the transmission-gate line the logic bench's tt drift case with an NDIV write (16 to 15 after the step across the carry) fails: it expects the band steps (25, 24), (24, 23) and (27, 26) and sees (28, 27) between the last two. After the write the relock counted band 27 fast by more than a band, jumped to 28, and counted 28 fast by less than a band, which a count good to one edge (about 0.4 band near 4 GHz) allows for a band that is slow at fine 0. Injection then started at band 28 with the fine code at 0, the acquisition stepped one band faster eleven cycles later, out of lock, and the loop locked at band 27 before the drift's next step, with no missed injection. This is the relock's designed way out of a count that lands one band slow (`rtl/band_search.sv`), but the case counts every band step taken with injection on and has no place for it, so it stays as a listed miss (`benches/logic.py`, `signoff/pending`).
