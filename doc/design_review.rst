@@ -205,8 +205,8 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
    * - DR-39
      - Band 0 at ss runs at 4.205 GHz without the node plates' share and at 3.374 GHz with doubled wires.
      - high
-     - A band bank switched onto the node by transmission gates, with binary capacitors of a 1.5 fF step, 65-fin stages and 130-fin mux branches, met every line row at 1x and 2x on a working copy (``doc/failures.md``). It is not in the product: carried through the replica, counter, model, logic and loop benches outside CI (commits 799fc01 to 7f8dac8), it leaves the relock at ss at 1.968 µs, three logic-bench cases failing and the skew at ff's 2 GHz band at +3.24 ps, and it has had no sign-off run.
-     - Not built in the product (``node-plate-share``, ``wireload-range-ss``, ``logic-rails-ss``). Line bench at 1x in CI and at 2x in ``make wireload`` once it is.
+     - A band bank switched onto the node by transmission gates (one plate on VSS, binary capacitors of a 1.5 fF step, 3 gate fins a step a side), 65-fin stages and 130-fin mux branches. The band replica on refi takes the same arrangement at 0.358 fF a band unit with 11 fF fixed, and the counter clocks each corner's division runs at that corner's own fastest ring (``doc/datasheet.md``, ``doc/failures.md``).
+     - Line bench at tt, ss and ff in CI, and outside CI at tt, ss and ff with doubled wires (``benches/line.py`` on df4f708, transistors): band 0 at 6.053, 4.326 and 8.292 GHz at 1x and 5.722, 4.059 and 7.902 GHz at 2x, band 127 at ff 1.949 GHz, least overlap 31.3% at 1x and 16.0% at 2x, largest fine step 0.225 and 0.218 ps. Counter bench at ff (8.3 GHz) and at ss with doubled wires (4.1 GHz) on 43e805f. Logic bench on the refitted sets: the two ss rail cases lock. ``make wireload`` has not been run on this line (``wireload-rerun``).
    * - DR-40
      - The loop bench stopped at ss −40 °C 0.665 V with a raw KeyError, and the counter bench was never run at a crossing.
      - medium

@@ -141,7 +141,7 @@ The bottom-plate capacitor of bit i is then (0.04 C_i + 0.05 fF) times `wirescal
 
 The price is load at band 0. The off bits add 10.6 fF to every node through their bottom plates and the node side adds 10.7 fF, 21 fF in all at 1× and 42 fF at 2×, where the bank before the parasitics added about 1 fF. With M2 and M6 filled over the bank it would be 53 fF at 1×.
 
-The schematic carries the bottom plates' share but not the node side's. With the node plate's 4% on every node as well (12.4 fF at 309 fF a bank, 13.6 fF with the capacitors 10% high), band 0 would run near 3.5 GHz at ss by the line's sensitivity there (3.8 ps of period for each fF on every node, from two sizing runs at ss with 0 and 6 fF of fixed load, outside CI), against the 4.0 GHz limit. Shielding the node plate with the bottom plate does not help, because at band 0 the off bits pass their bottom plates' load to the node almost whole. What would help is a capacitor that sees less of the substrate (the combs on M4 to M6, with the ring spines moved to M7 alone) or a re-size of the line for the whole share. Until then the node side's share stays open in `signoff/pending`.
+The bottom-plate bank carried the bottom plates' share but not the node side's. With the node plate's 4% on every node as well (12.4 fF at 309 fF a bank, 13.6 fF with the capacitors 10% high), band 0 would have run near 3.5 GHz at ss by the line's sensitivity there, against the 4.0 GHz limit, and a line run with it gave 2.56 GHz at ss with doubled wires. Shielding the node plate with the bottom plate does not help, because at band 0 the off bits pass their bottom plates' load to the node almost whole. The product's bank therefore puts one plate of every capacitor on VSS and switches the other onto the node through a transmission gate, so an off bit shows the node only the gate's drain side and neither plate's share (`analog/band_bank.sp`, and the paragraph on its area above).
 
 Two other arrangements change the picture. If the switches were gathered in a row at the edge of the bank, every bottom plate would add a run from its capacitor to that row at about 0.15 to 0.19 fF/µm, longest for the bits farthest away and no longer in proportion to C. Unit elements of 2.1 fF, each with a switch under it, would carry 0.134 fF each and be equal at any wire load, and their off units would add 16 fF at band 0 in place of the binary bank's 10.6 fF. The band replica in `ref_buffer` uses the same structure at 0.12 fF a unit, where the 0.05 fF strap is 42% of the unit. Its carries would spread from 0.69 to 2.65 units by the same rule, so a replica that follows the bank has to be scaled with it.
 
