@@ -6,7 +6,7 @@
 // down), and the bank gets the integer part. The decision of reference edge k is
 // read at edge k+1 and shows on the code at that same edge. In the automatic gear
 // the fourth sign change of the detector moves to the slow gear, once the last
-// three turning points of the fast gear's swing span a code and a half (or the code
+// three turning points of the fast gear's swing span a code and a quarter (or the code
 // sits at a rail), and parks the accumulator half a slow step from the code
 // boundary nearest the middle of that swing. The automatic slow gear starts at
 // 1/8 of a code and halves its step at every fourth sign change down to 1/64, so
@@ -78,13 +78,15 @@ module fine_loop
   assign top = high_turn > accumulator ? high_turn : accumulator;
   assign bottom = low_turn < accumulator ? low_turn : accumulator;
   assign swing = {1'b0, top} + {1'b0, bottom};
-  // Sign changes that all fall within a code and a half are noise a code or more
-  // from the lock point (at ff, N = 13, four of them at code 10 with the lock
-  // point near code 11; at ff, N = 8, four at codes 24 and 25 with the lock point
-  // near 26.3), and the fast gear goes on until its swing brackets the lock point.
-  // Its own swing spans about two codes. At a rail the swing cannot span a code,
-  // and the lock point is at the rail.
-  assign wide_swing = top - bottom >= 14'd384 || accumulator[13:8] == 6'd0
+  // Sign changes that all fall within less than a code and a quarter are noise a
+  // code or more from the lock point (at ff, N = 8, four at codes 24 and 25 with the
+  // lock point near 26.3), and the fast gear goes on until its swing brackets the
+  // lock point. With the decision read a cycle late its own swing is two steps up
+  // and two down (a code and a quarter) or three and three, and without noise the
+  // first can repeat for ever (ss, N = 16, on transistors), so it must hand over.
+  // A park a code off is walked back by the slow gear's first, larger steps. At a
+  // rail the swing cannot span a code, and the lock point is at the rail.
+  assign wide_swing = top - bottom >= 14'd320 || accumulator[13:8] == 6'd0
                         || accumulator[13:8] == 6'd63;
   // 16 bits: two turns near the top rail add up past 15 bits with the rounding
   assign boundary = 7'(({1'b0, swing} + 16'd256) >> 9);

@@ -14,12 +14,16 @@ module tb_gear;
   int release_edge;
   int boundary;
   int rail_period;
+  int square_from;
 
   // Ring model: slow (bb high) whenever the code that ran during the cycle is at
   // or above the boundary. The code that ran before edge k is the one set at edge k-1.
   function automatic logic detector(input int k);
     if (k < 1 || boundary == 0)
       return 1'b0;
+    // two decisions each way, the fast gear's swing of a code and a quarter
+    if (square_from != 0)
+      return k >= square_from && (k - square_from) % 4 < 2;
     // lock point just past code 63, where only an odd noisy decision reads slow
     if (rail_period != 0)
       return code_after[k - 1] == 6'd63 && k % rail_period == 0;
@@ -91,6 +95,7 @@ module tb_gear;
   initial begin
     boundary = 0;
     rail_period = 0;
+    square_from = 0;
     release_edge = 0;
     bb = 1'b0;
     wait (rst_n === 1'b1);
@@ -168,6 +173,24 @@ module tb_gear;
       if (code_after[e] < 6'd62)
         fail_check($sformatf("code %0d at edge %0d after the gear change at the top rail",
                              code_after[e], e));
+
+    // Without noise the swing can be two steps up and two down for ever, a code and
+    // a quarter, and the fast gear must still hand over at the fourth sign change.
+    rail_period = 0;
+    write_register(ADDR_FINE_OVR, 16'h8000 | 16'd30);
+    wait_edges(3);
+    release_edge = edge_count + 2;
+    square_from = release_edge + 1;
+    write_register(ADDR_FINE_OVR, 16'd30);
+    wait_edges(30);
+    shift_edge = 0;
+    for (int e = release_edge + 1; e <= edge_count && shift_edge == 0; e++)
+      if (gear_after[e] === 1'b1)
+        shift_edge = e;
+    if (shift_edge == 0 || shift_edge > release_edge + 12)
+      fail_check($sformatf("gear change at edge %0d on a swing of two steps each way, released at %0d",
+                           shift_edge, release_edge));
+    square_from = 0;
 
     finish_test("tb_gear");
   end
