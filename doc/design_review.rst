@@ -60,8 +60,8 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
    * - DR-10
      - The fast gear hands over half a code from a boundary, and the slow gear then needs 32 decisions to move the code.
      - medium
-     - The fast gear hands over at the fourth sign change once its last three turning points span a code and a half (or the code is at a rail), and the accumulator is parked half a slow step from the code boundary nearest the middle of those turns, on the side of the last decision, so the code moves on the next decision that repeats it, and noisy decisions a code from the lock point do not leave it there.
-     - ``tests/rtl/tb_gear.sv``; logic bench relocks over 8 phases at tt, ss and ff with the lock flag within 96 cycles of settling (``doc/failures.md``). The loop run at ss from both preset signs is not run.
+     - The fast gear hands over at the fourth sign change once its last three turning points span a code and a quarter (or the code is at a rail), and the accumulator is parked half a slow step from the code boundary nearest the middle of those turns, on the side of the last decision, so the code moves on the next decision that repeats it. The automatic slow gear starts at 1/8 of a code and halves its step at every fourth sign change down to 1/64, so a park that noisy decisions left a code off is walked back in about ten decisions.
+     - ``tests/rtl/tb_gear.sv`` (with a noise-free swing of two steps each way); logic bench relocks over 8 phases at tt, ss and ff with the lock flag within 96 cycles of settling (``doc/failures.md``). The loop run at ss from both preset signs is not run.
    * - DR-11
      - A write of NDIV = 17, 7 or 40 while locked relocks at a wrong ratio with no flag.
      - medium

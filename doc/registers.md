@@ -43,11 +43,11 @@ The reset values are parameters of `kolmad_ctrl` (and of `regs`), so a bench can
 
 ## NDIV
 
-The whole 16-bit write is checked, so 40 is refused rather than read as 8. A value outside 8 to 16 leaves NDIV as it was and sets the fail flag with cause ratio, whether the loop is locked or not; the loop runs on at the ratio it has, and the flag holds until a restart. A valid write in search, acquire, track or relock drops inj_en and lock and enters relock. Once the loop has locked, the band for the new ratio is predicted from the locked band and fine code, whose period is exactly Tref/N, then checked with one 128-cycle count and corrected by that count's own estimate. A band that counts slow by less than 3/4 of the mean band step is left for the next faster band without another count, because the smallest band step is 0.77 of the mean. When a fast and a slow count have one band between them, that band is taken without a count. If the band taken is slow at fine code 0 after all, the band step moves one band faster within eight cycles. Before the first lock it is a full search. The counter takes the new ratio only while inj_en is low on both sides of the edge, and acquisition starts again from fine code 0.
+The whole 16-bit write is checked, so 40 is refused rather than read as 8. A value outside 8 to 16 leaves NDIV as it was and sets the fail flag with cause ratio, whether the loop is locked or not; the loop runs on at the ratio it has, and the flag holds until a restart. A valid write in search, acquire, track or relock drops inj_en and lock and enters relock. Once the loop has locked, the band for the new ratio is predicted from the locked band and fine code, whose period is exactly Tref/N, then checked with one 128-cycle count and corrected by that count's own estimate, rounded to the nearest band when the ring is fast. A band that counts slow by less than 3/4 of the mean band step is left for the next faster band without another count, because the smallest band step is 0.77 of the mean. When a fast and a slow count have one band between them, that band is taken without a count. If the band taken is slow at fine code 0 after all, the band step moves one band faster within eight cycles. Before the first lock it is a full search. The counter takes the new ratio only while inj_en is low on both sides of the edge, and acquisition starts again from fine code 0.
 
 ## Start-up sequence
 
-After reset the state is idle. Setting CTRL.enable starts it: 64 refc cycles of start-up wait, then the band search with injection off and the fine code at 0. A cold search first measures the period a band step adds, from counts at bands 32 and 96 (ratio 8, 256 cycles each, readable in CAL), then halves the band range with windows that grow from 16 to 128 cycles and walks to the slowest band whose ring is still fast. Injection then starts (acquire) and the fine loop runs in the fast gear from code 0 until the slow gear's lock rule holds (track). Without lock for 2048 injected cycles the state goes to fail with cause timeout, a band out of range at either end gives cause range, and fail holds inj_en low until CTRL.restart. In lock, a fine code that the detector pushes against a rail for 16 cycles running steps the band and moves the code by the learnt width (WIDTH); a loop locked at a rail, whose decisions still change sign there, stays in its band. With BAND_OVR on, the wait and the search are skipped and injection starts from the override band.
+After reset the state is idle. Setting CTRL.enable starts it: 64 refc cycles of start-up wait, then the band search with injection off and the fine code at 0. A cold search first measures the period a band step adds, from counts at bands 32 and 96 (ratio 8, 256 cycles each, readable in CAL), then halves the band range with windows that grow from 16 to 128 cycles and walks to the slowest band whose ring is still fast. Injection then starts (acquire) and the fine loop runs in the fast gear from code 0 until the slow gear's lock rule holds (track). The fast gear moves the code 5/8 of a code a decision and hands over to the slow gear at its fourth sign change once its swing spans a code and a quarter. The slow gear then starts at 1/8 of a code a decision and halves its step at every fourth sign change down to 1/64, while a slow gear forced through CTRL.gear steps 1/64 from its first decision. Without lock for 2048 injected cycles the state goes to fail with cause timeout, a band out of range at either end gives cause range, and fail holds inj_en low until CTRL.restart. In lock, a fine code that the detector pushes against a rail for 16 cycles running steps the band and moves the code by the learnt width (WIDTH); a loop locked at a rail, whose decisions still change sign there, stays in its band. With BAND_OVR on, the wait and the search are skipped and injection starts from the override band.
 
 ## Overrides
 
