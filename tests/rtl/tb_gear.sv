@@ -30,6 +30,14 @@ module tb_gear;
     return code_after[k - 1] >= 6'(boundary);
   endfunction
 
+  // first edge in the slow gear after the given one, 0 if none yet
+  function automatic int gear_change_after(input int from);
+    for (int e = from + 1; e <= edge_count; e++)
+      if (gear_after[e] === 1'b1)
+        return e;
+    return 0;
+  endfunction
+
   // Acquire from start towards the boundary and check the gear change and dither.
   task automatic acquire(input int start, input int first_code, output int shift_edge);
     int changes;
@@ -47,10 +55,7 @@ module tb_gear;
       fail_check($sformatf("code %0d two edges after the release from %0d, expected %0d",
                            code_after[release_edge + 2], start, first_code));
 
-    shift_edge = 0;
-    for (int e = release_edge + 1; e <= edge_count && shift_edge == 0; e++)
-      if (gear_after[e] === 1'b1)
-        shift_edge = e;
+    shift_edge = gear_change_after(release_edge);
     if (shift_edge == 0) begin
       fail_check($sformatf("no gear change in 60 edges from code %0d", start));
       return;
@@ -163,10 +168,7 @@ module tb_gear;
     release_edge = edge_count + 2;
     write_register(ADDR_FINE_OVR, 16'd58);
     wait_edges(60);
-    shift_edge = 0;
-    for (int e = release_edge + 1; e <= edge_count && shift_edge == 0; e++)
-      if (gear_after[e] === 1'b1)
-        shift_edge = e;
+    shift_edge = gear_change_after(release_edge);
     if (shift_edge == 0)
       fail_check("no gear change at the top rail");
     for (int e = shift_edge; e <= edge_count; e++)
@@ -183,10 +185,7 @@ module tb_gear;
     square_from = release_edge + 1;
     write_register(ADDR_FINE_OVR, 16'd30);
     wait_edges(30);
-    shift_edge = 0;
-    for (int e = release_edge + 1; e <= edge_count && shift_edge == 0; e++)
-      if (gear_after[e] === 1'b1)
-        shift_edge = e;
+    shift_edge = gear_change_after(release_edge);
     if (shift_edge == 0 || shift_edge > release_edge + 12)
       fail_check($sformatf("gear change at edge %0d on a swing of two steps each way, released at %0d",
                            shift_edge, release_edge));
