@@ -176,28 +176,28 @@ The logic bench (`benches/logic.py`, bench `logic`, `make logic`) runs `kolmad_c
 
 The loop bench (`benches/loop.py`, bench `loop`, `make loop`) runs the whole top on transistors with every module of `rtl/` in d_cosim (Icarus), from preset codes (BAND_OVR and FINE_OVR), which skip the start-up and the search. The preset band comes from ring sweeps of three bands at both fine ends, and the preset code from five codes of the whole top around the interpolated period (five more if the whole top's own slope puts the code outside them). Two transistor runs follow: 40 reference cycles of settling from the 20 ps preset at the 2.5 ps cap, for lock, count and correction sign, and 10 cycles started from the middle of the settled codes in the automatic gear at 1.25 ps (200 points a ring cycle), for the deterministic jitter, duty cycle and power. The model, fitted from the bench's own table and skew run, settles from the same preset, and settle_diff_pct compares its settling with the transistors'. d_cosim reports "XSPICE time is behind vtime" after some reference edges, when ngspice rejects a time point the logic had already run; the bench prints their count and the largest gap, and fails if a gap reaches the least time between a refc edge and a change of bb or capt.
 
-On the band bank behind transmission gates, outside CI (transistors; the model where named): tt by `signoff sim signoff/kolmad.toml loop --corner tt` on df4f708, ss and ff by `benches/loop.py` on 3d108a9, and ss with doubled wires on da64fc6. The loop from preset codes does not run the band search, which is all that d42ed58 changed in between.
+On the band bank behind transmission gates, outside CI (transistors; the model where named): tt, ss and ff by `benches/loop.py` on 7e1bd1b, and ss with doubled wires on da64fc6, whose logic hands over at a code and a half. `signoff sim signoff/kolmad.toml loop --corner tt` on df4f708 gave the same figures at tt.
 
 | Figure | tt | ss | ff | ss, 2× wires | Limit |
 |---|---|---|---|---|---|
 | Preset band, fine; free ring a reference cycle fast (ps) | 19, 28; +20.77 | 2, 45; +20.85 | 44, 7; +19.86 | 0, 27; +19.09 | |
 | First injected deviation (ps) | 20.54 | 20.00 | 19.74 | 18.08 | 20 ± 2 (preset) |
-| Reference cycles to lock | 17 (model 17) | 18 (model 15) | 16 (model 18) | 30 (model 26) | at most 30 |
+| Reference cycles to lock | 17 (model 17) | 20 (model 15) | 16 (model 18) | 30 (model 26) | at most 30 |
 | Intervals whose edge count is not 16 | 0 | 0 | 0 | 0 | 0 |
-| Code moves away from lock while the error exceeds 5 ps | 0 | 4 | 0 | 7 | 0 |
+| Code moves away from lock while the error exceeds 5 ps | 0 | 3 | 0 | 7 | 0 |
 | Captures missed (settling run, jitter run) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | |
 | Deterministic jitter in lock, pp (ps) | 2.07 | 5.91 | 5.31 | 18.79 | at most 10 (stretch 6) |
 | Duty cycle (%) | 49.45 | 49.28 | 49.35 | 49.37 | 45 to 55 (stretch) |
 | Power at 4 GHz (mW) | 1.535 | 1.169 | 2.129 | 1.189 | at most 6 at tt |
-| Settling difference, model against transistors (%) | 0 | 16.7 | 12.5 | 13.3 | at most 20 |
+| Settling difference, model against transistors (%) | 0 | 25 | 12.5 | 13.3 | at most 20 |
 | Spread of the injected edge's delay after ref_in (ps) | 0.31 | 0.39 | 0.34 | 0.38 | at most 1 (project's own row) |
 | Static skew at the loop's band (ps, skew run) | −0.10 | −1.67 | +1.49 | −13.29 | within 1.5 |
-| d_cosim "time is behind" reports, largest gap (ps) | 6, 0.332 | 7, 0.207 | 25, 0.591 | 15, 0.460 | under the decision margin (125.8, 172.8, 96.8 and 198.6 ps) |
-| Settling run: cap (ps), points, CPU (s) | 2.5, 71,608, 1,289.9 | 2.5, 71,647, 1,239.5 | 2.5, 71,634, 1,372.7 | 2.5, 71,621, 1,189.6 | |
-| Jitter run: cap (ps), CPU (s) | 1.25, 768.6 | 1.25, 730.7 | 1.25, 795.5 | 1.25, 678.3 | |
-| Preset table and skew run CPU (s) | 225.5, 121.7 | 211.0, 141.3 | 240.3, 148.1 | 293.3, 198.4 | |
+| d_cosim "time is behind" reports, largest gap (ps) | 6, 0.332 | 6, 0.207 | 25, 0.591 | 15, 0.460 | under the decision margin (125.7, 172.8, 96.8 and 198.6 ps) |
+| Settling run: cap (ps), points, CPU (s) | 2.5, 71,608, 1,182.1 | 2.5, 71,615, 1,141.0 | 2.5, 71,634, 1,258.9 | 2.5, 71,621, 1,189.6 | |
+| Jitter run: cap (ps), CPU (s) | 1.25, 730.1 | 1.25, 705.7 | 1.25, 759.8 | 1.25, 678.3 | |
+| Preset table and skew run CPU (s) | 207.7, 95.8 | 186.9, 138.5 | 216.1, 145.9 | 293.3, 198.4 | |
 
-At ss the fast gear never hands over within the 40 cycles: it hunts over codes 56 to 58 with deviations of −2.6 to −7.8 ps, and four of its moves there count as away from lock. At ss with doubled wires the static skew of −13.3 ps puts the lock point 15 ps off zero deviation, so the loop is judged against a point it does not hold (`signoff/pending`, wireload-skew). The first-cycle offset at ff that DR-35 names, +1.9 ps on the bottom-plate line, is −0.12 ps here.
+At ss the slow gear takes over at 121 ns and dithers between codes 57 and 58, where the injected deviation is −4.9 to −7.7 ps, so the detector's zero in the loop lies about 4.6 ps early of the skew run's −1.67 ps. The model, which takes the skew run's figure, settles five cycles sooner. With the hand-over at a code and a half (3d108a9) the fast gear hunted over codes 56 to 58 to the end of the run, and the bench counted lock at 18 cycles, 4 code moves away from lock and a settling difference of 16.7%. At ss with doubled wires the static skew of −13.3 ps puts the lock point 15 ps off zero deviation, so the loop is judged against a point it does not hold (`signoff/pending`, wireload-skew). The first-cycle offset at ff that DR-35 names, +1.9 ps on the bottom-plate line, is −0.12 ps here.
 
 On the re-sized circuits, tt in the two-core sign-off run of de6833a, and ss and ff in `make wireload` on the same commit outside CI (transistors; the model where named):
 
