@@ -181,4 +181,4 @@ The model bench on the transmission-gate line (outside CI, on 9b4fca9, whose fit
 On the sets fitted on the transmission-gate line the logic bench's tt drift case with an NDIV write (16 to 15 after the step across the carry) fails: it expects the band steps (25, 24), (24, 23) and (27, 26) and sees (28, 27) between the last two. After the write the relock counted band 27 fast by more than a band, jumped to 28, and counted 28 fast by less than a band, which a count good to one edge (about 0.4 band near 4 GHz) allows for a band that is slow at fine 0. Injection then started at band 28 with the fine code at 0, the acquisition stepped one band faster eleven cycles later, out of lock, and the loop locked at band 27 before the drift's next step, with no missed injection. This is the relock's designed way out of a count that lands one band slow (`rtl/band_search.sv`), but the case counts every band step taken with injection on and has no place for it, so it stays as a listed miss (`benches/logic.py`, `signoff/pending`).
 
 ## Fast gear that never handed over at ss
-In the loop bench at ss on the transmission-gate line (`benches/loop.py` on 3d108a9, transistors, outside CI) the fast gear hunted over codes 56 to 58 for the last 18 of the 40 cycles and never handed over. With the decision read a cycle late and no noise on the transistors' decisions, its swing settled into two steps up and two down, which spans a code and a quarter, and the hand-over asked for a code and a half. At tt and ff the swing was three steps each way and the gear changed at 133 ns. The threshold was set at a code and a half to keep noisy turns a code from the lock point from parking the slow gear a code off (the ff, N = 8 entry above), which the slow gear's first steps of 1/8 of a code now walk back, so the hand-over now takes a code and a quarter (`rtl/fine_loop.sv`). `tests/rtl/tb_gear.sv` drives a swing of two decisions each way and fails when the gear does not change within 12 edges of the release. The logic bench gave the same result on the refitted sets (461 cases, the one listed miss), as did cold start, relock and both bandwidths.
+In the loop bench at ss on the transmission-gate line (`benches/loop.py` on 3d108a9, transistors, outside CI) the fast gear hunted over codes 56 to 58 for the last 18 of the 40 cycles and never handed over. With the decision read a cycle late and no noise on the transistors' decisions, its swing settled into two steps up and two down, which spans a code and a quarter, and the hand-over asked for a code and a half. At tt and ff the swing was three steps each way and the gear changed at 133 ns. The threshold was set at a code and a half to keep noisy turns a code from the lock point from parking the slow gear a code off (the ff, N = 8 entry above), which the slow gear's first steps of 1/8 of a code now walk back, so the hand-over now takes a code and a quarter (`rtl/fine_loop.sv`). `tests/rtl/tb_gear.sv` drives a swing of two decisions each way and fails when the gear does not change within 12 edges of the release. The logic bench gave the same result on the refitted sets (461 cases, the one listed miss), as did cold start, relock and both bandwidths. The loop bench on 7e1bd1b then handed over at 121 ns at ss and dithered between codes 57 and 58, and gave the same figures as before at tt and ff (outside CI, transistors).
