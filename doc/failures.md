@@ -131,6 +131,8 @@ The loop bench at ss on the re-sized circuits (make wireload on 4c9018c, outside
 ## Static skew at the 2 GHz bands and at twice the wires
 The skew bench with the band carry runs (outside CI, on the circuits of f4d690d) gave +0.39, −1.49 and +1.21 ps at the 4 GHz band at tt, ss and ff, but −0.92, −4.55 and +2.07 ps at the 2 GHz band, and −6.57 and −12.97 ps at the 4 GHz band at tt and ss with every wire doubled. The band replica tracks the 63 to 64 carry (the skew moves by −0.28, −0.12 and +0.11 ps across it, within the flip's repeatability). Two causes were found by probing the reference buffer's stages. First, the refs chain is built of 1 and 2 fin stages loaded mostly by their own wires and parasitics, and they slow more than the refi path at ss (1.42 against 1.34 times tt) and at doubled wires (11.1 ps against 7.5 ps at tt), while the detector's flip, which moves with fb's edge, slows with the ring. Second, between 4 and 2 GHz the flip moves 0.19, 0.36 and 0.09 ps a band at tt, ss and ff, and the replica gives 0.16, 0.25 and 0.10, so the spread between the bands exceeds the 3 ps that ±1.5 ps allows at ss. A trial on copies of the cells, with refs stages 3 to 6 replaced by two 2-fin stages each loaded by a dummy inverter, gave +1.03, +1.09 and +0.86 ps at 4 GHz and −0.05, −1.92 and +1.81 ps at 2 GHz, and by probes about −1.2 ps at 4 GHz at tt with doubled wires. It was not adopted, because it still misses at 2 GHz at ss and ff. What the figures ask for is a band correction whose step scales like the detector's flip (about 1.9 times tt at ss and 0.5 at ff), for example the replica's capacitance on a small-device node of the replica path, or refi and the detector clock shaped by scaled copies of a ring stage.
 
+A third attempt went after the corner dependence of the band correction (skew bench, transistors, outside CI; each pair below is the skew at the 4 and the 2 GHz band in ps). On d9d63d5 (−0.02/−0.72, −2.61/−3.72 and +1.29/+3.24 at tt, ss and ff) the injected edge has to move between those bands by the detector's flip plus the natural delay, 25.9, 25.5 and 25.8 ps at tt, ss and ff, but the replica on refi moved it by 25.2, 24.4 and 27.7 ps, because behind refi's 24-fin nmos its step at ff is 1.10 times tt's. The trials ran the bench's two band measurements on copies of the reference buffer. A slower edge into refi's driver (r1 at 2 fins) gave +14.64/+14.82 at tt and +11.64/+14.19 at ff and left that ratio at 1.09. With the replica on r1, whose rise its pmos drives, the step came out equal at tt and ff (+27.31/+38.23 and +25.11/+36.31 with r1 at 16 fins a side, about twice the step needed). A copy of the saff's set inverter on rsn, a 4-fin stage and r1 at 32 pmos fins then gave +4.99/+4.36, +4.99/+5.83 and +3.79/+4.26 at tt, ss and ff, so the band change was within 0.83 ps everywhere and what was left was an offset of about 5 ps, as large at ss as at tt. A plain fin of trim in the refs chain moves the skew at ss and ff by 1.8 and 0.86 times its tt amount (the refs driver at 8 fins gave +2.81 and +2.29 at the 4 GHz band at tt and ff), so d4 was made to fall through a device held at a copy of the ring threshold, whose near-threshold current hardly drops at 125 °C. At 6 fins it read +0.88, +1.31 and +1.01 at the 4 GHz band (−2.72 at tt with 4 fins), and with d2 at 1 fin as well −0.57/−0.81, −1.33/−0.86 and −0.23/+0.39. These scratch runs split d3's Miller term between d4 and the stack node, which put refs about 0.5 to 0.9 ps early against the cells' rule. With the rule's terms the bench gave −0.62/−1.16, −1.40/−1.23 and −0.03/+0.35 with a 0.12 fF trim on d2, −1.11/−0.97 at ss with 0.06 fF, and without a trim, on commit 8acb9dc, +0.24/−0.23, +0.79/+0.39 and +0.34/+1.00, which meets all six points (bands 63 and 64: −0.32/+0.01, +1.81/+1.29 and +0.34/+0.13, band 63 at ss running at 1.47 GHz, below the output range). At ss −40 °C 0.665 V the same cell gave −5.35/−10.29 (bands 63 and 64: −11.56/−11.38), against −0.24/−5.07 on d9d63d5 and +6.69/+2.00 with the new mux drive alone, because the starved stage is slowest where the process is slow and cold. It was reverted (5546774) and the cells stay those of d9d63d5: the three locked corners pass, but the slow and cold crossing, which is inside the specification's range, got twice as bad. Two things carry over to a fourth attempt. On a pmos-driven node the replica's step follows the ring's over tt, ss and ff. And at ss −40 °C the flip itself moves 7.3 to 7.5 ps between the bands, against 4.8 at tt and ss and 3.5 at ff, and the band change there was −4.83, −4.70 and −4.94 ps on d9d63d5, with the new mux drive and on 8acb9dc, so neither replica follows it and the crossing needs the detector's slope sensitivity itself to come down (DR-24). The offset, detector, model and loop benches and the doubled wires were not run on 8acb9dc.
+
 ## Counter division at ss with doubled wires
 In `make wireload` on de6833a the counter bench at ss with every wire doubled stopped in its first division run, clocked at 5 GHz, with fewer than two div edges. 5 GHz is the fastest ring at ss with the floorplan's wires, but with doubled wires band 0 runs at 3.37 GHz there. The same bench's division at 3.4 GHz (`--division-only --clock-ghz 3.4`) counted every N from 8 to 16 without an error. The cause of the stop at 5 GHz was not traced, and the bench still clocks every corner of a process at that process's fastest ring.
 
