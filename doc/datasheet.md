@@ -83,19 +83,19 @@ Every bench is a plain ngspice deck under `benches/` with a script that writes t
 
 | Bench | What it runs | Corners | CPU a corner (s) |
 |---|---|---|---|
-| line | the ring with every tap of the top, 84 settings in 3 or 4 runs, caps 2.3 to 12 ps (52,665, 67,491 and 45,709 points) | tt, ss, ff | 407.6, 500.6, 353.1 |
-| loop | preset table (180.1 s) and skew run (98.9 s) of the whole top, settling run at 2.5 ps (1,088.6 s, 71,599 points), jitter run at 1.25 ps (704.5 s, 49,345 points) | tt | 2,072.1 (wall 2,251.9) |
-| model | line table with the 4 GHz band on the whole top (355.5, 498.8, 317.7 s), skew run (81.2, 134.6, 144.6 s), capture sweep (424.4, 442.5, 457.4 s) and early capture trials (283.8, 396.9, 405.8 s), then the RTL against the fitted model | tt, ss, ff | 1,144.9, 1,472.8, 1,325.4 |
-| offset | skew of the injection path over 20 seeds, two workers | tt | 356.7 |
-| divider | counter clocked at the corner's fastest ring, N = 16 | tt, ss, ff | 67.1, 75.9, 54.3 |
-| parasitics | the hand-written cells beside the kit's extracted cells | tt, ss, ff | 3.0, 3.1, 3.2 |
-| logic | `kolmad_ctrl` in Icarus against the three parameter sets, 461 cases | none | 162.1 (wall) |
-| counter (outside CI) | division at the fastest ring for every N, start of injection at 8 phases, lock runs, on de6833a | tt, ss, ff | 1,427, 1,457, 1,385 |
+| line | the ring with every tap of the top, 84 settings in 3 runs, caps 2.3 to 12 ps (51,937, 61,732 and 45,591 points) | tt, ss, ff | 490.4, 551.5, 404.2 |
+| loop | preset table (182.1 s) and skew run (96.8 s) of the whole top, settling run at 2.5 ps (1,098.9 s, 71,608 points), jitter run at 1.25 ps (735.8 s, 49,345 points) | tt | 2,113.6 (wall 2,300.4) |
+| model | line table with the 4 GHz band on the whole top (401.6, 624.8, 425.7 s), skew run (86.6, 169.8, 176.4 s), capture sweep (445.9, 527.5, 546.2 s) and early capture trials (288.9, 466.2, 506.0 s), then the RTL against the fitted model | tt, ss, ff | 1,223.0, 1,788.4, 1,654.4 |
+| offset | skew of the injection path over 20 seeds, two workers | tt | 381.2 |
+| divider | counter clocked at the corner's fastest ring, N = 16 | tt, ss, ff | 75.4, 80.7, 65.7 |
+| parasitics | the hand-written cells beside the kit's extracted cells | tt, ss, ff | 3.5, 3.7, 3.4 |
+| logic | `kolmad_ctrl` in Icarus against the three parameter sets, 461 cases | none | 145.1 (wall) |
+| counter (outside CI) | division at the corner's own fastest ring for every N, start of injection at 8 phases, lock runs, on 863fd73 (tt, ss) and 43e805f (ff, ss with doubled wires) | tt, ss, ff, ss 2× | 1,896, 1,937, 1,842, 1,919 |
 | detector (outside CI) | reference buffer, detector and output buffer, 200 points a ring cycle, `make wireload` on de6833a | tt, ss, ff | 611.7, 611.5, 619.2 |
-| skew (outside CI) | the 4 and 2 GHz bands and bands 63 and 64, on f4d690d | tt, ss, ff | 764, 1,078, 668 |
+| skew (outside CI) | the 4 and 2 GHz bands and bands 63 and 64, on the cells of c3b04b5 | tt, ss, ff | 760, 1,044, 853 |
 | mismatch (outside CI) | fine steps of band 0 over 20 seeds, one worker, `make wireload` on de6833a | tt | see `doc/wireload.md` |
 
-CPU is the kernel's user and system time of the ngspice processes (and, for the logic bench, of Icarus). The figures above are from the sign-off run of `.ci/run` on a clean clone of commit a5cd241, confined to two cores (`taskset -c 0,1`) with an empty HOME, while other work used the machine's other six cores. That run's sign-off spec step took 4,152 s, its four planted faults 507 s, and the whole `.ci/run` 4,687 s (78.1 minutes), against 100; it ended in SIGNOFF OPEN. The same `.ci/run` on a clean clone of 6a29230 with all eight cores took 2,290 s (38.2 minutes), also SIGNOFF OPEN. The model bench takes 19 to 25 CPU-minutes a corner, most of it in the capture sweep and the early capture trials on the whole top. The counter, detector and skew benches, which are outside CI, take 10 to 30 CPU-minutes a corner.
+CPU is the kernel's user and system time of the ngspice processes (and, for the logic bench, of Icarus). The figures above are from the sign-off run of `.ci/run` on a clean clone of commit 5db63a6, confined to two cores (`taskset -c 0,1`) with an empty HOME, while other work used up to two of the machine's other six cores in its first ten minutes. That run's sign-off spec step took 4,579 s, its four planted faults 608 s, and the whole `.ci/run` 5,209 s (86.8 minutes), against 100; it ended in SIGNOFF OPEN. Against the run of a5cd241 (4,687 s) the line and model benches take about 10 to 20% more CPU on the 65-fin stages and the transmission-gate bank. The same `.ci/run` on a clean clone of 6a29230, before the transmission-gate bank, with all eight cores took 2,290 s (38.2 minutes), also SIGNOFF OPEN. The model bench takes 20 to 30 CPU-minutes a corner, most of it in the capture sweep and the early capture trials on the whole top. The counter, detector and skew benches, which are outside CI, take 10 to 30 CPU-minutes a corner.
 
 The figures of earlier runs, before the parasitics, are in the history of this file (commit ba1c593: line 694 to 882 s a corner, loop 3,294 s).
 
@@ -176,7 +176,7 @@ The logic bench (`benches/logic.py`, bench `logic`, `make logic`) runs `kolmad_c
 
 The loop bench (`benches/loop.py`, bench `loop`, `make loop`) runs the whole top on transistors with every module of `rtl/` in d_cosim (Icarus), from preset codes (BAND_OVR and FINE_OVR), which skip the start-up and the search. The preset band comes from ring sweeps of three bands at both fine ends, and the preset code from five codes of the whole top around the interpolated period (five more if the whole top's own slope puts the code outside them). Two transistor runs follow: 40 reference cycles of settling from the 20 ps preset at the 2.5 ps cap, for lock, count and correction sign, and 10 cycles started from the middle of the settled codes in the automatic gear at 1.25 ps (200 points a ring cycle), for the deterministic jitter, duty cycle and power. The model, fitted from the bench's own table and skew run, settles from the same preset, and settle_diff_pct compares its settling with the transistors'. d_cosim reports "XSPICE time is behind vtime" after some reference edges, when ngspice rejects a time point the logic had already run; the bench prints their count and the largest gap, and fails if a gap reaches the least time between a refc edge and a change of bb or capt.
 
-On the band bank behind transmission gates, outside CI (transistors; the model where named): tt, ss and ff by `benches/loop.py` on 7e1bd1b, and ss with doubled wires on da64fc6, whose logic hands over at a code and a half. `signoff sim signoff/kolmad.toml loop --corner tt` on df4f708 gave the same figures at tt.
+On the band bank behind transmission gates, outside CI (transistors; the model where named): tt, ss and ff by `benches/loop.py` on 7e1bd1b, and ss with doubled wires on da64fc6, whose logic hands over at a code and a half. `signoff sim signoff/kolmad.toml loop --corner tt` on df4f708 and the two-core sign-off run of 5db63a6 gave the same figures at tt, and that run's model bench the same model figures as the table in "Model and logic".
 
 | Figure | tt | ss | ff | ss, 2× wires | Limit |
 |---|---|---|---|---|---|
