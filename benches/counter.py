@@ -14,8 +14,8 @@ REFERENCE_PERIOD = 4e-9
 FIRST_EDGE = 0.2e-9
 INJ_DELAY = 40e-12
 MUX_DELAY = 10e-12
-# by process; a corner with longer wires or a crossing of the same process runs no faster
-# Band 0 at fine 0 from the line bench on the transmission-gate line, rounded up
+# Band 0 at fine 0 from the line bench on the transmission-gate line, rounded up.
+# benches/line.py's PERIOD_GUESS runs long on purpose, so it would clock too slow.
 FASTEST_RING_GHZ = {"tt": 6.1, "ss": 4.4, "ff": 8.3, "tt_w2": 5.8, "ss_w2": 4.1, "ff_w2": 8.0,
                     "ss_cold": 5.0, "ss_cap_low": 4.4, "ff_hot_low": 6.5, "ff_cap_high": 8.3}
 # Lock runs at the reference's own period also run with refi falling this far ahead

@@ -36,8 +36,7 @@ module fine_loop
   logic [13:0] accumulator;
   logic        slow_auto;
   logic [1:0]  changes;
-  logic [1:0]  settle;
-  logic [1:0]  settle_changes;
+  logic [3:0]  settle_changes;
   logic        last_bb;
   logic        have_last;
   logic [13:0] turn_last;
@@ -57,9 +56,10 @@ module fine_loop
   logic        shift;
 
   assign slow = gear_force == GEAR_SLOW || (gear_force != GEAR_FAST && slow_auto);
-  // The forced slow gear steps 1/64 from its first decision.
+  // The forced slow gear steps 1/64 from its first decision; the automatic one
+  // halves 1/8 at every fourth sign change, down to 1/64 from the twelfth.
   assign step = gear_force == GEAR_SLOW ? SLOW_STEP
-              : gear_force != GEAR_FAST && slow_auto ? SETTLE_STEP >> settle
+              : slow ? SETTLE_STEP >> settle_changes[3:2]
               : FAST_STEP;
   assign sign_change = have_last && bb != last_bb;
   assign shift = gear_force != GEAR_FAST && gear_force != GEAR_SLOW && !slow_auto
@@ -112,8 +112,7 @@ module fine_loop
       accumulator <= {RESET_CODE, 8'd0};
       slow_auto <= 1'b0;
       changes <= 2'd0;
-      settle <= 2'd0;
-      settle_changes <= 2'd0;
+      settle_changes <= '0;
       last_bb <= 1'b0;
       have_last <= 1'b0;
       flip <= 1'b0;
@@ -123,8 +122,7 @@ module fine_loop
       accumulator <= {load_code, 8'd0};
       slow_auto <= 1'b0;
       changes <= 2'd0;
-      settle <= 2'd0;
-      settle_changes <= 2'd0;
+      settle_changes <= '0;
       have_last <= 1'b0;
       flip <= 1'b0;
     end else if (freeze) begin
@@ -153,12 +151,8 @@ module fine_loop
       if (sign_change && !slow_auto && changes != 2'd3)
         changes <= changes + 2'd1;
 
-      // step halving in the automatic slow gear
-      if (sign_change && slow_auto && settle != 2'd3) begin
-        settle_changes <= settle_changes + 2'd1;
-        if (settle_changes == 2'd3)
-          settle <= settle + 2'd1;
-      end
+      if (sign_change && slow_auto && settle_changes != 4'd12)
+        settle_changes <= settle_changes + 4'd1;
     end
   end
 
