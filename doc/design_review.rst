@@ -131,7 +131,7 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
      - The detector's skew is -1.97 ps at ss, -40 °C and 0.665 V, and the three corners never visit slow and cold or fast and hot at low supply.
      - medium
      - The skew bench and each block's shortest bench at the crossings.
-     - ``make wireload`` runs the line, divider and detector benches at the four crossings of ``benches/spice.py`` (``doc/wireload.md``). The line meets every row there. The detector bench puts its sampling instant -3.18 ps from refi at ss -40 °C, which is listed in ``signoff/pending`` with the skew at the 2 GHz bands.
+     - ``make wireload`` runs the line, divider and detector benches at the four crossings of ``benches/spice.py`` (``doc/wireload.md``). On de6833a the line met every row there, and the detector bench put its sampling instant -3.18 ps from refi at ss -40 °C, which is listed in ``signoff/pending`` with the skew at the 2 GHz bands.
    * - DR-25
      - At ss the injected edge reaches clk_out about 190 ps after ref_in, past the bench's window of 0.75 of a ring period, so no ss figure is computed.
      - high
@@ -151,7 +151,7 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
      - Long-net wires put into the top alone never reach the benches built from cells.
      - high
      - A long net's wire belongs to the block that drives it, as a capacitor with its length from ``doc/floorplan.md`` as an instance parameter (ring nodes in ``ring_inv`` and ``inject_mux``, refi and refs in ``ref_buffer``, sel in ``counter``, clk_out in ``out_buffer``).
-     - Skew, offset, loop and model benches at 1× and 2× in ``make wireload`` (``doc/wireload.md``). At 2× the static skew misses by up to 11 ps, which is listed in ``signoff/pending`` (wireload-skew).
+     - Skew, offset, loop and model benches at 1× and 2× in ``make wireload`` (``doc/wireload.md``). On de6833a the static skew missed by up to 11 ps at 2×, which is listed in ``signoff/pending`` (wireload-skew).
    * - DR-29
      - A table of every row at 1× and 2× wires cannot be filled without the model, offset and mismatch benches.
      - medium
@@ -191,7 +191,7 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
      - At ss, 4 GHz, the mux's own select inverter put selb 8.2 ps after refi, so p0 followed selb and through the counter the ring's own phase (0.8 ps a ps of ring error), and the reference reset no phase.
      - high
      - The counter drives sel and selb itself (selb through 8 and 32 fin inverters, sel through 12 fins from the same NAND), and the mux has no select inverter.
-     - Counter bench (``make counter``, outside CI, transistors): selb falls 55.1, 24.6, 76.5 and 36.2 ps before refi at tt, ss, ff and ss −40 °C 0.665 V, with the release 44.2, 22.4, 58.6 and 31.6 ps before fb's next rise and sel 7.8 ps after fb's rise at ff, N = 8. Capture sweep in the model bench at tt, ss and ff in CI (row capture_spread, references 2 ps late to 10 ps early by the run's own free period), and once at ss −40 °C 0.665 V outside CI (0.99 ps, model bench on 1e0165a, whose circuits are the product's). The loop bench prints the spread of the injected edge's delay after ref_in (row edge_delay_spread, tt in CI).
+     - Counter bench (``make counter``, outside CI, transistors): selb falls 55.1, 24.6, 76.5 and 36.2 ps before refi at tt, ss, ff and ss −40 °C 0.665 V, with the release 44.2, 22.4, 58.6 and 31.6 ps before fb's next rise and sel 7.8 ps after fb's rise at ff, N = 8. Capture sweep in the model bench at tt, ss and ff in CI (row capture_spread, references 2 ps late to 10 ps early by the run's own free period), and once at ss −40 °C 0.665 V outside CI on the product's circuits (0.95 ps, no flag error, counter bench and model bench on db6e2b1, ``doc/wireload.md``). The loop bench prints the spread of the injected edge's delay after ref_in (row edge_delay_spread, tt in CI).
    * - DR-37
      - The capture flag read sel at refs, so it read high while p0 followed the ring.
      - high
@@ -211,4 +211,4 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
      - The loop bench stopped at ss −40 °C 0.665 V with a raw KeyError, and the counter bench was never run at a crossing.
      - medium
      - Every guess table lookup stops with a message naming the corner and the missing figure, and the crossings have their guesses.
-     - ``tests/test_loop.py`` and ``tests/test_counter.py`` (the plain message). Counter bench and capture sweep at ss −40 °C 0.665 V (above, outside CI). ``doc/wireload.md`` is still the run of de6833a and holds neither (``wireload-rerun``).
+     - ``tests/test_loop.py`` and ``tests/test_counter.py`` (the plain message). Counter bench and capture sweep at ss −40 °C 0.665 V on db6e2b1, recorded in ``doc/wireload.md`` (outside CI): selb 36.4 ps before refi, release 30.9 ps before fb, no count, start or lock error, capture sweep 0.95 ps with no flag error. The rest of the wire-load run has not been made on the product's circuits (``wireload-rerun``).

@@ -137,3 +137,35 @@ def test_the_capture_sweep_is_judged_at_the_slow_and_cold_crossing_alone(spread)
     assert not any("ff_hot_low" in miss and "model." in miss for miss in misses)
     setup = next(line for line in crossing if "counter.sel_setup_ps" in line)
     assert "| 36.2 |" in setup
+
+
+def test_a_partial_run_says_so_and_lists_what_was_not_run(tmp_path, monkeypatch):
+    results = {("counter", "ss_cold"): result("counter", "ss_cold", {"selb_setup_ps": 36.4, "sel_hold_ps": 41.0})}
+    monkeypatch.setattr(wireload, "DOC", tmp_path / "wireload.md")
+    wireload.write_doc(results)
+    text = (tmp_path / "wireload.md").read_text()
+    assert "Only the runs under Runs were made" in text
+    assert "Every bench with a figure that a row limits was run" not in text
+    absent = text.split("## Not run", 1)[1]
+    assert "- loop: tt, ss, ff, tt_w2, ss_w2, ff_w2" in absent
+    assert "- counter: tt, ss, ff, tt_w2, ss_w2, ff_w2, ff_hot_low, ss_cap_low, ff_cap_high" in absent
+    assert "ss_cold" not in absent.split("- counter:", 1)[1].splitlines()[0]
+    setup = next(line for line in text.splitlines() if "counter.selb_setup_ps" in line)
+    assert "| 36.4 |" in setup
+
+
+def test_a_whole_run_has_no_list_of_runs_not_made(tmp_path, monkeypatch):
+    results = {job: result(*job, {}) for job in wireload.jobs()}
+    monkeypatch.setattr(wireload, "DOC", tmp_path / "wireload.md")
+    wireload.write_doc(results)
+    text = (tmp_path / "wireload.md").read_text()
+    assert "Every bench with a figure that a row limits was run" in text
+    assert "## Not run" not in text
+
+
+def test_a_bench_with_no_run_at_the_crossings_has_no_row_there():
+    results = {("counter", "ss_cold"): result("counter", "ss_cold", {"div_errors": 0.0})}
+    _, crossing, misses = wireload.table(results)
+    assert not any("line." in line or "divider." in line or "detector." in line for line in crossing)
+    assert any(line.startswith("| own | counter.div_errors |") for line in crossing)
+    assert "counter.div_errors at ff_hot_low: not run" in misses

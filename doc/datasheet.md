@@ -27,7 +27,7 @@ The least overlap at ss was 7.7% before (DR-22), and this is the third attempt a
 
 With the parasitics the counter's small gates slowed more than the ring, whose band code brings it back to 4 GHz. Clocked from p0, sel then rose only about 6 ps ahead of fb at 4 GHz, and the capture flag, which reads sel at refs, missed references in lock (`doc/failures.md`). The counter is now clocked from p3, two ring stages ahead of p0, and p3's wire runs on 10 µm to the counter's clock tap. Its release path was widened (a 4-fin done stack, an 8-fin pull-up on selx and two inverters on refi), because at ss sel was released after fb had risen again and the loop there locked to the wrong code (`doc/failures.md`). The counter bench (`make counter`, outside CI, transistors, on the counter of de6833a) gives no start miss, no lock error and no sel glitch at tt, ss and ff, with sel rising at least 61.2, 31.7 and 81.1 ps ahead of fb falling and released at least 50.0, 30.7 and 64.3 ps ahead of fb rising again (1,427, 1,457 and 1,385 s of CPU). The model bench's bisection of the early capture limit (two-core sign-off run of de6833a, transistors) gives 36.0 ps clean and 41.8 ps lost at tt, 20 ps clean and 29.1 ps lost at ss, and 29.5 ps clean and 80.0 ps lost at ff, against 43.6, 34.2 and at least 48.9 ps before the parasitics. At ss the tap, the arm flop and the sel path take most of the 150 ps between p3 falling and fb falling, so the limit there is what the gates leave. The logic's restart after a band step lands late by construction (DR-32), and the loop's preset is fast.
 
-At ss the mux's own select inverter then put selb 8.2 ps after refi's fall at the 4 GHz band, so the injected edge followed the ring rather than the reference (DR-36, `doc/failures.md`). The counter now drives sel and selb itself, the mux has no select inverter, and the capture flag samples selb on refi's fall (DR-37). The counter bench (outside CI, transistors, on the counter of a2ed8e6, which the product keeps) puts selb's fall 55.1, 24.6, 76.5 and 36.2 ps ahead of refi's fall at tt, ss, ff and ss −40 °C 0.665 V and the release 44.2, 22.4, 58.6 and 31.6 ps ahead of fb's next rise, and at ff, N = 8, sel rises 7.8 ps after fb has risen again. The capture sweep, the flag and the early capture limit are in the model table below, and at ss −40 °C 0.665 V the sweep gave 0.99 ps with no flag error (model bench outside CI on 1e0165a, whose circuits are the product's).
+At ss the mux's own select inverter then put selb 8.2 ps after refi's fall at the 4 GHz band, so the injected edge followed the ring rather than the reference (DR-36, `doc/failures.md`). The counter now drives sel and selb itself, the mux has no select inverter, and the capture flag samples selb on refi's fall (DR-37). The counter bench (outside CI, transistors, on the counter of a2ed8e6, which the product keeps) puts selb's fall 55.1, 24.6, 76.5 and 36.2 ps ahead of refi's fall at tt, ss, ff and ss −40 °C 0.665 V and the release 44.2, 22.4, 58.6 and 31.6 ps ahead of fb's next rise, and at ff, N = 8, sel rises 7.8 ps after fb has risen again. The capture sweep, the flag and the early capture limit are in the model table below. At ss −40 °C 0.665 V, on the product's circuits (`tools/wireload.py --only counter model --corners ss_cold` on db6e2b1, outside CI, transistors, `doc/wireload.md`), the capture sweep kept the injected edge within 0.95 ps of the held edge's delay with no flag error, every early trial was clean up to the 4 GHz band's slowest code (at least 34.96 ps), and the counter bench put selb 36.4 ps ahead of refi's fall and the release 30.9 ps ahead of fb's next rise, with no wrong count, start miss or lock error. The sweep's 0.95 ps there, at the reference 10 ps early, is the thinnest capture margin of the four corners. On the bottom-plate line (model bench on 1e0165a) the same sweep gave 0.99 ps.
 
 ## Band bank behind transmission gates
 
@@ -93,7 +93,7 @@ Every bench is a plain ngspice deck under `benches/` with a script that writes t
 | counter (outside CI) | division at the corner's own fastest ring for every N, start of injection at 8 phases, lock runs, on 863fd73 (tt, ss) and 43e805f (ff, ss with doubled wires) | tt, ss, ff, ss 2× | 1,896, 1,937, 1,842, 1,919 |
 | detector (outside CI) | reference buffer, detector and output buffer, 200 points a ring cycle, `make wireload` on de6833a | tt, ss, ff | 611.7, 611.5, 619.2 |
 | skew (outside CI) | the 4 and 2 GHz bands and bands 63 and 64, on the cells of c3b04b5 | tt, ss, ff | 760, 1,044, 853 |
-| mismatch (outside CI) | fine steps of band 0 over 20 seeds, one worker, `make wireload` on de6833a | tt | see `doc/wireload.md` |
+| mismatch (outside CI) | fine steps of band 0 over 20 seeds, one worker, `make wireload` on de6833a | tt | 1,240 |
 
 CPU is the kernel's user and system time of the ngspice processes (and, for the logic bench, of Icarus). The figures above are from the sign-off run of `.ci/run` on a clean clone of commit 5db63a6, confined to two cores (`taskset -c 0,1`) with an empty HOME, while other work used up to two of the machine's other six cores in its first ten minutes. That run's sign-off spec step took 4,579 s, its four planted faults 608 s, and the whole `.ci/run` 5,209 s (86.8 minutes), against 100; it ended in SIGNOFF OPEN. Against the run of a5cd241 (4,687 s) the line and model benches take about 10 to 20% more CPU on the 65-fin stages and the transmission-gate bank. The same `.ci/run` on a clean clone of 6a29230, before the transmission-gate bank, with all eight cores took 2,290 s (38.2 minutes), also SIGNOFF OPEN. The model bench takes 20 to 30 CPU-minutes a corner, most of it in the capture sweep and the early capture trials on the whole top. The counter, detector and skew benches, which are outside CI, take 10 to 30 CPU-minutes a corner.
 
@@ -101,7 +101,7 @@ The figures of earlier runs, before the parasitics, are in the history of this f
 
 ## Wire load and crossings
 
-`make wireload` (`tools/wireload.py`) runs every bench with a limited figure at tt, ss and ff with the floorplan's wires and again with every wire doubled, and the line, divider, detector and counter benches at the four crossings of `benches/spice.py` (ss at −40 °C, ff at 125 °C and 0.665 V, and the capacitors 10% low at ss and 10% high at ff), with the model bench's capture sweep at ss −40 °C. It writes `doc/wireload.md`, whose table gives each row's figure at 1× and 2×, its margin and the change, and names the commit of every run. The 1× runs of the line, model and offset benches and of the loop at tt come from the two-core sign-off run of the same commit, de6833a. `doc/wireload.md` has not been run again since, so it predates the complementary select and holds neither the counter nor the capture sweep at the crossings (`signoff/pending`, wireload-rerun). All figures there are transistors, except the model bench's cold start, relock and bandwidths.
+`make wireload` (`tools/wireload.py`) runs every bench with a limited figure at tt, ss and ff with the floorplan's wires and again with every wire doubled, and the line, divider, detector and counter benches at the four crossings of `benches/spice.py` (ss at −40 °C, ff at 125 °C and 0.665 V, and the capacitors 10% low at ss and 10% high at ff), with the model bench's capture sweep at ss −40 °C. It writes `doc/wireload.md`, whose table gives each row's figure at 1× and 2×, its margin and the change, names the commit of every run and lists the planned runs that were not made. The whole run was last made on the bottom-plate line of de6833a, whose 1× runs of the line, model and offset benches and of the loop at tt came from the two-core sign-off run of the same commit, and its tables are in the history of `doc/wireload.md` (as committed in db6e2b1). On the product's circuits only the counter bench and the model bench's capture sweep at ss −40 °C 0.665 V have been run so far (db6e2b1, section "Device parasitics and the re-size for them" above), so `doc/wireload.md` now holds those two runs alone and lists the rest as not run (`signoff/pending`, wireload-rerun). All figures there are transistors, except the model bench's cold start, relock and bandwidths.
 
 At twice the wires the line keeps its overlap (28.8, 22.9 and 35.2% at tt, ss and ff), its fine step (0.162, 0.228 and 0.127 ps) and its band step spread (1.37, 1.38 and 1.39), and band 127 stays below 2 GHz, but band 0 at ss falls to 3.37 GHz against 4.0, so the loop, the offset bench and the model cannot run at 4 GHz there. The static skew of the injected edge moves by −7.1 ps at tt, −11.1 ps at ss and −4.0 ps at ff, because the refs chain's small stages are loaded mostly by their own wires (`doc/failures.md`); at tt the loop then makes 5 code updates away from lock and its jitter is 9.73 ps. The mismatch bench gives 0.107 ps at 1× and 0.109 ps at 2× for its largest fine step, with no reversal, against 0.3 ps. At the four crossings the line bench meets every row (band 0 at 4.43 GHz or more, band 127 at 1.59 GHz or less, overlap 16.4% or more, fine step 0.232 ps or less). What misses is listed in `signoff/pending` under keys beginning with wireload. These figures are from the bottom-plate line of de6833a. On the transmission-gate line band 0 at ss with doubled wires runs at 4.059 GHz ("Band bank behind transmission gates" above), and `make wireload`, which now runs the loop, offset and model benches at ss with doubled wires at N = 16, has not been run on it.
 
@@ -132,11 +132,11 @@ On the re-sized circuits the skew bench also runs bands 63 and 64, either side o
 | ss | 1, −1.49 | 30, −4.55 | −3.01 | −3.14 | −0.12 | 1,078 |
 | ff | 40, +1.21 | 118, +2.07 | +0.92 | +1.03 | +0.11 | 668 |
 
-The replica follows the carry, so the skew moves across it by no more than the detector's flip repeats (about 0.25 ps). With the counter's release widened, `make wireload` on de6833a gave +0.52, −1.33 and +1.32 ps at the 4 GHz band and −0.79, −4.40 and +2.17 ps at the 2 GHz band at tt, ss and ff (`doc/wireload.md`). The 2 GHz bands miss 1.5 ps at ss and ff, and `doc/failures.md` gives the cause and what a fix needs. The detector bench (`make detector`, transistors, in `make wireload` on de6833a, about 610 s of CPU a corner) puts the detector's sampling instant −0.55 ps from refi at tt, −3.92 ps at ss, +2.15 ps at ff and −3.18 ps at ss −40 °C (DR-24), with no unsettled decision, 0.076 mW for the reference buffer, detector and output buffer at tt, and clk_out's duty at 49.0 to 49.5%.
+The replica follows the carry, so the skew moves across it by no more than the detector's flip repeats (about 0.25 ps). With the counter's release widened, `make wireload` on de6833a gave +0.52, −1.33 and +1.32 ps at the 4 GHz band and −0.79, −4.40 and +2.17 ps at the 2 GHz band at tt, ss and ff (`doc/wireload.md` as committed in db6e2b1). The 2 GHz bands miss 1.5 ps at ss and ff, and `doc/failures.md` gives the cause and what a fix needs. The detector bench (`make detector`, transistors, in `make wireload` on de6833a, about 610 s of CPU a corner) puts the detector's sampling instant −0.55 ps from refi at tt, −3.92 ps at ss, +2.15 ps at ff and −3.18 ps at ss −40 °C (DR-24), with no unsettled decision, 0.076 mW for the reference buffer, detector and output buffer at tt, and clk_out's duty at 49.0 to 49.5%.
 
 ## Offset and mismatch
 
-The offset bench (`benches/offset.py`, bench `offset`) gives every transistor of the injection path its own threshold offset (10 mV sigma, seeds 1 to 20) and measures each seed's static skew at the 4 GHz band. The model adds the worst seed's skew to the loop's dither for dj_mismatch. On the re-sized circuits at tt (bench `offset` in the two-core sign-off run of de6833a, 465.4 s of CPU, transistors for the skew, the model for the jitter): nominal skew +1.73 ps, worst +5.58 ps (seed 3), sigma 1.36 ps over the 20 seeds, and dj_mismatch 5.71 ps against 10. The planted fault `tests/faults/refi_driver.patch` gave 18.09 ps in the same run, and `tests/faults/saff_tail.patch` 4.45 ps, which is not caught (`signoff/pending`). The bench now also runs at ss and ff and at doubled wires (`doc/wireload.md`). Seed 5 found no operating point with KLU and ran without it (`doc/failures.md`). The figures that follow are from before the parasitics. At tt, in the sign-off run of cf014a6 (transistors for the skew, the model for the jitter): nominal skew −4.40 ps, worst −6.72 ps (seed 10), sigma 1.16 ps over the 20 seeds, and dj_mismatch 7.93 ps against 10 (the model's dither between codes 39 and 40; 7.85 ps in the run of 5cfea05, whose line windows were longer). The planted fault `tests/faults/saff_tail.patch` (the detector's tail halved) gives a nominal −6.18 ps, a worst −8.31 ps (seed 10) and 10.28 ps (a run outside CI at tt on the bench of commit 5cfea05, 444 s).
+The offset bench (`benches/offset.py`, bench `offset`) gives every transistor of the injection path its own threshold offset (10 mV sigma, seeds 1 to 20) and measures each seed's static skew at the 4 GHz band. The model adds the worst seed's skew to the loop's dither for dj_mismatch. On the re-sized circuits at tt (bench `offset` in the two-core sign-off run of de6833a, 465.4 s of CPU, transistors for the skew, the model for the jitter): nominal skew +1.73 ps, worst +5.58 ps (seed 3), sigma 1.36 ps over the 20 seeds, and dj_mismatch 5.71 ps against 10. The planted fault `tests/faults/refi_driver.patch` gave 18.09 ps in the same run, and `tests/faults/saff_tail.patch` 4.45 ps, which is not caught (`signoff/pending`). The bench also runs at ss and ff and at doubled wires in `make wireload`. Seed 5 found no operating point with KLU and ran without it (`doc/failures.md`). The figures that follow are from before the parasitics. At tt, in the sign-off run of cf014a6 (transistors for the skew, the model for the jitter): nominal skew −4.40 ps, worst −6.72 ps (seed 10), sigma 1.16 ps over the 20 seeds, and dj_mismatch 7.93 ps against 10 (the model's dither between codes 39 and 40; 7.85 ps in the run of 5cfea05, whose line windows were longer). The planted fault `tests/faults/saff_tail.patch` (the detector's tail halved) gives a nominal −6.18 ps, a worst −8.31 ps (seed 10) and 10.28 ps (a run outside CI at tt on the bench of commit 5cfea05, 444 s).
 
 The mismatch bench (`benches/mismatch.py`, `make mismatch`) gives every transistor of the ring and its taps its own offset (10 mV sigma, sigma over the square root of m for a merged device with m units, seeds 1 to 20) and sweeps the fine steps of band 0, one step of each carry type (the bench's comments argue why that covers all 63 steps). It takes 19 minutes of CPU, which the two-core CI cannot hold beside the line and loop benches, so it runs outside CI: at tt (the benches of commit cf014a6, transistors, 1,123 s of CPU with two workers) the largest step was 0.143 ps (seed 17), the smallest 0.111 ps (seed 7), with no reversal, against 0.3 ps; a run while building commit 1ec1500, with the longer windows of then (1,893 s), gave 0.150 ps (seed 19) and 0.104 ps (seed 18), with no reversal, against 0.3 ps. The argument was tested once with all 63 steps of seed 19 (`make mismatch-full SEED=19`, the bench of commit 5e34256 at tt, transistors, 247 s): the largest step was 0.1375 ps (7 to 8) and the smallest 0.1140 ps (9 to 10), with no reversal, where the carry-type sweep of the same seed gave 0.1495 ps (31 to 32) and 0.1170 ps (3 to 4). Steps of one carry type in the full sweep spread by up to 0.010 ps (bit 3: 0.1292 to 0.1375 ps), and the same step measured in the two sweeps differs by up to 0.017 ps (31 to 32), which is the windows' settling after a change of six bits as much as any departure from superposition. The argument therefore holds to about 0.02 ps, a tenth of a step, far inside the margins to 0.3 ps and to a reversal.
 
