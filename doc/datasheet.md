@@ -95,7 +95,7 @@ Every bench is a plain ngspice deck under `benches/` with a script that writes t
 | skew (outside CI) | the 4 and 2 GHz bands and bands 63 and 64, on the cells of c3b04b5 | tt, ss, ff | 760, 1,044, 853 |
 | mismatch (outside CI) | fine steps of band 0 over 20 seeds, one worker, `make wireload` on de6833a | tt | 1,240 |
 
-CPU is the kernel's user and system time of the ngspice processes (and, for the logic bench, of Icarus). The figures above are from the sign-off run of `.ci/run` on a clean clone of commit ddd8b5b, confined to two cores (`taskset -c 0,1`) with an empty HOME, on a machine whose other six cores stayed idle until the spec step had ended; during the faults step, runs outside CI used them. That run's sign-off spec step took 6,684 s, its four planted faults 984 s, and the whole `.ci/run` 7,699 s (128.3 minutes), against 100: it ended in SIGNOFF OPEN with exit 0, but over the budget and over the 120 minutes that CI allows. The same benches on commit 5db63a6 (the same decks: the loop's settling and jitter runs took the same 71,608 and 49,345 points) took 1.38 to 1.50 times less CPU on the machine of that run, where the spec step took 4,579 s, the faults 608 s and the whole `.ci/run` 5,209 s (86.8 minutes), so the CPU of one deck differs by about 1.45 between these two machines of one kind. The budget is to be met on the slower machine: the levers, largest first, are time-step caps on the whole top that follow each run's period, shared code drivers for the banks (about a third of the line and model benches' CPU), and 100 points a cycle for the jitter run where a comparison at 100 and 200 points shows the same figure. One lever was tried on this machine and not kept: the model bench's line table at the top's 100 points a cycle in its slower runs in place of the 2.5 ps cap (model bench on a copy of ddd8b5b outside CI: the table's runs at tt and ss on transistors, of which the ss bench was stopped after its table, and the relock at tt from the model) cut that table's points by 34% (40,731 to 26,753; 48% at ss, 60,042 to 31,102), about 3 to 6 CPU-minutes a corner, but lengthened the slow bands by up to 0.5 ps and moved the model's relock from 8 to 16 at tt from 1.296 to 1.496 µs (against 2), so the table keeps the 2.5 ps cap. Against the run of a5cd241 (4,687 s) the line and model benches take about 10 to 20% more CPU on the 65-fin stages and the transmission-gate bank. The same `.ci/run` on a clean clone of 6a29230, before the transmission-gate bank, with all eight cores took 2,290 s (38.2 minutes), also SIGNOFF OPEN. In that run the model bench took 30 to 42 CPU-minutes a corner, most of it in the capture sweep and the early capture trials on the whole top. The counter, detector and skew benches, which are outside CI, take 10 to 30 CPU-minutes a corner.
+CPU is the kernel's user and system time of the ngspice processes (and, for the logic bench, of Icarus). The figures above are from the sign-off run of `.ci/run` on a clean clone of commit ddd8b5b, confined to two cores (`taskset -c 0,1`) with an empty HOME, on a machine whose other six cores stayed idle until the spec step had ended; during the faults step, runs outside CI used them. That run's sign-off spec step took 6,684 s, its four planted faults 984 s, and the whole `.ci/run` 7,699 s (128.3 minutes), against 100: it ended in SIGNOFF OPEN with exit 0, but over the budget and over the 120 minutes that CI allows. The same benches on commit 5db63a6 (the same decks: the loop's settling and jitter runs took the same 71,608 and 49,345 points) took 1.38 to 1.50 times less CPU on the machine of that run, where the spec step took 4,579 s, the faults 608 s and the whole `.ci/run` 5,209 s (86.8 minutes), so the CPU of one deck differs by about 1.45 between these two machines of one kind. The budget is to be met on the slower machine: the levers, largest first, are time-step caps on the whole top that follow each run's period, shared code drivers for the banks (about a third of the line and model benches' CPU), and 100 points a cycle for the jitter run where a comparison at 100 and 200 points shows the same figure. Two cuts were tried on this machine and not kept (`doc/failures.md`). The loop's settling run at a 5 ps cap went through in about half the points but ran off its 2.5 ps preset table (first injected deviation 12.66 ps against 20 ± 2). The model bench's line table at the top's 100 points a cycle in its slower runs in place of the 2.5 ps cap (model bench on a copy of ddd8b5b outside CI: the table's runs at tt and ss on transistors, of which the ss bench was stopped after its table, and the relock at tt from the model) cut that table's points by 34% (40,731 to 26,753; 48% at ss, 60,042 to 31,102), about 3 to 6 CPU-minutes a corner, but lengthened the slow bands by up to 0.5 ps and moved the model's relock from 8 to 16 at tt from 1.296 to 1.496 µs (against 2), so the table keeps the 2.5 ps cap. Against the run of a5cd241 (4,687 s) the line and model benches take about 10 to 20% more CPU on the 65-fin stages and the transmission-gate bank. The same `.ci/run` on a clean clone of 6a29230, before the transmission-gate bank, with all eight cores took 2,290 s (38.2 minutes), also SIGNOFF OPEN. In that run the model bench took 30 to 42 CPU-minutes a corner, most of it in the capture sweep and the early capture trials on the whole top. The counter, detector and skew benches, which are outside CI, take 10 to 30 CPU-minutes a corner.
 
 The figures of earlier runs, before the parasitics, are in the history of this file (commit ba1c593: line 694 to 882 s a corner, loop 3,294 s).
 

@@ -185,5 +185,5 @@ On the sets fitted on the transmission-gate line the logic bench's tt drift case
 ## Fast gear that never handed over at ss
 In the loop bench at ss on the transmission-gate line (`benches/loop.py` on 3d108a9, transistors, outside CI) the fast gear hunted over codes 56 to 58 for the last 18 of the 40 cycles and never handed over. With the decision read a cycle late and no noise on the transistors' decisions, its swing settled into two steps up and two down, which spans a code and a quarter, and the hand-over asked for a code and a half. At tt and ff the swing was three steps each way and the gear changed at 133 ns. The threshold was set at a code and a half to keep noisy turns a code from the lock point from parking the slow gear a code off (the ff, N = 8 entry above), which the slow gear's first steps of 1/8 of a code now walk back, so the hand-over now takes a code and a quarter (`rtl/fine_loop.sv`). `tests/rtl/tb_gear.sv` drives a swing of two decisions each way and fails when the gear does not change within 12 edges of the release. The logic bench gave the same result on the refitted sets (461 cases, the one listed miss), as did cold start, relock and both bandwidths. The loop bench on 7e1bd1b then handed over at 121 ns at ss and dithered between codes 57 and 58, and gave the same figures as before at tt and ff (outside CI, transistors).
 
-## Model table at fewer points a cycle in its slow runs
-The two-core `.ci/run` on a clean clone of ddd8b5b took 128.3 minutes on a machine about 1.45 times slower a deck than that of 5db63a6's run (86.8 minutes), against a budget of 100. The model bench's line table runs every setting at the top's 2.5 ps cap, so its slowest runs take 300 to 470 points a cycle. With the top's 100 points a cycle at each slow run's shortest period instead (2.5 ps kept up to 250 ps; 3.2 and 8.0 ps at tt, 4.7 and 12 ps at ss), the table took 34% fewer points at tt and 48% fewer at ss, about 3 to 6 CPU-minutes a corner (model bench on a copy outside CI, transistors). The slow bands came out up to 0.5 ps longer (band 127 at tt: 759.09 against 758.61 ps), and the model's relock from 8 to 16 at tt, whose band search crosses them, went from 1.296 to 1.496 µs against 2, with 150 more cycles settling. Why the relock moved that far for so small a change was not traced. The gain was a few minutes where about 30 are needed, so the table keeps the 2.5 ps cap, and the budget waits for the larger levers named in the datasheet.
+## Bench CPU cuts tried on a slower machine
+The two-core `.ci/run` on a clean clone of ddd8b5b took 128.3 minutes on a machine about 1.45 times slower a deck than that of 5db63a6's run (86.8 minutes), against a budget of 100. The model bench's line table runs every setting at the top's 2.5 ps cap, so its slowest runs take 300 to 470 points a cycle. With the top's 100 points a cycle at each slow run's shortest period instead (2.5 ps kept up to 250 ps; 3.2 and 8.0 ps at tt, 4.7 and 12 ps at ss), the table took 34% fewer points at tt and 48% fewer at ss, about 3 to 6 CPU-minutes a corner (model bench on a copy outside CI, transistors). The slow bands came out up to 0.5 ps longer (band 127 at tt: 759.09 against 758.61 ps), and the model's relock from 8 to 16 at tt, whose band search crosses them, went from 1.296 to 1.496 µs against 2, with 150 more cycles settling. Why the relock moved that far for so small a change was not traced. The gain was a few minutes where about 30 are needed, so the table keeps the 2.5 ps cap, and the budget waits for the larger levers named in the datasheet. The loop bench's settling run at 50 points a cycle (a 5 ps cap, the rule for period figures) was tried too, on a copy of ddd8b5b at tt outside CI (transistors, `--no-jitter`). Unlike the runs before the parasitics it went through without a stop, in 37,509 points against 71,608 and 1,200 s of CPU, but the first injected deviation read 12.66 ps against the bench's 20 ± 2 ps from its preset table at 2.5 ps, so the bench failed. That is 0.46 ps a ring cycle (0.18%) longer than the table, about the lengthening that trap integration at 50 points a cycle gives a period (above); it was not checked with a table at 5 ps. The run locked in 11 cycles against the model's 17 (settling difference 54.55%) with an edge-delay spread of 0.976 ps against 0.311 ps at 2.5 ps in CI. A larger cap on the whole top would need the preset table, the skew run and the model's table at the same cap, and the edge-delay spread a finer run of its own; it was not kept.
