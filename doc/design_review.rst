@@ -191,7 +191,7 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
      - At ss, 4 GHz, the mux's own select inverter put selb 8.2 ps after refi, so p0 followed selb and through the counter the ring's own phase (0.8 ps a ps of ring error), and the reference reset no phase.
      - high
      - The counter drives sel and selb itself (selb through 8 and 32 fin inverters, sel through 12 fins from the same NAND), and the mux has no select inverter.
-     - Counter bench (``make counter``, outside CI, transistors): selb falls 55.1, 24.6, 76.5 and 36.2 ps before refi at tt, ss, ff and ss −40 °C 0.665 V, with the release 44.2, 22.4, 58.6 and 31.6 ps before fb's next rise and sel 7.8 ps after fb's rise at ff, N = 8. Capture sweep in the model bench at tt, ss and ff in CI (row capture_spread, references 2 ps late to 10 ps early by the run's own free period), and once at ss −40 °C 0.665 V outside CI on the product's circuits (0.95 ps, no flag error, counter bench and model bench on db6e2b1, ``doc/wireload.md``). The loop bench prints the spread of the injected edge's delay after ref_in (row edge_delay_spread, tt in CI).
+     - Counter bench (``make counter``, outside CI, transistors, on the counter of 863fd73 at tt, ss and ss −40 °C 0.665 V and of 43e805f at ff): selb falls 55.4, 24.8, 76.7 and 36.4 ps before refi at tt, ss, ff and ss −40 °C 0.665 V, with the release 43.7, 21.7, 58.3 and 30.9 ps before fb's next rise and sel 8.2 ps after fb's rise at ff, N = 8. Capture sweep in the model bench at tt, ss and ff in CI (row capture_spread, references 2 ps late to 10 ps early by the run's own free period), and once at ss −40 °C 0.665 V outside CI on the product's circuits (0.95 ps, no flag error, counter bench and model bench on db6e2b1, ``doc/wireload.md``). The loop bench prints the spread of the injected edge's delay after ref_in (row edge_delay_spread, tt in CI).
    * - DR-37
      - The capture flag read sel at refs, so it read high while p0 followed the ring.
      - high

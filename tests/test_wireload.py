@@ -145,6 +145,7 @@ def test_a_partial_run_says_so_and_lists_what_was_not_run(tmp_path, monkeypatch)
     wireload.write_doc(results)
     text = (tmp_path / "wireload.md").read_text()
     assert "Only the runs under Runs were made" in text
+    assert "No run at 1x or 2x." in text
     assert "Every bench with a figure that a row limits was run" not in text
     absent = text.split("## Not run", 1)[1]
     assert "- loop: tt, ss, ff, tt_w2, ss_w2, ff_w2" in absent
@@ -160,6 +161,7 @@ def test_a_whole_run_has_no_list_of_runs_not_made(tmp_path, monkeypatch):
     wireload.write_doc(results)
     text = (tmp_path / "wireload.md").read_text()
     assert "Every bench with a figure that a row limits was run" in text
+    assert "No run at 1x or 2x." not in text
     assert "## Not run" not in text
 
 
