@@ -33,7 +33,8 @@ WARMUP = 1
 
 ROOT = Path(__file__).resolve().parent.parent
 DETECTOR_CELLS = ["tap_inv", "ring_inv", "inject_mux", "saff", "vth_replica", "ref_buffer", "counter"]
-EDGE_CELLS = DETECTOR_CELLS + ["band_bank", "fine_bank", "nor2_varactor", "out_buffer"]
+EDGE_CELLS = DETECTOR_CELLS + ["band_driver", "band_bank", "fine_driver", "fine_bank", "nor2_varactor",
+                                "out_buffer"]
 OUTPUT_CELLS = ["tap_inv", "ring_inv", "out_buffer"]
 DETECTOR_VECTORS = ["v(refs)", "v(refi)", "v(refc)", "v(fb)", "v(fbt)", "v(q)",
                     "v(xdet.sn)", "v(xdet.rn)", "v(muxfb)", "v(muxfbn)", "v(fbn)", "i(vref)", "i(vdet)"]
@@ -343,8 +344,10 @@ def edge_deck(loads, supply, maxstep):
     line = (ROOT / "analog" / "line.sp").read_text()
     nodes = [f"fb{index}" for index in range(len(loads))]
     stages = "".join(ring_node(node, load) for node, load in zip(nodes, loads))
-    banks = "\n".join(f"Xband{node} {node} b0 b1 b2 b3 b4 b5 b6 vload 0 band_bank\n"
-                      f"Xfine{node} {node} f0 f1 f2 f3 f4 f5 vload 0 fine_bank" for node in ("p2", "p3", "p4", "p0"))
+    banks = "\n".join(["Xbdrv b0 b1 b2 b3 b4 b5 b6 g0 g1 g2 g3 g4 g5 g6 h0 h1 h2 h3 h4 h5 h6 vload 0 band_driver",
+                       "Xfdrv f0 f1 f2 f3 f4 f5 c0 c1 c2 c3 c4 c5 vload 0 fine_driver"]
+                      + [f"Xband{node} {node} g0 g1 g2 g3 g4 g5 g6 h0 h1 h2 h3 h4 h5 h6 vload 0 band_bank\n"
+                         f"Xfine{node} {node} c0 c1 c2 c3 c4 c5 vload 0 fine_bank" for node in ("p2", "p3", "p4", "p0")])
     vectors = " ".join(["v(p3)", "v(p4)", "v(refi)"] + [f"v({node})" for node in nodes])
     deck = f"""* kolmad fb edge calibration
 {spice.header()}

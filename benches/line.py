@@ -14,10 +14,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import spice  # noqa: E402
 
-CELLS = ["ring_inv", "inject_mux", "nor2_varactor", "band_bank", "fine_bank", "tap_inv",
-         "tspc_dff", "counter", "saff", "vth_replica", "ref_buffer", "out_buffer"]
-RING_CELLS = ["ring_inv", "inject_mux", "nor2_varactor", "band_bank", "fine_bank", "tap_inv",
-              "ref_buffer", "out_buffer"]
+CELLS = ["ring_inv", "inject_mux", "nor2_varactor", "band_driver", "band_bank", "fine_driver", "fine_bank",
+         "tap_inv", "tspc_dff", "counter", "saff", "vth_replica", "ref_buffer", "out_buffer"]
+RING_CELLS = ["ring_inv", "inject_mux", "nor2_varactor", "band_driver", "band_bank", "fine_driver", "fine_bank",
+              "tap_inv", "ref_buffer", "out_buffer"]
 BAND_BITS, FINE_BITS = 7, 6
 
 # Rough period model for window lengths only: T0, band step and fine step in ps.

@@ -14,9 +14,13 @@ CASES = ("cold_starts", "relocks", "drift", "rails", "ratio_writes", "impossible
 # Failing cases kept in the bench and listed in signoff/pending. At tt the relock
 # after the drift case's NDIV write ends one band slow, as a count good to one edge
 # allows, and the acquisition's band step out of lock is one the case does not expect.
+# At ss the 4 GHz code lies at band 2, so the rail case's 3% slow ring needs two band
+# steps, and the model's error, which has no phase wrap beyond the capture limit, is
+# still outside capture when the rail rule fires at band 0.
 LISTED_MISSES = (
     "tt drift slower N=16 across a 3-bit carry, NDIV write of 15: band steps [(25, 24), (24, 23), (28, 27), "
     "(27, 26)], not [(25, 24), (24, 23), (27, 26)]",
+    "ss ring slow at code 0 after the search, start-up: no lock (fail 1 cause 2)",
 )
 
 

@@ -296,6 +296,8 @@ def main():
     parser.add_argument("--settle-cap", type=float, default=SETTLE_CAP,
                         help="time-step cap of the settling run, for a record against the default")
     parser.add_argument("--no-jitter", action="store_true", help="leave out the jitter run")
+    parser.add_argument("--jitter-points", type=int, default=JITTER_POINTS_PER_CYCLE,
+                        help="time points a ring cycle of the jitter run, for a record against the default")
     parser.add_argument("--trace", help="write the transistor and model settling to this JSON file")
     parser.add_argument("--corners", default="", help="comma-separated corners to run at; at any other the bench fails")
     args = parser.parse_args()
@@ -322,7 +324,7 @@ def main():
 
         jitter = {}
         jitter_cpu = jitter_points = 0
-        jitter_cap = period / JITTER_POINTS_PER_CYCLE
+        jitter_cap = period / args.jitter_points
         if not args.no_jitter:
             # in lock from the middle of the settled codes, in the automatic gear: the
             # finer step moves the lock point by up to a code, which the fast gear finds

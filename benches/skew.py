@@ -29,8 +29,8 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "skew.sp"
-CELLS = ["ring_inv", "inject_mux", "nor2_varactor", "band_bank", "fine_bank", "tap_inv", "tspc_dff",
-         "counter", "saff", "vth_replica", "ref_buffer", "out_buffer"]
+CELLS = ["ring_inv", "inject_mux", "nor2_varactor", "band_driver", "band_bank", "fine_driver", "fine_bank",
+         "tap_inv", "tspc_dff", "counter", "saff", "vth_replica", "ref_buffer", "out_buffer"]
 # A reference period of 1 ns, not 4 ns, holds four ring cycles at 4 GHz, which is
 # all one injection needs; the latch and the buffer settle in well under 0.5 ns.
 REFERENCE = 1e-9
@@ -106,10 +106,11 @@ RELEASE_AFTER = 50e-12
 
 def bank_loads():
     """loads.inc with the banks on p3, fb, p0 and p1."""
-    lines = []
+    lines = ["Xbdrv b0 b1 b2 b3 b4 b5 b6 g0 g1 g2 g3 g4 g5 g6 h0 h1 h2 h3 h4 h5 h6 vdd 0 band_driver",
+             "Xfdrv f0 f1 f2 f3 f4 f5 c0 c1 c2 c3 c4 c5 vdd 0 fine_driver"]
     for node in ("p3", "p4", "p0", "p1"):
-        lines += [f"Xband{node} {node} b0 b1 b2 b3 b4 b5 b6 vdd 0 band_bank",
-                  f"Xfine{node} {node} f0 f1 f2 f3 f4 f5 vdd 0 fine_bank"]
+        lines += [f"Xband{node} {node} g0 g1 g2 g3 g4 g5 g6 h0 h1 h2 h3 h4 h5 h6 vdd 0 band_bank",
+                  f"Xfine{node} {node} c0 c1 c2 c3 c4 c5 vdd 0 fine_bank"]
     return "\n".join(lines) + "\n"
 
 

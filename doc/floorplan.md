@@ -44,7 +44,7 @@ The five band banks hold 272 of the 319 µm² that the blocks need. Laid out as 
 
 ## Placement
 
-The line is five slices of 6.0 µm by 11.2 µm side by side, one slice for each ring node. From the bottom, a slice holds the fine bank with Cfix over it (4 rows), band bits 0 to 5 (132 fF, 27.0 µm²), a stage band of 4 rows with the node's driver, and the MSB (134 fF, 27.4 µm²). Each bit's switch and code inverters sit under its own capacitor. Splitting the band bank at its MSB puts about half of the node's load on each side of the driver, so every node is fed from its middle.
+The line is five slices of 6.0 µm by 11.2 µm side by side, one slice for each ring node. From the bottom, a slice holds the fine bank with Cfix over it (4 rows), band bits 0 to 5 (132 fF, 27.0 µm²), a stage band of 4 rows with the node's driver, and the MSB (134 fF, 27.4 µm²). Each bit's transmission gate sits under its own capacitor. One set of code drivers serves the five banks of each kind (`band_driver`, `fine_driver`). It sits under the band capacitors of slice p0, at the head of the code channel, where 54 µm² of capacitor covers its 2,090 fins (about 27 µm² with the allowance), and its lines gk, hk and ck run along the channel and drop into every slice. These are the fins that the banks' own driver sets had, so the block totals below stand. Splitting the band bank at its MSB puts about half of the node's load on each side of the driver, so every node is fed from its middle.
 
 The slices are placed in the order p0, p4, p1, p3, p2 from the left. No node then passes more than one other slice on its way to the next stage, and p0 and p4, which the counter and the detector tap, end up next to those blocks. This order was chosen while the counter's clock tap was on p0. The counter is now clocked from p3 (`doc/failures.md`), so p3's M6 hop runs on past the stage it feeds to the counter's clock tap in the left column, 10 µm more than before, which is in the table below and in `analog/line.sp`. Putting p3's slice next to the column instead would move p0's, and with it the mux, away from the reference buffer and lengthen refi, which DR-28 asks to keep short, so the order stays. The dummy tap on p0 sits where the counter's clock tap was, so p0 keeps its wire. A column 1.4 µm wide at the left of the line holds the counter at the top, the reference buffer just below the level of the stage band and the detector with its threshold reference below that. The output buffer sits in one row above the slice of p3, at the IP's top edge. The code lines come up from the logic into a channel under the line.
 
@@ -62,7 +62,7 @@ The slices are placed in the order p0, p4, p1, p3, p2 from the left. No node the
   1.1  | 20 fF    +--------+--------+--------+------------+--------+
        |          |  fine bank and Cfix (every slice)              |
   0.0  +----------+--------+--------+--------+------------+--------+
-       |               code channel, 13 lines on M6                |
+       |               code channel, 20 lines on M6                |
  -0.9  +-----------------------------------------------------------+
      -1.4         0        6       12       18           24       30   x (um)
   node:              p0       p4       p1        p3          p2
@@ -97,9 +97,9 @@ Driver resistances come from the project's inverter delay table at tt (`tables/i
 | sel | `counter` | `sel_length` | 6.1 | M6 6.1 | 0.176 | 1.07 | 11.9 | 72 | 1120 | 0.56 | 1.2 | no |
 | selb | `counter` | `sel_length` | 6.1 | M6 6.1 | 0.176 | 1.07 | 11.9 | 72 | 420 | 0.56 | 1.2 | no |
 | clk_out | `out_buffer` | `out_length` | 2.0 | M7 2.0 | 0.147 | 0.29 | 12.5 | 25 | 450 | 0.50 | 1.6 | no |
-| f0 to f5 | logic | none | 28.5 | M6 24.0, M7 4.5 | 0.172 | 4.9 | 12.0 | 341 | 1120 | 0.9 to 4.1 | 0.9 to 4.0 | no, static |
-| b0 to b5 | logic | none | 50.2 | M6 27.7, M7 22.5 | 0.163 | 8.2 | 12.2 | 611 | 1120 | 2.7 to 3.4 | 1.5 to 1.9 | no, static |
-| b6 | logic | none | 68.2 | M6 27.7, M7 40.5 | 0.159 | 10.8 | 12.3 | 836 | 1120 | 7.0 | 2.8 | no, static |
+| c0 to c5 | `fine_driver` | none | 28.5 | M6 24.0, M7 4.5 | 0.172 | 4.9 | 12.0 | 341 | 2680 to 84 | 0.9 to 4.1 | | no, static |
+| g0 to g5, h0 to h5 | `band_driver` | none | 50.2 | M6 27.7, M7 22.5 | 0.163 | 8.2 | 12.2 | 611 | 2680 to 84 | 2.7 to 3.4 | | no, static |
+| g6, h6 | `band_driver` | none | 68.2 | M6 27.7, M7 40.5 | 0.159 | 10.8 | 12.3 | 836 | 84 | 7.0 | | no, static |
 
 In each block the wire should be one capacitor from the net to vss, its length times its C per µm times `wirescale` and `cspread`. Each length parameter should default to the length above, so that a bench which places the block alone carries the wire too (DR-28), and `line.sp` sets the four `ring_inv` instances to their lengths.
 
@@ -111,7 +111,7 @@ In each block the wire should be one capacitor from the net to vss, its length t
 
 **clk_out.** The output buffer sits at the top edge, so clk_out is only the 2 µm to the pin across the supply ring. The 20 fF is the customer's load and wire beyond the pin.
 
-**Code lines.** The band and fine codes leave the logic, cross the supply ring into the channel under the line, run along it on M6 and drop on M7 into every bank. f0 to f5 reach the fine banks at the bottom of each slice. b0 to b5 also go to the band replica in the reference buffer and drop 1 to 5.5 µm to their bits, and b6 climbs 6.9 µm to the MSB's devices above the stage band. We assume the flow drives each line with a kit BUFx4 (12 output fins, about 1.1 kΩ), which sets the edges in the table. Their wire delays come to 10% to 25% of those edges, but the codes are static between updates and settle within about 0.1 ns of a 4 ns cycle, so no bench depends on their arrival. Because the logic drives them, their wire and the banks' gates (up to 19 fF on f5) are a load for the flow's output constraints rather than a capacitor in a SPICE block, where an ideal code source would not see it.
+**Code lines.** The band and fine codes leave the logic and cross the supply ring to the code drivers under slice p0, and b0 to b5 also go on to the band replica in the reference buffer. The drivers' lines (g0 to g6 and h0 to h6 for the band gates, c0 to c5 for the varactors) run the channel on M6 and drop on M7 into every bank, with the lengths in the table above. c0 to c5 reach the fine banks at the bottom of each slice, the band lines drop 1 to 5.5 µm to their bits, and g6 and h6 climb 6.9 µm to the MSB's gates above the stage band. The codes are static between updates and settle within about 0.1 ns of a 4 ns cycle, so no bench depends on their arrival. We assume the flow drives b0 to b6 and f0 to f5 with a kit BUFx4 (12 output fins, about 1.1 kΩ). Their short run to the drivers and the drivers' gates (up to 19 fF on f5) are a load for the flow's output constraints rather than a capacitor in a SPICE block, where an ideal code source would not see it.
 
 A few shorter nets cross into the logic. They are below a tenth of their edges, but each wire at least doubles the small load its block was sized for.
 
