@@ -54,6 +54,24 @@ The static skew of the injected edge on this line (skew bench, transistors, outs
 
 In the sections that follow, figures that name a run before this re-size describe the circuits before it.
 
+## Shared code drivers
+
+One code driver set at the head of the code channel serves the five band banks and the five fine banks (`band_driver`, `fine_driver`), in place of a set in every bank. It has five times the fins of a bank's own set, so every gate sees the same drive, and its lines carry the code lines' wire of `doc/floorplan.md`. The line drops from 476 to 260 devices and the whole top from about 1,230 to 1,020, which is where the CI budget comes from (Benches and their CPU, below).
+
+The shared lines shorten the fine span by 2.7% at the same band step, so the overlap falls (`doc/failures.md`). The line bench on commit 3223d9b (transistors, outside CI, `benches/line.py --workers 2` at ss and ss_w2), with the figures of df4f708 in parentheses:
+
+| Figure | ss | ss, 2× wires | Limit |
+|---|---|---|---|
+| Band 0 fine 0 (GHz) | 4.298 (4.326) | 4.035 (4.059) | at least 4.0 |
+| Band 127 fine 63 (GHz) | 0.855 (0.857) | 0.821 (0.822) | at most 2.0 |
+| Least band overlap (%) | 28.9 (31.3) | 13.85 (16.0) | at least 15 |
+| Largest fine step (ps) | 0.224 (0.225) | 0.216 (0.218) | at most 0.3 |
+| Band step spread | 1.45 (1.45) | 1.28 (1.29) | at most 1.5 (project's own row) |
+
+The overlap at ss with doubled wires misses its limit and is listed (`signoff/pending`, overlap-2x-ss).
+
+The model bench refitted the parameter sets in `tests/cases` on the same commit (transistors for the block runs, the model for the rest, outside CI). At tt, ss and ff the 4 GHz code lies at bands 19, 2 and 43, cold start takes 5.156, 4.824 and 5.592 µs, relock 1.424, 1.312 and 1.500 µs, and the fast and slow gears' bandwidths are 21.5, 20.8 and 20.3 MHz and 0.517, 0.465 and 0.430 MHz. The capture sweep spreads 0.457, 0.722 and 0.101 ps with no flag error, the table is 0.032, 0.069 and 0.023 codes off the top, the skew run gives −0.23, −1.35 and +1.16 ps, and the early capture is clean at 65.56, 30.32 and 42.34 ps (lost at 41.78 ps at ss, and at tt and ff clean up to the band's slowest code). The logic bench on these sets gives 461 cases with two listed misses, the tt drift case of before and the ss rail case (`doc/failures.md`). The loop bench at tt (`signoff sim` for the transistor runs, transistors) locks in 17 cycles from a first injected deviation of 19.84 ps, with no count or sign error, 1.995 ps of DJ, 49.40% duty and 1.461 mW, and the model settles in 17 cycles from the same preset (the bench run again with the jitter run at 100 points a cycle, which shares the settling run). The offset bench at tt gives a nominal skew of +0.72 ps, a worst of 4.81 ps (seed 2) and 5.48 ps of dj_mismatch, and the divider at ss no wrong count (both `signoff sim`, transistors).
+
 ## Corner pilot
 
 Before anything was sized we ran a bare five-stage ring (first-cut 4/4-fin stages, one band bank and one fine bank per node, 1.5 fF band step with one switch fin per step, one-fin code drivers) at ss and ff, at bands 0 and 127 and fine codes 0 and 63. Each run is a transient from an initial condition on the ring nodes (uic), trap integration, a 2 ps cap on the time step, one thread, and the period is the mean of the last 8 cycles. These are schematic figures from the pilot deck, which is not kept in the project.

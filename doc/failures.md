@@ -187,3 +187,12 @@ In the loop bench at ss on the transmission-gate line (`benches/loop.py` on 3d10
 
 ## Bench CPU cuts tried on a slower machine
 The two-core `.ci/run` on a clean clone of ddd8b5b took 128.3 minutes on a machine about 1.45 times slower a deck than that of 5db63a6's run (86.8 minutes), against a budget of 100. The model bench's line table runs every setting at the top's 2.5 ps cap, so its slowest runs take 300 to 470 points a cycle. With the top's 100 points a cycle at each slow run's shortest period instead (2.5 ps kept up to 250 ps; 3.2 and 8.0 ps at tt, 4.7 and 12 ps at ss), the table took 34% fewer points at tt and 48% fewer at ss, about 3 to 6 CPU-minutes a corner (model bench on a copy outside CI, transistors). The slow bands came out up to 0.5 ps longer (band 127 at tt: 759.09 against 758.61 ps), and the model's relock from 8 to 16 at tt, whose band search crosses them, went from 1.296 to 1.496 µs against 2, with 150 more cycles settling. Why the relock moved that far for so small a change was not traced. The gain was a few minutes where about 30 are needed, so the table keeps the 2.5 ps cap, and the budget waits for the larger levers named in the datasheet. The loop bench's settling run at 50 points a cycle (a 5 ps cap, the rule for period figures) was tried too, on a copy of ddd8b5b at tt outside CI (transistors, `--no-jitter`). Unlike the runs before the parasitics it went through without a stop, in 37,509 points against 71,608 and 1,200 s of CPU, but the first injected deviation read 12.66 ps against the bench's 20 ± 2 ps from its preset table at 2.5 ps, so the bench failed. That is 0.46 ps a ring cycle (0.18%) longer than the table, about the lengthening that trap integration at 50 points a cycle gives a period (above); it was not checked with a table at 5 ps. The run locked in 11 cycles against the model's 17 (settling difference 54.55%) with an edge-delay spread of 0.976 ps against 0.311 ps at 2.5 ps in CI. A larger cap on the whole top would need the preset table, the skew run and the model's table at the same cap, and the edge-delay spread a finer run of its own; it was not kept.
+
+## Shared code drivers, for the CI budget
+The two-core `.ci/run` missed its 100 minutes on the slower machine, so the code drivers of the five band banks and the five fine banks are now one set at the head of the code channel (`band_driver`, `fine_driver`), with five times the fins of a bank's own set, and the lines carry the code lines' wire of `doc/floorplan.md`. The hand-over margin that held them back before (above) is now covered by the automatic slow gear's first steps of 1/8 of a code, which walk a park a code off back in about ten decisions. The line loses 216 of its 476 devices. Outside CI, with ten runs sharing the eight cores, the line bench at ss took 518.8 s of CPU against 918.5 s for the deck with a driver set in every bank under a similar load (61,732 points each), and the model bench took 1,701.5, 1,843.8 and 1,577.1 s at tt, ss and ff, where the two-core sign-off run of ddd8b5b on a quiet machine gave 1,771.8, 2,502.8 and 2,287.0 s (transistors). At tt the early capture bisection's three trials took 566.8 s, against 426.1 s in that run.
+
+The shared lines cost range. At ss the fine span at band 0 fell from 8.458 to 8.227 ps at the same band step (5.79 ps), so the least overlap went from 31.3 to 28.9%, and with every wire doubled from 7.52 to 7.32 ps, where the overlap fell from 16.0 to 13.85% against 15 (line bench at ss and ss_w2, transistors). Sharing the band lines alone gave 29.8% and 15.06%, so each kind of line takes about half. The lines' wire is not the cause: short runs of four settings at ss_w2 with 0.75 fF lines in place of 7.45 and 4.15 fF gave the same span (7.319 against 7.315 ps), against 7.522 ps with a driver set in every bank. Band 0 at ss runs at 4.298 GHz (4.326 before) and 4.035 GHz with doubled wires (4.059). The cause of the shorter span is not found, and the 2× overlap at ss is listed (`signoff/pending`, overlap-2x-ss).
+
+On the sets that the model bench then fitted, the 4 GHz code at ss moved from band 1 to band 2, and the logic bench failed one case of 461 besides its listed miss: the ss rail case at start-up, which slows the ring 3% past code 0 of the searched band the moment injection starts. Its reference then comes 120 ps early a cycle, beyond the capture limit, and two band steps are needed to reach band 0. The model keeps no phase wrap while it misses, so the error it carries grows to 1.36 ns over the two steps and is still 0.74 ns out at band 0 when the rail rule fires, and the loop fails with cause 2 (range). With the 4 GHz code at band 1 one step sufficed. What the transistors do beyond the capture limit is the open capture-beyond-limit run, so the case stays as a listed miss (`benches/logic.py`, `signoff/pending` logic-rails-ss).
+
+The jitter run at 100 points a cycle in place of 200 was run once at tt on the shared drivers (loop bench, transistors, outside CI, the same settling run and start code): 3.91 ps of DJ against 1.995 ps, with the code sequence 27 27 26 27 27 28 27 27 27 28 28 against 27 27 27 28 28 28 27 27 27 28 28, in 545.9 s of CPU and 24,795 points against 903.8 s and 49,345. They differ by far more than 0.2 ps, so the jitter run keeps 200 points a cycle.
