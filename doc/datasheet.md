@@ -56,7 +56,7 @@ In the sections that follow, figures that name a run before this re-size describ
 
 ## Shared code drivers
 
-One code driver set at the head of the code channel serves the five band banks and the five fine banks (`band_driver`, `fine_driver`), in place of a set in every bank. It has five times the fins of a bank's own set, so every gate sees the same drive, and its lines carry the code lines' wire of `doc/floorplan.md`. The line drops from 476 to 260 devices and the whole top from about 1,230 to 1,020, which is where the CI budget comes from (Benches and their CPU, below).
+One code driver set at the head of the code channel serves the five band banks and the five fine banks (`band_driver`, `fine_driver`), in place of a set in every bank. It has five times the fins of a bank's own set, so every gate sees the same drive, and its lines carry the code lines' wire of `doc/floorplan.md`. The line drops from 476 to 260 devices and the whole top from about 1,230 to 1,020, which cut the CPU of the line bench by 26%, the model bench by 23% and the loop bench by 10% in the two-core sign-off run (Benches and their CPU, below).
 
 The shared lines shorten the fine span by 2.7% at the same band step, so the overlap falls (`doc/failures.md`). The line bench on commit 3223d9b (transistors, outside CI, `benches/line.py --workers 2` at ss and ss_w2), with the figures of df4f708 in parentheses:
 
@@ -69,6 +69,8 @@ The shared lines shorten the fine span by 2.7% at the same band step, so the ove
 | Band step spread | 1.45 (1.45) | 1.28 (1.29) | at most 1.5 (project's own row) |
 
 The overlap at ss with doubled wires misses its limit and is listed (`signoff/pending`, overlap-2x-ss).
+
+In the two-core sign-off run of `.ci/run` on a clean clone of 1c808a9 (transistors) the line bench gives band 0 fine 0 at 6.013, 4.298 and 8.235 GHz, band 127 fine 63 at 1.296, 0.855 and 1.941 GHz, a least overlap of 32.2, 28.9 and 34.1%, a largest fine step of 0.166, 0.224 and 0.113 ps and a band step spread of 1.40, 1.45 and 1.34 at tt, ss and ff. The model, loop, offset and logic figures of the next paragraph came out the same in that run, with an edge-delay spread of 0.302 ps in the loop.
 
 The model bench refitted the parameter sets in `tests/cases` on the same commit (transistors for the block runs, the model for the rest, outside CI). At tt, ss and ff the 4 GHz code lies at bands 19, 2 and 43, cold start takes 5.156, 4.824 and 5.592 µs, relock 1.424, 1.312 and 1.500 µs, and the fast and slow gears' bandwidths are 21.5, 20.8 and 20.3 MHz and 0.517, 0.465 and 0.430 MHz. The capture sweep spreads 0.457, 0.722 and 0.101 ps with no flag error, the table is 0.032, 0.069 and 0.023 codes off the top, the skew run gives −0.23, −1.35 and +1.16 ps, and the early capture is clean at 65.56, 30.32 and 42.34 ps (lost at 41.78 ps at ss, and at tt and ff clean up to the band's slowest code). The logic bench on these sets gives 461 cases with two listed misses, the tt drift case of before and the ss rail case (`doc/failures.md`). The loop bench at tt (`signoff sim` for the transistor runs, transistors) locks in 17 cycles from a first injected deviation of 19.84 ps, with no count or sign error, 1.995 ps of DJ, 49.40% duty and 1.461 mW, and the model settles in 17 cycles from the same preset (the bench run again with the jitter run at 100 points a cycle, which shares the settling run). The offset bench at tt gives a nominal skew of +0.72 ps, a worst of 4.81 ps (seed 2) and 5.48 ps of dj_mismatch, and the divider at ss no wrong count (both `signoff sim`, transistors).
 
@@ -101,19 +103,19 @@ Every bench is a plain ngspice deck under `benches/` with a script that writes t
 
 | Bench | What it runs | Corners | CPU a corner (s) |
 |---|---|---|---|
-| line | the ring with every tap of the top, 84 settings in 3 runs, caps 2.4 to 12 ps (51,937, 61,732 and 45,591 points) | tt, ss, ff | 703.3, 802.1, 636.9 |
-| loop | preset table (275.0 s) and skew run (154.0 s) of the whole top, settling run at 2.5 ps (1,582.9 s, 71,608 points), jitter run at 1.25 ps (1,072.1 s, 49,345 points) | tt | 3,084.0 (wall 3,262.4) |
-| model | line table with the 4 GHz band on the whole top (600.6, 920.6, 602.0 s), skew run (130.9, 234.8, 254.7 s), capture sweep (614.2, 738.1, 814.3 s) and early capture trials (426.1, 609.3, 616.1 s), then the RTL against the fitted model | tt, ss, ff | 1,771.8, 2,502.8, 2,287.0 |
-| offset | skew of the injection path over 20 seeds, two workers | tt | 638.5 |
-| divider | counter clocked at the corner's fastest ring, N = 16 | tt, ss, ff | 113.6, 129.2, 102.0 |
-| parasitics | the hand-written cells beside the kit's extracted cells | tt, ss, ff | 5.0, 5.3, 5.1 |
-| logic | `kolmad_ctrl` in Icarus against the three parameter sets, 461 cases | none | 345.9 (wall) |
+| line | the ring with every tap of the top, 84 settings in 3 runs, caps 2.4 to 12 ps (51,948, 61,732 and 45,587 points) | tt, ss, ff | 522.5, 595.4, 460.0 |
+| loop | preset table (219.2 s) and skew run (131.6 s) of the whole top, settling run at 2.5 ps (1,551.9 s, 71,603 points), jitter run at 1.25 ps (860.5 s, 49,345 points) | tt | 2,763.2 (wall 3,033.0) |
+| model | line table with the 4 GHz band on the whole top (468.8, 545.1, 349.6 s), skew run (130.1, 158.2, 169.8 s), capture sweep (663.5, 547.0, 594.9 s) and early capture trials (561.5, 504.0, 373.5 s), then the RTL against the fitted model | tt, ss, ff | 1,823.9, 1,754.3, 1,487.8 |
+| offset | skew of the injection path over 20 seeds, two workers | tt | 590.2 |
+| divider | counter clocked at the corner's fastest ring, N = 16 | tt, ss, ff | 106.3, 111.6, 85.7 |
+| parasitics | the hand-written cells beside the kit's extracted cells | tt, ss, ff | 5.3, 5.4, 5.5 |
+| logic | `kolmad_ctrl` in Icarus against the three parameter sets, 461 cases | none | 358.1 (wall) |
 | counter (outside CI) | division at the corner's own fastest ring for every N, start of injection at 8 phases, lock runs, on 863fd73 (tt, ss) and 43e805f (ff, ss with doubled wires) | tt, ss, ff, ss 2× | 1,896, 1,937, 1,842, 1,919 |
 | detector (outside CI) | reference buffer, detector and output buffer, 200 points a ring cycle, `make wireload` on de6833a | tt, ss, ff | 611.7, 611.5, 619.2 |
 | skew (outside CI) | the 4 and 2 GHz bands and bands 63 and 64, on the cells of c3b04b5 | tt, ss, ff | 760, 1,044, 853 |
 | mismatch (outside CI) | fine steps of band 0 over 20 seeds, one worker, `make wireload` on de6833a | tt | 1,240 |
 
-CPU is the kernel's user and system time of the ngspice processes (and, for the logic bench, of Icarus). The figures above are from the sign-off run of `.ci/run` on a clean clone of commit ddd8b5b, confined to two cores (`taskset -c 0,1`) with an empty HOME, on a machine whose other six cores stayed idle until the spec step had ended; during the faults step, runs outside CI used them. That run's sign-off spec step took 6,684 s, its four planted faults 984 s, and the whole `.ci/run` 7,699 s (128.3 minutes), against 100: it ended in SIGNOFF OPEN with exit 0, but over the budget and over the 120 minutes that CI allows. The same benches on commit 5db63a6 (the same decks: the loop's settling and jitter runs took the same 71,608 and 49,345 points) took 1.38 to 1.50 times less CPU on the machine of that run, where the spec step took 4,579 s, the faults 608 s and the whole `.ci/run` 5,209 s (86.8 minutes), so the CPU of one deck differs by about 1.45 between these two machines of one kind. The budget is to be met on the slower machine: the levers, largest first, are time-step caps on the whole top that follow each run's period, shared code drivers for the banks (about a third of the line and model benches' CPU), and 100 points a cycle for the jitter run where a comparison at 100 and 200 points shows the same figure. Two cuts were tried on this machine and not kept (`doc/failures.md`). The loop's settling run at a 5 ps cap went through in about half the points but ran off its 2.5 ps preset table (first injected deviation 12.66 ps against 20 ± 2). The model bench's line table at the top's 100 points a cycle in its slower runs in place of the 2.5 ps cap (model bench on a copy of ddd8b5b outside CI: the table's runs at tt and ss on transistors, of which the ss bench was stopped after its table, and the relock at tt from the model) cut that table's points by 34% (40,731 to 26,753; 48% at ss, 60,042 to 31,102), about 3 to 6 CPU-minutes a corner, but lengthened the slow bands by up to 0.5 ps and moved the model's relock from 8 to 16 at tt from 1.296 to 1.496 µs (against 2), so the table keeps the 2.5 ps cap. Against the run of a5cd241 (4,687 s) the line and model benches take about 10 to 20% more CPU on the 65-fin stages and the transmission-gate bank. The same `.ci/run` on a clean clone of 6a29230, before the transmission-gate bank, with all eight cores took 2,290 s (38.2 minutes), also SIGNOFF OPEN. In that run the model bench took 30 to 42 CPU-minutes a corner, most of it in the capture sweep and the early capture trials on the whole top. The counter, detector and skew benches, which are outside CI, take 10 to 30 CPU-minutes a corner.
+CPU is the kernel's user and system time of the ngspice processes (and, for the logic bench, of Icarus). The figures above are from the sign-off run of `.ci/run` on a clean clone of commit 1c808a9, with the shared code drivers, confined to two cores (`taskset -c 0,1`) with an empty HOME. The other six cores stayed idle during the spec step, and during the faults step three model benches outside CI used them. The spec step took 5,472 s, the four planted faults 908 s and the whole `.ci/run` 6,429 s (107.2 minutes), against 100: it ended in SIGNOFF OPEN with exit 0, under the 120 minutes that CI allows but over the budget. On commit ddd8b5b, with a driver set in every bank, the same run took 7,699 s (128.3 minutes, spec step 6,684 s, faults 984 s), with 2,142 s for the line bench, 3,084 s for the loop and 6,562 s for the model bench over their corners, against 1,578, 2,763 and 5,066 s now. The CPU of one deck differs by about 1.45 between this machine and that of 5db63a6's run (86.8 minutes on the circuits before the parasitics), and the budget is to be met on this one. The levers left, largest first, are time-step caps on the whole top that follow each run's period, the model bench's line table at the line bench's own caps, and a capture sweep placed from the table's period now that the transmission-gate bank no longer drifts after the start (0.007 ps between cycles 8 to 20 and 32 to 48 at ss). The jitter run at 100 points a cycle gave a different DJ from 200 (`doc/failures.md`), so it keeps 200. Two cuts were tried on this machine before and not kept (`doc/failures.md`): the loop's settling run at a 5 ps cap, which ran off its 2.5 ps preset table, and the model bench's line table at the top's 100 points a cycle, which moved the model's relock from 8 to 16 at tt from 1.296 to 1.496 µs. The counter, detector and skew benches, which are outside CI, take 10 to 30 CPU-minutes a corner.
 
 The figures of earlier runs, before the parasitics, are in the history of this file (commit ba1c593: line 694 to 882 s a corner, loop 3,294 s).
 
