@@ -196,3 +196,6 @@ The shared lines cost range. At ss the fine span at band 0 fell from 8.458 to 8.
 On the sets that the model bench then fitted, the 4 GHz code at ss moved from band 1 to band 2, and the logic bench failed one case of 461 besides its listed miss: the ss rail case at start-up, which slows the ring 3% past code 0 of the searched band the moment injection starts. Its reference then comes 120 ps early a cycle, beyond the capture limit, and two band steps are needed to reach band 0. The model keeps no phase wrap while it misses, so the error it carries grows to 1.36 ns over the two steps and is still 0.74 ns out at band 0 when the rail rule fires, and the loop fails with cause 2 (range). With the 4 GHz code at band 1 one step sufficed. What the transistors do beyond the capture limit is the open capture-beyond-limit run, so the case stays as a listed miss (`benches/logic.py`, `signoff/pending` logic-rails-ss).
 
 The jitter run at 100 points a cycle in place of 200 was run once at tt on the shared drivers (loop bench, transistors, outside CI, the same settling run and start code): 3.91 ps of DJ against 1.995 ps, with the code sequence 27 27 26 27 27 28 27 27 27 28 28 against 27 27 27 28 28 28 27 27 27 28 28, in 545.9 s of CPU and 24,795 points against 903.8 s and 49,345. They differ by far more than 0.2 ps, so the jitter run keeps 200 points a cycle.
+
+## Model bench cuts measured after the shared drivers
+The two-core `.ci/run` on 1c808a9 took 107.2 minutes, still over 100. Two cuts of the model bench were run on a copy of that commit at tt, ss and ff (transistors, outside CI, the three benches on six cores while the CI run's faults step used the other two). The bench's short line table took the line bench's own caps (50 points in each run's shortest period, at most 12 ps) in place of the top's 2.5 ps, and the capture sweep was placed at the table's period of the 4 GHz code in place of its own 48-cycle free run, since the transmission-gate bank no longer drifts after the start (250.045 against 250.038 ps over cycles 32 to 48 and 8 to 20 at ss). The bench took 1,289.8, 1,295.8 and 1,249.2 s of CPU, and its skew run, whose deck is unchanged, 102.1, 145.5 and 158.3 s against 130.1, 158.2 and 169.8 s in the CI run. Scaled by that ratio, the two cuts save about 675 s of CPU over the three corners, about 5.6 minutes of the 7.2 needed. The figures moved: the table's slow bands came out up to 0.7 ps longer (band 32 at tt, 307.73 against 307.01 ps), relock at ss went from 1.312 to 1.584 µs and cold start at ff from 5.592 to 6.808 µs (against 2 and 10), and the capture sweep spread 0.733 ps at ss against 0.722. The cuts are not landed, because they do not meet the budget alone and were not timed in a two-core run.
