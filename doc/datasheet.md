@@ -115,7 +115,7 @@ Every bench is a plain ngspice deck under `benches/` with a script that writes t
 | skew (outside CI) | the 4 and 2 GHz bands and bands 63 and 64, on the cells of c3b04b5 | tt, ss, ff | 760, 1,044, 853 |
 | mismatch (outside CI) | fine steps of band 0 over 20 seeds, one worker, `make wireload` on de6833a | tt | 1,240 |
 
-CPU is the kernel's user and system time of the ngspice processes (and, for the logic bench, of Icarus). The figures above are from the sign-off run of `.ci/run` on a clean clone of commit 1c808a9, with the shared code drivers, confined to two cores (`taskset -c 0,1`) with an empty HOME. The other six cores stayed idle during the spec step, and during the faults step three model benches outside CI used them. The spec step took 5,472 s, the four planted faults 908 s and the whole `.ci/run` 6,429 s (107.2 minutes), against 100: it ended in SIGNOFF OPEN with exit 0, under the 120 minutes that CI allows but over the budget. On commit ddd8b5b, with a driver set in every bank, the same run took 7,699 s (128.3 minutes, spec step 6,684 s, faults 984 s), with 2,142 s for the line bench, 3,084 s for the loop and 6,562 s for the model bench over their corners, against 1,578, 2,763 and 5,066 s now. The CPU of one deck differs by about 1.45 between this machine and that of 5db63a6's run (86.8 minutes on the circuits before the parasitics), and the budget is to be met on this one. The levers left, largest first, are time-step caps on the whole top that follow each run's period, the model bench's line table at the line bench's own caps, and a capture sweep placed from the table's period now that the transmission-gate bank no longer drifts after the start (0.007 ps between cycles 8 to 20 and 32 to 48 at ss). The jitter run at 100 points a cycle gave a different DJ from 200 (`doc/failures.md`), so it keeps 200. Two cuts were tried on this machine before and not kept (`doc/failures.md`): the loop's settling run at a 5 ps cap, which ran off its 2.5 ps preset table, and the model bench's line table at the top's 100 points a cycle, which moved the model's relock from 8 to 16 at tt from 1.296 to 1.496 µs. The counter, detector and skew benches, which are outside CI, take 10 to 30 CPU-minutes a corner.
+CPU is the kernel's user and system time of the ngspice processes (and, for the logic bench, of Icarus). The figures above are from the sign-off run of `.ci/run` on a clean clone of commit 1c808a9, with the shared code drivers, confined to two cores (`taskset -c 0,1`) with an empty HOME. The other six cores stayed idle during the spec step, and during the faults step three model benches outside CI used them. The spec step took 5,472 s, the four planted faults 908 s and the whole `.ci/run` 6,429 s (107.2 minutes), against 100: it ended in SIGNOFF OPEN with exit 0, under the 120 minutes that CI allows but over the budget. On commit ddd8b5b, with a driver set in every bank, the same run took 7,699 s (128.3 minutes, spec step 6,684 s, faults 984 s), with 2,142 s for the line bench, 3,084 s for the loop and 6,562 s for the model bench over their corners, against 1,578, 2,763 and 5,066 s now. The CPU of one deck differs by about 1.45 between this machine and that of 5db63a6's run (86.8 minutes on the circuits before the parasitics), and the budget is to be met on this one. The levers left, largest first, are time-step caps on the whole top that follow each run's period, the model bench's line table at the line bench's own caps, and a capture sweep placed from the table's period now that the transmission-gate bank no longer drifts after the start (0.007 ps between cycles 8 to 20 and 32 to 48 at ss). The last two, measured on a copy outside CI, save about 5.6 minutes together and move relock at ss from 1.312 to 1.584 µs (`doc/failures.md`). The jitter run at 100 points a cycle gave a different DJ from 200 (`doc/failures.md`), so it keeps 200. Two cuts were tried on this machine before and not kept (`doc/failures.md`): the loop's settling run at a 5 ps cap, which ran off its 2.5 ps preset table, and the model bench's line table at the top's 100 points a cycle, which moved the model's relock from 8 to 16 at tt from 1.296 to 1.496 µs. The counter, detector and skew benches, which are outside CI, take 10 to 30 CPU-minutes a corner.
 
 The figures of earlier runs, before the parasitics, are in the history of this file (commit ba1c593: line 694 to 882 s a corner, loop 3,294 s).
 
