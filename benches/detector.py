@@ -344,10 +344,7 @@ def edge_deck(loads, supply, maxstep):
     line = (ROOT / "analog" / "line.sp").read_text()
     nodes = [f"fb{index}" for index in range(len(loads))]
     stages = "".join(ring_node(node, load) for node, load in zip(nodes, loads))
-    banks = "\n".join(["Xbdrv b0 b1 b2 b3 b4 b5 b6 g0 g1 g2 g3 g4 g5 g6 h0 h1 h2 h3 h4 h5 h6 vload 0 band_driver",
-                       "Xfdrv f0 f1 f2 f3 f4 f5 c0 c1 c2 c3 c4 c5 vload 0 fine_driver"]
-                      + [f"Xband{node} {node} g0 g1 g2 g3 g4 g5 g6 h0 h1 h2 h3 h4 h5 h6 vload 0 band_bank\n"
-                         f"Xfine{node} {node} c0 c1 c2 c3 c4 c5 vload 0 fine_bank" for node in ("p2", "p3", "p4", "p0")])
+    banks = "\n".join(skew.banks(("p2", "p3", "p4", "p0"), "vload"))
     vectors = " ".join(["v(p3)", "v(p4)", "v(refi)"] + [f"v({node})" for node in nodes])
     deck = f"""* kolmad fb edge calibration
 {spice.header()}

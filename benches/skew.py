@@ -104,14 +104,19 @@ def carry_figures(results):
 RELEASE_AFTER = 50e-12
 
 
+def banks(nodes, supply):
+    """The line's code drivers and a band and a fine bank on each node, as netlist lines."""
+    lines = [f"Xbdrv b0 b1 b2 b3 b4 b5 b6 g0 g1 g2 g3 g4 g5 g6 h0 h1 h2 h3 h4 h5 h6 {supply} 0 band_driver",
+             f"Xfdrv f0 f1 f2 f3 f4 f5 c0 c1 c2 c3 c4 c5 {supply} 0 fine_driver"]
+    for node in nodes:
+        lines += [f"Xband{node} {node} g0 g1 g2 g3 g4 g5 g6 h0 h1 h2 h3 h4 h5 h6 {supply} 0 band_bank",
+                  f"Xfine{node} {node} c0 c1 c2 c3 c4 c5 {supply} 0 fine_bank"]
+    return lines
+
+
 def bank_loads():
     """loads.inc with the banks on p3, fb, p0 and p1."""
-    lines = ["Xbdrv b0 b1 b2 b3 b4 b5 b6 g0 g1 g2 g3 g4 g5 g6 h0 h1 h2 h3 h4 h5 h6 vdd 0 band_driver",
-             "Xfdrv f0 f1 f2 f3 f4 f5 c0 c1 c2 c3 c4 c5 vdd 0 fine_driver"]
-    for node in ("p3", "p4", "p0", "p1"):
-        lines += [f"Xband{node} {node} g0 g1 g2 g3 g4 g5 g6 h0 h1 h2 h3 h4 h5 h6 vdd 0 band_bank",
-                  f"Xfine{node} {node} c0 c1 c2 c3 c4 c5 vdd 0 fine_bank"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(banks(("p3", "p4", "p0", "p1"), "vdd")) + "\n"
 
 
 def write_inputs(folder, band, fine, period, offsets, centre, vdd, maxstep, loads=None, reference=REFERENCE):

@@ -166,8 +166,8 @@ def test_rule_is_read_from_the_cell():
 
 
 def test_project_cells_state_the_rule():
-    for name in ("nor2_varactor", "tap_inv", "counter", "tspc_dff", "saff", "out_buffer", "fine_bank", "band_driver", "fine_driver",
-                 "vth_replica"):
+    for name in ("nor2_varactor", "tap_inv", "counter", "tspc_dff", "saff", "out_buffer", "fine_bank", "band_driver",
+                 "fine_driver", "vth_replica"):
         text = (ROOT / "analog" / f"{name}.sp").read_text()
         for subcircuit in re.findall(r"(?im)^\.subckt\s+(\S+)", text):
             assert parasitics.read_rule(text, subcircuit) == pytest.approx(RULE), subcircuit
