@@ -95,12 +95,10 @@ TRIAL_LATE = 3e-12
 # The floating bottom plates of the band bank drift after the start from rails:
 # at ss band 1 the period over cycles 8 to 20 is 0.24 ps short of the settled
 # ring, which moves a case by 3.8 ps. Each case therefore takes the free period
-# measured after the injection, when the ring has run over 50 cycles, and the
-# sweep is placed from a free run of its own that skips its first 32 cycles.
+# measured after the injection, when the ring has run over 50 cycles. The sweep
+# is placed at the table's period of its code, which comes from the whole top.
 FREE_CYCLES = 20
 FREE_SETTLE = 8
-PLACING_CYCLES = 48
-PLACING_SETTLE = 32
 AFTER_CYCLES = 10
 # capt holds its state from its own sample until the next reference edge
 FLAG_DELAY = REFERENCE / 4
@@ -264,33 +262,21 @@ def judge(run, ratio, vdd, restarts, cases):
     return results, held_delay, restart_delays
 
 
-def free_run(name, band, fine, ratio, vdd, period_guess):
-    """Free period of the top at one code, from the same deck with no reference."""
-    folder = spice.work_folder(name)
-    tstop = PLACING_CYCLES * period_guess
-    log, _ = spice.run_with_solvers(
-        lambda step: schedule_deck(band, fine, ratio, vdd, [], None, None, tstop, step), folder, tstop, line.STEPS)
-    t, p0, _, _ = spice.read_vectors(folder / "edges.txt")
-    period = free_period(t, p0, vdd / 2, PLACING_SETTLE * period_guess, tstop)
-    return period, spice.cpu_seconds(log)[0]
-
-
 def capture_sweep(name, dco, band, ratio, vdd):
     """References from 2 ps late to 10 ps early against the top's own free ring at
     the band's 4 GHz code, each after a restart edge."""
     fine = min(range(64), key=lambda code: abs(dco.period(band, code) - REFERENCE / ratio))
     guess = dco.period(band, fine)
-    period, free_cpu = free_run(f"{name}/free", band, fine, ratio, vdd, guess)
-    edges = sweep_schedule(period, ratio, FREE_CYCLES * guess)
+    edges = sweep_schedule(guess, ratio, FREE_CYCLES * guess)
     run = run_schedule(spice.work_folder(f"{name}/sweep"), band, fine, ratio, vdd, edges, guess)
     references = run["references"]
     results, held_delay, restart_delays = judge(run, ratio, vdd, references[1::2], references[2::2])
-    return dict(band=band, fine=fine, model_period=guess, free_placing=period, free_before=run["free"][0],
+    return dict(band=band, fine=fine, model_period=guess, free_before=run["free"][0],
                 free_period=run["free"][1],
                 cases=results, held_delay=held_delay, restart_delays=restart_delays,
                 spread=max(abs(result["delay"] - held_delay) for result in results),
                 flag_errors=flag_errors(results, [result["capt"] for result in results]),
-                cpu=free_cpu + run["cpu"])
+                cpu=run["cpu"])
 
 
 def early_trial(name, band, fine, ratio, vdd, period_guess):

@@ -40,15 +40,16 @@ def settings():
 def block_runs(workers, vdd, blocks):
     """Fill blocks as each run ends, so that a failed run leaves the figures before it."""
     blocks["corner"] = spice.corner_name()
-    table, line_cpu, points, caps = line.sweep(settings(), workers, "model_line", cap_limit=line.MAXSTEP)
+    table, line_cpu, points, caps = line.sweep(settings(), workers, "model_line")
     dco = Dco.from_short_table(table)
     period = 4e-9 / RATIO
     band = min(range(128), key=lambda code: abs(dco.period(code, 32) - period))
 
     # The 4 GHz band comes from the whole top, and the fine shape from that band.
-    # The ring deck's lumped taps run 0.12 ps slow of the top at ss, band 1, and
-    # between the bands the table held the fit was 1.89 and 4.18 fine codes off
-    # the top at tt and ff. The binary shape above only finds the band.
+    # The ring deck at the line bench's 50 points a cycle reads periods about 0.2%
+    # long, its lumped taps run 0.12 ps slow of the top at ss, band 1, and between
+    # the bands the table held the fit was 1.89 and 4.18 fine codes off the top at
+    # tt and ff. The binary shape above only finds the band.
     ends, ends_cpu, _, _ = line.sweep([(band, code) for code in (0,) + SHAPE_CODES], workers, "model_band",
                                       whole_top=True)
     table.update(ends)
@@ -78,9 +79,8 @@ def block_runs(workers, vdd, blocks):
 
 
 def print_sweep(sweep, dco):
-    print(f"# capture sweep at band {sweep['band']} fine {sweep['fine']}: free period of the top "
-          f"{sweep['free_placing'] * 1e12:.3f} ps in its own run (cycles 32 to 48), "
-          f"{sweep['free_before'] * 1e12:.3f} ps before the injection (cycles 8 to 20) and "
+    print(f"# capture sweep at band {sweep['band']} fine {sweep['fine']}: placed at the table's period, "
+          f"free period of the top {sweep['free_before'] * 1e12:.3f} ps before the injection (cycles 8 to 20) and "
           f"{sweep['free_period'] * 1e12:.3f} ps after it, the table's {sweep['model_period'] * 1e12:.3f} ps (fine step "
           f"{dco.fine_step(sweep['band']) * 1e12:.3f} ps)")
     print(f"# held delay {sweep['held_delay'] * 1e12:.2f} ps after ref_in (the latest case), restart edges "

@@ -31,9 +31,11 @@ import spice  # noqa: E402
 DECK = Path(__file__).resolve().parent / "skew.sp"
 CELLS = ["ring_inv", "inject_mux", "nor2_varactor", "band_driver", "band_bank", "fine_driver", "fine_bank",
          "tap_inv", "tspc_dff", "counter", "saff", "vth_replica", "ref_buffer", "out_buffer"]
-# A reference period of 1 ns, not 4 ns, holds four ring cycles at 4 GHz, which is
-# all one injection needs; the latch and the buffer settle in well under 0.5 ns.
-REFERENCE = 1e-9
+# A reference period of three ring cycles at 4 GHz (0.75 ns), not 4 ns, holds one
+# injection and the natural edges read between injections. Against four cycles
+# it moved the skew by -0.03, -0.06 and -0.02 ps at tt, ss and ff, with the flip
+# and the natural delay within 0.004 ps.
+REFERENCE = 0.75e-9
 FIRST_EDGE = 1e-9
 SOURCE_EDGE = 20e-12
 MAXSTEP = 2.5e-12
@@ -62,12 +64,13 @@ def band_for(period, corner):
     return min(range(128), key=lambda band: abs(line.guess_ps(corner, band, 32) * 1e-12 - period))
 
 
-def carry_reference(period):
+def reference_for(period):
     """Reference period of whole ring cycles nearest REFERENCE, and never under two cycles.
 
-    The carry bands run at their own ring period, which divides no round reference.
-    Two cycles at least keep one natural fb edge between injections, where
-    natural_delay reads the fb to p0 delay (band 63 runs at 754 ps at ss).
+    The drive runs whole ring cycles between reference edges, and the carry bands'
+    periods divide no round reference. Two cycles at least keep one natural fb
+    edge between injections, where natural_delay reads the fb to p0 delay (band 63
+    runs at 754 ps at ss).
     """
     if not (math.isfinite(period) and period > 0):
         raise ValueError(f"no ring period to set the reference from ({period})")
@@ -81,7 +84,7 @@ def carry_runs(table):
         period = table.get((band, CARRY_FINE), math.nan)
         if not (math.isfinite(period) and period > 0):
             raise ValueError(f"no ring period at band {band}, fine {CARRY_FINE}")
-        runs.append((band, period, carry_reference(period)))
+        runs.append((band, period, reference_for(period)))
     return runs
 
 
@@ -119,11 +122,12 @@ def bank_loads():
     return "\n".join(banks(("p3", "p4", "p0", "p1"), "vdd")) + "\n"
 
 
-def write_inputs(folder, band, fine, period, offsets, centre, vdd, maxstep, loads=None, reference=REFERENCE):
+def write_inputs(folder, band, fine, period, offsets, centre, vdd, maxstep, loads=None, reference=None):
     """corner.inc, cells.inc, loads.inc and stimulus.inc for one run; returns the stop time.
 
     loads replaces the banks with other loads.
     """
+    reference = reference or reference_for(period)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "corner.inc").write_text(spice.header())
     (folder / "cells.inc").write_text(spice.cells(CELLS))
@@ -234,7 +238,8 @@ def flip_offset(offsets, decisions):
     return 0.5 * (earliest_late + latest_early)
 
 
-def sweep(folder, band, fine, period, offsets, centre, vdd, loads=None, extra="", reference=REFERENCE):
+def sweep(folder, band, fine, period, offsets, centre, vdd, loads=None, extra="", reference=None):
+    reference = reference or reference_for(period)
     offsets = [offsets[0]] * WARMUP + list(offsets)
     stop = None
 
@@ -253,7 +258,7 @@ def sweep(folder, band, fine, period, offsets, centre, vdd, loads=None, extra=""
     return rows[WARMUP:], delay, spice.cpu_seconds(log)[0]
 
 
-def stop_time(offsets, reference=REFERENCE):
+def stop_time(offsets, reference):
     return FIRST_EDGE + len(offsets) * reference + 0.3e-9
 
 
@@ -297,7 +302,7 @@ def next_centre(seen, decisions, offsets):
     raise ValueError("the sweep already holds the flip")
 
 
-def measure_skew(name, band, fine, period, vdd, centre=12e-12, loads=None, extra="", reference=REFERENCE):
+def measure_skew(name, band, fine, period, vdd, centre=12e-12, loads=None, extra="", reference=None):
     """Static skew of the injected edge at one band, with its parts, in seconds.
 
     A coarse sweep brackets the detector's flip (moved by what fb really did when
@@ -366,7 +371,8 @@ def main():
           "at the band")
     for (target, band, period), result in zip(jobs, results):
         tag = f"{target:.0f}ghz"
-        print(f"# {target:.1f} GHz at band {band}, fine 32, 1 ns reference period")
+        print(f"# {target:.1f} GHz at band {band}, fine 32, {reference_for(period) / period:.0f} ring cycles "
+              "a reference period")
         print(f"skew_{tag}_ps = {result['skew'] * 1e12:.3f}")
         for key in ("flip", "natural_delay", "injected_after_refs", "refi_after_refs"):
             print(f"{key}_{tag}_ps = {result[key] * 1e12:.3f}")

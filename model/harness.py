@@ -7,7 +7,7 @@ logic reads one edge later), and div edges at the model's times.
 """
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import ReadOnly, RisingEdge, Timer
+from cocotb.triggers import RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from model.mdll import REFERENCE
@@ -27,6 +27,12 @@ class Record:
 
 
 class Loop:
+    """The logic closed around the model, one reference cycle a step.
+
+    Time must move on only through start, step, run and reset, because the
+    detector's decision of one cycle is driven with the writes of the next.
+    """
+
     def __init__(self, dut, mdll):
         self.dut = dut
         self.mdll = mdll
@@ -34,40 +40,58 @@ class Loop:
         self.writes = []
         self.records = []
         self.started = False
+        self.outputs = [dut.band, dut.fine, dut.ndiv, dut.inj_en, dut.lock, dut.fail, dut.gear,
+                        dut.control.state, dut.control.cause]
+        self.edge = RisingEdge(dut.clk)
+        self.delay = Timer(DRIVE_DELAY_PS, unit="ps")
+        self.period = Timer(PERIOD_PS, unit="ps")
+        self.driven = {}
+        # bb and capt of the last step with the time they are due
+        self.decision = None
 
     def set_model(self, mdll):
         self.mdll = mdll
 
+    def _drive(self, name, value):
+        # an input is written only when it changes, which spares the simulator a write phase
+        if self.driven.get(name) != value:
+            self.driven[name] = value
+            getattr(self.dut, name).value = value
+
+    def _due(self, now_ps):
+        """The last step's decision, which must fall due now."""
+        decision, self.decision = self.decision, None
+        if decision is not None and decision[0] != now_ps:
+            raise RuntimeError("the loop must be stepped every reference cycle between resets")
+        return decision
+
     async def start(self, reset_cycles=4):
         dut = self.dut
-        dut.rst_n.value = 0
-        dut.bb.value = 0
-        dut.capt.value = 0
-        dut.div.value = 0
-        dut.we.value = 0
-        dut.addr.value = 0
-        dut.wdata.value = 0
-        cocotb.start_soon(Clock(dut.clk, PERIOD_PS, unit="ps").start())
+        for name in ("rst_n", "bb", "capt", "div", "we", "addr", "wdata"):
+            self._drive(name, 0)
+        # the clock toggles inside the simulator, not in a Python task
+        Clock(dut.clk, PERIOD_PS, unit="ps", impl="gpi").start()
         for _ in range(reset_cycles):
-            await RisingEdge(dut.clk)
+            await self.edge
         await Timer(DRIVE_DELAY_PS, unit="ps")
-        dut.rst_n.value = 1
+        self._drive("rst_n", 1)
         self.started = True
 
     async def reset(self, mdll, cycles=3):
         """Hold reset for a few cycles and start again with a new model."""
-        dut = self.dut
-        await RisingEdge(dut.clk)
-        await Timer(DRIVE_DELAY_PS, unit="ps")
-        dut.rst_n.value = 0
-        dut.we.value = 0
-        dut.bb.value = 0
-        dut.capt.value = 0
+        await self.edge
+        await self.delay
+        # the last decision falls due now, and reset's values take its place
+        self._due(int(get_sim_time("ps")))
+        self._drive("rst_n", 0)
+        self._drive("we", 0)
+        self._drive("bb", 0)
+        self._drive("capt", 0)
         self.writes.clear()
         for _ in range(cycles):
-            await RisingEdge(dut.clk)
-        await Timer(DRIVE_DELAY_PS, unit="ps")
-        dut.rst_n.value = 1
+            await self.edge
+        await self.delay
+        self._drive("rst_n", 1)
         self.mdll = mdll
         self.cycle = 0
         self.records = []
@@ -86,45 +110,45 @@ class Loop:
             self.dut.div.value = 0
 
     async def step(self):
-        dut = self.dut
-        await RisingEdge(dut.clk)
-        await ReadOnly()
-        edge_ps = int(get_sim_time("ps"))
+        # A step that follows another waits one period from it, which is the next edge
+        # plus the drive delay.
+        if self.decision is None:
+            await self.edge
+            await self.delay
+        else:
+            await self.period
+        now_ps = int(get_sim_time("ps"))
+        edge_ps = now_ps - DRIVE_DELAY_PS
+        # The outputs are read with the writes, 100 ps after the edge. They have held
+        # since the edge, because the other inputs move only after this read and div
+        # reaches them only through refc flops.
         record = Record()
         record.cycle = self.cycle
         record.time = self.mdll.time
-        record.band = int(dut.band.value)
-        record.fine = int(dut.fine.value)
-        record.ndiv = int(dut.ndiv.value)
-        record.inj_en = int(dut.inj_en.value)
-        record.lock = int(dut.lock.value)
-        record.fail = int(dut.fail.value)
-        record.gear = int(dut.gear.value)
-        record.state = int(dut.control.state.value)
-        record.cause = int(dut.control.cause.value)
+        (record.band, record.fine, record.ndiv, record.inj_en, record.lock, record.fail, record.gear,
+         record.state, record.cause) = [int(output.value) for output in self.outputs]
         start = self.mdll.time
         bb, capt, div_edges, deviation = self.mdll.step(record.band, record.fine, record.ndiv, record.inj_en)
         record.bb, record.capt, record.deviation = bb, capt, deviation
         record.error = self.mdll.error
-        await Timer(DRIVE_DELAY_PS, unit="ps")
-        dut.we.value = 0
+        # the decision of the reference edge that ended the last cycle, read one edge after it
+        decision = self._due(now_ps)
+        if decision is not None:
+            self._drive("bb", decision[1])
+            self._drive("capt", decision[2])
         if self.writes:
             address, data = self.writes.pop(0)
-            dut.addr.value = address
-            dut.wdata.value = data
-            dut.we.value = 1
+            self._drive("addr", address)
+            self._drive("wdata", data)
+            self._drive("we", 1)
+        else:
+            self._drive("we", 0)
         if div_edges:
             cocotb.start_soon(self._div(div_edges, edge_ps, start))
-        # the decision of the reference edge that ends this cycle, read one edge after it
-        cocotb.start_soon(self._decision(bb, capt))
+        self.decision = (edge_ps + PERIOD_PS + DRIVE_DELAY_PS, bb, capt)
         self.records.append(record)
         self.cycle += 1
         return record
-
-    async def _decision(self, bb, capt):
-        await Timer(PERIOD_PS, unit="ps")
-        self.dut.bb.value = bb
-        self.dut.capt.value = capt
 
     async def run(self, cycles, until=None):
         """Step up to cycles reference cycles, or until until(record) is true."""

@@ -112,15 +112,16 @@ def test_the_deck_names_the_klu_option_that_the_operating_point_retry_drops():
     assert skew.DECK.read_text().count(" rshunt=1e9 klu") == 1
 
 
-@pytest.mark.parametrize("period, cycles", [(250e-12, 4), (489e-12, 2), (318e-12, 3), (754e-12, 2), (1.3e-9, 2)])
-def test_carry_reference_holds_whole_ring_cycles_and_never_fewer_than_two(period, cycles):
-    assert skew.carry_reference(period) == pytest.approx(cycles * period)
+@pytest.mark.parametrize("period, cycles", [(250e-12, 3), (180e-12, 4), (489e-12, 2), (318e-12, 2),
+                                            (754e-12, 2), (1.3e-9, 2)])
+def test_reference_holds_whole_ring_cycles_and_never_fewer_than_two(period, cycles):
+    assert skew.reference_for(period) == pytest.approx(cycles * period)
 
 
 @pytest.mark.parametrize("period", [0.0, -500e-12, float("nan"), float("inf")])
-def test_carry_reference_refuses_a_missing_period(period):
+def test_reference_refuses_a_missing_period(period):
     with pytest.raises(ValueError):
-        skew.carry_reference(period)
+        skew.reference_for(period)
 
 
 def test_carry_runs_take_each_band_at_its_own_period():

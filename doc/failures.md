@@ -198,4 +198,10 @@ On the sets that the model bench then fitted, the 4 GHz code at ss moved from ba
 The jitter run at 100 points a cycle in place of 200 was run once at tt on the shared drivers (loop bench, transistors, outside CI, the same settling run and start code): 3.91 ps of DJ against 1.995 ps, with the code sequence 27 27 26 27 27 28 27 27 27 28 28 against 27 27 27 28 28 28 27 27 27 28 28, in 545.9 s of CPU and 24,795 points against 903.8 s and 49,345. They differ by far more than 0.2 ps, so the jitter run keeps 200 points a cycle.
 
 ## Model bench cuts measured after the shared drivers
-The two-core `.ci/run` on 1c808a9 took 107.2 minutes, still over 100. Two cuts of the model bench were run on a copy of that commit at tt, ss and ff (transistors, outside CI, the three benches on six cores while the CI run's faults step used the other two). The bench's short line table took the line bench's own caps (50 points in each run's shortest period, at most 12 ps) in place of the top's 2.5 ps, and the capture sweep was placed at the table's period of the 4 GHz code in place of its own 48-cycle free run, since the transmission-gate bank no longer drifts after the start (250.045 against 250.038 ps over cycles 32 to 48 and 8 to 20 at ss). The bench took 1,289.8, 1,295.8 and 1,249.2 s of CPU, and its skew run, whose deck is unchanged, 102.1, 145.5 and 158.3 s against 130.1, 158.2 and 169.8 s in the CI run. Scaled by that ratio, the two cuts save about 675 s of CPU over the three corners, about 5.6 minutes of the 7.2 needed. The figures moved: the table's slow bands came out up to 0.7 ps longer (band 32 at tt, 307.73 against 307.01 ps), relock at ss went from 1.312 to 1.584 µs and cold start at ff from 5.592 to 6.808 µs (against 2 and 10), and the capture sweep spread 0.733 ps at ss against 0.722. The cuts are not landed, because they do not meet the budget alone and were not timed in a two-core run.
+The two-core `.ci/run` on 1c808a9 took 107.2 minutes, still over 100. Two cuts of the model bench were run on a copy of that commit at tt, ss and ff (transistors, outside CI, the three benches on six cores while the CI run's faults step used the other two). The bench's short line table took the line bench's own caps (50 points in each run's shortest period, at most 12 ps) in place of the top's 2.5 ps, and the capture sweep was placed at the table's period of the 4 GHz code in place of its own 48-cycle free run, since the transmission-gate bank no longer drifts after the start (250.045 against 250.038 ps over cycles 32 to 48 and 8 to 20 at ss). The bench took 1,289.8, 1,295.8 and 1,249.2 s of CPU, and its skew run, whose deck is unchanged, 102.1, 145.5 and 158.3 s against 130.1, 158.2 and 169.8 s in the CI run. Scaled by that ratio, the two cuts save about 675 s of CPU over the three corners, about 5.6 minutes of the 7.2 needed. The figures moved: the table's slow bands came out up to 0.7 ps longer (band 32 at tt, 307.73 against 307.01 ps), relock at ss went from 1.312 to 1.584 µs and cold start at ff from 5.592 to 6.808 µs (against 2 and 10), and the capture sweep spread 0.733 ps at ss against 0.722. They did not meet the budget alone, so they waited for the cuts of the next entry, with which they are landed.
+
+## Skew deck, logic harness and model bench cuts, landed together
+Three more cuts go with the two above. The skew deck's reference period is now three ring cycles at 4 GHz (0.75 ns) in place of four, since one injection and the natural edges read between injections need no more. Side by side at the model bench's 4 GHz bands (transistors, outside CI), the skew moved from -0.225 to -0.256 ps at tt, from -1.349 to -1.410 ps at ss and from +1.158 to +1.134 ps at ff, the flip and the natural delay stayed within 0.004 ps, and the CPU of a skew run fell by 10 to 21%. The offset bench at tt then gave a nominal skew of 0.691 ps against 0.723, the same worst seed (2, 4.775 against 4.81 ps), the same sigma (1.649 ps) and the same DJ (5.479 ps), in 476 s of CPU against 590 to 606 s. The carry bands keep two cycles, as before. The cocotb harness of the logic now clocks refc inside the simulator, folds each cycle's decision into the next step instead of a task with its own timer, and writes an input only when it changes. The logic bench went from 361 to 190 s with the same output (204 s on the refitted sets below against 344 s with the old harness), and a dump of all 895,884 cycles of its cases was the same byte for byte before and after.
+
+On these cuts the model bench took 1,365.6, 1,356.0 and 1,297.4 s of CPU at tt, ss and ff (skew runs 81.3, 122.1 and 132.9 s), with the same relock, cold start and capture figures as the two cuts alone and a capture sweep spread of 0.460, 0.733 and 0.101 ps. Its parameter sets were written into `tests/cases`, and the logic bench on them has no failure besides its two listed misses (capture margin 24.9 ps). The loop bench at tt gave the CI run's figures again (lock in 17 cycles as the model, DJ 1.995 ps, skew run -0.191 ps) with 85.1 s for its skew run against 131.6 s (benches on a copy outside CI, transistors).
+
