@@ -74,6 +74,8 @@ In the two-core sign-off run of `.ci/run` on a clean clone of 1c808a9 (transisto
 
 The model bench refitted the parameter sets in `tests/cases` on the same commit (transistors for the block runs, the model for the rest, outside CI). At tt, ss and ff the 4 GHz code lies at bands 19, 2 and 43, cold start takes 5.156, 4.824 and 5.592 µs, relock 1.424, 1.312 and 1.500 µs, and the fast and slow gears' bandwidths are 21.5, 20.8 and 20.3 MHz and 0.517, 0.465 and 0.430 MHz. The capture sweep spreads 0.457, 0.722 and 0.101 ps with no flag error, the table is 0.032, 0.069 and 0.023 codes off the top, the skew run gives −0.23, −1.35 and +1.16 ps, and the early capture is clean at 65.56, 30.32 and 42.34 ps (lost at 41.78 ps at ss, and at tt and ff clean up to the band's slowest code). The logic bench on these sets gives 461 cases with two listed misses, the tt drift case of before and the ss rail case (`doc/failures.md`). The loop bench at tt (`signoff sim` for the transistor runs, transistors) locks in 17 cycles from a first injected deviation of 19.84 ps, with no count or sign error, 1.995 ps of DJ, 49.40% duty and 1.461 mW, and the model settles in 17 cycles from the same preset (the bench run again with the jitter run at 100 points a cycle, which shares the settling run). The offset bench at tt gives a nominal skew of +0.72 ps, a worst of 4.81 ps (seed 2) and 5.48 ps of dj_mismatch, and the divider at ss no wrong count (both `signoff sim`, transistors).
 
+In the two-core sign-off run of `.ci/run` on a clean clone of 99da39e, after the CPU cuts of "Benches and their CPU" below, the line, divider, parasitics and logic rows and the loop at tt gave the same figures as the run of 1c808a9 (transistors; the logic against the model). The model bench, whose parameter sets are now those in `tests/cases`, gives at tt, ss and ff cold start in 5.128, 4.824 and 6.808 µs, relock in 1.416, 1.584 and 1.500 µs, and bandwidths of 21.5, 21.0 and 20.2 MHz (fast gear) and 0.517, 0.470 and 0.427 MHz (slow gear) (model, fitted from the bench's transistor runs). Its transistor runs give a capture sweep spread of 0.460, 0.733 and 0.101 ps with no flag error, a table 0.032, 0.069 and 0.023 codes off the top, a skew run of −0.256, −1.410 and +1.134 ps, and the early capture clean at 65.56, 30.32 and 42.34 ps (lost at 41.78 ps at ss). The relock at ss and the cold start at ff are longer than on 1c808a9 (1.312 and 5.592 µs) because the table's slow bands now come from the ring deck at 50 points a cycle, which reads them up to 0.7 ps long (`doc/failures.md`). The loop's own skew run gives −0.191 ps, the offset bench a nominal skew of +0.691 ps, a worst of 4.775 ps (seed 2) and 5.479 ps of dj_mismatch, and the logic bench on the refitted sets 461 cases with its two listed misses and 24.9 ps of least capture margin.
+
 ## Corner pilot
 
 Before anything was sized we ran a bare five-stage ring (first-cut 4/4-fin stages, one band bank and one fine bank per node, 1.5 fF band step with one switch fin per step, one-fin code drivers) at ss and ff, at bands 0 and 127 and fine codes 0 and 63. Each run is a transient from an initial condition on the ring nodes (uic), trap integration, a 2 ps cap on the time step, one thread, and the period is the mean of the last 8 cycles. These are schematic figures from the pilot deck, which is not kept in the project.
@@ -103,19 +105,19 @@ Every bench is a plain ngspice deck under `benches/` with a script that writes t
 
 | Bench | What it runs | Corners | CPU a corner (s) |
 |---|---|---|---|
-| line | the ring with every tap of the top, 84 settings in 3 runs, caps 2.4 to 12 ps (51,948, 61,732 and 45,587 points) | tt, ss, ff | 522.5, 595.4, 460.0 |
-| loop | preset table (219.2 s) and skew run (131.6 s) of the whole top, settling run at 2.5 ps (1,551.9 s, 71,603 points), jitter run at 1.25 ps (860.5 s, 49,345 points) | tt | 2,763.2 (wall 3,033.0) |
-| model | line table with the 4 GHz band on the whole top (468.8, 545.1, 349.6 s), skew run (130.1, 158.2, 169.8 s), capture sweep (663.5, 547.0, 594.9 s) and early capture trials (561.5, 504.0, 373.5 s), then the RTL against the fitted model | tt, ss, ff | 1,823.9, 1,754.3, 1,487.8 |
-| offset | skew of the injection path over 20 seeds, two workers | tt | 590.2 |
-| divider | counter clocked at the corner's fastest ring, N = 16 | tt, ss, ff | 106.3, 111.6, 85.7 |
-| parasitics | the hand-written cells beside the kit's extracted cells | tt, ss, ff | 5.3, 5.4, 5.5 |
-| logic | `kolmad_ctrl` in Icarus against the three parameter sets, 461 cases | none | 358.1 (wall) |
+| line | the ring with every tap of the top, 84 settings in 3 runs, caps 2.4 to 12 ps (51,948, 61,732 and 45,587 points) | tt, ss, ff | 426.7, 479.7, 362.8 |
+| loop | preset table (186.7 s) and skew run (69.4 s) of the whole top, settling run at 2.5 ps (1,267.4 s, 71,603 points), jitter run at 1.25 ps (803.5 s, 49,345 points) | tt | 2,327.0 (wall 2,450.9) |
+| model | line table at the line bench's caps with the 4 GHz band on the whole top (280.0, 267.0, 299.6 s), skew run (80.8, 131.2, 165.7 s), capture sweep (408.5, 480.1, 536.6 s) and early capture trials (473.1, 562.4, 410.6 s), then the RTL against the fitted model | tt, ss, ff | 1,242.3, 1,440.6, 1,412.5 |
+| offset | skew of the injection path over 20 seeds, two workers | tt | 430.0 |
+| divider | counter clocked at the corner's fastest ring, N = 16 | tt, ss, ff | 115.6, 123.0, 95.9 |
+| parasitics | the hand-written cells beside the kit's extracted cells | tt, ss, ff | 5.8, 5.9, 6.4 |
+| logic | `kolmad_ctrl` in Icarus against the three parameter sets, 461 cases | none | 277.7 (wall) |
 | counter (outside CI) | division at the corner's own fastest ring for every N, start of injection at 8 phases, lock runs, on 863fd73 (tt, ss) and 43e805f (ff, ss with doubled wires) | tt, ss, ff, ss 2× | 1,896, 1,937, 1,842, 1,919 |
 | detector (outside CI) | reference buffer, detector and output buffer, 200 points a ring cycle, `make wireload` on de6833a | tt, ss, ff | 611.7, 611.5, 619.2 |
 | skew (outside CI) | the 4 and 2 GHz bands and bands 63 and 64, on the cells of c3b04b5 | tt, ss, ff | 760, 1,044, 853 |
 | mismatch (outside CI) | fine steps of band 0 over 20 seeds, one worker, `make wireload` on de6833a | tt | 1,240 |
 
-CPU is the kernel's user and system time of the ngspice processes (and, for the logic bench, of Icarus). The figures above are from the sign-off run of `.ci/run` on a clean clone of commit 1c808a9, with the shared code drivers, confined to two cores (`taskset -c 0,1`) with an empty HOME. The other six cores stayed idle during the spec step, and during the faults step three model benches outside CI used them. The spec step took 5,472 s, the four planted faults 908 s and the whole `.ci/run` 6,429 s (107.2 minutes), against 100: it ended in SIGNOFF OPEN with exit 0, under the 120 minutes that CI allows but over the budget. On commit ddd8b5b, with a driver set in every bank, the same run took 7,699 s (128.3 minutes, spec step 6,684 s, faults 984 s), with 2,142 s for the line bench, 3,084 s for the loop and 6,562 s for the model bench over their corners, against 1,578, 2,763 and 5,066 s now. The CPU of one deck differs by about 1.45 between this machine and that of 5db63a6's run (86.8 minutes on the circuits before the parasitics), and the budget is to be met on this one. The levers left, largest first, are time-step caps on the whole top that follow each run's period, the model bench's line table at the line bench's own caps, and a capture sweep placed from the table's period now that the transmission-gate bank no longer drifts after the start (0.007 ps between cycles 8 to 20 and 32 to 48 at ss). The last two, measured on a copy outside CI, save about 5.6 minutes together and move relock at ss from 1.312 to 1.584 µs (`doc/failures.md`). The jitter run at 100 points a cycle gave a different DJ from 200 (`doc/failures.md`), so it keeps 200. Two cuts were tried on this machine before and not kept (`doc/failures.md`): the loop's settling run at a 5 ps cap, which ran off its 2.5 ps preset table, and the model bench's line table at the top's 100 points a cycle, which moved the model's relock from 8 to 16 at tt from 1.296 to 1.496 µs. The counter, detector and skew benches, which are outside CI, take 10 to 30 CPU-minutes a corner.
+CPU is the kernel's user and system time of the ngspice processes (and, for the logic bench, of Icarus). The figures above are from the sign-off run of `.ci/run` on a clean clone of commit 99da39e, confined to two cores (`taskset -c 0,1`) with an empty HOME and the other six cores idle. The spec step took 4,481 s, the four planted faults 793 s and the whole `.ci/run` 5,307 s (88.5 minutes), against 100. It ended in SIGNOFF OPEN with exit 0. The same run on 1c808a9 took 6,429 s (107.2 minutes, spec step 5,472 s, faults 908 s), and the cuts between them are in `doc/failures.md`: the skew deck at three ring cycles a reference in place of four, the model bench's line table at the line bench's own caps, its capture sweep placed at the table's period of the 4 GHz code without a free run of its own, and the logic harness with refc clocked inside the simulator. Part of the difference is the machine. The runs whose decks did not change (the line bench, the loop's preset, settling and jitter runs, the model's early trials, the divider and the parasitics) took 5,326 s of CPU against 5,969 s, about 11% less, though the divider took 10% more. The CPU of one deck has differed by up to 1.45 between the machines of these runs, and a deck 13% slower than in this run would use up the 11.5 minutes left. The levers left are time-step caps on the whole top that follow each run's period (the loop's settling run at a 5 ps cap ran off its 2.5 ps preset table and was not kept), and the jitter run keeps 200 points a cycle, since 100 gave a different DJ (`doc/failures.md`). The counter, detector and skew benches, which are outside CI, take 10 to 30 CPU-minutes a corner.
 
 The figures of earlier runs, before the parasitics, are in the history of this file (commit ba1c593: line 694 to 882 s a corner, loop 3,294 s).
 

@@ -203,5 +203,4 @@ The two-core `.ci/run` on 1c808a9 took 107.2 minutes, still over 100. Two cuts o
 ## Skew deck, logic harness and model bench cuts, landed together
 Three more cuts go with the two above. The skew deck's reference period is now three ring cycles at 4 GHz (0.75 ns) in place of four, since one injection and the natural edges read between injections need no more. Side by side at the model bench's 4 GHz bands (transistors, outside CI), the skew moved from -0.225 to -0.256 ps at tt, from -1.349 to -1.410 ps at ss and from +1.158 to +1.134 ps at ff, the flip and the natural delay stayed within 0.004 ps, and the CPU of a skew run fell by 10 to 21%. The offset bench at tt then gave a nominal skew of 0.691 ps against 0.723, the same worst seed (2, 4.775 against 4.81 ps), the same sigma (1.649 ps) and the same DJ (5.479 ps), in 476 s of CPU against 590 to 606 s. The carry bands keep two cycles, as before. The cocotb harness of the logic now clocks refc inside the simulator, folds each cycle's decision into the next step instead of a task with its own timer, and writes an input only when it changes. The logic bench went from 361 to 190 s with the same output (204 s on the refitted sets below against 344 s with the old harness), and a dump of all 895,884 cycles of its cases was the same byte for byte before and after.
 
-On these cuts the model bench took 1,365.6, 1,356.0 and 1,297.4 s of CPU at tt, ss and ff (skew runs 81.3, 122.1 and 132.9 s), with the same relock, cold start and capture figures as the two cuts alone and a capture sweep spread of 0.460, 0.733 and 0.101 ps. Its parameter sets were written into `tests/cases`, and the logic bench on them has no failure besides its two listed misses (capture margin 24.9 ps). The loop bench at tt gave the CI run's figures again (lock in 17 cycles as the model, DJ 1.995 ps, skew run -0.191 ps) with 85.1 s for its skew run against 131.6 s (benches on a copy outside CI, transistors).
-
+On these cuts the model bench took 1,365.6, 1,356.0 and 1,297.4 s of CPU at tt, ss and ff (skew runs 81.3, 122.1 and 132.9 s), with the same relock, cold start and capture figures as the two cuts alone and a capture sweep spread of 0.460, 0.733 and 0.101 ps. Its parameter sets were written into `tests/cases`, and the logic bench on them has no failure besides its two listed misses (capture margin 24.9 ps). The loop bench at tt gave the CI run's figures again (lock in 17 cycles as the model, DJ 1.995 ps, skew run -0.191 ps) with 85.1 s for its skew run against 131.6 s (benches on a copy outside CI, transistors). The two-core `.ci/run` on a clean clone of 99da39e then took 5,307 s (88.5 minutes) against 100, on a machine whose unchanged decks ran about 11% faster than in the run of 1c808a9 (`doc/datasheet.md`, Benches and their CPU).
