@@ -68,7 +68,7 @@ The shared lines shorten the fine span by 2.7% at the same band step, so the ove
 | Largest fine step (ps) | 0.224 (0.225) | 0.216 (0.218) | at most 0.3 |
 | Band step spread | 1.45 (1.45) | 1.28 (1.29) | at most 1.5 (project's own row) |
 
-The overlap at ss with doubled wires misses its limit and is listed (`signoff/pending`, overlap-2x-ss).
+The overlap at ss with doubled wires missed its limit. The varactors' code input couples to their swinging output, and a bank's own driver let its line follow that coupling, all of it from one ring node, where the shared line is held still by five nodes of different phase. Each bank now takes each code line through a resistor scaled inversely with the bit's units (32 kΩ on bit 0 down to 1 kΩ on bit 5), so that every line has the same time constant of about 6 ps and the weights stay binary (`doc/failures.md`). With it the line bench (transistors, outside CI, on the fine bank of 92187cc) gives a least overlap of 32.9% and 18.5% at ss and ss with doubled wires and 43.9% and 32.4% at ff and ff with doubled wires, the largest fine step at 0.225, 0.217, 0.130 and 0.141 ps, and the same range (band 0 at 4.298 and 4.035 GHz at ss and ss with doubled wires, band 127 fine 63 at 1.940 GHz at ff).
 
 In the two-core sign-off run of `.ci/run` on a clean clone of 1c808a9 (transistors) the line bench gives band 0 fine 0 at 6.013, 4.298 and 8.235 GHz, band 127 fine 63 at 1.296, 0.855 and 1.941 GHz, a least overlap of 32.2, 28.9 and 34.1%, a largest fine step of 0.166, 0.224 and 0.113 ps and a band step spread of 1.40, 1.45 and 1.34 at tt, ss and ff. The model, loop, offset and logic figures of the next paragraph came out the same in that run, with an edge-delay spread of 0.302 ps in the loop.
 

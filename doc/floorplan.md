@@ -111,7 +111,7 @@ In each block the wire should be one capacitor from the net to vss, its length t
 
 **clk_out.** The output buffer sits at the top edge, so clk_out is only the 2 µm to the pin across the supply ring. The 20 fF is the customer's load and wire beyond the pin.
 
-**Code lines.** The band and fine codes leave the logic and cross the supply ring to the code drivers under slice p0, and b0 to b5 also go on to the band replica in the reference buffer. The drivers' lines (g0 to g6 and h0 to h6 for the band gates, c0 to c5 for the varactors) run the channel on M6 and drop on M7 into every bank, with the lengths in the table above. c0 to c5 reach the fine banks at the bottom of each slice, the band lines drop 1 to 5.5 µm to their bits, and g6 and h6 climb 6.9 µm to the MSB's gates above the stage band. The codes are static between updates and settle within about 0.1 ns of a 4 ns cycle, so no bench depends on their arrival. We assume the flow drives b0 to b6 and f0 to f5 with a kit BUFx4 (12 output fins, about 1.1 kΩ). Their short run to the drivers and the drivers' gates (up to 19 fF on f5) are a load for the flow's output constraints rather than a capacitor in a SPICE block, where an ideal code source would not see it.
+**Code lines.** The band and fine codes leave the logic and cross the supply ring to the code drivers under slice p0, and b0 to b5 also go on to the band replica in the reference buffer. The drivers' lines (g0 to g6 and h0 to h6 for the band gates, c0 to c5 for the varactors) run the channel on M6 and drop on M7 into every bank, with the lengths in the table above. c0 to c5 reach the fine banks at the bottom of each slice through a resistor at each bank's entry (1 kΩ on c5 up to 32 kΩ on c0), whose layout form is not chosen yet, the band lines drop 1 to 5.5 µm to their bits, and g6 and h6 climb 6.9 µm to the MSB's gates above the stage band. The codes are static between updates and settle within about 0.1 ns of a 4 ns cycle, so no bench depends on their arrival. We assume the flow drives b0 to b6 and f0 to f5 with a kit BUFx4 (12 output fins, about 1.1 kΩ). Their short run to the drivers and the drivers' gates (up to 19 fF on f5) are a load for the flow's output constraints rather than a capacitor in a SPICE block, where an ideal code source would not see it.
 
 A few shorter nets cross into the logic. They are below a tenth of their edges, but each wire at least doubles the small load its block was sized for.
 
