@@ -76,6 +76,8 @@ The model bench refitted the parameter sets in `tests/cases` on the same commit 
 
 In the two-core sign-off run of `.ci/run` on a clean clone of 99da39e, after the CPU cuts of "Benches and their CPU" below, the line, divider, parasitics and logic rows and the loop at tt gave the same figures as the run of 1c808a9 (transistors; the logic against the model). The model bench, whose parameter sets are now those in `tests/cases`, gives at tt, ss and ff cold start in 5.128, 4.824 and 6.808 µs, relock in 1.416, 1.584 and 1.500 µs, and bandwidths of 21.5, 21.0 and 20.2 MHz (fast gear) and 0.517, 0.470 and 0.427 MHz (slow gear) (model, fitted from the bench's transistor runs). Its transistor runs give a capture sweep spread of 0.460, 0.733 and 0.101 ps with no flag error, a table 0.032, 0.069 and 0.023 codes off the top, a skew run of −0.256, −1.410 and +1.134 ps, and the early capture clean at 65.56, 30.32 and 42.34 ps (lost at 41.78 ps at ss). The relock at ss and the cold start at ff are longer than on 1c808a9 (1.312 and 5.592 µs) because the table's slow bands now come from the ring deck at 50 points a cycle, which reads them up to 0.7 ps long (`doc/failures.md`). The loop's own skew run gives −0.191 ps, the offset bench a nominal skew of +0.691 ps, a worst of 4.775 ps (seed 2) and 5.479 ps of dj_mismatch, and the logic bench on the refitted sets 461 cases with its two listed misses and 24.9 ps of least capture margin.
 
+With the fine bank's line resistors (commit 4a6afe1), the line bench gives band 0 fine 0 at 6.013, 4.298 and 8.235 GHz, band 127 fine 63 at 1.296, 0.855 and 1.940 GHz, a least overlap of 38.5, 32.9 and 43.9% and a largest fine step of 0.169, 0.225 and 0.130 ps at tt, ss and ff (sign-off run of `.ci/run` on a clean clone of 4a6afe1 on eight cores, transistors). With every wire doubled (`benches/line.py` outside CI on the same circuits, transistors) band 0 runs at 5.688, 4.035 and 7.853 GHz, band 127 fine 63 at 1.246, 0.821 and 1.871 GHz, the least overlap is 26.0, 18.5 and 32.4% and the largest fine step 0.172, 0.217 and 0.141 ps, with no reversal. The model bench refitted the parameter sets in `tests/cases` on these circuits (outside CI on 92187cc, whose circuits 4a6afe1 carries): the 4 GHz code lies at bands 19, 2 and 43, cold start takes 5.128, 4.764 and 6.788 µs, relock 1.404, 1.608 and 1.480 µs, and the gears' bandwidths are 21.3, 21.9 and 20.9 MHz and 0.499, 0.501 and 0.461 MHz (model). The capture sweep spreads 0.458, 0.729 and 0.104 ps with no flag error, the table is 0.022, 0.057 and 0.012 codes off the top, the skew run gives −0.324, −1.469 and +1.068 ps, and the early capture is clean at 63.94, 35.75 and 51.78 ps (lost at 50.30 ps at ss) (transistors). The logic bench on these sets gives 461 cases with its two listed misses and 30.9 ps of least capture margin. In the same sign-off run of 4a6afe1 the loop bench at tt (transistors) locks in 17 cycles from a first injected deviation of 19.52 ps, with no count or sign error, 4.11 ps of DJ (1.995 ps before the resistors), 49.39% duty, 1.448 mW and an edge-delay spread of 0.313 ps, and the model settles within 11.8% of it. The offset bench gives a worst skew of 4.758 ps (seed 2) and 5.061 ps of dj_mismatch.
+
 ## Corner pilot
 
 Before anything was sized we ran a bare five-stage ring (first-cut 4/4-fin stages, one band bank and one fine bank per node, 1.5 fF band step with one switch fin per step, one-fin code drivers) at ss and ff, at bands 0 and 127 and fine codes 0 and 63. Each run is a transient from an initial condition on the ring nodes (uic), trap integration, a 2 ps cap on the time step, one thread, and the period is the mean of the last 8 cycles. These are schematic figures from the pilot deck, which is not kept in the project.

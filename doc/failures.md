@@ -206,5 +206,4 @@ Three more cuts go with the two above. The skew deck's reference period is now t
 On these cuts the model bench took 1,365.6, 1,356.0 and 1,297.4 s of CPU at tt, ss and ff (skew runs 81.3, 122.1 and 132.9 s), with the same relock, cold start and capture figures as the two cuts alone and a capture sweep spread of 0.460, 0.733 and 0.101 ps. Its parameter sets were written into `tests/cases`, and the logic bench on them has no failure besides its two listed misses (capture margin 24.9 ps). The loop bench at tt gave the CI run's figures again (lock in 17 cycles as the model, DJ 1.995 ps, skew run -0.191 ps) with 85.1 s for its skew run against 131.6 s (benches on a copy outside CI, transistors). The two-core `.ci/run` on a clean clone of 99da39e then took 5,307 s (88.5 minutes) against 100, on a machine whose unchanged decks ran about 11% faster than in the run of 1c808a9 (`doc/datasheet.md`, Benches and their CPU).
 
 ## Fine span lost on the shared code line
-With the shared code drivers the least overlap at ss with every wire doubled was 13.85% against 15, at the step from band 0 to band 1 (fine span 7.32 ps against a band step of 6.31 ps). Three tries followed, each the line bench's carry-type sweep on a copy (transistors, outside CI). With an ideal source in place of each fine driver inverter the span stayed the same (13.76%), so neither the driver's strength nor the line's wire is the cause. The varactor's code input couples to its swinging output, and a bank's own driver let its line follow that coupling, all of it from one ring node, while the shared line is held still by five nodes of different phase. A 1 kΩ resistor into each bank's line on every bit brought the overlap at ss with doubled wires to 17.15% at the same range, but the MSB's step at band 0 at ff with doubled wires became 0.244 ps against a mean of 0.062 ps, because bit 5's line, with 32 times bit 0's load, moved most. With each bit's resistor scaled inversely with its units (32 kΩ on bit 0 down to 1 kΩ on bit 5), every line has the same time constant. The least overlap is then 32.9% and 18.5% at ss and ss with doubled wires and 43.9% and 32.4% at ff and ff with doubled wires, with the largest fine step at 0.225, 0.217, 0.130 and 0.141 ps, no reversal, band 0 at 4.298 and 4.035 GHz at ss and ss with doubled wires, and band 127 fine 63 at 1.940 GHz at ff. This last form is the product's.
-
+With the shared code drivers the least overlap at ss with every wire doubled was 13.85% against 15, at the step from band 0 to band 1 (fine span 7.32 ps against a band step of 6.31 ps). Three tries followed, each the line bench's carry-type sweep on a copy (transistors, outside CI). With an ideal source in place of each fine driver inverter the span stayed the same (13.76%), so neither the driver's strength nor the line's wire is the cause. The varactor's code input couples to its swinging output, and a bank's own driver let its line follow that coupling, all of it from one ring node, while the shared line is held still by five nodes of different phase. A 1 kΩ resistor into each bank's line on every bit brought the overlap at ss with doubled wires to 17.15% at the same range, but the MSB's step at band 0 at ff with doubled wires became 0.244 ps against a mean of 0.062 ps, because bit 5's line, with 32 times bit 0's load, moved most. With each bit's resistor scaled inversely with its units (32 kΩ on bit 0 down to 1 kΩ on bit 5), every line has the same time constant. The least overlap is then 32.9% and 18.5% at ss and ss with doubled wires and 43.9% and 32.4% at ff and ff with doubled wires, with the largest fine step at 0.225, 0.217, 0.130 and 0.141 ps, no reversal, band 0 at 4.298 and 4.035 GHz at ss and ss with doubled wires, and band 127 fine 63 at 1.940 GHz at ff. This last form is the product's. In the sign-off run of 4a6afe1 the loop at tt then showed 4.11 ps of DJ against 1.995 ps before (against 10, stretch 6), with the same lock in 17 cycles; why the jitter run's dither moved this much was not traced.
