@@ -122,12 +122,11 @@ def bank_loads():
     return "\n".join(banks(("p3", "p4", "p0", "p1"), "vdd")) + "\n"
 
 
-def write_inputs(folder, band, fine, period, offsets, centre, vdd, maxstep, loads=None, reference=None):
+def write_inputs(folder, band, fine, period, offsets, centre, vdd, maxstep, reference, loads=None):
     """corner.inc, cells.inc, loads.inc and stimulus.inc for one run; returns the stop time.
 
     loads replaces the banks with other loads.
     """
-    reference = reference or reference_for(period)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "corner.inc").write_text(spice.header())
     (folder / "cells.inc").write_text(spice.cells(CELLS))
@@ -245,7 +244,7 @@ def sweep(folder, band, fine, period, offsets, centre, vdd, loads=None, extra=""
 
     def make(step):
         nonlocal stop
-        stop = write_inputs(folder, band, fine, period, offsets, centre, vdd, step, loads, reference)
+        stop = write_inputs(folder, band, fine, period, offsets, centre, vdd, step, reference, loads)
         # extra control lines (alter, for instance) go ahead of the analysis
         return DECK.read_text().replace("\nrun\n", "\n" + extra + "run\n")
 
