@@ -193,10 +193,11 @@ Cpmclkbs clkb s {cgdfin}
 Cpmqsk2 q sk2 {cgdfin}
 .ends counter_sdff
 
-.subckt counter clk fb refi refs n0 n1 n2 n3 n4 inj_en sel selb div capt vdd vss sel_length=6.1 cgfin=0.018f cgdfin=0.0115f cdfin=0.0075f cgnet=0.031f cdnet=0.027f
+.subckt counter clk fb p0 refi refs n0 n1 n2 n3 n4 inj_en sel selb div capt vdd vss sel_length=6.1 cgfin=0.018f cgdfin=0.0115f cdfin=0.0075f cgnet=0.031f cdnet=0.027f
 * ring taps
 Xtapclk clk clkb vdd vss tap_inv
 Xtapfb fb fbb vdd vss tap_inv
+Xtapp0 p0 p0b vdd vss tap_inv
 
 * clock tree
 * Fanout of about two a stage from the 2 fin tap (which also clocks the sel flop):

@@ -8,8 +8,8 @@ Xref ref_in refi refs refc b0 b1 b2 b3 b4 b5 b6 vdd vss ref_buffer
 * ring with its banks
 Xline refi sel selb p0 p1 p2 p3 p4 b0 b1 b2 b3 b4 b5 b6 f0 f1 f2 f3 f4 f5 vdd vss line
 
-* counter on p3, two stages ahead of p0, with fb for the select release
-Xcount p3 p4 refi refs n0 n1 n2 n3 n4 inj_en sel selb div capt vdd vss counter
+* counter on p3, two stages ahead of p0, with fb for the select release and p0 for its arming
+Xcount p3 p4 p0 refi refs n0 n1 n2 n3 n4 inj_en sel selb div capt vdd vss counter
 
 * detector on fb against the ring's own threshold
 Xvth vth vdd vss vth_replica
@@ -20,11 +20,9 @@ Xdet refs p4 vth bb bbn vdd vss saff
 Xout p3 clk_out vdd vss out_buffer
 
 * dummy taps
-* p0, p1 and p2 get the tap that the counter puts on p3 and p4, with the gate load the
+* p1 and p2 get the tap that the counter puts on p3, p4 and p0, with the gate load the
 * counter's clock tap drives (15 fins at 0.045 fF), so that the tap's Miller charge is
 * the same on every node.
-Xtap0 p0 tap0 vdd vss tap_inv
-Ctap0 tap0 vss {0.675f*cspread}
 Xtap1 p1 tap1 vdd vss tap_inv
 Ctap1 tap1 vss {0.675f*cspread}
 Xtap2 p2 tap2 vdd vss tap_inv

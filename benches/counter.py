@@ -307,7 +307,7 @@ def deck(ratio, clock_pwl, fb_pwl, early_pwl, inj_pwl, stop):
              *[f"Vn{bit} n{bit} 0 {supply * value}" for bit, value in enumerate(bits)],
              f"Vinj inj_en 0 {inj_pwl}",
              "",
-             "Xdut p3 p4 refi refs n0 n1 n2 n3 n4 inj_en sel selb div capt vdd 0 counter",
+             "Xdut p3 p4 mux_out refi refs n0 n1 n2 n3 n4 inj_en sel selb div capt vdd 0 counter",
              "* sel and selb drive the mux, which drives a ring stage and 20 fF for the banks",
              "Xmux p4 refi sel selb mux_out vdrive 0 inject_mux",
              "Xstage mux_out stage_out vdrive 0 ring_inv",

@@ -25,10 +25,10 @@ class TimestepStop(SimulationError):
 # Crossings of the specification's ranges, run outside CI: slow and cold, fast
 # and hot at low supply, and passives against the transistors.
 CROSSINGS = [
-    {"name": "ss_cold", "process": "ss", "vdd": 0.665, "temp": -40, "params": {"cspread": 1.1, "wirescale": 1.0}},
-    {"name": "ff_hot_low", "process": "ff", "vdd": 0.665, "temp": 125, "params": {"cspread": 0.9, "wirescale": 1.0}},
-    {"name": "ss_cap_low", "process": "ss", "vdd": 0.665, "temp": 125, "params": {"cspread": 0.9, "wirescale": 1.0}},
-    {"name": "ff_cap_high", "process": "ff", "vdd": 0.735, "temp": -40, "params": {"cspread": 1.1, "wirescale": 1.0}},
+    {"name": "ss_cold", "process": "ss", "vdd": 0.665, "temp": -40, "params": {"cspread": 1.1, "rspread": 1.15, "wirescale": 1.0}},
+    {"name": "ff_hot_low", "process": "ff", "vdd": 0.665, "temp": 125, "params": {"cspread": 0.9, "rspread": 0.85, "wirescale": 1.0}},
+    {"name": "ss_cap_low", "process": "ss", "vdd": 0.665, "temp": 125, "params": {"cspread": 0.9, "rspread": 0.85, "wirescale": 1.0}},
+    {"name": "ff_cap_high", "process": "ff", "vdd": 0.735, "temp": -40, "params": {"cspread": 1.1, "rspread": 1.15, "wirescale": 1.0}},
 ]
 
 

@@ -91,7 +91,7 @@ rusage all
 def test_wired_corner_doubles_the_wires_only(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.setenv("CORNER", "ss_w2")
-    assert spice.corner_settings("ss_w2")["params"] == {"cspread": 1.1, "wirescale": 2.0}
+    assert spice.corner_settings("ss_w2")["params"] == {"cspread": 1.1, "rspread": 1.15, "wirescale": 2.0}
     assert spice.corner_settings("ss")["params"]["wirescale"] == 1.0
     text = spice.header()
     assert "7nm_SS.pm" in text and ".temp 125" in text and ".param wirescale=2.0" in text
