@@ -197,7 +197,13 @@ Cpmqsk2 q sk2 {cgdfin}
 * ring taps
 Xtapclk clk clkb vdd vss tap_inv
 Xtapfb fb fbb vdd vss tap_inv
-Xtapp0 p0 p0b vdd vss tap_inv
+* p0's tap, 3 fins down and 2 up for the 14 fins of the arming gate
+* It switches a little below mid-rail, so at ff at 2 GHz sel rises only once p0 is
+* down to 8% of the supply; equal fins put sel at 10% there, and 3 to 1 cost the slow
+* corner's selb half its lead before refi.
+Np0n p0b p0 vss vss nmos_lvt l=20n nfin=3
+Np0p p0b p0 vdd vdd pmos_lvt l=20n nfin=2
+Cwp0b p0b vss {0.15f*wirescale*cspread}
 
 * clock tree
 * Fanout of about two a stage from the 2 fin tap (which also clocks the sel flop):
@@ -329,35 +335,35 @@ Cwdm3 dm3 vss {0.15f*wirescale*cspread}
 Cwdoneb doneb vss {0.15f*wirescale*cspread}
 Xdone doneb done vdd vss counter_inv
 
-* select drivers, sel = arm and not done, and never while inj_en is low
+* select drivers, sel = arm and not done, never while inj_en is low, and only once p0 is low
 * The inj_en term keeps a power-up arm state from stalling the ring when no
-* reference edge comes to release it.
-* sel and selb each drive 260 fins of mux gates and the wire to the mux, about 18 fF
-* with their parasitics. selb must fall before refi and rise before fb's next rise, so it
-* takes the tapered path (NAND, 8 fins, 32 fins, fanout about four a stage). sel must only
-* beat fb, which falls after refi, and rising early it would pull p0 down before fb rises
-* at ff, so it gets 12 fins straight from the NAND and lands with selb rather than ahead
-* of it. The NAND's stack is 8 fins to carry both; arm is taken from the flop's 2 fin
-* stage, not its 1 fin buffer, to save a gate delay. These sizes were set for 248 fins of
-* mux gate, and at 260 the counter bench still put selb 55.4 ps ahead of refi at tt and
-* 24.8 ps at ss (4 GHz, N = 16), against 55.1 and 24.6 ps before.
-Nselx1 selx arm sm vss nmos_lvt l=20n nfin=8
-Nselx2 sm doneb sm2 vss nmos_lvt l=20n nfin=8
-Nselx5 sm2 injc vss vss nmos_lvt l=20n nfin=8
+* reference edge comes to release it. At 2 GHz the arm comes while p0 is still
+* falling, and a select that switched then left p0 undriven for a few ps and
+* stretched the ring's last cycle (doc/failures.md), so the arming also waits for
+* p0's tap. Once sel is high it holds that term itself, so the injected rise of p0
+* cannot release it. selb is sel inverted, so sel leads selb on both edges and p0
+* keeps a pull-down while the select arms and a pull-up while it releases. sel and
+* selb each drive 260 fins of mux gate and their wire, about 18 fF.
+Nselx1 selx arm sm vss nmos_lvt l=20n nfin=12
+Nselx2 sm doneb sm2 vss nmos_lvt l=20n nfin=12
+Nselx5 sm2 injc sm3 vss nmos_lvt l=20n nfin=12
+Nselx7 sm3 p0b vss vss nmos_lvt l=20n nfin=12
+Nselx8 sm3 sel vss vss nmos_lvt l=20n nfin=4
 Nselx3 selx arm vdd vdd pmos_lvt l=20n nfin=3
 Nselx4 selx doneb vdd vdd pmos_lvt l=20n nfin=12
 Nselx6 selx injc vdd vdd pmos_lvt l=20n nfin=2
+Nselx9 sp p0b vdd vdd pmos_lvt l=20n nfin=2
+Nselx10 selx sel sp vdd pmos_lvt l=20n nfin=2
 Cwsm sm vss {0.15f*wirescale*cspread}
 Cwsm2 sm2 vss {0.15f*wirescale*cspread}
+Cwsm3 sm3 vss {0.15f*wirescale*cspread}
+Cwsp sp vss {0.15f*wirescale*cspread}
 Cwselx selx vss {0.15f*wirescale*cspread}
-Nsel1 sel selx vss vss nmos_lvt l=20n nfin=12
-Nsel2 sel selx vdd vdd pmos_lvt l=20n nfin=12
+Nsel1 sel selx vss vss nmos_lvt l=20n nfin=28
+Nsel2 sel selx vdd vdd pmos_lvt l=20n nfin=28
 Cwsel sel vss {0.15f*wirescale*cspread}
-Nselm1 selm selx vss vss nmos_lvt l=20n nfin=8
-Nselm2 selm selx vdd vdd pmos_lvt l=20n nfin=8
-Cwselm selm vss {0.15f*wirescale*cspread}
-Nselb1 selb selm vss vss nmos_lvt l=20n nfin=32
-Nselb2 selb selm vdd vdd pmos_lvt l=20n nfin=32
+Nselb1 selb sel vss vss nmos_lvt l=20n nfin=32
+Nselb2 selb sel vdd vdd pmos_lvt l=20n nfin=32
 Cwselb selb vss {0.15f*wirescale*cspread}
 
 * sel and selb run side by side to the mux (doc/floorplan.md)
@@ -389,14 +395,13 @@ Cpgclkb clkb vss {8*cgfin + 2*cgnet}
 Cpgckd ckd vss {16*cgfin + 2*cgnet}
 Cpgckn ckn vss {32*cgfin + 2*cgnet}
 Cpgrefsb refsb vss {4*cgfin + 2*cgnet}
-Cpgarm arm vss {18*cgfin + 2*cgnet}
-Cpgdoneb doneb vss {20*cgfin + 2*cgnet}
+Cpgarm arm vss {22*cgfin + 2*cgnet}
+Cpgdoneb doneb vss {24*cgfin + 2*cgnet}
 Cpgfbb fbb vss {6*cgfin + 2*cgnet}
 Cpgrefib refib vss {8*cgfin + 2*cgnet}
 Cpgdone done vss {4*cgfin + 2*cgnet}
-Cpgselx selx vss {40*cgfin + 2*cgnet}
-Cpgselm selm vss {64*cgfin + 2*cgnet}
-Cpginjc injc vss {10*cgfin + 2*cgnet}
+Cpgselx selx vss {56*cgfin + 2*cgnet}
+Cpginjc injc vss {14*cgfin + 2*cgnet}
 Cpgtb tb vss {4*cgfin + 2*cgnet}
 Cpdckd ckd vss {8*cdfin + 2*cdnet}
 Cpdckn ckn vss {16*cdfin + 2*cdnet}
@@ -406,11 +411,16 @@ Cpddoneb doneb vss {9*cdfin + 2*cdnet}
 Cpddm1 dm1 vss {12*cdfin + cdnet}
 Cpddm2 dm2 vss {10*cdfin + cdnet}
 Cpddm3 dm3 vss {6*cdfin + cdnet}
-Cpdselx selx vss {25*cdfin + 2*cdnet}
-Cpdsm sm vss {16*cdfin + cdnet}
-Cpdsm2 sm2 vss {16*cdfin + cdnet}
-Cpdsel sel vss {24*cdfin + 2*cdnet}
-Cpdselm selm vss {16*cdfin + 2*cdnet}
+Cpdselx selx vss {31*cdfin + 2*cdnet}
+Cpdsm sm vss {24*cdfin + cdnet}
+Cpdsm2 sm2 vss {24*cdfin + cdnet}
+Cpdsm3 sm3 vss {28*cdfin + cdnet}
+Cpdsp sp vss {4*cdfin + cdnet}
+Cpgp0b p0b vss {14*cgfin + 2*cgnet}
+Cpgp0 p0 vss {5*cgfin + 2*cgnet}
+Cpdp0b p0b vss {5*cdfin + 2*cdnet}
+Cpdsel sel vss {56*cdfin + 2*cdnet}
+Cpgsel sel vss {70*cgfin + 2*cgnet}
 Cpdselb selb vss {64*cdfin + 2*cdnet}
 Cpddiv div vss {4*cdfin + 2*cdnet}
 Cpmclkbckd clkb ckd {8*cgdfin}
@@ -424,13 +434,17 @@ Cpmdonedm1 done dm1 {2*cgdfin}
 Cpmfbbdm3 fbb dm3 {2*cgdfin}
 Cpmrefibdm3 refib dm3 {2*cgdfin}
 Cpmdonedoneb done doneb {2*cgdfin}
-Cpmarmselx arm selx {11*cgdfin}
-Cpmdonebsm doneb sm {8*cgdfin}
-Cpminjcsm2 injc sm2 {8*cgdfin}
+Cpmarmselx arm selx {15*cgdfin}
+Cpmdonebsm doneb sm {12*cgdfin}
+Cpminjcsm2 injc sm2 {12*cgdfin}
+Cpmp0bsm3 p0b sm3 {12*cgdfin}
+Cpmselsm3 sel sm3 {4*cgdfin}
+Cpmp0bsp p0b sp {2*cgdfin}
+Cpmselselx sel selx {2*cgdfin}
 Cpmdonebselx doneb selx {12*cgdfin}
 Cpminjcselx injc selx {2*cgdfin}
-Cpmselxsel selx sel {24*cgdfin}
-Cpmselxselm selx selm {16*cgdfin}
-Cpmselmselb selm selb {64*cgdfin}
+Cpmselxsel selx sel {56*cgdfin}
+Cpmp0p0b p0 p0b {5*cgdfin}
+Cpmselselb sel selb {64*cgdfin}
 Cpmtbdiv tb div {4*cgdfin}
 .ends counter
