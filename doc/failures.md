@@ -207,3 +207,16 @@ On these cuts the model bench took 1,365.6, 1,356.0 and 1,297.4 s of CPU at tt, 
 
 ## Fine span lost on the shared code line
 With the shared code drivers the least overlap at ss with every wire doubled was 13.85% against 15, at the step from band 0 to band 1 (fine span 7.32 ps against a band step of 6.31 ps). Three tries followed, each the line bench's carry-type sweep on a copy (transistors, outside CI). With an ideal source in place of each fine driver inverter the span stayed the same (13.76%), so neither the driver's strength nor the line's wire is the cause. The varactor's code input couples to its swinging output, and a bank's own driver let its line follow that coupling, all of it from one ring node, while the shared line is held still by five nodes of different phase. A 1 kΩ resistor into each bank's line on every bit brought the overlap at ss with doubled wires to 17.15% at the same range, but the MSB's step at band 0 at ff with doubled wires became 0.244 ps against a mean of 0.062 ps, because bit 5's line, with 32 times bit 0's load, moved most. With each bit's resistor scaled inversely with its units (32 kΩ on bit 0 down to 1 kΩ on bit 5), every line has the same time constant. The least overlap is then 32.9% and 18.5% at ss and ss with doubled wires and 43.9% and 32.4% at ff and ff with doubled wires, with the largest fine step at 0.225, 0.217, 0.130 and 0.141 ps, no reversal, band 0 at 4.298 and 4.035 GHz at ss and ss with doubled wires, and band 127 fine 63 at 1.940 GHz at ff. This last form is the product's. In the sign-off run of 4a6afe1 the loop at tt then showed 4.11 ps of DJ against 1.995 ps before (against 10, stretch 6), with the same lock in 17 cycles; why the jitter run's dither moved this much was not traced.
+
+## Select switched while p0 was falling at 2 GHz
+The arm flop fires on p3's fall, a fixed number of gates ahead of the mux. At 4 GHz the select then switches well after p0 has fallen, but at 2 GHz p0 falls later in the cycle, and at ff the select switched while p0 was still falling, with selb ahead of sel. For a few ps neither branch of the mux pulled p0 down, and the ring's last cycle before each injection came out about 11 ps long (DR-44). We saw it in a ring deck of the skew deck's construction with the counter clocked by p3 at N = 8 (outside CI, transistors, a scratch deck that is not committed). On the counter of c37ae7f at ff, band 121, sel rose 237 ps before refi with p0 still at 0.62 V and selb 4.8 ps ahead of sel. At ss, band 1, selb also fell 1.6 ps before sel.
+
+The arming now also waits for p0's own tap, sel holds that term once it is high, and selb is sel inverted, so sel leads selb on both edges. In the same deck this put selb 17 ps behind sel at ss and 9 ps at ff, with p0 below 10% of the supply at both edges. The tap's ratio sets the trade between the hold at ff at 2 GHz and selb's lead before refi at ss at 4 GHz:
+
+| p0 tap, n and p fins | sel after p0 reaches 10%, ff, 2 GHz (ps) | selb before refi, ss, 4 GHz (ps) | selb before refi, ss −40 °C 0.665 V (ps) |
+|---|---|---|---|
+| 3 and 3 | +0.9 | 24.9 | 23.3 |
+| 3 and 2 (kept) | +4.2 | 22.0 | 20.0 |
+| 3 and 1 | +15.3 | 11.9 | 10.1 |
+
+The old counter put selb 38.2 ps before refi at ss in this deck, with break before make. Two other changes were tried in the same deck and not kept. A three-stage taper to sel (6, 16 and 40 fins) made sel later at ss (33 against 35 ps before refi) and the release 11 ps later. Releasing the select also on p0 being high, through a tap that switches high and a buffer, held the release until p0 was up at ff, but at ss the done stack switched 67 ps after p0's rise and sel fell 14 ps after fb had risen again. So the release still waits for fb and refi only. At ff at 2 GHz it comes with p0 about 60% of the way up, where sel falls first and the ring branch joins the reference branch's pull-up.
