@@ -2,11 +2,13 @@
 """Loop bench: the whole transistor MDLL with its logic in d_cosim, from preset codes.
 
 Two transistor runs. The settling run starts 20 ps a reference cycle away from
-lock and gives lock, count and correction sign; the jitter run starts in lock
-from the middle of the codes the first one settled on, in the automatic gear, at
-200 points a ring cycle, and gives the deterministic jitter, duty cycle and power. The model,
-fitted from this bench's own line table and skew run, settles from the same
-preset, and its settling is compared with the transistors'.
+lock and gives lock, count and correction sign, the ring's last cycle before each
+injection against its others, and the settled deviation against the skew run's
+zero. The jitter run starts in lock from the middle of the codes the first one
+settled on, in the automatic gear, at 200 points a ring cycle, and gives the
+deterministic jitter, duty cycle and power. The model, fitted from this bench's
+own line table and skew run, settles from the same preset, and its settling is
+compared with the transistors'.
 """
 import argparse
 import json
@@ -243,12 +245,16 @@ def intervals(folder, ratio, vdd, count):
                 codes=codes, start=start, missed=missed, period=period)
 
 
-def analyse_settling(folder, ratio, vdd):
+def analyse_settling(folder, ratio, vdd, skew):
+    """Settling figures; skew is the skew run's injected-cycle deviation at the detector's flip, in seconds."""
     run = intervals(folder, ratio, vdd, INTERVALS)
     rises, injected, period = run["rises"], run["injected"], run["period"]
+    deviation_ps = measure.deviations(rises, injected, period) * 1e12
     result = {
         "first_deviation_ps": measure.first_deviation(rises, injected, period),
-        "lock_cycles": measure.lock_cycles(rises, injected, run["decisions"], period),
+        "lock_cycles": measure.lock_cycles(rises, injected, run["decisions"], period, skew),
+        "last_cycle_excess_ps": measure.worst_last_cycle_excess_ps(rises, injected, period, measure.LOCK_WINDOW),
+        "zero_distance_ps": measure.zero_distance_ps(deviation_ps, skew),
         "count_errors": measure.count_errors(rises, injected, ratio, period),
         "sign_errors": measure.sign_errors(rises, injected, run["codes"], period),
         "captures_missed": run["missed"],
@@ -257,7 +263,8 @@ def analyse_settling(folder, ratio, vdd):
     delays = measure.edge_delays(injected, run["edges"], measure.LOCK_WINDOW)
     trace = {
         "edge_delays": delays,
-        "deviation_ps": measure.deviations(rises, injected, period) * 1e12,
+        "deviation_ps": deviation_ps,
+        "last_cycle_excess_ps": measure.last_cycle_excess(rises, injected, period) * 1e12,
         "code": run["codes"],
         "decision": run["decisions"],
     }
@@ -273,6 +280,7 @@ def analyse_jitter(folder, ratio, vdd):
     return {
         "dj_pp_ps": measure.dj_pp_ps(rises, injected, run["codes"], period, window=window),
         "duty_pct": measure.duty_pct(rises, falls, injected, period, window=window),
+        "jitter_last_cycle_excess_ps": measure.worst_last_cycle_excess_ps(rises, injected, period, window),
         "power_mw": measure.power_mw(ts, current, supply, run["edges"], -1, window=window),
         "jitter_captures_missed": run["missed"],
     }, run["codes"], measure.edge_delays(injected, run["edges"], window)
@@ -317,7 +325,7 @@ def main():
         skewed = skew.measure_skew("loop_skew", band, fine, period, vdd)
 
         folder, log, settle_cap = transistor_run("loop", band, fine, args.ratio, vdd, INTERVALS, args.settle_cap)
-        result, trace = analyse_settling(folder, args.ratio, vdd)
+        result, trace = analyse_settling(folder, args.ratio, vdd, skewed["skew"])
         delays = [trace["edge_delays"]]
         reports, largest_gap, margin = cosim_report(log, folder, vdd)
         settle_cpu, settle_points = spice.cpu_seconds(log)
@@ -353,6 +361,7 @@ def main():
     print("# deviation_ps " + " ".join(f"{value:.2f}" for value in trace["deviation_ps"]))
     print("# code " + " ".join(str(value) for value in trace["code"]))
     print("# decision " + "".join(str(value) for value in trace["decision"]))
+    print("# last cycle excess (ps): " + " ".join(f"{value:.2f}" for value in trace["last_cycle_excess_ps"]))
     print("# model deviation_ps " + " ".join(f"{value:.2f}" for value in fitted["deviation_ps"]))
     for name, value in result.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
@@ -383,6 +392,7 @@ def main():
             "corner": corner, "ratio": args.ratio, "band": band, "fine": fine,
             "transistor_deviation_ps": [float(x) for x in trace["deviation_ps"]],
             "transistor_code": [int(x) for x in trace["code"]],
+            "last_cycle_excess_ps": [float(x) for x in trace["last_cycle_excess_ps"]],
             "model_deviation_ps": [float(x) for x in fitted["deviation_ps"]],
             "skew_ps": skewed["skew"] * 1e12}, indent=1))
 

@@ -11,6 +11,12 @@ BAND_MAX = (1 << BAND_BITS) - 1
 LOCK_WINDOW = (31, 40)
 LOCK_INTERVALS = 40
 
+# Lock rule
+LOCK_TOLERANCE_PS = 5.0
+LAST_CYCLE_TOLERANCE_PS = 1.0
+ZERO_TOLERANCE_PS = 5.0
+SETTLED_INTERVALS = 10
+
 
 # Input checks
 
@@ -459,6 +465,47 @@ def deviations(rises, references, max_delay):
     return np.array(result)
 
 
+def last_cycle_excess(rises, references, max_delay):
+    """Last natural period before each injected edge less the median of its interval's others, in seconds.
+
+    The injected period is left out, so a positive excess is a ring cycle
+    stretched just before the reference takes over.
+    """
+    result = []
+    for number, interval in enumerate(interval_periods(rises, references, max_delay), 1):
+        natural = interval[:-1]
+        if natural.size < 3:
+            raise ValueError(f"interval {number} holds {natural.size} natural periods, "
+                             "too few to compare the last with the others")
+        result.append(natural[-1] - np.median(natural[:-1]))
+    return np.array(result)
+
+
+def worst_last_cycle_excess_ps(rises, references, max_delay, window=LOCK_WINDOW):
+    """Last-cycle excess of largest magnitude over the window's intervals, with its sign, in ps."""
+    excess = last_cycle_excess(rises, references, max_delay)
+    first, last = _window(window, excess.size)
+    judged = excess[first - 1:last]
+    return float(judged[np.argmax(np.abs(judged))]) * 1e12
+
+
+def settled_deviation_ps(deviation_ps, count=SETTLED_INTERVALS):
+    """Mean deviation over the last count intervals of a run, in ps."""
+    count = _integer("count", count, 1)
+    deviation = _vector("deviations", deviation_ps, count)
+    return float(deviation[-count:].mean())
+
+
+def zero_distance_ps(deviation_ps, skew, count=SETTLED_INTERVALS):
+    """Settled deviation less the skew run's zero (skew in seconds), in ps.
+
+    The loop should settle with its injected cycle where the skew run puts the
+    detector's flip, so this is near 0 in a healthy lock.
+    """
+    skew = _number("skew", skew)
+    return settled_deviation_ps(deviation_ps, count) - skew * 1e12
+
+
 def first_deviation(rises, references, max_delay):
     """Deviation of the first interval, in ps."""
     return deviations(rises, references, max_delay)[0] * 1e12
@@ -492,21 +539,35 @@ def _decisions(decisions, edges):
 
 # Loop figures
 
-def lock_cycles(rises, references, decisions, max_delay, window=LOCK_WINDOW, tolerance_ps=5.0):
+def lock_cycles(rises, references, decisions, max_delay, zero, window=LOCK_WINDOW,
+                tolerance_ps=LOCK_TOLERANCE_PS, last_cycle_ps=LAST_CYCLE_TOLERANCE_PS,
+                zero_ps=ZERO_TOLERANCE_PS):
     """First interval from which every later one is in lock, or nan.
 
     An interval is in lock when its deviation lies within tolerance_ps of the
-    mean deviation over the window and the detector's decision changes at
-    least once in the window. Intervals are numbered from 1. decisions holds
-    one value per reference edge, and the decision that judges interval j is
-    the one at reference edge j + 1, where its injected edge arrives.
+    mean deviation over the window, the detector's decision changes at least
+    once in the window, and the last ring period before its injected edge lies
+    within last_cycle_ps of the interval's other natural periods. No interval
+    is in lock when the settled deviation lies more than zero_ps from zero,
+    the skew run's injected-cycle deviation in seconds. Intervals are numbered
+    from 1. decisions holds one value per reference edge, and the decision
+    that judges interval j is the one at reference edge j + 1, where its
+    injected edge arrives.
     """
     deviation = deviations(rises, references, max_delay)
     if deviation.size < LOCK_INTERVALS:
         raise ValueError(f"{deviation.size} intervals given, lock needs {LOCK_INTERVALS}")
     first, last = _window(window, deviation.size)
     tolerance = _number("tolerance_ps", tolerance_ps, positive=True) * 1e-12
+    last_cycle = _number("last_cycle_ps", last_cycle_ps, positive=True) * 1e-12
+    zero_tolerance = _number("zero_ps", zero_ps, positive=True)
     signs = _decisions(decisions, deviation.size + 1)
+    excess = last_cycle_excess(rises, references, max_delay)
+
+    # a loop that settles away from the detector's zero is trimming against a
+    # disturbed ring, whatever its deviation does
+    if abs(zero_distance_ps(deviation * 1e12, zero)) > zero_tolerance:
+        return math.nan
 
     # signs[j] is reference edge j + 1, which judges interval j
     judged = signs[first:last + 1]
@@ -514,6 +575,7 @@ def lock_cycles(rises, references, decisions, max_delay, window=LOCK_WINDOW, tol
         return math.nan
 
     in_lock = np.abs(deviation - deviation[first - 1:last].mean()) <= tolerance
+    in_lock &= np.abs(excess) <= last_cycle
     if not in_lock[-1]:
         return math.nan
     out = np.flatnonzero(~in_lock)

@@ -347,6 +347,98 @@ def test_deviation_needs_two_periods():
         measure.deviations(sparse, references, 50e-12)
 
 
+def stretch_last_cycle(rises, references, interval, size_ps):
+    """Move the last natural output edge of an interval later by size_ps, so its cycle is that much longer."""
+    rises = np.array(rises)
+    last = np.searchsorted(rises, references[interval] + DELAY) - 1
+    rises[last] += size_ps * PS
+    return rises
+
+
+@pytest.mark.parametrize("size", [11.0, -3.0])
+def test_last_cycle_excess_of_a_stretched_cycle(size):
+    deviation = settling([-3.0, -5.5], length=12)
+    rises, _, references = loop_edges(deviation)
+    rises = stretch_last_cycle(rises, references, 5, size)
+    excess = measure.last_cycle_excess(rises, references, 50e-12) / PS
+    expected = np.zeros(12)
+    expected[4] = size
+    assert excess == pytest.approx(expected, abs=1e-6)
+    # the injected period takes up what the stretched cycle gave away
+    assert measure.deviations(rises, references, 50e-12)[4] / PS == pytest.approx(deviation[4] - size, abs=1e-6)
+
+
+def test_last_cycle_excess_ignores_an_earlier_cycle():
+    rises, _, references = loop_edges([0.0] * 4, n=8)
+    rises = np.array(rises)
+    # the edge two before the injected one: the cycle before the last grows and the last shrinks
+    rises[np.searchsorted(rises, references[2] + DELAY) - 2] += 4 * PS
+    excess = measure.last_cycle_excess(rises, references, 50e-12) / PS
+    assert excess == pytest.approx([0.0, -4.0, 0.0, 0.0], abs=1e-6)
+
+
+@pytest.mark.parametrize("sizes, worst", [((2.0, -4.0), -4.0), ((-4.0, 2.0), -4.0),
+                                          ((4.0, -2.0), 4.0), ((-2.0, 4.0), 4.0)])
+def test_worst_last_cycle_excess_keeps_sign_of_largest(sizes, worst):
+    rises, _, references = loop_edges([0.0] * 12)
+    for interval, size in zip((3, 7), sizes):
+        rises = stretch_last_cycle(rises, references, interval, size)
+    assert measure.worst_last_cycle_excess_ps(rises, references, 50e-12, (1, 12)) == pytest.approx(worst, abs=1e-6)
+
+
+def test_worst_last_cycle_excess_is_over_the_window():
+    rises, _, references = loop_edges([0.0] * 12)
+    rises = stretch_last_cycle(rises, references, 1, 9.0)
+    rises = stretch_last_cycle(rises, references, 5, -1.5)
+    rises = stretch_last_cycle(rises, references, 12, 7.0)
+    assert measure.worst_last_cycle_excess_ps(rises, references, 50e-12, (2, 11)) == pytest.approx(-1.5, abs=1e-6)
+    assert measure.worst_last_cycle_excess_ps(rises, references, 50e-12, (1, 12)) == pytest.approx(9.0, abs=1e-6)
+    with pytest.raises(ValueError):
+        measure.worst_last_cycle_excess_ps(rises, references, 50e-12, (2, 13))
+
+
+def test_last_cycle_excess_needs_three_natural_periods():
+    rises, _, references = loop_edges([0.0] * 3, n=4)
+    assert measure.last_cycle_excess(rises, references, 50e-12) == pytest.approx(np.zeros(3), abs=1e-18)
+    rises, _, references = loop_edges([0.0] * 3, n=3)
+    with pytest.raises(ValueError):
+        measure.last_cycle_excess(rises, references, 50e-12)
+
+
+def test_last_cycle_excess_rejects_garbled_edges():
+    rises, _, references = loop_edges([0.0] * 3)
+    broken = np.array(rises)
+    broken[10] = np.nan
+    with pytest.raises(ValueError):
+        measure.last_cycle_excess(broken, references, 50e-12)
+    with pytest.raises(ValueError):
+        measure.worst_last_cycle_excess_ps(rises, np.append(references[:-1], np.nan), 50e-12, (1, 3))
+    with pytest.raises(ValueError):
+        measure.last_cycle_excess(rises[:20], references, 50e-12)
+
+
+# Settled deviation against the skew run's zero
+
+@pytest.mark.parametrize("skew, distance", [(-6e-12, 1.75), (-2.5e-12, -1.75)])
+def test_zero_distance_is_settled_deviation_less_skew(skew, distance):
+    deviation = [20.0] * 30 + [-3.0, -5.5] * 5
+    assert measure.settled_deviation_ps(deviation) == pytest.approx(-4.25)
+    assert measure.zero_distance_ps(deviation, skew) == pytest.approx(distance)
+
+
+def test_zero_distance_takes_the_last_ten_intervals():
+    deviation = [-4.0] * 30 + [6.0] + [-4.0] * 9
+    assert measure.zero_distance_ps(deviation, -4e-12) == pytest.approx(1.0)
+    assert measure.zero_distance_ps(deviation + [-4.0], -4e-12) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("deviation, skew", [([-4.0] * 9, -4e-12), ([-4.0] * 39 + [math.nan], -4e-12),
+                                             ([-4.0] * 40, math.nan), (None, -4e-12), ([-4.0] * 40, "skew")])
+def test_zero_distance_rejects_bad_input(deviation, skew):
+    with pytest.raises(ValueError):
+        measure.zero_distance_ps(deviation, skew)
+
+
 # Lock
 
 def decisions_for(deviation_ps, offset_ps=-4.25):
@@ -354,16 +446,21 @@ def decisions_for(deviation_ps, offset_ps=-4.25):
     return np.array([1] + [1 if value > offset_ps else 0 for value in deviation_ps])
 
 
+def zero_of(deviation_ps):
+    """The skew run's zero, in seconds, placed on the settled deviation of the last ten intervals."""
+    return float(np.mean(deviation_ps[-10:])) * PS
+
+
 def test_lock_with_offset_and_one_code_of_dither():
     deviation = settling([-3.0, -5.5])
     rises, _, references = loop_edges(deviation)
-    assert measure.lock_cycles(rises, references, decisions_for(deviation), 50e-12) == 9.0
+    assert measure.lock_cycles(rises, references, decisions_for(deviation), 50e-12, zero_of(deviation)) == 9.0
 
 
 def test_lock_with_stuck_code_is_nan():
     deviation = settling([-3.0])
     rises, _, references = loop_edges(deviation)
-    assert math.isnan(measure.lock_cycles(rises, references, decisions_for(deviation), 50e-12))
+    assert math.isnan(measure.lock_cycles(rises, references, decisions_for(deviation), 50e-12, zero_of(deviation)))
 
 
 def test_lock_must_hold_to_the_end():
@@ -371,11 +468,11 @@ def test_lock_must_hold_to_the_end():
     deviation[41] = 5.0
     rises, _, references = loop_edges(deviation)
     decisions = decisions_for(deviation)
-    assert measure.lock_cycles(rises, references, decisions, 50e-12) == 43.0
+    assert measure.lock_cycles(rises, references, decisions, 50e-12, zero_of(deviation)) == 43.0
 
     deviation[41], deviation[-1] = -3.0, 5.0
     rises, _, references = loop_edges(deviation)
-    assert math.isnan(measure.lock_cycles(rises, references, decisions, 50e-12))
+    assert math.isnan(measure.lock_cycles(rises, references, decisions, 50e-12, zero_of(deviation)))
 
 
 def test_lock_mean_is_over_the_window():
@@ -385,15 +482,16 @@ def test_lock_mean_is_over_the_window():
     rises, _, references = loop_edges(deviation)
     decisions = np.ones(len(deviation) + 1)
     decisions[35] = 0
-    assert measure.lock_cycles(rises, references, decisions, 50e-12) == 9.0
+    assert measure.lock_cycles(rises, references, decisions, 50e-12, zero_of(deviation)) == 9.0
 
 
 def test_lock_tolerance_is_in_ps():
     deviation = settling([-3.0, -5.5])
     rises, _, references = loop_edges(deviation)
     decisions = decisions_for(deviation)
-    assert math.isnan(measure.lock_cycles(rises, references, decisions, 50e-12, tolerance_ps=1.0))
-    assert measure.lock_cycles(rises, references, decisions, 50e-12, tolerance_ps=25.0) == 1.0
+    zero = zero_of(deviation)
+    assert math.isnan(measure.lock_cycles(rises, references, decisions, 50e-12, zero, tolerance_ps=1.0))
+    assert measure.lock_cycles(rises, references, decisions, 50e-12, zero, tolerance_ps=25.0) == 1.0
 
 
 @pytest.mark.parametrize("flipped, locked", [(30, False), (31, True), (40, True), (41, False)])
@@ -402,7 +500,7 @@ def test_lock_reads_decisions_judging_the_window(flipped, locked):
     rises, _, references = loop_edges(deviation)
     decisions = np.ones(len(deviation) + 1)
     decisions[flipped] = 0
-    found = measure.lock_cycles(rises, references, decisions, 50e-12)
+    found = measure.lock_cycles(rises, references, decisions, 50e-12, zero_of(deviation))
     assert found == 9.0 if locked else math.isnan(found)
 
 
@@ -411,14 +509,47 @@ def test_lock_rejects_bad_decisions(decisions):
     deviation = settling([-3.0, -5.5])
     rises, _, references = loop_edges(deviation)
     with pytest.raises(ValueError):
-        measure.lock_cycles(rises, references, decisions, 50e-12)
+        measure.lock_cycles(rises, references, decisions, 50e-12, zero_of(deviation))
+
+
+@pytest.mark.parametrize("size, locked", [(0.8, 9.0), (-0.8, 9.0), (1.5, 21.0), (-1.5, 21.0)])
+def test_lock_needs_a_steady_last_cycle(size, locked):
+    deviation = settling([-3.0, -5.5])
+    rises, _, references = loop_edges(deviation)
+    rises = stretch_last_cycle(rises, references, 20, size)
+    assert measure.lock_cycles(rises, references, decisions_for(deviation), 50e-12, zero_of(deviation)) == locked
+
+
+@pytest.mark.parametrize("size", [1.5, -1.5])
+def test_lock_with_a_long_last_cycle_at_the_end_is_nan(size):
+    deviation = settling([-3.0, -5.5])
+    rises, _, references = loop_edges(deviation)
+    rises = stretch_last_cycle(rises, references, len(deviation), size)
+    assert math.isnan(measure.lock_cycles(rises, references, decisions_for(deviation), 50e-12, zero_of(deviation)))
+
+
+@pytest.mark.parametrize("offset, locked", [(4.5, True), (-4.5, True), (5.5, False), (-5.5, False)])
+def test_lock_needs_the_settled_deviation_near_the_skew_zero(offset, locked):
+    deviation = settling([-3.0, -5.5])
+    rises, _, references = loop_edges(deviation)
+    zero = zero_of(deviation) + offset * PS
+    found = measure.lock_cycles(rises, references, decisions_for(deviation), 50e-12, zero)
+    assert found == 9.0 if locked else math.isnan(found)
+
+
+def test_lock_rejects_a_missing_zero():
+    deviation = settling([-3.0, -5.5])
+    rises, _, references = loop_edges(deviation)
+    for zero in (None, math.nan):
+        with pytest.raises(ValueError):
+            measure.lock_cycles(rises, references, decisions_for(deviation), 50e-12, zero)
 
 
 def test_lock_needs_forty_intervals():
     deviation = settling([-3.0, -5.5], length=39)
     rises, _, references = loop_edges(deviation)
     with pytest.raises(ValueError):
-        measure.lock_cycles(rises, references, decisions_for(deviation), 50e-12)
+        measure.lock_cycles(rises, references, decisions_for(deviation), 50e-12, zero_of(deviation))
 
 
 # Jitter, duty and power
