@@ -252,8 +252,8 @@ def analyse_settling(folder, ratio, vdd, skew):
     deviation_ps = measure.deviations(rises, injected, period) * 1e12
     result = {
         "first_deviation_ps": measure.first_deviation(rises, injected, period),
-        "lock_cycles": measure.lock_cycles(rises, injected, run["decisions"], period, skew),
-        "last_cycle_excess_ps": measure.worst_last_cycle_excess_ps(rises, injected, period, measure.LOCK_WINDOW),
+        "lock_cycles": measure.lock_cycles(rises, run["falls"], injected, run["decisions"], period, skew),
+        "last_cycle_excess_ps": measure.worst_last_cycle_excess_ps(rises, run["falls"], injected, period, measure.LOCK_WINDOW),
         "zero_distance_ps": measure.zero_distance_ps(deviation_ps, skew),
         "count_errors": measure.count_errors(rises, injected, ratio, period),
         "sign_errors": measure.sign_errors(rises, injected, run["codes"], period),
@@ -264,7 +264,7 @@ def analyse_settling(folder, ratio, vdd, skew):
     trace = {
         "edge_delays": delays,
         "deviation_ps": deviation_ps,
-        "last_cycle_excess_ps": measure.last_cycle_excess(rises, injected, period) * 1e12,
+        "last_cycle_excess_ps": measure.last_cycle_excess(rises, run["falls"], injected, period) * 1e12,
         "code": run["codes"],
         "decision": run["decisions"],
     }
@@ -280,7 +280,7 @@ def analyse_jitter(folder, ratio, vdd):
     return {
         "dj_pp_ps": measure.dj_pp_ps(rises, injected, run["codes"], period, window=window),
         "duty_pct": measure.duty_pct(rises, falls, injected, period, window=window),
-        "jitter_last_cycle_excess_ps": measure.worst_last_cycle_excess_ps(rises, injected, period, window),
+        "jitter_last_cycle_excess_ps": measure.worst_last_cycle_excess_ps(rises, falls, injected, period, window),
         "power_mw": measure.power_mw(ts, current, supply, run["edges"], -1, window=window),
         "jitter_captures_missed": run["missed"],
     }, run["codes"], measure.edge_delays(injected, run["edges"], window)

@@ -465,25 +465,33 @@ def deviations(rises, references, max_delay):
     return np.array(result)
 
 
-def last_cycle_excess(rises, references, max_delay):
-    """Last natural period before each injected edge less the median of its interval's others, in seconds.
+def last_cycle_excess(rises, falls, references, max_delay):
+    """Last natural fall-to-fall period before each injected edge less the median of its interval's others, in seconds.
 
-    The injected period is left out, so a positive excess is a ring cycle
-    stretched just before the reference takes over.
+    We read the ring's own periods on the falling edges, because the select arms
+    during the cycle's low half: a select that stalls p0's fall delays the last
+    falling edge before the injection, and the injected rise hides it from the
+    rises. A positive excess is a ring cycle stretched just before the
+    reference takes over.
     """
+    injected = injected_edges(rises, references, max_delay)
+    falls = _vector("falls", falls, 2)
+    if np.any(np.diff(falls) <= 0):
+        raise ValueError("falls are not increasing")
     result = []
-    for number, interval in enumerate(interval_periods(rises, references, max_delay), 1):
-        natural = interval[:-1]
+    for number, (start, stop) in enumerate(zip(injected[:-1], injected[1:]), 1):
+        inside = falls[(falls > start) & (falls < stop)]
+        natural = np.diff(inside)
         if natural.size < 3:
-            raise ValueError(f"interval {number} holds {natural.size} natural periods, "
+            raise ValueError(f"interval {number} holds {natural.size} natural fall-to-fall periods, "
                              "too few to compare the last with the others")
         result.append(natural[-1] - np.median(natural[:-1]))
     return np.array(result)
 
 
-def worst_last_cycle_excess_ps(rises, references, max_delay, window=LOCK_WINDOW):
+def worst_last_cycle_excess_ps(rises, falls, references, max_delay, window=LOCK_WINDOW):
     """Last-cycle excess of largest magnitude over the window's intervals, with its sign, in ps."""
-    excess = last_cycle_excess(rises, references, max_delay)
+    excess = last_cycle_excess(rises, falls, references, max_delay)
     first, last = _window(window, excess.size)
     judged = excess[first - 1:last]
     return float(judged[np.argmax(np.abs(judged))]) * 1e12
@@ -539,7 +547,7 @@ def _decisions(decisions, edges):
 
 # Loop figures
 
-def lock_cycles(rises, references, decisions, max_delay, zero, window=LOCK_WINDOW,
+def lock_cycles(rises, falls, references, decisions, max_delay, zero, window=LOCK_WINDOW,
                 tolerance_ps=LOCK_TOLERANCE_PS, last_cycle_ps=LAST_CYCLE_TOLERANCE_PS,
                 zero_ps=ZERO_TOLERANCE_PS):
     """First interval from which every later one is in lock, or nan.
@@ -562,7 +570,7 @@ def lock_cycles(rises, references, decisions, max_delay, zero, window=LOCK_WINDO
     last_cycle = _number("last_cycle_ps", last_cycle_ps, positive=True) * 1e-12
     zero_tolerance = _number("zero_ps", zero_ps, positive=True)
     signs = _decisions(decisions, deviation.size + 1)
-    excess = last_cycle_excess(rises, references, max_delay)
+    excess = last_cycle_excess(rises, falls, references, max_delay)
 
     # a loop that settles away from the detector's zero is trimming against a
     # disturbed ring, whatever its deviation does

@@ -300,14 +300,14 @@ def test_position_difference_of_band_steps():
 # Loop intervals
 
 def test_first_deviation_has_sign_of_ring_speed():
-    rises, _, references = loop_edges([20, 10, 5])
+    rises, falls, references = loop_edges([20, 10, 5])
     assert measure.first_deviation(rises, references, 50e-12) == pytest.approx(20.0, abs=1e-6)
-    rises, _, references = loop_edges([-20, -10, -5])
+    rises, falls, references = loop_edges([-20, -10, -5])
     assert measure.first_deviation(rises, references, 50e-12) == pytest.approx(-20.0, abs=1e-6)
 
 
 def test_interval_periods_end_with_injected_period():
-    rises, _, references = loop_edges([16, 0], n=8)
+    rises, falls, references = loop_edges([16, 0], n=8)
     intervals = measure.interval_periods(rises, references, 50e-12)
     assert [interval.size for interval in intervals] == [8, 8]
     assert intervals[0][-1] == pytest.approx(514e-12)
@@ -315,7 +315,7 @@ def test_interval_periods_end_with_injected_period():
 
 
 def test_injected_edge_must_come_within_bound():
-    rises, _, references = loop_edges([20, 10, 5])
+    rises, falls, references = loop_edges([20, 10, 5])
     assert measure.injected_edges(rises, references, 50e-12) == pytest.approx(references + DELAY)
     with pytest.raises(ValueError):
         measure.injected_edges(rises, references, 20e-12)
@@ -329,7 +329,7 @@ def test_injected_edge_follows_reference_strictly():
 
 
 def test_count_errors():
-    rises, _, references = loop_edges([0] * 20)
+    rises, falls, references = loop_edges([0] * 20)
     assert measure.count_errors(rises, references, 16, 50e-12) == 0
     assert measure.count_errors(rises, references, 15, 50e-12) == 20
 
@@ -341,80 +341,115 @@ def test_count_errors():
 
 
 def test_deviation_needs_two_periods():
-    rises, _, references = loop_edges([0, 0, 0], n=8)
+    rises, falls, references = loop_edges([0, 0, 0], n=8)
     sparse = np.delete(rises, range(10, 17))
     with pytest.raises(ValueError):
         measure.deviations(sparse, references, 50e-12)
 
 
-def stretch_last_cycle(rises, references, interval, size_ps):
-    """Move the last natural output edge of an interval later by size_ps, so its cycle is that much longer."""
-    rises = np.array(rises)
-    last = np.searchsorted(rises, references[interval] + DELAY) - 1
-    rises[last] += size_ps * PS
-    return rises
+def ring_edges(deviation_ps, n=16):
+    """loop_edges with each fall half a natural period after its rise, as the ring's own half cycle.
+
+    loop_edges puts every fall at a duty fraction of its rise-to-rise period, so
+    the injected period's longer half would read as a stretched last cycle.
+    """
+    rises, _, references = loop_edges(deviation_ps, n)
+    period = REFERENCE / n
+    halves = [period / 2]
+    for shift in np.asarray(deviation_ps) * PS:
+        halves += [(period - shift / n) / 2] * n
+    halves += [period / 2]
+    return rises, rises[:-1] + np.array(halves), references
+
+
+def stretch_last_cycle(falls, references, interval, size_ps):
+    """Move the last natural falling edge of an interval later by size_ps, as a stalled p0 fall does."""
+    falls = np.array(falls)
+    last = np.searchsorted(falls, references[interval] + DELAY) - 1
+    falls[last] += size_ps * PS
+    return falls
 
 
 @pytest.mark.parametrize("size", [11.0, -3.0])
 def test_last_cycle_excess_of_a_stretched_cycle(size):
     deviation = settling([-3.0, -5.5], length=12)
-    rises, _, references = loop_edges(deviation)
-    rises = stretch_last_cycle(rises, references, 5, size)
-    excess = measure.last_cycle_excess(rises, references, 50e-12) / PS
+    rises, falls, references = ring_edges(deviation)
+    falls = stretch_last_cycle(falls, references, 5, size)
+    excess = measure.last_cycle_excess(rises, falls, references, 50e-12) / PS
     expected = np.zeros(12)
     expected[4] = size
     assert excess == pytest.approx(expected, abs=1e-6)
-    # the injected period takes up what the stretched cycle gave away
-    assert measure.deviations(rises, references, 50e-12)[4] / PS == pytest.approx(deviation[4] - size, abs=1e-6)
+    # the injected rise hides the stretch from the rising edges
+    assert measure.deviations(rises, references, 50e-12) / PS == pytest.approx(deviation, abs=1e-6)
 
 
 def test_last_cycle_excess_ignores_an_earlier_cycle():
-    rises, _, references = loop_edges([0.0] * 4, n=8)
-    rises = np.array(rises)
-    # the edge two before the injected one: the cycle before the last grows and the last shrinks
-    rises[np.searchsorted(rises, references[2] + DELAY) - 2] += 4 * PS
-    excess = measure.last_cycle_excess(rises, references, 50e-12) / PS
+    rises, falls, references = ring_edges([0.0] * 4, n=8)
+    falls = np.array(falls)
+    # the fall two before the injected edge: the cycle before the last grows and the last shrinks
+    falls[np.searchsorted(falls, references[2] + DELAY) - 2] += 4 * PS
+    excess = measure.last_cycle_excess(rises, falls, references, 50e-12) / PS
     assert excess == pytest.approx([0.0, -4.0, 0.0, 0.0], abs=1e-6)
+
+
+def test_last_cycle_excess_reads_falls_not_rises():
+    rises, falls, references = ring_edges([0.0] * 4, n=8)
+    swapped = measure.last_cycle_excess(rises, rises[1:-1] + 0.5 * (REFERENCE / 8), references, 50e-12)
+    assert swapped == pytest.approx(np.zeros(4), abs=1e-18)
+    late = stretch_last_cycle(falls, references, 2, 6.0)
+    assert measure.last_cycle_excess(rises, late, references, 50e-12)[1] / PS == pytest.approx(6.0, abs=1e-6)
+    # the same stretch put on the rises instead moves the injected period, not the excess
+    moved = np.array(rises)
+    moved[np.searchsorted(moved, references[2] + DELAY) - 1] += 6 * PS
+    assert measure.last_cycle_excess(moved, falls, references, 50e-12)[1] == pytest.approx(0.0, abs=1e-18)
 
 
 @pytest.mark.parametrize("sizes, worst", [((2.0, -4.0), -4.0), ((-4.0, 2.0), -4.0),
                                           ((4.0, -2.0), 4.0), ((-2.0, 4.0), 4.0)])
 def test_worst_last_cycle_excess_keeps_sign_of_largest(sizes, worst):
-    rises, _, references = loop_edges([0.0] * 12)
+    rises, falls, references = ring_edges([0.0] * 12)
     for interval, size in zip((3, 7), sizes):
-        rises = stretch_last_cycle(rises, references, interval, size)
-    assert measure.worst_last_cycle_excess_ps(rises, references, 50e-12, (1, 12)) == pytest.approx(worst, abs=1e-6)
+        falls = stretch_last_cycle(falls, references, interval, size)
+    assert measure.worst_last_cycle_excess_ps(rises, falls, references, 50e-12, (1, 12)) == pytest.approx(worst, abs=1e-6)
 
 
 def test_worst_last_cycle_excess_is_over_the_window():
-    rises, _, references = loop_edges([0.0] * 12)
-    rises = stretch_last_cycle(rises, references, 1, 9.0)
-    rises = stretch_last_cycle(rises, references, 5, -1.5)
-    rises = stretch_last_cycle(rises, references, 12, 7.0)
-    assert measure.worst_last_cycle_excess_ps(rises, references, 50e-12, (2, 11)) == pytest.approx(-1.5, abs=1e-6)
-    assert measure.worst_last_cycle_excess_ps(rises, references, 50e-12, (1, 12)) == pytest.approx(9.0, abs=1e-6)
+    rises, falls, references = ring_edges([0.0] * 12)
+    falls = stretch_last_cycle(falls, references, 1, 9.0)
+    falls = stretch_last_cycle(falls, references, 5, -1.5)
+    falls = stretch_last_cycle(falls, references, 12, 7.0)
+    assert measure.worst_last_cycle_excess_ps(rises, falls, references, 50e-12, (2, 11)) == pytest.approx(-1.5, abs=1e-6)
+    assert measure.worst_last_cycle_excess_ps(rises, falls, references, 50e-12, (1, 12)) == pytest.approx(9.0, abs=1e-6)
     with pytest.raises(ValueError):
-        measure.worst_last_cycle_excess_ps(rises, references, 50e-12, (2, 13))
+        measure.worst_last_cycle_excess_ps(rises, falls, references, 50e-12, (2, 13))
 
 
 def test_last_cycle_excess_needs_three_natural_periods():
-    rises, _, references = loop_edges([0.0] * 3, n=4)
-    assert measure.last_cycle_excess(rises, references, 50e-12) == pytest.approx(np.zeros(3), abs=1e-18)
-    rises, _, references = loop_edges([0.0] * 3, n=3)
+    rises, falls, references = ring_edges([0.0] * 3, n=4)
+    assert measure.last_cycle_excess(rises, falls, references, 50e-12) == pytest.approx(np.zeros(3), abs=1e-18)
+    rises, falls, references = ring_edges([0.0] * 3, n=3)
     with pytest.raises(ValueError):
-        measure.last_cycle_excess(rises, references, 50e-12)
+        measure.last_cycle_excess(rises, falls, references, 50e-12)
 
 
 def test_last_cycle_excess_rejects_garbled_edges():
-    rises, _, references = loop_edges([0.0] * 3)
+    rises, falls, references = ring_edges([0.0] * 3)
     broken = np.array(rises)
     broken[10] = np.nan
     with pytest.raises(ValueError):
-        measure.last_cycle_excess(broken, references, 50e-12)
+        measure.last_cycle_excess(broken, falls, references, 50e-12)
+    broken = np.array(falls)
+    broken[10] = np.nan
     with pytest.raises(ValueError):
-        measure.worst_last_cycle_excess_ps(rises, np.append(references[:-1], np.nan), 50e-12, (1, 3))
+        measure.last_cycle_excess(rises, broken, references, 50e-12)
     with pytest.raises(ValueError):
-        measure.last_cycle_excess(rises[:20], references, 50e-12)
+        measure.last_cycle_excess(rises, falls[::-1], references, 50e-12)
+    with pytest.raises(ValueError):
+        measure.last_cycle_excess(rises, None, references, 50e-12)
+    with pytest.raises(ValueError):
+        measure.worst_last_cycle_excess_ps(rises, falls, np.append(references[:-1], np.nan), 50e-12, (1, 3))
+    with pytest.raises(ValueError):
+        measure.last_cycle_excess(rises[:20], falls, references, 50e-12)
 
 
 # Settled deviation against the skew run's zero
@@ -453,103 +488,103 @@ def zero_of(deviation_ps):
 
 def test_lock_with_offset_and_one_code_of_dither():
     deviation = settling([-3.0, -5.5])
-    rises, _, references = loop_edges(deviation)
-    assert measure.lock_cycles(rises, references, decisions_for(deviation), 50e-12, zero_of(deviation)) == 9.0
+    rises, falls, references = ring_edges(deviation)
+    assert measure.lock_cycles(rises, falls, references, decisions_for(deviation), 50e-12, zero_of(deviation)) == 9.0
 
 
 def test_lock_with_stuck_code_is_nan():
     deviation = settling([-3.0])
-    rises, _, references = loop_edges(deviation)
-    assert math.isnan(measure.lock_cycles(rises, references, decisions_for(deviation), 50e-12, zero_of(deviation)))
+    rises, falls, references = ring_edges(deviation)
+    assert math.isnan(measure.lock_cycles(rises, falls, references, decisions_for(deviation), 50e-12, zero_of(deviation)))
 
 
 def test_lock_must_hold_to_the_end():
     deviation = settling([-3.0, -5.5])
     deviation[41] = 5.0
-    rises, _, references = loop_edges(deviation)
+    rises, falls, references = ring_edges(deviation)
     decisions = decisions_for(deviation)
-    assert measure.lock_cycles(rises, references, decisions, 50e-12, zero_of(deviation)) == 43.0
+    assert measure.lock_cycles(rises, falls, references, decisions, 50e-12, zero_of(deviation)) == 43.0
 
     deviation[41], deviation[-1] = -3.0, 5.0
-    rises, _, references = loop_edges(deviation)
-    assert math.isnan(measure.lock_cycles(rises, references, decisions, 50e-12, zero_of(deviation)))
+    rises, falls, references = ring_edges(deviation)
+    assert math.isnan(measure.lock_cycles(rises, falls, references, decisions, 50e-12, zero_of(deviation)))
 
 
 def test_lock_mean_is_over_the_window():
     deviation = settling([-4.0])
     deviation[8] = 0.9
     deviation[40:] = [-8.5] * 5
-    rises, _, references = loop_edges(deviation)
+    rises, falls, references = ring_edges(deviation)
     decisions = np.ones(len(deviation) + 1)
     decisions[35] = 0
-    assert measure.lock_cycles(rises, references, decisions, 50e-12, zero_of(deviation)) == 9.0
+    assert measure.lock_cycles(rises, falls, references, decisions, 50e-12, zero_of(deviation)) == 9.0
 
 
 def test_lock_tolerance_is_in_ps():
     deviation = settling([-3.0, -5.5])
-    rises, _, references = loop_edges(deviation)
+    rises, falls, references = ring_edges(deviation)
     decisions = decisions_for(deviation)
     zero = zero_of(deviation)
-    assert math.isnan(measure.lock_cycles(rises, references, decisions, 50e-12, zero, tolerance_ps=1.0))
-    assert measure.lock_cycles(rises, references, decisions, 50e-12, zero, tolerance_ps=25.0) == 1.0
+    assert math.isnan(measure.lock_cycles(rises, falls, references, decisions, 50e-12, zero, tolerance_ps=1.0))
+    assert measure.lock_cycles(rises, falls, references, decisions, 50e-12, zero, tolerance_ps=25.0) == 1.0
 
 
 @pytest.mark.parametrize("flipped, locked", [(30, False), (31, True), (40, True), (41, False)])
 def test_lock_reads_decisions_judging_the_window(flipped, locked):
     deviation = settling([-4.0])
-    rises, _, references = loop_edges(deviation)
+    rises, falls, references = ring_edges(deviation)
     decisions = np.ones(len(deviation) + 1)
     decisions[flipped] = 0
-    found = measure.lock_cycles(rises, references, decisions, 50e-12, zero_of(deviation))
+    found = measure.lock_cycles(rises, falls, references, decisions, 50e-12, zero_of(deviation))
     assert found == 9.0 if locked else math.isnan(found)
 
 
 @pytest.mark.parametrize("decisions", [np.ones(45), np.full(46, 2), np.r_[np.zeros(23), -np.ones(23)]])
 def test_lock_rejects_bad_decisions(decisions):
     deviation = settling([-3.0, -5.5])
-    rises, _, references = loop_edges(deviation)
+    rises, falls, references = ring_edges(deviation)
     with pytest.raises(ValueError):
-        measure.lock_cycles(rises, references, decisions, 50e-12, zero_of(deviation))
+        measure.lock_cycles(rises, falls, references, decisions, 50e-12, zero_of(deviation))
 
 
 @pytest.mark.parametrize("size, locked", [(0.8, 9.0), (-0.8, 9.0), (1.5, 21.0), (-1.5, 21.0)])
 def test_lock_needs_a_steady_last_cycle(size, locked):
     deviation = settling([-3.0, -5.5])
-    rises, _, references = loop_edges(deviation)
-    rises = stretch_last_cycle(rises, references, 20, size)
-    assert measure.lock_cycles(rises, references, decisions_for(deviation), 50e-12, zero_of(deviation)) == locked
+    rises, falls, references = ring_edges(deviation)
+    falls = stretch_last_cycle(falls, references, 20, size)
+    assert measure.lock_cycles(rises, falls, references, decisions_for(deviation), 50e-12, zero_of(deviation)) == locked
 
 
 @pytest.mark.parametrize("size", [1.5, -1.5])
 def test_lock_with_a_long_last_cycle_at_the_end_is_nan(size):
     deviation = settling([-3.0, -5.5])
-    rises, _, references = loop_edges(deviation)
-    rises = stretch_last_cycle(rises, references, len(deviation), size)
-    assert math.isnan(measure.lock_cycles(rises, references, decisions_for(deviation), 50e-12, zero_of(deviation)))
+    rises, falls, references = ring_edges(deviation)
+    falls = stretch_last_cycle(falls, references, len(deviation), size)
+    assert math.isnan(measure.lock_cycles(rises, falls, references, decisions_for(deviation), 50e-12, zero_of(deviation)))
 
 
 @pytest.mark.parametrize("offset, locked", [(4.5, True), (-4.5, True), (5.5, False), (-5.5, False)])
 def test_lock_needs_the_settled_deviation_near_the_skew_zero(offset, locked):
     deviation = settling([-3.0, -5.5])
-    rises, _, references = loop_edges(deviation)
+    rises, falls, references = ring_edges(deviation)
     zero = zero_of(deviation) + offset * PS
-    found = measure.lock_cycles(rises, references, decisions_for(deviation), 50e-12, zero)
+    found = measure.lock_cycles(rises, falls, references, decisions_for(deviation), 50e-12, zero)
     assert found == 9.0 if locked else math.isnan(found)
 
 
 def test_lock_rejects_a_missing_zero():
     deviation = settling([-3.0, -5.5])
-    rises, _, references = loop_edges(deviation)
+    rises, falls, references = ring_edges(deviation)
     for zero in (None, math.nan):
         with pytest.raises(ValueError):
-            measure.lock_cycles(rises, references, decisions_for(deviation), 50e-12, zero)
+            measure.lock_cycles(rises, falls, references, decisions_for(deviation), 50e-12, zero)
 
 
 def test_lock_needs_forty_intervals():
     deviation = settling([-3.0, -5.5], length=39)
-    rises, _, references = loop_edges(deviation)
+    rises, falls, references = ring_edges(deviation)
     with pytest.raises(ValueError):
-        measure.lock_cycles(rises, references, decisions_for(deviation), 50e-12, zero_of(deviation))
+        measure.lock_cycles(rises, falls, references, decisions_for(deviation), 50e-12, zero_of(deviation))
 
 
 # Jitter, duty and power
@@ -563,13 +598,13 @@ def test_dj_spans_window_periods(worst, expected):
     deviation = settling([-3.0, -5.5])
     if worst is not None:
         deviation[worst - 1] = -7.0 if worst in (31, 40) else -9.0
-    rises, _, references = loop_edges(deviation)
+    rises, falls, references = loop_edges(deviation)
     assert measure.dj_pp_ps(rises, references, dither_codes(), 50e-12) == pytest.approx(expected)
 
 
 def test_dj_is_nan_without_code_change():
     deviation = settling([-3.0, -5.5])
-    rises, _, references = loop_edges(deviation)
+    rises, falls, references = loop_edges(deviation)
     codes = dither_codes()
     codes[30:40] = 21
     assert math.isnan(measure.dj_pp_ps(rises, references, codes, 50e-12))
@@ -579,7 +614,7 @@ def test_dj_is_nan_without_code_change():
 
 @pytest.mark.parametrize("codes", [dither_codes(44), dither_codes() + 0.5, dither_codes() + 50, None])
 def test_dj_rejects_bad_codes(codes):
-    rises, _, references = loop_edges(settling([-3.0, -5.5]))
+    rises, falls, references = loop_edges(settling([-3.0, -5.5]))
     with pytest.raises(ValueError):
         measure.dj_pp_ps(rises, references, codes, 50e-12)
 
@@ -648,7 +683,7 @@ def codes_from(changes, length=30, first=20):
 def test_sign_errors_pair_deviation_with_next_update():
     deviation = np.zeros(30)
     deviation[[4, 9, 19, 24]] = [10.0, 10.0, -10.0, 4.0]
-    rises, _, references = loop_edges(deviation)
+    rises, falls, references = loop_edges(deviation)
 
     # The fast ring of interval 5 moves up and that of 10 moves down, and the
     # slow ring of 20 moves down. The moves one interval earlier are wrong only
@@ -661,13 +696,13 @@ def test_sign_errors_pair_deviation_with_next_update():
 def test_sign_errors_count_none_for_correct_moves():
     deviation = np.zeros(30)
     deviation[[4, 19]] = [10.0, -10.0]
-    rises, _, references = loop_edges(deviation)
+    rises, falls, references = loop_edges(deviation)
     codes = codes_from({6: 1, 21: -1})
     assert measure.sign_errors(rises, references, codes, 50e-12) == 0
 
 
 def test_sign_errors_reject_short_codes():
-    rises, _, references = loop_edges(np.zeros(30))
+    rises, falls, references = loop_edges(np.zeros(30))
     with pytest.raises(ValueError):
         measure.sign_errors(rises, references, np.full(29, 20), 50e-12)
 
