@@ -220,3 +220,141 @@ The arming now also waits for p0's own tap, sel holds that term once it is high,
 | 3 and 1 | +15.3 | 11.9 | 10.1 |
 
 The old counter put selb 38.2 ps before refi at ss in this deck, with break before make. Two other changes were tried in the same deck and not kept. A three-stage taper to sel (6, 16 and 40 fins) made sel later at ss (33 against 35 ps before refi) and the release 11 ps later. Releasing the select also on p0 being high, through a tap that switches high and a buffer, held the release until p0 was up at ff, but at ss the done stack switched 67 ps after p0's rise and sel fell 14 ps after fb had risen again. So the release still waits for fb and refi only. At ff at 2 GHz it comes with p0 about 60% of the way up, where sel falls first and the ring branch joins the reference branch's pull-up.
+
+## Corner pilot figures of the first-cut ring
+The first-cut band bank above was found with a corner pilot: a bare five-stage ring (4/4-fin stages, one band bank and one fine bank a node, a 1.5 fF band step with one switch fin a step, one-fin code drivers) at ss and ff, at bands 0 and 127 and fine codes 0 and 63. Each run started from an initial condition on the ring nodes (uic) with trap integration and a 2 ps cap on one thread, and the period was the mean of the last 8 cycles. The deck is not kept in the project.
+
+| Corner | Band | Period at fine 0 (ps) | Period at fine 63 (ps) | Mean fine step (ps) |
+|---|---|---|---|---|
+| ss | 0 | 619.06 | 738.39 | 1.894 |
+| ss | 127 | 12139 | 12262 | 1.94 |
+| ff | 0 | 365.29 | 431.67 | 1.054 |
+| ff | 127 | 4849 | 4916 | 1.074 |
+
+The ss/ff period ratio was 1.70 at band 0 and 2.50 at band 127, and the re-size took its corner ratios from these runs. The fine step grew by 1.03 (ss) and 1.02 (ff) from band 0 to band 127, but that ring was far too slow for the Miller effect of DR-9 to show. The pilot took 8.0 ms of CPU a time point (36.1 s for 4514 points at ss, band 0) for 1505 transistors. A loop-sized deck (the top of about 1,940 transistors with the logic in d_cosim, at ss with a 2.5 ps cap) took 51.1 s of CPU for its first 2 ns, 823 points with its operating point, while a sign-off run used every core, so its 62 ms a point was an upper bound. A loop run at tt took 17.7 ms a point, which put the 40-cycle loop at about 20 minutes of CPU a corner, inside the 30 minutes that the two-run form would replace. The repeated varactor cells behind that cost were later merged (entry "Sign-off run timed out on a two-core machine"), which left the top with 797 device instances for the same 1,940 transistors.
+
+## Fine-step and band-step budgets that could not all hold
+The pilot and the sizing runs after it showed that three of the budgets for the fine and band steps could not hold together. The fine step in ps depends on the stage drive alone (a varactor's charge times dT/dC), not on the node load, so it is set by the stage width. With 28-fin stages the mean step was about 0.24 ps at ss band 127, where the edges are slowest, and 0.09 ps at ff band 0, a ratio near 2.8 against the 2.5 budgeted (0.25 over 0.10), so a window of 0.10 ps at ff and 0.25 ps at ss could not both hold. The mean step at band 127 was also about 1.4 times that at band 0 at ss, above the 1.3 budgeted (DR-9). And band 127 must reach 1.9 GHz at ff, where the drive is strongest, while the band step stays below 75% of the fine span at ss. The 0.3 ps limit was kept at every band and corner, with some margin, and a smallest step of about 0.09 ps at ff was accepted, which made the 20 ps preset about 14 codes there. The line bench holds the step limit at band 127 at ss too, although that band runs near 0.8 GHz, far below the range the loop uses. A 1.15 fF band step with 28-fin stages gave about 65% of the fine span at ss.
+
+## Settling run at ff stopped at the 2.5 ps cap
+Before the device parasitics, the loop bench's settling run at ff (`benches/loop.py` outside CI on the benches, circuits and logic of 3c6df47, transistors) stopped with "timestep too small" at the 2.5 ps cap and again at 1.6 ps, and ran at 1.0 ps with 2.5 times the points (178,042 points, 3,853.6 s of CPU). The cause is the light logic and tap nodes of the bare cards (entry "Why long steps stop ngspice"). With the device parasitics in every cell the settling run at ff finished at the 2.5 ps cap (`make wireload` on de6833a).
+
+## First injected cycle off the preset at ff
+The loop bench takes its preset code from the whole top's free run with the reference held low, and the first injected cycle of the loop differs from that by a corner-dependent amount. On 3c6df47 (outside CI, transistors) it was +1.92 ps at ff (from +20.10 to 22.02 ps), −0.64 ps at tt and −0.42 ps at ss. At ff the 22.02 ps lay 0.02 ps outside the bench's 20 ± 2 ps, so the bench exited 1, as it had on f2e44c5. A code there is 2.2 ps a reference cycle, so the nearest code can leave the cycle up to 1.1 ps from 20 ps before that offset. The cause was not found (DR-35). The check of the first deviation against the bench's own table is listed in `signoff/pending` (first-deviation-table).
+
+## Loop and capture figures before the device parasitics
+These are the last figures of the circuits before the device parasitics and the re-size for them (entry "Varactor switched half the kit's charge on bare model cards"). The failures behind them are the static skew of DR-19, fixed in part by the band replica on refi (entry "Static skew of the injected edge across bands and corners"), and the missing parasitics themselves.
+
+At tt, in the sign-off run of cf014a6 (transistors, the model where named, with the same figures in the sign-off runs of 5cfea05 and f2e44c5), the loop from band 18 fine 33, whose free ring is 19.07 ps a reference cycle fast, gave a first injected deviation of 18.49 ps, lock in 14 cycles, no count error, 2 code moves away from lock against 0, 9.25 ps pp of deterministic jitter, 49.83% duty, 0.746 mW, a settling difference of 7.1% (model 15 cycles), a static skew of −5.37 ps at the loop's band (DR-19), and 7 d_cosim reports with a largest gap of 0.708 ps against a 48.55 ps decision margin. The detector's zero lay about 5 ps on the early side, so in the first cycles after lock the fast gear's moves around it counted as moves away from zero deviation. The offset bench in the same run gave a nominal skew of −4.40 ps, a worst of −6.72 ps (seed 10), sigma 1.16 ps over the 20 seeds and 7.93 ps of dj_mismatch (the model's dither between codes 39 and 40, and 7.85 ps in the run of 5cfea05, whose line windows were longer). The model bench gave cold start in 6.76, 5.26 and 7.388 µs, relock in 1.04, 1.752 and 1.796 µs and early capture limits of 43.5, 34.2 and at least 48.9 ps at tt, ss and ff. In the sign-off run of 5cfea05 the early capture bracket was 43.6 to 50.7 ps at tt and 34.2 to 40.1 ps at ss. The mismatch bench (benches of cf014a6, 1,123 s of CPU with two workers) gave the figures the datasheet keeps, and a run while building 1ec1500, with the longer windows of then (1,893 s), gave 0.150 ps (seed 19) and 0.104 ps (seed 18), with no reversal. The halved detector-tail fault of the offset bench ran in 444 s (outside CI at tt on the bench of 5cfea05).
+
+On f2e44c5, before the band replica, the loop locked in 24 cycles at ss with 5.95 ps of jitter and a settling difference of 41.7%, and in 21 cycles at ff with 2 sign errors and 7.10 ps. At N = 8 at tt on 5e34256 it did not lock within its 40 cycles, with 5 sign errors and 16.7 ps of jitter, because the skew at that band was −13.2 ps. With the replica, on the benches, circuits and logic of 3c6df47 (`benches/loop.py` outside CI, transistors, the logic of f2e44c5 before the hand-over of a59c1d5):
+
+| Figure | ss | ff |
+|---|---|---|
+| Preset band, fine; free ring a reference cycle fast (ps) | 3, 44; +20.38 | 42, 30; +20.10 |
+| First injected deviation (ps) | 19.96 | 22.02 (the bench exits 1) |
+| Reference cycles to lock | 11 (model 12, settling difference 9.1%) | 16 (model 14, 12.5%) |
+| Wrong edge counts, code moves away from lock above 5 ps | 0, 0 | 0, 0 |
+| Deterministic jitter in lock, pp (ps) | 3.32 | 3.74 |
+| Duty cycle (%) | 49.76 | 49.62 |
+| Power (mW) | 0.586 | 1.061 |
+| Static skew at the loop's band (ps, skew run) | −1.12 | +1.18 |
+| d_cosim reports, largest gap (ps) | 14, 0.137 (margin 71.2) | 0 (margin 36.3) |
+| Settling run: cap (ps), points, CPU (s) | 2.5, 71,603, 1,550.1 | 1.0, 178,042, 3,853.6 |
+| Jitter run: cap (ps), points, CPU (s) | 1.25, 49,336, 1,007.9 | 1.25, 49,345, 987.2 |
+| Preset table and skew run CPU (s) | 385.4, 175.2 | 672.2, 147.8 |
+| Wall time (s) | 3,123 | 5,667 |
+
+With the static skew near zero the fast gear's swing straddled the detector's zero, the slow gear dithered between two adjacent codes (51 and 52 at ss, 41 and 42 at ff), and the transistors and the model locked within two cycles of each other. The skew bench on 3c6df47 ran the 4 and 2 GHz bands at bands 16 and 61 at tt, 2 and 29 at ss, 36 and 103 at ff and 8 and 41 at ss −40 °C 0.665 V, in 227, 280, 291 and 188 s of CPU. Its figures before the replica are from the circuits of 5cfea05, which b5c0a48 kept unchanged, and at ss −40 °C from the bench of 3c6df47 run on the circuits of b5c0a48. The fast gear's hand-over of f2e44c5 left the model bench's cold start, relock and both bandwidths unchanged at all three corners against the same parameter sets (outside CI).
+
+## Early capture bisection ran past the band at ff
+In the sign-off run of 5e34256 the model bench's three capture runs at ff were all clean, and all three ran at fine code 63 of band 42: the trials of 65 and 72 ps lay beyond the slowest code of the 4 GHz band, which is 48.9 ps a cycle slow, and the 80 ps reported as lost was the bisection's starting bound, not a measured loss. Two of the runs repeated a code already run. The model takes the clean 48.9 ps, the safe side, and the bisection now stops when a trial lands on a code it has already run, which cut its capture CPU at ff from 316.3 s in that run to 80.6 s.
+
+## Varactor switched half the kit's charge on bare model cards
+The ASAP7 cards carry no junctions and no fringe capacitance, so the bare schematic varactor unit switched 33 aF where the kit's NOR2xp33 switches 62.3 aF, and the light nodes also let ngspice step across whole edges (entry "Why long steps stop ngspice"). Every cell now carries lumped capacitors by fins and by net (the unit switches 65.0 aF), with the floorplan's wires, and the line was re-sized once for both. The varactor's switched charge doubled, so the stages went from 28 to 62 fins (124 in the mux) and the band bank from 1.04 fF to 2.62 fF a step, the fixed load of 10 fF a node was removed, the band replica on refi became 0.47 fF a band unit behind a 24-fin driver, and the detector clock's delay took two more stages. The parasitics bench then took 4.5 to 5.7 s of CPU a corner.
+
+On that line, with the band bank switched at its bottom plates, the line bench (two-core sign-off run of de6833a, which carries p3's wire on to the counter's clock tap, transistors) gave at tt, ss and ff:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Band 0 fine 0 (GHz) | 6.027 | 4.205 | 8.437 |
+| Band 127 fine 63 (GHz) | 1.201 | 0.767 | 1.885 |
+| Least band overlap (%) | 28.0 | 22.1 | 34.4 |
+| Largest fine step (ps) | 0.170 | 0.236 | 0.135 |
+| Smallest fine step (ps) | 0.089 | 0.137 | 0.063 |
+| Band steps, largest and smallest (ps) | 5.42, 4.09 | 8.68, 6.50 | 3.34, 2.54 |
+| Band step spread | 1.32 | 1.33 | 1.31 |
+| CPU (s), time points | 490.7, 52,663 | 610.5, 67,491 | 481.2, 45,710 |
+
+The least overlap at ss had been 7.7% before (DR-22). The line bench's CPU fell by 39 to 45% against the sign-off run of ba1c593 (694 to 882 s a corner, and 3,294 s for the loop), because the parasitics removed the sub-femtofarad nodes that had held its caps short. The smallest fine step at ff, 0.061 ps at band 0, made the loop's 20 ps preset about 16 codes there. The range margin at ss, 5.1% above 4.0 GHz at band 0, fell from 13.6% (entry "Logic bench cases at ss past band 0"). The loop's power at tt doubled from 0.746 mW to 1.492 mW, because the wider stages switch about twice the charge a cycle.
+
+## Bottom-plate line at twice the wires and at the crossings
+In `make wireload` on de6833a (transistors, outside CI) the bottom-plate line at twice the wires kept its overlap (28.8, 22.9 and 35.2% at tt, ss and ff), its largest fine step (0.162, 0.228 and 0.127 ps) and its band step spread (1.37, 1.38 and 1.39), and band 127 stayed below 2 GHz, but band 0 at ss fell to 3.37 GHz against 4.0, so the loop, the offset bench and the model could not run at 4 GHz there. At the four crossings the line met every row (band 0 at 4.43 GHz or more, band 127 at 1.59 GHz or less, overlap 16.4% or more, fine step 0.232 ps or less). The cause of the lost range is the plate shares and node wires (entries "Range at ss lost at twice the wires" and "Range at twice the wires with both plates' share"), and the fix is the band bank behind transmission gates (DR-39).
+
+## Static skew on the bottom-plate line
+On the re-sized bottom-plate line the skew bench also ran bands 63 and 64, either side of the band code's largest carry, each at its own ring period from the line deck (`make skew` outside CI on the circuits of f4d690d, before the counter's release was widened, transistors):
+
+| Corner | 4.0 GHz band, skew (ps) | 2.0 GHz band, skew (ps) | Band 63 (ps) | Band 64 (ps) | Across the carry (ps) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 15, +0.39 | 63, −0.92 | −0.70 | −0.98 | −0.28 | 764 |
+| ss | 1, −1.49 | 30, −4.55 | −3.01 | −3.14 | −0.12 | 1,078 |
+| ff | 40, +1.21 | 118, +2.07 | +0.92 | +1.03 | +0.11 | 668 |
+
+The replica follows the carry, so the skew moves across it by no more than the detector's flip repeats (about 0.25 ps). With the release widened, `make wireload` on de6833a gave +0.52, −1.33 and +1.32 ps at the 4 GHz band and −0.79, −4.40 and +2.17 ps at the 2 GHz band. The offset bench in the two-core sign-off run of de6833a (465.4 s of CPU) gave a nominal skew of +1.73 ps, a worst of +5.58 ps (seed 3) and 5.71 ps of dj_mismatch, and the planted faults gave 18.09 ps (`tests/faults/refi_driver.patch`) and 4.45 ps (`tests/faults/saff_tail.patch`, not caught). The causes at the 2 GHz bands are in the entry "Static skew at the 2 GHz bands and at twice the wires". The transmission-gate replica of c3b04b5 is the fix so far, and what still misses is listed (`signoff/pending`, skew-static).
+
+## Select timing and capture on the bottom-plate line
+With the counter clocked from p3 and its release widened (entries "Capture flag lost in lock after the parasitics" and "Loop at ss held off lock by a late sel release"), the counter bench on de6833a took 1,427, 1,457 and 1,385 s of CPU at tt, ss and ff. The model bench's bisection in the two-core sign-off run of de6833a (transistors) gave 36.0 ps clean and 41.8 ps lost at tt, 20 ps clean and 29.1 ps lost at ss, and 29.5 ps clean and 80.0 ps lost at ff, against 43.6, 34.2 and at least 48.9 ps before the parasitics. At ss the tap, the arm flop and the sel path took most of the 150 ps between p3 falling and fb falling, and the 20 ps at ss was the bisection's lower bound, returned without a clean trial (entry "Early capture limit taken from a run that never captured"). In the sign-off run of 754a7af, before the p3 wire and the release change, the relock at ss was 1.872 µs.
+
+The complementary select fixed the select's timing at ss (entries "Injected edge followed the ring at ss, 4 GHz" and "Capture flag read a select the mux had not seen"). On the counter of a2ed8e6 the counter bench (outside CI, transistors) put the release 44.2, 22.4, 58.6 and 31.6 ps ahead of fb's next rise at tt, ss, ff and ss −40 °C 0.665 V, and at ff, N = 8, sel rose 7.8 ps after fb had risen again. On the bottom-plate line (model bench on 1e0165a) the capture sweep at ss −40 °C 0.665 V gave 0.99 ps. The model bench on 10df1bc gave cold start in 6.176, 5.764 and 5.692 µs, relock in 1.384, 1.456 and 1.424 µs, a capture sweep of 0.46, 0.85 and 0.13 ps and early capture limits of at least 38.7, 33.3 and at least 65.3 ps at tt, ss and ff.
+
+## Loop at ss on the bottom-plate line hunted in the automatic gear
+On the re-sized bottom-plate line the loop bench gave these figures, tt in the two-core sign-off run of de6833a and ss and ff in `make wireload` on the same commit outside CI (transistors, the model where named):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Preset band, fine; free ring a reference cycle fast (ps) | 17, 31; +20.97 | 1, 32; +18.80 | 42, 31; +20.66 |
+| First injected deviation (ps) | 21.16 | 17.31 (the bench exits 1) | 20.67 |
+| Reference cycles to lock | 17 (model 15) | 10 (model 14) | 18 (model 18) |
+| Wrong edge counts, code moves away from lock | 0, 0 | 0, 0 | 0, 0 |
+| Captures missed (settling run, jitter run) | 0, 0 | 0, 3 | 0, 0 |
+| Deterministic jitter in lock, pp (ps) | 2.56 | 8.78 | 4.70 |
+| Duty cycle (%) | 49.61 | 49.53 | 49.46 |
+| Power at 4 GHz (mW) | 1.492 | 1.030 | 2.198 |
+| Settling difference, model against transistors (%) | 11.76 | 40 | 0 |
+| Static skew at the loop's band (ps, skew run) | +0.66 | −1.33 | +1.45 |
+| d_cosim reports, largest gap (ps) | 7, 0.569 (margin 105.3) | 4, 0.056 (151.4) | 25, 0.704 (75.7) |
+| Settling run: cap (ps), points, CPU (s) | 2.5, 71,611, 1,221.5 | 2.5, 71,591, 1,319.1 | 2.5, 71,649, 1,397.6 |
+| Jitter run: cap (ps), CPU (s) | 1.25, 738.2 | 1.25, 720.4 | 1.25, 759.1 |
+| Preset table and skew run CPU (s) | 353.7, 122.5 | 283.1, 140.4 | 385.4, 195.2 |
+
+At ss the first injected cycle was 1.5 ps shorter than the whole top's free run predicted, so the model, which starts from the free run, locked four cycles later than the transistors. The jitter run starts in the automatic gear, whose hunt missed 3 captures against the 20 ps early capture limit there and set the 8.78 ps. A run of the same bench outside CI on the same circuits with the sel driver tapered (three inverters of 4, 13 and 42 fins, since reverted) locked in 17 cycles at tt, with 4.35 ps of jitter and a settling difference of 0%.
+
+On the complementary select, the two-core sign-off run of a5cd241 at tt gave lock in 17 cycles from band 17 fine 35 (model 17, settling difference 0%) after a first deviation of 20.41 ps, no count or sign error, no missed capture, 3.24 ps of jitter, 49.39% duty, 1.518 mW, a static skew of −1.68 ps at band 17, an injected-edge delay spread of 0.33 ps, and 7 d_cosim reports with a largest gap of 0.58 ps against a margin of 130.6 ps. `benches/loop.py` at ss and ff outside CI on 1e8c7ae gave, from band 1 fine 36 and band 42 fine 35, first deviations of 20.86 and 19.68 ps, lock in 18 and 17 cycles (model 17 and 18), no count error, 6 and 0 sign errors, no missed capture, 8.24 and 4.75 ps of jitter, 49.31 and 49.32% duty, 1.081 and 2.221 mW, a static skew of −4.12 and +0.15 ps and an edge delay spread of 0.43 and 0.34 ps (1,846 and 2,103 s of CPU, 1,863 and 2,117 s of wall time). At ss that skew put the lock point near −7.5 ps, and the fast gear's hunt over three codes there counted as sign errors. The transmission-gate line with its retrimmed replica brought the skew at ss to −1.67 ps at the loop's band, and the jitter run in the slow gear and the first-deviation check against the bench's table are listed (`signoff/pending`, jitter-slow-gear and first-deviation-table).
+
+## Figures of the transmission-gate line before the shared code drivers
+The two-core CI run went over its budget on the transmission-gate line, and the shared code drivers that fixed it (entry "Shared code drivers, for the CI budget") changed the figures below. The line bench on df4f708 (transistors, `signoff sim signoff/kolmad.toml line` at tt, ss and ff and `benches/line.py --workers 1` at tt_w2, ss_w2 and ff_w2, outside CI) gave:
+
+| Figure | tt | ss | ff | tt, 2× wires | ss, 2× wires | ff, 2× wires |
+|---|---|---|---|---|---|---|
+| Band 0 fine 0 (GHz) | 6.053 | 4.326 | 8.292 | 5.722 | 4.059 | 7.902 |
+| Band 127 fine 63 (GHz) | 1.300 | 0.857 | 1.949 | 1.250 | 0.822 | 1.879 |
+| Least band overlap (%) | 34.7 | 31.3 | 37.0 | 20.8 | 16.0 | 23.8 |
+| Largest fine step (ps) | 0.168 | 0.225 | 0.118 | 0.153 | 0.218 | 0.111 |
+| Band step spread | 1.40 | 1.45 | 1.33 | 1.29 | 1.29 | 1.30 |
+| CPU (s), time points | 549.3, 51,937 | 622.6, 61,732 | 507.4, 45,591 | 553.4, 52,903 | 635.4, 62,976 | 499.2, 45,630 |
+
+No fine code reversed at any of the six. The margins were thin at ss with doubled wires, 1.5% on range and one point of overlap, and the band step spread at ss was 0.05 inside its limit.
+
+The loop bench at tt on 7e1bd1b (outside CI, transistors, with the same figures from `signoff sim` on df4f708 and the two-core sign-off run of 5db63a6) locked in 17 cycles (model 17, settling difference 0%) from a first deviation of 20.54 ps, with 2.07 ps of jitter, 49.45% duty, 1.535 mW, an edge delay spread of 0.31 ps and a static skew of −0.10 ps at its band, and its settling run took 1,182.1 s for 71,608 points, its jitter run 730.1 s, and its preset table and skew run 207.7 and 95.8 s. At ss with the hand-over at a code and a half (3d108a9) the fast gear hunted over codes 56 to 58 to the end of the run, and the bench counted lock at 18 cycles, 4 code moves away from lock and a settling difference of 16.7% (entry "Fast gear that never handed over at ss").
+
+The model bench runs of 9b4fca9 (`signoff sim signoff/kolmad.toml model` at each corner, outside CI), against the logic of d42ed58, gave at tt, ss and ff cold start in 5.244, 4.752 and 5.564 µs, relock in 1.296, 1.368 and 0.768 µs, fast-gear bandwidths of 21.51, 21.57 and 20.87 MHz and slow-gear bandwidths of 0.516, 0.494 and 0.491 MHz (model). Its transistor runs gave a static skew of −0.19, −2.01 and +1.07 ps at the 4 GHz band, a capture sweep of 0.49, 0.71 and 0.14 ps with no flag error, early capture limits of 49.0 ps with no trial lost at tt, 35.5 ps clean and 49.5 ps lost at ss and 65.1 ps with no trial lost at ff, a table 0.04, 0.24 and 0.04 codes off the top at bands 19, 3 and 44, and 1,288, 1,591 and 1,490 s of CPU. The 65-fin stages make half a fine code only 0.05 to 0.07 ps at the 4 GHz band, so the table error at ss, 0.24 codes, is 0.035 ps. With the logic of 9b4fca9 the cold start at tt was 5.252 µs. The logic bench on those sets and the logic of d42ed58 (outside CI) ran 461 cases with no failure, no unknown output after reset, no missed injection and 29.3 ps of least capture margin after a band step, in 204.7 s of wall time, with one listed miss, and the two ss rail cases that the range margin had left in FAIL "range" locked. The shared code drivers later brought the ss rail case back (`signoff/pending`, logic-rails-ss).
+
+## Fine loop's park overflowed at the top rail
+On the parameter sets fitted on the transmission-gate line, two ss cases of the logic bench locked with the lock point at the top rail, and the fine loop's park at the gear change overflowed its 15 bits and parked at code 0. The sum of the two turns is now taken in 16 bits, and a boundary at the top rail parks at code 63 (`rtl/fine_loop.sv`). `tests/rtl/tb_gear.sv` covers it.
+
+## Shared code drivers before the line resistors
+The shared code drivers shortened the fine span by 2.7% at the same band step until the line resistors of 92187cc (entry "Fine span lost on the shared code line"). With one driver set for the five banks of each kind, the line dropped from 476 to 260 devices and the whole top from about 1,230 to 1,020, which cut the CPU of the line bench by 26%, the model bench by 23% and the loop bench by 10% in the two-core sign-off run. The line bench on 3223d9b (transistors, outside CI, `benches/line.py --workers 2`) gave at ss and at ss with doubled wires band 127 fine 63 at 0.855 and 0.821 GHz (0.857 and 0.822 on df4f708), a largest fine step of 0.224 and 0.216 ps (0.225 and 0.218) and a band step spread of 1.45 and 1.28 (1.45 and 1.29).
+
+In the two-core sign-off run of 1c808a9 (transistors) the line bench gave band 0 fine 0 at 6.013, 4.298 and 8.235 GHz, band 127 fine 63 at 1.296, 0.855 and 1.941 GHz, a least overlap of 32.2, 28.9 and 34.1% and a largest fine step of 0.166, 0.224 and 0.113 ps at tt, ss and ff. The model bench on that commit (outside CI) put the 4 GHz code at bands 19, 2 and 43, cold start at 5.156, 4.824 and 5.592 µs, relock at 1.424, 1.312 and 1.500 µs and the gears' bandwidths at 21.5, 20.8 and 20.3 MHz and 0.517, 0.465 and 0.430 MHz (model), with a capture sweep of 0.457, 0.722 and 0.101 ps and no flag error, a table 0.032, 0.069 and 0.023 codes off the top, a skew run of −0.23, −1.35 and +1.16 ps and the early capture clean at 65.56, 30.32 and 42.34 ps (lost at 41.78 ps at ss, and at tt and ff clean up to the band's slowest code) (transistors). The loop at tt locked in 17 cycles from a first deviation of 19.84 ps, with no count or sign error, 1.995 ps of jitter, 49.40% duty, 1.461 mW and an edge delay spread of 0.302 ps, and the model settled in 17 cycles. The offset bench gave +0.72 ps nominal, 4.81 ps worst (seed 2) and 5.48 ps of dj_mismatch, and the logic bench on the refitted sets 461 cases with two listed misses. The whole `.ci/run` took 6,429 s (107.2 minutes, spec step 5,472 s, faults 908 s).
+
+In the two-core sign-off run of 99da39e, after the CPU cuts, the line, divider, parasitics and logic rows and the loop at tt gave the same figures as on 1c808a9. The model bench gave cold start in 5.128, 4.824 and 6.808 µs, relock in 1.416, 1.584 and 1.500 µs, and bandwidths of 21.5, 21.0 and 20.2 MHz and 0.517, 0.470 and 0.427 MHz (model), with a capture sweep of 0.460, 0.733 and 0.101 ps, a table 0.032, 0.069 and 0.023 codes off the top, a skew run of −0.256, −1.410 and +1.134 ps and the early capture clean at 65.56, 30.32 and 42.34 ps (lost at 41.78 ps at ss) (transistors). The offset bench gave a worst skew of 4.775 ps (seed 2) and 5.479 ps of dj_mismatch, and the logic bench 461 cases with its two listed misses and 24.9 ps of least capture margin. Against the run of 1c808a9, the decks that did not change (the line bench, the loop's preset, settling and jitter runs, the model's early trials, the divider and the parasitics) took 5,326 s of CPU against 5,969 s, about 11% less, though the divider took 10% more, so part of the saving was the machine.
