@@ -3,13 +3,17 @@
 kolmad is a multiplying DLL for the PHY of a wide stacked-memory interface. It multiplies a 250 MHz reference by N (8 to 16) to give 2.0 to 4.0 GHz, in ASAP7 low-threshold FinFETs at 0.7 V ±5% from −40 to 125 °C. A five-inversion ring runs at N times the reference, and once every reference cycle the reference edge takes the place of one ring edge, so the phase error the ring has built up is thrown away. A bang-bang detector sees the sign of what is left, a period error, and a digital fine-code loop trims the ring until the injected cycle matches the others. From reset the logic brings the loop to lock by itself: a band calibration and search with injection off, then the fine loop in a fast gear and a slow one, band steps when temperature runs the fine code to a rail, and a relock from a predicted band when N changes (`doc/registers.md`). It is pre-layout IP: every figure here comes from schematic transistors or, later, from the model, never from a layout.
 
 ```
- ref_in -R- ref_buffer --refi--------------------------+
-               | '-refs--> saff <--fb--+               v
-               |            | bb       |          +----------+  p0   p1   p2   p3   p4=fb
-               '-refc-+     v          '----------|inject_mux|-->inv-->inv-->inv-->inv--+
-                      v  +-----------+            +----^-----+   every node carries a     |
-          registers <--> kolmad_ctrl |   sel ----------'          band bank and a fine bank|
-                      |  (RTL)       |<--div-- counter <-- p3, fb <-----------------------+
+ ref_in -R- ref_buffer --refi-----------------------------+
+               | '-refs--> saff <--fb--+                  v
+               |            | bb       |           +------------+ p0       p1       p2       p3       p4=fb
+               '-refc-+     v          '-----------| inject_mux |--+-->inv--+-->inv--+-->inv--+-->inv--+
+                      v  +-------------+           +---^-----^--+  |                          |        |
+          registers <--> | kolmad_ctrl |               |sel  |selb |  every node carries a    |        |
+                      |  |    (RTL)    |           +---+-----+--+  |  band and a fine bank    |        |
+                      |  |             |<-- div ---|            |<-+ p0 (arming)              |        |
+                      |  |             |<-- capt --|  counter   |<-- p3 (clock) --------------+        |
+                      |  +-------------+           |            |<-- fb (release) ---------------------+
+                      |                            +------------+
                       '-- band, fine, ndiv, inj_en --> banks, counter
                                          out_buffer <-- p3 --> clk_out (20 fF)
 ```
