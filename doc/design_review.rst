@@ -30,8 +30,8 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
    * - DR-4
      - With a 2.2:1 ss/ff spread, band 127 at ff reaches only 2.36 GHz, and sizing the band step for ff pushes the fine step and the dither up.
      - high
-     - Budgets from the measured corner ratios (``doc/datasheet.md``), band step about 65% of the fine span at ss, range margins 4.2 and 1.9 GHz.
-     - Corner pilot in ``doc/datasheet.md``. Rows range_high, range_low, band_overlap, fine_step at every corner in the line bench; dj at tt in the loop bench.
+     - Budgets from the measured corner ratios (``doc/failures.md``, "Fine-step and band-step budgets that could not all hold"), band step about 65% of the fine span at ss, range margins 4.2 and 1.9 GHz.
+     - Corner pilot in ``doc/failures.md`` ("Corner pilot figures of the first-cut ring"). Rows range_high, range_low, band_overlap, fine_step at every corner in the line bench; dj at tt in the loop bench.
    * - DR-5
      - 10 mV of threshold mismatch gives about 4 ps of static skew at the worst of 20 seeds, which the nominal loop never sees.
      - high

@@ -166,7 +166,7 @@ The arrangement that hides both shares puts one plate of each band capacitor on 
 2. A binary 1.814 fF step with 2 gate fins a step: band step spread 1.88 at ss (5.3 ps steps at the fast bands against 9.97 ps at 63 to 64), because the gates hide part of each bit at the fast bands. With 6 fins a step the spread was 1.27, but band 0 at ss slowed to 312.9 ps.
 3. A 1.7 fF step, 3 fins a step, stages of 68 fins: ss passed (spread 1.482), but at ss with doubled wires the overlap was 9.39%, since the fine span at band 0 fell to 7.04 ps with the wires while the band step rose to 6.38 ps (1.55 fF gave 14.4%).
 
-A 1.5 fF step (1.5, 3.255, 6.764, 13.78, 27.82, 55.9 and 112 fF), 3 gate fins a step on each side, stages of 65 fins and mux branches of 130 then met every line row at 1x and 2x: fmax 6.038, 4.316 and 8.272 GHz at tt, ss and ff and 5.709, 4.049 and 7.884 GHz with doubled wires; fmin 1.299, 0.856 and 1.948 GHz (1.249, 0.822 and 1.878); least overlap 34.7, 31.3 and 36.9% (20.7, 15.9 and 23.8%); largest fine step 0.165, 0.224 and 0.119 ps (0.155, 0.217 and 0.117 ps); band step spread 1.40, 1.45 and 1.33 (1.29, 1.29 and 1.31); no reversal (line bench, transistors, about 500 to 600 s of CPU a corner; ss, tt_w2 and ff_w2 ran on a netlist equal to the cells element by element before they were written out). Its margins are thin (1.2% on range at ss with doubled wires, 0.9 points on overlap there, 2.6% on range_low at ff, spread 1.446 against 1.5 at ss). It went into the product at 927bccc, with the band replica on refi moved to the same arrangement (next entry) and the counter's select drivers checked at 260 fins of mux gate. On the product the line bench gave the same figures (`doc/datasheet.md`, "Band bank behind transmission gates"). Two logic-bench cases that the new parameter sets failed, the lock flag late after the hand-over and the relock at ss 32 ns inside 2 µs, were fixed at their causes (entries below).
+A 1.5 fF step (1.5, 3.255, 6.764, 13.78, 27.82, 55.9 and 112 fF), 3 gate fins a step on each side, stages of 65 fins and mux branches of 130 then met every line row at 1x and 2x: fmax 6.038, 4.316 and 8.272 GHz at tt, ss and ff and 5.709, 4.049 and 7.884 GHz with doubled wires; fmin 1.299, 0.856 and 1.948 GHz (1.249, 0.822 and 1.878); least overlap 34.7, 31.3 and 36.9% (20.7, 15.9 and 23.8%); largest fine step 0.165, 0.224 and 0.119 ps (0.155, 0.217 and 0.117 ps); band step spread 1.40, 1.45 and 1.33 (1.29, 1.29 and 1.31); no reversal (line bench, transistors, about 500 to 600 s of CPU a corner; ss, tt_w2 and ff_w2 ran on a netlist equal to the cells element by element before they were written out). Its margins are thin (1.2% on range at ss with doubled wires, 0.9 points on overlap there, 2.6% on range_low at ff, spread 1.446 against 1.5 at ss). It went into the product at 927bccc, with the band replica on refi moved to the same arrangement (next entry) and the counter's select drivers checked at 260 fins of mux gate. On the product the line bench gave the same figures ("Figures of the transmission-gate line before the shared code drivers", below). Two logic-bench cases that the new parameter sets failed, the lock flag late after the hand-over and the relock at ss 32 ns inside 2 µs, were fixed at their causes (entries below).
 
 ## Static skew with the transmission-gate replica
 The band replica on refi was first moved to the band bank's arrangement with its share of the bank unchanged (0.422 fF a band unit, gates of 1 fin a side a unit, 8.8 fF fixed, which put refi's fall within 0.1 ps of the bottom-plate replica's at tt). The skew bench then gave −0.68, −4.13 and +1.29 ps at the 4 GHz band and +0.01, −4.03 and +4.79 ps at the 2 GHz band at tt, ss and ff, against −1.6, −4.0 and +0.1 ps and −0.8, −4.4 and +2.2 ps before the re-size (transistors, outside CI, on ad370fc). The ff line now spends 81 bands between 4 and 2 GHz (bands 40 and 121) where tt spends 50 and ss 33, and a replica that adds a fixed capacitance a band slows refi by about the same share of the ring's step at every corner, so it overcorrects most at ff. The detector's flip also moves less with the band at ff (3.5 ps from 4 to 2 GHz against 4.9 ps at tt).
