@@ -1,13 +1,16 @@
 #!/usr/bin/env python3
-"""Counter bench: division at the corner's fastest ring, start of injection, and lock."""
+"""Counter bench: division at the corner's fastest ring, start of injection, lock, and the
+select against p0 in the skew deck's ring."""
 import argparse
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import skew  # noqa: E402
 import spice  # noqa: E402
 
 REFERENCE_PERIOD = 4e-9
@@ -35,6 +38,13 @@ OFF_GRID = 0.3137e-12
 RETRY_STEPS = ("2p", "1.7p", "1.4p", "1p")
 POWER_UP = 1e-9
 CAPTURE_SETTLE = 0.25e-9
+
+
+# the skew deck's ring at the 4 GHz and the 2 GHz band, read over a few reference edges
+# with fb at the detector's flip
+RING_PERIODS = (250e-12, 500e-12)
+RING_FINE = 32
+RING_EDGES = 3
 
 
 class MeasurementError(ValueError):
@@ -507,10 +517,68 @@ def evaluate_lock(waves, ratio, supply):
                 release=release, hold=hold, ahead=ahead)
 
 
+def ring_run(period):
+    """The select against refi and p0 in the skew deck, clocked by the ring at one band.
+
+    A coarse sweep finds the detector's flip to 3 ps, and a run with fb there reads
+    the select over RING_EDGES reference edges.
+    """
+    vdd = spice.vdd()
+    band = skew.band_for(period, spice.corner_name())
+    base = spice.work_folder(f"counter/ring_{1e-9 / period:.0f}ghz")
+    try:
+        centre, cpu = skew.drive_centre(base / "probe", band, RING_FINE, period, vdd)
+        _, flip, shift, seconds = skew.coarse_flip(base, band, RING_FINE, period, vdd, centre)
+        cpu += seconds
+        rows, _, seconds = skew.sweep(base / "flip", band, RING_FINE, period, [0.0] * RING_EDGES,
+                                      flip - shift, vdd)
+        figures = skew.select_figures([row["select"] for row in rows], vdd)
+    except ValueError as error:
+        raise MeasurementError(f"ring run at {period * 1e12:.0f} ps: {error}") from error
+    figures.update(band=band, flip=flip, cpu=cpu + seconds)
+    return figures
+
+
+def ring_failures(figures):
+    """What a ring run shows against make before break and a steady p0."""
+    failures = []
+    for key, what in (("arm_gap", "selb falls before sel rises"), ("release_gap", "selb rises before sel falls")):
+        if not figures[key] > 0:
+            failures.append(f"{what} ({figures[key] * 1e12:.1f} ps)")
+    if figures["p0_faults"] != 0:
+        failures.append(f"p0 moves at {figures['p0_faults']} select edges")
+    return failures
+
+
+def ring_checks(workers):
+    """Ring runs at both bands, printed; returns the failures and the CPU."""
+    with ThreadPoolExecutor(workers) as pool:
+        results = list(pool.map(ring_run, RING_PERIODS))
+    failures, cpu = [], 0.0
+    for period, figures in zip(RING_PERIODS, results):
+        tag = f"{1e-9 / period:.0f}ghz"
+        print(f"# ring at band {figures['band']} fine {RING_FINE} ({1e-9 / period:.0f} GHz), counter dividing "
+              f"by {skew.RATIO}, fb {figures['flip'] * 1e12:.1f} ps after refs at the detector's flip, "
+              f"{RING_EDGES} edges, cpu {figures['cpu']:.1f} s")
+        print(f"selb_lead_{tag}_ps = {figures['selb_lead'] * 1e12:.1f}")
+        print(f"sel_lead_{tag}_ps = {figures['sel_lead'] * 1e12:.1f}")
+        print(f"select_hold_{tag}_ps = {figures['hold'] * 1e12:.1f}")
+        print(f"arm_gap_{tag}_ps = {figures['arm_gap'] * 1e12:.1f}")
+        print(f"release_gap_{tag}_ps = {figures['release_gap'] * 1e12:.1f}")
+        print(f"p0_at_arming_{tag}_mv = {figures['arm_p0'] * 1e3:.1f}")
+        print(f"p0_at_release_{tag}_mv = {figures['release_p0'] * 1e3:.1f}")
+        print(f"p0_unsteady_edges_{tag} = {figures['p0_faults']}")
+        failures += [f"{tag}: {failure}" for failure in ring_failures(figures)]
+        cpu += figures["cpu"]
+    return failures, cpu
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--clock-ghz", type=float, help="clock of the division runs")
     parser.add_argument("--division-only", action="store_true")
+    parser.add_argument("--ring-only", action="store_true", help="only the ring runs at both bands")
+    parser.add_argument("--workers", type=int, default=2, help="ring runs at once")
     arguments = parser.parse_args()
     corner = spice.corner_name()
     clock_ghz = arguments.clock_ghz or fastest_ring_ghz(corner)
@@ -518,6 +586,12 @@ def main():
           "every figure from ngspice runs made here")
     cpu_total = 0.0
     glitches = 0
+    if arguments.ring_only:
+        failures, cpu = ring_checks(arguments.workers)
+        print(f"cpu_s = {cpu:.1f}")
+        for failure in failures:
+            print(f"counter bench failed: {failure}", file=sys.stderr)
+        return 1 if failures else 0
 
     errors = 0
     for ratio in range(8, 17):
@@ -606,14 +680,16 @@ def main():
     print(f"lock_errors = {lock_errors + missing}")
     print(f"capt_ok = {int(capture_wrong == 0 and missing == 0)}")
     print(f"power_mw = {power:.4f}")
-    print(f"cpu_s = {cpu_total:.1f}")
+    ring_failed, ring_cpu = ring_checks(arguments.workers)
+    print(f"cpu_s = {cpu_total + ring_cpu:.1f}")
     unmeasured = [name for name, values in (("sel_setup_ps", setups), ("selb_setup_ps", setups_b),
                                             ("sel_release_ps", releases), ("sel_hold_ps", holds))
                   if np.isnan(least(values))]
     if unmeasured:
         print(f"counter bench failed: no value for {', '.join(unmeasured)}", file=sys.stderr)
-        return 1
-    return 0
+    for failure in ring_failed:
+        print(f"counter bench failed: {failure}", file=sys.stderr)
+    return 1 if unmeasured or ring_failed else 0
 
 
 if __name__ == "__main__":

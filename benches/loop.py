@@ -363,6 +363,8 @@ def main():
     print(f"settle_diff_pct = {fitted['settle_diff_pct']:.4g}")
     print(f"model_lock_cycles = {fitted['model_lock_cycles']:.6g}")
     print(f"skew_ps = {skewed['skew'] * 1e12:.3f}")
+    print(f"# skew run's select ahead of refi's fall (median): selb {skewed['selb_lead'] * 1e12:.1f} ps, "
+          f"sel {skewed['sel_lead'] * 1e12:.1f} ps")
     print(f"cosim_reports = {reports}")
     print(f"cosim_largest_gap_ps = {largest_gap * 1e12:.3f}")
     print(f"decision_margin_ps = {margin * 1e12:.3f}")

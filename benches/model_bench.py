@@ -149,6 +149,9 @@ def main():
     print(f"capture_flag_errors = {'nan' if flags is None else flags}")
     print(f"table_error_codes = {number(blocks.get('table_error_codes'))}")
     print(f"skew_ps = {number(blocks['skew']['skew'] if 'skew' in blocks else None, 1e12)}")
+    if "skew" in blocks:
+        print(f"# skew run's select ahead of refi's fall (median): selb {blocks['skew']['selb_lead'] * 1e12:.1f} ps, "
+              f"sel {blocks['skew']['sel_lead'] * 1e12:.1f} ps")
     low, high = blocks.get("capture", (None, None))
     print(f"early_capture_clean_ps = {number(low, 1e12, 2)}")
     print(f"early_capture_lost_ps = {number(high, 1e12, 2)}")

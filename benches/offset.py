@@ -42,15 +42,9 @@ FINE_WINDOW = np.arange(-6, 7) * 0.5e-12
 # moved by 3/4 of the window towards the flip, and the flip comes from them all.
 SEED_SWEEPS = 3
 WINDOW_STEP = 0.75 * (FINE_WINDOW[-1] - FINE_WINDOW[0])
-# The natural-delay runs place the injection as the sweeps do near the flip: fb
-# falls while sel is high and rises after sel's release. The skew deck releases
-# sel 0.35 T plus the centre after the reference's source edge, and refi falls 70
-# to 120 ps after that edge from ff to ss. With fb 60 ps ahead at a centre of 0,
-# at ss sel was released before refi fell and fb rose 29 ps later, so the run had
-# no injected edge and a longer sel alone would have run past fb's rise. Both
-# are in ring periods.
-NATURAL_CENTRE = 0.25
-NATURAL_OFFSET = -0.10
+# The natural-delay runs place fb where the coarse sweeps start, near the flip,
+# so that the counter arms as it does there, and read one reference edge: its
+# eight ring cycles hold enough natural edges away from the injection.
 BAND_TRIES = 3
 
 
@@ -60,8 +54,7 @@ def lumped(capacitance):
 
 def natural_delay(folder, band, period, vdd, loads):
     """fb to p0 delay with the given loads, from a short run at one offset."""
-    rows, delay, cpu = skew.sweep(folder, band, 32, period, [NATURAL_OFFSET * period] * 3,
-                                  NATURAL_CENTRE * period, vdd, loads)
+    rows, delay, cpu = skew.sweep(folder, band, 32, period, [0.0], skew.CENTRE, vdd, loads)
     return delay, cpu
 
 

@@ -2,9 +2,10 @@
 """Skew bench: where the injected edge sits against the natural one when the detector balances.
 
 The deck (benches/skew.sp) drives ring stages 3 and 4 with the ring's timing at a
-band, so fb falls at a chosen offset after each reference edge, and the mux
-injects refi while sel is high. In lock the loop holds fb where the detector
-flips, so the static skew of the injected edge is
+band, so fb falls at a chosen offset after each reference edge, and the counter,
+clocked by p3 as in the top, switches the mux's select, so that it injects refi
+as in the loop. In lock the loop holds fb where the detector flips, so the
+static skew of the injected edge is
 
     skew = (p0 injected - refs) - (flip + natural delay fb to p0)
 
@@ -31,19 +32,32 @@ import spice  # noqa: E402
 DECK = Path(__file__).resolve().parent / "skew.sp"
 CELLS = ["ring_inv", "inject_mux", "nor2_varactor", "band_driver", "band_bank", "fine_driver", "fine_bank",
          "tap_inv", "tspc_dff", "counter", "saff", "vth_replica", "ref_buffer", "out_buffer"]
-# A reference period of three ring cycles at 4 GHz (0.75 ns), not 4 ns, holds one
-# injection and the natural edges read between injections. Against four cycles
-# it moved the skew by -0.03, -0.06 and -0.02 ps at tt, ss and ff, with the flip
-# and the natural delay within 0.004 ps.
-REFERENCE = 0.75e-9
+# The counter divides by 8 to 16, and 8 ring cycles a reference period is the
+# shortest run that keeps the select's timing as in the loop.
+RATIO = 8
+RATIOS = range(8, 17)
 FIRST_EDGE = 1e-9
+# inj_en rises ahead of the warm-up edge, so that the counter restarts from that
+# edge and arms itself before the first edge that is read
+INJ_EN_RISE = FIRST_EDGE - 0.25e-9
+# The warm-up edge comes a quarter ring period late of the drive. At its place
+# the counter's synchroniser would take inj_en on one clock edge or the next
+# by a few ps, and the counter would then arm a cycle apart from run to run.
+WARMUP_LATE = 0.25
+# After a restart the counter arms a cycle early, and in the loop the ring waits
+# at the first injection for that cycle. The drive stops for one ring period after
+# the warm-up edge in its place (p2 low, as in the held ring); without it every
+# arming came a cycle early and sel fell again before refi.
+STALL_CYCLES = 1
 SOURCE_EDGE = 20e-12
 MAXSTEP = 2.5e-12
 STEPS = (MAXSTEP, 1.6e-12)
 TARGETS_GHZ = (4.0, 2.0)
 # offsets of fb's fall after refs, coarse then fine around the coarse flip; the
-# fine sweep spans the coarse bracket (3 ps) with a fine step to spare each side
-COARSE = np.arange(-6, 7) * 3e-12
+# fine sweep spans the coarse bracket (3 ps) with a fine step to spare each side.
+# The coarse sweep spans 24 ps around the centre (at tt, 4 GHz, fb fell 0.5 ps from
+# the flip there), and a miss moves the next sweep by what fb really did.
+COARSE = np.arange(-4, 5) * 3e-12
 FINE = np.arange(-6, 7) * 0.3e-12
 WARMUP = 1
 # The drive leads fb by two stage delays less the reference's delay to refs, in ring
@@ -65,16 +79,10 @@ def band_for(period, corner):
 
 
 def reference_for(period):
-    """Reference period of whole ring cycles nearest REFERENCE, and never under two cycles.
-
-    The drive runs whole ring cycles between reference edges, and the carry bands'
-    periods divide no round reference. Two cycles at least keep one natural fb
-    edge between injections, where natural_delay reads the fb to p0 delay (band 63
-    runs at 754 ps at ss).
-    """
+    """Reference period of RATIO whole ring cycles, which the counter divides by."""
     if not (math.isfinite(period) and period > 0):
         raise ValueError(f"no ring period to set the reference from ({period})")
-    return max(2, round(REFERENCE / period)) * period
+    return RATIO * period
 
 
 def carry_runs(table):
@@ -101,12 +109,6 @@ def carry_figures(results):
             "skew_band_carry_ps": skews[upper] - skews[lower]}
 
 
-# The release stack takes refi through two inverters, the done stack and the select
-# drivers, 40 to 60 ps after refi at tt. Released at refi's own fall, the 12-fin sel
-# driver turned the reference branch off under the injected edge and made it 13 ps late.
-RELEASE_AFTER = 50e-12
-
-
 def banks(nodes, supply):
     """The line's code drivers and a band and a fine bank on each node, as netlist lines."""
     lines = [f"Xbdrv b0 b1 b2 b3 b4 b5 b6 g0 g1 g2 g3 g4 g5 g6 h0 h1 h2 h3 h4 h5 h6 {supply} 0 band_driver",
@@ -125,27 +127,41 @@ def bank_loads():
 def write_inputs(folder, band, fine, period, offsets, centre, vdd, maxstep, reference, loads=None):
     """corner.inc, cells.inc, loads.inc and stimulus.inc for one run; returns the stop time.
 
-    loads replaces the banks with other loads.
+    The first offset is the warm-up edge's, where the counter restarts. loads
+    replaces the banks with other loads.
     """
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "corner.inc").write_text(spice.header())
     (folder / "cells.inc").write_text(spice.cells(CELLS))
     (folder / "loads.inc").write_text(loads if loads is not None else bank_loads())
-    cycles = len(offsets)
-    stop = FIRST_EDGE + cycles * reference + 0.3e-9
+    stop = FIRST_EDGE + len(offsets) * reference + 0.3e-9
     per_reference = int(round(reference / period))
+    if per_reference not in RATIOS or abs(reference - per_reference * period) > 1e-3 * period:
+        raise ValueError(f"a reference of {reference * 1e12:.1f} ps is not 8 to 16 ring periods of "
+                         f"{period * 1e12:.1f} ps")
 
-    lines = [f"Vref refsrc 0 pulse(0 {vdd} {FIRST_EDGE - SOURCE_EDGE / 2:.6e} {SOURCE_EDGE:.3e} "
-             f"{SOURCE_EDGE:.3e} {reference / 2 - SOURCE_EDGE:.6e} {reference:.6e})"]
+    reference_edges = [FIRST_EDGE + k * reference for k in range(len(offsets))]
+    reference_edges[0] += WARMUP_LATE * period
+    source = [(0.0, 0.0)]
+    for edge in reference_edges:
+        source += [(edge - SOURCE_EDGE / 2, 0.0), (edge + SOURCE_EDGE / 2, vdd),
+                   (edge + reference / 2 - SOURCE_EDGE / 2, vdd), (edge + reference / 2 + SOURCE_EDGE / 2, 0.0)]
+    lines = ["Vref refsrc 0 pwl(" + " ".join(f"{t:.7e} {v:.4g}" for t, v in source) + ")"]
     lines += [f"Vb{bit} b{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(7)]
     lines += [f"Vf{bit} f{bit} 0 {vdd if fine >> bit & 1 else 0}" for bit in range(6)]
+    lines += [f"Vn{bit} n{bit} 0 {vdd if per_reference >> bit & 1 else 0}" for bit in range(5)]
+    lines.append(f"Vinj injsrc 0 pwl(0 0 {INJ_EN_RISE:.6e} 0 {INJ_EN_RISE + 10e-12:.6e} {vdd})")
+    # The enable flop's static slave holds either state at the operating point.
+    # Started disabled, the counter restarts from the first reference edge.
+    lines.append(f".ic v(xcount.enb)={vdd}")
 
     # drive p2: fb falls two stage delays after it, less the reference's own delay
     # to refs; the coarse sweep moves by what fb really did where this misses
     edges = []
     for k, offset in enumerate(offsets):
         fall = FIRST_EDGE + k * reference + centre + offset - DRIVE_LEAD * period
-        for m in range(-per_reference + 1, 1):
+        first = -per_reference + 1 + (STALL_CYCLES if k == 1 else 0)
+        for m in range(first, 1):
             edges.append((fall + m * period - period / 2, 1))
             edges.append((fall + m * period, 0))
     points = [(0.0, vdd)]
@@ -157,21 +173,17 @@ def write_inputs(folder, band, fine, period, offsets, centre, vdd, maxstep, refe
         level = new
     lines.append("Vdrive drivesrc 0 pwl(" + " ".join(f"{t:.7e} {v:.4g}" for t, v in points) + ")")
 
-    # sel rises a quarter period before each reference edge and is released after the
-    # injected edge, as the counter's release stack does once fb and refi are low
-    sel = [(0.0, vdd)]
-    for k in range(cycles):
-        edge = FIRST_EDGE + k * reference
-        rise, fall = edge - period / 4, edge + 0.35 * period + max(centre, 0.0) + RELEASE_AFTER
-        sel += [(rise - 5e-12, vdd), (rise + 5e-12, 0.0), (fall - 5e-12, 0.0), (fall + 5e-12, vdd)]
-    lines.append("Vsel selsrc 0 pwl(" + " ".join(f"{t:.7e} {v:.4g}" for t, v in sel) + ")")
     lines.append(f".tran 1p {stop:.7e} 0 {maxstep:.4g}")
     (folder / "stimulus.inc").write_text("\n".join(lines) + "\n")
     return stop
 
 
-def cycles_of(t, refs, refi, fb, p0, bb, vdd, period, count):
-    """Per driven reference edge: refs rise, refi fall, fb fall, injected p0 rise and decision."""
+def cycles_of(t, refs, refi, fb, p0, bb, vdd, period, count, warmup=0):
+    """Per driven reference edge: refs rise, refi fall, fb fall, injected p0 rise and decision.
+
+    The first warmup edges come before the counter has armed itself and may sit
+    apart from the drive, so what is missing there is nan.
+    """
     half = vdd / 2
     refs_rise = measure.crossings(t, refs, half, "rise")
     if refs_rise.size < count:
@@ -184,16 +196,19 @@ def cycles_of(t, refs, refi, fb, p0, bb, vdd, period, count):
         following = refs_rise[number + 1] if number + 1 < refs_rise.size else t[-1]
         refi_edge = refi_fall[(refi_fall > edge - period / 2) & (refi_fall < edge + period / 2)]
         fb_edge = fb_fall[(fb_fall > edge - period / 2) & (fb_fall < edge + period / 2)]
-        if refi_edge.size != 1 or fb_edge.size != 1:
+        if (refi_edge.size != 1 or fb_edge.size != 1) and number >= warmup:
             raise ValueError(f"reference edge {number + 1} has no single refi and fb fall near it")
-        # with sel high the mux holds p0 low until refi falls, so the first p0 rise after it is injected
-        injected = p0_rise[(p0_rise > refi_edge[0]) & (p0_rise < refi_edge[0] + period / 2)]
-        if injected.size == 0:
+        injected = p0_rise[:0]
+        if refi_edge.size == 1:
+            # with sel high the mux holds p0 low until refi falls, so the first p0 rise after it is injected
+            injected = p0_rise[(p0_rise > refi_edge[0]) & (p0_rise < refi_edge[0] + period / 2)]
+        if injected.size == 0 and number >= warmup:
             raise ValueError(f"reference edge {number + 1} has no injected p0 edge")
         # the decision is read just before the next reference edge
         decision = float(np.interp(following - 0.1e-9, t, bb)) > half
-        rows.append({"refs": edge, "refi": refi_edge[0], "fb": fb_edge[0], "injected": injected[0],
-                     "decision": int(decision)})
+        rows.append({"refs": edge, "refi": refi_edge[0] if refi_edge.size == 1 else math.nan,
+                     "fb": fb_edge[0] if fb_edge.size == 1 else math.nan,
+                     "injected": injected[0] if injected.size else math.nan, "decision": int(decision)})
     return rows, fb_fall, p0_rise
 
 
@@ -209,6 +224,79 @@ def natural_delay(fb_fall, p0_rise, references, period):
     if len(delays) < 3:
         raise ValueError("too few natural p0 edges away from the injections")
     return float(np.median(delays))
+
+
+# p0 counts as settled low below this share of vdd, and as steady high above its complement
+SETTLED = 0.1
+
+
+def select_timing(t, p0, sel, selb, vdd, refi, injected, period, reference):
+    """The select's edges (mid-rail) around one injection, with p0 at each of them.
+
+    Each of sel's rise and fall and selb's fall and rise must come once within
+    half a reference period of refi's fall, the arming less than a ring period
+    ahead of it (a cycle earlier the ring would wait a cycle for refi) and the
+    release after the arming. settled is p0's last fall through SETTLED of vdd
+    before the injected edge.
+    """
+    half = vdd / 2
+    edges = {}
+    for name, signal, kind in (("sel_rise", sel, "rise"), ("sel_fall", sel, "fall"),
+                               ("selb_fall", selb, "fall"), ("selb_rise", selb, "rise")):
+        found = measure.crossings(t, signal, half, kind)
+        found = found[(found > refi - reference / 2) & (found < refi + reference / 2)]
+        if found.size != 1:
+            raise ValueError(f"{found.size} {name.replace('_', ' ')}s near the refi fall at {refi * 1e9:.4f} ns, "
+                             "one expected")
+        edges[name] = float(found[0])
+    if not (edges["sel_rise"] < edges["sel_fall"] and edges["selb_fall"] < edges["selb_rise"]):
+        raise ValueError(f"the select is released before it is armed near the refi fall at {refi * 1e9:.4f} ns")
+    if min(edges["sel_rise"], edges["selb_fall"]) < refi - period:
+        raise ValueError(f"the select is armed more than a ring period ahead of the refi fall at "
+                         f"{refi * 1e9:.4f} ns")
+    if not math.isfinite(injected):
+        raise ValueError(f"no injected edge after the refi fall at {refi * 1e9:.4f} ns")
+    falls = measure.crossings(t, p0, SETTLED * vdd, "fall")
+    falls = falls[(falls < injected) & (falls > refi - reference / 2)]
+    if falls.size == 0:
+        raise ValueError(f"p0 does not settle low ahead of the injected edge at {injected * 1e9:.4f} ns")
+    timing = dict(edges, refi=refi, settled=float(falls[-1]))
+    for name in edges:
+        timing["p0_at_" + name] = float(np.interp(edges[name], t, p0))
+    return timing
+
+
+def select_figures(timings, vdd):
+    """The select against refi and p0 over a run, in seconds and volts.
+
+    Leads before refi's fall are medians. The hold is the least time from p0
+    settling low to sel's rise or selb's fall, and each make-before-break gap the
+    least over the run: selb's fall less sel's rise on arming, selb's rise less
+    sel's fall on release. p0 must sit below SETTLED of vdd at both arming edges
+    and above 1 - SETTLED at both release edges; each edge where it does not is
+    a fault.
+    """
+    if not timings:
+        raise ValueError("no select edges to measure")
+    keys = ("refi", "settled", "sel_rise", "selb_fall", "sel_fall", "selb_rise",
+            "p0_at_sel_rise", "p0_at_selb_fall", "p0_at_sel_fall", "p0_at_selb_rise")
+    values = {}
+    for key in keys:
+        column = np.array([timing.get(key, math.nan) for timing in timings], dtype=float)
+        if not np.all(np.isfinite(column)):
+            raise ValueError(f"a select timing lacks {key}")
+        values[key] = column
+    arming = np.concatenate([values["p0_at_sel_rise"], values["p0_at_selb_fall"]])
+    release = np.concatenate([values["p0_at_sel_fall"], values["p0_at_selb_rise"]])
+    return {"sel_lead": float(np.median(values["refi"] - values["sel_rise"])),
+            "selb_lead": float(np.median(values["refi"] - values["selb_fall"])),
+            "hold": float(np.min(np.minimum(values["sel_rise"], values["selb_fall"]) - values["settled"])),
+            "arm_gap": float(np.min(values["selb_fall"] - values["sel_rise"])),
+            "release_gap": float(np.min(values["selb_rise"] - values["sel_fall"])),
+            "arm_p0": float(np.max(arming)),
+            "release_p0": float(np.min(release)),
+            "p0_faults": int(np.count_nonzero(arming >= SETTLED * vdd)
+                             + np.count_nonzero(release <= (1 - SETTLED) * vdd))}
 
 
 def flip_offset(offsets, decisions):
@@ -250,10 +338,12 @@ def sweep(folder, band, fine, period, offsets, centre, vdd, loads=None, extra=""
 
     # the deck is the same for every run; stimulus.inc carries the cap
     log, _ = spice.run_with_solvers(make, folder, stop_time(offsets, reference), STEPS)
-    t, refs, refi, fb, p0, bb, sel = spice.read_vectors(folder / "skew.txt")
-    rows, fb_fall, p0_rise = cycles_of(t, refs, refi, fb, p0, bb, vdd, period, len(offsets))
+    t, refs, refi, fb, p0, bb, sel, selb = spice.read_vectors(folder / "skew.txt")
+    rows, fb_fall, p0_rise = cycles_of(t, refs, refi, fb, p0, bb, vdd, period, len(offsets), WARMUP)
     references = np.array([row["refs"] for row in rows])
     delay = natural_delay(fb_fall, p0_rise, references, period)
+    for row in rows[WARMUP:]:
+        row["select"] = select_timing(t, p0, sel, selb, vdd, row["refi"], row["injected"], period, reference)
     return rows[WARMUP:], delay, spice.cpu_seconds(log)[0]
 
 
@@ -301,17 +391,27 @@ def next_centre(seen, decisions, offsets):
     raise ValueError("the sweep already holds the flip")
 
 
-def measure_skew(name, band, fine, period, vdd, centre=12e-12, loads=None, extra="", reference=None):
-    """Static skew of the injected edge at one band, with its parts, in seconds.
+CENTRE = 12e-12
 
-    A coarse sweep brackets the detector's flip (moved by what fb really did when
-    it misses), and a fine sweep around it resolves the flip to 0.3 ps.
+
+def drive_centre(folder, band, fine, period, vdd, centre=CENTRE, reference=None):
+    """The centre at which fb falls that long after refs, from a run at one edge, and
+    that run's CPU seconds.
+
+    The drive reaches fb later at the slower bands (68 ps past the centre at tt at
+    2 GHz), which the coarse sweeps would otherwise take several tries to cross.
     """
-    base = spice.work_folder(name)
+    rows, _, cpu = sweep(folder, band, fine, period, [0.0], centre, vdd, reference=reference)
+    return centre - (rows[0]["fb"] - rows[0]["refs"] - centre), cpu
+
+
+def coarse_flip(base, band, fine, period, vdd, centre=CENTRE, loads=None, extra="", reference=None):
+    """The detector's flip from coarse sweeps, each moved by what fb really did when
+    the one before missed it, as (rows, flip, shift of the drive, CPU seconds)."""
     cpu = 0.0
     for attempt in range(TRIES):
-        coarse, delay, seconds = sweep(base / f"coarse{attempt}", band, fine, period, COARSE, centre, vdd,
-                                       loads, extra, reference)
+        coarse, _, seconds = sweep(base / f"coarse{attempt}", band, fine, period, COARSE, centre, vdd,
+                                   loads, extra, reference)
         cpu += seconds
         decisions = [row["decision"] for row in coarse]
         seen = [row["fb"] - row["refs"] for row in coarse]
@@ -320,20 +420,37 @@ def measure_skew(name, band, fine, period, vdd, centre=12e-12, loads=None, extra
         if all(decisions) or not any(decisions):
             centre = next_centre(seen, decisions, COARSE) - shift
             continue
-        break
-    else:
-        raise ValueError(f"the detector's flip lies outside {TRIES} coarse sweeps")
-    seen = [row["fb"] - row["refs"] for row in coarse]
-    flip = flip_offset(seen, [row["decision"] for row in coarse])
+        return coarse, flip_offset(seen, decisions), shift, cpu
+    raise ValueError(f"the detector's flip lies outside {TRIES} coarse sweeps")
+
+
+def measure_skew(name, band, fine, period, vdd, centre=CENTRE, loads=None, extra="", reference=None):
+    """Static skew of the injected edge at one band, with its parts and the
+    select's timing (select_figures), in seconds.
+
+    A coarse sweep brackets the detector's flip, and a fine sweep around it
+    resolves the flip to 0.3 ps.
+    """
+    base = spice.work_folder(name)
+    coarse, flip, shift, cpu_coarse = coarse_flip(base, band, fine, period, vdd, centre, loads, extra, reference)
     fine_rows, delay, cpu_fine = sweep(base / "fine", band, fine, period, FINE, flip - shift, vdd, loads, extra,
                                        reference)
-    cpu_coarse = cpu
     flip = fine_flip(coarse, fine_rows)
     injected = float(np.median([row["injected"] - row["refs"] for row in fine_rows]))
     refi = float(np.median([row["refi"] - row["refs"] for row in fine_rows]))
-    return {"skew": injected - (flip + delay), "flip": flip, "natural_delay": delay,
-            "injected_after_refs": injected, "refi_after_refs": refi,
-            "cpu": cpu_coarse + cpu_fine, "shift": shift}
+    result = {"skew": injected - (flip + delay), "flip": flip, "natural_delay": delay,
+              "injected_after_refs": injected, "refi_after_refs": refi,
+              "cpu": cpu_coarse + cpu_fine, "shift": shift}
+    result.update(select_figures([row["select"] for row in fine_rows], vdd))
+    return result
+
+
+def measure_away(name, band, fine, period, vdd, reference=None):
+    """measure_skew from the drive's own centre, for bands away from 4 GHz."""
+    centre, cpu = drive_centre(spice.work_folder(name) / "probe", band, fine, period, vdd, reference=reference)
+    result = measure_skew(name, band, fine, period, vdd, centre, reference=reference)
+    result["cpu"] += cpu
+    return result
 
 
 def main():
@@ -352,11 +469,11 @@ def main():
     pool = ThreadPoolExecutor(args.workers)
     try:
         ring = pool.submit(line.sweep, [(band, CARRY_FINE) for band in CARRY_BANDS], 1, "skew/carry_periods")
-        pending = [pool.submit(measure_skew, f"skew/{target:.0f}ghz", band, 32, period, vdd)
-                   for target, band, period in jobs]
+        pending = [pool.submit(measure_skew if target == 4.0 else measure_away, f"skew/{target:.0f}ghz", band, 32,
+                               period, vdd) for target, band, period in jobs]
         table, ring_cpu, _, _ = ring.result()
         carries = carry_runs(table)
-        pending += [pool.submit(measure_skew, f"skew/band{band}", band, CARRY_FINE, period, vdd,
+        pending += [pool.submit(measure_away, f"skew/band{band}", band, CARRY_FINE, period, vdd,
                                 reference=reference) for band, period, reference in carries]
         results = [future.result() for future in pending]
         carry = carry_figures({band: result for (band, _, _), result in zip(carries, results[len(jobs):])})
@@ -366,14 +483,14 @@ def main():
         return 1
     pool.shutdown()
 
-    print(f"# corner {corner}: reference buffer, mux and detector on transistors, fb from ring stages "
-          "at the band")
+    print(f"# corner {corner}: reference buffer, mux, detector and counter on transistors, fb from ring "
+          f"stages at the band, the counter dividing by {RATIO}")
     for (target, band, period), result in zip(jobs, results):
         tag = f"{target:.0f}ghz"
         print(f"# {target:.1f} GHz at band {band}, fine 32, {reference_for(period) / period:.0f} ring cycles "
               "a reference period")
         print(f"skew_{tag}_ps = {result['skew'] * 1e12:.3f}")
-        for key in ("flip", "natural_delay", "injected_after_refs", "refi_after_refs"):
+        for key in ("selb_lead", "sel_lead", "flip", "natural_delay", "injected_after_refs", "refi_after_refs"):
             print(f"{key}_{tag}_ps = {result[key] * 1e12:.3f}")
     for (band, period, reference), result in zip(carries, results[len(jobs):]):
         tag = f"band{band}"
@@ -381,7 +498,7 @@ def main():
               f"{reference / period:.0f} ring cycles a reference period")
         print(f"period_{tag}_ps = {period * 1e12:.3f}")
         print(f"skew_{tag}_ps = {result['skew'] * 1e12:.3f}")
-        for key in ("flip", "natural_delay", "injected_after_refs", "refi_after_refs"):
+        for key in ("selb_lead", "sel_lead", "flip", "natural_delay", "injected_after_refs", "refi_after_refs"):
             print(f"{key}_{tag}_ps = {result[key] * 1e12:.3f}")
     print(f"skew_band_carry_ps = {carry['skew_band_carry_ps']:.3f}")
     print(f"worst_skew_ps = {max(abs(result['skew']) for result in results) * 1e12:.3f}")

@@ -333,3 +333,22 @@ def test_arm_missing_or_doubled_is_an_error():
     fb_rises = edges - 150e-12
     assert counter.arm_errors([], fb_rises, edges) == 1
     assert counter.arm_errors([edges[0] - 100e-12, edges[0] - 50e-12], fb_rises, edges) == 1
+
+
+def ring(arm_gap=3e-12, release_gap=2e-12, faults=0):
+    return {"arm_gap": arm_gap, "release_gap": release_gap, "p0_faults": faults}
+
+
+def test_a_clean_ring_run_passes():
+    assert counter.ring_failures(ring()) == []
+
+
+@pytest.mark.parametrize("figures", [ring(arm_gap=-1e-12), ring(release_gap=0.0), ring(arm_gap=float("nan")),
+                                     ring(release_gap=-4e-12), ring(faults=1)])
+def test_break_before_make_or_a_moving_p0_fails_the_ring_run(figures):
+    failures = counter.ring_failures(figures)
+    assert len(failures) == 1
+
+
+def test_every_ring_fault_is_listed():
+    assert len(counter.ring_failures(ring(arm_gap=-1e-12, release_gap=-1e-12, faults=2))) == 3

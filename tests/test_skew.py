@@ -112,10 +112,9 @@ def test_the_deck_names_the_klu_option_that_the_operating_point_retry_drops():
     assert skew.DECK.read_text().count(" rshunt=1e9 klu") == 1
 
 
-@pytest.mark.parametrize("period, cycles", [(250e-12, 3), (180e-12, 4), (489e-12, 2), (318e-12, 2),
-                                            (754e-12, 2), (1.3e-9, 2)])
-def test_reference_holds_whole_ring_cycles_and_never_fewer_than_two(period, cycles):
-    assert skew.reference_for(period) == pytest.approx(cycles * period)
+@pytest.mark.parametrize("period", [250e-12, 180e-12, 489e-12, 754e-12])
+def test_reference_holds_eight_ring_cycles_for_the_counter(period):
+    assert skew.reference_for(period) == pytest.approx(8 * period)
 
 
 @pytest.mark.parametrize("period", [0.0, -500e-12, float("nan"), float("inf")])
@@ -128,8 +127,8 @@ def test_carry_runs_take_each_band_at_its_own_period():
     table = {(63, 32): 499e-12, (64, 32): 506e-12, (63, 0): 490e-12}
     runs = skew.carry_runs(table)
     assert [band for band, _, _ in runs] == [63, 64]
-    assert runs[0][1:] == pytest.approx((499e-12, 998e-12))
-    assert runs[1][1:] == pytest.approx((506e-12, 1012e-12))
+    assert runs[0][1:] == pytest.approx((499e-12, 3992e-12))
+    assert runs[1][1:] == pytest.approx((506e-12, 4048e-12))
 
 
 @pytest.mark.parametrize("table", [{(63, 32): 499e-12}, {(63, 32): 499e-12, (64, 0): 506e-12},
@@ -161,27 +160,51 @@ def pwl_points(text, name):
 
 
 def test_stimulus_runs_the_drive_at_the_ring_period_and_the_reference_at_its_own(tmp_path):
-    # band 63 at ss: two ring cycles of 754 ps a reference period
-    period, reference = 754e-12, 1.508e-9
+    # band 63 at ss: eight ring cycles of 754 ps a reference period
+    period, reference = 754e-12, 6.032e-9
     offsets = [0.0, 3e-12, 6e-12]
     stop = skew.write_inputs(tmp_path, 63, 32, period, offsets, 0.0, VDD, 2.5e-12, reference=reference)
     assert stop == pytest.approx(skew.FIRST_EDGE + 3 * reference + 0.3e-9)
     assert stop == pytest.approx(skew.stop_time(offsets, reference))
     text = (tmp_path / "stimulus.inc").read_text()
-    pulse = next(line for line in text.splitlines() if line.startswith("Vref"))
-    assert float(pulse.rstrip(")").split()[-1]) == pytest.approx(reference)
 
-    # p2's falls: one a ring period ahead of each reference's own fall, and the
-    # reference's falls follow the offsets
+    # the reference's rises, the first (the warm-up) a quarter ring period late of the drive
+    times, levels = pwl_points(text, "Vref")
+    rises = times[1:][np.diff(levels) > 0] - skew.SOURCE_EDGE / 2
+    expected = skew.FIRST_EDGE + reference * np.arange(3) + [period / 4, 0, 0]
+    assert rises == pytest.approx(expected, abs=1e-16)
+
+    # p2's falls: one a ring period apart up to each reference's own fall, which
+    # follows the offsets, and one left out after the warm-up edge for the stall;
+    # the first ones would come before the run starts
     times, levels = pwl_points(text, "Vdrive")
     falls = times[1:][np.diff(levels) < 0] - skew.SOURCE_EDGE / 2
-    assert falls.size == 6
     lead = -skew.DRIVE_LEAD * period
     expected = []
     for number, offset in enumerate(offsets):
         fall = skew.FIRST_EDGE + number * reference + offset + lead
-        expected += [fall - period, fall]
+        expected += [fall + m * period for m in range(-7 + (number == 1), 1)]
+    expected = [when for when in expected if when > skew.SOURCE_EDGE]
     assert falls == pytest.approx(expected, abs=1e-16)
+    # p2 stays low for a period and a half after the warm-up edge's fall, and the
+    # next edge's offset
+    rises = times[1:][np.diff(levels) > 0] - skew.SOURCE_EDGE / 2
+    warm = skew.FIRST_EDGE + offsets[0] + lead
+    assert rises[rises > warm][0] - warm == pytest.approx(1.5 * period + offsets[1] - offsets[0])
+
+    # the counter divides by 8, and inj_en rises once, ahead of the first reference edge
+    codes = {line.split()[0]: float(line.split()[-1]) for line in text.splitlines() if line.startswith("Vn")}
+    assert codes == {"Vn0": 0.0, "Vn1": 0.0, "Vn2": 0.0, "Vn3": VDD, "Vn4": 0.0}
+    times, levels = pwl_points(text, "Vinj")
+    rise = times[1:][np.diff(levels) > 0]
+    assert rise.size == 1 and rise[0] < skew.FIRST_EDGE - skew.SOURCE_EDGE
+    assert levels[-1] == pytest.approx(VDD)
+
+
+@pytest.mark.parametrize("reference", [3 * 250e-12, 17 * 250e-12, 8.5 * 250e-12])
+def test_stimulus_refuses_a_reference_the_counter_cannot_divide(tmp_path, reference):
+    with pytest.raises(ValueError):
+        skew.write_inputs(tmp_path, 16, 32, 250e-12, [0.0], 0.0, VDD, 2.5e-12, reference=reference)
 
 
 def test_band_of_a_doubled_wire_corner_is_faster_than_at_its_locked_corner():
@@ -192,3 +215,185 @@ def test_band_of_a_doubled_wire_corner_is_faster_than_at_its_locked_corner():
             assert skew.band_for(period, corner + "_w2") < skew.band_for(period, corner)
     # a faster target never lands on a slower band
     assert skew.band_for(250e-12, "ss_w2") < skew.band_for(500e-12, "ss_w2")
+
+
+def wave(t, edges, start_high, width=20e-12):
+    """A rail-to-rail signal with ramps of the given width centred on each (time, rising) edge."""
+    value = np.full(t.shape, VDD if start_high else 0.0)
+    for when, rising in sorted(edges):
+        ramp = np.clip((t - when) / width + 0.5, 0.0, 1.0)
+        value = np.where(t >= when - width / 2, VDD * (ramp if rising else 1.0 - ramp), value)
+    return value
+
+
+REFI = 1.0e-9
+INJECTED = 1.02e-9
+PERIOD = 250e-12
+
+
+def injection(sel_rise=0.90e-9, selb_fall=0.93e-9, sel_fall=1.10e-9, selb_rise=1.12e-9, p0_fall=0.85e-9):
+    """One injection: p0 falls, the select arms, refi falls, p0 rises and the select releases."""
+    t = np.arange(0.0, 2.0e-9, 0.5e-12)
+    p0 = wave(t, [(0.35e-9, True), (p0_fall, False), (INJECTED, True)], False)
+    sel = wave(t, [(sel_rise, True), (sel_fall, False)], False)
+    selb = wave(t, [(selb_fall, False), (selb_rise, True)], True)
+    return t, p0, sel, selb
+
+
+def test_select_timing_of_a_clean_injection():
+    t, p0, sel, selb = injection()
+    timing = skew.select_timing(t, p0, sel, selb, VDD, REFI, INJECTED, PERIOD, 2e-9)
+    assert timing["sel_rise"] == pytest.approx(0.90e-9, abs=1e-15)
+    assert timing["selb_fall"] == pytest.approx(0.93e-9, abs=1e-15)
+    assert timing["sel_fall"] == pytest.approx(1.10e-9, abs=1e-15)
+    assert timing["selb_rise"] == pytest.approx(1.12e-9, abs=1e-15)
+    # p0 reaches a tenth of the supply 0.4 of its ramp after its mid-rail crossing
+    assert timing["settled"] == pytest.approx(0.858e-9, abs=1e-15)
+    assert timing["p0_at_sel_rise"] == pytest.approx(0.0)
+    assert timing["p0_at_selb_rise"] == pytest.approx(VDD)
+
+    figures = skew.select_figures([timing], VDD)
+    assert figures["sel_lead"] == pytest.approx(100e-12)
+    assert figures["selb_lead"] == pytest.approx(70e-12)
+    assert figures["hold"] == pytest.approx(42e-12)
+    assert figures["arm_gap"] == pytest.approx(30e-12)
+    assert figures["release_gap"] == pytest.approx(20e-12)
+    assert figures["p0_faults"] == 0
+
+
+def test_break_before_make_gives_negative_gaps():
+    # selb leads sel on both edges
+    t, p0, sel, selb = injection(sel_rise=0.93e-9, selb_fall=0.90e-9, sel_fall=1.12e-9, selb_rise=1.10e-9)
+    figures = skew.select_figures([skew.select_timing(t, p0, sel, selb, VDD, REFI, INJECTED, PERIOD, 2e-9)], VDD)
+    assert figures["arm_gap"] == pytest.approx(-30e-12)
+    assert figures["release_gap"] == pytest.approx(-20e-12)
+    assert figures["sel_lead"] == pytest.approx(70e-12)
+    assert figures["selb_lead"] == pytest.approx(100e-12)
+
+
+def test_a_select_switching_while_p0_falls_is_a_fault_with_a_negative_hold():
+    # sel rises 2 ps after p0's mid-rail crossing, with p0 still at 0.4 of the supply
+    t, p0, sel, selb = injection(sel_rise=0.852e-9, p0_fall=0.85e-9)
+    timing = skew.select_timing(t, p0, sel, selb, VDD, REFI, INJECTED, PERIOD, 2e-9)
+    assert timing["p0_at_sel_rise"] == pytest.approx(0.4 * VDD)
+    figures = skew.select_figures([timing], VDD)
+    assert figures["hold"] == pytest.approx(-6e-12)
+    assert figures["arm_p0"] == pytest.approx(0.4 * VDD)
+    assert figures["p0_faults"] == 1
+
+
+def test_a_release_before_p0_is_high_is_a_fault():
+    # selb rises while p0 is still rising after the injection
+    t, p0, sel, selb = injection(sel_fall=1.015e-9, selb_rise=1.025e-9)
+    figures = skew.select_figures([skew.select_timing(t, p0, sel, selb, VDD, REFI, INJECTED, PERIOD, 2e-9)], VDD)
+    assert figures["release_p0"] == pytest.approx(0.25 * VDD)
+    assert figures["p0_faults"] == 2
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_select_figures_take_the_worst_injection_in_either_order(order):
+    first = skew.select_timing(*injection(), VDD, REFI, INJECTED, PERIOD, 2e-9)
+    second = skew.select_timing(*injection(sel_rise=0.88e-9, selb_fall=0.89e-9, sel_fall=1.09e-9,
+                                           selb_rise=1.13e-9), VDD, REFI, INJECTED, PERIOD, 2e-9)
+    figures = skew.select_figures([first, second][::order], VDD)
+    assert figures["arm_gap"] == pytest.approx(10e-12)
+    assert figures["release_gap"] == pytest.approx(20e-12)
+    assert figures["hold"] == pytest.approx(22e-12)
+    # the leads are medians: 100 and 120 ps for sel, 70 and 110 ps for selb
+    assert figures["sel_lead"] == pytest.approx(110e-12)
+    assert figures["selb_lead"] == pytest.approx(90e-12)
+
+
+def test_select_timing_refuses_a_missing_or_doubled_edge():
+    t, p0, sel, selb = injection()
+    with pytest.raises(ValueError):
+        skew.select_timing(t, p0, np.zeros_like(sel), selb, VDD, REFI, INJECTED, PERIOD, 2e-9)
+    doubled = wave(t, [(0.90e-9, True), (0.95e-9, False), (0.97e-9, True), (1.10e-9, False)], False)
+    with pytest.raises(ValueError):
+        skew.select_timing(t, p0, doubled, selb, VDD, REFI, INJECTED, PERIOD, 2e-9)
+    with pytest.raises(ValueError):
+        skew.select_timing(t, p0, sel, selb, VDD, REFI, float("nan"), PERIOD, 2e-9)
+    # p0 never settles low ahead of the injected edge
+    with pytest.raises(ValueError):
+        skew.select_timing(t, np.full_like(p0, VDD), sel, selb, VDD, REFI, INJECTED, PERIOD, 2e-9)
+    # armed a ring cycle early
+    early_sel = wave(t, [(0.70e-9, True), (1.10e-9, False)], False)
+    with pytest.raises(ValueError):
+        skew.select_timing(t, p0, early_sel, selb, VDD, REFI, INJECTED, PERIOD, 2e-9)
+    # released before it is armed
+    backwards = wave(t, [(0.90e-9, True), (0.80e-9, False)], True)
+    with pytest.raises(ValueError):
+        skew.select_timing(t, p0, backwards, selb, VDD, REFI, INJECTED, PERIOD, 2e-9)
+
+
+def test_select_figures_refuse_no_timings_or_a_garbled_one():
+    timing = skew.select_timing(*injection(), VDD, REFI, INJECTED, PERIOD, 2e-9)
+    with pytest.raises(ValueError):
+        skew.select_figures([], VDD)
+    with pytest.raises(ValueError):
+        skew.select_figures([dict(timing, hold=None, sel_rise=float("nan"))], VDD)
+    partial = dict(timing)
+    del partial["settled"]
+    with pytest.raises(ValueError):
+        skew.select_figures([partial], VDD)
+
+
+def test_warm_up_edges_may_lack_an_injection_and_read_ones_may_not():
+    period = 250e-12
+    t = np.arange(0.0, 2.6e-9, 0.5e-12)
+    references = [0.5e-9, 1.5e-9]
+    refs = wave(t, [(edge, True) for edge in references] + [(edge + 0.4e-9, False) for edge in references], False)
+    refi = wave(t, [(edge + 20e-12, False) for edge in references] + [(edge + 0.42e-9, True) for edge in references],
+                True)
+    fb = wave(t, [(edge + 15e-12, False) for edge in references] + [(edge + 140e-12, True) for edge in references],
+              True)
+    # p0 rises after refi at the second edge only
+    p0 = wave(t, [(1.5e-9 + 45e-12, True), (1.5e-9 + 170e-12, False)], False)
+    bb = np.zeros_like(t)
+    rows, _, _ = skew.cycles_of(t, refs, refi, fb, p0, bb, VDD, period, 2, warmup=1)
+    assert np.isnan(rows[0]["injected"])
+    assert rows[1]["injected"] - rows[1]["refs"] == pytest.approx(45e-12, abs=1e-15)
+    with pytest.raises(ValueError):
+        skew.cycles_of(t, refs, refi, fb, p0, bb, VDD, period, 2)
+
+
+def test_drive_centre_takes_out_the_drive_lateness_seen_at_one_edge(monkeypatch, tmp_path):
+    # fb fell 80 ps after refs where the centre asked for 12 ps, so the drive runs 68 ps late
+    monkeypatch.setattr(skew, "sweep", lambda *args, **kwargs: ([{"fb": 1.080e-9, "refs": 1.0e-9}], 0.0, 7.5))
+    centre, cpu = skew.drive_centre(tmp_path, 66, 32, 500e-12, VDD)
+    assert centre == pytest.approx(12e-12 - 68e-12)
+    assert cpu == pytest.approx(7.5)
+    # early by the same amount, the other way
+    monkeypatch.setattr(skew, "sweep", lambda *args, **kwargs: ([{"fb": 0.944e-9, "refs": 1.0e-9}], 0.0, 1.0))
+    assert skew.drive_centre(tmp_path, 66, 32, 500e-12, VDD)[0] == pytest.approx(12e-12 + 68e-12)
+
+
+def fake_sweeps(flip, late):
+    """A sweep whose fb lands late by the given amount and reads late from the flip on."""
+    calls = []
+
+    def sweep(folder, band, fine, period, offsets, centre, vdd, *args, **kwargs):
+        calls.append(centre)
+        rows = [{"refs": 0.0, "fb": centre + offset + late, "decision": int(centre + offset + late > flip)}
+                for offset in offsets]
+        return rows, 27e-12, 10.0
+    return sweep, calls
+
+
+def test_coarse_flip_moves_to_a_far_flip_and_brackets_it(monkeypatch, tmp_path):
+    sweep, calls = fake_sweeps(flip=70.5e-12, late=4e-12)
+    monkeypatch.setattr(skew, "sweep", sweep)
+    rows, flip, shift, cpu = skew.coarse_flip(tmp_path, 16, 32, 250e-12, VDD)
+    assert len(calls) > 1 and cpu == pytest.approx(10.0 * len(calls))
+    assert shift == pytest.approx(4e-12)
+    # the bracket is one coarse step wide around the flip
+    assert abs(flip - 70.5e-12) <= 1.5e-12
+    assert [row["decision"] for row in rows][0] == 0 and rows[-1]["decision"] == 1
+
+
+def test_coarse_flip_gives_up_after_its_tries(monkeypatch, tmp_path):
+    sweep, calls = fake_sweeps(flip=5e-9, late=0.0)
+    monkeypatch.setattr(skew, "sweep", sweep)
+    with pytest.raises(ValueError):
+        skew.coarse_flip(tmp_path, 16, 32, 250e-12, VDD)
+    assert len(calls) == skew.TRIES
