@@ -546,27 +546,40 @@ def ring_failures(figures):
         if not figures[key] > 0:
             failures.append(f"{what} ({figures[key] * 1e12:.1f} ps)")
     if figures["p0_faults"] != 0:
-        failures.append(f"p0 moves at {figures['p0_faults']} select edges")
+        failures.append(f"p0 is not steady at {figures['p0_faults']} select edges")
     return failures
+
+
+RING_FIGURES = (("selb_lead", "selb_lead_{}_ps", 1e12), ("sel_lead", "sel_lead_{}_ps", 1e12),
+                ("hold", "select_hold_{}_ps", 1e12), ("arm_gap", "arm_gap_{}_ps", 1e12),
+                ("release_gap", "release_gap_{}_ps", 1e12), ("arm_p0", "p0_at_arming_{}_mv", 1e3),
+                ("release_p0", "p0_at_release_{}_mv", 1e3))
 
 
 def ring_checks(workers):
     """Ring runs at both bands, printed; returns the failures and the CPU."""
+    def attempt(period):
+        try:
+            return ring_run(period)
+        except (MeasurementError, spice.SimulationError) as error:
+            return error
+
     with ThreadPoolExecutor(workers) as pool:
-        results = list(pool.map(ring_run, RING_PERIODS))
+        results = list(pool.map(attempt, RING_PERIODS))
     failures, cpu = [], 0.0
     for period, figures in zip(RING_PERIODS, results):
         tag = f"{1e-9 / period:.0f}ghz"
+        if isinstance(figures, Exception):
+            for _, name, _ in RING_FIGURES:
+                print(f"{name.format(tag)} = nan")
+            print(f"p0_unsteady_edges_{tag} = nan")
+            failures.append(f"{tag}: {figures}")
+            continue
         print(f"# ring at band {figures['band']} fine {RING_FINE} ({1e-9 / period:.0f} GHz), counter dividing "
               f"by {skew.RATIO}, fb {figures['flip'] * 1e12:.1f} ps after refs at the detector's flip, "
               f"{RING_EDGES} edges, cpu {figures['cpu']:.1f} s")
-        print(f"selb_lead_{tag}_ps = {figures['selb_lead'] * 1e12:.1f}")
-        print(f"sel_lead_{tag}_ps = {figures['sel_lead'] * 1e12:.1f}")
-        print(f"select_hold_{tag}_ps = {figures['hold'] * 1e12:.1f}")
-        print(f"arm_gap_{tag}_ps = {figures['arm_gap'] * 1e12:.1f}")
-        print(f"release_gap_{tag}_ps = {figures['release_gap'] * 1e12:.1f}")
-        print(f"p0_at_arming_{tag}_mv = {figures['arm_p0'] * 1e3:.1f}")
-        print(f"p0_at_release_{tag}_mv = {figures['release_p0'] * 1e3:.1f}")
+        for key, name, scale in RING_FIGURES:
+            print(f"{name.format(tag)} = {figures[key] * scale:.1f}")
         print(f"p0_unsteady_edges_{tag} = {figures['p0_faults']}")
         failures += [f"{tag}: {failure}" for failure in ring_failures(figures)]
         cpu += figures["cpu"]

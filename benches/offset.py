@@ -221,6 +221,8 @@ def band_near(period, workers):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--seeds", type=int, nargs="+", default=SEEDS,
+                        help="seeds to run, for a quick look; the figures need all 20")
     args = parser.parse_args()
     started = time.time()
     corner = spice.corner_name()
@@ -228,14 +230,14 @@ def main():
     period = 4e-9 / RATIO
     try:
         band, periods, cpu = band_near(period, args.workers)
-        capacitance, banked_delay, seconds = calibrate(band, period, vdd)
-        cpu += seconds
+        capacitance, banked_delay, calibration_cpu = calibrate(band, period, vdd)
+        cpu += calibration_cpu
         loads = lumped(capacitance)
         nominal = skew.measure_skew("offset/nominal", band, 32, period, vdd, loads=loads)
         cpu += nominal["cpu"]
         centre = nominal["flip"] - nominal["shift"]
         with ThreadPoolExecutor(args.workers) as pool:
-            results = list(pool.map(lambda seed: seed_skew(seed, band, period, vdd, loads, centre), SEEDS))
+            results = list(pool.map(lambda seed: seed_skew(seed, band, period, vdd, loads, centre), args.seeds))
         worst = max(results, key=lambda result: abs(result[1]))
         dj = jitter.dj_in_lock(periods, band, RATIO, worst[1], spice.work_folder("offset/model"))
     except (spice.SimulationError, ValueError, ModelError) as error:
@@ -246,12 +248,18 @@ def main():
           f"instances of 10 mV threshold sigma, fb and p0 loaded by {capacitance * 1e15:.2f} fF for the "
           f"banked natural delay of {banked_delay * 1e12:.2f} ps")
     print("# skew by seed (ps): " + " ".join(f"{seed}:{value * 1e12:.2f}" for seed, value, _, _ in results))
+    print(f"# nominal run's select ahead of refi's fall (median): selb {nominal['selb_lead'] * 1e12:.1f} ps, "
+          f"sel {nominal['sel_lead'] * 1e12:.1f} ps")
+    if tuple(args.seeds) != SEEDS:
+        print(f"# seeds {' '.join(str(seed) for seed in args.seeds)} only: the figures below are not the bench's")
     print(f"nominal_skew_ps = {nominal['skew'] * 1e12:.3f}")
     print(f"skew_ps = {worst[1] * 1e12:.3f}")
     print(f"worst_seed = {worst[0]}")
     print(f"skew_sigma_ps = {np.std([value for _, value, _, _ in results]) * 1e12:.3f}")
     print(f"dj_pp_ps = {dj['dj_pp_ps']:.4g}")
     print(f"dither_codes = {dj['codes']}")
+    print(f"# cpu (s): calibration {calibration_cpu:.1f}, nominal {nominal['cpu']:.1f}, seeds "
+          f"{sum(result[2] for result in results):.1f}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"wall_s = {time.time() - started:.1f}")
     return 0

@@ -40,9 +40,9 @@ FIRST_EDGE = 1e-9
 # inj_en rises ahead of the warm-up edge, so that the counter restarts from that
 # edge and arms itself before the first edge that is read
 INJ_EN_RISE = FIRST_EDGE - 0.25e-9
-# The warm-up edge comes a quarter ring period late of the drive. At its place
-# the counter's synchroniser would take inj_en on one clock edge or the next
-# by a few ps, and the counter would then arm a cycle apart from run to run.
+# The warm-up edge comes a quarter ring period late of the drive. At its own place
+# inj_en would reach the counter's synchroniser close to a clock edge, and the
+# counter could then arm a cycle apart from one corner or offset to the next.
 WARMUP_LATE = 0.25
 # After a restart the counter arms a cycle early, and in the loop the ring waits
 # at the first injection for that cycle. The drive stops for one ring period after

@@ -352,3 +352,22 @@ def test_break_before_make_or_a_moving_p0_fails_the_ring_run(figures):
 
 def test_every_ring_fault_is_listed():
     assert len(counter.ring_failures(ring(arm_gap=-1e-12, release_gap=-1e-12, faults=2))) == 3
+
+
+def test_a_ring_run_that_cannot_be_measured_prints_nan_and_fails(monkeypatch, capsys):
+    figures = {"selb_lead": 60e-12, "sel_lead": 58e-12, "hold": 15e-12, "arm_gap": 2e-12, "release_gap": 1e-12,
+               "arm_p0": 0.01, "release_p0": 0.66, "p0_faults": 0, "band": 16, "flip": 17e-12, "cpu": 1.0}
+
+    def ring_run(period):
+        if period > 300e-12:
+            raise counter.MeasurementError("no injected edge")
+        return figures
+
+    monkeypatch.setattr(counter, "ring_run", ring_run)
+    failures, cpu = counter.ring_checks(1)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert printed["selb_lead_4ghz_ps"] == "60.0" and printed["arm_gap_4ghz_ps"] == "2.0"
+    assert printed["p0_at_arming_4ghz_mv"] == "10.0"
+    assert printed["selb_lead_2ghz_ps"] == "nan" and printed["p0_unsteady_edges_2ghz"] == "nan"
+    assert len(failures) == 1 and "2ghz" in failures[0]
+    assert cpu == pytest.approx(1.0)
