@@ -36,7 +36,10 @@ CANDIDATES_FF = (45, 65, 90, 110, 130)
 # The banked natural delay fell outside the candidates at ff (26.20 ps, 25.96 ps
 # at 130 fF), so the list grows by its end spacing, a few times at most.
 EXTENSIONS = 4
-FINE_WINDOW = np.arange(-6, 7) * 0.5e-12
+# Each seed sweeps 4 ps around the nominal flip, because each offset costs eight
+# ring cycles of the counter-driven deck; a seed whose flip lies outside gets
+# another window.
+FINE_WINDOW = np.arange(-4, 5) * 0.5e-12
 # At ss seed 10 flipped at the late end of its window and read early again at the
 # last offset, so a seed whose sweep does not run from early to late gets another,
 # moved by 3/4 of the window towards the flip, and the flip comes from them all.

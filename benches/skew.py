@@ -55,8 +55,8 @@ STEPS = (MAXSTEP, 1.6e-12)
 TARGETS_GHZ = (4.0, 2.0)
 # offsets of fb's fall after refs, coarse then fine around the coarse flip; the
 # fine sweep spans the coarse bracket (3 ps) with a fine step to spare each side.
-# The coarse sweep spans 24 ps around the centre (at tt, 4 GHz, fb fell 0.5 ps from
-# the flip there), and a miss moves the next sweep by what fb really did.
+# The coarse sweep spans 24 ps around CENTRE, and a miss moves the next sweep by
+# what fb really did.
 COARSE = np.arange(-4, 5) * 3e-12
 FINE = np.arange(-6, 7) * 0.3e-12
 WARMUP = 1
@@ -391,17 +391,20 @@ def next_centre(seen, decisions, offsets):
     raise ValueError("the sweep already holds the flip")
 
 
-CENTRE = 12e-12
+# fb's offset after refs where the coarse sweeps start. The flips lay at 17 ps at
+# tt and 24 ps at ss at 4 GHz, and at 23 ps at tt and 16.5 ps at ff at 2 GHz.
+CENTRE = 18e-12
 
 
-def drive_centre(folder, band, fine, period, vdd, centre=CENTRE, reference=None):
+def drive_centre(folder, band, fine, period, vdd, centre=CENTRE, loads=None, extra="", reference=None):
     """The centre at which fb falls that long after refs, from a run at one edge, and
     that run's CPU seconds.
 
-    The drive reaches fb later at the slower bands (68 ps past the centre at tt at
-    2 GHz), which the coarse sweeps would otherwise take several tries to cross.
+    The drive's own delay to fb moves with the corner and the band (fb fell 19 ps
+    early at ss and 68 ps late at tt at 2 GHz), which the coarse sweeps would
+    otherwise take a try or more to cross.
     """
-    rows, _, cpu = sweep(folder, band, fine, period, [0.0], centre, vdd, reference=reference)
+    rows, _, cpu = sweep(folder, band, fine, period, [0.0], centre, vdd, loads, extra, reference)
     return centre - (rows[0]["fb"] - rows[0]["refs"] - centre), cpu
 
 
@@ -424,14 +427,15 @@ def coarse_flip(base, band, fine, period, vdd, centre=CENTRE, loads=None, extra=
     raise ValueError(f"the detector's flip lies outside {TRIES} coarse sweeps")
 
 
-def measure_skew(name, band, fine, period, vdd, centre=CENTRE, loads=None, extra="", reference=None):
+def measure_skew(name, band, fine, period, vdd, loads=None, extra="", reference=None):
     """Static skew of the injected edge at one band, with its parts and the
     select's timing (select_figures), in seconds.
 
-    A coarse sweep brackets the detector's flip, and a fine sweep around it
-    resolves the flip to 0.3 ps.
+    A run at one edge places the drive, a coarse sweep brackets the detector's
+    flip, and a fine sweep around it resolves the flip to 0.3 ps.
     """
     base = spice.work_folder(name)
+    centre, cpu_probe = drive_centre(base / "probe", band, fine, period, vdd, CENTRE, loads, extra, reference)
     coarse, flip, shift, cpu_coarse = coarse_flip(base, band, fine, period, vdd, centre, loads, extra, reference)
     fine_rows, delay, cpu_fine = sweep(base / "fine", band, fine, period, FINE, flip - shift, vdd, loads, extra,
                                        reference)
@@ -440,16 +444,8 @@ def measure_skew(name, band, fine, period, vdd, centre=CENTRE, loads=None, extra
     refi = float(np.median([row["refi"] - row["refs"] for row in fine_rows]))
     result = {"skew": injected - (flip + delay), "flip": flip, "natural_delay": delay,
               "injected_after_refs": injected, "refi_after_refs": refi,
-              "cpu": cpu_coarse + cpu_fine, "shift": shift}
+              "cpu": cpu_probe + cpu_coarse + cpu_fine, "shift": shift}
     result.update(select_figures([row["select"] for row in fine_rows], vdd))
-    return result
-
-
-def measure_away(name, band, fine, period, vdd, reference=None):
-    """measure_skew from the drive's own centre, for bands away from 4 GHz."""
-    centre, cpu = drive_centre(spice.work_folder(name) / "probe", band, fine, period, vdd, reference=reference)
-    result = measure_skew(name, band, fine, period, vdd, centre, reference=reference)
-    result["cpu"] += cpu
     return result
 
 
@@ -469,11 +465,11 @@ def main():
     pool = ThreadPoolExecutor(args.workers)
     try:
         ring = pool.submit(line.sweep, [(band, CARRY_FINE) for band in CARRY_BANDS], 1, "skew/carry_periods")
-        pending = [pool.submit(measure_skew if target == 4.0 else measure_away, f"skew/{target:.0f}ghz", band, 32,
-                               period, vdd) for target, band, period in jobs]
+        pending = [pool.submit(measure_skew, f"skew/{target:.0f}ghz", band, 32, period, vdd)
+                   for target, band, period in jobs]
         table, ring_cpu, _, _ = ring.result()
         carries = carry_runs(table)
-        pending += [pool.submit(measure_away, f"skew/band{band}", band, CARRY_FINE, period, vdd,
+        pending += [pool.submit(measure_skew, f"skew/band{band}", band, CARRY_FINE, period, vdd,
                                 reference=reference) for band, period, reference in carries]
         results = [future.result() for future in pending]
         carry = carry_figures({band: result for (band, _, _), result in zip(carries, results[len(jobs):])})

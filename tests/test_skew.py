@@ -360,12 +360,35 @@ def test_warm_up_edges_may_lack_an_injection_and_read_ones_may_not():
 def test_drive_centre_takes_out_the_drive_lateness_seen_at_one_edge(monkeypatch, tmp_path):
     # fb fell 80 ps after refs where the centre asked for 12 ps, so the drive runs 68 ps late
     monkeypatch.setattr(skew, "sweep", lambda *args, **kwargs: ([{"fb": 1.080e-9, "refs": 1.0e-9}], 0.0, 7.5))
-    centre, cpu = skew.drive_centre(tmp_path, 66, 32, 500e-12, VDD)
+    centre, cpu = skew.drive_centre(tmp_path, 66, 32, 500e-12, VDD, 12e-12)
     assert centre == pytest.approx(12e-12 - 68e-12)
     assert cpu == pytest.approx(7.5)
     # early by the same amount, the other way
     monkeypatch.setattr(skew, "sweep", lambda *args, **kwargs: ([{"fb": 0.944e-9, "refs": 1.0e-9}], 0.0, 1.0))
-    assert skew.drive_centre(tmp_path, 66, 32, 500e-12, VDD)[0] == pytest.approx(12e-12 + 68e-12)
+    assert skew.drive_centre(tmp_path, 66, 32, 500e-12, VDD, 12e-12)[0] == pytest.approx(12e-12 + 68e-12)
+
+
+def test_measure_skew_starts_its_coarse_sweep_where_the_probe_puts_fb(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    sweep, calls = fake_sweeps(flip=25.2e-12, late=-19e-12)
+    monkeypatch.setattr(skew, "sweep", sweep)
+    monkeypatch.setattr(skew, "select_figures", lambda timings, vdd: {})
+    original = skew.coarse_flip
+    starts = []
+
+    def coarse_flip(base, band, fine, period, vdd, centre, *args):
+        starts.append(centre)
+        return original(base, band, fine, period, vdd, centre, *args)
+
+    monkeypatch.setattr(skew, "coarse_flip", coarse_flip)
+    monkeypatch.setattr(skew, "fine_flip", lambda coarse, fine: 25.2e-12)
+    result = skew.measure_skew("probe_test", 1, 32, 250e-12, VDD)
+    # the drive lands 19 ps early, so the first coarse sweep asks for CENTRE plus 19 ps
+    assert starts == [pytest.approx(skew.CENTRE + 19e-12)]
+    assert result["shift"] == pytest.approx(-19e-12)
+    # probe, one coarse sweep and the fine sweep at 10 s each
+    assert result["cpu"] == pytest.approx(30.0)
+    assert result["skew"] == pytest.approx(44e-12 - (25.2e-12 + 27e-12))
 
 
 def fake_sweeps(flip, late):
@@ -374,8 +397,8 @@ def fake_sweeps(flip, late):
 
     def sweep(folder, band, fine, period, offsets, centre, vdd, *args, **kwargs):
         calls.append(centre)
-        rows = [{"refs": 0.0, "fb": centre + offset + late, "decision": int(centre + offset + late > flip)}
-                for offset in offsets]
+        rows = [{"refs": 0.0, "refi": 17e-12, "injected": 44e-12, "fb": centre + offset + late,
+                 "decision": int(centre + offset + late > flip), "select": {}} for offset in offsets]
         return rows, 27e-12, 10.0
     return sweep, calls
 
