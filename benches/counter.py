@@ -520,8 +520,8 @@ def evaluate_lock(waves, ratio, supply):
 def ring_run(period):
     """The select against refi and p0 in the skew deck, clocked by the ring at one band.
 
-    A coarse sweep finds the detector's flip to 3 ps, and a run with fb there reads
-    the select over RING_EDGES reference edges.
+    A one-edge run places the drive, a coarse sweep finds the detector's flip to
+    3 ps, and a run with fb there reads the select over RING_EDGES reference edges.
     """
     vdd = spice.vdd()
     band = skew.band_for(period, spice.corner_name())
