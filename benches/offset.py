@@ -36,21 +36,18 @@ CANDIDATES_FF = (45, 65, 90, 110, 130)
 # The banked natural delay fell outside the candidates at ff (26.20 ps, 25.96 ps
 # at 130 fF), so the list grows by its end spacing, a few times at most.
 EXTENSIONS = 4
-FINE_WINDOW = np.arange(-6, 7) * 0.5e-12
+# Each seed sweeps 4 ps around the nominal flip, because each offset costs eight
+# ring cycles of the counter-driven deck; a seed whose flip lies outside gets
+# another window.
+FINE_WINDOW = np.arange(-4, 5) * 0.5e-12
 # At ss seed 10 flipped at the late end of its window and read early again at the
 # last offset, so a seed whose sweep does not run from early to late gets another,
 # moved by 3/4 of the window towards the flip, and the flip comes from them all.
 SEED_SWEEPS = 3
 WINDOW_STEP = 0.75 * (FINE_WINDOW[-1] - FINE_WINDOW[0])
-# The natural-delay runs place the injection as the sweeps do near the flip: fb
-# falls while sel is high and rises after sel's release. The skew deck releases
-# sel 0.35 T plus the centre after the reference's source edge, and refi falls 70
-# to 120 ps after that edge from ff to ss. With fb 60 ps ahead at a centre of 0,
-# at ss sel was released before refi fell and fb rose 29 ps later, so the run had
-# no injected edge and a longer sel alone would have run past fb's rise. Both
-# are in ring periods.
-NATURAL_CENTRE = 0.25
-NATURAL_OFFSET = -0.10
+# The natural-delay runs place fb where the coarse sweeps start, near the flip,
+# so that the counter arms as it does there, and read one reference edge: its
+# eight ring cycles hold enough natural edges away from the injection.
 BAND_TRIES = 3
 
 
@@ -60,8 +57,7 @@ def lumped(capacitance):
 
 def natural_delay(folder, band, period, vdd, loads):
     """fb to p0 delay with the given loads, from a short run at one offset."""
-    rows, delay, cpu = skew.sweep(folder, band, 32, period, [NATURAL_OFFSET * period] * 3,
-                                  NATURAL_CENTRE * period, vdd, loads)
+    rows, delay, cpu = skew.sweep(folder, band, 32, period, [0.0], skew.CENTRE, vdd, loads)
     return delay, cpu
 
 
@@ -228,6 +224,8 @@ def band_near(period, workers):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--seeds", type=int, nargs="+", default=SEEDS,
+                        help="seeds to run, for a quick look; the figures need all 20")
     args = parser.parse_args()
     started = time.time()
     corner = spice.corner_name()
@@ -235,14 +233,14 @@ def main():
     period = 4e-9 / RATIO
     try:
         band, periods, cpu = band_near(period, args.workers)
-        capacitance, banked_delay, seconds = calibrate(band, period, vdd)
-        cpu += seconds
+        capacitance, banked_delay, calibration_cpu = calibrate(band, period, vdd)
+        cpu += calibration_cpu
         loads = lumped(capacitance)
         nominal = skew.measure_skew("offset/nominal", band, 32, period, vdd, loads=loads)
         cpu += nominal["cpu"]
         centre = nominal["flip"] - nominal["shift"]
         with ThreadPoolExecutor(args.workers) as pool:
-            results = list(pool.map(lambda seed: seed_skew(seed, band, period, vdd, loads, centre), SEEDS))
+            results = list(pool.map(lambda seed: seed_skew(seed, band, period, vdd, loads, centre), args.seeds))
         worst = max(results, key=lambda result: abs(result[1]))
         dj = jitter.dj_in_lock(periods, band, RATIO, worst[1], spice.work_folder("offset/model"))
     except (spice.SimulationError, ValueError, ModelError) as error:
@@ -253,12 +251,18 @@ def main():
           f"instances of 10 mV threshold sigma, fb and p0 loaded by {capacitance * 1e15:.2f} fF for the "
           f"banked natural delay of {banked_delay * 1e12:.2f} ps")
     print("# skew by seed (ps): " + " ".join(f"{seed}:{value * 1e12:.2f}" for seed, value, _, _ in results))
+    print(f"# nominal run's select ahead of refi's fall (median): selb {nominal['selb_lead'] * 1e12:.1f} ps, "
+          f"sel {nominal['sel_lead'] * 1e12:.1f} ps")
+    if tuple(args.seeds) != SEEDS:
+        print(f"# seeds {' '.join(str(seed) for seed in args.seeds)} only: the figures below are not the bench's")
     print(f"nominal_skew_ps = {nominal['skew'] * 1e12:.3f}")
     print(f"skew_ps = {worst[1] * 1e12:.3f}")
     print(f"worst_seed = {worst[0]}")
     print(f"skew_sigma_ps = {np.std([value for _, value, _, _ in results]) * 1e12:.3f}")
     print(f"dj_pp_ps = {dj['dj_pp_ps']:.4g}")
     print(f"dither_codes = {dj['codes']}")
+    print(f"# cpu (s): calibration {calibration_cpu:.1f}, nominal {nominal['cpu']:.1f}, seeds "
+          f"{sum(result[2] for result in results):.1f}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"wall_s = {time.time() - started:.1f}")
     return 0
