@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Offset bench: the static skew of the injected edge over 20 fixed seeds of threshold offset.
 
-The skew deck (benches/skew.sp) runs at the 4 GHz band, with every transistor of
+The skew deck (benches/skew.sp) runs at the 4 GHz band, with the counter's select
+(or, with --select stand-in as in CI, the stand-in select), and every transistor of
 the injection path (reference buffer, mux, detector and its threshold replica)
 given its own delvtrand from a Gaussian of 10 mV sigma, one seed a sample. The
 banks on fb and p0 only load those nodes, so here each node carries one
@@ -36,18 +37,25 @@ CANDIDATES_FF = (45, 65, 90, 110, 130)
 # The banked natural delay fell outside the candidates at ff (26.20 ps, 25.96 ps
 # at 130 fF), so the list grows by its end spacing, a few times at most.
 EXTENSIONS = 4
-# Each seed sweeps 4 ps around the nominal flip, because each offset costs eight
-# ring cycles of the counter-driven deck; a seed whose flip lies outside gets
-# another window.
-FINE_WINDOW = np.arange(-4, 5) * 0.5e-12
+# Each seed sweeps a window around the nominal flip, and a seed whose flip lies
+# outside gets another. With the counter each offset costs eight ring cycles, so
+# its window is 4 ps; the stand-in select's runs keep 6 ps.
+WINDOWS = {"counter": np.arange(-4, 5) * 0.5e-12, "stand-in": np.arange(-6, 7) * 0.5e-12}
 # At ss seed 10 flipped at the late end of its window and read early again at the
 # last offset, so a seed whose sweep does not run from early to late gets another,
 # moved by 3/4 of the window towards the flip, and the flip comes from them all.
 SEED_SWEEPS = 3
-WINDOW_STEP = 0.75 * (FINE_WINDOW[-1] - FINE_WINDOW[0])
-# The natural-delay runs place fb where the coarse sweeps start, near the flip,
-# so that the counter arms as it does there, and read one reference edge: its
-# eight ring cycles hold enough natural edges away from the injection.
+# With the counter the natural-delay runs place fb where the coarse sweeps start,
+# near the flip, so that the counter arms as it does there, and read one reference
+# edge: its eight ring cycles hold enough natural edges away from the injection.
+# The stand-in's runs place the injection as its sweeps do near the flip: fb falls
+# while sel is high and rises after sel's release. The stand-in releases sel 0.35 T
+# plus the centre after the reference's source edge, and refi falls 70 to 120 ps
+# after that edge from ff to ss. With fb 60 ps ahead at a centre of 0, at ss sel was
+# released before refi fell and fb rose 29 ps later, so the run had no injected
+# edge. Both are in ring periods.
+NATURAL_CENTRE = 0.25
+NATURAL_OFFSET = -0.10
 BAND_TRIES = 3
 
 
@@ -55,9 +63,13 @@ def lumped(capacitance):
     return "\n".join(f"Cload{node} {node} 0 {{{capacitance:.4g}*cspread}}" for node in ("p3", "p4", "p0", "p1")) + "\n"
 
 
-def natural_delay(folder, band, period, vdd, loads):
+def natural_delay(folder, band, period, vdd, loads, select="counter"):
     """fb to p0 delay with the given loads, from a short run at one offset."""
-    rows, delay, cpu = skew.sweep(folder, band, 32, period, [0.0], skew.CENTRE, vdd, loads)
+    if select == "counter":
+        rows, delay, cpu = skew.sweep(folder, band, 32, period, [0.0], skew.CENTRE, vdd, loads)
+    else:
+        rows, delay, cpu = skew.sweep(folder, band, 32, period, [NATURAL_OFFSET * period] * 3,
+                                      NATURAL_CENTRE * period, vdd, loads, select=select)
     return delay, cpu
 
 
@@ -85,15 +97,15 @@ def next_load(loads, delays, target):
     return float(lower if lower > 0 else loads[0] / 2)
 
 
-def calibrate(band, period, vdd):
+def calibrate(band, period, vdd, select="counter"):
     """The capacitor that gives the banked deck's natural delay, interpolated."""
-    target, cpu = natural_delay(spice.work_folder("offset/banked"), band, period, vdd, None)
+    target, cpu = natural_delay(spice.work_folder("offset/banked"), band, period, vdd, None, select)
     loads, delays = [], []
 
     def add(value):
         nonlocal cpu
         delay, seconds = natural_delay(spice.work_folder(f"offset/c{value:g}"), band, period, vdd,
-                                       lumped(value * 1e-15))
+                                       lumped(value * 1e-15), select)
         loads.append(value)
         delays.append(delay)
         cpu += seconds
@@ -119,7 +131,7 @@ def path_instances(deck_text):
             if name.startswith("n.") and name.split(".")[1] in wanted]
 
 
-def seed_skew(seed, band, period, vdd, loads, centre):
+def seed_skew(seed, band, period, vdd, loads, centre, select="counter"):
     folder_name = f"offset/seed{seed:02d}"
     deck = skew.DECK.read_text()
     text = deck.replace(".include cells.inc", spice.cells(list(skew.CELLS)))
@@ -128,16 +140,18 @@ def seed_skew(seed, band, period, vdd, loads, centre):
     if not instances:
         raise ValueError("no transistor found on the injection path")
     extra = mismatch.offsets(instances, seed) + "\n"
+    window = WINDOWS[select]
     rows, delays, cpu, move = [], [], 0.0, 0.0
     for attempt in range(SEED_SWEEPS):
         folder = spice.work_folder(f"{folder_name}_{attempt}" if attempt else folder_name)
-        part, delay, seconds = skew.sweep(folder, band, 32, period, FINE_WINDOW, centre + move, vdd, loads, extra)
+        part, delay, seconds = skew.sweep(folder, band, 32, period, window, centre + move, vdd, loads, extra,
+                                          select=select)
         rows += part
         delays.append(delay)
         cpu += seconds
         seen = [row["fb"] - row["refs"] for row in rows]
         decisions = [row["decision"] for row in rows]
-        step = window_move(seen, decisions, WINDOW_STEP)
+        step = window_move(seen, decisions, 0.75 * (window[-1] - window[0]))
         if step == 0:
             break
         move += step
@@ -226,6 +240,8 @@ def main():
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--seeds", type=int, nargs="+", default=SEEDS,
                         help="seeds to run, for a quick look; the figures need all 20")
+    parser.add_argument("--select", choices=skew.SELECTS, default="counter",
+                        help="the counter itself, or the stand-in select that the CI budget holds")
     args = parser.parse_args()
     started = time.time()
     corner = spice.corner_name()
@@ -233,14 +249,15 @@ def main():
     period = 4e-9 / RATIO
     try:
         band, periods, cpu = band_near(period, args.workers)
-        capacitance, banked_delay, calibration_cpu = calibrate(band, period, vdd)
+        capacitance, banked_delay, calibration_cpu = calibrate(band, period, vdd, args.select)
         cpu += calibration_cpu
         loads = lumped(capacitance)
-        nominal = skew.measure_skew("offset/nominal", band, 32, period, vdd, loads=loads)
+        nominal = skew.measure_skew("offset/nominal", band, 32, period, vdd, loads=loads, select=args.select)
         cpu += nominal["cpu"]
         centre = nominal["flip"] - nominal["shift"]
         with ThreadPoolExecutor(args.workers) as pool:
-            results = list(pool.map(lambda seed: seed_skew(seed, band, period, vdd, loads, centre), args.seeds))
+            results = list(pool.map(lambda seed: seed_skew(seed, band, period, vdd, loads, centre, args.select),
+                                    args.seeds))
         worst = max(results, key=lambda result: abs(result[1]))
         dj = jitter.dj_in_lock(periods, band, RATIO, worst[1], spice.work_folder("offset/model"))
     except (spice.SimulationError, ValueError, ModelError) as error:
@@ -251,8 +268,12 @@ def main():
           f"instances of 10 mV threshold sigma, fb and p0 loaded by {capacitance * 1e15:.2f} fF for the "
           f"banked natural delay of {banked_delay * 1e12:.2f} ps")
     print("# skew by seed (ps): " + " ".join(f"{seed}:{value * 1e12:.2f}" for seed, value, _, _ in results))
-    print(f"# nominal run's select ahead of refi's fall (median): selb {nominal['selb_lead'] * 1e12:.1f} ps, "
-          f"sel {nominal['sel_lead'] * 1e12:.1f} ps")
+    if args.select == "counter":
+        print(f"# nominal run's select ahead of refi's fall (median): selb {nominal['selb_lead'] * 1e12:.1f} ps, "
+              f"sel {nominal['sel_lead'] * 1e12:.1f} ps")
+    else:
+        print("# stand-in select: the counter's select drivers, sel raised a quarter ring period before ref_in, "
+              f"{skew.reference_for(period, 'stand-in') / period:.0f} ring cycles a reference period")
     if tuple(args.seeds) != SEEDS:
         print(f"# seeds {' '.join(str(seed) for seed in args.seeds)} only: the figures below are not the bench's")
     print(f"nominal_skew_ps = {nominal['skew'] * 1e12:.3f}")

@@ -73,15 +73,58 @@ CARRY_BANDS = (63, 64)
 CARRY_FINE = 32
 
 
+COUNTER_SELECT = """* counter clocked by p3 as in the top, with its select wired to the mux,
+* inj_en behind 500 ohm and a logic input on div and on capt
+Rinj injsrc inj_en 500
+Xcount p3 p4 p0 refi refs n0 n1 n2 n3 n4 inj_en sel selb div capt vdd 0 counter
+Xdivload div vdd 0 logic_input
+Xcaptload capt vdd 0 logic_input
+"""
+
+# The offset bench's twenty seeds, run again by two planted faults, cannot afford
+# the counter within the CI budget (about 75 s of CPU a seed against 22 s). They
+# take the counter's loads and its select drivers, with sel raised a quarter ring
+# period before ref_in, in a reference of three ring cycles.
+STAND_IN_SELECT = """* the counter's loads on refi, refs, p3, fb and p0, and its select drivers behind a source
+Xcrefi refi crefi vdd 0 counter_inv
+Xcrefi2 refi crefi vdd 0 counter_inv
+Xcrefs refs crefs vdd 0 counter_inv
+Xtapclk p3 clkb vdd 0 tap_inv
+Cclkb clkb 0 {0.675f*cspread}
+Xtapfb p4 fbb vdd 0 tap_inv
+Cfbb fbb 0 {0.27f*cspread}
+Xtap0 p0 tap0 vdd 0 tap_inv
+Ctap0 tap0 0 {0.675f*cspread}
+Rsel selsrc selx 500
+Nsel1 sel selx 0 0 nmos_lvt l=20n nfin=28
+Nsel2 sel selx vdd vdd pmos_lvt l=20n nfin=28
+Cwsel sel 0 {0.15f*wirescale*cspread}
+Cwiresel sel 0 {6.1*0.176f*wirescale*cspread}
+Nselb1 selb sel 0 0 nmos_lvt l=20n nfin=32
+Nselb2 selb sel vdd vdd pmos_lvt l=20n nfin=32
+Cwselb selb 0 {0.15f*wirescale*cspread}
+Cwireselb selb 0 {6.1*0.176f*wirescale*cspread}
+"""
+STAND_IN_REFERENCE = 0.75e-9
+# the stand-in's release, after the injected edge as the counter's release stack does
+RELEASE_AFTER = 50e-12
+SELECTS = ("counter", "stand-in")
+
+
 def band_for(period, corner):
     """Band whose mid-span period, by the line's period guess, is nearest the target."""
     return min(range(128), key=lambda band: abs(line.guess_ps(corner, band, 32) * 1e-12 - period))
 
 
-def reference_for(period):
-    """Reference period of RATIO whole ring cycles, which the counter divides by."""
+def reference_for(period, select="counter"):
+    """Reference period of RATIO whole ring cycles, which the counter divides by, or
+    for the stand-in the whole ring cycles nearest STAND_IN_REFERENCE, two at least."""
     if not (math.isfinite(period) and period > 0):
         raise ValueError(f"no ring period to set the reference from ({period})")
+    if select not in SELECTS:
+        raise ValueError(f"no select called {select}")
+    if select == "stand-in":
+        return max(2, round(STAND_IN_REFERENCE / period)) * period
     return RATIO * period
 
 
@@ -124,24 +167,30 @@ def bank_loads():
     return "\n".join(banks(("p3", "p4", "p0", "p1"), "vdd")) + "\n"
 
 
-def write_inputs(folder, band, fine, period, offsets, centre, vdd, maxstep, reference, loads=None):
-    """corner.inc, cells.inc, loads.inc and stimulus.inc for one run; returns the stop time.
+def write_inputs(folder, band, fine, period, offsets, centre, vdd, maxstep, reference, loads=None,
+                 select="counter"):
+    """corner.inc, cells.inc, loads.inc, select.inc and stimulus.inc for one run; returns the stop time.
 
     The first offset is the warm-up edge's, where the counter restarts. loads
     replaces the banks with other loads.
     """
+    if select not in SELECTS:
+        raise ValueError(f"no select called {select}")
+    counter = select == "counter"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "corner.inc").write_text(spice.header())
     (folder / "cells.inc").write_text(spice.cells(CELLS))
     (folder / "loads.inc").write_text(loads if loads is not None else bank_loads())
+    (folder / "select.inc").write_text(COUNTER_SELECT if counter else STAND_IN_SELECT)
     stop = FIRST_EDGE + len(offsets) * reference + 0.3e-9
     per_reference = int(round(reference / period))
-    if per_reference not in RATIOS or abs(reference - per_reference * period) > 1e-3 * period:
-        raise ValueError(f"a reference of {reference * 1e12:.1f} ps is not 8 to 16 ring periods of "
-                         f"{period * 1e12:.1f} ps")
+    if abs(reference - per_reference * period) > 1e-3 * period or (counter and per_reference not in RATIOS):
+        raise ValueError(f"a reference of {reference * 1e12:.1f} ps is not {'8 to 16 ' if counter else ''}whole "
+                         f"ring periods of {period * 1e12:.1f} ps")
 
     reference_edges = [FIRST_EDGE + k * reference for k in range(len(offsets))]
-    reference_edges[0] += WARMUP_LATE * period
+    if counter:
+        reference_edges[0] += WARMUP_LATE * period
     source = [(0.0, 0.0)]
     for edge in reference_edges:
         source += [(edge - SOURCE_EDGE / 2, 0.0), (edge + SOURCE_EDGE / 2, vdd),
@@ -149,18 +198,26 @@ def write_inputs(folder, band, fine, period, offsets, centre, vdd, maxstep, refe
     lines = ["Vref refsrc 0 pwl(" + " ".join(f"{t:.7e} {v:.4g}" for t, v in source) + ")"]
     lines += [f"Vb{bit} b{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(7)]
     lines += [f"Vf{bit} f{bit} 0 {vdd if fine >> bit & 1 else 0}" for bit in range(6)]
-    lines += [f"Vn{bit} n{bit} 0 {vdd if per_reference >> bit & 1 else 0}" for bit in range(5)]
-    lines.append(f"Vinj injsrc 0 pwl(0 0 {INJ_EN_RISE:.6e} 0 {INJ_EN_RISE + 10e-12:.6e} {vdd})")
-    # The enable flop's static slave holds either state at the operating point.
-    # Started disabled, the counter restarts from the first reference edge.
-    lines.append(f".ic v(xcount.enb)={vdd}")
+    if counter:
+        lines += [f"Vn{bit} n{bit} 0 {vdd if per_reference >> bit & 1 else 0}" for bit in range(5)]
+        lines.append(f"Vinj injsrc 0 pwl(0 0 {INJ_EN_RISE:.6e} 0 {INJ_EN_RISE + 10e-12:.6e} {vdd})")
+        # The enable flop's static slave holds either state at the operating point.
+        # Started disabled, the counter restarts from the first reference edge.
+        lines.append(f".ic v(xcount.enb)={vdd}")
+    else:
+        # sel rises a quarter period before each reference edge and is released after the injected edge
+        sel = [(0.0, vdd)]
+        for edge in reference_edges:
+            rise, fall = edge - period / 4, edge + 0.35 * period + max(centre, 0.0) + RELEASE_AFTER
+            sel += [(rise - 5e-12, vdd), (rise + 5e-12, 0.0), (fall - 5e-12, 0.0), (fall + 5e-12, vdd)]
+        lines.append("Vsel selsrc 0 pwl(" + " ".join(f"{t:.7e} {v:.4g}" for t, v in sel) + ")")
 
     # drive p2: fb falls two stage delays after it, less the reference's own delay
     # to refs; the coarse sweep moves by what fb really did where this misses
     edges = []
     for k, offset in enumerate(offsets):
         fall = FIRST_EDGE + k * reference + centre + offset - DRIVE_LEAD * period
-        first = -per_reference + 1 + (STALL_CYCLES if k == 1 else 0)
+        first = -per_reference + 1 + (STALL_CYCLES if counter and k == 1 else 0)
         for m in range(first, 1):
             edges.append((fall + m * period - period / 2, 1))
             edges.append((fall + m * period, 0))
@@ -325,14 +382,15 @@ def flip_offset(offsets, decisions):
     return 0.5 * (earliest_late + latest_early)
 
 
-def sweep(folder, band, fine, period, offsets, centre, vdd, loads=None, extra="", reference=None):
-    reference = reference or reference_for(period)
+def sweep(folder, band, fine, period, offsets, centre, vdd, loads=None, extra="", reference=None,
+          select="counter"):
+    reference = reference or reference_for(period, select)
     offsets = [offsets[0]] * WARMUP + list(offsets)
     stop = None
 
     def make(step):
         nonlocal stop
-        stop = write_inputs(folder, band, fine, period, offsets, centre, vdd, step, reference, loads)
+        stop = write_inputs(folder, band, fine, period, offsets, centre, vdd, step, reference, loads, select)
         # extra control lines (alter, for instance) go ahead of the analysis
         return DECK.read_text().replace("\nrun\n", "\n" + extra + "run\n")
 
@@ -342,7 +400,7 @@ def sweep(folder, band, fine, period, offsets, centre, vdd, loads=None, extra=""
     rows, fb_fall, p0_rise = cycles_of(t, refs, refi, fb, p0, bb, vdd, period, len(offsets), WARMUP)
     references = np.array([row["refs"] for row in rows])
     delay = natural_delay(fb_fall, p0_rise, references, period)
-    for row in rows[WARMUP:]:
+    for row in rows[WARMUP:] if select == "counter" else ():
         row["select"] = select_timing(t, p0, sel, selb, vdd, row["refi"], row["injected"], period, reference)
     return rows[WARMUP:], delay, spice.cpu_seconds(log)[0]
 
@@ -396,7 +454,8 @@ def next_centre(seen, decisions, offsets):
 CENTRE = 18e-12
 
 
-def drive_centre(folder, band, fine, period, vdd, centre=CENTRE, loads=None, extra="", reference=None):
+def drive_centre(folder, band, fine, period, vdd, centre=CENTRE, loads=None, extra="", reference=None,
+                 select="counter"):
     """The centre at which fb falls that long after refs, from a run at one edge, and
     that run's CPU seconds.
 
@@ -404,17 +463,18 @@ def drive_centre(folder, band, fine, period, vdd, centre=CENTRE, loads=None, ext
     early at ss and 68 ps late at tt at 2 GHz), which the coarse sweeps would
     otherwise take a try or more to cross.
     """
-    rows, _, cpu = sweep(folder, band, fine, period, [0.0], centre, vdd, loads, extra, reference)
+    rows, _, cpu = sweep(folder, band, fine, period, [0.0], centre, vdd, loads, extra, reference, select)
     return centre - (rows[0]["fb"] - rows[0]["refs"] - centre), cpu
 
 
-def coarse_flip(base, band, fine, period, vdd, centre=CENTRE, loads=None, extra="", reference=None):
+def coarse_flip(base, band, fine, period, vdd, centre=CENTRE, loads=None, extra="", reference=None,
+                select="counter"):
     """The detector's flip from coarse sweeps, each moved by what fb really did when
     the one before missed it, as (rows, flip, shift of the drive, CPU seconds)."""
     cpu = 0.0
     for attempt in range(TRIES):
         coarse, _, seconds = sweep(base / f"coarse{attempt}", band, fine, period, COARSE, centre, vdd,
-                                   loads, extra, reference)
+                                   loads, extra, reference, select)
         cpu += seconds
         decisions = [row["decision"] for row in coarse]
         seen = [row["fb"] - row["refs"] for row in coarse]
@@ -427,25 +487,28 @@ def coarse_flip(base, band, fine, period, vdd, centre=CENTRE, loads=None, extra=
     raise ValueError(f"the detector's flip lies outside {TRIES} coarse sweeps")
 
 
-def measure_skew(name, band, fine, period, vdd, loads=None, extra="", reference=None):
-    """Static skew of the injected edge at one band, with its parts and the
-    select's timing (select_figures), in seconds.
+def measure_skew(name, band, fine, period, vdd, loads=None, extra="", reference=None, select="counter"):
+    """Static skew of the injected edge at one band, with its parts and, with the
+    counter, the select's timing (select_figures), in seconds.
 
     A run at one edge places the drive, a coarse sweep brackets the detector's
     flip, and a fine sweep around it resolves the flip to 0.3 ps.
     """
     base = spice.work_folder(name)
-    centre, cpu_probe = drive_centre(base / "probe", band, fine, period, vdd, CENTRE, loads, extra, reference)
-    coarse, flip, shift, cpu_coarse = coarse_flip(base, band, fine, period, vdd, centre, loads, extra, reference)
+    centre, cpu_probe = drive_centre(base / "probe", band, fine, period, vdd, CENTRE, loads, extra, reference,
+                                     select)
+    coarse, flip, shift, cpu_coarse = coarse_flip(base, band, fine, period, vdd, centre, loads, extra, reference,
+                                                  select)
     fine_rows, delay, cpu_fine = sweep(base / "fine", band, fine, period, FINE, flip - shift, vdd, loads, extra,
-                                       reference)
+                                       reference, select)
     flip = fine_flip(coarse, fine_rows)
     injected = float(np.median([row["injected"] - row["refs"] for row in fine_rows]))
     refi = float(np.median([row["refi"] - row["refs"] for row in fine_rows]))
     result = {"skew": injected - (flip + delay), "flip": flip, "natural_delay": delay,
               "injected_after_refs": injected, "refi_after_refs": refi,
               "cpu": cpu_probe + cpu_coarse + cpu_fine, "shift": shift}
-    result.update(select_figures([row["select"] for row in fine_rows], vdd))
+    if select == "counter":
+        result.update(select_figures([row["select"] for row in fine_rows], vdd))
     return result
 
 

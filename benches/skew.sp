@@ -1,6 +1,6 @@
 kolmad skew bench: the injected edge against the natural one, at the detector's balance
 * benches/skew.py writes corner.inc (models, temperature, corner parameters),
-* cells.inc (the leaf blocks) and stimulus.inc (codes, ratio, drive, inj_en, analysis)
+* cells.inc (the leaf blocks), select.inc and stimulus.inc (codes, ratio, drive, inj_en, analysis)
 * into the run folder, and measures what this deck writes.
 .include corner.inc
 .include cells.inc
@@ -15,7 +15,7 @@ Cw out vss {0.15f*wirescale*cspread}
 .ends logic_input
 
 * reference behind 500 ohm with 20 ps edges, the reference buffer and the load of
-* refc (the counter loads refi and refs)
+* refc (the counter or its stand-in loads refi and refs)
 Rref refsrc ref_in 500
 Xref ref_in refi refs refc b0 b1 b2 b3 b4 b5 b6 vdd 0 ref_buffer
 Crefc refc 0 {0.18f*cspread}
@@ -44,12 +44,8 @@ Xvth vth vdd 0 vth_replica
 Xdet refs p4 vth bb bbn vdd 0 saff
 Cbb bb 0 {0.18f*cspread}
 
-* counter clocked by p3 as in the top, with its select wired to the mux,
-* inj_en behind 500 ohm and a logic input on div and on capt
-Rinj injsrc inj_en 500
-Xcount p3 p4 p0 refi refs n0 n1 n2 n3 n4 inj_en sel selb div capt vdd 0 counter
-Xdivload div vdd 0 logic_input
-Xcaptload capt vdd 0 logic_input
+* the select: the counter itself, or the stand-in of the offset bench's seeds (select.inc)
+.include select.inc
 
 .options method=trap rshunt=1e9 klu
 .include stimulus.inc

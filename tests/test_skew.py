@@ -420,3 +420,49 @@ def test_coarse_flip_gives_up_after_its_tries(monkeypatch, tmp_path):
     with pytest.raises(ValueError):
         skew.coarse_flip(tmp_path, 16, 32, 250e-12, VDD)
     assert len(calls) == skew.TRIES
+
+
+@pytest.mark.parametrize("period, cycles", [(250e-12, 3), (180e-12, 4), (500e-12, 2), (754e-12, 2)])
+def test_stand_in_reference_holds_the_ring_cycles_nearest_three_quarters_of_a_ns(period, cycles):
+    assert skew.reference_for(period, "stand-in") == pytest.approx(cycles * period)
+    assert skew.reference_for(period, "counter") == pytest.approx(8 * period)
+
+
+def test_reference_refuses_an_unknown_select():
+    with pytest.raises(ValueError):
+        skew.reference_for(250e-12, "pwl")
+    with pytest.raises(ValueError):
+        skew.write_inputs(Path("unused"), 16, 32, 250e-12, [0.0], 0.0, VDD, 2.5e-12, 2e-9, select="pwl")
+
+
+def test_stand_in_stimulus_raises_sel_a_quarter_period_ahead_without_the_counter(tmp_path):
+    period = 250e-12
+    reference = skew.reference_for(period, "stand-in")
+    offsets = [0.0, 0.0]
+    skew.write_inputs(tmp_path, 16, 32, period, offsets, 10e-12, VDD, 2.5e-12, reference, select="stand-in")
+    text = (tmp_path / "stimulus.inc").read_text()
+    assert "Vinj" not in text and "Vn3" not in text and "xcount" not in text
+    select = (tmp_path / "select.inc").read_text()
+    assert "Xcount" not in select and "Rsel selsrc selx 500" in select
+
+    # sel is active high through the driver, so its source falls where sel rises
+    times, levels = pwl_points(text, "Vsel")
+    falls = times[1:][np.diff(levels) < 0]
+    rises = times[1:][np.diff(levels) > 0]
+    edges = skew.FIRST_EDGE + reference * np.arange(2)
+    assert falls - 5e-12 == pytest.approx(edges - period / 4, abs=1e-16)
+    assert rises - 5e-12 == pytest.approx(edges + 0.35 * period + 10e-12 + skew.RELEASE_AFTER, abs=1e-16)
+
+    # the reference has no late warm-up edge and the drive no stall
+    times, levels = pwl_points(text, "Vref")
+    ref_rises = times[1:][np.diff(levels) > 0] - skew.SOURCE_EDGE / 2
+    assert ref_rises == pytest.approx(edges, abs=1e-16)
+    times, levels = pwl_points(text, "Vdrive")
+    drive_falls = times[1:][np.diff(levels) < 0] - skew.SOURCE_EDGE / 2
+    assert np.diff(drive_falls) == pytest.approx(np.full(drive_falls.size - 1, period), abs=1e-16)
+
+
+def test_counter_stimulus_writes_the_counter_into_the_select(tmp_path):
+    skew.write_inputs(tmp_path, 16, 32, 250e-12, [0.0], 0.0, VDD, 2.5e-12, 2e-9)
+    select = (tmp_path / "select.inc").read_text()
+    assert "Xcount p3 p4 p0 refi refs" in select and "Vsel" not in (tmp_path / "stimulus.inc").read_text()
