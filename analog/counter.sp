@@ -197,9 +197,9 @@ Cpmqsk2 q sk2 {cgdfin}
 * ring taps
 Xtapclk clk clkb vdd vss tap_inv
 Xtapfb fb fbb vdd vss tap_inv
-* p0's tap, 3 fins down and 2 up for the 14 fins of the arming gate
+* p0's tap, 3 fins down and 2 up for the 18 fins of the arming gate
 * It switches a little below mid-rail, so at ff at 2 GHz sel rises only once p0 is
-* down to 8% of the supply; equal fins put sel at 10% there, and 3 to 1 cost the slow
+* down to 9% of the supply; equal fins put sel at 10% there, and 3 to 1 cost the slow
 * corner's selb half its lead before refi.
 Np0n p0b p0 vss vss nmos_lvt l=20n nfin=3
 Np0p p0b p0 vdd vdd pmos_lvt l=20n nfin=2
@@ -343,11 +343,13 @@ Xdone doneb done vdd vss counter_inv
 * p0's tap. Once sel is high it holds that term itself, so the injected rise of p0
 * cannot release it. selb is sel inverted, so sel leads selb on both edges and p0
 * keeps a pull-down while the select arms and a pull-up while it releases. sel and
-* selb each drive 260 fins of mux gate and their wire, about 18 fF.
-Nselx1 selx arm sm vss nmos_lvt l=20n nfin=12
-Nselx2 sm doneb sm2 vss nmos_lvt l=20n nfin=12
-Nselx5 sm2 injc sm3 vss nmos_lvt l=20n nfin=12
-Nselx7 sm3 p0b vss vss nmos_lvt l=20n nfin=12
+* selb each drive 260 fins of mux gate and their wire, about 18 fF. With 28 fins on
+* sel and 32 on selb, selb fell only 13 ps before refi at ss at the detector's flip, and a
+* reference 20 ps early was missed; 36 and 44 fins, with a 16-fin stack, gain 10 ps there.
+Nselx1 selx arm sm vss nmos_lvt l=20n nfin=16
+Nselx2 sm doneb sm2 vss nmos_lvt l=20n nfin=16
+Nselx5 sm2 injc sm3 vss nmos_lvt l=20n nfin=16
+Nselx7 sm3 p0b vss vss nmos_lvt l=20n nfin=16
 Nselx8 sm3 sel vss vss nmos_lvt l=20n nfin=4
 Nselx3 selx arm vdd vdd pmos_lvt l=20n nfin=3
 Nselx4 selx doneb vdd vdd pmos_lvt l=20n nfin=12
@@ -359,11 +361,11 @@ Cwsm2 sm2 vss {0.15f*wirescale*cspread}
 Cwsm3 sm3 vss {0.15f*wirescale*cspread}
 Cwsp sp vss {0.15f*wirescale*cspread}
 Cwselx selx vss {0.15f*wirescale*cspread}
-Nsel1 sel selx vss vss nmos_lvt l=20n nfin=28
-Nsel2 sel selx vdd vdd pmos_lvt l=20n nfin=28
+Nsel1 sel selx vss vss nmos_lvt l=20n nfin=36
+Nsel2 sel selx vdd vdd pmos_lvt l=20n nfin=36
 Cwsel sel vss {0.15f*wirescale*cspread}
-Nselb1 selb sel vss vss nmos_lvt l=20n nfin=32
-Nselb2 selb sel vdd vdd pmos_lvt l=20n nfin=32
+Nselb1 selb sel vss vss nmos_lvt l=20n nfin=44
+Nselb2 selb sel vdd vdd pmos_lvt l=20n nfin=44
 Cwselb selb vss {0.15f*wirescale*cspread}
 
 * sel and selb run side by side to the mux (doc/floorplan.md)
@@ -395,13 +397,13 @@ Cpgclkb clkb vss {8*cgfin + 2*cgnet}
 Cpgckd ckd vss {16*cgfin + 2*cgnet}
 Cpgckn ckn vss {32*cgfin + 2*cgnet}
 Cpgrefsb refsb vss {4*cgfin + 2*cgnet}
-Cpgarm arm vss {22*cgfin + 2*cgnet}
-Cpgdoneb doneb vss {24*cgfin + 2*cgnet}
+Cpgarm arm vss {26*cgfin + 2*cgnet}
+Cpgdoneb doneb vss {28*cgfin + 2*cgnet}
 Cpgfbb fbb vss {6*cgfin + 2*cgnet}
 Cpgrefib refib vss {8*cgfin + 2*cgnet}
 Cpgdone done vss {4*cgfin + 2*cgnet}
-Cpgselx selx vss {56*cgfin + 2*cgnet}
-Cpginjc injc vss {14*cgfin + 2*cgnet}
+Cpgselx selx vss {72*cgfin + 2*cgnet}
+Cpginjc injc vss {18*cgfin + 2*cgnet}
 Cpgtb tb vss {4*cgfin + 2*cgnet}
 Cpdckd ckd vss {8*cdfin + 2*cdnet}
 Cpdckn ckn vss {16*cdfin + 2*cdnet}
@@ -411,17 +413,17 @@ Cpddoneb doneb vss {9*cdfin + 2*cdnet}
 Cpddm1 dm1 vss {12*cdfin + cdnet}
 Cpddm2 dm2 vss {10*cdfin + cdnet}
 Cpddm3 dm3 vss {6*cdfin + cdnet}
-Cpdselx selx vss {31*cdfin + 2*cdnet}
-Cpdsm sm vss {24*cdfin + cdnet}
-Cpdsm2 sm2 vss {24*cdfin + cdnet}
-Cpdsm3 sm3 vss {28*cdfin + cdnet}
+Cpdselx selx vss {35*cdfin + 2*cdnet}
+Cpdsm sm vss {32*cdfin + cdnet}
+Cpdsm2 sm2 vss {32*cdfin + cdnet}
+Cpdsm3 sm3 vss {36*cdfin + cdnet}
 Cpdsp sp vss {4*cdfin + cdnet}
-Cpgp0b p0b vss {14*cgfin + 2*cgnet}
+Cpgp0b p0b vss {18*cgfin + 2*cgnet}
 Cpgp0 p0 vss {5*cgfin + 2*cgnet}
 Cpdp0b p0b vss {5*cdfin + 2*cdnet}
-Cpdsel sel vss {56*cdfin + 2*cdnet}
-Cpgsel sel vss {70*cgfin + 2*cgnet}
-Cpdselb selb vss {64*cdfin + 2*cdnet}
+Cpdsel sel vss {72*cdfin + 2*cdnet}
+Cpgsel sel vss {94*cgfin + 2*cgnet}
+Cpdselb selb vss {88*cdfin + 2*cdnet}
 Cpddiv div vss {4*cdfin + 2*cdnet}
 Cpmclkbckd clkb ckd {8*cgdfin}
 Cpmckdckn ckd ckn {16*cgdfin}
@@ -434,17 +436,17 @@ Cpmdonedm1 done dm1 {2*cgdfin}
 Cpmfbbdm3 fbb dm3 {2*cgdfin}
 Cpmrefibdm3 refib dm3 {2*cgdfin}
 Cpmdonedoneb done doneb {2*cgdfin}
-Cpmarmselx arm selx {15*cgdfin}
-Cpmdonebsm doneb sm {12*cgdfin}
-Cpminjcsm2 injc sm2 {12*cgdfin}
-Cpmp0bsm3 p0b sm3 {12*cgdfin}
+Cpmarmselx arm selx {19*cgdfin}
+Cpmdonebsm doneb sm {16*cgdfin}
+Cpminjcsm2 injc sm2 {16*cgdfin}
+Cpmp0bsm3 p0b sm3 {16*cgdfin}
 Cpmselsm3 sel sm3 {4*cgdfin}
 Cpmp0bsp p0b sp {2*cgdfin}
 Cpmselselx sel selx {2*cgdfin}
 Cpmdonebselx doneb selx {12*cgdfin}
 Cpminjcselx injc selx {2*cgdfin}
-Cpmselxsel selx sel {56*cgdfin}
+Cpmselxsel selx sel {72*cgdfin}
 Cpmp0p0b p0 p0b {5*cgdfin}
-Cpmselselb sel selb {64*cgdfin}
+Cpmselselb sel selb {88*cgdfin}
 Cpmtbdiv tb div {4*cgdfin}
 .ends counter
