@@ -96,12 +96,12 @@ Cfbb fbb 0 {0.27f*cspread}
 Xtap0 p0 tap0 vdd 0 tap_inv
 Ctap0 tap0 0 {0.675f*cspread}
 Rsel selsrc selx 500
-Nsel1 sel selx 0 0 nmos_lvt l=20n nfin=28
-Nsel2 sel selx vdd vdd pmos_lvt l=20n nfin=28
+Nsel1 sel selx 0 0 nmos_lvt l=20n nfin=36
+Nsel2 sel selx vdd vdd pmos_lvt l=20n nfin=36
 Cwsel sel 0 {0.15f*wirescale*cspread}
 Cwiresel sel 0 {6.1*0.176f*wirescale*cspread}
-Nselb1 selb sel 0 0 nmos_lvt l=20n nfin=32
-Nselb2 selb sel vdd vdd pmos_lvt l=20n nfin=32
+Nselb1 selb sel 0 0 nmos_lvt l=20n nfin=44
+Nselb2 selb sel vdd vdd pmos_lvt l=20n nfin=44
 Cwselb selb 0 {0.15f*wirescale*cspread}
 Cwireselb selb 0 {6.1*0.176f*wirescale*cspread}
 """
