@@ -219,7 +219,7 @@ The arming now also waits for p0's own tap, sel holds that term once it is high,
 | 3 and 2 (kept) | +4.2 | 22.0 | 20.0 |
 | 3 and 1 | +15.3 | 11.9 | 10.1 |
 
-The old counter put selb 38.2 ps before refi at ss in this deck, with break before make. Two other changes were tried in the same deck and not kept. A three-stage taper to sel (6, 16 and 40 fins) made sel later at ss (33 against 35 ps before refi) and the release 11 ps later. Releasing the select also on p0 being high, through a tap that switches high and a buffer, held the release until p0 was up at ff, but at ss the done stack switched 67 ps after p0's rise and sel fell 14 ps after fb had risen again. So the release still waits for fb and refi only. At ff at 2 GHz it comes with p0 about 60% of the way up, where sel falls first and the ring branch joins the reference branch's pull-up.
+The old counter put selb 38.2 ps before refi at ss in this deck, with break before make. With sel 28 fins, selb 32 and a 12-fin arming stack, the counter bench's lock run at ss, N = 16, with refi 20.9 ps ahead of fb's own fall missed its select (selb fell after refi, two count errors), and its new ring run put selb only 14.6 ps before refi at the detector's flip. With sel 36 fins, selb 44 and a 16-fin stack, the scratch deck at the flip gave 22.8 against 12.6 ps there, with sel still after p0 reached 9% of the supply at ff at 2 GHz, and that is the counter now. Two other changes were tried in the same deck and not kept. A three-stage taper to sel (6, 16 and 40 fins) made sel later at ss (33 against 35 ps before refi) and the release 11 ps later. Releasing the select also on p0 being high, through a tap that switches high and a buffer, held the release until p0 was up at ff, but at ss the done stack switched 67 ps after p0's rise and sel fell 14 ps after fb had risen again. So the release still waits for fb and refi only. At ff at 2 GHz it comes with p0 about 60% of the way up, where sel falls first and the ring branch joins the reference branch's pull-up.
 
 ## Corner pilot figures of the first-cut ring
 The first-cut band bank above was found with a corner pilot: a bare five-stage ring (4/4-fin stages, one band bank and one fine bank a node, a 1.5 fF band step with one switch fin a step, one-fin code drivers) at ss and ff, at bands 0 and 127 and fine codes 0 and 63. Each run started from an initial condition on the ring nodes (uic) with trap integration and a 2 ps cap on one thread, and the period was the mean of the last 8 cycles. The deck is not kept in the project.
