@@ -136,11 +136,34 @@ Rinj injsrc inj_en 500
 
 {line.top(vdd)}.control
 tran 1p {tstop:.9g} 0 {maxstep:.4g}
-wrdata edges.txt v(xtop.p0) v(ref_in) v(capt)
+wrdata edges.txt v(xtop.p0) v(ref_in) v(capt) v(xtop.selb) v(xtop.refi)
 wrdata end.txt v(xtop.p0)
 .endc
 .end
 """
+
+
+def select_ahead(t, selb, refi, cases, level):
+    """Whether selb was already low at the mux when refi fell after each case's reference edge.
+
+    The reference branch pulls p0 up only with refi and selb both low, so where selb
+    falls after refi the injected edge is the select's, a few ps late of the held
+    one, and not the reference's, whatever its delay.
+    """
+    t = measure._times("time", t, minimum=2)
+    selb = measure._vector("selb", selb, t.size)
+    refi = measure._vector("refi", refi, t.size)
+    cases = measure._vector("case edges", cases)
+    if not (selb.size == refi.size == t.size):
+        raise ValueError(f"{t.size} time points against {selb.size} of selb and {refi.size} of refi")
+    falls = measure.crossings(t, refi, level, "fall")
+    ahead = []
+    for case in cases:
+        fall = falls[(falls > case) & (falls < case + REFERENCE / 2)]
+        if fall.size == 0:
+            raise ValueError(f"no refi fall within half a reference period of the edge at {case * 1e9:.4f} ns")
+        ahead.append(bool(np.interp(fall[0], t, selb) < level))
+    return ahead
 
 
 def free_period(t, p0, level, start, stop):
@@ -240,14 +263,15 @@ def run_schedule(folder, band, fine, ratio, vdd, edges, guess):
     log, _ = spice.run_with_solvers(
         lambda step: schedule_deck(band, fine, ratio, vdd, edges, start, disable, tstop, step),
         folder, tstop, line.STEPS)
-    t, p0, ref, capt = spice.read_vectors(folder / "edges.txt")
+    t, p0, ref, capt, selb, refi = spice.read_vectors(folder / "edges.txt")
     level = vdd / 2
     references = measure.crossings(t, ref, level, "rise")
     if references.size != len(edges):
         raise ValueError(f"{references.size} reference edges in {folder}, {len(edges)} placed")
     windows = [(FREE_SETTLE * guess, start), (disable + 2 * guess, tstop)]
     free = [free_period(t, p0, level, *window) for window in windows]
-    return dict(t=t, p0=p0, capt=capt, references=references, free=free, cpu=spice.cpu_seconds(log)[0])
+    return dict(t=t, p0=p0, capt=capt, selb=selb, refi=refi, references=references, free=free,
+                cpu=spice.cpu_seconds(log)[0])
 
 
 def judge(run, ratio, vdd, restarts, cases):
@@ -257,8 +281,11 @@ def judge(run, ratio, vdd, restarts, cases):
     p0_rises = measure.crossings(run["t"], run["p0"], level, "rise")
     results, held_delay, restart_delays = follow_cases(p0_rises, restarts, cases, ratio, periods)
     flags = measure.levels_at(run["t"], run["capt"], cases + FLAG_DELAY, level)
-    for result, flag in zip(results, flags):
+    ahead = select_ahead(run["t"], run["selb"], run["refi"], cases, level)
+    for result, flag, early in zip(results, flags, ahead):
         result["capt"] = bool(flag)
+        result["select_ahead"] = early
+        result["follows"] = result["follows"] and early
     return results, held_delay, restart_delays
 
 

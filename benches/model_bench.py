@@ -88,13 +88,15 @@ def print_sweep(sweep, dco):
     for case in sweep["cases"]:
         print(f"# capture case: reference {case['error'] * 1e12:+.2f} ps early, p0 {case['delay'] * 1e12:.2f} ps "
               f"after ref_in ({(case['delay'] - sweep['held_delay']) * 1e12:+.2f} ps from held), "
-              f"count {case['count']}, edge {'follows' if case['follows'] else 'lost'}, capt {int(case['capt'])}")
+              f"count {case['count']}, selb {'ahead of' if case['select_ahead'] else 'after'} refi, "
+              f"edge {'follows' if case['follows'] else 'lost'}, capt {int(case['capt'])}")
 
 
 def print_trial(trial):
     print(f"# early trial at fine {trial['fine']}: free period {trial['period'] * 1e12:.3f} ps, reference "
           f"{trial['error'] * 1e12:.2f} ps early, p0 {trial['delay'] * 1e12:.2f} ps after ref_in against "
           f"{trial['held_delay'] * 1e12:.2f} ps held ({-trial['late'] * 1e12:.2f} ps late), count {trial['count']}, "
+          f"selb {'ahead of' if trial['select_ahead'] else 'after'} refi, "
           f"{'clean' if trial['follows'] else 'lost'}, capt {int(trial['capt'])}")
 
 

@@ -179,19 +179,30 @@ def pulses(t, rises, width):
     return np.interp(t, times, values)
 
 
-def write_trial(folder, rises, references, capt_high, end, garble=False):
+REFI_DELAY = 80e-12
+
+
+def write_trial(folder, rises, references, capt_high, end, garble=False, select_late=False):
+    """The trial's vectors, with refi falling REFI_DELAY after each reference edge and selb
+    falling 20 ps before refi, or 3 ps after the last one's where select_late."""
     t = np.arange(0, end, 0.5e-12)
     p0 = pulses(t, rises, PERIOD / 2)
     ref = pulses(t, references, 2e-9)
     capt = np.full_like(t, 0.7 if capt_high else 0.0)
-    rows = np.column_stack([t, p0, t, ref, t, capt])
+    refi = 0.7 - pulses(t, np.array(references) + REFI_DELAY, 2e-9)
+    leads = [20e-12] * len(references)
+    if select_late:
+        leads[-1] = -3e-12
+    selb = 0.7 - pulses(t, np.array(references) + REFI_DELAY - np.array(leads), 1e-9)
+    rows = np.column_stack([t, p0, t, ref, t, capt, t, selb, t, refi])
     text = "\n".join(" ".join(f"{x:.12g}" for x in row) for row in rows)
     if garble:
         text = text.replace("0.7", "x", 1)
     (folder / "edges.txt").write_text(text + "\n")
 
 
-def fake_trial(monkeypatch, tmp_path, early, follows, capt_high, garble=False, drop_reference=False):
+def fake_trial(monkeypatch, tmp_path, early, follows, capt_high, garble=False, drop_reference=False,
+               select_late=False):
     """A trial whose ring runs early / RATIO slow of the reference period, placed from the right period."""
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     period = (capture.REFERENCE + early) / RATIO
@@ -204,7 +215,7 @@ def fake_trial(monkeypatch, tmp_path, early, follows, capt_high, garble=False, d
         rises.append(case + HELD_DELAY + (0.0 if follows else early + 3 * PS))
         rises += list(rises[-1] + period * np.arange(1, int((tstop - rises[-1]) / period)))
         references = [first, restart, late] if drop_reference else [first, restart, late, case]
-        write_trial(Path(folder), np.array(sorted(rises)), references, capt_high, tstop, garble)
+        write_trial(Path(folder), np.array(sorted(rises)), references, capt_high, tstop, garble, select_late)
         return f"{spice.CPU_LINE}2.0\n", steps[0]
 
     monkeypatch.setattr(spice, "run_with_retries", run)
@@ -221,6 +232,43 @@ def test_written_trials_judge_the_edge_and_the_flag(monkeypatch, tmp_path):
     result = fake_trial(monkeypatch, tmp_path, 30 * PS, False, True)
     assert not result["follows"] and result["capt"]
     assert result["delay"] - HELD_DELAY == pytest.approx(33 * PS, abs=0.1 * PS)
+
+
+def test_an_edge_after_a_late_select_is_lost_whatever_its_delay(monkeypatch, tmp_path):
+    result = fake_trial(monkeypatch, tmp_path, 30 * PS, True, False, select_late=True)
+    assert result["delay"] == pytest.approx(HELD_DELAY, abs=0.1 * PS)
+    assert not result["select_ahead"] and not result["follows"]
+    result = fake_trial(monkeypatch, tmp_path, 30 * PS, True, True)
+    assert result["select_ahead"] and result["follows"]
+
+
+def test_select_ahead_reads_selb_at_each_refi_fall():
+    t = np.arange(0, 4e-9, 0.5e-12)
+    cases = np.array([0.5e-9, 2.5e-9])
+    refi = 0.7 - pulses(t, cases + REFI_DELAY, 1e-9)
+    early_then_late = 0.7 - pulses(t, cases + REFI_DELAY + np.array([-10e-12, 4e-12]), 0.5e-9)
+    late_then_early = 0.7 - pulses(t, cases + REFI_DELAY + np.array([4e-12, -10e-12]), 0.5e-9)
+    assert capture.select_ahead(t, early_then_late, refi, cases, 0.35) == [True, False]
+    assert capture.select_ahead(t, late_then_early, refi, cases, 0.35) == [False, True]
+    # the cases may come in either order
+    assert capture.select_ahead(t, early_then_late, refi, cases[::-1], 0.35) == [False, True]
+
+
+def test_select_ahead_refuses_missing_or_garbled_vectors():
+    t = np.arange(0, 2e-9, 0.5e-12)
+    cases = np.array([0.5e-9])
+    refi = 0.7 - pulses(t, cases + REFI_DELAY, 1e-9)
+    selb = 0.7 - pulses(t, cases + REFI_DELAY - 10e-12, 0.5e-9)
+    with pytest.raises(ValueError, match="no refi fall"):
+        capture.select_ahead(t, selb, np.full_like(t, 0.7), cases, 0.35)
+    broken = selb.copy()
+    broken[100] = np.nan
+    with pytest.raises(ValueError):
+        capture.select_ahead(t, broken, refi, cases, 0.35)
+    with pytest.raises(ValueError):
+        capture.select_ahead(t, selb[:-5], refi, cases, 0.35)
+    with pytest.raises(ValueError):
+        capture.select_ahead(t, selb, refi, None, 0.35)
 
 
 def test_a_garbled_or_short_trial_fails(monkeypatch, tmp_path):

@@ -207,15 +207,22 @@ The logic bench on the parameter sets of 92187cc runs 461 cases with two listed 
 
 The loop's 20 ps preset puts the ring fast, on the side where capture is not limited. A ring slower than the early capture limit is not captured on that edge, and the model, which carries the limit, reaches lock in every cold start and relock above. The capture bench (`make capture CORNER=tt`, run for commit 1074874 with the fine bits as repeated cells, transistors, inj_en from a source 45 ps after the reference edge) enabled injection at 8 reference phases with the ring preset 18.2 ps a cycle fast and 18.7 ps slow (band 18, fine 33 and 48). All 16 runs captured on the first enabled reference edge, with no count, div or capture-flag error, and the narrowest p0 pulse was 108.4 ps.
 
-Counter bench (`benches/counter.py`, outside CI, transistors). Each corner's division runs are clocked at that corner's own fastest ring, band 0 rounded up. The runs are on the counter of 863fd73 at tt, ss and ss −40 °C 0.665 V and of 43e805f at ff (8.3 GHz) and at ss with doubled wires (4.1 GHz). These counters predate the p0 tap of c37ae7f and 0022674, whose own figures so far come from a scratch deck (Design failures, "Select switched while p0 was falling at 2 GHz").
+The select is armed only once the counter's tap reads p0 low, and selb is sel inverted, so sel leads selb on both edges. The counter bench's ring runs (`make counter`, `benches/counter.py --ring-only`, outside CI, transistors, on the counter of 26b93fd) put the counter, clocked by p3, into the skew deck at the 4 GHz and the 2 GHz band, with fb at the detector's flip and eight ring cycles a reference, and read three injections each. The hold is the least time from p0's fall through 10% of the supply to the first select edge. The gaps are selb's fall less sel's rise on arming and selb's rise less sel's fall on release.
 
-| Figure | tt | ss | ff | ss −40 °C 0.665 V | ss, 2× wires |
-|---|---|---|---|---|---|
-| selb falling ahead of refi's fall (ps) | 55.4 | 24.8 | 76.7 | 36.4 | 17.3 |
-| Release ahead of fb's next rise (ps) | 43.7 | 21.7 | 58.3 | 30.9 | 10.8 |
-| Wrong counts, start misses, lock errors, sel glitches | 0 | 0 | 0 | 0 | 0 |
+| Figure | tt | ss | ff | ss −40 °C 0.665 V |
+|---|---|---|---|---|
+| selb and sel ahead of refi's fall, 4 GHz (ps) | 47.6, 58.4 | 20.0, 34.7 | 62.5, 70.5 | 30.6, 44.1 |
+| selb and sel ahead of refi's fall, 2 GHz (ps) | 148.0, 158.7 | 127.6, 142.2 | 165.3, 173.1 | 129.3, 142.8 |
+| Hold after p0 is down, 4 and 2 GHz (ps) | 24.3, 16.1 | 42.5, 26.6 | 14.9, 3.3 | 36.2, 26.9 |
+| Arming gap, 4 and 2 GHz (ps) | 10.8, 10.7 | 14.7, 14.6 | 8.0, 7.9 | 13.5, 13.4 |
+| Release gap, 4 and 2 GHz (ps) | 10.6, 10.0 | 14.4, 13.9 | 7.8, 7.1 | 13.0, 12.5 |
+| p0 at the arming edges, highest, 4 and 2 GHz (mV) | 17.0, 36.0 | 10.3, 23.9 | 27.8, 60.7 | 12.4, 24.1 |
+| p0 at the release edges, lowest, 4 and 2 GHz (mV) | 652.6, 535.9 | 639.0, 569.4 | 645.8, 462.7 | 638.1, 558.3 |
+| CPU (s) | 502.7 | 688.5 | 514.5 | 493.8 |
 
-At ff, N = 8, sel rises 8.2 ps after fb has risen again. The release at ss with doubled wires is the thinnest margin of the counter.
+Both select edges come in the right order everywhere, and p0 is below 10% of the supply at every arming edge. The release waits for fb and refi only, so at the 2 GHz band, and at ff at 4 GHz, it comes while p0 is still rising (63 to 86% of the supply at 2 GHz and 88% at ff at 4 GHz); sel falls first there, and the ring branch's pull-up joins the reference branch's before that one leaves (`signoff/pending`, select-release-rising). selb's 20.0 ps lead at ss at 4 GHz is also the early capture margin there.
+
+The counter bench's division, start and lock runs (`benches/counter.py`, outside CI, transistors) clock each corner's division runs at that corner's own fastest ring, band 0 rounded up. On the counters of 863fd73 (tt, ss and ss −40 °C 0.665 V) and 43e805f (ff at 8.3 GHz, ss with doubled wires at 4.1 GHz), before the p0 tap, they gave no wrong count, start miss, lock error or sel glitch, with selb 55.4, 24.8, 76.7 and 36.4 ps ahead of refi and the release 43.7, 21.7, 58.3 and 30.9 ps ahead of fb's next rise.
 
 ### Static skew of the injected edge
 
