@@ -358,3 +358,6 @@ The shared code drivers shortened the fine span by 2.7% at the same band step un
 In the two-core sign-off run of 1c808a9 (transistors) the line bench gave band 0 fine 0 at 6.013, 4.298 and 8.235 GHz, band 127 fine 63 at 1.296, 0.855 and 1.941 GHz, a least overlap of 32.2, 28.9 and 34.1% and a largest fine step of 0.166, 0.224 and 0.113 ps at tt, ss and ff. The model bench on that commit (outside CI) put the 4 GHz code at bands 19, 2 and 43, cold start at 5.156, 4.824 and 5.592 µs, relock at 1.424, 1.312 and 1.500 µs and the gears' bandwidths at 21.5, 20.8 and 20.3 MHz and 0.517, 0.465 and 0.430 MHz (model), with a capture sweep of 0.457, 0.722 and 0.101 ps and no flag error, a table 0.032, 0.069 and 0.023 codes off the top, a skew run of −0.23, −1.35 and +1.16 ps and the early capture clean at 65.56, 30.32 and 42.34 ps (lost at 41.78 ps at ss, and at tt and ff clean up to the band's slowest code) (transistors). The loop at tt locked in 17 cycles from a first deviation of 19.84 ps, with no count or sign error, 1.995 ps of jitter, 49.40% duty, 1.461 mW and an edge delay spread of 0.302 ps, and the model settled in 17 cycles. The offset bench gave +0.72 ps nominal, 4.81 ps worst (seed 2) and 5.48 ps of dj_mismatch, and the logic bench on the refitted sets 461 cases with two listed misses. The whole `.ci/run` took 6,429 s (107.2 minutes, spec step 5,472 s, faults 908 s).
 
 In the two-core sign-off run of 99da39e, after the CPU cuts, the line, divider, parasitics and logic rows and the loop at tt gave the same figures as on 1c808a9. The model bench gave cold start in 5.128, 4.824 and 6.808 µs, relock in 1.416, 1.584 and 1.500 µs, and bandwidths of 21.5, 21.0 and 20.2 MHz and 0.517, 0.470 and 0.427 MHz (model), with a capture sweep of 0.460, 0.733 and 0.101 ps, a table 0.032, 0.069 and 0.023 codes off the top, a skew run of −0.256, −1.410 and +1.134 ps and the early capture clean at 65.56, 30.32 and 42.34 ps (lost at 41.78 ps at ss) (transistors). The offset bench gave a worst skew of 4.775 ps (seed 2) and 5.479 ps of dj_mismatch, and the logic bench 461 cases with its two listed misses and 24.9 ps of least capture margin. Against the run of 1c808a9, the decks that did not change (the line bench, the loop's preset, settling and jitter runs, the model's early trials, the divider and the parasitics) took 5,326 s of CPU against 5,969 s, about 11% less, though the divider took 10% more, so part of the saving was the machine.
+
+## Capture flag against an edge set by a late select
+With the select armed from p0's tap, selb leads refi by 47 ps at tt at 4 GHz instead of 66 ps, and the model bench's bisection of the early capture limit, which runs up to the band's slowest code, tried references 49.4 and 53.6 ps early. There selb fell a few ps after refi, so p0 rose on the select's edge, 2.95 and 5.99 ps later than the held edge, and the capture flag read a miss. The edge test allows a tenth of the early amount either way (6.2 and 6.7 ps there), because a captured edge moves a little with the ring's phase, so it called both trials clean and the row capture_flag counted two errors (model bench at tt on 26b93fd, transistors, outside CI). A captured edge comes earlier as the reference comes earlier (−0.058 ps a ps in the same bench's sweep), where these came later. The capture decks now also record selb and refi at the mux, and a case or trial follows its reference only where selb was already low when refi fell, since the reference branch pulls p0 up only with both low.
