@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation (DR-1 to DR-13), a second reading of the plan found DR-14 to DR-18, the first loop was reviewed as netlists and runs (DR-19 to DR-25), the plan for the remaining work was read once more (DR-26 to DR-30), the calibrated loop was reviewed as netlists, RTL, parameter sets and runs (DR-31 to DR-35), and the design after the real loads was reviewed with the capture deck probed (DR-36 to DR-40). Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where that test or run is not built yet, the row says so, and the item stands in ``signoff/pending``. DR-21, DR-22 and DR-28 were taken together with one re-size of the line. DR-24 and DR-29 are covered by ``make wireload`` and ``doc/wireload.md``.
+The plan was reviewed before design work by reading and hand calculation (DR-1 to DR-13), a second reading of the plan found DR-14 to DR-18, the first loop was reviewed as netlists and runs (DR-19 to DR-25), the plan for the remaining work was read once more (DR-26 to DR-30), the calibrated loop was reviewed as netlists, RTL, parameter sets and runs (DR-31 to DR-35), and the design after the real loads was reviewed with the capture deck probed (DR-36 to DR-40). The design after the injection re-size was reviewed with the loop deck probed at cases the project had not run (DR-41 to DR-44), and for loss of capture and mode changes (DR-45 to DR-49); of these, DR-42 and DR-44 are taken here, and the others stand in ``signoff/pending``. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where that test or run is not built yet, the row says so, and the item stands in ``signoff/pending``. DR-21, DR-22 and DR-28 were taken together with one re-size of the line. DR-24 and DR-29 are covered by ``make wireload`` and ``doc/wireload.md``.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,13 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
      - medium
      - Every guess table lookup stops with a message naming the corner and the missing figure, and the crossings have their guesses.
      - ``tests/test_loop.py`` and ``tests/test_counter.py`` (the plain message). Counter bench and capture sweep at ss −40 °C 0.665 V on db6e2b1, recorded in ``doc/wireload.md`` (outside CI): selb 36.4 ps before refi, release 30.9 ps before fb, no count, start or lock error, capture sweep 0.95 ps with no flag error. The rest of the wire-load run has not been made on the product's circuits (``wireload-rerun``).
+   * - DR-42
+     - The skew deck, from which the model takes the detector's zero, raised a stand-in select a quarter period before ref_in, where the counter switches selb about 25 ps before refi at ss, and the mux's reference branch remembers how recently its select switched (3.1 ps at ss, 0.6 ps at tt), so the ss loop's zero lay early of the skew run.
+     - high
+     - The skew deck takes sel and selb from the counter itself, clocked by p3 as in the top, at eight ring cycles a reference period, and prints the select's lead beside the skew. The model, the loop bench's skew run and ``make skew`` take that run. The offset bench's twenty seeds keep a stand-in select in CI for its CPU (``signoff/pending``, offset-select).
+     - ``tests/test_skew.py`` (the counter's stimulus, the stand-in's, the select's edges and figures). The model bench's skew run at tt, ss and ff in CI prints the select's lead (selb 46.7, 20.0 and 61.6 ps ahead of refi, model bench on 26b93fd outside CI), and the loop bench's model takes its zero from the loop's own counter-driven skew run (row model_agreement at tt).
+   * - DR-44
+     - At ff below 4 GHz and at tt at 2 GHz the counter switched the select while p0 was falling, with selb ahead of sel, so for a few ps neither branch pulled p0 down and the ring's last cycle before each injection came out about 11 ps long; the loop settled 12 to 20 ps away from the skew run's zero, and the loop bench still reported lock.
+     - high
+     - The arming waits for the counter's own tap on p0, sel holds that term once high, and selb is sel inverted, so sel leads selb on both edges (``doc/failures.md``). The loop bench reads the ring's last cycle before each injection on clk_out's falls and the settled deviation against the skew run's zero, and judges lock by both (within 1 ps and 5 ps).
+     - ``tests/test_measure.py`` and ``tests/test_loop.py`` (the last cycle on the falls, the zero distance, the lock rule). Counter bench ring runs (``make counter``, outside CI, transistors, on 26b93fd) at tt, ss, ff and ss −40 °C 0.665 V at the 4 and 2 GHz bands: arming gaps 7.9 to 14.7 ps, release gaps 7.1 to 14.4 ps, p0 below 10% of the supply at every arming edge (hold 3.3 ps at ff at 2 GHz), but still rising at the release at 2 GHz (``signoff/pending``, select-release-rising). Loop bench outside CI on 26b93fd (transistors), as corner and N: ss 16, tt 8, ff 8, 12 and 16 locked in 15, 25, 24, 20 and 15 cycles with no move away from lock, the ring's last cycle before the injection within 0.21 ps of the others, the settled deviation within 2.8 ps of the skew run's zero, dj 7.10, 2.43, 4.84, 4.08 and 3.73 ps, and the model within 13.3% (tt, N = 8: dj 20.4 ps and 17.3 ps of last-cycle excess on c37ae7f).
