@@ -143,65 +143,50 @@ With threshold mismatch (10 mV sigma, 20 seeds, band 0 at tt, transistors, outsi
 
 ### Loop
 
-Loop bench at N = 16, transistors, with the model where named. The tt column is the sign-off run of 4a6afe1 on eight cores except where a cell names another run. The ss and ff columns are `benches/loop.py` on 7e1bd1b and the ss, 2× column on da64fc6, all outside CI on the band bank behind transmission gates before the shared code drivers (da64fc6's logic hands over at a code and a half).
+Loop bench (`benches/loop.py`), transistors with the RTL in d_cosim, the model where named, outside CI on 26b93fd with the counter's p0-armed select and the counter-driven skew run. The tt column at N = 16 is the run that CI repeats. A cycle counts as locked when its injected-cycle deviation lies within 5 ps of the mean over intervals 31 to 40, the ring's last cycle before the injection (read on clk_out's falls) lies within 1 ps of its other cycles, and the settled deviation lies within 5 ps of the skew run's zero.
 
-| Figure | tt | ss | ff | ss, 2× wires | Limit |
-|---|---|---|---|---|---|
-| Preset band, fine; free ring a reference cycle fast (ps) | 19, 28; +20.77 (7e1bd1b) | 2, 45; +20.85 | 44, 7; +19.86 | 0, 27; +19.09 | |
-| First injected deviation (ps) | 19.52 | 20.00 | 19.74 | 18.08 | 20 ± 2 (preset) |
-| Reference cycles to lock | 17 | 20 (model 15) | 16 (model 18) | 30 (model 26) | at most 30 |
-| Intervals whose edge count is not 16 | 0 | 0 | 0 | 0 | 0 |
-| Code moves away from lock while the error exceeds 5 ps | 0 | 3 | 0 | 7 | 0 |
-| Captures missed (settling run, jitter run) | 0, 0 (7e1bd1b) | 0, 0 | 0, 0 | 0, 0 | |
-| Deterministic jitter in lock, pp (ps) | 4.11 | 5.91 | 5.31 | 18.79 | at most 10 (stretch 6) |
-| Duty cycle (%) | 49.39 | 49.28 | 49.35 | 49.37 | 45 to 55 (stretch) |
-| Settling difference, model against transistors (%) | 11.8 | 25 | 12.5 | 13.3 | at most 20 |
-| Spread of the injected edge's delay after ref_in (ps) | 0.313 | 0.39 | 0.34 | 0.38 | at most 1 (project's own row) |
-| Static skew at the loop's band (ps, skew run) | −0.191 (two-core sign-off run of 99da39e) | −1.67 | +1.49 | −13.29 | within 1.5 |
-| d_cosim "time is behind" reports, largest gap (ps) | 6, 0.332 (7e1bd1b) | 6, 0.207 | 25, 0.591 | 15, 0.460 | under the decision margin (125.7, 172.8, 96.8 and 198.6 ps) |
-| Settling run: cap (ps), points, CPU (s) | 2.5, 71,603, 1,267.4 (99da39e) | 2.5, 71,615, 1,141.0 | 2.5, 71,634, 1,258.9 | 2.5, 71,621, 1,189.6 | |
-| Jitter run: cap (ps), CPU (s) | 1.25, 803.5 (99da39e) | 1.25, 705.7 | 1.25, 759.8 | 1.25, 678.3 | |
-| Preset table and skew run CPU (s) | 186.7, 69.4 (99da39e) | 186.9, 138.5 | 216.1, 145.9 | 293.3, 198.4 | |
+| Figure | tt, N = 16 | ss, N = 16 | ff, N = 16 | tt, N = 8 | ff, N = 8 | ff, N = 12 | Limit (N = 16) |
+|---|---|---|---|---|---|---|---|
+| Preset band, fine | 19, 28 | 2, 47 | 43, 33 | 72, 16 | 123, 33 | 70, 27 | |
+| First injected deviation (ps) | 19.30 | 18.78 | 18.89 | 19.85 | 19.51 | 19.26 | 20 ± 2 (preset) |
+| Reference cycles to lock (model) | 15 (15) | 15 (17) | 15 (15) | 25 (23) | 24 (23) | 20 (18) | at most 30 |
+| Wrong edge counts, code moves away from lock | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| Ring's last cycle before the injection, against the others (ps) | +0.03 | −0.06 | +0.04 | −0.05 | −0.21 | +0.02 | within 1 (project's own) |
+| Settled deviation less the skew run's zero (ps) | +0.39 | +2.77 | +0.05 | −1.09 | −0.99 | −1.00 | within 5 (project's own) |
+| Static skew at the loop's band (ps, skew run) | −0.052 | −4.563 | +2.003 | +0.268 | +4.009 | +2.250 | |
+| selb ahead of refi's fall in the skew run (ps) | 46.7 | 19.9 | 61.6 | 146.2 | 164.8 | 93.3 | |
+| Deterministic jitter in lock, pp (ps) | 4.14 | 7.10 | 3.73 | 2.43 | 4.84 | 4.08 | at most 10 (stretch 6) |
+| Duty cycle (%) | 49.65 | 49.56 | 49.45 | 49.53 | 49.25 | 49.37 | 45 to 55 (stretch) |
+| Settling difference, model against transistors (%) | 0 | 13.3 | 0 | 8 | 4.2 | 10 | at most 20 |
+| Spread of the injected edge's delay after ref_in (ps) | 0.322 | 0.117 | 0.314 | 0.227 | 0.479 | 0.390 | at most 1 (project's own) |
+| Power (mW) | 1.530 | 1.172 | 2.284 | 1.357 | 2.110 | 2.169 | at most 6 at tt |
+| d_cosim "time is behind" reports, largest gap (ps) | 5, 0.076 | 1, 0.049 | 20, 0.596 | 0, 0 | 0, 0 | 24, 0.375 | under the decision margin |
+| CPU (s): settling, jitter, table, skew run | 986, 603, 248, 287 | 925, 584, 233, 291 | 1,005, 674, 265, 306 | 884, 362, 554, 519 | 934, 362, 534, 547 | 969, 536, 379, 375 | |
 
-At ss the slow gear takes over at 121 ns and dithers between codes 57 and 58, where the injected deviation is −4.9 to −7.7 ps, so the detector's zero in the loop lies about 4.6 ps early of the skew run's −1.67 ps. The model takes the skew run's figure and settles five cycles sooner. At ss with doubled wires the static skew of −13.3 ps puts the lock point 15 ps off zero deviation, so the loop is judged against a point it does not hold (`signoff/pending`, wireload-skew). At ff the first injected cycle is 0.12 ps short of the whole top's free run at the preset code, the offset that DR-35 names. With every wire doubled on the bottom-plate line of de6833a (`make wireload`, outside CI) the loop at tt made 5 code updates away from lock and gave 9.73 ps of deterministic jitter.
-
-At N = 8 (2.0 GHz) the only run is `benches/loop.py --ratio 8` at tt, outside CI on the benches, circuits and logic of commit 3c6df47, before the re-size for the device parasitics (transistors, the model where named):
-
-| Figure | tt, N = 8 | Limit of the N = 16 row |
-|---|---|---|
-| Preset band, fine; free ring a reference cycle fast (ps) | 66, 11; +20.27 | |
-| First injected deviation (ps) | 20.04 | 20 ± 2 |
-| Reference cycles to lock | 22 (model 20, settling difference 9.1%) | at most 30 |
-| Intervals whose edge count is not 8, code moves away from lock | 0, 0 | 0, 0 |
-| Deterministic jitter in lock, pp (ps) | 4.21 | at most 10 |
-| Duty cycle (%) | 49.63 | 45 to 55 (stretch) |
-| Static skew at band 66 (ps, skew run) | +0.06 | within 1.5 |
-| d_cosim reports, largest gap (ps) | 24, 0.790 | under the 48.8 ps margin |
-| CPU (s) | settling at 2.5 ps 1,533.5 (71,629 points), jitter at 2.5 ps 548.9 (200 points a 2 GHz cycle, 24,786 points), table 689.7, skew run 82.9 | |
-| Wall time (s) | 2,859 | |
-
-Judged by the limits of the N = 16 rows, this run meets lock, count, correction sign and jitter at 2.0 GHz at tt.
+The same bench on the counter of c37ae7f, before the p0-armed select, gave at tt, N = 8, a last cycle 17.3 ps long, the settled deviation 19.7 ps from the skew run's zero, 6 code moves away from lock and 20.4 ps of dj, and no lock by this rule (Design failures, "Select switched while p0 was falling at 2 GHz"). The loop at ss with doubled wires was last run on da64fc6 (`signoff/pending`, wireload-skew).
 
 ### Start-up, relock and tracking
 
-Model bench, outside CI on 92187cc, whose circuits 4a6afe1 carries. Cold start, relock and the bandwidths come from the model, fitted at each corner from the bench's own transistor runs, with the RTL in Icarus. The other rows are transistor runs of the whole top. The parameter sets in `tests/cases` are those of this run.
+Model bench (`benches/model_bench.py --write`), outside CI on 60ac846, whose circuits are those of 26b93fd. Cold start, relock and the bandwidths come from the model, fitted at each corner from the bench's own transistor runs, with the RTL in Icarus. The other rows are transistor runs of the whole top. The parameter sets in `tests/cases` are those of this run.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Cold start, worst of 9 ratios by 8 phases (µs, model) | 5.128 | 4.764 | 6.788 | at most 10 |
-| Relock, worst of 4 changes of N by 8 phases (µs, model) | 1.404 | 1.608 | 1.480 | at most 2 |
-| Fast-gear bandwidth (MHz, model) | 21.3 | 21.9 | 20.9 | at most 25 |
-| Slow-gear bandwidth (MHz, model) | 0.499 | 0.501 | 0.461 | at most 1 |
-| 4 GHz band | 19 | 2 | 43 | |
-| Table against the top's free run at the 4 GHz code (fine codes) | 0.022 | 0.057 | 0.012 | at most 0.5 (project's own row) |
-| Static skew at the 4 GHz band (ps, skew run) | −0.324 | −1.469 | +1.068 | |
-| Capture sweep, largest distance from the held delay (ps) | 0.458 | 0.729 | 0.104 | at most 1 (project's own row) |
+| Cold start, worst of 9 ratios by 8 phases (µs, model) | 5.116 | 4.860 | 5.740 | at most 10 |
+| Relock, worst of 4 changes of N by 8 phases (µs, model) | 1.516 | 1.668 | 1.564 | at most 2 |
+| Fast-gear bandwidth (MHz, model) | 21.3 | 24.2 | 21.5 | at most 25 |
+| Slow-gear bandwidth (MHz, model) | 0.512 | 0.468 | 0.441 | at most 1 |
+| Table against the top's free run at the 4 GHz code (fine codes) | 0.037 | 0.032 | 0.043 | at most 0.5 (project's own row) |
+| Static skew at the 4 GHz band (ps, counter-driven skew run) | −0.089 | −4.468 | +2.029 | |
+| selb and sel ahead of refi's fall in that run (ps) | 46.7, 57.4 | 20.0, 34.7 | 61.6, 69.6 | |
+| Capture sweep, largest distance from the held delay (ps) | 0.578 | 0.191 | 0.241 | at most 1 (project's own row) |
 | Capture flag errors | 0 | 0 | 0 | 0 (project's own row) |
-| Early capture limit, largest clean trial (ps) | 63.94 | 35.75 (lost at 50.30) | 51.78 | |
+| Early capture limit, largest clean trial (ps) | 34.56 (lost at 49.37) | 18.94 (the band's slowest code) | 29.06 (the band's slowest code) | |
+| Fine step at the 4 GHz band (ps) | 0.131 | 0.148 | 0.101 | |
+| CPU (s) | 1,206 | 946 | 1,139 | |
 
-The fine step at the 4 GHz band was last recorded on the model bench runs of 9b4fca9 (transmission-gate bank, before the shared code drivers): 0.124 ps at band 19 at tt, 0.146 ps at band 3 at ss and 0.095 ps at band 44 at ff. At ss −40 °C 0.665 V (`tools/wireload.py --only counter model --corners ss_cold` on db6e2b1, outside CI, transistors) the capture sweep kept the injected edge within 0.95 ps of the held edge's delay with no flag error, and every early trial was clean up to the 4 GHz band's slowest code (at least 34.96 ps). The sweep's 0.95 ps there, at the reference 10 ps early, is the thinnest capture margin of the four corners. The model figures of that run are in `doc/wireload.md`.
+A case or trial counts as captured only where selb was already low at the mux when refi fell (Design failures, "Capture flag against an edge set by a late select"). At ss −40 °C 0.665 V (`tools/wireload.py --only counter model --corners ss_cold` on db6e2b1, outside CI, transistors, before the p0-armed select) the capture sweep kept the injected edge within 0.95 ps of the held edge's delay with no flag error.
 
-The logic bench on the parameter sets of 92187cc runs 461 cases with two listed misses (`signoff/pending`, logic-drift-ndiv-tt and logic-rails-ss) and 30.9 ps of least capture margin after a band step (RTL in Icarus against the model). No output is unknown after reset (logic bench on the logic of d42ed58, outside CI).
+The logic bench on these parameter sets runs 461 cases with two listed misses (`signoff/pending`, logic-drift-ndiv-tt and logic-rails-ss), no missed injection and 7.8 ps of least capture margin after a band step (RTL in Icarus against the model, run outside CI on 964bb2b's sets). No output is unknown after reset.
 
 ### Capture and select timing
 
@@ -222,7 +207,7 @@ The select is armed only once the counter's tap reads p0 low, and selb is sel in
 
 Both select edges come in the right order everywhere, and p0 is below 10% of the supply at every arming edge. The release waits for fb and refi only, so at the 2 GHz band, and at ff at 4 GHz, it comes while p0 is still rising (63 to 86% of the supply at 2 GHz and 88% at ff at 4 GHz); sel falls first there, and the ring branch's pull-up joins the reference branch's before that one leaves (`signoff/pending`, select-release-rising). selb's 20.0 ps lead at ss at 4 GHz is also the early capture margin there.
 
-The counter bench's division, start and lock runs (`benches/counter.py`, outside CI, transistors) clock each corner's division runs at that corner's own fastest ring, band 0 rounded up. On the counters of 863fd73 (tt, ss and ss −40 °C 0.665 V) and 43e805f (ff at 8.3 GHz, ss with doubled wires at 4.1 GHz), before the p0 tap, they gave no wrong count, start miss, lock error or sel glitch, with selb 55.4, 24.8, 76.7 and 36.4 ps ahead of refi and the release 43.7, 21.7, 58.3 and 30.9 ps ahead of fb's next rise.
+The counter bench's division, start and lock runs (`benches/counter.py`, outside CI, transistors) clock each corner's division runs at that corner's own fastest ring, band 0 rounded up. On the counters of 863fd73 (tt, ss and ss −40 °C 0.665 V) and 43e805f (ff at 8.3 GHz, ss with doubled wires at 4.1 GHz), before the p0 tap, they gave no wrong count, start miss, lock error or sel glitch, with selb 55.4, 24.8, 76.7 and 36.4 ps ahead of refi and the release 43.7, 21.7, 58.3 and 30.9 ps ahead of fb's next rise. On the counter of 26b93fd at ss (outside CI, transistors, 4.4 GHz division clock) they give no wrong count, start miss, lock error or sel glitch, but in the lock run with refi 20 ps ahead of fb's own fall selb leads refi by only 4.5 ps, and the release comes 8.2 ps ahead of fb's next rise (`signoff/pending`, early-capture-ss). The other corners were not rerun.
 
 ### Static skew of the injected edge
 
