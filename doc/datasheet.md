@@ -265,7 +265,7 @@ The limit is 6 mW at tt.
 | Random jitter (rj) | The noise bench is not built, so random jitter has no figure |
 | Route, setup and hold of the logic | The OpenROAD flow script for the logic is not built |
 | Layout | None, so no figure is extracted and the layout fault has no run |
-| Lock, count, correction sign, jitter, model agreement and edge delay at ss and ff | The loop runs at tt alone in CI, since the two-run form of DR-33 is not built. Outside CI at ss, correction_sign (3) and model_agreement (25%) miss |
+| Lock, count, correction sign, jitter, model agreement and edge delay at ss and ff | The loop runs at tt alone in CI, since the two-run form of DR-33 is not built. Outside CI on 26b93fd every one of these rows is met at ss and ff |
 | Fine step under mismatch | Outside CI for its CPU |
 | Static skew | Misses 1.5 ps at ss at both bands, at ff at the 2 GHz band and at ss −40 °C (skew-static, detector-skew-ss-cold), and with doubled wires (wireload-skew) |
 | Whole wire-load run | Not made on the product's circuits (wireload-rerun) |
@@ -275,6 +275,10 @@ The limit is 6 mW at tt.
 | Jitter run in the slow gear | Not built, the jitter run starts in the automatic gear (DR-34) |
 | First-deviation check | Not built, and the cause of the first-cycle offset is not found (DR-35) |
 | Logic bench | Two listed misses, the tt drift case with an NDIV write and the ss rail case |
+| Offset seeds with the counter's own select | The seeds run on a stand-in select in CI for its CPU (offset-select) |
+| Select release at 2 GHz | Comes while p0 is still rising, in the right order (select-release-rising) |
+| Early capture at ss | selb leads refi by 20.0 ps at 4 GHz, which the capture limit and the logic bench's margin follow (early-capture-ss) |
+| Review items DR-41, DR-43 and DR-45 to DR-49 | Reference path scaling, the band-step kick, and the loss of capture and mode changes are not built |
 | make pnr, noise and datasheet | Not built |
 
 ## How the figures were obtained
