@@ -22,34 +22,34 @@ kolmad is a multiplying DLL for the PHY of a wide stacked-memory interface. It m
 
 | Row (limit) | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|
-| Highest frequency, band 0 fine 0 (GHz, at least 4) | 6.027 | 4.205 | 8.437 | line | transistors |
-| Lowest frequency, band 127 fine 63 (GHz, at most 2) | 1.201 | 0.767 | 1.885 | line | transistors |
-| Least band overlap (%, at least 15) | 28.0 | 22.1 | 34.4 | line | transistors |
-| Band steps, largest over smallest (at most 1.5, own row) | 1.32 | 1.33 | 1.31 | line | transistors |
-| Largest fine step (ps, at most 0.3) | 0.170 | 0.236 | 0.135 | line | transistors |
+| Highest frequency, band 0 fine 0 (GHz, at least 4) | 6.013 | 4.298 | 8.235 | line | transistors |
+| Lowest frequency, band 127 fine 63 (GHz, at most 2) | 1.296 | 0.855 | 1.940 | line | transistors |
+| Least band overlap (%, at least 15) | 38.5 | 33.4 | 43.0 | line | transistors |
+| Band steps, largest over smallest (at most 1.5, own row) | 1.41 | 1.45 | 1.36 | line | transistors |
+| Largest fine step (ps, at most 0.3) | 0.169 | 0.225 | 0.138 | line | transistors |
 | Fine reversals (0) | 0 | 0 | 0 | line | transistors |
 | Cells against the kit's extracted cells (%, at most 10, own row) | 7.1 | 7.5 | 6.8 | parasitics | transistors |
-| Largest fine step, 20 mismatch seeds (ps, at most 0.3) | 0.107 (outside CI) | | | mismatch | transistors |
-| Fine reversals, 20 mismatch seeds (0) | 0 (outside CI) | | | mismatch | transistors |
-| Cycles to lock at N = 16 (at most 30) | 17 | 10 (outside CI; first injected cycle 17.31 ps against 20 ± 2) | 18 (outside CI) | loop | transistors |
+| Cycles to lock at N = 16 (at most 30) | 15 | 15 (outside CI) | 15 (outside CI) | loop | transistors |
 | Intervals with a wrong edge count (0) | 0 | 0 (outside CI) | 0 (outside CI) | loop | transistors |
 | Code moves away from lock above 5 ps (0) | 0 | 0 (outside CI) | 0 (outside CI) | loop | transistors |
-| Deterministic jitter in lock, pp (ps, at most 10) | 2.56 | 8.78 (outside CI) | 4.70 (outside CI) | loop | transistors |
-| Duty cycle (%, 45 to 55, stretch) | 49.6 | 49.5 (outside CI) | 49.5 (outside CI) | loop | transistors |
-| Power at 4 GHz (mW, at most 6) | 1.492 | | | loop | transistors |
-| Settling, model against transistors (%, at most 20) | 11.8 | 40 (outside CI) | 0 (outside CI) | loop | model and transistors |
-| DJ with the worst of 20 offset seeds (ps, at most 10) | 5.71 | | | offset | model from transistor skews |
-| Cold start (µs, at most 10) | 6.252 | 5.764 | 7.796 | model | model |
-| Relock after a change of N (µs, at most 2) | 1.700 | 1.892 | 1.776 | model | model |
-| Fast-gear bandwidth (MHz, at most 25) | 21.1 | 21.0 | 20.9 | model | model |
-| Slow-gear bandwidth (MHz, at most 1) | 0.450 | 0.472 | 0.470 | model | model |
+| Deterministic jitter in lock, pp (ps, at most 10) | 4.14 | 7.10 (outside CI) | 3.73 (outside CI) | loop | transistors |
+| Duty cycle (%, 45 to 55, stretch) | 49.6 | 49.6 (outside CI) | 49.5 (outside CI) | loop | transistors |
+| Power at 4 GHz (mW, at most 6) | 1.530 | | | loop | transistors |
+| Settling, model against transistors (%, at most 20) | 0 | 13.3 (outside CI) | 0 (outside CI) | loop | model and transistors |
+| DJ with the worst of 20 offset seeds (ps, at most 10) | 7.10 | | | offset | model from transistor skews |
+| Cold start (µs, at most 10) | 5.116 | 4.860 | 5.740 | model | model |
+| Relock after a change of N (µs, at most 2) | 1.516 | 1.668 | 1.564 | model | model |
+| Fast-gear bandwidth (MHz, at most 25) | 21.3 | 24.2 | 21.5 | model | model |
+| Slow-gear bandwidth (MHz, at most 1) | 0.512 | 0.468 | 0.441 | model | model |
+| Capture sweep spread (ps, at most 1, own row), flag errors (0) | 0.578, 0 | 0.191, 0 | 0.241, 0 | model | transistors |
 | Logic bench failures, unknown outputs after reset (0, 0) | 0, 0 (2 listed misses) | | | logic | RTL in Icarus |
 | Divided intervals with a wrong count at the fastest ring (0) | 0 | 0 | 0 | divider | transistors |
+| Largest fine step and reversals, 20 mismatch seeds | not in CI (`signoff/pending`) | | | mismatch | transistors |
 | Random jitter, route, setup and hold | not built | | | | |
 
-Every figure is pre-layout. Every column not marked outside CI comes from `.ci/run` on a clean clone of commit de6833a, confined to two cores (`taskset -c 0,1`) with an empty HOME: SIGNOFF OPEN in 4,010 s (66.8 minutes) of wall time. "Transistors" means the schematic in ngspice, with the device parasitics and wires of the re-size; "model" means the loop model of `model/`, fitted at that corner from the model bench's own transistor runs, with the RTL in Icarus. The loop bench runs at tt alone in CI. Its ss and ff columns and the mismatch figures come from `make wireload` on the same commit, outside CI (`doc/wireload.md`), and the loop rows at ss and ff stay open in `signoff/pending`. `doc/wireload.md` also gives every row at twice the wires and at the crossings.
+Every figure is pre-layout. Every column not marked outside CI comes from the sign-off run of `.ci/run` on a clean clone of commit 964bb2b, confined to two cores (`taskset -c 0,1`) with an empty HOME: SIGNOFF OPEN in 4,475 s (74.6 minutes) of wall time, with every open item in `signoff/pending`. "Transistors" means the schematic in ngspice, with the device parasitics and wires; "model" means the loop model of `model/`, fitted at that corner from the model bench's own transistor runs, with the RTL in Icarus. The loop bench runs at tt alone in CI. Its ss and ff columns come from `benches/loop.py` outside CI on commit 26b93fd, which has the same circuits, and the loop rows at ss and ff stay open in `signoff/pending` until they run in CI. The offset row takes the seeds on a stand-in select in CI; with the counter's own select, outside CI, it gives 7.10 ps as well (`doc/datasheet.md`).
 
-Every cell carries lumped device parasitics by fins and by net, fitted to the kit's extracted cells (`make parasitics`, row `cell_parasitics`), and every long net carries its wire from `doc/floorplan.md` in the block that drives it. The line, mux, reference buffer and counter were re-sized once for both. The counter is clocked from p3, two ring stages ahead of p0, so that sel rises well ahead of fb with the slower gates (`doc/failures.md`).
+Every cell carries lumped device parasitics by fins and by net, fitted to the kit's extracted cells (`make parasitics`, row `cell_parasitics`), and every long net carries its wire from `doc/floorplan.md` in the block that drives it. The counter is clocked from p3, two ring stages ahead of p0, and arms the select only once its own tap reads p0 low, with selb taken from sel so that sel leads selb on both edges (`doc/failures.md`).
 
 `doc/datasheet.md` gives every figure with its run and each bench's CPU, and `signoff/pending` lists every row that is not met or not built yet.
 

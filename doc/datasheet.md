@@ -99,20 +99,18 @@ Limits marked as the project's own rows are ours, and the others come from the s
 
 ### Range and resolution
 
-Line bench, transistors. The sign-off run of 4a6afe1 is `.ci/run` on a clean clone of that commit on eight cores.
+Line bench, transistors, in the two-core sign-off run of 964bb2b, where the fine bank's line resistors take the corners' rspread (1.0, 1.15 and 0.85).
 
-| Figure | tt | ss | ff | Limit | Run |
-|---|---|---|---|---|---|
-| Band 0 fine 0 (GHz) | 6.013 | 4.298 | 8.235 | at least 4.0 | sign-off run of 4a6afe1 |
-| Band 127 fine 63 (GHz) | 1.296 | 0.855 | 1.940 | at most 2.0 | sign-off run of 4a6afe1 |
-| Least band overlap (%) | 38.5 | 32.9 | 43.9 | at least 15 | sign-off run of 4a6afe1 |
-| Largest fine step (ps) | 0.169 | 0.225 | 0.130 | at most 0.3 | sign-off run of 4a6afe1 |
-| Band step spread, largest over smallest | 1.40 | 1.45 | 1.34 | at most 1.5 (project's own row) | two-core sign-off run of 1c808a9 |
-| Smallest fine step (ps) | 0.089 | 0.127 | 0.061 | | df4f708 |
-| Band steps, largest and smallest (ps) | 5.34, 3.82 | 8.39, 5.79 | 3.39, 2.54 | | df4f708 |
-| Fine codes that reverse | 0 | 0 | 0 | 0 | df4f708 |
-
-The runs of df4f708 (`signoff sim signoff/kolmad.toml line`, outside CI) are on the band bank behind transmission gates before the shared code drivers, and the run of 1c808a9 on the shared code drivers before the fine bank's line resistors.
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Band 0 fine 0 (GHz) | 6.013 | 4.298 | 8.235 | at least 4.0 |
+| Band 127 fine 63 (GHz) | 1.296 | 0.855 | 1.940 | at most 2.0 |
+| Least band overlap (%) | 38.5 | 33.4 | 43.0 | at least 15 |
+| Largest fine step (ps) | 0.169 | 0.225 | 0.138 | at most 0.3 |
+| Band step spread, largest over smallest | 1.41 | 1.45 | 1.36 | at most 1.5 (project's own row) |
+| Smallest fine step (ps) | 0.092 | 0.135 | 0.039 | |
+| Band steps, largest and smallest (ps) | 5.35, 3.80 | 8.39, 5.79 | 3.45, 2.54 | |
+| Fine codes that reverse | 0 | 0 | 0 | 0 |
 
 With every wire doubled (`benches/line.py`, outside CI, transistors):
 
@@ -225,14 +223,17 @@ The limit is 1.5 ps either way, so ss at both bands and ff at the 2 GHz band mis
 
 The offset bench gives every transistor of the injection path its own threshold offset (10 mV sigma, seeds 1 to 20) and measures each seed's static skew at the 4 GHz band. The model adds the worst seed's skew to the loop's dither for dj_mismatch (transistors for the skew, the model for the jitter).
 
-| Figure | tt | Limit | Run |
+| Figure | Stand-in select, in CI | Counter's own select, outside CI | Limit |
 |---|---|---|---|
-| Nominal skew (ps) | +0.691 | | two-core sign-off run of 99da39e |
-| Worst skew of 20 seeds (ps) | 4.758 (seed 2) | | sign-off run of 4a6afe1 |
-| Sigma over the 20 seeds (ps) | 1.36 | | two-core sign-off run of de6833a |
-| Deterministic jitter with the worst seed's skew, dj_mismatch (ps) | 5.061 | at most 10 | sign-off run of 4a6afe1 |
+| Nominal skew (ps) | +2.105 | +1.063 (selb 47.3 ps ahead of refi) | |
+| Worst skew of 20 seeds (ps) | 6.224 (seed 2) | 5.218 (seed 2) | |
+| Sigma over the 20 seeds (ps) | 1.668 | 1.686 | |
+| Deterministic jitter with the worst seed's skew, dj_mismatch (ps) | 7.096 | 7.096 | at most 10 |
+| CPU (s) | 328.7 | 2,252.3 | |
 
-The sign-off run plants four faults, each a patch applied to a copy. In the two-core sign-off run of 99da39e `tests/faults/refi_driver.patch` moved dj_mismatch to 26.2 ps, while `tests/faults/saff_tail.patch` (the detector's tail at two fins) gave 5.82 ps and is not caught (`signoff/pending`, kolmad:faults:saff_tail). A wrong bit in the counter's wrap logic (`tests/faults/wrap_bit.patch`) gave 11 intervals with a wrong count at tt in the divider bench.
+Both columns are at tt, transistors for the skew and the model for the jitter. The CI column is the two-core sign-off run of 964bb2b, where the seeds take the counter's select drivers behind a source with sel a quarter ring period before ref_in, in a reference of three ring cycles, because the counter-driven seeds cost seven times the CPU and the bench runs three times in CI (`signoff/pending`, offset-select). The other column is `make offset` on the circuits of 26b93fd.
+
+The sign-off run plants four faults, each a patch applied to a copy. In the two-core sign-off run of 964bb2b `tests/faults/refi_driver.patch` moved dj_mismatch to 27.44 ps, while `tests/faults/saff_tail.patch` (the detector's tail at two fins) gave 5.06 ps and is not caught (`signoff/pending`, kolmad:faults:saff_tail). A wrong bit in the counter's wrap logic (`tests/faults/wrap_bit.patch`) gave 9 intervals with a wrong count at each corner in the divider bench, and `tests/faults/ndiv_low_bits.patch` three logic bench failures.
 
 ### Power
 
@@ -297,19 +298,20 @@ Every bench is a plain ngspice deck under `benches/` with a script that writes t
 
 | Bench | What it runs | Corners | CPU a corner (s) |
 |---|---|---|---|
-| line | the ring with every tap of the top, 84 settings in 3 runs, caps 2.4 to 12 ps (51,948, 61,732 and 45,587 points) | tt, ss, ff | 426.7, 479.7, 362.8 |
-| loop | preset table (186.7 s) and skew run (69.4 s) of the whole top, settling run at 2.5 ps (1,267.4 s, 71,603 points), jitter run at 1.25 ps (803.5 s, 49,345 points) | tt | 2,327.0 (wall 2,450.9) |
-| model | line table at the line bench's caps with the 4 GHz band on the whole top (280.0, 267.0, 299.6 s), skew run (80.8, 131.2, 165.7 s), capture sweep (408.5, 480.1, 536.6 s) and early capture trials (473.1, 562.4, 410.6 s), then the RTL against the fitted model | tt, ss, ff | 1,242.3, 1,440.6, 1,412.5 |
-| offset | skew of the injection path over 20 seeds, two workers | tt | 430.0 |
-| divider | counter clocked at the corner's fastest ring, N = 16 | tt, ss, ff | 115.6, 123.0, 95.9 |
-| parasitics | the hand-written cells beside the kit's extracted cells | tt, ss, ff | 5.8, 5.9, 6.4 |
-| logic | `kolmad_ctrl` in Icarus against the three parameter sets, 461 cases | none | 277.7 (wall) |
-| counter (outside CI) | division at the corner's own fastest ring for every N, start of injection at 8 phases, lock runs, on 863fd73 (tt, ss) and 43e805f (ff, ss with doubled wires) | tt, ss, ff, ss 2× | 1,896, 1,937, 1,842, 1,919 |
+| line | the ring with every tap of the top, 84 settings in 3 runs, caps 2.4 to 12 ps (51,947, 61,732 and 45,592 points) | tt, ss, ff | 324.3, 374.5, 278.8 |
+| loop | preset table (255.9 s) and counter-driven skew run (280.0 s) of the whole top, settling run at 2.5 ps (1,012.7 s, 71,601 points), jitter run at 1.25 ps (605.1 s, 49,354 points) | tt | 2,153.7 (wall 2,274.7) |
+| model | line table at the line bench's caps with the 4 GHz band on the whole top (204.0, 218.8, 197.2 s), counter-driven skew run (299.5, 298.8, 331.7 s), capture sweep (350.7, 308.1, 379.2 s) and early capture trials (390.2, 112.2, 263.6 s), then the RTL against the fitted model | tt, ss, ff | 1,244.4, 937.9, 1,171.7 |
+| offset | skew of the injection path over 20 seeds on the stand-in select, two workers | tt | 328.7 |
+| divider | counter clocked at the corner's fastest ring, N = 16 | tt, ss, ff | 92.4, 117.6, 69.1 |
+| parasitics | the hand-written cells beside the kit's extracted cells | tt, ss, ff | 4.1, 4.6, 4.0 |
+| logic | `kolmad_ctrl` in Icarus against the three parameter sets, 461 cases | none | 136.4 (wall) |
+| counter (outside CI) | ring runs at the 4 and 2 GHz bands on 26b93fd; division at the corner's own fastest ring for every N, start of injection at 8 phases and lock runs on 26b93fd (ss) and earlier counters | tt, ss, ff, ss −40 °C | ring runs 502.7, 688.5, 514.5, 493.8 |
+| offset with the counter (outside CI) | `make offset`, the seeds on the counter's own select, on 26b93fd | tt | 2,252.3 |
 | detector (outside CI) | reference buffer, detector and output buffer, 200 points a ring cycle, `make wireload` on de6833a | tt, ss, ff | 611.7, 611.5, 619.2 |
-| skew (outside CI) | the 4 and 2 GHz bands and bands 63 and 64, on the cells of c3b04b5 | tt, ss, ff | 760, 1,044, 853 |
+| skew (outside CI) | the 4 and 2 GHz bands and bands 63 and 64, on the cells of c3b04b5 with the stand-in select | tt, ss, ff | 760, 1,044, 853 |
 | mismatch (outside CI) | fine steps of band 0 over 20 seeds, one worker, `make wireload` on de6833a | tt | 1,240 |
 
-CPU is the kernel's user and system time of the ngspice processes (and, for the logic bench, of Icarus). Runs before commit 3c4db5b reported ngspice's own "Total analysis time" instead, which is elapsed time and exceeds the CPU time when runs share cores. The figures above are from the two-core sign-off run of commit 99da39e, with the other six cores idle. Its spec step took 4,481 s, the four planted faults 793 s and the whole `.ci/run` 5,307 s (88.5 minutes), against a budget of 100 minutes, and it ended in SIGNOFF OPEN with exit 0. Note that the CPU of one deck has differed by up to 1.45 between the machines of these runs, and a deck 13% slower than in this run would use up the 11.5 minutes left. The levers left are time-step caps on the whole top that follow each run's period. The counter, detector and skew benches take 10 to 30 CPU-minutes a corner, and the mismatch bench 19 CPU-minutes, which the two-core CI cannot hold beside the line and loop benches, so these run outside CI.
+CPU is the kernel's user and system time of the ngspice processes (and, for the logic bench, of Icarus). The figures above are from the sign-off run of `.ci/run` on a clean clone of commit 964bb2b, confined to two cores with an empty HOME, with two of the other six cores running the counter-driven offset bench for its first 23 minutes. Its spec step took 3,931 s, the four planted faults 514 s and the whole `.ci/run` 4,475 s (74.6 minutes), against a budget of 100 minutes, and it ended in SIGNOFF OPEN with exit 0. The CPU of one deck has differed by up to 1.45 between the machines of these runs, so a machine 34% slower would use up the margin. The counter, detector and skew benches take 10 to 30 CPU-minutes a corner, and the mismatch bench 19 CPU-minutes, which the two-core CI cannot hold beside the line and loop benches, so these run outside CI.
 
 ### Line
 
