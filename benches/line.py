@@ -206,7 +206,7 @@ Cwselb selb 0 {{0.15f*wirescale*cspread}}
 * detector input pair on fb
 Cdet p4 0 {{{DETECTOR_INPUT_FINS * GATE_PER_FIN:.4g}*cspread}}
 
-* output buffer on p3, dummy taps on p0, p1 and p2, the logic clock's load on refc
+* output buffer on p3, taps on p0, p1 and p2 (p0's for the counter's 3 and 2 fin one), the logic clock's load on refc
 Xout p3 clk_out vdd 0 out_buffer
 Cout clk_out 0 {{20f*cspread}}
 Xtap0 p0 tap0 vdd 0 tap_inv
