@@ -12,6 +12,7 @@ compared with the transistors'.
 """
 import argparse
 import json
+import math
 import os
 import sys
 import time
@@ -94,7 +95,7 @@ def preset_code(band, centre, wanted, target, attempt):
     return fine, lock_code, table, cpu
 
 
-def preset(ratio, sign):
+def preset(ratio, sign, error=PRESET_ERROR):
     """Band and fine code whose free ring runs the preset error per reference cycle.
 
     A short line table at this corner: three bands around the guess at both fine
@@ -104,7 +105,7 @@ def preset(ratio, sign):
     """
     corner = spice.corner_name()
     target = REFERENCE / ratio
-    wanted = (REFERENCE - sign * PRESET_ERROR) / ratio
+    wanted = (REFERENCE - sign * error) / ratio
     base, _, fine_step = line.corner_guess(line.PERIOD_GUESS, corner, "period guess")
     band_step = line.corner_guess(line.BAND_STEP_NEAR_4GHZ, corner, "band step near 4 GHz")
     guess = min(127, max(0, int(round((target * 1e12 - base - 32 * fine_step) / band_step))))
@@ -245,6 +246,35 @@ def intervals(folder, ratio, vdd, count):
                 codes=codes, start=start, missed=missed, period=period)
 
 
+def capture_figures(folder, ratio, vdd):
+    """Stalled output intervals and missed captures of a run, from its first captured reference edge.
+
+    A reference beyond the early capture limit must cut one ring cycle short and
+    never hold the ring for the rest of its period, and the loop must capture
+    again.
+    """
+    t, clk, ref, _ = spice.read_vectors(folder / "edges.txt")
+    tl, refc, bb, capt, *_ = spice.read_vectors(folder / "logic.txt")
+    level = vdd / 2
+    references = measure.crossings(t, ref, level, "rise")
+    before = references[1:] - 50e-12
+    flags = measure.levels_at(tl, capt, before, level)
+    decisions = measure.levels_at(tl, bb, before, level).astype(int)
+    if not flags.any():
+        raise ValueError("the capture flag never rose, so no reference edge held the ring")
+    start = int(np.argmax(flags))
+    rises = measure.crossings(t, clk, level, "rise")
+    stalled, longest = measure.stalled_intervals(rises, references[start], REFERENCE / ratio)
+    missed, longest_run, steady = measure.miss_runs(flags[start:])
+    return {
+        "stalled_intervals": stalled,
+        "longest_interval_periods": longest,
+        "missed_after_capture": missed,
+        "longest_miss_run": longest_run,
+        "steady_capture_edge": steady + start if np.isfinite(steady) else math.nan,
+    }, "".join("1" if flag else "0" for flag in flags), "".join(str(d) for d in decisions)
+
+
 def analyse_settling(folder, ratio, vdd, skew):
     """Settling figures; skew is the skew run's injected-cycle deviation at the detector's flip, in seconds."""
     run = intervals(folder, ratio, vdd, INTERVALS)
@@ -301,6 +331,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--preset", choices=("fast", "slow"), default=os.environ.get("PRESET", "fast"))
     parser.add_argument("--ratio", type=int, default=int(os.environ.get("N", "16")))
+    parser.add_argument("--preset-error-ps", type=float, default=PRESET_ERROR * 1e12,
+                        help="ring error a reference cycle at the preset; the specification's 20 ps is the default, "
+                             "and the first injected cycle is judged against it only there")
     parser.add_argument("--settle-cap", type=float, default=SETTLE_CAP,
                         help="time-step cap of the settling run, for a record against the default")
     parser.add_argument("--no-jitter", action="store_true", help="leave out the jitter run")
@@ -321,10 +354,19 @@ def main():
     period = REFERENCE / args.ratio
 
     try:
-        band, fine, free_period, table, table_cpu = preset(args.ratio, sign)
+        error = args.preset_error_ps * 1e-12
+        if not 0 < error < period:
+            raise ValueError(f"the preset error must lie between 0 and a ring period, not {args.preset_error_ps} ps")
+        band, fine, free_period, table, table_cpu = preset(args.ratio, sign, error)
         skewed = skew.measure_skew("loop_skew", band, fine, period, vdd)
 
         folder, log, settle_cap = transistor_run("loop", band, fine, args.ratio, vdd, INTERVALS, args.settle_cap)
+        captured, flags, decided = capture_figures(folder, args.ratio, vdd)
+        print("# capture flag by reference edge " + flags)
+        print("# decision by reference edge " + decided)
+        for name, value in captured.items():
+            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+        stalled = captured["stalled_intervals"]
         result, trace = analyse_settling(folder, args.ratio, vdd, skewed["skew"])
         delays = [trace["edge_delays"]]
         reports, largest_gap, margin = cosim_report(log, folder, vdd)
@@ -400,9 +442,16 @@ def main():
 
     failed = False
     expected = sign * PRESET_ERROR * 1e12
-    if not abs(result["first_deviation_ps"] - expected) <= 2.0:
+    if error != PRESET_ERROR:
+        print(f"# first injected cycle not judged: the preset is {sign * args.preset_error_ps:+.1f} ps, "
+              f"not the specification's {expected:+.0f} ps")
+    elif not abs(result["first_deviation_ps"] - expected) <= 2.0:
         print(f"loop bench failed: the first injected cycle shows {result['first_deviation_ps']:.2f} ps, "
               f"not {expected:.0f} +- 2 ps", file=sys.stderr)
+        failed = True
+    if stalled:
+        print(f"loop bench failed: {stalled} output intervals longer than {measure.STALL_LIMIT} ring periods "
+              f"after the first capture", file=sys.stderr)
         failed = True
     if largest_gap >= margin:
         print(f"loop bench failed: d_cosim ran {largest_gap * 1e12:.3f} ps ahead of the circuit, as much as "

@@ -590,6 +590,52 @@ def lock_cycles(rises, falls, references, decisions, max_delay, zero, window=LOC
     return float(out[-1] + 2) if out.size else 1.0
 
 
+STALL_LIMIT = 1.5
+
+
+def stalled_intervals(rises, start, period, limit=STALL_LIMIT):
+    """Output intervals after start longer than limit ring periods, and the longest, in periods.
+
+    A reference beyond the early capture limit must give at most one short cycle;
+    a select that then holds p0 for the rest of the reference period shows here
+    as an interval of several ring periods.
+    """
+    rises = _times("output rising edges", rises)
+    start = _number("start", start)
+    period = _number("period", period, positive=True)
+    limit = _number("limit", limit, positive=True)
+    after = rises[rises >= start]
+    if after.size < 2:
+        raise ValueError("fewer than two output edges after the start")
+    lengths = np.diff(after) / period
+    return int(np.count_nonzero(lengths > limit)), float(lengths.max())
+
+
+def miss_runs(flags):
+    """Missed captures after the first capture: count, longest run, and the first edge of steady capture.
+
+    flags holds the capture flag of each reference edge, True where the edge was
+    captured. Edges are numbered from 1, and the steady edge is the first from
+    which every later edge is captured.
+    """
+    flags = _vector("flags", flags)
+    if not set(np.unique(flags)) <= {0.0, 1.0}:
+        raise ValueError("capture flags must be 0 or 1")
+    flags = flags.astype(bool)
+    if not flags.any():
+        raise ValueError("no reference edge was captured")
+    after = flags[int(np.argmax(flags)):]
+    longest = run = 0
+    for captured in after:
+        run = 0 if captured else run + 1
+        longest = max(longest, run)
+    missed = np.flatnonzero(~flags)
+    steady = int(missed[-1]) + 2 if missed.size else 1
+    if steady > flags.size:
+        steady = math.nan
+    return int(np.count_nonzero(~after)), longest, steady
+
+
 def dj_pp_ps(rises, references, codes, max_delay, window=LOCK_WINDOW):
     """Spread of every output period in the window's intervals, in ps.
 

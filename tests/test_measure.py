@@ -836,3 +836,60 @@ def test_edge_delays_refuse_bad_edges(injected, references, window):
 def test_edge_delay_spread_refuses_a_missing_run():
     with pytest.raises(ValueError):
         measure.edge_delay_spread_ps([np.array([150e-12]), None])
+
+
+# Stalled intervals and missed captures
+
+def test_stalled_intervals_counts_a_held_ring():
+    period = 250e-12
+    rises = np.arange(40) * period
+    # the ring held for a reference period from the 20th edge on
+    rises[20:] += 3.8e-9
+    count, longest = measure.stalled_intervals(rises, 0.0, period)
+    assert count == 1
+    assert longest == pytest.approx(1 + 3.8e-9 / period)
+    # one short cycle and one 1.4-period cycle do not stall
+    rises = np.arange(40) * period
+    rises[10:] -= 0.5 * period
+    rises[11:] += 0.4 * period
+    assert measure.stalled_intervals(rises, 0.0, period) == (0, pytest.approx(1.4))
+    # a factor of 2 in the period reads every interval as 2 periods long, or as half
+    assert measure.stalled_intervals(np.arange(40) * period, 0.0, period / 2)[0] == 39
+    assert measure.stalled_intervals(np.arange(40) * period, 0.0, period * 2) == (0, pytest.approx(0.5))
+
+
+def test_stalled_intervals_start_leaves_out_the_start_of_injection():
+    period = 250e-12
+    rises = np.arange(40) * period
+    rises[5:] += 1e-9
+    assert measure.stalled_intervals(rises, 0.0, period)[0] == 1
+    assert measure.stalled_intervals(rises, rises[5], period)[0] == 0
+
+
+@pytest.mark.parametrize("bad", [[], [1e-9], [2e-9, 1e-9, 3e-9], [0.0, float("nan"), 1e-9]])
+def test_stalled_intervals_rejects_garbled_edges(bad):
+    with pytest.raises(ValueError):
+        measure.stalled_intervals(bad, 0.0, 250e-12)
+
+
+def test_miss_runs_of_a_known_pattern():
+    flags = [0, 0, 1, 1, 0, 0, 0, 1, 0, 1, 1, 1]
+    assert measure.miss_runs(flags) == (4, 3, 10)
+    # the run before the first capture is the start of injection, not a miss
+    assert measure.miss_runs([0, 0, 0, 0, 1, 1]) == (0, 0, 5)
+    assert measure.miss_runs([1, 0, 1, 0, 1, 0, 1, 1]) == (3, 1, 7)
+    # unequal runs in both orders give the longer
+    assert measure.miss_runs([1, 0, 0, 1, 0, 1, 1])[1] == 2
+    assert measure.miss_runs([1, 0, 1, 0, 0, 1, 1])[1] == 2
+
+
+def test_miss_runs_without_steady_capture():
+    count, longest, steady = measure.miss_runs([1, 1, 0, 1, 0])
+    assert (count, longest) == (2, 1)
+    assert math.isnan(steady)
+
+
+@pytest.mark.parametrize("bad", [[], [0, 0, 0], [1, 2, 1], [1, float("nan")]])
+def test_miss_runs_rejects_garbled_flags(bad):
+    with pytest.raises(ValueError):
+        measure.miss_runs(bad)
