@@ -312,10 +312,14 @@ Xnext3 wrap3 restart3 count3 dq3 vdd vss counter_nand3
 * fall comes 0.6 T ahead of fb's: the arm flop and the sel path take about 90 ps at tt
 * with the parasitics, and clocked from p0 (0.4 T ahead) sel rose only 6 ps ahead of fb
 * at 4 GHz, so the capture flag missed references in lock.
-Xarmd t s2 armd vdd vss counter_nand2
+* armb on the NAND ends the arm at the next clk fall whatever t reads. That fall comes
+* 0.3 T after p0's rise, so it releases the select even where fb's fall is a runt the
+* done stack misses (a reference beyond the early capture limit), and the ring never
+* waits a reference period for refi to release it.
+Xarmd t s2 armb armd vdd vss counter_nand3
 Xarm armd clkb armb arm vdd vss tspc_dff
 
-* sel release once fb and refi are both low, done = arm (fbb refib + done)
+* sel release once fb and refi are both low, done = arm (fbb refib + done), or when arm ends
 * The release must reach the mux before fb rises again, 0.4 T after the injected edge.
 * With a 2 fin stack and a 3 fin pull-up on selx it came 3 ps late at ss, which
 * stretched the half cycle after each injection in the loop. The stack has 6 fins on

@@ -95,7 +95,7 @@ def preset_code(band, centre, wanted, target, attempt):
     return fine, lock_code, table, cpu
 
 
-def preset(ratio, sign, error=PRESET_ERROR):
+def preset(ratio, sign, error=PRESET_ERROR, margin=PRESET_MARGIN):
     """Band and fine code whose free ring runs the preset error per reference cycle.
 
     A short line table at this corner: three bands around the guess at both fine
@@ -145,7 +145,7 @@ def preset(ratio, sign, error=PRESET_ERROR):
         table.update(part)
         cpu += seconds
         measured[band] = fine
-        shift = band_move(lock_code, fine)
+        shift = band_move(lock_code, fine, margin)
         if shift == 0:
             break
         # the ring deck guessed the codes of this band wrong by the same amount as
@@ -163,9 +163,9 @@ def preset(ratio, sign, error=PRESET_ERROR):
                                                 cap_limit=line.MAXSTEP)
             table.update(part)
             cpu += seconds
-    if band_move(lock_code, fine) != 0:
+    if band_move(lock_code, fine, margin) != 0:
         raise spice.SimulationError(f"band {band}: the lock code {lock_code:.1f} and the preset code {fine} "
-                                    f"do not both lie {PRESET_MARGIN} codes inside the fine span")
+                                    f"do not both lie {margin} codes inside the fine span")
     return band, fine, table[band, fine], table, cpu
 
 
@@ -334,6 +334,8 @@ def main():
     parser.add_argument("--preset-error-ps", type=float, default=PRESET_ERROR * 1e12,
                         help="ring error a reference cycle at the preset; the specification's 20 ps is the default, "
                              "and the first injected cycle is judged against it only there")
+    parser.add_argument("--preset-margin", type=int, default=PRESET_MARGIN,
+                        help="codes kept between the fine span's ends and both the preset and the lock code")
     parser.add_argument("--settle-cap", type=float, default=SETTLE_CAP,
                         help="time-step cap of the settling run, for a record against the default")
     parser.add_argument("--no-jitter", action="store_true", help="leave out the jitter run")
@@ -357,7 +359,7 @@ def main():
         error = args.preset_error_ps * 1e-12
         if not 0 < error < period:
             raise ValueError(f"the preset error must lie between 0 and a ring period, not {args.preset_error_ps} ps")
-        band, fine, free_period, table, table_cpu = preset(args.ratio, sign, error)
+        band, fine, free_period, table, table_cpu = preset(args.ratio, sign, error, args.preset_margin)
         skewed = skew.measure_skew("loop_skew", band, fine, period, vdd)
 
         folder, log, settle_cap = transistor_run("loop", band, fine, args.ratio, vdd, INTERVALS, args.settle_cap)
