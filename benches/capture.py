@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Capture bench: injection enabled at eight ring phases, ring preset fast and slow, the capture sweep and the early capture limit."""
+"""Capture bench: injection enabled at eight ring phases, ring preset fast and slow, the capture sweep and the early capture limit, and references beyond that limit."""
 import argparse
+import math
 import os
 import sys
 import time
@@ -114,7 +115,10 @@ def reference_pwl(edges, vdd):
     return " ".join(f"{time:.9g} {value:.4g}" for time, value in points)
 
 
-def schedule_deck(band, fine, ratio, vdd, edges, enable, disable, tstop, maxstep):
+SWEEP_PROBES = "v(xtop.p0) v(ref_in) v(capt) v(xtop.selb) v(xtop.refi)"
+
+
+def schedule_deck(band, fine, ratio, vdd, edges, enable, disable, tstop, maxstep, probes=SWEEP_PROBES):
     """The top at one code with reference edges and inj_en placed by the caller."""
     codes = "".join(f"V{name} {name} 0 {vdd if band >> bit & 1 else 0}\n" for bit, name in enumerate(loop.BANDS))
     codes += "".join(f"V{name} {name} 0 {vdd if fine >> bit & 1 else 0}\n" for bit, name in enumerate(loop.FINES))
@@ -136,8 +140,9 @@ Rinj injsrc inj_en 500
 
 {line.top(vdd)}.control
 tran 1p {tstop:.9g} 0 {maxstep:.4g}
-wrdata edges.txt v(xtop.p0) v(ref_in) v(capt) v(xtop.selb) v(xtop.refi)
+wrdata edges.txt {probes}
 wrdata end.txt v(xtop.p0)
+rusage all
 .endc
 .end
 """
@@ -357,6 +362,370 @@ def early_limit(name, dco, band, ratio, vdd, offset=0.0, low=20e-12, high=80e-12
     return max(clean), min(lost) if lost else float("nan"), results, cpu
 
 
+# Reference beyond the early capture limit
+#
+# Each run holds the ring at one code whose free period puts every reference
+# edge early of the ring's natural edge by the limit plus a share of a ring
+# period. The ring runs free long enough to measure that period, then inj_en
+# rises from a source and the run follows the reference edges from the first
+# one that samples it.
+
+BEYOND_SHARES = (0.1, 0.5, 1.0)
+# The floating bottom plates of the band bank drift for tens of cycles after the
+# start from rails, so the free period is taken over cycles 16 to 40.
+BEYOND_FREE_CYCLES = 40
+BEYOND_SETTLE = 16
+# reference edges from the one that samples inj_en, enough for eight cycles
+# after a first capture as late as the third
+BEYOND_EDGES = 11
+AFTER_CAPTURE = 8
+POINTS_PER_CYCLE = 50
+RETRY_FACTORS = (1.0, 0.64, 0.4)
+# capt and bb are read this long before the next reference edge, as in the loop bench
+READ_AHEAD = 50e-12
+BEYOND_PROBES = ("v(xtop.p0) v(ref_in) v(xtop.refi) v(xtop.sel) v(xtop.selb) v(xtop.p4) v(clk_out) v(div) "
+                 "v(capt) v(bb) i(vdd)")
+BEYOND_VECTORS = 11
+
+
+def band_holding(table, wanted):
+    """Band of the table whose fine span holds the wanted period nearest its middle code, or None."""
+    table = measure._table(table)
+    wanted = measure._number("wanted period", wanted, positive=True)
+    holding = []
+    for band in sorted({band for band, _ in table}):
+        if (band, 0) not in table or (band, measure.FINE_MAX) not in table:
+            continue
+        low, high = table[band, 0], table[band, measure.FINE_MAX]
+        if low < wanted < high:
+            holding.append((abs((wanted - low) / (high - low) - 0.5), band))
+    return min(holding)[1] if holding else None
+
+
+def ring_code(name, wanted):
+    """Band and fine code whose free ring on the whole top runs nearest the wanted period.
+
+    The band comes from the line deck's band ends, three bands around the guess
+    and again around a better guess if none holds the period, and the fine code
+    from a few codes of that band on the whole top. Returns the band, the fine
+    code, the whole top's period there and the CPU.
+    """
+    corner = spice.corner_name()
+    base, _, fine_step = line.corner_guess(line.PERIOD_GUESS, corner, "period guess")
+    band_step = line.corner_guess(line.BAND_STEP_NEAR_4GHZ, corner, "band step near 4 GHz")
+    guess = min(127, max(0, int(round((wanted * 1e12 - base - 32 * fine_step) / band_step))))
+    table, cpu, tried, band = {}, 0.0, [], None
+    for attempt in range(3):
+        bands = [band for band in (guess - 1, guess, guess + 1) if 0 <= band <= 127 and band not in tried]
+        if not bands:
+            break
+        tried += bands
+        part, seconds, _, _ = line.sweep([(band, fine) for band in bands for fine in (0, 63)], 1,
+                                         f"{name}/bands{attempt}")
+        table.update(part)
+        cpu += seconds
+        band = band_holding(table, wanted)
+        if band is not None:
+            break
+        low_band, high_band = min(tried), max(tried)
+        step = (table[high_band, 0] - table[low_band, 0]) / max(1, high_band - low_band)
+        if step <= 0:
+            raise spice.SimulationError(f"bands {low_band} to {high_band}: the period does not rise with the band")
+        middle = (table[low_band, 0] + table[low_band, 63]) / 2
+        guess = min(127, max(0, low_band + int(round((wanted - middle) / step))))
+    if band is None:
+        raise spice.SimulationError(f"no band of {sorted(tried)} holds {wanted * 1e12:.1f} ps in its fine span")
+
+    low, high = table[band, 0], table[band, 63]
+    centre = int(round((wanted - low) / (high - low) * 63))
+    fine, _, near, seconds = loop.preset_code(band, centre, wanted, wanted, 0, name=f"{name}/fine")
+    return band, fine, near[band, fine], cpu + seconds
+
+
+def beyond_schedule(period):
+    """Reference edges of a run beyond the limit, every reference period, and the
+    index of the edge after which inj_en rises, about BEYOND_FREE_CYCLES ring
+    periods into the run."""
+    enabling = BEYOND_FREE_CYCLES * period
+    before = int((enabling - FIRST_EDGE) // REFERENCE)
+    return enabling + REFERENCE * np.arange(-before, BEYOND_EDGES + 2), before
+
+
+def _armed(edges, fall, bound, switched):
+    """The select edge of one reference cycle: the last before refi's fall where the
+    select had switched by then, otherwise the first after it and before bound."""
+    if switched:
+        before = edges[edges <= fall]
+        return float(before[-1]) if before.size else math.nan
+    after = edges[(edges > fall) & (edges < bound)]
+    return float(after[0]) if after.size else math.nan
+
+
+def edge_timing(t, p0, refi, sel, selb, references, level):
+    """refi's fall after each reference edge but the last, the select edges that armed
+    the mux for it, and the p0 rise that answered.
+
+    With the select switched after refi's fall, p0 rises on the select's own
+    edge, so the answering rise is the first after both refi's fall and the
+    earlier select edge, before the next reference edge (nan where none). A
+    select that comes after refi has risen again holds p0 for the next edge, and
+    shows in both cycles. Returns one dict a cycle with refi_fall, sel_rise, selb_fall and p0_rise in
+    seconds, and selb_low, whether selb was low at refi's fall.
+    """
+    t = measure._times("t", t)
+    vectors = {}
+    for name, values in (("p0", p0), ("refi", refi), ("sel", sel), ("selb", selb)):
+        vectors[name] = measure._vector(name, values, 2)
+        if vectors[name].size != t.size:
+            raise ValueError(f"{t.size} time points against {vectors[name].size} of {name}")
+    references = measure._times("reference edges", references)
+    level = measure._number("level", level)
+    refi_falls = measure.crossings(t, vectors["refi"], level, "fall")
+    sel_rises = measure.crossings(t, vectors["sel"], level, "rise")
+    selb_falls = measure.crossings(t, vectors["selb"], level, "fall")
+    p0_rises = measure.crossings(t, vectors["p0"], level, "rise")
+
+    rows = []
+    for edge, bound in zip(references[:-1], references[1:]):
+        falls = refi_falls[(refi_falls > edge) & (refi_falls < min(bound, edge + REFERENCE / 2))]
+        if falls.size == 0:
+            raise ValueError(f"no refi fall within half a reference period of the edge at {edge * 1e9:.4f} ns")
+        fall = float(falls[0])
+        sel_high = np.interp(fall, t, vectors["sel"]) > level
+        selb_low = np.interp(fall, t, vectors["selb"]) < level
+        later = refi_falls[refi_falls > fall]
+        next_fall = later[0] if later.size else fall + REFERENCE
+        sel_rise = _armed(sel_rises, fall, next_fall, sel_high)
+        selb_fall = _armed(selb_falls, fall, next_fall, selb_low)
+        select = [edge for edge in (sel_rise, selb_fall) if math.isfinite(edge)]
+        after = max(fall, min(select)) if select else fall
+        answers = p0_rises[(p0_rises > after) & (p0_rises < bound)]
+        rows.append(dict(refi_fall=fall, sel_rise=sel_rise, selb_fall=selb_fall,
+                         p0_rise=float(answers[0]) if answers.size else math.nan, selb_low=bool(selb_low)))
+    return rows
+
+
+def cycle_figures(clk_rises, p0_rises, div_rises, references, period, end):
+    """Longest clk_out interval in ring periods, p0 rises and div rises of each reference cycle.
+
+    An interval belongs to every cycle it overlaps, so a ring held across a
+    reference edge shows in both cycles. The run's end closes the last interval,
+    so a ring still held at the end shows too. The p0 and div rises are those
+    from the cycle's reference edge up to the next, and div's are given after
+    the edge, in seconds.
+    """
+    clk = measure._times("clk_out rises", clk_rises)
+    p0 = measure._times("p0 rises", p0_rises, minimum=1)
+    div = measure._times("div rises", div_rises, minimum=0)
+    references = measure._times("reference edges", references)
+    period = measure._number("period", period, positive=True)
+    end = measure._number("end", end)
+    if end < clk[-1]:
+        raise ValueError("the run ends before its last clk_out rise")
+    closes = np.append(clk[1:], end) if end > clk[-1] else clk[1:]
+    opens = clk[:closes.size]
+    rows = []
+    for start, stop in zip(references[:-1], references[1:]):
+        overlapping = (opens < stop) & (closes > start)
+        lengths = (closes[overlapping] - opens[overlapping]) / period
+        rows.append(dict(longest=float(lengths.max()) if lengths.size else math.nan,
+                         p0_rises=int(np.count_nonzero((p0 >= start) & (p0 < stop))),
+                         div=div[(div >= start) & (div < stop)] - start))
+    return rows
+
+
+def narrowest_pulses(rises, falls, references):
+    """Narrowest high or low pulse that starts in each reference cycle, in seconds (nan where none)."""
+    rises = measure._times("rises", rises, minimum=1)
+    falls = measure._times("falls", falls, minimum=1)
+    references = measure._times("reference edges", references)
+    edges = np.concatenate([rises, falls])
+    order = np.argsort(edges, kind="stable")
+    kinds = np.concatenate([np.ones(rises.size), np.zeros(falls.size)])[order]
+    edges = edges[order]
+    if np.any(kinds[1:] == kinds[:-1]) or np.any(np.diff(edges) <= 0):
+        raise ValueError("rises and falls do not alternate")
+    starts, widths = edges[:-1], np.diff(edges)
+    narrowest = []
+    for start, stop in zip(references[:-1], references[1:]):
+        inside = widths[(starts >= start) & (starts < stop)]
+        narrowest.append(float(inside.min()) if inside.size else math.nan)
+    return np.array(narrowest)
+
+
+def _flags(name, values):
+    values = measure._vector(name, values)
+    if not set(np.unique(values)) <= {0.0, 1.0}:
+        raise ValueError(f"{name} must be 0 or 1")
+    return values.astype(bool)
+
+
+def capture_counts(flags, decisions):
+    """Captures, misses and decisions of each sign from the first captured edge on
+    (from the first edge where none was captured), with that edge's index.
+
+    bb high reads the ring slow.
+    """
+    flags = _flags("capture flags", flags)
+    decisions = _flags("decisions", decisions)
+    if flags.size != decisions.size:
+        raise ValueError(f"{flags.size} capture flags and {decisions.size} decisions")
+    first = int(np.argmax(flags)) if flags.any() else 0
+    judged, decided = flags[first:], decisions[first:]
+    return dict(first=first, captures=int(np.count_nonzero(judged)), misses=int(np.count_nonzero(~judged)),
+                decisions_slow=int(np.count_nonzero(decided)), decisions_fast=int(np.count_nonzero(~decided)))
+
+
+def beyond_run(name, band, fine, ratio, vdd, period):
+    """One run of the top at a fixed code, free and then with inj_en on, and its
+    table of reference cycles. period is the whole top's at the code, which
+    places the run and sets its time-step cap."""
+    folder = spice.work_folder(name)
+    edges, enabling = beyond_schedule(period)
+    enable = edges[enabling] + INJ_DELAY
+    tstop = edges[-1] + REFERENCE / 8
+    cap = period / POINTS_PER_CYCLE
+    log, step = spice.run_with_solvers(
+        lambda maxstep: schedule_deck(band, fine, ratio, vdd, edges, enable, None, tstop, maxstep, BEYOND_PROBES),
+        folder, tstop, tuple(cap * factor for factor in RETRY_FACTORS))
+    vectors = spice.read_vectors(folder / "edges.txt")
+    if len(vectors) != BEYOND_VECTORS + 1:
+        raise spice.SimulationError(f"{folder / 'edges.txt'} holds {len(vectors) - 1} vectors, "
+                                    f"{BEYOND_VECTORS} written")
+    t, p0, ref, refi, sel, selb, fb, clk, div, capt, bb, current = vectors
+    spice.check_supply(current, folder)
+    cpu, points = spice.cpu_seconds(log)
+
+    level = vdd / 2
+    references = measure.crossings(t, ref, level, "rise")
+    if references.size != edges.size:
+        raise ValueError(f"{references.size} reference edges in {folder}, {edges.size} placed")
+    free = free_period(t, p0, level, BEYOND_SETTLE * period, references[enabling])
+    judged = references[enabling + 1:]
+    flags = measure.levels_at(t, capt, judged[1:] - READ_AHEAD, level)
+    decisions = measure.levels_at(t, bb, judged[1:] - READ_AHEAD, level)
+    counts = capture_counts(flags, decisions)
+    if judged.size - 2 - counts["first"] < AFTER_CAPTURE:
+        raise ValueError(f"the first capture at edge {counts['first'] + 1} leaves "
+                         f"{judged.size - 2 - counts['first']} reference cycles in {folder}, {AFTER_CAPTURE} needed")
+
+    clk_rises = measure.crossings(t, clk, level, "rise")
+    timing = edge_timing(t, p0, refi, sel, selb, judged, level)
+    cycles = cycle_figures(clk_rises, measure.crossings(t, p0, level, "rise"),
+                           measure.crossings(t, div, level, "rise"), judged, free, t[-1])
+    # the run's end closes the last interval here too
+    closed = np.append(clk_rises, t[-1]) if t[-1] > clk_rises[-1] else clk_rises
+    stalled, longest = measure.stalled_intervals(closed, judged[counts["first"]], free)
+    fb_pulses = narrowest_pulses(measure.crossings(t, fb, level, "rise"), measure.crossings(t, fb, level, "fall"),
+                                 judged)
+    rows = [dict(edge=number, reference=float(reference), flag=bool(flag), decision=bool(decision),
+                 fb_pulse=float(pulse), **one, **other)
+            for number, (reference, flag, decision, pulse, one, other)
+            in enumerate(zip(judged, flags, decisions, fb_pulses, timing, cycles), 1)]
+    return dict(free=free, early=ratio * free - REFERENCE, rows=rows, stalled=stalled, longest=longest,
+                narrowest_fb=float(np.nanmin(fb_pulses[counts["first"]:])), cpu=cpu, points=points, cap=step,
+                **counts)
+
+
+def _ps(value):
+    return f"{value * 1e12:8.1f}" if math.isfinite(value) else "     nan"
+
+
+def beyond_table(name, rows):
+    """The per-reference table of one run as comment lines."""
+    lines = [f"# {name}  edge  refi fall  sel-refi selb-refi  p0-refi   p0-sel  p0-selb  selb  capt  bb  "
+             "longest  p0  fb pulse  div after edge"]
+    for row in rows:
+        fall = row["refi_fall"]
+        select = [row["sel_rise"] - fall, row["selb_fall"] - fall]
+        answer = [row["p0_rise"] - fall, row["p0_rise"] - row["sel_rise"], row["p0_rise"] - row["selb_fall"]]
+        longest = f"{row['longest']:7.2f}" if math.isfinite(row["longest"]) else "    nan"
+        divided = " ".join(f"{value * 1e12:.0f}" for value in row["div"]) or "-"
+        lines.append(f"# {name}  {row['edge']:4d}  {fall * 1e9:9.4f} " + " ".join(_ps(x) for x in select + answer)
+                     + f"  {'low ' if row['selb_low'] else 'high'}  {int(row['flag']):4d}  {int(row['decision']):2d}"
+                     + f"  {longest}  {row['p0_rises']:2d}  {_ps(row['fb_pulse'])}  {divided}")
+    return lines
+
+
+def beyond(limit_ps, ratio, workers):
+    """Three runs of the top with the reference early by the limit plus a tenth, half
+    and a whole ring period; exits 1 when a run fails or the ring stalls."""
+    started = time.time()
+    if not math.isfinite(limit_ps) or limit_ps < 0 or not 8 <= ratio <= 16:
+        print(f"capture bench failed: a limit of {limit_ps} ps at N = {ratio} is out of range", file=sys.stderr)
+        return 1
+    limit = limit_ps * 1e-12
+    vdd = spice.vdd()
+    ring = REFERENCE / ratio
+    cases = [(f"beyond{share * 100:.0f}", limit + share * ring) for share in BEYOND_SHARES]
+
+    def case(item):
+        name, wanted = item
+        band, fine, period, search = ring_code(f"{name}", (REFERENCE + wanted) / ratio)
+        result = beyond_run(f"{name}/run", band, fine, ratio, vdd, period)
+        result.update(band=band, fine=fine, table_period=period, search_cpu=search)
+        return result
+
+    results, failures = {}, []
+    with ThreadPoolExecutor(workers) as pool:
+        futures = {name: pool.submit(case, (name, wanted)) for name, wanted in cases}
+        for name, future in futures.items():
+            try:
+                results[name] = future.result()
+            except (spice.SimulationError, ValueError) as error:
+                failures.append(f"{name}: {error}")
+
+    print(f"# corner {spice.corner_name()}, whole top on transistors at fixed codes, inj_en from a source "
+          f"{INJ_DELAY * 1e12:.0f} ps after a reference edge, N = {ratio}, early capture limit {limit_ps} ps")
+    print("# Times in ps against refi's fall, which stays low for about half a reference period, its answering "
+          "p0 rise and the select edges that armed the mux for it. capt and bb are read 50 ps before the next "
+          "edge (bb high reads slow). The longest clk_out interval is in free ring periods, the fb pulse is the "
+          "narrowest at half the supply in the cycle, and div's rises are in ps after the edge.")
+    for name, wanted in cases:
+        if name not in results:
+            continue
+        result = results[name]
+        print(f"# {name}: band {result['band']} fine {result['fine']} ({result['table_period'] * 1e12:.2f} ps "
+              f"in the fine search), free period {result['free'] * 1e12:.3f} ps before injection, reference "
+              f"{result['early'] * 1e12:.2f} ps early a cycle (wanted {wanted * 1e12:.2f} ps)")
+        print(f"# {name}: time-step cap {result['cap'] * 1e12:.2f} ps, {result['points']} points, "
+              f"first capture at edge {result['first'] + 1}")
+        for text in beyond_table(name, result["rows"]):
+            print(text)
+    for name, wanted in cases:
+        if name not in results:
+            continue
+        result = results[name]
+        figures = dict(wanted_early_ps=wanted * 1e12, early_ps=result["early"] * 1e12,
+                       free_period_ps=result["free"] * 1e12, band=result["band"], fine=result["fine"],
+                       longest_interval_periods=result["longest"], stalled_intervals=result["stalled"],
+                       narrowest_fb_pulse_ps=result["narrowest_fb"] * 1e12,
+                       captures=result["captures"], misses=result["misses"],
+                       decisions_slow=result["decisions_slow"], decisions_fast=result["decisions_fast"],
+                       cpu_s=result["cpu"], search_cpu_s=result["search_cpu"], time_points=result["points"])
+        for figure, value in figures.items():
+            print(f"{name}_{figure} = {value:.6g}" if isinstance(value, float) else f"{name}_{figure} = {value}")
+    done = list(results.values())
+    if len(done) == len(cases):
+        print(f"longest_interval_periods = {max(result['longest'] for result in done):.6g}")
+        for figure in ("stalled", "captures", "misses", "decisions_slow", "decisions_fast"):
+            label = "stalled_intervals" if figure == "stalled" else figure
+            print(f"{label} = {sum(result[figure] for result in done)}")
+    else:
+        for label in ("longest_interval_periods", "stalled_intervals", "captures", "misses",
+                      "decisions_slow", "decisions_fast"):
+            print(f"{label} = nan")
+    print(f"wall_s = {time.time() - started:.1f}")
+
+    for failure in failures:
+        print(f"capture bench failed: {failure}", file=sys.stderr)
+    stalled = sum(result["stalled"] for result in done)
+    if stalled:
+        print(f"capture bench failed: {stalled} clk_out intervals longer than {measure.STALL_LIMIT} ring periods "
+              "after the first capture", file=sys.stderr)
+    return 1 if failures or stalled else 0
+
+
 def one(name, band, fine, ratio, vdd, shift):
     folder = spice.work_folder("capture") / name
     tstop = FIRST_EDGE + shift + EDGES * REFERENCE + 0.3e-9
@@ -393,7 +762,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--ratio", type=int, default=int(os.environ.get("N", "16")))
     parser.add_argument("--workers", type=int, default=int(os.environ.get("LINE_WORKERS", "4")))
+    parser.add_argument("--beyond", type=float, metavar="LIMIT_PS",
+                        help="run the top with the reference early by this limit plus a tenth, half and a whole "
+                             "ring period, instead of the capture runs")
     args = parser.parse_args()
+    if args.beyond is not None:
+        return beyond(args.beyond, args.ratio, args.workers)
     started = time.time()
     vdd = spice.vdd()
     ring = REFERENCE / args.ratio

@@ -68,7 +68,7 @@ def band_move(lock_code, preset_code, margin=PRESET_MARGIN):
     return 0
 
 
-def preset_code(band, centre, wanted, target, attempt):
+def preset_code(band, centre, wanted, target, attempt, name="loop_fine"):
     """Fine code of the whole top nearest the preset period, from sweeps of five codes
     around centre, and the whole top's own estimate of the lock code."""
     table, cpu, measured = {}, 0.0, []
@@ -77,7 +77,7 @@ def preset_code(band, centre, wanted, target, attempt):
     for sweep in range(2):
         fines = [fine for fine in range(centre - 2, centre + 3) if 0 <= fine <= 63 and fine not in measured]
         near, seconds, _, _ = line.sweep([(band, fine) for fine in fines], 1,
-                                         f"loop_fine{attempt}{sweep}" if attempt else f"loop_fine{sweep}",
+                                         f"{name}{attempt}{sweep}" if attempt else f"{name}{sweep}",
                                          whole_top=True)
         table.update(near)
         cpu += seconds
