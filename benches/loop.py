@@ -392,11 +392,18 @@ def main():
             margin = min(margin, jitter_margin)
             jitter_cpu, jitter_points = spice.cpu_seconds(log_j)
 
-        fitted = agreement.settle(table, band, fine, args.ratio, skewed["skew"], trace["deviation_ps"],
-                                  spice.work_folder("loop_model"))
     except (spice.SimulationError, cosim.CosimError, ValueError, agreement.ModelError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
+
+    # the transistor figures are printed even where the model cannot settle
+    model_failure = None
+    try:
+        fitted = agreement.settle(table, band, fine, args.ratio, skewed["skew"], trace["deviation_ps"],
+                                  spice.work_folder("loop_model"))
+    except (ValueError, agreement.ModelError) as error:
+        model_failure = str(error)
+        fitted = {"deviation_ps": [], "settle_diff_pct": math.nan, "model_lock_cycles": math.nan}
 
     print(f"# corner {corner}, whole loop on transistors with the RTL in d_cosim, "
           f"N = {args.ratio}, ring preset {args.preset}")
@@ -443,6 +450,9 @@ def main():
             "skew_ps": skewed["skew"] * 1e12}, indent=1))
 
     failed = False
+    if model_failure:
+        print(f"loop bench failed: {model_failure}", file=sys.stderr)
+        failed = True
     expected = sign * PRESET_ERROR * 1e12
     if error != PRESET_ERROR:
         print(f"# first injected cycle not judged: the preset is {sign * args.preset_error_ps:+.1f} ps, "
