@@ -392,8 +392,8 @@ def main():
             margin = min(margin, jitter_margin)
             jitter_cpu, jitter_points = spice.cpu_seconds(log_j)
 
-    except (spice.SimulationError, cosim.CosimError, ValueError, agreement.ModelError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
+    except (spice.SimulationError, cosim.CosimError, ValueError, agreement.ModelError) as failure:
+        print(f"loop bench failed: {failure}", file=sys.stderr)
         return 1
 
     # the transistor figures are printed even where the model cannot settle
@@ -401,8 +401,8 @@ def main():
     try:
         fitted = agreement.settle(table, band, fine, args.ratio, skewed["skew"], trace["deviation_ps"],
                                   spice.work_folder("loop_model"))
-    except (ValueError, agreement.ModelError) as error:
-        model_failure = str(error)
+    except (ValueError, agreement.ModelError) as failure:
+        model_failure = str(failure)
         fitted = {"deviation_ps": [], "settle_diff_pct": math.nan, "model_lock_cycles": math.nan}
 
     print(f"# corner {corner}, whole loop on transistors with the RTL in d_cosim, "
