@@ -346,10 +346,12 @@ Xdone doneb done vdd vss counter_inv
 * A select that comes after refi has fallen raises p0 itself. At ff at the 2 GHz band
 * the short low pulse it leaves on p0 can die before fb or the clk tap see it, so neither
 * the done stack nor the arm's end would come until refi rose again. Two plain inverters
-* after the NOR put sel's fall about 77 ps after p0's rise at ff, 2.25 GHz: after fb's fall
+* after the NOR put sel's fall about 74 ps after p0's rise at ff, 2.25 GHz: after fb's fall
 * for a reference up to about a quarter period early, and early enough that the cycle holding
-* the dead pulse stays within 1.5 ring periods.
-Xlate0 selx p0b late0 vdd vss counter_nor2
+* the dead pulse stays within 1.5 ring periods. The NOR takes selb and its own 1 fin tap on
+* p0, to keep its load off selx and p0b, which set the arming's lead before refi.
+Xlatep p0 p0d vdd vss counter_inv
+Xlate0 selb p0d late0 vdd vss counter_nor2
 Xlate1 late0 late1 vdd vss counter_inv
 Xlate2 late1 late vdd vss counter_inv
 

@@ -193,7 +193,7 @@ The two-core `.ci/run` missed its 100 minutes on the slower machine, so the code
 
 The shared lines cost range. At ss the fine span at band 0 fell from 8.458 to 8.227 ps at the same band step (5.79 ps), so the least overlap went from 31.3 to 28.9%, and with every wire doubled from 7.52 to 7.32 ps, where the overlap fell from 16.0 to 13.85% against 15 (line bench at ss and ss_w2, transistors). Sharing the band lines alone gave 29.8% and 15.06%, so each kind of line takes about half. The lines' wire is not the cause: short runs of four settings at ss_w2 with 0.75 fF lines in place of 7.45 and 4.15 fF gave the same span (7.319 against 7.315 ps), against 7.522 ps with a driver set in every bank. Band 0 at ss runs at 4.298 GHz (4.326 before) and 4.035 GHz with doubled wires (4.059). The cause of the shorter span is not found, and the 2× overlap at ss is listed (`signoff/pending`, overlap-2x-ss).
 
-On the sets that the model bench then fitted, the 4 GHz code at ss moved from band 1 to band 2, and the logic bench failed one case of 461 besides its listed miss: the ss rail case at start-up, which slows the ring 3% past code 0 of the searched band the moment injection starts. Its reference then comes 120 ps early a cycle, beyond the capture limit, and two band steps are needed to reach band 0. The model keeps no phase wrap while it misses, so the error it carries grows to 1.36 ns over the two steps and is still 0.74 ns out at band 0 when the rail rule fires, and the loop fails with cause 2 (range). With the 4 GHz code at band 1 one step sufficed. What the transistors do beyond the capture limit is the open capture-beyond-limit run, so the case stays as a listed miss (`benches/logic.py`, `signoff/pending` logic-rails-ss).
+On the sets that the model bench then fitted, the 4 GHz code at ss moved from band 1 to band 2, and the logic bench failed one case of 461 besides its listed miss: the ss rail case at start-up, which slows the ring 3% past code 0 of the searched band the moment injection starts. Its reference then comes 120 ps early a cycle, beyond the capture limit, and two band steps are needed to reach band 0. The model keeps no phase wrap while it misses, so the error it carries grows to 1.36 ns over the two steps and is still 0.74 ns out at band 0 when the rail rule fires, and the loop fails with cause 2 (range). With the 4 GHz code at band 1 one step sufficed. On transistors beyond the limit the ring keeps the phase the select's own edge gives it (the capture deck's `--beyond` runs in `doc/datasheet.md`), which the model does not yet follow (model-phase-wrap), so the case stays as a listed miss (`benches/logic.py`, `signoff/pending` logic-rails-ss).
 
 The jitter run at 100 points a cycle in place of 200 was run once at tt on the shared drivers (loop bench, transistors, outside CI, the same settling run and start code): 3.91 ps of DJ against 1.995 ps, with the code sequence 27 27 26 27 27 28 27 27 27 28 28 against 27 27 27 28 28 28 27 27 27 28 28, in 545.9 s of CPU and 24,795 points against 903.8 s and 49,345. They differ by far more than 0.2 ps, so the jitter run keeps 200 points a cycle.
 
@@ -361,3 +361,18 @@ In the two-core sign-off run of 99da39e, after the CPU cuts, the line, divider, 
 
 ## Capture flag against an edge set by a late select
 With the select armed from p0's tap, selb leads refi by 47 ps at tt at 4 GHz instead of 66 ps, and the model bench's bisection of the early capture limit, which runs up to the band's slowest code, tried references 49.4 and 53.6 ps early. There selb fell a few ps after refi, so p0 rose on the select's edge, 2.95 and 5.99 ps later than the held edge, and the capture flag read a miss. The edge test allows a tenth of the early amount either way (6.2 and 6.7 ps there), because a captured edge moves a little with the ring's phase, so it called both trials clean and the row capture_flag counted two errors (model bench at tt on 26b93fd, transistors, outside CI). A captured edge comes earlier as the reference comes earlier (−0.058 ps a ps in the same bench's sweep), where these came later. The capture decks now also record selb and refi at the mux, and a case or trial follows its reference only where selb was already low when refi fell, since the reference branch pulls p0 up only with both low.
+
+## Ring held until refi rose when the select's own pulse died
+A reference beyond the early capture limit falls before the select has switched, and p0 then rises on the select's own edge, a short low pulse after its natural fall. The release waited for fb and refi both low, so where that pulse never reached fb whole the select stayed high and the mux passed refi until refi rose again (DR-49, on the loop deck at tt, N = 16, on the counter before the p0-armed select, with a 20 ps runt on fb). With the select armed from p0's tap the pulse is longer, 76 ps at tt and 103 ps at ss at the 4 GHz band, and the capture bench's `--beyond` runs there showed no missed release (`doc/datasheet.md`). At ff at the 2 GHz band it still died. The same runs at ff with N = 9 (2.25 GHz, the limit taken as 80 ps, `benches/capture.py --beyond 80 --ratio 9` on 3cc5ccf with the counter of 872f877, outside CI, transistors) held the ring for 8.73 ring periods in every other reference cycle with the reference 304 ps early. p0 fell 103 ps after refi, the select raised it again 85 ps later, and neither fb nor p3 moved, because two ring stages of about 46 ps with the slow band's slews swallow an 85 ps pulse.
+
+Two changes release the select now. First, the arm flop's NAND takes armb, so the arm ends at the next clk fall whatever the count reads. That fall comes 0.3 T after p0's rise and is enough wherever the pulse reaches p3, but at ff at 2.25 GHz it gave the same 8.73-period hold (the same run on 49fd16a). Second, a time-out releases the select once sel and p0 have both been high for a fixed delay: a NOR of selb and a tap on p0, two inverters, and a branch in the done stack. The delay is a trade. It must come after fb's fall for an early reference still inside the capture range, up to about a quarter period (115 ps) at 2.25 GHz, and the cycle that holds the dead pulse, from the last natural rise of p0 to the first after the release, should stay within 1.5 ring periods. We tried it on the deck of the ff run at 304 ps early, with the counter swapped (scratch, transistors, NOR on selx and p0b in the first four rows):
+
+| Delay after the NOR | sel's fall after p0's rise (ps) | Cycle holding the dead pulse (ring periods) |
+|---|---|---|
+| 8 inverters of 1 fin into 2 fF | 266 | 1.86 |
+| 2 inverters into 2 fF | 115 | 1.56 |
+| 2 inverters into 1 fF | 96 | 1.52 |
+| 2 plain inverters | 77 | 1.47 |
+| 2 plain inverters, NOR on selb and its own tap on p0 (kept) | 74 | 1.46 |
+
+The NOR first took selx and p0b, and the counter bench's ring runs then put selb 2.4 to 2.6 ps later before refi at every corner, the load on p0b slowing the arming. Taking selb and a 1 fin tap of its own on p0 keeps both nodes as they were.
