@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation (DR-1 to DR-13), a second reading of the plan found DR-14 to DR-18, the first loop was reviewed as netlists and runs (DR-19 to DR-25), the plan for the remaining work was read once more (DR-26 to DR-30), the calibrated loop was reviewed as netlists, RTL, parameter sets and runs (DR-31 to DR-35), and the design after the real loads was reviewed with the capture deck probed (DR-36 to DR-40). The design after the injection re-size was reviewed with the loop deck probed at cases the project had not run (DR-41 to DR-44), and for loss of capture and mode changes (DR-45 to DR-49); of these, DR-42 and DR-44 are taken here, and the others stand in ``signoff/pending``. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where that test or run is not built yet, the row says so, and the item stands in ``signoff/pending``. DR-21, DR-22 and DR-28 were taken together with one re-size of the line. DR-24 and DR-29 are covered by ``make wireload`` and ``doc/wireload.md``.
+The plan was reviewed before design work by reading and hand calculation (DR-1 to DR-13), a second reading of the plan found DR-14 to DR-18, the first loop was reviewed as netlists and runs (DR-19 to DR-25), the plan for the remaining work was read once more (DR-26 to DR-30), the calibrated loop was reviewed as netlists, RTL, parameter sets and runs (DR-31 to DR-35), and the design after the real loads was reviewed with the capture deck probed (DR-36 to DR-40). The design after the injection re-size was reviewed with the loop deck probed at cases the project had not run (DR-41 to DR-44), and for loss of capture and mode changes (DR-45 to DR-49); of these, DR-42, DR-44 and the release of DR-49 are taken here, and the others stand in ``signoff/pending``. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where that test or run is not built yet, the row says so, and the item stands in ``signoff/pending``. DR-21, DR-22 and DR-28 were taken together with one re-size of the line. DR-24 and DR-29 are covered by ``make wireload`` and ``doc/wireload.md``.
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +171,7 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
      - A band step in lock restarts the fine code at the width learned at the step before, kept across NDIV writes and restarts, so with unequal carries the restart can land more than the early capture limit early and miss injections.
      - high
      - The restart lies on the fast side of the learned width by a factor of 1.42, the largest spread of the band steps at 2× wires (45/64 of the width toward a faster band, 91/64 toward a slower one), so the reference lands late. The width is cleared one cycle after an NDIV write or a restart.
-     - Logic bench drift cases: three band steps each way across a three-bit carry at ss N = 15, tt N = 16 (and the four-bit carry at band 16) and ff N = 16, each with the capture flag, missed injections and the earliest injected error checked against the set's capture limit after every step, and a case with an NDIV write between two steps. ``tests/rtl/tb_band_step.sv`` for the restart codes. The capture deck 10% beyond the limit is not run (``capture-beyond-limit``).
+     - Logic bench drift cases: three band steps each way across a three-bit carry at ss N = 15, tt N = 16 (and the four-bit carry at band 16) and ff N = 16, each with the capture flag, missed injections and the earliest injected error checked against the set's capture limit after every step, and a case with an NDIV write between two steps. ``tests/rtl/tb_band_step.sv`` for the restart codes. The capture deck 10%, 50% and a whole ring period beyond the limit at tt and ss (``benches/capture.py --beyond``, outside CI, transistors, on 49fd16a, ``doc/datasheet.md``) gave no stall at +10% and +50%, and a wait for refi's next fall once the select had drifted into refi's high half at +100%.
    * - DR-33
      - The loop rows at ss and ff and both mismatch rows stay outside CI for CPU.
      - high
@@ -222,3 +222,8 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
      - high
      - The arming waits for the counter's own tap on p0, sel holds that term once high, and selb is sel inverted, so sel leads selb on both edges (``doc/failures.md``). The loop bench reads the ring's last cycle before each injection on clk_out's falls and the settled deviation against the skew run's zero, and judges lock by both (within 1 ps and 5 ps).
      - ``tests/test_measure.py`` and ``tests/test_loop.py`` (the last cycle on the falls, the zero distance, the lock rule). Counter bench ring runs (``make counter``, outside CI, transistors, on 26b93fd) at tt, ss, ff and ss −40 °C 0.665 V at the 4 and 2 GHz bands: arming gaps 7.9 to 14.7 ps, release gaps 7.1 to 14.4 ps, p0 below 10% of the supply at every arming edge (hold 3.3 ps at ff at 2 GHz), but still rising at the release at 2 GHz (``signoff/pending``, select-release-rising). Loop bench outside CI on 26b93fd (transistors), as corner and N: ss 16, tt 8, ff 8, 12 and 16 locked in 15, 25, 24, 20 and 15 cycles with no move away from lock, the ring's last cycle before the injection within 0.21 ps of the others, the settled deviation within 2.8 ps of the skew run's zero, dj 7.10, 2.43, 4.84, 4.08 and 3.73 ps, and the model within 13.3% (tt, N = 8: dj 20.4 ps and 17.3 ps of last-cycle excess on c37ae7f).
+   * - DR-49
+     - A reference beyond the early capture limit could hold the ring for a reference period: p0 rose on the select's own edge, the release (sel lowered once fb and refi are both low) missed the short pulse that left on fb, and the mux passed refi until refi rose again. The loop then read a "fast" capture after each stall and crept the wrong way.
+     - high
+     - The select's release no longer waits on fb. The arm flop's NAND takes armb, so the arm ends at the next clk fall, 0.3 T after p0's rise, and a time-out lowers sel about 74 ps (ff) after sel and p0 are both high, for a pulse that dies in the ring before fb or the clk tap see it (``doc/failures.md``). The counter's restart of its count after a missed capture is not built (``signoff/pending``, select-release-no-stall).
+     - ``tests/test_measure.py`` and ``tests/test_capture.py`` (stalled intervals, missed-capture runs, the beyond-limit table). Capture bench beyond the limit (``benches/capture.py --beyond``, outside CI, transistors, on e45a2ae) at tt and ss, N = 16, 10%, 50% and a whole ring period beyond, and at ff, N = 9: @BEYOND@. Loop bench from 68 ps slow at tt, N = 16 (``benches/loop.py --preset slow --preset-error-ps 68 --preset-margin 2``, outside CI, transistors): @LOOP@.

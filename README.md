@@ -49,7 +49,7 @@ kolmad is a multiplying DLL for the PHY of a wide stacked-memory interface. It m
 
 Every figure is pre-layout. Every column not marked outside CI comes from the sign-off run of `.ci/run` on a clean clone of commit 964bb2b, confined to two cores (`taskset -c 0,1`) with an empty HOME: SIGNOFF OPEN in 4,475 s (74.6 minutes) of wall time, with every open item in `signoff/pending`. "Transistors" means the schematic in ngspice, with the device parasitics and wires; "model" means the loop model of `model/`, fitted at that corner from the model bench's own transistor runs, with the RTL in Icarus. The loop bench runs at tt alone in CI. Its ss and ff columns come from `benches/loop.py` outside CI on commit 26b93fd, which has the same circuits, and the loop rows at ss and ff stay open in `signoff/pending` until they run in CI. The offset row takes the seeds on a stand-in select in CI; with the counter's own select, outside CI, it gives 7.10 ps as well (`doc/datasheet.md`).
 
-Every cell carries lumped device parasitics by fins and by net, fitted to the kit's extracted cells (`make parasitics`, row `cell_parasitics`), and every long net carries its wire from `doc/floorplan.md` in the block that drives it. The counter is clocked from p3, two ring stages ahead of p0, and arms the select only once its own tap reads p0 low, with selb taken from sel so that sel leads selb on both edges (`doc/failures.md`).
+Every cell carries lumped device parasitics by fins and by net, fitted to the kit's extracted cells (`make parasitics`, row `cell_parasitics`), and every long net carries its wire from `doc/floorplan.md` in the block that drives it. The counter is clocked from p3, two ring stages ahead of p0, and arms the select only once its own tap reads p0 low, with selb taken from sel so that sel leads selb on both edges. It releases the select once fb and refi are both low, at the next clk fall, or a fixed delay after sel and p0 are both high, whichever comes first, so a reference beyond the early capture limit cuts one ring cycle short and the select is not held until refi rises again (`doc/failures.md`, `doc/datasheet.md`).
 
 `doc/datasheet.md` gives every figure with its run and each bench's CPU, and `signoff/pending` lists every row that is not met or not built yet.
 
@@ -64,7 +64,7 @@ make loop
 
 `.ci/run` installs what the project uses (Debian packages and a Python venv under `build/`), then runs the test command `make check`, which runs the unit tests and then the sign-off, and prints `signoff/pending`.
 
-Other targets: `make model CORNER=tt` fits the model from its block runs at the corner, writes `tests/cases/model_tt.toml`, runs the loop bench and plots the model's settling over the transistors' in `doc/plots/settling_tt.png`; `make logic` runs the logic bench against the committed parameter sets; `make line CORNER=ss` sweeps every band at both fine ends and every fine code at bands 0 and 127 and writes `build/line_ss.csv`; `make skew`, `make divider`, `make offset`, `make parasitics`, `make mismatch` and `make mismatch-full SEED=19` run those benches; `make capture CORNER=tt` runs the capture bench; `make counter` and `make detector` run those block benches; `make wireload` runs every bench at 1× and 2× wires at tt, ss and ff and the block benches at the crossings, one ngspice thread a run on the cores it is given, and writes `doc/wireload.md` (several hours of CPU, outside CI); `make tables` regenerates the device tables in `tables/`.
+Other targets: `make model CORNER=tt` fits the model from its block runs at the corner, writes `tests/cases/model_tt.toml`, runs the loop bench and plots the model's settling over the transistors' in `doc/plots/settling_tt.png`; `make logic` runs the logic bench against the committed parameter sets; `make line CORNER=ss` sweeps every band at both fine ends and every fine code at bands 0 and 127 and writes `build/line_ss.csv`; `make skew`, `make divider`, `make offset`, `make parasitics`, `make mismatch` and `make mismatch-full SEED=19` run those benches; `make capture CORNER=tt` runs the capture bench, and `benches/capture.py --beyond LIMIT_PS` runs the top with the reference early by that limit plus 10%, 50% and a whole ring period; `make counter` and `make detector` run those block benches; `make wireload` runs every bench at 1× and 2× wires at tt, ss and ff and the block benches at the crossings, one ngspice thread a run on the cores it is given, and writes `doc/wireload.md` (several hours of CPU, outside CI); `make tables` regenerates the device tables in `tables/`.
 
 ## Tools the project needs
 
