@@ -209,18 +209,18 @@ The counter bench's division, start and lock runs (`benches/counter.py`, outside
 
 ### Beyond the early capture limit
 
-A reference that comes earlier than the early capture limit falls before the select has switched. p0 then rises on the select's own edge, which cuts that ring cycle short, and the capture flag reads a miss. The arm ends at the next clk fall, 0.3 T after that rise, so the select is released whether or not the done stack saw fb fall, and the ring is never held for the rest of the reference period by a missed release. The capture bench's `--beyond` runs (`benches/capture.py --beyond`, outside CI, transistors, on the counter of 49fd16a, inj_en from a source) held the ring at a fixed code with the reference early by the model bench's limit (49.37 ps lost at tt, 18.94 ps clean at ss, N = 16) plus 10%, 50% and a whole ring period, for eleven reference edges:
+A reference that comes earlier than the early capture limit falls before the select has switched. p0 then rises on the select's own edge, which cuts that ring cycle short, and the capture flag reads a miss. The select is released once fb and refi are both low, at the next clk fall (0.3 T after p0's rise), or about 74 ps (ff) after sel and p0 are both high, whichever comes first, so it is never held until refi rises again by a release that missed fb. The capture bench's `--beyond` runs (`benches/capture.py --beyond`, outside CI, transistors, on e45a2ae, inj_en from a source) held the ring at a fixed code with the reference early by the model bench's limit (49.37 ps lost at tt, 18.94 ps clean at ss, N = 16) plus 10%, 50% and a whole ring period, for eleven reference edges:
 
 | Figure | tt, +10% | tt, +50% | tt, +100% | ss, +10% | ss, +50% | ss, +100% |
 |---|---|---|---|---|---|---|
-| Reference early a cycle, from the run's own free period (ps) | 81.8 | 183.5 | 308.1 | 52.7 | 154.1 | 277.2 |
-| p0's rise after selb's fall on a miss (ps) | 21.0 | 21.2 | 21.7 | 24.0 | 24.2 | 24.6 |
-| Select's lag after refi's fall, added each cycle (ps) | 26.8 | 125.4 | 246.2 | 25.6 | 123.8 | 243.3 |
-| Narrowest fb pulse on a miss (ps) | 76.0 | 76.1 | 76.2 | 102.6 | 102.9 | 103.0 |
+| Reference early a cycle, from the run's own free period (ps) | 83.5 | 183.1 | 307.7 | 52.6 | 153.8 | 277.0 |
+| p0's rise after selb's fall on a miss (ps) | 21.1 | 21.4 | 21.8 | 24.1 | 24.3 | 24.6 |
+| Select's lag after refi's fall, added each cycle (ps) | 28.1 | 124.6 | 245.1 | 25.6 | 123.7 | 243.1 |
+| Narrowest fb pulse on a miss (ps) | 75.8 | 75.9 | 76.0 | 102.7 | 102.9 | 103.0 |
 | Captures and misses after the first capture | 0, 9 | 0, 9 | 1, 8 | 0, 10 | 0, 10 | 1, 9 |
-| Longest clk_out interval (ring periods) | 1.00 | 1.00 | 8.31 | 1.00 | 1.00 | 8.56 |
+| Longest clk_out interval (ring periods) | 1.00 | 1.00 | 8.34 | 1.00 | 1.00 | 8.57 |
 
-Every missed cycle gives N or N − 1 ring edges and one div edge, with no runt on fb and no stall, and the detector's decisions beat (for example 1110000011 at tt, +10%), because it compares a free ring with the reference. The ring keeps the phase the select gave it, so the select's lag grows by the reference's early amount less what the cut-short cycle advanced the ring (55 to 62 ps at tt) each cycle. Once it reaches refi's high half, as in the +100% runs after seven and eight cycles, the select waits for refi's next fall like a late reference, and that edge is captured after a hold of about half a reference period. The same runs on the counter before the arm's end (872f877's counter, run on fe0b1ba) behaved alike at tt and ss, with no stall at +10% and +50% and one wait for refi's next fall at +100% (7.84 ring periods at tt and 8.56 at ss). Within these runs a missed release never occurred, since with the select armed from p0's tap the shortest p0 low time is 76 ps at tt. The loop itself recovers only as fast as its fine loop moves the ring (see the loop bench from 68 ps slow below), and the counter does not yet restart its count after a miss (`signoff/pending`, select-release-no-stall).
+Every missed cycle gives N or N − 1 ring edges and one div edge, with no runt on fb and no stall, and the detector's decisions beat (0111000011 at tt, +10%), because it compares a free ring with the reference. The ring keeps the phase the select gave it, so the select's lag grows each cycle by the reference's early amount less what the cut-short cycle advanced the ring (55 to 63 ps at tt, 27 to 34 ps at ss). Once the lag reaches refi's high half, as in the +100% runs after seven and eight cycles, the select waits for refi's next fall like a late reference, and that edge is captured after a hold of about half a reference period. The same runs on the counter of 872f877 (on fe0b1ba) behaved alike at tt and ss, with one such hold at +100% (7.84 ring periods at tt and 8.56 at ss). At ff with N = 9 (2.25 GHz, `--beyond 80 --ratio 9`, on e45a2ae), the select's own pulse dies in the ring at 304 ps early, and the time-out releases the select, so the cycle that holds the dead pulse lasts 1.40 ring periods, against 8.73 in every other reference cycle on the counter of 872f877. The lag then reaches refi's high half after four cycles, and the ring waits 4.60 ring periods for the next reference (3.73 at a whole ring period beyond). The loop itself recovers only as fast as its fine loop moves the ring, and the counter does not restart its count after a miss (`signoff/pending`, select-release-no-stall).
 
 ### Static skew of the injected edge
 
@@ -287,14 +287,14 @@ The limit is 6 mW at tt.
 | Whole wire-load run | Not made on the product's circuits (wireload-rerun) |
 | Planted detector-tail fault | Not caught by dj_mismatch |
 | Miller part of the cell parasitics | Up to 22% off the kit on the smallest gates (cell-parasitics-miller) |
-| Capture beyond the limit | The transistor run with the reference 10% beyond the early capture limit is not made (DR-32) |
 | Jitter run in the slow gear | Not built, the jitter run starts in the automatic gear (DR-34) |
 | First-deviation check | Not built, and the cause of the first-cycle offset is not found (DR-35) |
 | Logic bench | Two listed misses, the tt drift case with an NDIV write and the ss rail case |
 | Offset seeds with the counter's own select | The seeds run on a stand-in select in CI for its CPU (offset-select) |
 | Select release at 2 GHz | Comes while p0 is still rising, in the right order (select-release-rising) |
 | Early capture at ss | selb leads refi by 20.0 ps at 4 GHz, which the capture limit and the logic bench's margin follow (early-capture-ss) |
-| Review items DR-41, DR-43 and DR-45 to DR-49 | Reference path scaling, the band-step kick, and the loss of capture and mode changes are not built |
+| Review items DR-41, DR-43 and DR-45 to DR-48 | Reference path scaling, the band-step kick, and the loss of capture and mode changes are not built |
+| Recapture beyond the limit (DR-49) | The counter does not restart its count after a missed capture, and from 68 ps slow at tt the loop misses 22 captures before it captures again (select-release-no-stall) |
 | make pnr, noise and datasheet | Not built |
 
 ## How the figures were obtained
