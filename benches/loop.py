@@ -213,6 +213,20 @@ def cosim_report(log, folder, vdd):
     return len(gaps), largest, margin
 
 
+def reference_flags(t, ref, tl, capt, bb, level):
+    """Reference edges, the capture flag and decision of each, and the first captured edge.
+
+    The flag and decision of edge k are read just before edge k + 1.
+    """
+    references = measure.crossings(t, ref, level, "rise")
+    before = references[1:] - 50e-12
+    flags = measure.levels_at(tl, capt, before, level)
+    decisions = measure.levels_at(tl, bb, before, level).astype(int)
+    if not flags.any():
+        raise ValueError("the capture flag never rose, so no reference edge held the ring")
+    return references, flags, decisions, int(np.argmax(flags))
+
+
 def intervals(folder, ratio, vdd, count):
     """Edges of the run and the first count intervals from the first captured reference edge."""
     t, clk, ref, p0 = spice.read_vectors(folder / "edges.txt")
@@ -220,18 +234,10 @@ def intervals(folder, ratio, vdd, count):
     fine_bits = rest[:6]
     level = vdd / 2
     period = REFERENCE / ratio
-    references = measure.crossings(t, ref, level, "rise")
+    references, flags, decisions_all, start = reference_flags(t, ref, tl, capt, bb, level)
     rises = measure.crossings(t, clk, level, "rise")
     falls = measure.crossings(t, clk, level, "fall")
     p0_rises = measure.crossings(t, p0, level, "rise")
-
-    # capture flag and decision of edge k, read just before edge k + 1
-    before = references[1:] - 50e-12
-    flags = measure.levels_at(tl, capt, before, level)
-    decisions_all = measure.levels_at(tl, bb, before, level).astype(int)
-    if not flags.any():
-        raise ValueError("the capture flag never rose, so no reference edge held the ring")
-    start = int(np.argmax(flags))
     edges = references[start:start + count + 1]
     if edges.size < count + 1:
         raise ValueError(f"only {edges.size - 1} intervals after the first capture at edge {start + 1}")
@@ -256,13 +262,7 @@ def capture_figures(folder, ratio, vdd):
     t, clk, ref, _ = spice.read_vectors(folder / "edges.txt")
     tl, refc, bb, capt, *_ = spice.read_vectors(folder / "logic.txt")
     level = vdd / 2
-    references = measure.crossings(t, ref, level, "rise")
-    before = references[1:] - 50e-12
-    flags = measure.levels_at(tl, capt, before, level)
-    decisions = measure.levels_at(tl, bb, before, level).astype(int)
-    if not flags.any():
-        raise ValueError("the capture flag never rose, so no reference edge held the ring")
-    start = int(np.argmax(flags))
+    references, flags, decisions, start = reference_flags(t, ref, tl, capt, bb, level)
     rises = measure.crossings(t, clk, level, "rise")
     stalled, longest = measure.stalled_intervals(rises, references[start], REFERENCE / ratio)
     missed, longest_run, steady = measure.miss_runs(flags[start:])
