@@ -22,7 +22,7 @@ Xout p3 clk_out vdd vss out_buffer
 * dummy taps
 * p1 and p2 get the tap that the counter puts on p3 and p4, with the gate load the
 * counter's clock tap drives (15 fins at 0.045 fF), so that the tap's Miller charge is
-* about the same on every node. The counter's own taps on p0 have 3 and 2 fins and 1 and 1.
+* about the same on every node. The counter's own tap on p0 has 3 and 2 fins.
 Xtap1 p1 tap1 vdd vss tap_inv
 Ctap1 tap1 vss {0.675f*cspread}
 Xtap2 p2 tap2 vdd vss tap_inv

@@ -171,7 +171,7 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
      - A band step in lock restarts the fine code at the width learned at the step before, kept across NDIV writes and restarts, so with unequal carries the restart can land more than the early capture limit early and miss injections.
      - high
      - The restart lies on the fast side of the learned width by a factor of 1.42, the largest spread of the band steps at 2× wires (45/64 of the width toward a faster band, 91/64 toward a slower one), so the reference lands late. The width is cleared one cycle after an NDIV write or a restart.
-     - Logic bench drift cases: three band steps each way across a three-bit carry at ss N = 15, tt N = 16 (and the four-bit carry at band 16) and ff N = 16, each with the capture flag, missed injections and the earliest injected error checked against the set's capture limit after every step, and a case with an NDIV write between two steps. ``tests/rtl/tb_band_step.sv`` for the restart codes. The capture deck 10%, 50% and a whole ring period beyond the limit at tt and ss (``benches/capture.py --beyond``, outside CI, transistors, on e45a2ae, ``doc/datasheet.md``) gave no stall at +10% and +50%, and a wait for refi's next fall once the select had drifted into refi's high half at +100%.
+     - Logic bench drift cases: three band steps each way across a three-bit carry at ss N = 15, tt N = 16 (and the four-bit carry at band 16) and ff N = 16, each with the capture flag, missed injections and the earliest injected error checked against the set's capture limit after every step, and a case with an NDIV write between two steps. ``tests/rtl/tb_band_step.sv`` for the restart codes. The capture deck 10%, 50% and a whole ring period beyond the limit at tt and ss (``benches/capture.py --beyond`` on 3cc5ccf, with the counter of 49fd16a, outside CI, transistors, ``doc/datasheet.md``) gave no stall at +10% and +50%, and a wait for refi's next fall once the select had drifted into refi's high half at +100%.
    * - DR-33
      - The loop rows at ss and ff and both mismatch rows stay outside CI for CPU.
      - high
@@ -225,5 +225,5 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
    * - DR-49
      - A reference beyond the early capture limit could hold the ring for a reference period: p0 rose on the select's own edge, the release (sel lowered once fb and refi are both low) missed the short pulse that left on fb, and the mux passed refi until refi rose again. The loop then read a "fast" capture after each stall and crept the wrong way.
      - high
-     - The select's release no longer waits on fb. The arm flop's NAND takes armb, so the arm ends at the next clk fall, 0.3 T after p0's rise, and a time-out lowers sel about 74 ps (ff) after sel and p0 are both high, for a pulse that dies in the ring before fb or the clk tap see it (``doc/failures.md``). The counter's restart of its count after a missed capture is not built (``signoff/pending``, select-release-no-stall).
-     - ``tests/test_measure.py`` and ``tests/test_capture.py`` (stalled intervals, missed-capture runs, the beyond-limit table). Capture bench beyond the limit (``benches/capture.py --beyond``, outside CI, transistors, on e45a2ae) at tt and ss, N = 16, 10%, 50% and a whole ring period beyond, and at ff, N = 9: no stall at +10% and +50% at tt and ss (longest clk_out interval 1.00 ring periods, narrowest fb pulse 75.8 and 102.7 ps), and a wait for refi's next fall once the select's lag has reached refi's high half at +100% (8.34 and 8.57 ring periods); at ff, N = 9, with the select's own pulse dying in the ring at 304 ps early, the cycle that holds it lasts 1.40 ring periods, against 8.73 on the counter of 872f877. Loop bench from 68 ps slow at tt, N = 16 (``benches/loop.py --preset slow --preset-error-ps 68 --preset-margin 2``, outside CI, transistors): @LOOP@.
+     - The arm flop's NAND takes armb, so the arm ends at the next clk fall, 0.3 T after p0's rise, and releases the select without fb wherever the cut-short pulse reaches the counter's clock tap. At ff at the 2 GHz band that pulse can die in the ring; a time-out after sel and p0 are both high fixed it but slowed the ring through its tap on p0 and was not kept (``doc/failures.md``). That case, the counter's restart of its count after a missed capture, and the loop's recapture are open (``signoff/pending``, select-release-no-stall).
+     - ``tests/test_measure.py``, ``tests/test_loop.py`` and ``tests/test_capture.py`` (stalled intervals, missed-capture runs, the beyond-limit table). Capture bench beyond the limit (``benches/capture.py --beyond`` on 3cc5ccf, with the counter of 49fd16a, outside CI, transistors) at tt and ss, N = 16, 10%, 50% and a whole ring period beyond: no stall at +10% and +50% (longest clk_out interval 1.00 ring periods, narrowest fb pulse 76.0 and 102.6 ps), and a wait for refi's next fall once the select's lag has reached refi's high half at +100% (8.31 and 8.56 ring periods); at ff, N = 9, 304 ps early, the select's own pulse dies in the ring and holds it 8.73 ring periods in every other cycle. Loop bench from 68 ps slow at tt, N = 16 (``benches/loop.py --preset slow --preset-error-ps 68 --preset-margin 2``, outside CI, transistors), on the counter of 872f877: no stalled interval (longest 1.017 ring periods), every decision slow, 22 missed captures before capture resumes at edge 25, and no lock in 40 cycles; on 49fd16a the same capture flags and decisions.

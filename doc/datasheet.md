@@ -190,37 +190,37 @@ The logic bench on these parameter sets runs 461 cases with two listed misses (`
 
 The loop's 20 ps preset puts the ring fast, on the side where capture is not limited. A ring slower than the early capture limit is not captured on that edge, and the model, which carries the limit, reaches lock in every cold start and relock above. The capture bench (`make capture CORNER=tt`, run for commit 1074874 with the fine bits as repeated cells, transistors, inj_en from a source 45 ps after the reference edge) enabled injection at 8 reference phases with the ring preset 18.2 ps a cycle fast and 18.7 ps slow (band 18, fine 33 and 48). All 16 runs captured on the first enabled reference edge, with no count, div or capture-flag error, and the narrowest p0 pulse was 108.4 ps.
 
-The select is armed only once the counter's tap reads p0 low, and selb is sel inverted, so sel leads selb on both edges. The counter bench's ring runs (`make counter`, `benches/counter.py --ring-only`, outside CI, transistors, on the counter of e45a2ae, and at ss −40 °C 0.665 V on 26b93fd, before the release's time-out) put the counter, clocked by p3, into the skew deck at the 4 GHz and the 2 GHz band, with fb at the detector's flip and eight ring cycles a reference, and read three injections each. The hold is the least time from p0's fall through 10% of the supply to the first select edge. The gaps are selb's fall less sel's rise on arming and selb's rise less sel's fall on release.
+The select is armed only once the counter's tap reads p0 low, and selb is sel inverted, so sel leads selb on both edges. The counter bench's ring runs (`make counter`, `benches/counter.py --ring-only`, outside CI, transistors, on the counter of 49fd16a, and at ss −40 °C 0.665 V on 26b93fd, before the arm's end at the next clk fall) put the counter, clocked by p3, into the skew deck at the 4 GHz and the 2 GHz band, with fb at the detector's flip and eight ring cycles a reference, and read three injections each. The hold is the least time from p0's fall through 10% of the supply to the first select edge. The gaps are selb's fall less sel's rise on arming and selb's rise less sel's fall on release.
 
 | Figure | tt | ss | ff | ss −40 °C 0.665 V (26b93fd) |
 |---|---|---|---|---|
-| selb and sel ahead of refi's fall, 4 GHz (ps) | 47.5, 58.4 | 20.2, 35.0 | 62.5, 70.6 | 30.6, 44.1 |
-| selb and sel ahead of refi's fall, 2 GHz (ps) | 147.9, 158.7 | 127.4, 142.1 | 165.1, 173.0 | 129.3, 142.8 |
-| Hold after p0 is down, 4 and 2 GHz (ps) | 24.3, 16.1 | 42.1, 26.6 | 14.8, 3.4 | 36.2, 26.9 |
-| Arming gap, 4 and 2 GHz (ps) | 10.9, 10.8 | 14.8, 14.7 | 8.1, 7.9 | 13.5, 13.4 |
-| Release gap, 4 and 2 GHz (ps) | 10.7, 10.1 | 14.5, 14.1 | 7.8, 7.2 | 13.0, 12.5 |
-| p0 at the arming edges, highest, 4 and 2 GHz (mV) | 17.1, 36.0 | 10.4, 23.9 | 27.9, 60.6 | 12.4, 24.1 |
-| p0 at the release edges, lowest, 4 and 2 GHz (mV) | 654.4, 541.0 | 639.7, 573.1 | 649.5, 469.9 | 638.1, 558.3 |
-| CPU (s) | 472.7 | 660.3 | 475.3 | 493.8 |
+| selb and sel ahead of refi's fall, 4 GHz (ps) | 47.6, 58.4 | 20.3, 34.9 | 62.5, 70.5 | 30.6, 44.1 |
+| selb and sel ahead of refi's fall, 2 GHz (ps) | 148.1, 158.7 | 127.5, 142.1 | 165.3, 173.1 | 129.3, 142.8 |
+| Hold after p0 is down, 4 and 2 GHz (ps) | 24.4, 16.1 | 42.2, 26.7 | 14.9, 3.3 | 36.2, 26.9 |
+| Arming gap, 4 and 2 GHz (ps) | 10.8, 10.7 | 14.7, 14.6 | 8.0, 7.9 | 13.5, 13.4 |
+| Release gap, 4 and 2 GHz (ps) | 10.6, 10.0 | 14.4, 13.9 | 7.8, 7.1 | 13.0, 12.5 |
+| p0 at the arming edges, highest, 4 and 2 GHz (mV) | 17.0, 36.0 | 10.3, 23.8 | 27.7, 60.7 | 12.4, 24.1 |
+| p0 at the release edges, lowest, 4 and 2 GHz (mV) | 652.8, 535.8 | 639.2, 569.7 | 645.6, 462.3 | 638.1, 558.3 |
+| CPU (s) | 467.4 | 651.2 | 477.8 | 493.8 |
 
-Both select edges come in the right order everywhere, and p0 is below 10% of the supply at every arming edge. The release waits for fb and refi only, so at the 2 GHz band, and at ff at 4 GHz, it comes while p0 is still rising (64 to 86% of the supply at 2 GHz and 88% at ff at 4 GHz, against 90%); sel falls first there, and the ring branch's pull-up joins the reference branch's before that one leaves (`signoff/pending`, select-release-rising). selb's 20.0 ps lead at ss at 4 GHz is also the early capture margin there.
+Both select edges come in the right order everywhere, and p0 is below 10% of the supply at every arming edge. The release waits for fb and refi only, so at the 2 GHz band, and at ff at 4 GHz, it comes while p0 is still rising (63 to 86% of the supply at 2 GHz and 88% at ff at 4 GHz, against 90%); sel falls first there, and the ring branch's pull-up joins the reference branch's before that one leaves (`signoff/pending`, select-release-rising). selb's 20.0 ps lead at ss at 4 GHz is also the early capture margin there.
 
 The counter bench's division, start and lock runs (`benches/counter.py`, outside CI, transistors) clock each corner's division runs at that corner's own fastest ring, band 0 rounded up. On the counters of 863fd73 (tt, ss and ss −40 °C 0.665 V) and 43e805f (ff at 8.3 GHz, ss with doubled wires at 4.1 GHz), before the p0 tap, they gave no wrong count, start miss, lock error or sel glitch, with selb 55.4, 24.8, 76.7 and 36.4 ps ahead of refi and the release 43.7, 21.7, 58.3 and 30.9 ps ahead of fb's next rise. On the counter of 26b93fd at ss (outside CI, transistors, 4.4 GHz division clock) they give no wrong count, start miss, lock error or sel glitch, but in the lock run with refi 20 ps ahead of fb's own fall selb leads refi by only 4.5 ps, and the release comes 8.2 ps ahead of fb's next rise (`signoff/pending`, early-capture-ss). The other corners were not rerun.
 
 ### Beyond the early capture limit
 
-A reference that comes earlier than the early capture limit falls before the select has switched. p0 then rises on the select's own edge, which cuts that ring cycle short, and the capture flag reads a miss. The select is released once fb and refi are both low, at the next clk fall (0.3 T after p0's rise), or about 74 ps (ff) after sel and p0 are both high, whichever comes first, so it is never held until refi rises again by a release that missed fb. The capture bench's `--beyond` runs (`benches/capture.py --beyond`, outside CI, transistors, on e45a2ae, inj_en from a source) held the ring at a fixed code with the reference early by the model bench's limit (49.37 ps lost at tt, 18.94 ps clean at ss, N = 16) plus 10%, 50% and a whole ring period, for eleven reference edges:
+A reference that comes earlier than the early capture limit falls before the select has switched. p0 then rises on the select's own edge, which cuts that ring cycle short, and the capture flag reads a miss. The select is released once fb and refi are both low, or at the next clk fall, 0.3 T after p0's rise, whichever comes first, so it is not held until refi rises again where the cut-short pulse reaches the counter's clock tap. The capture bench's `--beyond` runs (`benches/capture.py --beyond` on 3cc5ccf, with the counter of 49fd16a, outside CI, transistors, inj_en from a source) held the ring at a fixed code with the reference early by the model bench's limit (49.37 ps lost at tt, 18.94 ps clean at ss, N = 16) plus 10%, 50% and a whole ring period, for eleven reference edges:
 
 | Figure | tt, +10% | tt, +50% | tt, +100% | ss, +10% | ss, +50% | ss, +100% |
 |---|---|---|---|---|---|---|
-| Reference early a cycle, from the run's own free period (ps) | 83.5 | 183.1 | 307.7 | 52.6 | 153.8 | 277.0 |
-| p0's rise after selb's fall on a miss (ps) | 21.1 | 21.4 | 21.8 | 24.1 | 24.3 | 24.6 |
-| Select's lag after refi's fall, added each cycle (ps) | 28.1 | 124.6 | 245.1 | 25.6 | 123.7 | 243.1 |
-| Narrowest fb pulse on a miss (ps) | 75.8 | 75.9 | 76.0 | 102.7 | 102.9 | 103.0 |
+| Reference early a cycle, from the run's own free period (ps) | 81.8 | 183.5 | 308.1 | 52.7 | 154.1 | 277.2 |
+| p0's rise after selb's fall on a miss (ps) | 21.0 | 21.2 | 21.7 | 24.0 | 24.2 | 24.6 |
+| Select's lag after refi's fall, added each cycle (ps) | 26.8 | 125.4 | 246.0 | 25.6 | 123.8 | 243.3 |
+| Narrowest fb pulse on a miss (ps) | 76.0 | 76.1 | 76.2 | 102.6 | 102.9 | 103.0 |
 | Captures and misses after the first capture | 0, 9 | 0, 9 | 1, 8 | 0, 10 | 0, 10 | 1, 9 |
-| Longest clk_out interval (ring periods) | 1.00 | 1.00 | 8.34 | 1.00 | 1.00 | 8.57 |
+| Longest clk_out interval (ring periods) | 1.00 | 1.00 | 8.31 | 1.00 | 1.00 | 8.56 |
 
-Every missed cycle gives N or N − 1 ring edges and one div edge, with no runt on fb and no stall, and the detector's decisions beat (0111000011 at tt, +10%), because it compares a free ring with the reference. The ring keeps the phase the select gave it, so the select's lag grows each cycle by the reference's early amount less what the cut-short cycle advanced the ring (55 to 63 ps at tt, 27 to 34 ps at ss). Once the lag reaches refi's high half, as in the +100% runs after seven and eight cycles, the select waits for refi's next fall like a late reference, and that edge is captured after a hold of about half a reference period. The same runs on the counter of 872f877 (on fe0b1ba) behaved alike at tt and ss, with one such hold at +100% (7.84 ring periods at tt and 8.56 at ss). At ff with N = 9 (2.25 GHz, `--beyond 80 --ratio 9`, on e45a2ae), the select's own pulse dies in the ring at 304 ps early, and the time-out releases the select, so the cycle that holds the dead pulse lasts 1.40 ring periods, against 8.73 in every other reference cycle on the counter of 872f877. The lag then reaches refi's high half after four cycles, and the ring waits 4.60 ring periods for the next reference (3.73 at a whole ring period beyond). The loop itself recovers only as fast as its fine loop moves the ring, and the counter does not restart its count after a miss (`signoff/pending`, select-release-no-stall).
+Every missed cycle gives N or N − 1 ring edges and one div edge, with no runt on fb and no stall, and the detector's decisions beat (0111000011 at tt, +10%), because it compares a free ring with the reference. The ring keeps the phase the select gave it, so the select's lag grows each cycle by the reference's early amount less what the cut-short cycle advanced the ring (55 to 62 ps at tt, 27 to 34 ps at ss). Once the lag reaches refi's high half, as in the +100% runs after seven and eight cycles, the select waits for refi's next fall like a late reference, and that edge is captured after a hold of about half a reference period. The same runs on the counter of 872f877 (on fe0b1ba) behaved alike, with one such hold at +100% (7.84 ring periods at tt and 8.56 at ss). At ff with N = 9 (2.25 GHz, `--beyond 80 --ratio 9`) the select's own pulse dies in the ring at 304 ps early, before fb or the clk tap sees it, and the ring is held for 8.73 ring periods in every other reference cycle, on this counter as on 872f877's (`doc/failures.md`). The loop itself recovers only as fast as its fine loop moves the ring, and the counter does not restart its count after a miss (`signoff/pending`, select-release-no-stall).
 
 ### Static skew of the injected edge
 
@@ -294,7 +294,7 @@ The limit is 6 mW at tt.
 | Select release at 2 GHz | Comes while p0 is still rising, in the right order (select-release-rising) |
 | Early capture at ss | selb leads refi by 20.0 ps at 4 GHz, which the capture limit and the logic bench's margin follow (early-capture-ss) |
 | Review items DR-41, DR-43 and DR-45 to DR-48 | Reference path scaling, the band-step kick, and the loss of capture and mode changes are not built |
-| Recapture beyond the limit (DR-49) | The counter does not restart its count after a missed capture, and from 68 ps slow at tt the loop misses 22 captures before it captures again (select-release-no-stall) |
+| Beyond the limit (DR-49) | At ff at the 2 GHz band the select's own pulse can die in the ring and hold it until refi rises, the counter does not restart its count after a missed capture, and from 68 ps slow at tt the loop misses 22 captures before it captures again (select-release-no-stall) |
 | make pnr, noise and datasheet | Not built |
 
 ## How the figures were obtained

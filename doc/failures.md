@@ -365,7 +365,7 @@ With the select armed from p0's tap, selb leads refi by 47 ps at tt at 4 GHz ins
 ## Ring held until refi rose when the select's own pulse died
 A reference beyond the early capture limit falls before the select has switched, and p0 then rises on the select's own edge, a short low pulse after its natural fall. The release waited for fb and refi both low, so where that pulse never reached fb whole the select stayed high and the mux passed refi until refi rose again (DR-49, on the loop deck at tt, N = 16, on the counter before the p0-armed select, with a 20 ps runt on fb). With the select armed from p0's tap the pulse is longer, 76 ps at tt and 103 ps at ss at the 4 GHz band, and the capture bench's `--beyond` runs there showed no missed release (`doc/datasheet.md`). At ff at the 2 GHz band it still died. The same runs at ff with N = 9 (2.25 GHz, the limit taken as 80 ps, `benches/capture.py --beyond 80 --ratio 9` on 3cc5ccf with the counter of 872f877, outside CI, transistors) held the ring for 8.73 ring periods in every other reference cycle with the reference 304 ps early. p0 fell 103 ps after refi, the select raised it again 85 ps later, and neither fb nor p3 moved, because two ring stages of about 46 ps with the slow band's slews swallow an 85 ps pulse.
 
-Two changes release the select now. First, the arm flop's NAND takes armb, so the arm ends at the next clk fall whatever the count reads. That fall comes 0.3 T after p0's rise and is enough wherever the pulse reaches p3, but at ff at 2.25 GHz it gave the same 8.73-period hold (the same run on 49fd16a). Second, a time-out releases the select once sel and p0 have both been high for a fixed delay: a NOR of selb and a tap on p0, two inverters, and a branch in the done stack. The delay is a trade. It must come after fb's fall for an early reference still inside the capture range, up to about a quarter period (115 ps) at 2.25 GHz, and the cycle that holds the dead pulse, from the last natural rise of p0 to the first after the release, should stay within 1.5 ring periods. We tried it on the deck of the ff run at 304 ps early, with the counter swapped (scratch, transistors, NOR on selx and p0b in the first four rows):
+The arm flop's NAND now takes armb, so the arm ends at the next clk fall whatever the count reads. That fall comes 0.3 T after p0's rise and releases the select wherever the pulse reaches p3, but at ff at 2.25 GHz it gave the same 8.73-period hold (the same run on 3cc5ccf, with the counter of 49fd16a). We also tried a time-out that lowers sel a fixed delay after sel and p0 are both high: a NOR of the select and a tap on p0, two inverters, and a branch in the done stack. The delay is a trade. It must come after fb's fall for an early reference still inside the capture range, up to about a quarter period (115 ps) at 2.25 GHz, and the cycle that holds the dead pulse, from the last natural rise of p0 to the first after the release, should stay within 1.5 ring periods. On the deck of the ff run at 304 ps early, with the counter swapped (scratch, transistors, NOR on selx and p0b in the first four rows):
 
 | Delay after the NOR | sel's fall after p0's rise (ps) | Cycle holding the dead pulse (ring periods) |
 |---|---|---|
@@ -373,6 +373,6 @@ Two changes release the select now. First, the arm flop's NAND takes armb, so th
 | 2 inverters into 2 fF | 115 | 1.56 |
 | 2 inverters into 1 fF | 96 | 1.52 |
 | 2 plain inverters | 77 | 1.47 |
-| 2 plain inverters, NOR on selb and its own tap on p0 (kept) | 74 | 1.46 |
+| 2 plain inverters, NOR on selb and its own 1 fin tap on p0 | 74 | 1.46 |
 
-The NOR first took selx and p0b, and the counter bench's ring runs then put selb 2.4 to 2.6 ps later before refi at every corner, the load on p0b slowing the arming. Taking selb and a 1 fin tap of its own on p0 keeps both nodes as they were.
+With the capture bench's `--beyond` run on the last of these (e45a2ae) the cycle lasted 1.40 ring periods at ff, N = 9, 304 ps early. It was not kept. On selx and p0b the NOR put selb 2.4 to 2.6 ps later before refi at every corner (counter bench ring runs), and the tap of its own on p0 slowed the ring by about 0.1 ps a period. That moved the model bench's first early trial at ss, at the slowest code of band 2, from 18.94 to 21.18 ps early, past selb's 20.2 ps lead, so no trial was clean and the ss model bench failed in the two-core sign-off run of 4a7c8ff. A time-out from the select and refi's fall would keep its load off the ring, but it was not built in this round, so a reference far beyond the limit at ff at the 2 GHz band can still hold the ring (`signoff/pending`, select-release-no-stall).
