@@ -319,7 +319,7 @@ Xnext3 wrap3 restart3 count3 dq3 vdd vss counter_nand3
 Xarmd t s2 armb armd vdd vss counter_nand3
 Xarm armd clkb armb arm vdd vss tspc_dff
 
-* sel release once fb and refi are both low, done = arm (fbb refib + done), or when arm ends
+* sel release once fb and refi are both low, done = arm (fbb refib + done + late), or when arm ends
 * The release must reach the mux before fb rises again, 0.4 T after the injected edge.
 * With a 2 fin stack and a 3 fin pull-up on selx it came 3 ps late at ss, which
 * stretched the half cycle after each injection in the loop. The stack has 6 fins on
@@ -329,15 +329,31 @@ Nd1 doneb arm dm1 vss nmos_lvt l=20n nfin=6
 Nd2 dm1 fbb dm2 vss nmos_lvt l=20n nfin=4
 Nd3 dm2 refib vss vss nmos_lvt l=20n nfin=6
 Nd4 dm1 done vss vss nmos_lvt l=20n nfin=2
+Nd9 dm1 late vss vss nmos_lvt l=20n nfin=2
 Nd5 doneb arm vdd vdd pmos_lvt l=20n nfin=1
 Nd6 dm3 fbb vdd vdd pmos_lvt l=20n nfin=2
 Nd7 dm3 refib vdd vdd pmos_lvt l=20n nfin=2
-Nd8 doneb done dm3 vdd pmos_lvt l=20n nfin=2
+Nd8 dm4 done dm3 vdd pmos_lvt l=20n nfin=2
+Nd10 doneb late dm4 vdd pmos_lvt l=20n nfin=2
+Cwdm4 dm4 vss {0.15f*wirescale*cspread}
 Cwdm1 dm1 vss {0.15f*wirescale*cspread}
 Cwdm2 dm2 vss {0.15f*wirescale*cspread}
 Cwdm3 dm3 vss {0.15f*wirescale*cspread}
 Cwdoneb doneb vss {0.15f*wirescale*cspread}
 Xdone doneb done vdd vss counter_inv
+* release time-out, once sel is high and refi low
+* A select that comes after refi has fallen raises p0 itself. At ff at the 2 GHz band
+* the short low pulse it leaves on p0 can die before fb or the clk tap see it, so neither
+* the done stack nor the arm's end would come until refi rose again. The NOR and two
+* inverters into 2.5 fF put sel's fall about 107 ps after selb's at ff, 2.25 GHz: after fb's
+* fall for a reference up to about a quarter period early, and early enough that the cycle
+* holding the dead pulse stays within 1.5 ring periods. A tap on p0 did the same but
+* slowed the ring, so the NOR takes selb and refi, whose loads are large.
+Xlate0 selb refi late0 vdd vss counter_nor2
+Xlate1 late0 late1 vdd vss counter_inv
+Clate1 late1 vss {2.5f*cspread}
+Xlate2 late1 late vdd vss counter_inv
+Clate2 late vss {2.5f*cspread}
 
 * select drivers, sel = arm and not done, never while inj_en is low, and only once p0 is low
 * The inj_en term keeps a power-up arm state from stalling the ring when no
@@ -406,6 +422,8 @@ Cpgdoneb doneb vss {28*cgfin + 2*cgnet}
 Cpgfbb fbb vss {6*cgfin + 2*cgnet}
 Cpgrefib refib vss {8*cgfin + 2*cgnet}
 Cpgdone done vss {4*cgfin + 2*cgnet}
+Cpglate late vss {4*cgfin + 2*cgnet}
+Cpddm4 dm4 vss {4*cdfin + cdnet}
 Cpgselx selx vss {72*cgfin + 2*cgnet}
 Cpginjc injc vss {18*cgfin + 2*cgnet}
 Cpgtb tb vss {4*cgfin + 2*cgnet}
