@@ -225,5 +225,5 @@ The plan was reviewed before design work by reading and hand calculation (DR-1 t
    * - DR-49
      - A reference beyond the early capture limit could hold the ring for a reference period: p0 rose on the select's own edge, the release (sel lowered once fb and refi are both low) missed the short pulse that left on fb, and the mux passed refi until refi rose again. The loop then read a "fast" capture after each stall and crept the wrong way.
      - high
-     - The arm flop's NAND takes armb, so the arm ends at the next clk fall, 0.3 T after p0's rise, and releases the select without fb wherever the cut-short pulse reaches the counter's clock tap. At ff at the 2 GHz band that pulse can die in the ring; a time-out after sel and p0 are both high fixed it but slowed the ring through its tap on p0 and was not kept (``doc/failures.md``). That case, the counter's restart of its count after a missed capture, and the loop's recapture are open (``signoff/pending``, select-release-no-stall).
-     - ``tests/test_measure.py``, ``tests/test_loop.py`` and ``tests/test_capture.py`` (stalled intervals, missed-capture runs, the beyond-limit table). Capture bench beyond the limit (``benches/capture.py --beyond`` on 3cc5ccf, with the counter of 49fd16a, outside CI, transistors) at tt and ss, N = 16, 10%, 50% and a whole ring period beyond: no stall at +10% and +50% (longest clk_out interval 1.00 ring periods, narrowest fb pulse 76.0 and 102.6 ps), and a wait for refi's next fall once the select's lag has reached refi's high half at +100% (8.31 and 8.56 ring periods); at ff, N = 9, 304 ps early, the select's own pulse dies in the ring and holds it 8.73 ring periods in every other cycle. Loop bench from 68 ps slow at tt, N = 16 (``benches/loop.py --preset slow --preset-error-ps 68 --preset-margin 2``, outside CI, transistors), on the counter of 872f877: no stalled interval (longest 1.017 ring periods), every decision slow, 22 missed captures before capture resumes at edge 25, and no lock in 40 cycles; on 49fd16a the same capture flags and decisions.
+     - The arm flop's NAND takes armb, so the arm ends at the next clk fall, 0.3 T after p0's rise, and releases the select without fb wherever the cut-short pulse reaches the counter's clock tap. At ff at the 2 GHz band that pulse can die in the ring, so a time-out lowers sel about 107 ps (ff) after the select has switched with refi low, from a NOR of selb and refi (``doc/failures.md``). The counter's restart of its count after a missed capture and the loop's recapture are open (``signoff/pending``, select-release-no-stall).
+     - ``tests/test_measure.py``, ``tests/test_loop.py`` and ``tests/test_capture.py`` (stalled intervals, missed-capture runs, the beyond-limit table). Capture bench beyond the limit (``benches/capture.py --beyond`` on 3cc5ccf, with the counter of 49fd16a, outside CI, transistors) at tt and ss, N = 16, 10%, 50% and a whole ring period beyond: no stall at +10% and +50% (longest clk_out interval 1.00 ring periods, narrowest fb pulse 76.0 and 102.6 ps), and a wait for refi's next fall once the select's lag has reached refi's high half at +100% (8.31 and 8.56 ring periods); at ff, N = 9, 304 ps early, the select's own pulse dies in the ring and held it 8.73 ring periods in every other cycle, and with the time-out the cycle that holds it lasts 1.47 ring periods (scratch run of that deck on b5d6ef9's counter). Loop bench from 68 ps slow at tt, N = 16 (``benches/loop.py --preset slow --preset-error-ps 68 --preset-margin 2``, outside CI, transistors), on the counter of 872f877: no stalled interval (longest 1.017 ring periods), every decision slow, 22 missed captures before capture resumes at edge 25, and no lock in 40 cycles; on 49fd16a the same capture flags and decisions.

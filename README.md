@@ -49,7 +49,7 @@ kolmad is a multiplying DLL for the PHY of a wide stacked-memory interface. It m
 
 Every figure is pre-layout. Every column not marked outside CI comes from the sign-off run of `.ci/run` on a clean clone of commit 964bb2b, confined to two cores (`taskset -c 0,1`) with an empty HOME: SIGNOFF OPEN in 4,475 s (74.6 minutes) of wall time, with every open item in `signoff/pending`. "Transistors" means the schematic in ngspice, with the device parasitics and wires; "model" means the loop model of `model/`, fitted at that corner from the model bench's own transistor runs, with the RTL in Icarus. The loop bench runs at tt alone in CI. Its ss and ff columns come from `benches/loop.py` outside CI on commit 26b93fd, which has the same circuits, and the loop rows at ss and ff stay open in `signoff/pending` until they run in CI. The offset row takes the seeds on a stand-in select in CI; with the counter's own select, outside CI, it gives 7.10 ps as well (`doc/datasheet.md`).
 
-Every cell carries lumped device parasitics by fins and by net, fitted to the kit's extracted cells (`make parasitics`, row `cell_parasitics`), and every long net carries its wire from `doc/floorplan.md` in the block that drives it. The counter is clocked from p3, two ring stages ahead of p0, and arms the select only once its own tap reads p0 low, with selb taken from sel so that sel leads selb on both edges. It releases the select once fb and refi are both low, or at the next clk fall, whichever comes first, so a reference beyond the early capture limit cuts one ring cycle short and the select is not held until refi rises again wherever the cut-short pulse reaches the counter's clock tap (`doc/datasheet.md`).
+Every cell carries lumped device parasitics by fins and by net, fitted to the kit's extracted cells (`make parasitics`, row `cell_parasitics`), and every long net carries its wire from `doc/floorplan.md` in the block that drives it. The counter is clocked from p3, two ring stages ahead of p0, and arms the select only once its own tap reads p0 low, with selb taken from sel so that sel leads selb on both edges. It releases the select once fb and refi are both low, at the next clk fall, or a fixed delay after the select has switched with refi low, whichever comes first, so a reference beyond the early capture limit cuts one ring cycle short and the select is not held until refi rises again (`doc/failures.md`, `doc/datasheet.md`).
 
 `doc/datasheet.md` gives every figure with its run and each bench's CPU, and `signoff/pending` lists every row that is not met or not built yet.
 

@@ -209,7 +209,7 @@ The counter bench's division, start and lock runs (`benches/counter.py`, outside
 
 ### Beyond the early capture limit
 
-A reference that comes earlier than the early capture limit falls before the select has switched. p0 then rises on the select's own edge, which cuts that ring cycle short, and the capture flag reads a miss. The select is released once fb and refi are both low, or at the next clk fall, 0.3 T after p0's rise, whichever comes first, so it is not held until refi rises again where the cut-short pulse reaches the counter's clock tap. The capture bench's `--beyond` runs (`benches/capture.py --beyond` on 3cc5ccf, with the counter of 49fd16a, outside CI, transistors, inj_en from a source) held the ring at a fixed code with the reference early by the model bench's limit (49.37 ps lost at tt, 18.94 ps clean at ss, N = 16) plus 10%, 50% and a whole ring period, for eleven reference edges:
+A reference that comes earlier than the early capture limit falls before the select has switched. p0 then rises on the select's own edge, which cuts that ring cycle short, and the capture flag reads a miss. The select is released once fb and refi are both low, at the next clk fall (0.3 T after p0's rise), or about 107 ps (ff) after the select has switched with refi low, whichever comes first, so it is never held until refi rises again. The capture bench's `--beyond` runs (`benches/capture.py --beyond` on 3cc5ccf, with the counter of 49fd16a, outside CI, transistors, inj_en from a source) held the ring at a fixed code with the reference early by the model bench's limit (49.37 ps lost at tt, 18.94 ps clean at ss, N = 16) plus 10%, 50% and a whole ring period, for eleven reference edges:
 
 | Figure | tt, +10% | tt, +50% | tt, +100% | ss, +10% | ss, +50% | ss, +100% |
 |---|---|---|---|---|---|---|
@@ -220,7 +220,7 @@ A reference that comes earlier than the early capture limit falls before the sel
 | Captures and misses after the first capture | 0, 9 | 0, 9 | 1, 8 | 0, 10 | 0, 10 | 1, 9 |
 | Longest clk_out interval (ring periods) | 1.00 | 1.00 | 8.31 | 1.00 | 1.00 | 8.56 |
 
-Every missed cycle gives N or N − 1 ring edges and one div edge, with no runt on fb and no stall, and the detector's decisions beat (0111000011 at tt, +10%), because it compares a free ring with the reference. The ring keeps the phase the select gave it, so the select's lag grows each cycle by the reference's early amount less what the cut-short cycle advanced the ring (55 to 62 ps at tt, 27 to 34 ps at ss). Once the lag reaches refi's high half, as in the +100% runs after seven and eight cycles, the select waits for refi's next fall like a late reference, and that edge is captured after a hold of about half a reference period. The same runs on the counter of 872f877 (on fe0b1ba) behaved alike, with one such hold at +100% (7.84 ring periods at tt and 8.56 at ss). At ff with N = 9 (2.25 GHz, `--beyond 80 --ratio 9`) the select's own pulse dies in the ring at 304 ps early, before fb or the clk tap sees it, and the ring is held for 8.73 ring periods in every other reference cycle, on this counter as on 872f877's (`doc/failures.md`). The loop itself recovers only as fast as its fine loop moves the ring, and the counter does not restart its count after a miss (`signoff/pending`, select-release-no-stall).
+Every missed cycle gives N or N − 1 ring edges and one div edge, with no runt on fb and no stall, and the detector's decisions beat (0111000011 at tt, +10%), because it compares a free ring with the reference. The ring keeps the phase the select gave it, so the select's lag grows each cycle by the reference's early amount less what the cut-short cycle advanced the ring (55 to 62 ps at tt, 27 to 34 ps at ss). Once the lag reaches refi's high half, as in the +100% runs after seven and eight cycles, the select waits for refi's next fall like a late reference, and that edge is captured after a hold of about half a reference period. The same runs on the counter of 872f877 (on fe0b1ba) behaved alike, with one such hold at +100% (7.84 ring periods at tt and 8.56 at ss). At ff with N = 9 (2.25 GHz, `--beyond 80 --ratio 9`) the select's own pulse dies in the ring at 304 ps early, before fb or the clk tap sees it, and on the counters of 872f877 and 49fd16a the ring was held for 8.73 ring periods in every other reference cycle. The time-out after the select with refi low now releases it, and the cycle that holds the dead pulse lasts 1.47 ring periods (a scratch run of that deck on b5d6ef9's counter, `doc/failures.md`). The loop itself recovers only as fast as its fine loop moves the ring, and the counter does not restart its count after a miss (`signoff/pending`, select-release-no-stall).
 
 ### Static skew of the injected edge
 
@@ -294,7 +294,7 @@ The limit is 6 mW at tt.
 | Select release at 2 GHz | Comes while p0 is still rising, in the right order (select-release-rising) |
 | Early capture at ss | selb leads refi by 20.0 ps at 4 GHz, which the capture limit and the logic bench's margin follow (early-capture-ss) |
 | Review items DR-41, DR-43 and DR-45 to DR-48 | Reference path scaling, the band-step kick, and the loss of capture and mode changes are not built |
-| Beyond the limit (DR-49) | At ff at the 2 GHz band the select's own pulse can die in the ring and hold it until refi rises, the counter does not restart its count after a missed capture, and from 68 ps slow at tt the loop misses 22 captures before it captures again (select-release-no-stall) |
+| Beyond the limit (DR-49) | The counter does not restart its count after a missed capture, and from 68 ps slow at tt the loop misses 22 captures before it captures again (select-release-no-stall) |
 | make pnr, noise and datasheet | Not built |
 
 ## How the figures were obtained

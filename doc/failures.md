@@ -375,4 +375,4 @@ The arm flop's NAND now takes armb, so the arm ends at the next clk fall whateve
 | 2 plain inverters | 77 | 1.47 |
 | 2 plain inverters, NOR on selb and its own 1 fin tap on p0 | 74 | 1.46 |
 
-With the capture bench's `--beyond` run on the last of these (e45a2ae) the cycle lasted 1.40 ring periods at ff, N = 9, 304 ps early. It was not kept. On selx and p0b the NOR put selb 2.4 to 2.6 ps later before refi at every corner (counter bench ring runs), and the tap of its own on p0 slowed the ring by about 0.1 ps a period. That moved the model bench's first early trial at ss, at the slowest code of band 2, from 18.94 to 21.18 ps early, past selb's 20.2 ps lead, so no trial was clean and the ss model bench failed in the two-core sign-off run of 4a7c8ff. A time-out from the select and refi's fall would keep its load off the ring, but it was not built in this round, so a reference far beyond the limit at ff at the 2 GHz band can still hold the ring (`signoff/pending`, select-release-no-stall).
+With the capture bench's `--beyond` run on the last of these (e45a2ae) the cycle lasted 1.40 ring periods at ff, N = 9, 304 ps early. It was not kept. On selx and p0b the NOR put selb 2.4 to 2.6 ps later before refi at every corner (counter bench ring runs), and the tap of its own on p0 slowed the ring by about 0.1 ps a period. That moved the model bench's first early trial at ss, at the slowest code of band 2, from 18.94 to 21.18 ps early, past selb's 20.2 ps lead, so no trial was clean and the ss model bench failed in the two-core sign-off run of 4a7c8ff. A time-out from the select and refi's fall keeps its load off the ring, because refi and selb drive far larger loads than one NOR input. With a NOR of selb and refi and two inverters into 2.5 fF, sel falls 107 ps after selb at ff at 2.25 GHz and the cycle that holds the dead pulse lasts 1.47 ring periods (the same scratch deck), and at ss the counter bench's ring run puts selb 20.4 ps ahead of refi and the model bench's first early trial is clean at 18.92 ps, with cold start in 4.852 µs and no flag error (outside CI, transistors, on the counter of b5d6ef9). That is the counter now. It releases an early reference that is still inside the capture range about 107 ps after refi's fall at ff, which sets the early capture limit at the 2 GHz band to about 0.23 of a period there.
