@@ -37,17 +37,17 @@ kolmad is a multiplying DLL for the PHY of a wide stacked-memory interface. It m
 | Power at 4 GHz (mW, at most 6) | 1.530 | | | loop | transistors |
 | Settling, model against transistors (%, at most 20) | 0 | 13.3 (outside CI) | 0 (outside CI) | loop | model and transistors |
 | DJ with the worst of 20 offset seeds (ps, at most 10) | 7.10 | | | offset | model from transistor skews |
-| Cold start (µs, at most 10) | 5.116 | 4.860 | 5.740 | model | model |
+| Cold start (µs, at most 10) | 5.116 | 4.852 | 5.740 | model | model |
 | Relock after a change of N (µs, at most 2) | 1.516 | 1.668 | 1.564 | model | model |
-| Fast-gear bandwidth (MHz, at most 25) | 21.3 | 24.2 | 21.5 | model | model |
-| Slow-gear bandwidth (MHz, at most 1) | 0.512 | 0.468 | 0.441 | model | model |
-| Capture sweep spread (ps, at most 1, own row), flag errors (0) | 0.578, 0 | 0.191, 0 | 0.241, 0 | model | transistors |
+| Fast-gear bandwidth (MHz, at most 25) | 21.3 | 21.0 | 21.5 | model | model |
+| Slow-gear bandwidth (MHz, at most 1) | 0.515 | 0.470 | 0.455 | model | model |
+| Capture sweep spread (ps, at most 1, own row), flag errors (0) | 0.578, 0 | 0.186, 0 | 0.241, 0 | model | transistors |
 | Logic bench failures, unknown outputs after reset (0, 0) | 0, 0 (2 listed misses) | | | logic | RTL in Icarus |
 | Divided intervals with a wrong count at the fastest ring (0) | 0 | 0 | 0 | divider | transistors |
 | Largest fine step and reversals, 20 mismatch seeds | not in CI (`signoff/pending`) | | | mismatch | transistors |
 | Random jitter, route, setup and hold | not built | | | | |
 
-Every figure is pre-layout. Every column not marked outside CI comes from the sign-off run of `.ci/run` on a clean clone of commit 964bb2b, confined to two cores (`taskset -c 0,1`) with an empty HOME: SIGNOFF OPEN in 4,475 s (74.6 minutes) of wall time, with every open item in `signoff/pending`. "Transistors" means the schematic in ngspice, with the device parasitics and wires; "model" means the loop model of `model/`, fitted at that corner from the model bench's own transistor runs, with the RTL in Icarus. The loop bench runs at tt alone in CI. Its ss and ff columns come from `benches/loop.py` outside CI on commit 26b93fd, which has the same circuits, and the loop rows at ss and ff stay open in `signoff/pending` until they run in CI. The offset row takes the seeds on a stand-in select in CI; with the counter's own select, outside CI, it gives 7.10 ps as well (`doc/datasheet.md`).
+Every figure is pre-layout. Every column not marked outside CI comes from the sign-off run of `.ci/run` on a clean clone of commit b5d6ef9 with an empty HOME, on six cores: SIGNOFF OPEN in 2,411 s of wall time, with every open item in `signoff/pending`. Confined to two cores (`taskset -c 0,1`), the run of e642253, whose counter lacks only the release's time-out, took 4,061 s (67.7 minutes), SIGNOFF OPEN with the same 20 of 34 spec items and 3 of 4 faults. "Transistors" means the schematic in ngspice, with the device parasitics and wires; "model" means the loop model of `model/`, fitted at that corner from the model bench's own transistor runs, with the RTL in Icarus. The loop bench runs at tt alone in CI. Its ss and ff columns come from `benches/loop.py` outside CI on commit 26b93fd, which has the same circuits, and the loop rows at ss and ff stay open in `signoff/pending` until they run in CI. The offset row takes the seeds on a stand-in select in CI; with the counter's own select, outside CI, it gives 7.10 ps as well (`doc/datasheet.md`).
 
 Every cell carries lumped device parasitics by fins and by net, fitted to the kit's extracted cells (`make parasitics`, row `cell_parasitics`), and every long net carries its wire from `doc/floorplan.md` in the block that drives it. The counter is clocked from p3, two ring stages ahead of p0, and arms the select only once its own tap reads p0 low, with selb taken from sel so that sel leads selb on both edges. It releases the select once fb and refi are both low, at the next clk fall, or a fixed delay after the select has switched with refi low, whichever comes first, so a reference beyond the early capture limit cuts one ring cycle short and the select is not held until refi rises again (`doc/failures.md`, `doc/datasheet.md`).
 
